@@ -1,0 +1,5 @@
+"""gm-C gyrator ladder filters on SKY130."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

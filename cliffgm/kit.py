@@ -1,0 +1,98 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from cliffgm import ROOT
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "low", "high")
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    kit = Path(root, "sky130A")
+    if not kit.is_dir():
+        raise KitError(f"no sky130A kit under {root}")
+    return kit
+
+
+def corners(limits=None):
+    """The corners of a locked limits file, in its order."""
+    path = Path(limits or ROOT / "signoff" / "lpf3.limits.toml")
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise KitError(f"no limits file {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path} is not TOML: {error}") from error
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"))
+        except KeyError as error:
+            raise KitError(f"{path}: a corner has no {error.args[0]}") from error
+        if corner.process not in PROCESSES or corner.res not in PASSIVES or corner.cap not in PASSIVES:
+            raise KitError(f"{path}: corner {corner.name} names an unknown process or passive corner")
+        found.append(corner)
+    if not found:
+        raise KitError(f"{path} has no corners")
+    return found
+
+
+def corner(name, limits=None):
+    for each in corners(limits):
+        if each.name == name:
+            return each
+    raise KitError(f"no corner {name}")
+
+
+def _section(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise KitError(f"{path} has no section {name}")
+    for line in match[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def models(corner, mismatch=False):
+    """Model cards for a corner from the combined library, with its res and cap corner swapped in."""
+    library = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    text = "\n".join(_section(library, corner.process + ("_mm" if mismatch else "")))
+    if corner.res != "typ" or corner.cap != "typ":
+        text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+    return text
+
+
+def header(corner, mismatch=False, seed=1):
+    return "\n".join([models(corner, mismatch), f".option seed={seed}", f".temp {corner.temp:g}",
+                      f".param vdd={corner.vdd:g}"]) + "\n"

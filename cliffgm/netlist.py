@@ -1,0 +1,108 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from cliffgm.kit import NFET, PFET
+
+PORTS = {
+    "gmcell_1out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "CM1", "VBP", "VDD", "VSS"],
+    "gmcell_2out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "OUT2P", "OUT2N", "CM1", "CM2", "VBP", "VDD", "VSS"],
+}
+GRID = 0.005
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    group: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return NFET if self.kind == "nfet" else PFET
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def load_sizing(path):
+    try:
+        sizing = json.loads(Path(path).read_text())
+    except FileNotFoundError as error:
+        raise NetlistError(f"no sizing file {path}") from error
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{path} is not JSON: {error}") from error
+    for role in ("in", "tail", "src", "fixed", "trim"):
+        if role not in sizing.get("devices", {}):
+            raise NetlistError(f"{path} sizes no {role} device")
+    return sizing
+
+
+def _pairs(cell):
+    return [1] if cell == "gmcell_1out" else [1, 2]
+
+
+def logical(cell, sizing):
+    """The transistors of a cell as the sizer sees them: (name, role, drain, gate, source, bulk)."""
+    if cell not in PORTS:
+        raise NetlistError(f"unknown cell {cell}")
+    pairs = _pairs(cell)
+    rows = []
+    for pair in pairs:
+        suffix = "" if len(pairs) == 1 else "AB"[pair - 1]
+        rows.append((f"M1{suffix}", "in", f"OUT{pair}N", "VL", "VS", "VSS"))
+        rows.append((f"M2{suffix}", "in", f"OUT{pair}P", "VR", "VS", "VSS"))
+    rows.append(("M3", "in", "X", "VB", "VS", "VSS"))
+    rows.append(("M4", "tail", "VS", "X", "VSS", "VSS"))
+    rows.append(("MS", "src", "X", "VBP", "VDD", "VDD"))
+    for pair in pairs:
+        for side in "PN":
+            rows.append((f"MF{pair}{side}", "fixed", f"OUT{pair}{side}", "VBP", "VDD", "VDD"))
+            rows.append((f"MT{pair}{side}", "trim", f"OUT{pair}{side}", f"CM{pair}", "VDD", "VDD"))
+    if "comp" in sizing["devices"]:
+        rows.append(("MC", "comp", "VDD", "X", "VDD", "VDD"))
+    return rows
+
+
+def devices(cell, sizing):
+    """Every drawn transistor of a cell, one entry a unit."""
+    found = []
+    for name, role, drain, gate, source, bulk in logical(cell, sizing):
+        size = sizing["devices"][role]
+        kind = size["type"]
+        if kind not in ("nfet", "pfet"):
+            raise NetlistError(f"device {role} has unknown type {kind}")
+        for unit in range(int(size["units"])):
+            found.append(Device(f"{name}_{unit}", name, kind, drain, gate, source, bulk, snap(size["w"]), snap(size["l"])))
+    return found
+
+
+def subckt(cell, sizing):
+    lines = [f".subckt {cell} {' '.join(PORTS[cell])}"]
+    for device in devices(cell, sizing):
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"w={device.w:g} l={device.l:g} nf=1")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def write(sizing, folder, cells=tuple(PORTS)):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell in cells:
+        path = folder / f"{cell}.spice"
+        path.write_text(f"* {cell}, written by cliffgm.netlist from the sizing\n" + subckt(cell, sizing))
+        paths.append(path)
+    return paths

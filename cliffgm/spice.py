@@ -1,0 +1,84 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+ERROR = re.compile(r"(^|\s)(error|fatal)\b|could not find|no such|unknown (device|model|subckt)|singular matrix"
+                   r"|timestep too small|simulation interrupted|failed", re.IGNORECASE)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def render(template, **values):
+    """A deck from a template under cliffgm/templates, or from a template text."""
+    loader = jinja2.FileSystemLoader(str(TEMPLATES))
+    environment = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    if template.endswith(".sp") and "\n" not in template:
+        return environment.get_template(template).render(**values)
+    return environment.from_string(template).render(**values)
+
+
+def parse(text, wanted=()):
+    """The "name = value" lines of an ngspice log, as floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1].lower() in ("note", "warning", "reference", "circuit", "temperature"):
+            continue
+        value = match[2]
+        if not NUMBER.fullmatch(value):
+            raise SpiceError(f"figure {match[1]} has no number: {line.strip()!r}")
+        number = float(value)
+        if not math.isfinite(number):
+            raise SpiceError(f"figure {match[1]} is not finite: {line.strip()!r}")
+        figures[match[1]] = number
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return figures
+
+
+def errors(text):
+    found = []
+    for line in text.splitlines():
+        if FIGURE.match(line) and not ERROR.search(line.split("=", 1)[0]):
+            continue
+        if ERROR.search(line):
+            found.append(line.strip())
+    return found
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=10"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, wanted=(), name="run"):
+    """Runs ngspice in batch mode on one thread in its own folder; returns the figures it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on the PATH") from error
+    text = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    found = errors(text)
+    if result.returncode != 0 or found:
+        detail = "; ".join(found[:3]) or f"exit code {result.returncode}"
+        raise SpiceError(f"ngspice failed on {path}: {detail}")
+    return parse(result.stdout, wanted)
