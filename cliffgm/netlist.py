@@ -8,7 +8,7 @@ PORTS = {
     "gmcell_1out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "CM1", "VBP", "VDD", "VSS"],
     "gmcell_2out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "OUT2P", "OUT2N", "CM1", "CM2", "VBP", "VDD", "VSS"],
 }
-GRID = 0.005
+GRID = 0.01
 
 
 class NetlistError(ValueError):
@@ -75,6 +75,14 @@ def logical(cell, sizing):
     return rows
 
 
+def units(cell, role, size):
+    """Repeated units of a device. M4 sinks every I0 of the cell, so its count is the number of I0 times its units."""
+    count = int(size["units"])
+    if role == "tail":
+        count *= 1 + 2 * len(_pairs(cell))
+    return count
+
+
 def devices(cell, sizing):
     """Every drawn transistor of a cell, one entry a unit."""
     found = []
@@ -83,17 +91,20 @@ def devices(cell, sizing):
         kind = size["type"]
         if kind not in ("nfet", "pfet"):
             raise NetlistError(f"device {role} has unknown type {kind}")
-        for unit in range(int(size["units"])):
+        for unit in range(units(cell, role, size)):
             found.append(Device(f"{name}_{unit}", name, kind, drain, gate, source, bulk, snap(size["w"]), snap(size["l"])))
     return found
 
 
-def subckt(cell, sizing):
-    lines = [f".subckt {cell} {' '.join(PORTS[cell])}"]
+def subckt(cell, sizing, broken=False):
+    """The cell's subcircuit; broken cuts the gate of M4 from X for a loop-gain run, with X and XG as ports."""
+    name, ports = (f"{cell}_loop", PORTS[cell] + ["X", "XG"]) if broken else (cell, PORTS[cell])
+    lines = [f".subckt {name} {' '.join(ports)}"]
     for device in devices(cell, sizing):
-        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+        gate = "XG" if broken and device.group == "M4" else device.gate
+        lines.append(f"X{device.name} {device.drain} {gate} {device.source} {device.bulk} {device.model} "
                      f"w={device.w:g} l={device.l:g} nf=1")
-    lines.append(f".ends {cell}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,529 @@
+import argparse
+import json
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+from cliffgm import netlist
+from cliffgm.kit import KitError, pdk_root
+
+ROLES = ("in", "tail", "src", "fixed", "trim")
+OPTIONAL_ROLES = ("comp",)
+GRID = 0.005
+
+# device generator geometry, from the gate centre, with botc 0
+CONTACT_SIDE = 0.29
+PFET_WELL_SIDE = 0.47
+SOURCE_OFFSET = 0.145
+GATE_EXTENSION = 0.13
+POLY_CONTACT = {"nfet": 0.275, "pfet": 0.32}
+POLY_CONTACT_TOP = 0.165
+PFET_WELL_BOTTOM = 0.31
+PFET_WELL_TOP = 0.5
+MIN_LENGTH = 0.35
+MIN_WIDTH = 0.42
+
+# routing
+UNIT_GAP = 0.5
+TRACK_WIDTH = 0.38
+TRACK_PITCH = 0.7
+CHANNEL_GAP = 0.6
+ROW_GAP = 1.7
+STUB_WIDTH = 0.26
+PAD = 0.32
+VIA1 = 0.26
+VIA2 = 0.28
+TRUNK_WIDTH = 0.4
+TRUNK_PITCH = 1.0
+TRUNK_MIN = 2.0
+
+# guard rings
+RING_WIDTH = 0.41
+RING_MARGIN = 0.6
+CONTACT_WIDTH = 0.17
+CONTACT_INSET = 0.3
+WELL_ENCLOSURE = 0.18
+GROUP_GAP = 2.0
+MAX_ROW = 80.0
+TAP_REACH = 14.5
+DRAWN_GRID = Decimal("0.01")
+DRAWN_ERROR = 0.005
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def drawn(value):
+    """The generator grows the gate by w/2 and l/2 on Magic's 0.005 um grid, so w and l are drawn on a 0.01 um grid."""
+    return float(Decimal(str(value)).quantize(DRAWN_GRID, rounding=ROUND_HALF_UP))
+
+
+def grow(box, amount):
+    return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
+
+
+def union(boxes):
+    boxes = list(boxes)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+@dataclass
+class Unit:
+    name: str
+    group: str
+    kind: str
+    w: float
+    l: float
+    drain: str
+    gate: str
+    source: str
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def dummy(self):
+        return self.group == "DUMMY"
+
+    @property
+    def half_width(self):
+        return self.l / 2 + (PFET_WELL_SIDE if self.kind == "pfet" else CONTACT_SIDE)
+
+    @property
+    def below(self):
+        return self.w / 2 + (PFET_WELL_BOTTOM if self.kind == "pfet" else GATE_EXTENSION)
+
+    @property
+    def above(self):
+        top = self.w / 2 + POLY_CONTACT[self.kind] + POLY_CONTACT_TOP
+        return max(top, self.w / 2 + PFET_WELL_TOP) if self.kind == "pfet" else top
+
+    @property
+    def box(self):
+        return (self.x - self.half_width, self.y - self.below, self.x + self.half_width, self.y + self.above)
+
+    @property
+    def gate_contact(self):
+        return self.x, self.y + self.w / 2 + POLY_CONTACT[self.kind]
+
+    def terminals(self):
+        """(net, x, y, side) of each routed contact; side is up for the gate and down for source and drain."""
+        offset = self.l / 2 + SOURCE_OFFSET
+        gate_x, gate_y = self.gate_contact
+        return [(self.gate, gate_x, gate_y, "up"),
+                (self.source, self.x - offset, self.y, "down"),
+                (self.drain, self.x + offset, self.y, "down")]
+
+
+@dataclass
+class Row:
+    units: list
+    y: float = 0.0
+    gate_tracks: dict = field(default_factory=dict)
+    diffusion_tracks: dict = field(default_factory=dict)
+
+
+@dataclass
+class Group:
+    name: str
+    kind: str
+    rows: list
+    inner: tuple = None
+    outer: tuple = None
+    bars: list = field(default_factory=list)
+
+    @property
+    def ring(self):
+        return ("ntap", "VDD") if self.kind == "pfet" else ("ptap", "VSS")
+
+    @property
+    def units(self):
+        return [unit for row in self.rows for unit in row.units]
+
+    @property
+    def devices(self):
+        return sorted({unit.group for unit in self.units if not unit.dummy})
+
+
+@dataclass
+class Plan:
+    cell: str
+    groups: list
+    shapes: list
+    labels: list
+    well: list
+
+    @property
+    def units(self):
+        return [unit for group in self.groups for unit in group.units]
+
+    @property
+    def box(self):
+        return union([group.outer for group in self.groups] + [shape[1] for shape in self.shapes] + self.well)
+
+    @property
+    def area(self):
+        box = self.box
+        return (box[2] - box[0]) * (box[3] - box[1])
+
+
+def check_sizing(sizing):
+    found = sizing.get("devices") if isinstance(sizing, dict) else None
+    if not isinstance(found, dict):
+        raise LayoutError("the sizing has no devices table")
+    for role in ROLES:
+        if role not in found:
+            raise LayoutError(f"the sizing has no {role} device")
+    for role in ROLES + tuple(role for role in OPTIONAL_ROLES if role in found):
+        size = found[role]
+        try:
+            width, length, units = float(size["w"]), float(size["l"]), int(size["units"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise LayoutError(f"device {role} has no valid w, l and units") from error
+        if width < MIN_WIDTH or length < MIN_LENGTH or units < 1:
+            raise LayoutError(f"device {role} is below the drawn minimum (w {width}, l {length}, units {units})")
+        for label, value in (("w", netlist.snap(width)), ("l", netlist.snap(length))):
+            if abs(drawn(value) - value) > DRAWN_ERROR * value:
+                raise LayoutError(f"device {role} {label} {value} um is drawn as {drawn(value)} um, off by more than "
+                                  f"{DRAWN_ERROR:.1%}; size it on a 0.01 um grid")
+    if int(found["in"]["units"]) % 2:
+        raise LayoutError("the common-centroid array needs an even number of input units")
+
+
+def centroid_order(groups, units):
+    """Unit groups of one row in mirror order: the first half repeats the groups, the second half mirrors it."""
+    if units % 2:
+        raise LayoutError(f"a mirrored row needs an even unit count, not {units}")
+    half = [group for _ in range(units // 2) for group in groups]
+    return half + half[::-1]
+
+
+def _units(cell, sizing):
+    found = {}
+    for device in netlist.devices(cell, sizing):
+        found.setdefault(device.group, []).append(
+            Unit(device.name, device.group, device.kind, drawn(device.w), drawn(device.l), device.drain, device.gate,
+                 device.source))
+    return found
+
+
+def _input_rows(by_group, roles):
+    """The common-centroid array: every row in mirror order with a dummy at each end, as few rows as fit MAX_ROW."""
+    names = [name for name, role in roles if role == "in"]
+    sample = by_group[names[0]][0]
+    units = len(by_group[names[0]])
+    pitch = 2 * sample.half_width + UNIT_GAP
+    count = 1
+    while (units // count) % 4 == 0 and (units // count * len(names) + 2) * pitch > MAX_ROW:
+        count *= 2
+    pending = {name: list(by_group[name]) for name in names}
+    rows = []
+    for index in range(count):
+        order = centroid_order(names, units // count)
+        row = [pending[name].pop(0) for name in order]
+        rows.append([Unit(f"DUMMY_{index}_{side}", "DUMMY", sample.kind, sample.w, sample.l, "VSS", "VSS", "VSS")
+                     for side in (0, 1)])
+        rows[-1][1:1] = row
+    return rows
+
+
+def _split(units, target):
+    rows, current, width = [], [], 0.0
+    for unit in units:
+        step = 2 * unit.half_width + UNIT_GAP
+        if current and width + step > target:
+            rows.append(current)
+            current, width = [], 0.0
+        current.append(unit)
+        width += step
+    if current:
+        rows.append(current)
+    return rows
+
+
+def _row_width(units):
+    return sum(2 * unit.half_width + UNIT_GAP for unit in units) - UNIT_GAP
+
+
+def groups(cell, sizing):
+    """Device groups of a cell from bottom to top: the input array, the tail and the PMOS loads."""
+    check_sizing(sizing)
+    roles = [(row[0], row[1]) for row in netlist.logical(cell, sizing)]
+    by_group = _units(cell, sizing)
+    array = _input_rows(by_group, roles)
+    tail = [unit for name, role in roles if role == "tail" for unit in by_group[name]]
+    loads = [unit for name, role in roles if by_group[name][0].kind == "pfet" for unit in by_group[name]]
+    target = max(_row_width(array[0]), _row_width(tail), 20.0)
+    return [Group("input", "nfet", [Row(units) for units in array]),
+            Group("tail", "nfet", [Row(tail)]),
+            Group("loads", "pfet", [Row(units) for units in _split(loads, target)])]
+
+
+def _nets(units, side):
+    seen = []
+    for unit in units:
+        for net, _, _, direction in unit.terminals():
+            if direction == side and net not in seen:
+                seen.append(net)
+    return seen
+
+
+def _place(group, origin_y):
+    inner_x = RING_WIDTH
+    inner_y = origin_y + RING_WIDTH
+    cursor = inner_y + RING_MARGIN
+    content = []
+    for index, row in enumerate(group.rows):
+        if index:
+            group.bars.append(snap(cursor + ROW_GAP / 2))
+            cursor += ROW_GAP
+        for net in _nets(row.units, "down"):
+            row.diffusion_tracks[net] = snap(cursor + TRACK_PITCH / 2)
+            cursor += TRACK_PITCH
+        cursor += CHANNEL_GAP
+        row.y = snap(cursor + max(unit.below for unit in row.units))
+        cursor = row.y + max(unit.above for unit in row.units) + CHANNEL_GAP
+        for net in _nets(row.units, "up"):
+            row.gate_tracks[net] = snap(cursor + TRACK_PITCH / 2)
+            cursor += TRACK_PITCH
+        x = inner_x + RING_MARGIN + PAD
+        for unit in row.units:
+            unit.x = snap(x + unit.half_width)
+            unit.y = row.y
+            x = unit.x + unit.half_width + UNIT_GAP
+            content.append(unit.box)
+    right = max(box[2] for box in content) + PAD + RING_MARGIN
+    top = cursor + RING_MARGIN
+    group.inner = tuple(snap(value) for value in (inner_x, inner_y, right, top))
+    group.outer = tuple(snap(value) for value in grow(group.inner, RING_WIDTH))
+
+
+def _taps(group):
+    """Tap boxes of a ring and of the bars that cross it between rows."""
+    inner, outer = group.inner, group.outer
+    boxes = [(outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3]),
+             (outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3])]
+    boxes += [(outer[0], y - RING_WIDTH / 2, outer[2], y + RING_WIDTH / 2) for y in group.bars]
+    return boxes
+
+
+def _ring(group):
+    """Tap diffusion, contacts, li and met1 of a closed ring and its bars.
+
+    The right side carries no mcon, because the supply vias land on its met1 there.
+    """
+    inner, outer = group.inner, group.outer
+    tap, contact = ("nsd", "nsc") if group.kind == "pfet" else ("psd", "psc")
+    half = CONTACT_WIDTH / 2
+    centre = RING_WIDTH / 2
+    vertical = [(outer[0] + centre, False), (outer[2] - centre, True)]
+    horizontal = [outer[1] + centre, outer[3] - centre] + group.bars
+    strips = [((x - half, inner[1] + CONTACT_INSET, x + half, inner[3] - CONTACT_INSET), right) for x, right in vertical]
+    strips += [((inner[0] + CONTACT_INSET, y - half, inner[2] - CONTACT_INSET, y + half), False) for y in horizontal]
+    shapes = [("mcon", strip) for strip, right in strips if not right]
+    shapes += [(contact, strip) for strip, _ in strips]
+    for layer in (tap, "locali", "metal1"):
+        shapes.extend((layer, box) for box in _taps(group))
+    return shapes
+
+
+def check_latchup(group):
+    """Every diffusion must lie within TAP_REACH of a tap above or below it, or the kit's LU.2 and LU.3 rules fail."""
+    taps = sorted([group.inner[1], group.inner[3]] + group.bars)
+    for unit in group.units:
+        below = max(y for y in taps if y < unit.y)
+        above = min(y for y in taps if y > unit.y)
+        worst = min(max((below + above) / 2, unit.y - unit.w / 2), unit.y + unit.w / 2)
+        reach = min(worst - below, above - worst)
+        if reach > TAP_REACH:
+            raise LayoutError(f"{unit.name} lies {reach:.1f} um from the nearest tap of ring {group.name}")
+
+
+def _square(x, y, size):
+    return (x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def _route(groups_placed, cell):
+    nets = []
+    for group in groups_placed:
+        for row in group.rows:
+            for net in list(row.diffusion_tracks) + list(row.gate_tracks):
+                if net not in nets:
+                    nets.append(net)
+    order = [net for net in netlist.PORTS[cell] if net in nets] + [net for net in nets if net not in netlist.PORTS[cell]]
+    first_trunk = max(group.outer[2] for group in groups_placed) + TRUNK_PITCH
+    trunk_x = {net: snap(first_trunk + index * TRUNK_PITCH) for index, net in enumerate(order)}
+
+    shapes, spans = [], {net: [] for net in order}
+    for group in groups_placed:
+        supply = group.ring[1]
+        ring_x = group.outer[2] - RING_WIDTH / 2
+        for row in group.rows:
+            columns = {}
+            for unit in row.units:
+                for net, x, y, side in unit.terminals():
+                    tracks = row.gate_tracks if side == "up" else row.diffusion_tracks
+                    track_y = tracks[net]
+                    low, high = (y, track_y + PAD / 2) if side == "up" else (track_y - PAD / 2, y)
+                    shapes.append(("metal1", (x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)))
+                    shapes.append(("metal1", _square(x, track_y, PAD)))
+                    shapes.append(("via1", _square(x, track_y, VIA1)))
+                    columns.setdefault((net, track_y), []).append(x)
+            for (net, track_y), xs in columns.items():
+                end = trunk_x[net] + TRUNK_WIDTH / 2
+                shapes.append(("metal2", (min(xs) - TRACK_WIDTH / 2, track_y - TRACK_WIDTH / 2, end, track_y + TRACK_WIDTH / 2)))
+                shapes.append(("via2", _square(trunk_x[net], track_y, VIA2)))
+                spans[net].append(track_y)
+                if net == supply:
+                    shapes.append(("via1", _square(ring_x, track_y, VIA1)))
+
+    labels = []
+    for net in order:
+        middle = (min(spans[net]) + max(spans[net])) / 2
+        low = min(min(spans[net]) - TRACK_WIDTH, middle - TRUNK_MIN / 2)
+        high = max(max(spans[net]) + TRACK_WIDTH, middle + TRUNK_MIN / 2)
+        trunk = (trunk_x[net] - TRUNK_WIDTH / 2, low, trunk_x[net] + TRUNK_WIDTH / 2, high)
+        shapes.append(("metal3", trunk))
+        if net in netlist.PORTS[cell]:
+            labels.append((net, netlist.PORTS[cell].index(net) + 1, trunk))
+    labels.sort(key=lambda label: label[1])
+    return shapes, labels
+
+
+def plan(cell, sizing):
+    """Placement and routing of one cell, all in um."""
+    found = groups(cell, sizing)
+    origin = 0.0
+    well = []
+    for group in found:
+        if group.kind == "pfet":
+            origin += WELL_ENCLOSURE
+        _place(group, origin)
+        check_latchup(group)
+        origin = group.outer[3] + GROUP_GAP
+        if group.kind == "pfet":
+            well.append(grow(group.outer, WELL_ENCLOSURE))
+            origin += WELL_ENCLOSURE
+    shapes = []
+    for group in found:
+        shapes.extend(_ring(group))
+    routing, labels = _route(found, cell)
+    shapes.extend(routing)
+    return Plan(cell, found, [(layer, tuple(snap(v) for v in box)) for layer, box in shapes], labels,
+                [tuple(snap(v) for v in box) for box in well])
+
+
+def _box(box):
+    return "box values " + " ".join(f"{value:.3f}um" for value in box)
+
+
+def gencell_call(unit):
+    model = netlist.NFET if unit.kind == "nfet" else netlist.PFET
+    return (f"magic::gencell sky130::{model} {unit.name} w {unit.w:g} l {unit.l:g} m 1 nf 1 guard 0 "
+            f"topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1")
+
+
+def tcl(layout):
+    """The Magic script that draws a planned cell and writes its .mag, GDS and LEF."""
+    cell = layout.cell
+    lines = ["drc off", f"load {cell} -silent", "box values 0 0 0 0", "", "# transistors"]
+    for unit in layout.units:
+        box = unit.box
+        lines.append(f"box values {box[0]:.3f}um {box[1]:.3f}um {box[0]:.3f}um {box[1]:.3f}um")
+        lines.append(gencell_call(unit))
+    lines += ["", "# wells, rings and wiring"]
+    for box in layout.well:
+        lines += [_box(box), "paint nwell"]
+    for layer, box in layout.shapes:
+        lines += [_box(box), f"paint {layer}"]
+    lines += ["", "# ports"]
+    for net, index, box in layout.labels:
+        lines += [_box(box), f"label {net} c metal3", f"port make {index}"]
+    names = " ".join(unit.name for unit in layout.units)
+    lines += ["", "# every unit must exist before anything is written",
+              f"foreach name {{{names}}} {{",
+              "    if {[instance list celldef $name] == \"\"} {error \"unit $name was not drawn\"}",
+              "}",
+              "", "# views", "select top cell", "writeall force", f"gds write {cell}.gds", f"lef write {cell}.lef"]
+    body = "\n".join("    " + line if line else "" for line in lines)
+    return (f"if {{[catch {{\n{body}\n}} message]}} {{\n    puts stderr \"cliffgm layout error: $message\"\n"
+            f"    exit 1\n}}\nquit -noprompt\n")
+
+
+def guard_record(layout):
+    rings = []
+    for group in layout.groups:
+        kind, net = group.ring
+        bars = [[group.outer[0], snap(y - RING_WIDTH / 2), group.outer[2], snap(y + RING_WIDTH / 2)] for y in group.bars]
+        units = [snap(value) for value in union(unit.box for unit in group.units)]
+        rings.append({"group": group.name, "devices": group.devices, "ring": kind, "net": net, "units_um": units,
+                      "inner_um": list(group.inner), "outer_um": list(group.outer), "bars_um": bars})
+    return {"cell": layout.cell, "rings": rings}
+
+
+def run_magic(cell, folder):
+    rcfile = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+    outputs = [folder / f"{cell}.{suffix}" for suffix in ("mag", "gds", "lef")]
+    for path in outputs:
+        path.unlink(missing_ok=True)
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), f"{cell}.tcl"]
+    try:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise LayoutError("magic is not installed") from error
+    (folder / f"{cell}.magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "cliffgm layout error" in result.stderr:
+        raise LayoutError(f"magic failed on {cell} (exit {result.returncode}), see {folder / (cell + '.magic.log')}")
+    missing = [path.name for path in outputs if not path.is_file() or path.stat().st_size == 0]
+    if missing:
+        raise LayoutError(f"magic wrote no {', '.join(missing)} for {cell}")
+
+
+def build(sizing, out, cells=None, netlist_dir=None, magic=True):
+    """Netlists, Magic scripts, views and guard records of the transconductor cells; returns the plans."""
+    if not isinstance(sizing, dict):
+        sizing = netlist.load_sizing(sizing)
+    cells = list(cells or netlist.PORTS)
+    for cell in cells:
+        if cell not in netlist.PORTS:
+            raise LayoutError(f"unknown cell {cell}")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    netlist.write(sizing, netlist_dir or out.parent / "netlist", cells)
+    plans = {}
+    for cell in cells:
+        layout = plan(cell, sizing)
+        (out / f"{cell}.tcl").write_text(tcl(layout))
+        (out / f"{cell}.guard.json").write_text(json.dumps(guard_record(layout), indent=1) + "\n")
+        if magic:
+            start = time.monotonic()
+            run_magic(cell, out)
+            print(f"{cell}: area {layout.area:.0f} um2, magic {time.monotonic() - start:.1f} s")
+        plans[cell] = layout
+    return plans
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cliffgm.layout", description="Magic layouts of the transconductor cells")
+    parser.add_argument("--sizing", required=True)
+    parser.add_argument("--netlist-dir", default="build/netlist")
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        build(args.sizing, args.out, args.cells, args.netlist_dir)
+    except (LayoutError, KitError, netlist.NetlistError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cliffgm import kit, netlist, spice
+
+GM = 32e-6
+I0_TYPICAL = 3.2e-6
+L_INPUT = 5.0
+VDS_MARGIN = 0.05
+PHASE_MARGIN = 60.0
+ITERATIONS = 8
+TOLERANCE = 1e-3
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def _probes(cell, sizing):
+    return [(name, kit.NFET if sizing["devices"][role]["type"] == "nfet" else kit.PFET)
+            for name, role, *_ in netlist.logical(cell, sizing)]
+
+
+def _bench(cell, sizing, corner, i0, broken=False):
+    ports = netlist.PORTS[cell]
+    source = sizing["devices"]["src"]
+    return dict(cell=cell, corner=corner.name, header=kit.header(corner), vdd=corner.vdd, vcm=sizing["vcm"], i0=i0,
+                netlist=netlist.subckt(cell, sizing, broken=broken), ports=" ".join(p.lower() for p in ports),
+                outputs=[p.lower() for p in ports if p.startswith("OUT")],
+                cmlines=[p.lower() for p in ports if p.startswith("CM")],
+                pmodel=kit.PFET, src_w=source["w"], src_l=source["l"], src_units=source["units"],
+                probes=[(name.lower(), model) for name, model in _probes(cell, sizing)])
+
+
+def k_at(corner, w, l, i0, vcm, folder):
+    deck = spice.render("k.sp", header=kit.header(corner), vcm=vcm, i0=i0, model=kit.NFET, w=w, l=l)
+    figures = spice.run(deck, folder, wanted=("k", "gm", "id", "vs"))
+    if figures["k"] <= 0:
+        raise SizingError(f"K is not positive at {corner.name}")
+    return figures
+
+
+def k_slope(corner, w, l, i0, vcm, vs, folder):
+    deck = spice.render("k_slope.sp", header=kit.header(corner), vcm=vcm, i0=i0, model=kit.NFET, w=w, l=l, vs=vs)
+    return spice.run(deck, folder, wanted=("k_slope",))["k_slope"]
+
+
+def i0_at(corner, w, l, vcm, folder, gm=GM):
+    """The I0 that gives gm at a corner, from I0 = Gm^2 / (4 K) with K taken at that I0."""
+    i0 = I0_TYPICAL
+    for _ in range(ITERATIONS):
+        k = k_at(corner, w, l, i0, vcm, folder)["k"]
+        new = gm * gm / (4 * k)
+        if abs(new - i0) < TOLERANCE * i0:
+            return new, k
+        i0 = new
+    raise SizingError(f"I0 at {corner.name} did not settle in {ITERATIONS} iterations")
+
+
+def input_width(corner, l, vcm, units, folder, gm=GM, i0=I0_TYPICAL):
+    """The width of an input transistor whose K at I0 gives gm."""
+    target = gm * gm / (4 * i0)
+    w = 4.0
+    for _ in range(ITERATIONS):
+        k = k_at(corner, w, l, i0, vcm, folder)["k"]
+        if abs(k - target) < TOLERANCE * target:
+            break
+        w *= target / k
+    else:
+        raise SizingError(f"input width did not settle in {ITERATIONS} iterations")
+    return netlist.snap(w / units) * units
+
+
+def operating_point(cell, sizing, corner, i0, folder):
+    values = _bench(cell, sizing, corner, i0)
+    figures = spice.run(spice.render("cell_op.sp", **values), folder)
+    margins = {}
+    for name, _ in _probes(cell, sizing):
+        key = name.lower()
+        try:
+            margins[name] = abs(figures[f"{key}.vds"]) - abs(figures[f"{key}.vdsat"])
+        except KeyError as error:
+            raise SizingError(f"no operating point of {name} at {corner.name}") from error
+    return figures, margins
+
+
+def loop_gain(cell, sizing, corner, i0, folder):
+    values = _bench(cell, sizing, corner, i0, broken=True)
+    deck = spice.render("loop.sp", forward="xg", back="x", fstart=1e3, fstop=1e10, **values)
+    figures = spice.run(deck, folder, wanted=("phase_margin", "ugf", "dc_gain", "dc_real"))
+    if figures["dc_real"] <= 0:
+        raise SizingError(f"the M3-M4 loop of {cell} is positive feedback at {corner.name}")
+    return figures
+
+
+VCM_GRID = [round(1.0 + 0.025 * step, 3) for step in range(13)]
+TAIL_LENGTHS = (4.0, 6.0, 8.0)
+TAIL_WIDTHS = (3.0, 4.0, 5.0, 6.0, 8.0)
+TAIL_UNITS = 1
+PMOS = {"l": 4.0, "units": 2, "w": 4.0, "fixed": 0.9, "trim": 0.25}
+CELLS = ("gmcell_1out", "gmcell_2out")
+
+
+def _map(function, items, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))
+
+
+def base_sizing(vcm, w_in, units_in=2):
+    pmos = PMOS
+    return {
+        "vcm": vcm,
+        "devices": {
+            "in": {"type": "nfet", "w": netlist.snap(w_in / units_in), "l": L_INPUT, "units": units_in},
+            "tail": {"type": "nfet", "w": 4.0, "l": 4.0, "units": TAIL_UNITS},
+            "src": {"type": "pfet", "w": pmos["w"], "l": pmos["l"], "units": pmos["units"]},
+            "fixed": {"type": "pfet", "w": netlist.snap(pmos["w"] * pmos["fixed"]), "l": pmos["l"], "units": pmos["units"]},
+            "trim": {"type": "pfet", "w": netlist.snap(pmos["w"] * pmos["trim"]), "l": pmos["l"], "units": pmos["units"]},
+        },
+    }
+
+
+def worst_margin(cell, sizing, corners, currents, folder, workers):
+    def one(corner):
+        _, margins = operating_point(cell, sizing, corner, currents[corner.name], Path(folder) / corner.name)
+        name = min(margins, key=margins.get)
+        return margins[name], corner.name, name
+    return min(_map(one, corners, workers))
+
+
+def size(folder, corners=None, workers=7):
+    """Input width at tt, then VCM and M4 for the largest worst VDS margin with the loop margin met."""
+    folder = Path(folder)
+    corners = corners or kit.corners()
+    typical = next(c for c in corners if c.name == "tt")
+    units_in = 2
+    w_in = input_width(typical, L_INPUT, 1.1, units_in, folder / "width")
+    w_in = netlist.snap(w_in / units_in) * units_in
+
+    best = None
+    for vcm in VCM_GRID:
+        pairs = _map(lambda c: (c.name, i0_at(c, w_in, L_INPUT, vcm, folder / "i0" / c.name)), corners, workers)
+        currents = {name: value[0] for name, value in pairs}
+        for l in TAIL_LENGTHS:
+            for w in TAIL_WIDTHS:
+                sizing = base_sizing(vcm, w_in, units_in)
+                sizing["devices"]["tail"].update(w=w, l=l)
+                margin = worst_margin("gmcell_2out", sizing, corners, currents, folder / "op", workers)
+                if best is None or margin[0] > best[0][0]:
+                    loops = _map(lambda c: loop_gain("gmcell_2out", sizing, c, currents[c.name], folder / "loop" / c.name),
+                                 corners, workers)
+                    if min(loop["phase_margin"] for loop in loops) >= PHASE_MARGIN:
+                        best = (margin, sizing, currents)
+    if best is not None:
+        best = (min(worst_margin(cell, best[1], corners, best[2], folder / "op", workers) for cell in CELLS),) + best[1:]
+    if best is None or best[0][0] < VDS_MARGIN:
+        raise SizingError(f"no VCM and M4 keep {VDS_MARGIN * 1e3:.0f} mV of VDS margin at every corner "
+                          f"(best {best[0] if best else None})")
+    return best

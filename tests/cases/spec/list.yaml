@@ -1,0 +1,2 @@
+- name: lpf3
+- type: elliptic
