@@ -158,3 +158,84 @@ def size(folder, corners=None, workers=7):
         raise SizingError(f"no VCM and M4 keep {VDS_MARGIN * 1e3:.0f} mV of VDS margin at every corner "
                           f"(best {best[0] if best else None})")
     return best
+
+
+def characterise(sizing, currents, folder, corners=None, workers=7):
+    """Worst VDS margin and loop margin of each cell at every corner, at that corner's I0."""
+    folder = Path(folder)
+    corners = corners or kit.corners()
+
+    def one(job):
+        cell, corner = job
+        i0 = currents[corner.name]
+        figures, margins = operating_point(cell, sizing, corner, i0, folder / "op" / cell / corner.name)
+        loop = loop_gain(cell, sizing, corner, i0, folder / "loop" / cell / corner.name)
+        device = min(margins, key=margins.get)
+        return {"cell": cell, "corner": corner.name, "i0": i0, "margin": margins[device], "device": device,
+                "phase_margin": loop["phase_margin"], "ugf": loop["ugf"], "loop_dc_gain": loop["dc_gain"],
+                "x": figures["x"], "vs": figures["vs"], "idd": figures["idd"]}
+    return _map(one, [(cell, corner) for cell in CELLS for corner in corners], workers)
+
+
+def worst(rows, key):
+    """The row with the least value of key; ties keep the first."""
+    if not rows:
+        raise SizingError("no rows to judge")
+    return min(rows, key=lambda row: row[key])
+
+
+def run(folder, corners=None, workers=7):
+    folder = Path(folder)
+    corners = corners or kit.corners()
+    margin, sizing, currents = size(folder / "search", corners, workers)
+    typical = next(c for c in corners if c.name == "tt")
+    w_in = sizing["devices"]["in"]["w"] * sizing["devices"]["in"]["units"]
+    k = {c.name: k_at(c, w_in, L_INPUT, currents[c.name], sizing["vcm"], folder / "k" / c.name) for c in corners}
+    slope = k_slope(typical, w_in, L_INPUT, currents["tt"], sizing["vcm"], k["tt"]["vs"], folder / "k_slope")
+    rows = characterise(sizing, currents, folder / "check", corners, workers)
+    result = dict(sizing)
+    result["gm_target"] = GM
+    result["corners"] = {c.name: {"i0": currents[c.name], "k": k[c.name]["k"], "vgs": sizing["vcm"] - k[c.name]["vs"]}
+                         for c in corners}
+    result["k_slope_tt"] = slope
+    result["checks"] = rows
+    return result
+
+
+def report(result):
+    lines = ["| cell | corner | I0 (uA) | K (uA/V2) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in result["checks"]:
+        corner = result["corners"][row["corner"]]
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['i0'] * 1e6:.3f} | {corner['k'] * 1e6:.1f} | "
+                     f"{row['margin'] * 1e3:.0f} | {row['device']} | {row['phase_margin']:.1f} | {row['ugf'] / 1e6:.2f} |")
+    margin = worst(result["checks"], "margin")
+    phase = worst(result["checks"], "phase_margin")
+    lines += ["", f"Worst VDS margin: {margin['margin'] * 1e3:.0f} mV ({margin['device']} of {margin['cell']} at {margin['corner']}).",
+              f"Worst loop phase margin: {phase['phase_margin']:.1f} degrees ({phase['cell']} at {phase['corner']}).",
+              f"K at tt: {result['corners']['tt']['k'] * 1e6:.2f} uA/V2 from gm^2/(4 ID), "
+              f"{result['k_slope_tt'] * 1e6:.2f} uA/V2 from the slope of sqrt(ID) over VGS.", ""]
+    return "\n".join(lines)
+
+
+def check(result):
+    """Fails unless every corner keeps the VDS and loop margins."""
+    margin = worst(result["checks"], "margin")
+    phase = worst(result["checks"], "phase_margin")
+    failures = []
+    if margin["margin"] < VDS_MARGIN:
+        failures.append(f"VDS margin {margin['margin'] * 1e3:.0f} mV of {margin['device']} in {margin['cell']} at {margin['corner']}")
+    if phase["phase_margin"] < PHASE_MARGIN:
+        failures.append(f"loop phase margin {phase['phase_margin']:.1f} degrees of {phase['cell']} at {phase['corner']}")
+    if failures:
+        raise SizingError("; ".join(failures))
+    return margin, phase
+
+
+def write(result, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizing.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    (folder / "sizing.md").write_text(report(result))
+    lines = ["corner,i0_a"] + [f"{name},{values['i0']:.6e}" for name, values in result["corners"].items()]
+    (folder / "i0.csv").write_text("\n".join(lines) + "\n")

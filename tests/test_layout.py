@@ -158,8 +158,8 @@ def test_sizes_are_drawn_on_the_generator_grid():
     plan = layout.plan("gmcell_1out", coarse)
     assert {unit.w for unit in plan.units if unit.group.startswith("MF")} == {3.12}
     coarse["devices"]["tail"]["l"] = 0.755
-    with pytest.raises(layout.LayoutError, match="0.01 um grid"):
-        layout.plan("gmcell_1out", coarse)
+    drawn = {unit.l for unit in layout.plan("gmcell_1out", coarse).units if unit.group == "M4"}
+    assert drawn == {device.l for device in netlist.devices("gmcell_1out", coarse) if device.group == "M4"} == {0.76}
 
 
 def test_every_row_gap_has_a_tap_bar():

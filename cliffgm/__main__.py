@@ -1,0 +1,5 @@
+import sys
+
+from cliffgm.cli import main
+
+sys.exit(main())
