@@ -10,7 +10,8 @@ build:
 	$(PYTHON) -m cliffgm build $(SPEC) --jobs $(JOBS)
 
 views: build
-	$(PYTHON) -m cliffgm views
+	for cell in gmcell_1out gmcell_2out; do mkdir -p views/$$cell; \
+	    cp build/netlist/$$cell.spice build/layout/$$cell.lef views/$$cell/; done
 
 unit:
 	$(PYTHON) -m pytest -q tests
