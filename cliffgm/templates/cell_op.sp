@@ -22,6 +22,10 @@ echo "{{ device }}.vds = $&@m.xdut.x{{ device }}_0.m{{ model }}[vds]"
 echo "{{ device }}.vdsat = $&@m.xdut.x{{ device }}_0.m{{ model }}[vdsat]"
 echo "{{ device }}.id = $&@m.xdut.x{{ device }}_0.m{{ model }}[id]"
 echo "{{ device }}.gm = $&@m.xdut.x{{ device }}_0.m{{ model }}[gm]"
+echo "{{ device }}.gmbs = $&@m.xdut.x{{ device }}_0.m{{ model }}[gmbs]"
+echo "{{ device }}.gds = $&@m.xdut.x{{ device }}_0.m{{ model }}[gds]"
+echo "{{ device }}.cgg = $&@m.xdut.x{{ device }}_0.m{{ model }}[cgg]"
+echo "{{ device }}.cdd = $&@m.xdut.x{{ device }}_0.m{{ model }}[cdd]"
 {% endfor %}
 let vx = v(xdut.x)
 let vs = v(xdut.vs)
