@@ -87,10 +87,16 @@ def devices(cell, sizing):
     """Every drawn transistor of a cell, one entry a unit."""
     found = []
     for name, role, drain, gate, source, bulk in logical(cell, sizing):
-        size = sizing["devices"][role]
-        kind = size["type"]
+        try:
+            size = sizing["devices"][role]
+            kind = size["type"]
+            w, l, count = float(size["w"]), float(size["l"]), int(size["units"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise NetlistError(f"the sizing gives no type, w, l and units of device {role} for {cell}") from error
         if kind not in ("nfet", "pfet"):
             raise NetlistError(f"device {role} has unknown type {kind}")
+        if not (w > 0 and l > 0 and count >= 1):
+            raise NetlistError(f"device {role} has w {w:g}, l {l:g} and {count} units; each must be positive")
         for unit in range(units(cell, role, size)):
             found.append(Device(f"{name}_{unit}", name, kind, drain, gate, source, bulk, snap(size["w"]), snap(size["l"])))
     return found
@@ -98,6 +104,8 @@ def devices(cell, sizing):
 
 def subckt(cell, sizing, broken=False):
     """The cell's subcircuit; broken cuts the gate of M4 from X for a loop-gain run, with X and XG as ports."""
+    if cell not in PORTS:
+        raise NetlistError(f"unknown cell {cell}")
     name, ports = (f"{cell}_loop", PORTS[cell] + ["X", "XG"]) if broken else (cell, PORTS[cell])
     lines = [f".subckt {name} {' '.join(ports)}"]
     for device in devices(cell, sizing):

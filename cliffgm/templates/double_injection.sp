@@ -12,10 +12,9 @@ let mag = abs(t)
 let phase = 180 / pi * cph(t)
 let gain0 = mag[0]
 let real0 = real(t[0])
-let phase0 = phase[0]
 meas ac ugf when mag = 1 fall = 1
 meas ac phase_ugf find phase at = ugf
-let pm = 180 + phase_ugf - phase0
+let pm = 180 + phase_ugf
 echo "dc_gain = $&gain0"
 echo "dc_real = $&real0"
 echo "phase_margin = $&pm"

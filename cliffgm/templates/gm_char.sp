@@ -18,7 +18,7 @@ xdut {{ ports }} {{ cell }}
 .control
 op
 {% for device, model in gds %}
-echo "{{ device }}.gds = $&@m.xdut.x{{ device }}.m{{ model }}[gds]"
+echo "{{ device }}.gds = $&@m.xdut.{{ device }}.m{{ model }}[gds]"
 {% endfor %}
 
 * differential input of 1 V, outputs held at vcm

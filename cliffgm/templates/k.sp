@@ -1,9 +1,9 @@
-* K of one input transistor at its bias
+* K of one input transistor, drawn as its parallel units, at its bias
 {{ header }}
 vg g 0 {{ vcm }}
 vd d 0 {{ vcm }}
 is s 0 {{ i0 }}
-xm d g s 0 {{ model }} w={{ w }} l={{ l }} nf=1
+xm d g s 0 {{ model }} w={{ w }} l={{ l }} nf=1 m={{ units }}
 .control
 op
 let gm = @m.xm.msky130_fd_pr__nfet_01v8[gm]

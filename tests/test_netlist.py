@@ -1,0 +1,206 @@
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from cliffgm import kit, netlist, sizing, spice
+from cliffgm.netlist import NetlistError
+
+CASES = Path(__file__).parent / "cases"
+SIZINGS = ["sizing_provisional.json", "sizing_long.json"]
+CELLS = list(netlist.PORTS)
+# the cells of our own, as a bench or a loop run instantiates them
+OWN = set(netlist.PORTS) | {f"{cell}_loop" for cell in netlist.PORTS}
+# 1 I0 in M3 and 2 I0 in each output pair, all sunk by M4
+I0_PER_CELL = {"gmcell_1out": 3, "gmcell_2out": 5}
+
+
+def load(name):
+    return netlist.load_sizing(CASES / name)
+
+
+def header(text):
+    words = text.splitlines()[0].split()
+    assert words[0] == ".subckt"
+    return words[1], words[2:]
+
+
+def instances(text):
+    """The X lines of a netlist as (name, nets, model, parameters)."""
+    found = []
+    for line in text.splitlines():
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        nets = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        found.append((words[0], nets[:-1], nets[-1], parameters))
+    return found
+
+
+def groups(text, group):
+    return [entry for entry in instances(text) if entry[0].startswith(f"X{group}_")]
+
+
+def on_grid(value):
+    return abs(value / netlist.GRID - round(value / netlist.GRID)) < 1e-6
+
+
+@pytest.mark.parametrize("name", SIZINGS)
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("broken", [False, True])
+def test_no_multiplier_in_a_subcircuit(cell, name, broken):
+    text = netlist.subckt(cell, load(name), broken=broken)
+    found = instances(text)
+    assert found
+    # the cell is flat: every instance is a kit transistor, and units are drawn one by one, never as m=
+    assert {model for _, _, model, _ in found} <= {kit.NFET, kit.PFET}
+    assert [entry for entry in found if "m" in entry[3]] == []
+    assert " m=" not in text.lower()
+    expected = sum(netlist.units(cell, role, load(name)["devices"][role])
+                   for _, role, *_ in netlist.logical(cell, load(name)))
+    assert len(found) == expected
+
+
+def _deck(monkeypatch, run, cell, sizing_):
+    decks = []
+
+    def fake(deck, folder, wanted=(), name="run"):
+        decks.append(deck)
+        return {"dc_real": 1.0, "dc_gain": 1.0, "ugf": 1.0, "phase_margin": 90.0}
+
+    monkeypatch.setattr(spice, "run", fake)
+    try:
+        run(cell, sizing_)
+    except sizing.SizingError:
+        pass
+    return decks[0]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_multiplier_on_our_own_cells_in_the_benches(monkeypatch, tmp_path, cell):
+    tt = kit.corner("tt")
+    sized = load(SIZINGS[0])
+    benches = [
+        _deck(monkeypatch, lambda c, s: sizing.operating_point(c, s, tt, 3.2e-6, tmp_path), cell, sized),
+        _deck(monkeypatch, lambda c, s: sizing.loop_gain(c, s, tt, 3.2e-6, tmp_path), cell, sized),
+    ]
+    for deck in benches:
+        found = instances(deck)
+        own = [entry for entry in found if entry[2] in OWN]
+        assert len(own) == 1
+        assert "m" not in own[0][3]
+        # only the kit reference transistor of the bench carries a multiplier
+        assert [entry[0] for entry in found if "m" in entry[3]] == ["xref"]
+        assert [entry[2] for entry in found if "m" in entry[3]] == [kit.PFET]
+
+
+def test_units_of_the_tail():
+    size = {"units": 1}
+    assert netlist.units("gmcell_1out", "tail", size) == 3
+    assert netlist.units("gmcell_2out", "tail", size) == 5
+    assert netlist.units("gmcell_2out", "tail", {"units": 2}) == 10
+    for role in ("in", "src", "fixed", "trim", "comp"):
+        assert netlist.units("gmcell_2out", role, {"units": 4}) == 4
+
+
+@pytest.mark.parametrize("name", SIZINGS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_tail_units_in_the_subcircuit(cell, name):
+    sized = load(name)
+    tail = sized["devices"]["tail"]
+    for units in (1, tail["units"]):
+        changed = copy.deepcopy(sized)
+        changed["devices"]["tail"]["units"] = units
+        m4 = groups(netlist.subckt(cell, changed), "M4")
+        assert len(m4) == I0_PER_CELL[cell] * units
+        assert {tuple(nets) for _, nets, _, _ in m4} == {("VS", "X", "VSS", "VSS")}
+        assert {parameters["w"] for *_, parameters in m4} == {f"{tail['w']:g}"}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_port_order(cell):
+    text = netlist.subckt(cell, load(SIZINGS[0]))
+    assert header(text) == (cell, netlist.PORTS[cell])
+    assert text.splitlines()[-1] == f".ends {cell}"
+
+
+@pytest.mark.parametrize("name", SIZINGS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_broken_loop(cell, name):
+    sized = load(name)
+    whole = netlist.subckt(cell, sized)
+    broken = netlist.subckt(cell, sized, broken=True)
+    assert header(broken) == (f"{cell}_loop", netlist.PORTS[cell] + ["X", "XG"])
+    assert broken.splitlines()[-1] == f".ends {cell}_loop"
+
+    m4 = groups(broken, "M4")
+    assert m4 and {tuple(nets) for _, nets, _, _ in m4} == {("VS", "XG", "VSS", "VSS")}
+    others = [entry for entry in instances(broken) if not entry[0].startswith("XM4_")]
+    assert [entry[0] for entry in others if "XG" in entry[1]] == []
+    # X still holds the drains of M3 and MS (and the gate of MC where there is one)
+    assert {entry[0].split("_")[0] for entry in others if "X" in entry[1]} == \
+        {"XM3", "XMS"} | ({"XMC"} if "comp" in sized["devices"] else set())
+    # apart from the cut, the two netlists are the same
+    assert [entry for entry in instances(whole) if not entry[0].startswith("XM4_")] == others
+    assert "XG" not in whole.split()
+    assert {tuple(nets) for _, nets, _, _ in groups(whole, "M4")} == {("VS", "X", "VSS", "VSS")}
+
+
+def test_sizes_snapped_to_the_grid():
+    sized = copy.deepcopy(load(SIZINGS[0]))
+    sized["devices"]["in"].update(w=1.7549, l=5.0031)
+    sized["devices"]["tail"].update(w=2.0051, l=1.996)
+    sized["devices"]["trim"].update(w=0.50499)
+    for cell in CELLS:
+        text = netlist.subckt(cell, sized)
+        for _, _, _, parameters in instances(text):
+            assert on_grid(float(parameters["w"])) and on_grid(float(parameters["l"]))
+        m1 = groups(text, "M1" if cell == "gmcell_1out" else "M1A")
+        assert {(p["w"], p["l"]) for *_, p in m1} == {("1.75", "5")}
+        assert {(p["w"], p["l"]) for *_, p in groups(text, "M4")} == {("2.01", "2")}
+        assert {p["w"] for *_, p in groups(text, "MT1P")} == {"0.5"}
+    assert netlist.snap(1.234) == 1.23 and netlist.snap(1.236) == 1.24 and netlist.snap(3.0) == 3.0
+
+
+@pytest.mark.parametrize("role", ["in", "tail", "src", "fixed", "trim"])
+def test_missing_device_fails(tmp_path, role):
+    sized = copy.deepcopy(load(SIZINGS[0]))
+    del sized["devices"][role]
+    for cell in CELLS:
+        with pytest.raises(NetlistError, match=role):
+            netlist.subckt(cell, sized)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sized))
+    with pytest.raises(NetlistError, match=f"no {role} device"):
+        netlist.load_sizing(path)
+
+
+def test_unknown_type_fails():
+    sized = copy.deepcopy(load(SIZINGS[0]))
+    sized["devices"]["src"]["type"] = "pnp"
+    with pytest.raises(NetlistError, match="unknown type"):
+        netlist.subckt("gmcell_1out", sized)
+
+
+@pytest.mark.parametrize("role, field, value", [
+    ("in", "w", -1.75),
+    ("tail", "w", -2.0),
+    ("in", "w", 0.0),
+    ("src", "l", -2.0),
+    ("tail", "units", 0),
+    ("in", "w", "wide"),
+])
+def test_garbled_size_fails(role, field, value):
+    sized = copy.deepcopy(load(SIZINGS[0]))
+    sized["devices"][role][field] = value
+    with pytest.raises(NetlistError):
+        netlist.subckt("gmcell_1out", sized)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(NetlistError, match="unknown cell"):
+        netlist.devices("gmcell_3out", load(SIZINGS[0]))
+    with pytest.raises(NetlistError, match="unknown cell"):
+        netlist.subckt("gmcell_3out", load(SIZINGS[0]))

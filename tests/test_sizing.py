@@ -1,0 +1,364 @@
+import cmath
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from cliffgm import kit, netlist, sizing, spice
+from cliffgm.sizing import SizingError
+
+CASES = Path(__file__).parent / "cases"
+SIZINGS = ["sizing_provisional.json", "sizing_long.json"]
+I0 = 3.2e-6
+# the real runner and renderer, for tests that also patch them
+RUN = spice.run
+RENDER = spice.render
+LOOP_FIGURES = ("phase_margin", "ugf", "dc_gain", "dc_real")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def load(name):
+    return netlist.load_sizing(CASES / name)
+
+
+def tt():
+    return kit.corner("tt")
+
+
+def crossing(gain, low=1.0, high=1e12):
+    """The frequency where |gain| falls through 1, by bisection in log frequency."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+# 1. the double-injection bench on a loop of known gain
+
+def toy_parameters(text):
+    line = next(line for line in text.splitlines() if line.startswith(".param"))
+    values = {}
+    for name, number, suffix in re.findall(r"(\w+)=([\d.]+)([a-z]*)", line.lower()):
+        values[name] = float(number) * SUFFIX.get(suffix, 1.0)
+    return values
+
+
+def toy_gain(p):
+    """Return ratio of tests/cases/toy_loop.sp. The forward node only controls g1 and carries r3 c3; closing
+    the loop joins it to the back node, so g2 drives r2 c2 in parallel with r3 c3:
+    T(s) = gm1 Z1 gm2 (Z2 || Z3), Z1 = r1 || c1, Z2 || Z3 = (r2 || r3) || (c2 + c3)."""
+    r23 = p["r2"] * p["r3"] / (p["r2"] + p["r3"])
+
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        return p["gm1"] * p["r1"] / (1 + s * p["r1"] * p["c1"]) * p["gm2"] * r23 / (1 + s * r23 * (p["c2"] + p["c3"]))
+    return gain
+
+
+@pytest.fixture(scope="module")
+def loop_settings(tmp_path_factory):
+    """The template, injection nodes and sweep that sizing.loop_gain uses, caught without running ngspice."""
+    calls = []
+
+    def render(template, **values):
+        text = RENDER(template, **values)
+        calls.append((template, values, text))
+        return text
+
+    def run(deck, folder, wanted=(), name="run"):
+        return {"phase_margin": 90.0, "ugf": 1e6, "dc_gain": 10.0, "dc_real": 10.0}
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(spice, "render", render)
+        patch.setattr(spice, "run", run)
+        sizing.loop_gain("gmcell_1out", load(SIZINGS[0]), tt(), I0, tmp_path_factory.mktemp("settings"))
+    assert len(calls) == 1
+    template, values, deck = calls[0]
+    assert template == "loop.sp"
+    assert (values["forward"], values["back"]) == ("xg", "x")
+    # the loop bench is the cell bench with double_injection.sp at its end
+    injection = RENDER("double_injection.sp", forward="xg", back="x", fstart=values["fstart"], fstop=values["fstop"])
+    assert deck.endswith(injection)
+    return values
+
+
+@pytest.fixture(scope="module")
+def toy(loop_settings, tmp_path_factory):
+    text = (CASES / "toy_loop.sp").read_text()
+    sweep = dict(forward="forward", back="back", fstart=loop_settings["fstart"], fstop=loop_settings["fstop"])
+    folder = tmp_path_factory.mktemp("toy")
+    figures = RUN(RENDER(text, **sweep), folder / "negative", wanted=LOOP_FIGURES)
+    # g1 turned round: the same loop with positive feedback
+    flipped = text.replace("g1 0 n1 forward 0", "g1 n1 0 forward 0")
+    assert flipped != text
+    positive = RUN(RENDER(flipped, **sweep), folder / "positive", wanted=LOOP_FIGURES)
+    return toy_parameters(text), loop_settings["fstart"], figures, positive
+
+
+def test_double_injection_on_the_toy_loop(toy):
+    parameters, fstart, figures, _ = toy
+    gain = toy_gain(parameters)
+    ugf = crossing(gain)
+    margin = 180 + math.degrees(cmath.phase(gain(ugf)))
+    assert ugf == pytest.approx(40.85e6, rel=1e-3) and margin == pytest.approx(9.08, abs=0.01)
+
+    assert figures["dc_gain"] == pytest.approx(abs(gain(0)), rel=1e-3)
+    assert figures["dc_real"] == pytest.approx(abs(gain(0)), rel=1e-3)
+    assert figures["ugf"] == pytest.approx(ugf, rel=0.01)
+    assert figures["phase_margin"] == pytest.approx(margin, abs=0.5)
+
+
+def test_double_injection_sees_the_sign_of_the_loop(toy):
+    _, _, negative, positive = toy
+    # dc_real carries the sign; loop_gain refuses a loop whose dc_real is not positive
+    assert positive["dc_real"] == pytest.approx(-negative["dc_real"], rel=1e-3)
+    assert positive["ugf"] == pytest.approx(negative["ugf"], rel=1e-3)
+
+
+def test_toy_phase_margin_is_counted_from_dc(toy):
+    parameters, _, figures, _ = toy
+    gain = toy_gain(parameters)
+    margin = 180 + math.degrees(cmath.phase(gain(crossing(gain))))
+    assert figures["phase_margin"] == pytest.approx(margin, abs=0.05)
+
+
+# 2. K from gm^2 / (4 ID) against K from the slope of sqrt(ID)
+
+def test_k_two_ways(tmp_path):
+    device = load("sizing_provisional.json")["devices"]["in"]
+    figures = sizing.k_at(tt(), device["w"], device["l"], I0, 1.225, tmp_path / "k", units=device["units"])
+    slope = sizing.k_slope(tt(), device["w"], device["l"], I0, 1.225, figures["vs"], tmp_path / "slope",
+                           units=device["units"])
+    assert figures["id"] == pytest.approx(I0, rel=1e-3)
+    assert figures["k"] == pytest.approx(figures["gm"] ** 2 / (4 * figures["id"]), rel=1e-4)
+    assert slope == pytest.approx(figures["k"], rel=0.02)
+    # the input transistor of the case was sized for the target gm at I0
+    assert figures["gm"] == pytest.approx(sizing.GM, rel=0.05)
+
+
+def test_k_not_positive(monkeypatch, tmp_path):
+    figures = {"k": 0.0, "gm": 0.0, "id": 0.0, "vs": 0.0}
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": figures)
+    with pytest.raises(SizingError, match="K is not positive at tt"):
+        sizing.k_at(tt(), 3.5, 5.0, I0, 1.225, tmp_path)
+
+
+# 3. worst
+
+def test_worst_picks_the_least_in_either_order():
+    low, high = {"name": "low", "margin": 0.05}, {"name": "high", "margin": 0.2}
+    assert sizing.worst([low, high], "margin") is low
+    assert sizing.worst([high, low], "margin") is low
+    assert sizing.worst([high, {"name": "negative", "margin": -0.1}, low], "margin")["name"] == "negative"
+
+
+def test_worst_tie_keeps_the_first():
+    first, second = {"name": "first", "margin": 0.1}, {"name": "second", "margin": 0.1}
+    assert sizing.worst([first, second], "margin") is first
+    assert sizing.worst([second, first], "margin") is second
+
+
+def test_worst_of_nothing():
+    with pytest.raises(SizingError, match="no rows"):
+        sizing.worst([], "margin")
+
+
+# 4. check, on synthetic rows
+
+def row(cell="gmcell_1out", corner="tt", margin=0.2, device="M3", phase_margin=75.0):
+    return {"cell": cell, "corner": corner, "i0": I0, "margin": margin, "device": device,
+            "phase_margin": phase_margin, "ugf": 1e7, "loop_dc_gain": 100.0, "x": 0.7, "vs": 0.4, "idd": 1.5e-5}
+
+
+def result(*worst, k=80e-6, k_slope=80e-6):
+    others = dict(margin=0.3, phase_margin=80.0)
+    return {"checks": [row(**others), row(cell="gmcell_2out", corner="ss_hot", **others), *worst,
+                       row(corner="fs_hot", **others)],
+            "corners": {"tt": {"i0": I0, "k": k}}, "k_slope_tt": k_slope}
+
+
+@pytest.mark.parametrize("k, k_slope, fails", [
+    (80e-6, 80e-6 * 1.019, False),
+    (80e-6, 80e-6 * 1.021, True),
+    (80e-6 * 1.021, 80e-6, True),
+    (80e-6, 80e-6 * 0.981, False),
+    (80e-6, 40e-6, True),
+])
+def test_check_holds_the_two_k_figures_together(k, k_slope, fails):
+    checked = result(row(), k=k, k_slope=k_slope)
+    if fails:
+        with pytest.raises(SizingError, match="from the slope of sqrt"):
+            sizing.check(checked)
+    else:
+        sizing.check(checked)
+
+
+@pytest.mark.parametrize("margin, phase_margin, failures", [
+    (0.0499, 75.0, ["VDS margin"]),
+    (0.0501, 75.0, []),
+    (0.2, 59.9, ["loop phase margin 59.9 degrees"]),
+    (0.2, 60.1, []),
+    (0.0499, 59.9, ["VDS margin", "loop phase margin 59.9 degrees"]),
+    (0.0501, 60.1, []),
+])
+def test_check_limits(margin, phase_margin, failures):
+    worst = row(cell="gmcell_2out", corner="ff_cold", margin=margin, device="MT2N", phase_margin=phase_margin)
+    checked = result(worst)
+    if not failures:
+        assert sizing.check(checked) == (worst, worst)
+        return
+    with pytest.raises(SizingError) as error:
+        sizing.check(checked)
+    message = str(error.value)
+    assert len(message.split("; ")) == len(failures)
+    for part, failure in zip(message.split("; "), failures):
+        assert part.startswith(failure)
+        assert "gmcell_2out" in part and "ff_cold" in part
+    if margin < sizing.VDS_MARGIN:
+        assert "MT2N" in message
+
+
+def test_check_reports_the_failing_margin_as_failing():
+    with pytest.raises(SizingError) as error:
+        sizing.check(result(row(margin=0.0499)))
+    assert "49.9 mV" in str(error.value)
+
+
+# 5. iterations that never settle
+
+def test_i0_never_settles(monkeypatch, tmp_path):
+    calls = []
+
+    def k_at(corner, w, l, i0, vcm, folder, units=1):
+        calls.append(i0)
+        return {"k": 1e-4 if len(calls) % 2 else 5e-5}
+
+    monkeypatch.setattr(sizing, "k_at", k_at)
+    with pytest.raises(SizingError, match=f"I0 at tt did not settle in {sizing.ITERATIONS} iterations"):
+        sizing.i0_at(tt(), 3.5, 5.0, 1.1, tmp_path)
+    assert len(calls) == sizing.ITERATIONS
+
+
+def test_input_width_never_settles(monkeypatch, tmp_path):
+    calls = []
+    target = sizing.GM ** 2 / (4 * sizing.I0_TYPICAL)
+
+    def k_at(corner, w, l, i0, vcm, folder, units=1):
+        calls.append(w)
+        return {"k": 2 * target}
+
+    monkeypatch.setattr(sizing, "k_at", k_at)
+    with pytest.raises(SizingError, match=f"input width did not settle in {sizing.ITERATIONS} iterations"):
+        sizing.input_width(tt(), 5.0, 1.1, 2, tmp_path)
+    assert len(calls) == sizing.ITERATIONS
+
+
+def test_i0_and_width_settle(monkeypatch, tmp_path):
+    calls = []
+
+    def k_at(corner, w, l, i0, vcm, folder, units=1):
+        calls.append((w * units, i0))
+        return {"k": 1e-5 * w * units}
+
+    monkeypatch.setattr(sizing, "k_at", k_at)
+    i0, k = sizing.i0_at(tt(), 10.0, 5.0, 1.1, tmp_path)
+    assert (i0, k) == (pytest.approx(sizing.GM ** 2 / 4e-4), 1e-4) and len(calls) == 2
+    calls.clear()
+    # K = 1e-5 W reaches GM^2 / (4 I0) = 80 uA/V2 at W = 8, split into 3 units of 2.67
+    assert sizing.input_width(tt(), 5.0, 1.1, 3, tmp_path) == pytest.approx(8.01)
+    assert [w for w, _ in calls] == [pytest.approx(4.0), pytest.approx(8.0)]
+
+
+# 6. missing figures and the sign of the loop
+
+def op_figures(cell, sized):
+    figures = {"x": 0.7, "vs": 0.4, "idd": 1.5e-5}
+    for name, role, *_ in netlist.logical(cell, sized):
+        sign = -1 if sized["devices"][role]["type"] == "pfet" else 1
+        values = {"vds": 0.5 * sign, "vdsat": 0.2 * sign, "id": 1.6e-6 * sign, "gm": 1.5e-5, "gmbs": 3e-6,
+                  "gds": 1e-7, "cgg": 2e-14, "cdd": 1e-16}
+        figures.update({f"{name.lower()}.{key}": value for key, value in values.items()})
+    return figures
+
+
+@pytest.mark.parametrize("cell", sizing.CELLS)
+def test_operating_point_margins(monkeypatch, tmp_path, cell):
+    sized = load(SIZINGS[0])
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": op_figures(cell, sized))
+    _, margins = sizing.operating_point(cell, sized, tt(), I0, tmp_path)
+    assert list(margins) == [name for name, *_ in netlist.logical(cell, sized)]
+    assert margins == {name: pytest.approx(0.3) for name in margins}
+
+
+@pytest.mark.parametrize("cell, device", [("gmcell_1out", "M4"), ("gmcell_2out", "MT2N"), ("gmcell_2out", "M1B")])
+def test_missing_probe_figure(monkeypatch, tmp_path, cell, device):
+    sized = load(SIZINGS[0])
+    figures = op_figures(cell, sized)
+    del figures[f"{device.lower()}.vds"]
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": dict(figures))
+    with pytest.raises(SizingError, match=f"no operating point of {device} at tt"):
+        sizing.operating_point(cell, sized, tt(), I0, tmp_path)
+
+
+@pytest.mark.parametrize("real, fails", [(-250.0, True), (0.0, True), (1e-9, False), (250.0, False)])
+def test_loop_sign(monkeypatch, tmp_path, real, fails):
+    decks = []
+
+    def run(deck, folder, wanted=(), name="run"):
+        decks.append(deck)
+        return {"phase_margin": 70.0, "ugf": 1e7, "dc_gain": abs(real), "dc_real": real}
+
+    monkeypatch.setattr(spice, "run", run)
+    if fails:
+        with pytest.raises(SizingError, match="M3-M4 loop of gmcell_2out is positive feedback at tt"):
+            sizing.loop_gain("gmcell_2out", load(SIZINGS[0]), tt(), I0, tmp_path)
+    else:
+        assert sizing.loop_gain("gmcell_2out", load(SIZINGS[0]), tt(), I0, tmp_path)["dc_real"] == real
+    assert ".subckt gmcell_2out_loop " in decks[0] and " x xg gmcell_2out_loop\n" in decks[0]
+
+
+# 7. the UGF of the M3-M4 loop by hand
+
+@pytest.mark.parametrize("name", SIZINGS)
+@pytest.mark.parametrize("cell", sizing.CELLS)
+def test_hand_ugf_of_the_m3_m4_loop(tmp_path, cell, name):
+    """Cut at the gate of M4, a test voltage v there makes M4 sink gm4 v from VS. VS moves by -gm4 v / Gvs,
+    where Gvs sums gm + gmbs + gds of every source at VS (M1, M2 and M3, whose gates are held) and gds of M4.
+    M3, gate held and body at VSS, then draws (gm3 + gmbs3) gm4 v / Gvs from X, which carries Cx: the drains
+    of M3 and MS and the gates of M4 (and MC). So T(s) = (gm3 + gmbs3) gm4 / ((Gvs + s Cvs) (Gx + s Cx)) and,
+    above the pole of X, with the pole of VS ignored, UGF = (gm3 + gmbs3) gm4 / (2 pi Gvs Cx).
+    The ignored pole only lowers the crossing, so the bench reads below this, within 35 %."""
+    sized = load(name)
+    figures, _ = sizing.operating_point(cell, sized, tt(), I0, tmp_path / "op")
+    loop = sizing.loop_gain(cell, sized, tt(), I0, tmp_path / "loop")
+    rows = netlist.logical(cell, sized)
+    roles = {device: role for device, role, *_ in rows}
+
+    def total(device, figure):
+        role = roles[device]
+        return figures[f"{device.lower()}.{figure}"] * netlist.units(cell, role, sized["devices"][role])
+
+    sources = [device for device, _, _, _, source, _ in rows if source == "VS"]
+    drains = {"VS": [], "X": []}
+    for device, _, drain, _, _, _ in rows:
+        drains.setdefault(drain, []).append(device)
+    gates = [device for device, _, _, gate, _, _ in rows if gate == "X"]
+    assert sorted(sources) == sorted(device for device, role in roles.items() if role == "in")
+    assert drains["VS"] == ["M4"] and drains["X"] == ["M3", "MS"]
+    assert gates == ["M4"] + (["MC"] if "comp" in sized["devices"] else [])
+    # the figures are of unit 0; the totals must keep the currents: M3 carries I0, M4 sinks them all
+    assert total("M3", "id") == pytest.approx(I0, rel=0.02)
+    assert total("M4", "id") == pytest.approx(sum(total(device, "id") for device in sources), rel=0.01)
+
+    gvs = sum(total(device, "gm") + total(device, "gmbs") + total(device, "gds") for device in sources)
+    gvs += total("M4", "gds")
+    cx = sum(total(device, "cdd") for device in drains["X"]) + sum(total(device, "cgg") for device in gates)
+    hand = (total("M3", "gm") + total("M3", "gmbs")) * total("M4", "gm") / (2 * math.pi * gvs * cx)
+    print(f"{name} {cell}: loop UGF {loop['ugf'] / 1e6:.2f} MHz, hand {hand / 1e6:.2f} MHz")
+    assert loop["dc_real"] > 0
+    assert loop["ugf"] == pytest.approx(hand, rel=0.35)
+    assert loop["ugf"] < 1.02 * hand
