@@ -490,7 +490,7 @@ def build(sizing, out, cells=None, netlist_dir=None, magic=True):
     """Netlists, Magic scripts, views and guard records of the transconductor cells; returns the plans."""
     if not isinstance(sizing, dict):
         sizing = netlist.load_sizing(sizing)
-    cells = list(cells or netlist.PORTS)
+    cells = list(cells or netlist.cells(sizing))
     for cell in cells:
         if cell not in netlist.PORTS:
             raise LayoutError(f"unknown cell {cell}")

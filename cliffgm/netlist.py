@@ -7,7 +7,25 @@ from cliffgm.kit import NFET, PFET
 PORTS = {
     "gmcell_1out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "CM1", "VBP", "VDD", "VSS"],
     "gmcell_2out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "OUT2P", "OUT2N", "CM1", "CM2", "VBP", "VDD", "VSS"],
+    "nicdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
+    "actdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
+    "routpair": ["VL", "VR", "VB", "CM1", "CM2", "VBP", "ITNIC", "ITACT", "VBNIC", "VBACT", "OUTA1P", "OUTA1N",
+                 "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
 }
+FIXTURES = {
+    "routpair": [("XA", "gmcell_2out", ["VL", "VR", "VB", "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "CM1", "CM2", "VBP",
+                                        "VDD", "VSS"]),
+                 ("XNIC", "nicdiv", ["OUTA1P", "OUTA1N", "VBNIC", "ITNIC", "VDD", "VSS"]),
+                 ("XB", "gmcell_2out", ["VL", "VR", "VB", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "CM1", "CM2", "VBP",
+                                        "VDD", "VSS"]),
+                 ("XACT", "actdiv", ["OUTB1P", "OUTB1N", "VBACT", "ITACT", "VDD", "VSS"])],
+}
+TRANSCONDUCTORS = ("gmcell_1out", "gmcell_2out")
+DIVIDERS = ("nicdiv", "actdiv")
+ROLES = {cell: ("in", "tail", "src", "fixed", "trim") for cell in TRANSCONDUCTORS}
+ROLES.update({cell: ("div", "dtail", "dfeed") for cell in DIVIDERS})
+ROLES.update({cell: tuple(dict.fromkeys(role for _, child, _ in FIXTURES[cell] for role in ROLES[child]))
+              for cell in FIXTURES})
 GRID = 0.01
 
 
@@ -43,20 +61,49 @@ def load_sizing(path):
         raise NetlistError(f"no sizing file {path}") from error
     except json.JSONDecodeError as error:
         raise NetlistError(f"{path} is not JSON: {error}") from error
-    for role in ("in", "tail", "src", "fixed", "trim"):
+    for role in ROLES["gmcell_1out"]:
         if role not in sizing.get("devices", {}):
             raise NetlistError(f"{path} sizes no {role} device")
     return sizing
+
+
+def cells(sizing):
+    """The cells that a sizing covers: the transconductors, and the dividers once they are sized."""
+    found = sizing.get("devices", {})
+    return [cell for cell in PORTS if all(role in found for role in ROLES[cell])]
 
 
 def _pairs(cell):
     return [1] if cell == "gmcell_1out" else [1, 2]
 
 
+def _divider(cell):
+    """Pair A compares VL with VB and pair B VR with VB; the NIC crosses the input-side drains, actdiv ties them to VDD.
+
+    The replica pair MR copies pair A at balance, so the tail MTR that feeds the PMOS diode MPD works at the VDS of
+    the tails MTA and MTB.
+    """
+    drain_a, drain_b = ("VR", "VL") if cell == "nicdiv" else ("VDD", "VDD")
+    return [("MA1", "div", drain_a, "VL", "SA", "VSS"),
+            ("MA2", "div", "VB", "VB", "SA", "VSS"),
+            ("MB1", "div", drain_b, "VR", "SB", "VSS"),
+            ("MB2", "div", "VB", "VB", "SB", "VSS"),
+            ("MR1", "div", "GP", "VB", "SR", "VSS"),
+            ("MR2", "div", "GP", "VB", "SR", "VSS"),
+            ("MTA", "dtail", "SA", "IT", "VSS", "VSS"),
+            ("MTB", "dtail", "SB", "IT", "VSS", "VSS"),
+            ("MTR", "dtail", "SR", "IT", "VSS", "VSS"),
+            ("MTD", "dtail", "IT", "IT", "VSS", "VSS"),
+            ("MPF", "dfeed", "VB", "GP", "VDD", "VDD"),
+            ("MPD", "dfeed", "GP", "GP", "VDD", "VDD")]
+
+
 def logical(cell, sizing):
     """The transistors of a cell as the sizer sees them: (name, role, drain, gate, source, bulk)."""
     if cell not in PORTS:
         raise NetlistError(f"unknown cell {cell}")
+    if cell in DIVIDERS:
+        return _divider(cell)
     pairs = _pairs(cell)
     rows = []
     for pair in pairs:
@@ -78,6 +125,8 @@ def logical(cell, sizing):
 def units(cell, role, size):
     """Repeated units of a device. M4 sinks every I0 of the cell, so its count is the number of I0 times its units."""
     count = int(size["units"])
+    if role == "div" and (count < 2 or count % 2):
+        raise NetlistError(f"a divider transistor needs an even number of units, at least two, not {count}")
     if role == "tail":
         count *= 1 + 2 * len(_pairs(cell))
     return count
@@ -102,10 +151,27 @@ def devices(cell, sizing):
     return found
 
 
+def instances(cell):
+    """The subcircuit instances of a fixture: (name, cell, nets in port order)."""
+    if cell not in FIXTURES:
+        raise NetlistError(f"{cell} is no fixture")
+    for name, child, nets in FIXTURES[cell]:
+        if len(nets) != len(PORTS[child]):
+            raise NetlistError(f"{name} of {cell} connects {len(nets)} nets to the {len(PORTS[child])} ports of {child}")
+    return FIXTURES[cell]
+
+
 def subckt(cell, sizing, broken=False):
     """The cell's subcircuit; broken cuts the gate of M4 from X for a loop-gain run, with X and XG as ports."""
     if cell not in PORTS:
         raise NetlistError(f"unknown cell {cell}")
+    if cell in FIXTURES:
+        children = dict.fromkeys(child for _, child, _ in instances(cell))
+        lines = [subckt(child, sizing).rstrip("\n") for child in children]
+        lines.append(f".subckt {cell} {' '.join(PORTS[cell])}")
+        lines += [f"{name} {' '.join(nets)} {child}" for name, child, nets in instances(cell)]
+        lines.append(f".ends {cell}")
+        return "\n".join(lines) + "\n"
     name, ports = (f"{cell}_loop", PORTS[cell] + ["X", "XG"]) if broken else (cell, PORTS[cell])
     lines = [f".subckt {name} {' '.join(ports)}"]
     for device in devices(cell, sizing):
@@ -116,11 +182,11 @@ def subckt(cell, sizing, broken=False):
     return "\n".join(lines) + "\n"
 
 
-def write(sizing, folder, cells=tuple(PORTS)):
+def write(sizing, folder, names=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for cell in cells:
+    for cell in names or cells(sizing):
         path = folder / f"{cell}.spice"
         path.write_text(f"* {cell}, written by cliffgm.netlist from the sizing\n" + subckt(cell, sizing))
         paths.append(path)

@@ -8,7 +8,7 @@ from cliffgm import layout, netlist
 
 CASES = Path(__file__).parent / "cases"
 SIZINGS = ["sizing_provisional.json", "sizing_long.json"]
-CELLS = list(netlist.PORTS)
+CELLS = list(netlist.TRANSCONDUCTORS)
 
 
 def sizing(name):

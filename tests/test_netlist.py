@@ -9,7 +9,7 @@ from cliffgm.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
 SIZINGS = ["sizing_provisional.json", "sizing_long.json"]
-CELLS = list(netlist.PORTS)
+CELLS = list(netlist.TRANSCONDUCTORS)
 # the cells of our own, as a bench or a loop run instantiates them
 OWN = set(netlist.PORTS) | {f"{cell}_loop" for cell in netlist.PORTS}
 # 1 I0 in M3 and 2 I0 in each output pair, all sunk by M4
