@@ -2,7 +2,7 @@ PYTHON ?= python3
 SPEC ?= specs/lpf3.yaml
 JOBS ?= 7
 
-.PHONY: all build views unit signoff test clean
+.PHONY: all build views unit rings signoff test clean
 
 all: build
 
@@ -10,8 +10,8 @@ build:
 	$(PYTHON) -m cliffgm build $(SPEC) --jobs $(JOBS)
 
 views: build
-	for cell in gmcell_1out gmcell_2out; do mkdir -p views/$$cell; \
-	    cp build/netlist/$$cell.spice build/layout/$$cell.lef views/$$cell/; done
+	for cell in gmcell_1out gmcell_2out nicdiv actdiv; do mkdir -p views/$$cell; \
+	    cp build/netlist/$$cell.spice build/layout/$$cell.lef views/$$cell/ || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -19,7 +19,10 @@ unit:
 signoff: build
 	signoff run signoff/lpf3.toml
 
-test: build unit
+rings: build
+	$(PYTHON) -m cliffgm.checks.rings $(patsubst %.guard.json,%.gds,$(wildcard build/layout/*.guard.json))
+
+test: build unit rings
 	signoff run signoff/lpf3.toml
 
 clean:

@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from cliffgm import layout, netlist, sizing, spec
+from cliffgm import ROOT, divider, layout, netlist, sizing, spec
 
 
 def build(arguments):
@@ -17,6 +17,12 @@ def build(arguments):
         sizing.write(result, folder)
         print(sizing.report(result))
     sizing.check(result)
+    if "dividers" not in result:
+        result = divider.run(result, folder / "divider", workers=arguments.jobs)
+        sizing.write(result, folder)
+        print(divider.report(result))
+    for line in divider.judge(divider.check(result), divider.pending_keys(ROOT / "signoff" / "pending")):
+        print(line)
     netlist.write(result, out / "netlist")
     layout.build(result, out / "layout", netlist_dir=out / "netlist")
     print(f"built {specification.name} into {out}")
@@ -34,7 +40,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (spec.SpecError, sizing.SizingError, netlist.NetlistError, layout.LayoutError) as error:
+    except (spec.SpecError, sizing.SizingError, divider.DividerError, netlist.NetlistError, layout.LayoutError) as error:
         print(f"cliffgm: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,7 @@ import json
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
@@ -12,6 +12,9 @@ from cliffgm.kit import KitError, pdk_root
 
 ROLES = ("in", "tail", "src", "fixed", "trim")
 OPTIONAL_ROLES = ("comp",)
+DIVIDER_ROLES = ("div", "dtail", "dfeed")
+DIVIDER_GROUPS = {"div": "divider", "dtail": "tails", "dfeed": "feed"}
+INTERDIGITATION = ("MA1", "MB1", "MA2", "MB2", "MR1", "MR2", "MTA", "MTB", "MTR", "MTD", "MPF", "MPD")
 GRID = 0.005
 
 # device generator geometry, from the gate centre, with botc 0
@@ -138,6 +141,7 @@ class Group:
     inner: tuple = None
     outer: tuple = None
     bars: list = field(default_factory=list)
+    matched: bool = False
 
     @property
     def ring(self):
@@ -174,14 +178,17 @@ class Plan:
         return (box[2] - box[0]) * (box[3] - box[1])
 
 
-def check_sizing(sizing):
+def check_sizing(sizing, cell):
     found = sizing.get("devices") if isinstance(sizing, dict) else None
     if not isinstance(found, dict):
         raise LayoutError("the sizing has no devices table")
-    for role in ROLES:
+    roles = netlist.ROLES[cell]
+    for role in roles:
         if role not in found:
             raise LayoutError(f"the sizing has no {role} device")
-    for role in ROLES + tuple(role for role in OPTIONAL_ROLES if role in found):
+    if "in" in roles:
+        roles += tuple(role for role in OPTIONAL_ROLES if role in found)
+    for role in roles:
         size = found[role]
         try:
             width, length, units = float(size["w"]), float(size["l"]), int(size["units"])
@@ -193,7 +200,9 @@ def check_sizing(sizing):
             if abs(drawn(value) - value) > DRAWN_ERROR * value:
                 raise LayoutError(f"device {role} {label} {value} um is drawn as {drawn(value)} um, off by more than "
                                   f"{DRAWN_ERROR:.1%}; size it on a 0.01 um grid")
-    if int(found["in"]["units"]) % 2:
+        if role in DIVIDER_ROLES and (units < 2 or units % 2):
+            raise LayoutError(f"divider device {role} needs an even number of units, at least two, not {units}")
+    if "in" in roles and int(found["in"]["units"]) % 2:
         raise LayoutError("the common-centroid array needs an even number of input units")
 
 
@@ -214,6 +223,12 @@ def _units(cell, sizing):
     return found
 
 
+def dummy(name, sample):
+    """A shorted unit at a row end, tied to the supply of its ring: VSS for an nfet, VDD for a pfet."""
+    supply = "VDD" if sample.kind == "pfet" else "VSS"
+    return Unit(name, "DUMMY", sample.kind, sample.w, sample.l, supply, supply, supply)
+
+
 def _input_rows(by_group, roles):
     """The common-centroid array: every row in mirror order with a dummy at each end, as few rows as fit MAX_ROW."""
     names = [name for name, role in roles if role == "in"]
@@ -228,8 +243,7 @@ def _input_rows(by_group, roles):
     for index in range(count):
         order = centroid_order(names, units // count)
         row = [pending[name].pop(0) for name in order]
-        rows.append([Unit(f"DUMMY_{index}_{side}", "DUMMY", sample.kind, sample.w, sample.l, "VSS", "VSS", "VSS")
-                     for side in (0, 1)])
+        rows.append([dummy(f"DUMMY_{index}_{side}", sample) for side in (0, 1)])
         rows[-1][1:1] = row
     return rows
 
@@ -252,9 +266,30 @@ def _row_width(units):
     return sum(2 * unit.half_width + UNIT_GAP for unit in units) - UNIT_GAP
 
 
-def groups(cell, sizing):
-    """Device groups of a cell from bottom to top: the input array, the tail and the PMOS loads."""
-    check_sizing(sizing)
+def interdigitated_rows(by_group, names, prefix):
+    """One mirror-order sequence of the whole group, cut into as few equal rows as fit MAX_ROW, a dummy at each end.
+
+    Cutting a mirrored sequence into equal rows keeps every device's centroid at the centre of the array. A row
+    holds at least two units even where that is wider than MAX_ROW, so that it stays interdigitated.
+    """
+    counts = {len(by_group[name]) for name in names}
+    if len(counts) != 1:
+        raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in unit count")
+    sequence = centroid_order(names, counts.pop())
+    sample = by_group[names[0]][0]
+    pitch = 2 * sample.half_width + UNIT_GAP
+    total = len(sequence)
+    lengths = [length for length in range(total, 1, -1) if total % length == 0]
+    length = next((length for length in lengths if (length + 2) * pitch - UNIT_GAP <= MAX_ROW), lengths[-1])
+    pending = {name: list(by_group[name]) for name in names}
+    rows = []
+    for index in range(total // length):
+        row = [pending[name].pop(0) for name in sequence[index * length:(index + 1) * length]]
+        rows.append([dummy(f"{prefix}_{index}_0", sample)] + row + [dummy(f"{prefix}_{index}_1", sample)])
+    return rows
+
+
+def _transconductor_groups(cell, sizing):
     roles = [(row[0], row[1]) for row in netlist.logical(cell, sizing)]
     by_group = _units(cell, sizing)
     array = _input_rows(by_group, roles)
@@ -264,6 +299,60 @@ def groups(cell, sizing):
     return [Group("input", "nfet", [Row(units) for units in array]),
             Group("tail", "nfet", [Row(tail)]),
             Group("loads", "pfet", [Row(units) for units in _split(loads, target)])]
+
+
+def _divider_groups(cell, sizing):
+    """One ring a divider role; pair A and pair B alternate unit by unit, and devices not named are placed last."""
+    by_group = _units(cell, sizing)
+    names = {role: [] for role in DIVIDER_GROUPS}
+    for name, role, *_ in netlist.logical(cell, sizing):
+        if role not in names:
+            raise LayoutError(f"device {name} of {cell} has role {role}, which no divider group holds")
+        names[role].append(name)
+    found = []
+    for role, group in DIVIDER_GROUPS.items():
+        order = sorted(names[role], key=lambda name: INTERDIGITATION.index(name) if name in INTERDIGITATION
+                       else len(INTERDIGITATION))
+        kinds = {by_group[name][0].kind for name in order}
+        if len(kinds) != 1:
+            raise LayoutError(f"group {group} of {cell} holds {' and '.join(sorted(kinds)) or 'no devices'}")
+        rows = interdigitated_rows(by_group, order, f"DUMMY_{group.upper()}")
+        found.append(Group(group, kinds.pop(), [Row(units) for units in rows], matched=True))
+    return found
+
+
+def _fixture_groups(cell, sizing):
+    """The groups of every instance, flattened: internal nets and names take the instance name, ports its nets."""
+    found = []
+    for instance, child, nets in netlist.instances(cell):
+        ports = dict(zip(netlist.PORTS[child], nets))
+
+        def net(name):
+            return ports.get(name, f"{instance}_{name}")
+
+        for group in groups(child, sizing):
+            rows = [Row([replace(unit, name=f"{instance}_{unit.name}",
+                                 group=unit.group if unit.dummy else f"{instance}_{unit.group}",
+                                 drain=net(unit.drain), gate=net(unit.gate), source=net(unit.source))
+                         for unit in row.units]) for row in group.rows]
+            found.append(Group(f"{instance}_{group.name}", group.kind, rows, matched=group.matched))
+    return found
+
+
+def groups(cell, sizing):
+    """Device groups of a cell from bottom to top, each in its own ring.
+
+    A transconductor has its input array, tail and PMOS loads, a divider its source-coupled pairs, tails and PMOS
+    feed, and a fixture the groups of its instances in turn.
+    """
+    if cell not in netlist.PORTS:
+        raise LayoutError(f"unknown cell {cell}")
+    check_sizing(sizing, cell)
+    if cell in netlist.FIXTURES:
+        return _fixture_groups(cell, sizing)
+    if cell in netlist.DIVIDERS:
+        return _divider_groups(cell, sizing)
+    return _transconductor_groups(cell, sizing)
 
 
 def _nets(units, side):
@@ -280,10 +369,15 @@ def _place(group, origin_y):
     inner_y = origin_y + RING_WIDTH
     cursor = inner_y + RING_MARGIN
     content = []
+
+    # a matched group pads every row to the same track count, so its rows sit on one pitch around the centroid
+    slots = {side: max(len(_nets(row.units, side)) for row in group.rows) if group.matched else 0
+             for side in ("down", "up")}
     for index, row in enumerate(group.rows):
         if index:
             group.bars.append(snap(cursor + ROW_GAP / 2))
             cursor += ROW_GAP
+        cursor += TRACK_PITCH * max(0, slots["down"] - len(_nets(row.units, "down")))
         for net in _nets(row.units, "down"):
             row.diffusion_tracks[net] = snap(cursor + TRACK_PITCH / 2)
             cursor += TRACK_PITCH
@@ -293,6 +387,7 @@ def _place(group, origin_y):
         for net in _nets(row.units, "up"):
             row.gate_tracks[net] = snap(cursor + TRACK_PITCH / 2)
             cursor += TRACK_PITCH
+        cursor += TRACK_PITCH * max(0, slots["up"] - len(_nets(row.units, "up")))
         x = inner_x + RING_MARGIN + PAD
         for unit in row.units:
             unit.x = snap(x + unit.half_width)
@@ -487,7 +582,7 @@ def run_magic(cell, folder):
 
 
 def build(sizing, out, cells=None, netlist_dir=None, magic=True):
-    """Netlists, Magic scripts, views and guard records of the transconductor cells; returns the plans."""
+    """Netlists, Magic scripts, views and guard records of the cells; returns the plans."""
     if not isinstance(sizing, dict):
         sizing = netlist.load_sizing(sizing)
     cells = list(cells or netlist.cells(sizing))
@@ -511,7 +606,7 @@ def build(sizing, out, cells=None, netlist_dir=None, magic=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cliffgm.layout", description="Magic layouts of the transconductor cells")
+    parser = argparse.ArgumentParser(prog="python3 -m cliffgm.layout", description="Magic layouts of the cells")
     parser.add_argument("--sizing", required=True)
     parser.add_argument("--netlist-dir", default="build/netlist")
     parser.add_argument("--out", default="build/layout")

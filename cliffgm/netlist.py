@@ -9,14 +9,14 @@ PORTS = {
     "gmcell_2out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "OUT2P", "OUT2N", "CM1", "CM2", "VBP", "VDD", "VSS"],
     "nicdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
     "actdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
-    "routpair": ["VL", "VR", "VB", "CM1", "CM2", "VBP", "ITNIC", "ITACT", "VBNIC", "VBACT", "OUTA1P", "OUTA1N",
-                 "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
+    "routpair": ["VL", "VR", "VB", "CMA1", "CMA2", "CMB1", "CMB2", "VBP", "ITNIC", "ITACT", "VBNIC", "VBACT",
+                 "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
 }
 FIXTURES = {
-    "routpair": [("XA", "gmcell_2out", ["VL", "VR", "VB", "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "CM1", "CM2", "VBP",
+    "routpair": [("XA", "gmcell_2out", ["VL", "VR", "VB", "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "CMA1", "CMA2", "VBP",
                                         "VDD", "VSS"]),
                  ("XNIC", "nicdiv", ["OUTA1P", "OUTA1N", "VBNIC", "ITNIC", "VDD", "VSS"]),
-                 ("XB", "gmcell_2out", ["VL", "VR", "VB", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "CM1", "CM2", "VBP",
+                 ("XB", "gmcell_2out", ["VL", "VR", "VB", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "CMB1", "CMB2", "VBP",
                                         "VDD", "VSS"]),
                  ("XACT", "actdiv", ["OUTB1P", "OUTB1N", "VBACT", "ITACT", "VDD", "VSS"])],
 }

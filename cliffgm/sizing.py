@@ -2,12 +2,13 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cliffgm import kit, netlist, spice
+from cliffgm import divider, kit, netlist, spice
 
 GM = 32e-6
 I0_TYPICAL = 3.2e-6
 L_INPUT = 5.0
 VDS_MARGIN = 0.05
+VDS_GUARD = 0.01
 PHASE_MARGIN = 60.0
 ITERATIONS = 8
 TOLERANCE = 1e-3
@@ -134,7 +135,11 @@ def worst_margin(cell, sizing, corners, currents, folder, workers):
 
 
 def size(folder, corners=None, workers=7):
-    """Input width at tt, then VCM and M4 for the largest worst VDS margin with the loop margin met."""
+    """Input width at tt, then the lowest VCM whose best M4 keeps the VDS margin and its guard with the loop margin met.
+
+    VCM is held as low as the NMOS margins allow, because the output conductance of the PMOS loads at 1.62 V and 125 C
+    falls with every mV of VDD - VCM, and its spread over the corners is what the NIC divider cannot cancel.
+    """
     folder = Path(folder)
     corners = corners or kit.corners()
     typical = next(c for c in corners if c.name == "tt")
@@ -147,22 +152,27 @@ def size(folder, corners=None, workers=7):
         pairs = _map(lambda c: (c.name, i0_at(c, w_in / units_in, L_INPUT, vcm, folder / "i0" / c.name, units=units_in)),
                      corners, workers)
         currents = {name: value[0] for name, value in pairs}
+        chosen = None
         for l in TAIL_LENGTHS:
             for w in TAIL_WIDTHS:
                 sizing = base_sizing(vcm, w_in, units_in)
                 sizing["devices"]["tail"].update(w=w, l=l)
                 margin = worst_margin("gmcell_2out", sizing, corners, currents, folder / "op", workers)
-                if best is None or margin[0] > best[0][0]:
+                if chosen is None or margin[0] > chosen[0][0]:
                     loops = _map(lambda c: loop_gain("gmcell_2out", sizing, c, currents[c.name], folder / "loop" / c.name),
                                  corners, workers)
                     if min(loop["phase_margin"] for loop in loops) >= PHASE_MARGIN:
-                        best = (margin, sizing, currents)
-    if best is not None:
-        best = (min(worst_margin(cell, best[1], corners, best[2], folder / "op", workers) for cell in CELLS),) + best[1:]
-    if best is None or best[0][0] < VDS_MARGIN:
-        raise SizingError(f"no VCM and M4 keep {VDS_MARGIN * 1e3:.0f} mV of VDS margin at every corner "
-                          f"(best {best[0] if best else None})")
-    return best
+                        chosen = (margin, sizing, currents)
+        if chosen is None:
+            continue
+        chosen = (min(worst_margin(cell, chosen[1], corners, currents, folder / "op", workers) for cell in CELLS),) \
+            + chosen[1:]
+        if best is None or chosen[0][0] > best[0][0]:
+            best = chosen
+        if chosen[0][0] >= VDS_MARGIN + VDS_GUARD:
+            return chosen
+    raise SizingError(f"no VCM and M4 keep {(VDS_MARGIN + VDS_GUARD) * 1e3:.0f} mV of VDS margin at every corner "
+                      f"(best {best[0] if best else None})")
 
 
 def characterise(sizing, currents, folder, corners=None, workers=7):
@@ -257,6 +267,9 @@ def write(result, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
-    (folder / "sizing.md").write_text(report(result))
+    text = report(result)
+    if "dividers" in result:
+        text += "\n" + divider.report(result)
+    (folder / "sizing.md").write_text(text)
     lines = ["corner,i0_a"] + [f"{name},{values['i0']:.6e}" for name, values in result["corners"].items()]
     (folder / "i0.csv").write_text("\n".join(lines) + "\n")

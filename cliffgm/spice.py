@@ -10,6 +10,8 @@ TEMPLATES = Path(__file__).parent / "templates"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 ERROR = re.compile(r"(^|\s)(error|fatal)\b|could not find|no such|unknown (device|model|subckt)|singular matrix"
                    r"|timestep too small|simulation interrupted|failed", re.IGNORECASE)
+GMIN = re.compile(r"gmin stepping failed", re.IGNORECASE)
+RECOVERED = re.compile(r"(source|gmin) stepping completed", re.IGNORECASE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
@@ -48,13 +50,19 @@ def parse(text, wanted=()):
 
 
 def errors(text):
-    found = []
+    """Error lines of a log. A failed gmin stepping counts only when no later stepping completes, because ngspice
+    falls back to true gmin stepping and then to source stepping, and either gives a converged operating point."""
+    found, stepping = [], []
     for line in text.splitlines():
         if FIGURE.match(line) and not ERROR.search(line.split("=", 1)[0]):
             continue
-        if ERROR.search(line):
+        if GMIN.search(line):
+            stepping.append(line.strip())
+        elif RECOVERED.search(line):
+            stepping.clear()
+        elif ERROR.search(line):
             found.append(line.strip())
-    return found
+    return found + stepping
 
 
 def spiceinit(folder):

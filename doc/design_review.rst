@@ -31,15 +31,18 @@ built.
        Gm at tt. The ladder model then gives 0.61 to 0.76 dB of ripple and a
        band edge 6 to 8 % high, with no mismatch.
      - high
-     - The tail current It is the sizing variable, mirrored from I0 near
-       I0/10, with the divider transistors in moderate to strong inversion.
-       The net conductance of every node is held between 0 and +1 % of Gm at
-       every corner, set at the corner with the largest output conductance to
-       Gm.
-     - The second .ac impedance run of every node at every corner by the NIC
-       divider sizer (cell nicdiv, not built yet, plan:cell:nicdiv). The ac
-       bench at tt and ff_cold on the schematic (lpf3:spec:ripple,
-       lpf3:spec:band_edge).
+     - The tail current It is the sizing variable, mirrored from I0. The
+       sizer sets It / I0 of each node so that the least net conductance over
+       the corners is 0.1 % of Gm, and the build fails unless every node stays
+       between 0 and +1 % of Gm. The built design needs far less than I0/10
+       (It / I0 of 0.035 for node 1 and 0.019 for nodes L and 3), because the
+       cells were given wide PMOS loads and a VCM of 1.075 V, which cut and
+       flatten their output conductance.
+     - The second .ac run of every node at every corner in
+       ``python -m cliffgm build specs/lpf3.yaml`` (cliffgm/divider.py,
+       report in doc/reports/sizing.md), with its limits in
+       tests/test_divider.py::test_check_limits. The ac bench at tt and
+       ff_cold on the schematic (lpf3:spec:ripple, lpf3:spec:band_edge).
    * - R2, common-mode loops unstable
      - A wire has only 0.1 to 0.2 pF of common-mode capacitance. A 13:1
        mirror to the loads, with the VB node and the gate line as further
@@ -50,9 +53,9 @@ built.
      - Each PMOS load is split into a fixed and a trim part (MF and MT in
        cliffgm/netlist.py, in place). The trim part is driven through a mirror
        of ratio 2 or less, the compensated gate line is the dominant pole, and
-       every loop keeps 60 degrees at every corner. VCM is chosen against
-       every headroom bound. This is still open, because signoff/pending
-       (plan:cell:cmfb) records that the cells were sized at VCM = 1.275 V.
+       every loop keeps 60 degrees at every corner. The sizer now takes the
+       lowest VCM that keeps the cells' VDS margins (1.075 V), which is under
+       the 1.11 V bound. The amplifier itself is not built (plan:cell:cmfb).
      - A common-mode loop-gain run of nodes 1, L and 3 at every corner
        (cell cmfb, not built yet, plan:cell:cmfb). The startup bench at
        sf_cold and ff_hot_lowv (lpf3:spec:startup).
@@ -63,14 +66,17 @@ built.
        and a K taken from a lone transistor cannot show it. The band edge
        would land about 11 % low.
      - high
-     - The feed and the tails are one matched mirror with equal VDS, e under
-       0.5 % and VB - VCM under 2 mV at every corner. The predictor takes K
+     - The feed and the tails are one matched mirror. A replica pair holds
+       the drain of the tail copy that feeds the PMOS diode at the VDS of the
+       tails, and VB - VCM is held under 2 mV at every corner. The predictor takes K
        and ID1 from an operating point of the whole cell with its divider and
        loads. The per-corner I0 of the sizer (i0.csv) still takes K from a
        lone input transistor, so it cannot stand in for the predictor.
-     - The VB - VCM report of the divider sizer at every corner (cell nicdiv,
-       not built yet, plan:cell:nicdiv). The ac bench at the predicted I0 at
-       every corner (plan:check:predict, lpf3:spec:band_edge).
+     - The VB - VCM figure of the divider sizer at every corner, a build
+       failure above 2 mV (tests/test_divider.py::test_check_limits,
+       tests/test_divider.py::test_vb_agrees_between_the_node_bench_and_the_divider_alone).
+       The ac bench at the predicted I0 at every corner (plan:check:predict,
+       lpf3:spec:band_edge).
    * - R4, no mismatch budget
      - A 1.6/2 um input transistor has 2.2 mV of sigma(VGS), which gives
        1.35 % of Gm sigma a cell. In a 40-sample ladder Monte Carlo the gain
@@ -122,9 +128,12 @@ built.
        with Gm_nic = gm/2 in *An NIC Voltage Divider for a Linear
        Transconductor*, section 4, equation 14. The divider of the fixture is
        sized for one output pair.
-     - The NIC divider sizer and its impedance check against -4/gm (cell
-       nicdiv, not built yet, plan:cell:nicdiv). The zout bench at tt on the
-       routpair fixture (plan:cell:routpair, plan:stretch:rout_ratio).
+     - The impedance check of every build against -4/gm
+       (cliffgm.divider.check_impedance) and
+       tests/test_divider.py::test_impedance_against_the_hand_value. The zout
+       bench on the extracted routpair fixture at every corner (stretch row
+       rout_ratio), compared once with the sizer's node bench in
+       tests/test_zout.py::test_ratio_agrees_with_the_divider_node_bench.
    * - R8, nic_wide cannot fail
      - With the cancellation set at tt, a NIC three times as wide raises gm
        by at most the square root of 3. Ripple stays at 0.38 to 0.41 dB and
@@ -135,8 +144,11 @@ built.
        stay where gm grows with width. The sizer's tests run the ripple of
        the clean and the 3x NIC at tt, ff_cold and ss_hot before layout. If
        the 3x NIC still passes, the fault stays in as a listed miss.
-     - The nic_wide fault (plan:fault:nic_wide). The ripple test of the
-       divider sizer (cell nicdiv, not built yet, plan:cell:nicdiv).
+     - The nic_wide fault (plan:fault:nic_wide), and the ripple runs of the
+       clean and the 3x NIC, which need the filter (plan:cell:lpf3). The built
+       divider transistors run at gm/ID of 12 to 26, in weak to moderate
+       inversion, where three times the width raises gm by less than the
+       square root of 3, so this fault is at risk.
    * - R9, div_half crashes instead of failing
      - The input divider has nothing to cancel and shrinks to the least width
        of 0.42 um. Half of that has no model in the kit ("could not find a
@@ -152,7 +164,9 @@ built.
        ``signoff sim signoff/lpf3.toml thd`` on the patched copy ending
        without an ngspice error (lpf3:spec:thd). For the built cells,
        tests/test_netlist.py::test_no_multiplier_in_a_subcircuit and
-       tests/test_layout.py::test_tcl_has_one_gencell_call_per_unit.
+       tests/test_layout.py::test_tcl_has_one_gencell_call_per_unit. For the
+       dividers, tests/test_layout.py::test_divider_units_are_even_and_wide_enough
+       and tests/test_layout.py::test_a_garbled_divider_sizing_fails.
    * - R10, rows of the next release block the first
      - The rows of the next release in signoff/pending keep the first
        release from being cut.

@@ -185,3 +185,183 @@ def test_roles_of_other_cells_are_left_alone():
     extra["devices"]["nic"] = {"type": "nfet", "w": 0.1, "l": 0.1, "units": 1}
     plan = layout.plan("gmcell_1out", extra)
     assert {unit.group for unit in plan.units} == {device.group for device in netlist.devices("gmcell_1out", extra)} | {"DUMMY"}
+
+
+DIVIDER = "sizing_divider.json"
+PAIRS = {"MA1": "A", "MA2": "A", "MB1": "B", "MB2": "B"}
+
+
+def divider_sizing(**changes):
+    found = copy.deepcopy(sizing(DIVIDER))
+    for role, size in changes.items():
+        found["devices"][role].update(size)
+    return found
+
+
+def test_the_divider_sizing_covers_every_cell():
+    assert netlist.cells(sizing(DIVIDER)) == list(netlist.PORTS)
+    assert netlist.cells(sizing(SIZINGS[0])) == CELLS
+
+
+@pytest.mark.parametrize("length, rows", [(8, 2), (16, 6), (20, 6)])
+@pytest.mark.parametrize("cell", netlist.DIVIDERS)
+def test_divider_rows_are_interdigitated_with_end_dummies(cell, length, rows):
+    plan = layout.plan(cell, divider_sizing(div={"l": length}))
+    assert [group.name for group in plan.groups] == ["divider", "tails", "feed"]
+    divider = plan.groups[0]
+    assert len(divider.rows) == rows
+    for group in plan.groups:
+        for row in group.rows:
+            assert row.units[0].dummy and row.units[-1].dummy
+            assert not any(unit.dummy for unit in row.units[1:-1])
+            assert len({unit.y for unit in row.units}) == 1
+            width = row.units[-1].box[2] - row.units[0].box[0]
+            assert width <= layout.MAX_ROW or len(row.units) == 4
+
+    for row in divider.rows:
+        pairs = [PAIRS.get(unit.group, "R") for unit in row.units[1:-1]]
+        assert pairs.count("A") == pairs.count("B")
+        for left, right in zip(pairs, pairs[1:]):
+            assert left != right or left == "R"
+
+    for group in plan.groups:
+        middle = centroid(group.units)
+        for device in group.devices:
+            own = centroid([unit for unit in group.units if unit.group == device])
+            assert own == pytest.approx(middle, abs=0.01), (group.name, device)
+
+
+@pytest.mark.parametrize("length, rows", [(4.67, 1), (4.68, 2), (8.98, 2), (8.99, 3)])
+def test_divider_rows_split_just_past_max_row(length, rows):
+    plan = layout.plan("nicdiv", divider_sizing(div={"l": length}))
+    assert len(plan.groups[0].rows) == rows
+
+
+def test_rows_of_unequal_unit_counts_fail():
+    by_group = layout._units("nicdiv", sizing(DIVIDER))
+    by_group["MB1"] = by_group["MB1"] + by_group["MB1"]
+    with pytest.raises(layout.LayoutError, match="unit count"):
+        layout.interdigitated_rows(by_group, ["MA1", "MB1"], "DUMMY")
+    with pytest.raises(layout.LayoutError, match="unit count"):
+        layout.interdigitated_rows(by_group, ["MB1", "MA1"], "DUMMY")
+
+
+@pytest.mark.parametrize("cell", netlist.DIVIDERS)
+def test_divider_units_are_even_and_wide_enough(cell):
+    plan = layout.plan(cell, sizing(DIVIDER))
+    drawn = [unit for unit in plan.units if not unit.dummy]
+    assert sorted(unit.name for unit in drawn) == sorted(device.name for device in netlist.devices(cell, sizing(DIVIDER)))
+    for name in {unit.group for unit in drawn}:
+        units = [unit for unit in drawn if unit.group == name]
+        assert len(units) >= 2 and len(units) % 2 == 0, name
+        assert all(unit.w >= layout.MIN_WIDTH for unit in units), name
+
+
+@pytest.mark.parametrize("cell", netlist.DIVIDERS + ("routpair", "gmcell_2out"))
+def test_dummies_are_tied_to_the_supply_of_their_ring(cell):
+    plan = layout.plan(cell, sizing(DIVIDER))
+    kinds = set()
+    for group in plan.groups:
+        supply = group.ring[1]
+        for unit in group.units:
+            if unit.dummy:
+                assert unit.kind == group.kind
+                assert (unit.drain, unit.gate, unit.source) == (supply, supply, supply), unit.name
+                kinds.add(unit.kind)
+    assert kinds == ({"nfet"} if cell == "gmcell_2out" else {"nfet", "pfet"})
+    feed = layout.plan("nicdiv", sizing(DIVIDER)).groups[2]
+    assert feed.kind == "pfet" and {unit.gate for unit in feed.units if unit.dummy} == {"VDD"}
+
+
+def test_guard_record_lists_every_divider_group(tmp_path):
+    layout.build(CASES / DIVIDER, tmp_path / "layout", magic=False)
+    expected = {"divider": ("ptap", "VSS", {"MA1", "MA2", "MB1", "MB2", "MR1", "MR2"}),
+                "tails": ("ptap", "VSS", {"MTA", "MTB", "MTR", "MTD"}),
+                "feed": ("ntap", "VDD", {"MPF", "MPD"})}
+    for cell in netlist.DIVIDERS:
+        assert (tmp_path / "layout" / f"{cell}.tcl").is_file()
+        record = json.loads((tmp_path / "layout" / f"{cell}.guard.json").read_text())
+        assert record["cell"] == cell
+        found = {ring["group"]: (ring["ring"], ring["net"], set(ring["devices"])) for ring in record["rings"]}
+        assert found == expected
+        for ring in record["rings"]:
+            inner, outer, units = ring["inner_um"], ring["outer_um"], ring["units_um"]
+            assert outer[0] < inner[0] < units[0] < units[2] < inner[2] < outer[2]
+            assert outer[1] < inner[1] < units[1] < units[3] < inner[3] < outer[3]
+
+    record = json.loads((tmp_path / "layout" / "routpair.guard.json").read_text())
+    groups = {ring["group"]: ring for ring in record["rings"]}
+    assert set(groups) == {f"{instance}_{name}" for instance, child, _ in netlist.instances("routpair")
+                           for name in (["input", "tail", "loads"] if child in CELLS else ["divider", "tails", "feed"])}
+    assert groups["XNIC_feed"]["ring"] == "ntap" and groups["XNIC_feed"]["net"] == "VDD"
+    assert set(groups["XACT_divider"]["devices"]) == {f"XACT_{name}" for name in expected["divider"][2]}
+
+
+def test_routpair_holds_every_unit_of_its_instances_once():
+    found = sizing(DIVIDER)
+    plan = layout.plan("routpair", found)
+    names = [unit.name for unit in plan.units]
+    assert len(names) == len(set(names))
+    expected = []
+    for instance, child, nets in netlist.instances("routpair"):
+        ports = dict(zip(netlist.PORTS[child], nets))
+        own = {unit.name: unit for unit in layout.plan(child, found).units}
+        expected += [f"{instance}_{name}" for name in own]
+        for name, unit in own.items():
+            placed = next(other for other in plan.units if other.name == f"{instance}_{name}")
+            assert placed.dummy == unit.dummy and (placed.w, placed.l, placed.kind) == (unit.w, unit.l, unit.kind)
+            for role in ("drain", "gate", "source"):
+                net = getattr(unit, role)
+                assert getattr(placed, role) == ports.get(net, f"{instance}_{net}")
+    assert sorted(names) == sorted(expected)
+
+    nets = {net for unit in plan.units for net in (unit.drain, unit.gate, unit.source)}
+    internal = nets - set(netlist.PORTS["routpair"])
+    assert {"XA_VS", "XA_X", "XB_VS", "XNIC_SA", "XNIC_GP", "XACT_SR"} <= internal
+    assert all(net.split("_")[0] in ("XA", "XB", "XNIC", "XACT") for net in internal)
+    xnic = [unit for unit in plan.units if unit.group == "XNIC_MA1"]
+    assert {(unit.drain, unit.gate) for unit in xnic} == {("OUTA1N", "OUTA1P")}
+    labels = [line.split()[1] for line in layout.tcl(plan).splitlines() if line.strip().startswith("label ")]
+    assert labels == netlist.PORTS["routpair"]
+
+
+@pytest.mark.parametrize("cell", netlist.DIVIDERS + ("routpair",))
+def test_tcl_draws_every_planned_unit_once(cell):
+    plan = layout.plan(cell, sizing(DIVIDER))
+    drawn = [line.split()[2] for line in layout.tcl(plan).splitlines() if "magic::gencell " in line]
+    assert sorted(drawn) == sorted(unit.name for unit in plan.units)
+
+
+@pytest.mark.parametrize("role, size, message", [
+    ("div", {"units": 3}, "even"),
+    ("div", {"units": 1}, "even"),
+    ("div", {"w": 0.3}, "div"),
+    ("div", {"w": 0.41}, "div"),
+    ("dtail", {"units": 3}, "dtail"),
+    ("dfeed", {"w": 0.41}, "dfeed"),
+    ("div", {"units": "two"}, "div"),
+])
+@pytest.mark.parametrize("cell", netlist.DIVIDERS + ("routpair",))
+def test_a_garbled_divider_sizing_fails(cell, role, size, message):
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.plan(cell, divider_sizing(**{role: size}))
+
+
+def test_divider_sizes_at_the_limit_pass():
+    plan = layout.plan("nicdiv", divider_sizing(div={"w": 0.42, "units": 4}, dtail={"units": 2}))
+    assert {unit.w for unit in plan.groups[0].units} == {0.42}
+    assert len([unit for unit in plan.units if unit.group == "MA1"]) == 4
+
+
+@pytest.mark.parametrize("role", netlist.ROLES["nicdiv"])
+def test_a_divider_sizing_with_a_missing_role_fails(role):
+    broken = copy.deepcopy(sizing(DIVIDER))
+    del broken["devices"][role]
+    with pytest.raises(layout.LayoutError, match=role):
+        layout.plan("nicdiv", broken)
+    assert "nicdiv" not in netlist.cells(broken) and "routpair" not in netlist.cells(broken)
+
+
+def test_an_unknown_cell_fails():
+    with pytest.raises(layout.LayoutError, match="unknown cell"):
+        layout.plan("nodiv", sizing(DIVIDER))

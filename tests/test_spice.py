@@ -91,3 +91,36 @@ def test_run_failed_measurement(tmp_path):
 def test_run_without_wanted_figure(tmp_path):
     with pytest.raises(SpiceError, match="idd"):
         run(DIVIDER, tmp_path, wanted=("vmid", "idd"))
+
+
+RECOVERED_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+vb_error = 4.9E-05
+"""
+
+
+def test_gmin_stepping_recovered_by_source_stepping():
+    assert errors(RECOVERED_LOG) == []
+
+
+def test_gmin_stepping_without_recovery_fails():
+    text = RECOVERED_LOG.replace("Note: Source stepping completed\n", "Warning: source stepping failed\n")
+    assert len(errors(text)) == 3
+
+
+def test_recovery_before_a_second_failure_does_not_hide_it():
+    text = RECOVERED_LOG + "Warning: Dynamic gmin stepping failed\n"
+    assert errors(text) == ["Warning: Dynamic gmin stepping failed"]
+
+
+def test_dynamic_gmin_recovered_by_true_gmin_stepping():
+    text = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+    assert errors(text) == []

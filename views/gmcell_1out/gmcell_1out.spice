@@ -6,9 +6,9 @@ XM2_0 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
 XM2_1 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
 XM3_0 X VB VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
 XM3_1 X VB VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM4_0 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 nf=1
-XM4_1 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 nf=1
-XM4_2 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 nf=1
+XM4_0 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
+XM4_1 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
+XM4_2 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
 XMS_0 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
 XMS_1 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
 XMS_2 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1

@@ -1,0 +1,45 @@
+* node {{ node }} with {{ divider }} at {{ corner }}, It = {{ "%.4g" % it }} A
+{{ header }}
+{{ netlist }}
+vdd vdd 0 {{ vdd }}
+vss vss 0 0
+vhold hold 0 {{ vcm }}
+xref vbp vbp vdd vdd {{ pmodel }} w={{ src_w }} l={{ src_l }} nf=1 m={{ src_units }}
+iref vbp 0 {{ i0 }}
+vnp np 0 dc {{ vcm }} ac {{ drive }}
+vnn nn 0 dc {{ vcm }} ac {{ drive }} 180
+{% for name, cell, nets in instances %}
+x{{ name }} {{ nets | join(" ") }} {{ cell }}
+{% endfor %}
+{% for wire in held %}
+v{{ wire }} {{ wire }} 0 {{ vcm }}
+{% endfor %}
+* stand-in for the common-mode feedback: the trim gates of the node balance the wires' DC current
+bcm cmnode 0 v = v(vbp) + {{ servo }} * (i(vnp) + i(vnn))
+xdiv np nn vbdiv it vdd vss {{ divider }}
+iit vdd it {{ it }}
+.control
+op
+let vb_error = v(vbdiv) - {{ vcm }}
+echo "vb_error = $&vb_error"
+let imbalance = i(vnp) + i(vnn)
+echo "imbalance = $&imbalance"
+{% for device in probes %}
+echo "{{ device }}.gm = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[gm]"
+echo "{{ device }}.id = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[id]"
+echo "{{ device }}.vds = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[vds]"
+echo "{{ device }}.vdsat = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[vdsat]"
+{% endfor %}
+{% for device in pprobes %}
+echo "{{ device }}.vds = $&@m.xdiv.x{{ device }}_0.m{{ pmodel }}[vds]"
+echo "{{ device }}.vdsat = $&@m.xdiv.x{{ device }}_0.m{{ pmodel }}[vdsat]"
+{% endfor %}
+
+* conductance of each wire in the half circuit, from a differential drive
+ac lin 1 {{ frequency }} {{ frequency }}
+let gp = -real(i(vnp)) / {{ drive }}
+let gn = real(i(vnn)) / {{ drive }}
+echo "g_p = $&gp"
+echo "g_n = $&gn"
+.endc
+.end

@@ -2,14 +2,14 @@
 
 cliff-gm turns a filter specification in YAML into a sized, laid-out and signed-off gyrator-C ladder on SKY130. Every circuit is drawn from sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 of the sky130A kit, every number that the tool writes comes from an ngspice run that it templates itself, and every block is judged by the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out are sized, netlisted and laid out today. The rest of the filter is listed in signoff/pending.
+The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage divider nicdiv, the plain active divider actdiv and the output-resistance fixture routpair are sized, netlisted and laid out today. The rest of the filter is listed in signoff/pending.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
 | `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts under build/ |
-| `make test` | runs `make`, the unit tests, and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
+| `make test` | runs `make`, the unit tests, the ring check of every layout and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
 
 The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, and the machine's `signoff` command. `.ci/run` installs the Python packages into .venv, installs Debian packages for a missing ngspice, Netgen or KLayout, runs `make test` and prints signoff/pending.
 
@@ -17,14 +17,17 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: spec, kit, spice, sizing, netlist, layout and the command line |
+| cliffgm/ | the package: spec, kit, spice, sizing, divider, netlist, layout, characterise, zout and the command line |
+| cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
 | views/ | committed small views, equal to the built ones |
 | doc/ | the design review table and short reports |
-| tests/ | pytest tests, with inputs written here in tests/cases |
+| tests/ | pytest tests, with inputs written here in tests/cases and deliberate test bugs in tests/faults |
 
 ## Command line
 
-`python3 -m cliffgm build SPEC` sizes the cells for the specification, writes build/NAME/sizing.json, sizing.md and i0.csv, the netlists in build/netlist and the layouts (.mag, GDS and LEF) in build/layout. `--sizing FILE` builds from an existing sizing instead.
+`python3 -m cliffgm build SPEC` sizes the transconductors and then the dividers for the specification, writes build/NAME/sizing.json, sizing.md and i0.csv, the netlists in build/netlist and the layouts (.mag, GDS and LEF) with their guard records in build/layout. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers when the file holds none. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key.
+
+`python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner.

@@ -2,9 +2,18 @@
 
 Every file here is generated and is kept equal to the freshly built one by the [[rebuilt]] entries of signoff/lpf3.toml.
 
+| cell | contents |
+|---|---|
+| gmcell_1out | transconductor with one output pair (Tin) |
+| gmcell_2out | transconductor with two output pairs (T1, TL, T3) |
+| nicdiv | NIC voltage divider |
+| actdiv | plain active divider, used only in the output-resistance fixture |
+
 | file | generator |
 |---|---|
 | CELL/CELL.spice | cliffgm.netlist, from build/lpf3/sizing.json (`python3 -m cliffgm build specs/lpf3.yaml`) |
 | CELL/CELL.lef | Magic's `lef write`, run by cliffgm.layout in the same build |
+
+The fixture routpair has no views, since its netlist is made of the cells above.
 
 After a change that moves them, copy build/netlist/CELL.spice and build/layout/CELL.lef here with `make views`.
