@@ -11,7 +11,10 @@ def build(arguments):
     out = Path(arguments.out)
     folder = out / specification.name
     if arguments.sizing:
-        result = json.loads(Path(arguments.sizing).read_text())
+        try:
+            result = json.loads(Path(arguments.sizing).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise sizing.SizingError(f"no readable sizing {arguments.sizing}: {error}") from error
     else:
         result = sizing.run(folder / "sizing", workers=arguments.jobs)
         sizing.write(result, folder)

@@ -246,17 +246,23 @@ def report(result):
 
 
 def check(result):
-    """Fails unless every corner keeps the VDS and loop margins."""
-    margin = worst(result["checks"], "margin")
-    phase = worst(result["checks"], "phase_margin")
+    """Fails unless every corner keeps the VDS and loop margins, the two K figures agree and the input is long enough."""
+    try:
+        rows, k, slope, length = (result["checks"], result["corners"]["tt"]["k"], result["k_slope_tt"],
+                                  result["devices"]["in"]["l"])
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"the sizing holds no {error} to check") from error
+    margin = worst(rows, "margin")
+    phase = worst(rows, "phase_margin")
     failures = []
+    if length < L_INPUT:
+        failures.append(f"the input transistors are {length:g} um long, under {L_INPUT:g} um")
     if margin["margin"] < VDS_MARGIN:
         failures.append(f"VDS margin {margin['margin'] * 1e3:.1f} mV of {margin['device']} in {margin['cell']} at {margin['corner']}")
     if phase["phase_margin"] < PHASE_MARGIN:
         failures.append(f"loop phase margin {phase['phase_margin']:.1f} degrees of {phase['cell']} at {phase['corner']}")
-    k = result["corners"]["tt"]["k"]
-    if abs(result["k_slope_tt"] / k - 1) > K_AGREEMENT:
-        failures.append(f"K at tt is {k * 1e6:.2f} uA/V2 from gm^2/(4 ID) but {result['k_slope_tt'] * 1e6:.2f} uA/V2 "
+    if abs(slope / k - 1) > K_AGREEMENT:
+        failures.append(f"K at tt is {k * 1e6:.2f} uA/V2 from gm^2/(4 ID) but {slope * 1e6:.2f} uA/V2 "
                         f"from the slope of sqrt(ID)")
     if failures:
         raise SizingError("; ".join(failures))

@@ -178,7 +178,7 @@ def result(*worst, k=80e-6, k_slope=80e-6):
     others = dict(margin=0.3, phase_margin=80.0)
     return {"checks": [row(**others), row(cell="gmcell_2out", corner="ss_hot", **others), *worst,
                        row(corner="fs_hot", **others)],
-            "corners": {"tt": {"i0": I0, "k": k}}, "k_slope_tt": k_slope}
+            "corners": {"tt": {"i0": I0, "k": k}}, "k_slope_tt": k_slope, "devices": {"in": {"l": 5.0}}}
 
 
 @pytest.mark.parametrize("k, k_slope, fails", [
@@ -362,3 +362,22 @@ def test_hand_ugf_of_the_m3_m4_loop(tmp_path, cell, name):
     assert loop["dc_real"] > 0
     assert loop["ugf"] == pytest.approx(hand, rel=0.35)
     assert loop["ugf"] < 1.02 * hand
+
+
+@pytest.mark.parametrize("length, fails", [(4.99, True), (5.0, False)])
+def test_check_holds_the_input_length(length, fails):
+    checked = result(row())
+    checked["devices"]["in"]["l"] = length
+    if fails:
+        with pytest.raises(SizingError, match="4.99 um long"):
+            sizing.check(checked)
+    else:
+        sizing.check(checked)
+
+
+@pytest.mark.parametrize("key", ["checks", "corners", "k_slope_tt", "devices"])
+def test_check_of_an_incomplete_sizing_fails(key):
+    checked = result(row())
+    del checked[key]
+    with pytest.raises(SizingError, match="holds no"):
+        sizing.check(checked)
