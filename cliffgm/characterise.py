@@ -3,7 +3,6 @@ import json
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cliffgm import kit, netlist, spice
@@ -241,8 +240,7 @@ def characterise(netlist_path, sizing, corners, folder, workers=WORKERS, schemat
     jobs = [("netlist", netlist_path, corner) for corner in corners]
     if schematic:
         jobs += [("schematic", schematic, corner) for corner in corners]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, jobs))
+    results = spice.parallel(one, jobs, workers)
     failures = [f"{kind} at {corner.name}: {result}"
                 for (kind, _, corner), result in zip(jobs, results) if isinstance(result, Exception)]
     if failures:

@@ -1,6 +1,4 @@
 import copy
-import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cliffgm import kit, netlist, spice
@@ -20,6 +18,8 @@ FREQUENCY = 1e3
 DRIVE = 0.5
 SERVO = 1e7
 RATIO_BRACKET = (0.04, 0.25)
+# the plain divider only loads the node with its gates, so its bias barely matters
+PLAIN_RATIO = 0.1
 RATIO_LIMITS = (0.005, 1.0)
 INPUT_RATIOS = (0.2, 0.1, 0.05, 0.025, 0.0125, 0.00625, 0.003125)
 INPUT_SWING = 0.1
@@ -55,7 +55,7 @@ def _wires(cell):
     return [port for port in netlist.PORTS[cell] if port.startswith("OUT")]
 
 
-def bench(node, sizing, corner, i0):
+def bench(node):
     """Instances of the node bench: the driving pairs on NP and NN, the cell whose input is the node, held wires.
 
     T1 and T3 each drive the node that is their own input, so one instance can be both a driver and the load. The
@@ -92,7 +92,7 @@ def _cells(node, divider):
 
 def node_figures(node, divider, sizing, corner, i0, ratio, folder):
     """Conductance of each wire of a node in the half circuit, VB - VCM and the divider's operating point."""
-    instances, held = bench(node, sizing, corner, i0)
+    instances, held = bench(node)
     source = sizing["devices"]["src"]
     deck = spice.render(
         "node_z.sp", node=node, divider=divider, corner=corner.name, header=kit.header(corner),
@@ -124,16 +124,12 @@ def net_percent(figures, gm):
     return 100 * max(figures["g_p"], figures["g_n"]) / gm
 
 
-def _map(function, items, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(function, items))
-
 
 def sweep(node, divider, sizing, corners, currents, ratio, folder, workers):
     def one(corner):
         return corner.name, node_figures(node, divider, sizing, corner, currents[corner.name], ratio,
                                          Path(folder) / f"{divider}_{ratio:.5f}" / corner.name)
-    return dict(_map(one, corners, workers))
+    return dict(spice.parallel(one, corners, workers))
 
 
 def lowest(nets):
@@ -181,7 +177,7 @@ def solve(evaluate, bracket=RATIO_BRACKET, iterations=ITERATIONS, tolerance=100 
 def size_node(node, sizing, corners, currents, folder, workers):
     """It / I0 of the NIC of one node, set so that the least net conductance over the corners is FLOOR of Gm."""
     gm = sizing["gm_target"]
-    plain = sweep(node, "actdiv", sizing, corners, currents, RATIO_BRACKET[0] * 2.5, Path(folder) / node, workers)
+    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, Path(folder) / node, workers)
     found = {}
 
     def evaluate(ratio):
@@ -229,7 +225,7 @@ def size_input(sizing, corners, currents, folder, workers):
             figures = input_figures(sizing, corner, currents[corner.name], ratio, swing,
                                     Path(folder) / f"{ratio:.5f}" / f"{corner.name}_{swing:+.2f}")
             return corner.name, swing, figures["vb_error"], figures["vb_follow"]
-        runs = _map(one, jobs, workers)
+        runs = spice.parallel(one, jobs, workers)
         worst = max(runs, key=lambda entry: abs(entry[2]))
         slowest = min(runs, key=lambda entry: entry[3])
         seen.append(f"{ratio:g}: {worst[2] * 1e3:+.2f} mV at {worst[0]}, {slowest[3]:.3f} at {slowest[0]}")
@@ -300,10 +296,9 @@ def check(sized):
             if high[1] > 100 * WINDOW[1]:
                 failures.append((f"{key}:window", f"node {node} keeps {high[1]:+.3f} % of Gm at {high[0]}, above "
                                  f"{100 * WINDOW[1]:g} %"))
-        errors = {name: {"size": abs(row["vb_error"])} for name, row in rows.items()}
-        error = worst(errors, "size")
-        if error[1] > VB_ERROR:
-            failures.append((f"{key}:vb", f"VB of node {node} is {error[1] * 1e3:.2f} mV off VCM at {error[0]}"))
+        error = max(rows, key=lambda corner: abs(rows[corner]["vb_error"]))
+        if abs(rows[error]["vb_error"]) > VB_ERROR:
+            failures.append((f"{key}:vb", f"VB of node {node} is {rows[error]['vb_error'] * 1e3:+.2f} mV off VCM at {error}"))
         margin = worst(rows, "margin", largest=False)
         if margin[1] < VDS_MARGIN:
             failures.append((f"{key}:margin", f"{rows[margin[0]]['device']} of the divider of node {node} has "
@@ -340,8 +335,11 @@ def report(sized):
              f"{100 * WINDOW[1]:g} % of Gm, and VB must stay within {VB_ERROR * 1e3:g} mV of VCM.", "",
              "| node | It / I0 | corner | It (nA) | node (% of Gm) | net (% of Gm) | VB - VCM (mV) | gm/ID (1/V) "
              "| worst VDS margin (mV) |", "|---|---|---|---|---|---|---|---|---|"]
-    for node, entry in dividers["nodes"].items():
-        for corner, row in entry["corners"].items():
+    order = [corner.name for corner in kit.corners()]
+    for node in sorted(dividers["nodes"], key=lambda name: list(NODES).index(name) if name in NODES else len(NODES)):
+        entry = dividers["nodes"][node]
+        for corner in sorted(entry["corners"], key=lambda name: order.index(name) if name in order else len(order)):
+            row = entry["corners"][corner]
             lines.append(f"| {node} | {entry['ratio']:.4f} | {corner} | {row['it'] * 1e9:.1f} | {row['node']:.3f} | "
                          f"{row['net']:+.3f} | {row['vb_error'] * 1e3:+.3f} | {row['gm_id']:.1f} | "
                          f"{row['margin'] * 1e3:.0f} ({row['device']}) |")

@@ -1,5 +1,4 @@
 import json
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cliffgm import divider, kit, netlist, spice
@@ -107,10 +106,6 @@ PMOS = {"l": 4.0, "units": 4, "w": 12.0, "fixed": 0.9, "trim": 0.25}
 CELLS = ("gmcell_1out", "gmcell_2out")
 
 
-def _map(function, items, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(function, items))
-
 
 def base_sizing(vcm, w_in, units_in=2):
     pmos = PMOS
@@ -131,7 +126,7 @@ def worst_margin(cell, sizing, corners, currents, folder, workers):
         _, margins = operating_point(cell, sizing, corner, currents[corner.name], Path(folder) / corner.name)
         name = min(margins, key=margins.get)
         return margins[name], corner.name, name
-    return min(_map(one, corners, workers))
+    return min(spice.parallel(one, corners, workers))
 
 
 def size(folder, corners=None, workers=7):
@@ -149,7 +144,7 @@ def size(folder, corners=None, workers=7):
 
     best = None
     for vcm in VCM_GRID:
-        pairs = _map(lambda c: (c.name, i0_at(c, w_in / units_in, L_INPUT, vcm, folder / "i0" / c.name, units=units_in)),
+        pairs = spice.parallel(lambda c: (c.name, i0_at(c, w_in / units_in, L_INPUT, vcm, folder / "i0" / c.name, units=units_in)),
                      corners, workers)
         currents = {name: value[0] for name, value in pairs}
         chosen = None
@@ -159,7 +154,7 @@ def size(folder, corners=None, workers=7):
                 sizing["devices"]["tail"].update(w=w, l=l)
                 margin = worst_margin("gmcell_2out", sizing, corners, currents, folder / "op", workers)
                 if chosen is None or margin[0] > chosen[0][0]:
-                    loops = _map(lambda c: loop_gain("gmcell_2out", sizing, c, currents[c.name], folder / "loop" / c.name),
+                    loops = spice.parallel(lambda c: loop_gain("gmcell_2out", sizing, c, currents[c.name], folder / "loop" / c.name),
                                  corners, workers)
                     if min(loop["phase_margin"] for loop in loops) >= PHASE_MARGIN:
                         chosen = (margin, sizing, currents)
@@ -189,7 +184,7 @@ def characterise(sizing, currents, folder, corners=None, workers=7):
         return {"cell": cell, "corner": corner.name, "i0": i0, "margin": margins[device], "device": device,
                 "phase_margin": loop["phase_margin"], "ugf": loop["ugf"], "loop_dc_gain": loop["dc_gain"],
                 "x": figures["x"], "vs": figures["vs"], "idd": figures["idd"]}
-    return _map(one, [(cell, corner) for cell in CELLS for corner in corners], workers)
+    return spice.parallel(one, [(cell, corner) for cell in CELLS for corner in corners], workers)
 
 
 def worst(rows, key):
@@ -228,7 +223,7 @@ def report(result):
              "|VDS| - |VDSAT| of the worst transistor of the cell, and the loop is the M3-M4 loop, broken at the gate "
              "of M4 by double injection.", "",
              "| role | type | w (um) | l (um) | units |", "|---|---|---|---|---|"]
-    for role, size in result["devices"].items():
+    for role, size in sorted(result["devices"].items()):
         lines.append(f"| {role} | {size['type']} | {size['w']:g} | {size['l']:g} | {size['units']} |")
     lines += ["", "| cell | corner | I0 (uA) | K (uA/V2) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |",
              "|---|---|---|---|---|---|---|---|"]

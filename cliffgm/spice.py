@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -90,3 +91,9 @@ def run(deck, folder, wanted=(), name="run"):
         detail = "; ".join(found[:3]) or f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed on {path}: {detail}")
     return parse(result.stdout, wanted)
+
+
+def parallel(function, items, workers):
+    """function over items on up to workers threads, each of which runs its own ngspice in its own folder."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))

@@ -1,19 +1,17 @@
 Design review
 =============
 
-The plan of cliff-gm was reviewed once before any design work, and a second
-review later raised further cases, of which S1 and S2 hold for the plan as
-written. The table holds findings R1 to R10 of the first review and cases S1
-and S2 of the second. Each row gives the case that fails, its severity, the fix
-taken into the plan (or the reason for none) and the test or run that covers
-it. The figures of R1 to R10 come from the first review's own ngspice runs of
-circuit pieces and a numpy model of the ladder, not from project code. Those of
-S1 and S2 are the second review's, except the 3.6 to 10.4 fF of S1, which is
-worked out from them. None was rerun for this table. Where a row says that a fix is in the code, this was
-checked by reading cliffgm/sizing.py, cliffgm/netlist.py, cliffgm/layout.py,
-signoff/lpf3.limits.toml and .ci/run. A part that is not built yet is named by
-its key in signoff/pending, and its test does not exist until that part is
-built.
+The plan of cliff-gm came with a design review of ten findings, R1 to R10,
+and a second set of cases was raised later, of which S1 and S2 hold for the
+plan as written. Each row gives the case that fails, its severity, the fix taken
+into the plan (or the reason for none) and the test or run that covers it. The
+figures of R1 to R10 are those of the plan's review, which came from ngspice
+runs of circuit pieces and a numpy model of the ladder, not from project code.
+Those of S1 and S2 are the second set's, except the 3.6 to 10.4 fF of S1, which
+is worked out from them. None of these was rerun for this table. Where a row
+says that a fix is in the code, it names the file that holds it. A part that is
+not built yet is named by its key in signoff/pending, and its test does not
+exist until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +33,8 @@ built.
        sizer sets It / I0 of each node so that the least net conductance over
        the corners is 0.1 % of Gm, and the build fails unless every node stays
        between 0 and +1 % of Gm. The built design needs far less than I0/10
-       (It / I0 of 0.035 for node 1 and 0.019 for nodes L and 3), because the
+       (It / I0 of 0.035 for node 1 and 0.019 for nodes L and 3 in
+       doc/reports/sizing.md, from ``python -m cliffgm build specs/lpf3.yaml``), because the
        cells were given wide PMOS loads and a VCM of 1.075 V, which cut and
        flatten their output conductance.
      - The second .ac run of every node at every corner in
@@ -146,7 +145,8 @@ built.
        the 3x NIC still passes, the fault stays in as a listed miss.
      - The nic_wide fault (plan:fault:nic_wide), and the ripple runs of the
        clean and the 3x NIC, which need the filter (plan:cell:lpf3). The built
-       divider transistors run at gm/ID of 12 to 26, in weak to moderate
+       divider transistors run at gm/ID of 12 to 26 (doc/reports/sizing.md),
+       in weak to moderate
        inversion, where three times the width raises gm by less than the
        square root of 3, so this fault is at risk.
    * - R9, div_half crashes instead of failing
@@ -171,7 +171,7 @@ built.
      - The rows of the next release in signoff/pending keep the first
        release from being cut.
      - medium
-     - None. Every item of the brief that is not built yet keeps its row in
+     - None. Every planned item that is not built yet keeps its row in
        signoff/pending, and no release is cut while a row stands.
        ``signoff run signoff/lpf3.toml --release`` judges only the items of
        that configuration.

@@ -97,6 +97,20 @@ def test_the_fixture_has_no_window():
     assert divider.check(result(node="pair", net=2.0)) == []
 
 
+def test_net_is_the_larger_wire_in_either_order():
+    assert divider.net_percent({"g_p": 0.32e-6, "g_n": 0.16e-6}, GM) == pytest.approx(1.0)
+    assert divider.net_percent({"g_p": 0.16e-6, "g_n": 0.32e-6}, GM) == pytest.approx(1.0)
+    with pytest.raises(KeyError):
+        divider.net_percent({"g_p": 0.16e-6}, GM)
+
+
+def test_vb_check_picks_the_largest_error_of_either_sign():
+    checked = result(vb_error=-2.5e-3)
+    checked["dividers"]["nodes"]["L"]["corners"]["tt"]["vb_error"] = 2.2e-3
+    failures = divider.check(checked)
+    assert failures == [("plan:divider:node_L:vb", "VB of node L is -2.50 mV off VCM at ff_cold")]
+
+
 def test_worst_picks_either_order():
     rows = {"a": {"x": 1.0}, "b": {"x": 3.0}}
     assert divider.worst(rows, "x") == ("b", 3.0)
@@ -136,7 +150,7 @@ def test_impedance_check_catches_sign_and_factor_two():
 # the node bench
 
 def test_node_1_bench_uses_t1_once_as_driver_and_load():
-    instances, held = divider.bench("1", sizing(), tt(), 3.2e-6)
+    instances, held = divider.bench("1")
     names = [name for name, *_ in instances]
     assert names == ["tin", "t1", "tl"]
     t1 = dict(zip(["VL", "VR", "VB", "OUT1P", "OUT1N", "OUT2P", "OUT2N", "CM1", "CM2", "VBP", "VDD", "VSS"],
@@ -146,7 +160,7 @@ def test_node_1_bench_uses_t1_once_as_driver_and_load():
 
 
 def test_node_l_bench_drives_t1_straight_and_t3_crossed():
-    instances, _ = divider.bench("L", sizing(), tt(), 3.2e-6)
+    instances, _ = divider.bench("L")
     nets = {name: wires for name, _, wires in instances}
     assert nets["t1"][5:7] == ["np", "nn"] and nets["t3"][5:7] == ["nn", "np"]
     assert nets["tl"][2] == "vbdiv"
@@ -217,6 +231,18 @@ def fake_input(errors, follows):
     def input_figures(sizing, corner, i0, ratio, swing, folder):
         return {"vb_error": errors[ratio] * (1.1 if corner.name == "ss_hot" else 1.0), "vb_follow": follows[ratio]}
     return input_figures
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_input_divider_reports_its_worst_corner_in_either_order(monkeypatch, tmp_path, order):
+    def input_figures(sizing, corner, i0, ratio, swing, folder):
+        slow = corner.name == "tt"
+        return {"vb_error": (-1.5e-3 if corner.name == "ss_hot" else 0.5e-3), "vb_follow": 0.75 if slow else 0.9}
+    monkeypatch.setattr(divider, "input_figures", input_figures)
+    corners = [kit.corner(name) for name in order]
+    result = divider.size_input(sizing(), corners, {"tt": 3.2e-6, "ss_hot": 4.8e-6}, tmp_path, 1)
+    assert result["ratio"] == divider.INPUT_RATIOS[-1]
+    assert (result["worst"]["corner"], result["slowest"]["corner"]) == ("ss_hot", "tt")
 
 
 @pytest.mark.parametrize("errors, follows, chosen", [

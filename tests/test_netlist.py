@@ -91,9 +91,11 @@ def test_no_multiplier_on_our_own_cells_in_the_benches(monkeypatch, tmp_path, ce
         own = [entry for entry in found if entry[2] in OWN]
         assert len(own) == 1
         assert "m" not in own[0][3]
-        # only the kit reference transistor of the bench carries a multiplier
-        assert [entry[0] for entry in found if "m" in entry[3]] == ["xref"]
-        assert [entry[2] for entry in found if "m" in entry[3]] == [kit.PFET]
+        # the bench's kit reference is drawn as repeated units, so no instance carries a multiplier
+        assert [entry[0] for entry in found if "m" in entry[3]] == []
+        references = [entry for entry in found if entry[0].startswith("xref")]
+        assert len(references) == sized["devices"]["src"]["units"]
+        assert {entry[2] for entry in references} == {kit.PFET}
 
 
 def test_units_of_the_tail():

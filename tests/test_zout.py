@@ -15,16 +15,16 @@ def sized():
     return sizing
 
 
-ENVIRONMENT = {"SIGNOFF_HEADER": "/tmp/header.spice", "SIGNOFF_NETLIST": "/tmp/routpair.spice",
-               "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+ENVIRONMENT = {"SIGNOFF_HEADER": "run/header.spice", "SIGNOFF_NETLIST": "run/routpair.spice",
+               "SIGNOFF_DIR": "run", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
 
 
 def test_deck_biases_the_fixture_from_the_sizing():
     text = zout.deck(ENVIRONMENT, sized())
     i0 = sized()["corners"]["tt"]["i0"]
-    assert f"iref vbp 0 {i0}" in text
+    assert f"iref vbp 0 {i0}" in text and "m=" not in text
     assert f"initnic vdd itnic {0.0074 * i0}" in text and f"itact vdd itact {0.0074 * i0}" in text
-    assert '.include "/tmp/routpair.spice"' in text and "vdd vdd 0 1.8" in text
+    assert '.include "run/routpair.spice"' in text and "vdd vdd 0 1.8" in text
     assert any(line.startswith("xdut ") and line.endswith(" routpair") for line in text.splitlines())
 
 

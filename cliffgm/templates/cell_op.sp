@@ -9,8 +9,7 @@ vb vb 0 {{ vcm }}
 {% for port in outputs %}
 v{{ port }} {{ port }} 0 {{ vcm }}
 {% endfor %}
-xref vbp vbp vdd vdd {{ pmodel }} w={{ src_w }} l={{ src_l }} nf=1 m={{ src_units }}
-iref vbp 0 {{ i0 }}
+{% include "bias.sp" %}
 {% for line in cmlines %}
 vg{{ line }} {{ line }} vbp 0
 {% endfor %}

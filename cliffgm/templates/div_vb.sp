@@ -5,8 +5,7 @@ vdd vdd 0 {{ vdd }}
 vss vss 0 0
 vl vl 0 dc {{ vcm + swing / 2 }} ac 1
 vr vr 0 dc {{ vcm - swing / 2 }} ac 1
-xref vbp vbp vdd vdd {{ pmodel }} w={{ src_w }} l={{ src_l }} nf=1 m={{ src_units }}
-iref vbp 0 {{ i0 }}
+{% include "bias.sp" %}
 vout1p out1p 0 {{ vcm }}
 vout1n out1n 0 {{ vcm }}
 xtin vl vr vb out1p out1n vbp vbp vdd vss gmcell_1out

@@ -3,11 +3,15 @@
 vg g 0 {{ vcm }}
 vd d 0 {{ vcm }}
 is s 0 {{ i0 }}
-xm d g s 0 {{ model }} w={{ w }} l={{ l }} nf=1 m={{ units }}
+{% for unit in range(units) %}
+xm{{ unit }} d g s 0 {{ model }} w={{ w }} l={{ l }} nf=1
+{% endfor %}
 .control
 op
-let gm = @m.xm.msky130_fd_pr__nfet_01v8[gm]
-let id = @m.xm.msky130_fd_pr__nfet_01v8[id]
+let gm = {% for unit in range(units) %}{{ " + " if not loop.first }}@m.xm{{ unit }}.m{{ model }}[gm]{% endfor %}
+
+let id = {% for unit in range(units) %}{{ " + " if not loop.first }}@m.xm{{ unit }}.m{{ model }}[id]{% endfor %}
+
 let k = gm * gm / (4 * id)
 let vs = v(s)
 echo "gm = $&gm"

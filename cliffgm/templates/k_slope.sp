@@ -3,7 +3,9 @@
 vg g 0 {{ vcm }}
 vd d 0 {{ vcm }}
 vs s 0 {{ vs }}
-xm d g s 0 {{ model }} w={{ w }} l={{ l }} nf=1 m={{ units }}
+{% for unit in range(units) %}
+xm{{ unit }} d g s 0 {{ model }} w={{ w }} l={{ l }} nf=1
+{% endfor %}
 .control
 dc vg {{ vcm - 0.05 }} {{ vcm + 0.05 }} 0.001
 let root = sqrt(-i(vd))

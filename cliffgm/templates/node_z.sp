@@ -4,8 +4,7 @@
 vdd vdd 0 {{ vdd }}
 vss vss 0 0
 vhold hold 0 {{ vcm }}
-xref vbp vbp vdd vdd {{ pmodel }} w={{ src_w }} l={{ src_l }} nf=1 m={{ src_units }}
-iref vbp 0 {{ i0 }}
+{% include "bias.sp" %}
 vnp np 0 dc {{ vcm }} ac {{ drive }}
 vnn nn 0 dc {{ vcm }} ac {{ drive }} 180
 {% for name, cell, nets in instances %}

@@ -4,8 +4,7 @@
 vdd vdd 0 {{ vdd }}
 vss vss 0 0
 vhold hold 0 {{ vcm }}
-xref vbp vbp vdd vdd {{ pmodel }} w={{ src_w }} l={{ src_l }} nf=1 m={{ src_units }}
-iref vbp 0 {{ i0 }}
+{% include "bias.sp" %}
 vcma2 cma2 vbp 0
 vcmb2 cmb2 vbp 0
 
