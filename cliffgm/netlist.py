@@ -123,12 +123,23 @@ def logical(cell, sizing):
 
 
 def units(cell, role, size):
-    """Repeated units of a device. M4 sinks every I0 of the cell, so its count is the number of I0 times its units."""
+    """Parallel units of a device. M4 sinks every I0 of the cell, so its count is the number of I0 times its units."""
     count = int(size["units"])
     if role == "div" and (count < 2 or count % 2):
         raise NetlistError(f"a divider transistor needs an even number of units, at least two, not {count}")
     if role == "tail":
         count *= 1 + 2 * len(_pairs(cell))
+    return count
+
+
+def stack(size):
+    """Series units of each parallel unit, 1 for a plain transistor."""
+    try:
+        count = int(size.get("stack", 1))
+    except (TypeError, ValueError) as error:
+        raise NetlistError(f"stack {size.get('stack')!r} is not a whole number") from error
+    if count < 1:
+        raise NetlistError(f"a stack needs at least one unit, not {count}")
     return count
 
 
@@ -146,8 +157,13 @@ def devices(cell, sizing):
             raise NetlistError(f"device {role} has unknown type {kind}")
         if not (w > 0 and l > 0 and count >= 1):
             raise NetlistError(f"device {role} has w {w:g}, l {l:g} and {count} units; each must be positive")
-        for unit in range(units(cell, role, size)):
-            found.append(Device(f"{name}_{unit}", name, kind, drain, gate, source, bulk, snap(size["w"]), snap(size["l"])))
+        series = stack(size)
+        for parallel in range(units(cell, role, size)):
+            # unit 0 of each stack sits at the drain, so it is the one that saturates
+            nets = [drain] + [f"{name}_{parallel}_{step}" for step in range(1, series)] + [source]
+            for step in range(series):
+                found.append(Device(f"{name}_{parallel * series + step}", name, kind, nets[step], gate,
+                                    nets[step + 1], bulk, snap(size["w"]), snap(size["l"])))
     return found
 
 

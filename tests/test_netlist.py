@@ -206,3 +206,26 @@ def test_unknown_cell_fails():
         netlist.devices("gmcell_3out", load(SIZINGS[0]))
     with pytest.raises(NetlistError, match="unknown cell"):
         netlist.subckt("gmcell_3out", load(SIZINGS[0]))
+
+
+def test_a_stack_runs_from_drain_to_source():
+    sizing = load("sizing_provisional.json")
+    sizing["devices"].update(json.loads((CASES / "sizing_divider.json").read_text())["devices"])
+    sizing["devices"]["div"]["stack"] = 3
+    found = [device for device in netlist.devices("nicdiv", sizing) if device.group == "MA1"]
+    assert len(found) == 6
+    for parallel in range(2):
+        chain = found[3 * parallel:3 * parallel + 3]
+        assert chain[0].drain == "VR" and chain[-1].source == "SA"
+        assert [device.source for device in chain[:-1]] == [device.drain for device in chain[1:]]
+    inner = {device.drain for device in found} - {"VR"}
+    assert len(inner) == 4
+
+
+@pytest.mark.parametrize("value", [0, -1, "two", None])
+def test_a_garbled_stack_fails(value):
+    sizing = load("sizing_provisional.json")
+    sizing["devices"].update(json.loads((CASES / "sizing_divider.json").read_text())["devices"])
+    sizing["devices"]["div"]["stack"] = value
+    with pytest.raises(NetlistError):
+        netlist.devices("nicdiv", sizing)
