@@ -37,6 +37,14 @@ def pdk_root():
     return kit
 
 
+def check_passives(corner):
+    """The combined library holds the typical res and cap corner and the four high and low pairs, and nothing else."""
+    if (corner.res == "typ") != (corner.cap == "typ"):
+        raise KitError(f"corner {corner.name} pairs res {corner.res} with cap {corner.cap}, which the kit's combined "
+                       f"library does not hold")
+    return corner
+
+
 def corners(limits=None):
     """The corners of a locked limits file, in its order."""
     path = Path(limits or ROOT / "signoff" / "lpf3.limits.toml")
@@ -55,7 +63,7 @@ def corners(limits=None):
             raise KitError(f"{path}: a corner has no {error.args[0]}") from error
         if corner.process not in PROCESSES or corner.res not in PASSIVES or corner.cap not in PASSIVES:
             raise KitError(f"{path}: corner {corner.name} names an unknown process or passive corner")
-        found.append(corner)
+        found.append(check_passives(corner))
     if not found:
         raise KitError(f"{path} has no corners")
     return found
@@ -85,11 +93,15 @@ def _section(path, name):
 
 def models(corner, mismatch=False):
     """Model cards for a corner from the combined library, with its res and cap corner swapped in."""
+    check_passives(corner)
     library = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     text = "\n".join(_section(library, corner.process + ("_mm" if mismatch else "")))
     if corner.res != "typ" or corner.cap != "typ":
         text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
         text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+    for line in text.splitlines():
+        if line.startswith(".include ") and not Path(line.split(None, 1)[1]).is_file():
+            raise KitError(f"corner {corner.name} includes {line.split(None, 1)[1]}, which the kit does not hold")
     return text
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from cliffgm import ROOT
-from cliffgm.kit import KitError, corner, corners, header, models
+from cliffgm.kit import Corner, KitError, corner, corners, header, models
 
 LIMITS = ROOT / "signoff" / "lpf3.limits.toml"
 ORDER = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lowv", "sf_cold", "fs_hot"]
@@ -87,3 +87,32 @@ def test_pdk_root_without_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="sky130A"):
         models(corner("tt", LIMITS))
+
+
+@pytest.mark.parametrize("res, cap", [("typ", "high"), ("high", "typ"), ("typ", "low"), ("low", "typ")])
+def test_a_typical_res_with_another_cap_is_refused(tmp_path, res, cap):
+    mixed = Corner("mixed_rc", "tt", 1.8, 27, res, cap)
+    with pytest.raises(KitError, match="corner mixed_rc pairs res"):
+        models(mixed)
+    path = tmp_path / "lpf3.limits.toml"
+    path.write_text(GOOD_CORNER.replace('"tt"\nprocess', '"mixed_rc"\nprocess') + f'res = "{res}"\ncap = "{cap}"\n')
+    with pytest.raises(KitError, match="corner mixed_rc pairs res"):
+        corners(path)
+
+
+@pytest.mark.parametrize("res, cap", [("high", "high"), ("high", "low"), ("low", "high"), ("low", "low")])
+def test_every_high_and_low_pair_has_its_files(res, cap):
+    text = models(Corner("paired", "ss", 1.62, -40, res, cap))
+    assert f"res_{res}__cap_{cap}.spice" in text and f"parameters_cap_{cap}.spice" in text
+
+
+def test_an_include_that_the_kit_lacks_is_refused(monkeypatch, tmp_path):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined"
+    library.mkdir(parents=True)
+    (library / "held.spice").write_text("* held\n")
+    (library / "sky130.lib.spice").write_text(".lib tt\n.include held.spice\n.include lost.spice\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=r"corner tt includes .*lost\.spice"):
+        models(corner("tt", LIMITS))
+    (library / "lost.spice").write_text("* found\n")
+    assert models(corner("tt", LIMITS)).count(".include ") == 2
