@@ -1,11 +1,10 @@
 import argparse
-import json
 import math
 import os
 import sys
 from pathlib import Path
 
-from cliffgm import kit, netlist, spice
+from cliffgm import kit, netlist, sizingfile, spice
 
 CELL = "gmcell_2out"
 PAIRS = (1, 2)
@@ -87,49 +86,6 @@ def drains(path):
     if empty:
         raise CharacteriseError(f"{path}: no transistor has its drain on {', '.join(empty)}")
     return found
-
-
-def _positive(value, where):
-    if isinstance(value, bool):
-        raise CharacteriseError(f"{where} is not a number: {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise CharacteriseError(f"{where} is not a number: {value!r}") from error
-    if not math.isfinite(number) or number <= 0:
-        raise CharacteriseError(f"{where} is not a positive number: {value!r}")
-    return number
-
-
-def load_sizing(path, corners):
-    """The sizing file, checked to give VCM, the I0 source and I0 and K at every corner."""
-    path = Path(path)
-    try:
-        sizing = json.loads(path.read_text())
-    except (FileNotFoundError, IsADirectoryError) as error:
-        raise CharacteriseError(f"no sizing file {path}") from error
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"{path} is not JSON: {error}") from error
-    if not isinstance(sizing, dict):
-        raise CharacteriseError(f"{path} holds no sizing")
-    _positive(sizing.get("vcm"), f"{path}: vcm")
-    devices = sizing.get("devices")
-    source = devices.get("src") if isinstance(devices, dict) else None
-    if not isinstance(source, dict):
-        raise CharacteriseError(f"{path} sizes no src device")
-    for key in ("w", "l", "units"):
-        _positive(source.get(key), f"{path}: src {key}")
-    table = sizing.get("corners")
-    if not isinstance(table, dict):
-        raise CharacteriseError(f"{path} has no corners table")
-    missing = [corner.name for corner in corners if corner.name not in table]
-    if missing:
-        raise CharacteriseError(f"{path} gives no I0 and K at corner {', '.join(missing)}")
-    for corner in corners:
-        values = table[corner.name]
-        for key in ("i0", "k"):
-            _positive(values.get(key) if isinstance(values, dict) else None, f"{path}: {key} at {corner.name}")
-    return sizing
 
 
 def bench(netlist_path, sizing, corner, gds=()):
@@ -358,11 +314,11 @@ def main(argv=None):
         corners = kit.corners()
         netlist_path = load_netlist(arguments.netlist)
         schematic = load_netlist(arguments.schematic) if arguments.schematic else None
-        sizing = load_sizing(arguments.sizing, corners)
+        sizing = sizingfile.load(arguments.sizing, corners).need("corners")
         rows, schematic_rows = characterise(netlist_path, sizing, corners, arguments.work, arguments.jobs, schematic)
         text = report(rows, sizing["vcm"], _label(arguments.netlist), _label(arguments.sizing), _label(arguments.out),
                       schematic_rows, _label(arguments.schematic) if schematic else None)
-    except (CharacteriseError, kit.KitError) as error:
+    except (CharacteriseError, kit.KitError, sizingfile.SizingFileError) as error:
         print(f"cliffgm.characterise: {error}", file=sys.stderr)
         return 1
     out = Path(arguments.out)

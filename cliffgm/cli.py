@@ -1,9 +1,8 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
-from cliffgm import ROOT, divider, layout, netlist, sizing, spec
+from cliffgm import divider, layout, netlist, sizing, sizingfile, spec
 
 
 def build(arguments):
@@ -11,23 +10,20 @@ def build(arguments):
     out = Path(arguments.out)
     folder = out / specification.name
     if arguments.sizing:
-        try:
-            result = json.loads(Path(arguments.sizing).read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise sizing.SizingError(f"no readable sizing {arguments.sizing}: {error}") from error
+        sized = sizingfile.load(arguments.sizing).need(*sizingfile.TRANSCONDUCTOR)
     else:
-        result = sizing.run(folder / "sizing", workers=arguments.jobs)
-        sizing.write(result, folder)
-        print(sizing.report(result))
-    sizing.check(result)
-    if "dividers" not in result:
-        result = divider.run(result, folder / "divider", workers=arguments.jobs)
-        sizing.write(result, folder)
-        print(divider.report(result))
-    for line in divider.judge(divider.check(result), divider.pending_keys(ROOT / "signoff" / "pending")):
+        sized = sizingfile.Sizing(sizing.run(folder / "sizing", workers=arguments.jobs))
+        print(sizing.report(sized))
+    sizingfile.write(sized, folder)
+    sizing.check(sized)
+    if "dividers" not in sized:
+        sized = sizingfile.Sizing(divider.run(sized.to_dict(), folder / "divider", workers=arguments.jobs))
+        sizingfile.write(sized, folder)
+        print(divider.report(sized))
+    for line in sizingfile.check(sized):
         print(line)
-    netlist.write(result, out / "netlist")
-    layout.build(result, out / "layout", netlist_dir=out / "netlist")
+    netlist.write(sized, out / "netlist")
+    layout.build(sized, out / "layout", netlist_dir=out / "netlist")
     print(f"built {specification.name} into {out}")
 
 
@@ -43,7 +39,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (spec.SpecError, sizing.SizingError, divider.DividerError, netlist.NetlistError, layout.LayoutError) as error:
+    except (spec.SpecError, sizing.SizingError, sizingfile.SizingFileError, divider.DividerError, netlist.NetlistError,
+            layout.LayoutError) as error:
         print(f"cliffgm: {error}", file=sys.stderr)
         return 1
     return 0

@@ -258,6 +258,21 @@ def check_impedance(result):
     return result
 
 
+def check_input(entry):
+    """Fails unless the divider of Tin keeps VB within VB_ERROR of the input mean and follows its common mode."""
+    worst, slowest = entry["worst"], entry["slowest"]
+    failures = []
+    if abs(worst["vb_error"]) > VB_ERROR:
+        failures.append(f"VB of the divider of Tin is {worst['vb_error'] * 1e3:+.2f} mV off the input mean at "
+                        f"{worst['corner']} (VL - VR = {worst['swing']:+g} V), beyond {VB_ERROR * 1e3:g} mV")
+    if slowest["vb_follow"] < FOLLOW:
+        failures.append(f"VB of the divider of Tin follows {slowest['vb_follow']:.3f} of the input common mode at "
+                        f"{TONE / 1e3:g} kHz at {slowest['corner']}, under {FOLLOW:.3f}")
+    if failures:
+        raise DividerError("; ".join(failures))
+    return entry
+
+
 def run(sizing, folder, corners=None, workers=7):
     folder = Path(folder)
     corners = corners or kit.corners()

@@ -4,10 +4,10 @@ import subprocess
 import sys
 import time
 from dataclasses import dataclass, field, replace
-from decimal import ROUND_HALF_UP, Decimal
+from functools import partial
 from pathlib import Path
 
-from cliffgm import netlist
+from cliffgm import netlist, sizingfile
 from cliffgm.kit import KitError, pdk_root
 
 ROLES = ("in", "tail", "src", "fixed", "trim")
@@ -52,7 +52,6 @@ WELL_ENCLOSURE = 0.18
 GROUP_GAP = 2.0
 MAX_ROW = 80.0
 TAP_REACH = 14.5
-DRAWN_GRID = Decimal("0.01")
 DRAWN_ERROR = 0.005
 
 
@@ -60,13 +59,7 @@ class LayoutError(RuntimeError):
     pass
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def drawn(value):
-    """The generator grows the gate by w/2 and l/2 on Magic's 0.005 um grid, so w and l are drawn on a 0.01 um grid."""
-    return float(Decimal(str(value)).quantize(DRAWN_GRID, rounding=ROUND_HALF_UP))
+snap = partial(netlist.snap, grid=GRID)
 
 
 def grow(box, amount):
@@ -179,9 +172,12 @@ class Plan:
 
 
 def check_sizing(sizing, cell):
-    found = sizing.get("devices") if isinstance(sizing, dict) else None
-    if not isinstance(found, dict):
-        raise LayoutError("the sizing has no devices table")
+    """Drawing rules of the devices of a cell, on a sizing that cliffgm.sizingfile has checked.
+
+    The generator grows the gate by w/2 and l/2 on Magic's 0.005 um grid, so w and l are drawn on netlist.GRID, and
+    a size that this moves by more than DRAWN_ERROR fails.
+    """
+    found = sizing["devices"]
     roles = netlist.ROLES[cell]
     for role in roles:
         if role not in found:
@@ -190,19 +186,17 @@ def check_sizing(sizing, cell):
         roles += tuple(role for role in OPTIONAL_ROLES if role in found)
     for role in roles:
         size = found[role]
-        try:
-            width, length, units = float(size["w"]), float(size["l"]), int(size["units"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise LayoutError(f"device {role} has no valid w, l and units") from error
-        if width < MIN_WIDTH or length < MIN_LENGTH or units < 1:
-            raise LayoutError(f"device {role} is below the drawn minimum (w {width}, l {length}, units {units})")
-        for label, value in (("w", netlist.snap(width)), ("l", netlist.snap(length))):
-            if abs(drawn(value) - value) > DRAWN_ERROR * value:
-                raise LayoutError(f"device {role} {label} {value} um is drawn as {drawn(value)} um, off by more than "
-                                  f"{DRAWN_ERROR:.1%}; size it on a 0.01 um grid")
+        width, length, units = size["w"], size["l"], size["units"]
+        if width < MIN_WIDTH or length < MIN_LENGTH:
+            raise LayoutError(f"device {role} is below the drawn minimum (w {width}, l {length})")
+        for label, value in (("w", width), ("l", length)):
+            drawn = netlist.snap(value)
+            if abs(drawn - value) > DRAWN_ERROR * value:
+                raise LayoutError(f"device {role} {label} {value:g} um is drawn as {drawn:g} um, off by more than "
+                                  f"{DRAWN_ERROR:.1%}; size it on a {netlist.GRID:g} um grid")
         if role in DIVIDER_ROLES and (units < 2 or units % 2):
             raise LayoutError(f"divider device {role} needs an even number of units, at least two, not {units}")
-    if "in" in roles and int(found["in"]["units"]) % 2:
+    if "in" in roles and found["in"]["units"] % 2:
         raise LayoutError("the common-centroid array needs an even number of input units")
 
 
@@ -218,7 +212,7 @@ def _units(cell, sizing):
     found = {}
     for device in netlist.devices(cell, sizing):
         found.setdefault(device.group, []).append(
-            Unit(device.name, device.group, device.kind, drawn(device.w), drawn(device.l), device.drain, device.gate,
+            Unit(device.name, device.group, device.kind, device.w, device.l, device.drain, device.gate,
                  device.source))
     return found
 
@@ -347,6 +341,7 @@ def groups(cell, sizing):
     """
     if cell not in netlist.PORTS:
         raise LayoutError(f"unknown cell {cell}")
+    sizing = sizingfile.checked(sizing)
     check_sizing(sizing, cell)
     if cell in netlist.FIXTURES:
         return _fixture_groups(cell, sizing)
@@ -583,8 +578,7 @@ def run_magic(cell, folder):
 
 def build(sizing, out, cells=None, netlist_dir=None, magic=True):
     """Netlists, Magic scripts, views and guard records of the cells; returns the plans."""
-    if not isinstance(sizing, dict):
-        sizing = netlist.load_sizing(sizing)
+    sizing = sizingfile.checked(sizing)
     cells = list(cells or netlist.cells(sizing))
     for cell in cells:
         if cell not in netlist.PORTS:
@@ -614,7 +608,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         build(args.sizing, args.out, args.cells, args.netlist_dir)
-    except (LayoutError, KitError, netlist.NetlistError) as error:
+    except (LayoutError, KitError, netlist.NetlistError, sizingfile.SizingFileError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     return 0

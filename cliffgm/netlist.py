@@ -1,5 +1,5 @@
-import json
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 from cliffgm.kit import NFET, PFET
@@ -50,21 +50,10 @@ class Device:
         return NFET if self.kind == "nfet" else PFET
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def load_sizing(path):
-    try:
-        sizing = json.loads(Path(path).read_text())
-    except FileNotFoundError as error:
-        raise NetlistError(f"no sizing file {path}") from error
-    except json.JSONDecodeError as error:
-        raise NetlistError(f"{path} is not JSON: {error}") from error
-    for role in ROLES["gmcell_1out"]:
-        if role not in sizing.get("devices", {}):
-            raise NetlistError(f"{path} sizes no {role} device")
-    return sizing
+def snap(value, grid=GRID):
+    """value on the nearest point of a grid, such as GRID for device sizes or Magic's grid for coordinates."""
+    digits = max(0, -Decimal(str(grid)).as_tuple().exponent)
+    return round(round(value / grid) * grid, digits)
 
 
 def cells(sizing):

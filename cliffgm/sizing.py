@@ -1,7 +1,6 @@
-import json
 from pathlib import Path
 
-from cliffgm import divider, kit, netlist, spice
+from cliffgm import kit, netlist, spice
 
 GM = 32e-6
 I0_TYPICAL = 3.2e-6
@@ -263,14 +262,3 @@ def check(result):
         raise SizingError("; ".join(failures))
     return margin, phase
 
-
-def write(result, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sizing.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
-    text = report(result)
-    if "dividers" in result:
-        text += "\n" + divider.report(result)
-    (folder / "sizing.md").write_text(text)
-    lines = ["corner,i0_a"] + [f"{name},{values['i0']:.6e}" for name, values in result["corners"].items()]
-    (folder / "i0.csv").write_text("\n".join(lines) + "\n")

@@ -1,10 +1,9 @@
 import argparse
-import json
 import os
 import sys
 from pathlib import Path
 
-from cliffgm import divider, kit, spice
+from cliffgm import divider, kit, sizingfile, spice
 
 FREQUENCY = 1e3
 FIGURES = ("rout_ratio", "rout_nic_mohm", "rout_act_mohm", "vb_nic_mv")
@@ -46,12 +45,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         env = environment()
-        try:
-            sizing = json.loads(Path(arguments.sizing).read_text())
-        except (FileNotFoundError, json.JSONDecodeError) as error:
-            raise ZoutError(f"no readable sizing {arguments.sizing}: {error}") from error
+        sizing = sizingfile.load(arguments.sizing).need("corners", "dividers")
         figures = spice.run(deck(env, sizing), Path(env["SIGNOFF_DIR"]) / "zout", wanted=FIGURES)
-    except (ZoutError, spice.SpiceError) as error:
+    except (ZoutError, spice.SpiceError, kit.KitError, sizingfile.SizingFileError) as error:
         print(f"cliffgm.zout: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:

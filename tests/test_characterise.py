@@ -3,9 +3,10 @@ import math
 
 import pytest
 
-from cliffgm import ROOT, characterise, kit, netlist, sizing
+from cliffgm import ROOT, characterise, kit, netlist, sizing, sizingfile
 from cliffgm.characterise import (CharacteriseError, cross_check, drains, gaps, gds_sums, largest, load_netlist,
-                                  load_sizing, report, row)
+                                  report, row)
+from cliffgm.sizingfile import SizingFileError
 
 PROVISIONAL = ROOT / "tests" / "cases" / "sizing_provisional.json"
 PORTS = " ".join(netlist.PORTS["gmcell_2out"])
@@ -21,7 +22,7 @@ def corner(name):
 
 def sized(corners, i0=3.2e-6, k=80e-6):
     result = json.loads(PROVISIONAL.read_text())
-    result["corners"] = {each.name: {"i0": i0, "k": k} for each in corners}
+    result["corners"] = {each.name: {"i0": i0, "k": k, "vgs": 0.8} for each in corners}
     return result
 
 
@@ -72,14 +73,16 @@ def test_drains_of_schematic(tmp_path):
         drains(path)
 
 
+# the sizing as the command line of characterise reads it
+
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data["corners"].pop("ss_hot"), "no I0 and K at corner ss_hot"),
-    (lambda data: data["corners"]["tt"].update(i0=-3.2e-6), "i0 at tt is not a positive"),
-    (lambda data: data["corners"]["tt"].update(i0="3.2u"), "i0 at tt is not a number"),
-    (lambda data: data["corners"]["tt"].update(k=None), "k at tt is not a number"),
-    (lambda data: data["corners"].update(tt=3.2e-6), "i0 at tt"),
-    (lambda data: data.pop("corners"), "no corners table"),
-    (lambda data: data["devices"].pop("src"), "no src device"),
+    (lambda data: data["corners"].pop("ss_hot"), "corners has no row at corner ss_hot"),
+    (lambda data: data["corners"]["tt"].update(i0=-3.2e-6), "corners tt i0 is -3.2e-06, not a positive"),
+    (lambda data: data["corners"]["tt"].update(i0="3.2u"), "corners tt i0 is not a number"),
+    (lambda data: data["corners"]["tt"].update(k=None), "corners tt k is not a number"),
+    (lambda data: data["corners"].update(tt=3.2e-6), "corners tt is not a table"),
+    (lambda data: data.pop("corners"), "holds no corners"),
+    (lambda data: data["devices"].pop("src"), "sizes no src device"),
     (lambda data: data.update(vcm=True), "vcm is not a number"),
 ])
 def test_load_sizing_wrong(tmp_path, change, message):
@@ -88,16 +91,21 @@ def test_load_sizing_wrong(tmp_path, change, message):
     change(data)
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(CharacteriseError, match=message):
-        load_sizing(path, corners)
+    with pytest.raises(SizingFileError, match=message):
+        sizingfile.load(path, corners).need("corners")
 
 
-def test_load_sizing_unreadable(tmp_path):
-    with pytest.raises(CharacteriseError, match="no sizing file"):
-        load_sizing(tmp_path / "sizing.json", [corner("tt")])
+def test_main_fails_on_an_unreadable_sizing(tmp_path, capsys):
+    netlist_path = tmp_path / "cell.spice"
+    netlist_path.write_text(GOOD)
+    arguments = ["--netlist", str(netlist_path), "--sizing", str(tmp_path / "sizing.json"),
+                 "--out", str(tmp_path / "gmcell.md")]
+    assert characterise.main(arguments) == 1
+    assert "no readable sizing" in capsys.readouterr().err
     (tmp_path / "sizing.json").write_text('{"vcm": 1.1,')
-    with pytest.raises(CharacteriseError, match="not JSON"):
-        load_sizing(tmp_path / "sizing.json", [corner("tt")])
+    assert characterise.main(arguments) == 1
+    assert "is not JSON" in capsys.readouterr().err
+    assert not (tmp_path / "gmcell.md").exists()
 
 
 @pytest.mark.parametrize("key, value, message", [

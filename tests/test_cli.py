@@ -1,22 +1,128 @@
 import json
+from pathlib import Path
 
-from cliffgm import cli
+import pytest
+
+from cliffgm import cli, divider, layout
+
+CASES = Path(__file__).parent / "cases"
+BUILT = CASES / "sizing_lpf3.json"
+
+
+def built():
+    return json.loads(BUILT.read_text())
+
+
+def build(tmp_path, data):
+    path = tmp_path / "edited.json"
+    path.write_text(json.dumps(data))
+    return cli.main(["build", "specs/lpf3.yaml", "--out", str(tmp_path / "build"), "--sizing", str(path)])
+
+
+def one_line(text):
+    lines = text.splitlines()
+    assert len(lines) == 1, text
+    assert lines[0].startswith("cliffgm: ") and "Traceback" not in text
+    return lines[0]
 
 
 def test_missing_sizing_fails(tmp_path, capsys):
     assert cli.main(["build", "specs/lpf3.yaml", "--out", str(tmp_path), "--sizing", str(tmp_path / "none.json")]) == 1
-    assert "no readable sizing" in capsys.readouterr().err
+    assert "no readable sizing" in one_line(capsys.readouterr().err)
 
 
 def test_garbled_sizing_fails(tmp_path, capsys):
     path = tmp_path / "sizing.json"
     path.write_text("{not json")
     assert cli.main(["build", "specs/lpf3.yaml", "--out", str(tmp_path), "--sizing", str(path)]) == 1
-    assert "no readable sizing" in capsys.readouterr().err
+    assert "is not JSON" in one_line(capsys.readouterr().err)
 
 
 def test_sizing_without_checks_fails(tmp_path, capsys):
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps({"vcm": 1.1, "devices": {}}))
-    assert cli.main(["build", "specs/lpf3.yaml", "--out", str(tmp_path), "--sizing", str(path)]) == 1
-    assert "holds no" in capsys.readouterr().err
+    data = built()
+    del data["checks"]
+    assert build(tmp_path, data) == 1
+    assert "holds no checks" in one_line(capsys.readouterr().err)
+    assert build(tmp_path, {"vcm": 1.1, "devices": {}}) == 1
+    assert "sizes no in device" in one_line(capsys.readouterr().err)
+
+
+# figures edited in a built sizing.json, each of which a build from --sizing must refuse with a message naming it
+
+def only_tt(data, *tables):
+    if "checks" in tables:
+        data["checks"] = [row for row in data["checks"] if row["corner"] == "tt"]
+    if "corners" in tables:
+        data["corners"] = {"tt": data["corners"]["tt"]}
+    if "nodes" in tables:
+        for entry in data["dividers"]["nodes"].values():
+            entry["corners"] = {"tt": entry["corners"]["tt"]}
+
+
+EDITS = {
+    "impedance_plus_9_mohm": (lambda data: data["dividers"]["impedance"].update(z=9e6),
+                              "the divider impedance is 9e+06 ohm, of the wrong sign"),
+    "impedance_twice_the_hand_value": (lambda data: data["dividers"]["impedance"].update(z=-9.12e6),
+                                       "the divider impedance is -9.12e+06 ohm against -4/gm"),
+    "input_vb_error_50_mv": (lambda data: data["dividers"]["input"]["worst"].update(vb_error=50e-3),
+                             "VB of the divider of Tin is +50.00 mV off the input mean at sf_cold"),
+    "input_vb_follow_0.1": (lambda data: data["dividers"]["input"]["slowest"].update(vb_follow=0.1),
+                            "VB of the divider of Tin follows 0.100 of the input common mode at 100 kHz"),
+    "only_tt_check_rows": (lambda data: only_tt(data, "checks"),
+                           "checks have no row of gmcell_1out at ss_cold, gmcell_1out at ss_hot"),
+    "only_tt_corners": (lambda data: only_tt(data, "corners"), "corners has no row at corner ss_cold, ss_hot"),
+    "only_tt_divider_rows": (lambda data: only_tt(data, "nodes"), "dividers node 1 has no row at corner ss_cold"),
+    "only_tt_everywhere": (lambda data: only_tt(data, "checks", "corners", "nodes"),
+                           "corners has no row at corner ss_cold"),
+    "nan_margin": (lambda data: data["checks"][3].update(margin=float("nan")),
+                   "checks row 4 (gmcell_1out at ff_cold) margin is nan, not a finite number"),
+    "row_without_margin": (lambda data: data["checks"][9].pop("margin"),
+                           "checks row 10 (gmcell_2out at ss_hot) has no margin"),
+    "vds_margin_just_short": (lambda data: data["checks"][9].update(margin=0.0499),
+                              "VDS margin 49.9 mV of M4 in gmcell_2out at ss_hot"),
+    "node_window_not_pending": (lambda data: data["dividers"]["nodes"]["1"]["corners"]["ss_hot"].update(net=1.5),
+                                "node 1 keeps +1.500 % of Gm at ss_hot, above 1 % (not in signoff/pending as "
+                                "plan:divider:node_1:window)"),
+    "hand_value_edited": (lambda data: data["dividers"]["impedance"].update(hand=9e6),
+                          "dividers impedance hand is 9e+06 ohm, but -4/gm is -4.55987e+06 ohm"),
+}
+
+
+@pytest.mark.parametrize("name", EDITS)
+def test_an_edited_sizing_stops_the_build(tmp_path, capsys, monkeypatch, name):
+    monkeypatch.setattr(layout, "build", lambda *args, **kwargs: pytest.fail("the build went on to the layout"))
+    change, message = EDITS[name]
+    data = built()
+    change(data)
+    assert build(tmp_path, data) == 1
+    assert message in one_line(capsys.readouterr().err)
+    assert not (tmp_path / "build" / "netlist").exists()
+
+
+def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
+    drawn = []
+    monkeypatch.setattr(layout, "run_magic", lambda cell, folder: drawn.append(cell))
+    assert build(tmp_path, built()) == 0
+    assert capsys.readouterr().err == ""
+    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "actdiv", "routpair"]
+    assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
+    assert sorted(path.name for path in (tmp_path / "build" / "netlist").iterdir()) == sorted(
+        f"{cell}.spice" for cell in drawn)
+
+
+def test_dividers_sized_for_a_file_without_them_are_checked(tmp_path, capsys, monkeypatch):
+    data = built()
+    dividers = data.pop("dividers")
+    dividers["impedance"]["z"] = 9e6
+    calls = []
+
+    def run(sizing, folder, corners=None, workers=7):
+        calls.append(folder)
+        return dict(sizing, dividers=dividers)
+
+    monkeypatch.setattr(divider, "run", run)
+    assert build(tmp_path, data) == 1
+    assert len(calls) == 1
+    assert "of the wrong sign" in one_line(capsys.readouterr().err)
+    written = json.loads((tmp_path / "build" / "lpf3" / "sizing.json").read_text())
+    assert written["dividers"]["impedance"]["z"] == 9e6

@@ -268,3 +268,30 @@ def test_input_divider_fails_when_no_ratio_passes(monkeypatch, tmp_path):
     monkeypatch.setattr(divider, "input_figures", fake_input(errors, follows))
     with pytest.raises(DividerError, match="at no It / I0"):
         divider.size_input(sizing(), [kit.corner("tt")], {"tt": 3.2e-6}, tmp_path, 1)
+
+
+def input_entry(vb_error=-0.5e-3, vb_follow=0.82):
+    return {"ratio": 0.0125, "worst": {"corner": "sf_cold", "swing": -0.1, "vb_error": vb_error},
+            "slowest": {"corner": "ss_hot", "swing": 0.0, "vb_follow": vb_follow}}
+
+
+@pytest.mark.parametrize("vb_error, vb_follow, failures", [
+    (2.01e-3, 0.82, ["+2.01 mV off the input mean at sf_cold"]),
+    (-2.01e-3, 0.82, ["-2.01 mV off the input mean at sf_cold"]),
+    (1.99e-3, 0.82, []),
+    (-1.99e-3, 0.82, []),
+    (-0.5e-3, divider.FOLLOW - 1e-4, ["follows 0.707 of the input common mode at 100 kHz at ss_hot"]),
+    (-0.5e-3, divider.FOLLOW + 1e-4, []),
+    (50e-3, 0.1, ["+50.00 mV off", "follows 0.100"]),
+])
+def test_input_check_limits(vb_error, vb_follow, failures):
+    entry = input_entry(vb_error, vb_follow)
+    if not failures:
+        assert divider.check_input(entry) is entry
+        return
+    with pytest.raises(DividerError) as error:
+        divider.check_input(entry)
+    parts = str(error.value).split("; ")
+    assert len(parts) == len(failures)
+    for part, failure in zip(parts, failures):
+        assert failure in part

@@ -1,10 +1,10 @@
-import copy
 import json
 from pathlib import Path
 
 import pytest
 
-from cliffgm import layout, netlist
+from cliffgm import layout, netlist, sizingfile
+from cliffgm.sizingfile import SizingFileError
 
 CASES = Path(__file__).parent / "cases"
 SIZINGS = ["sizing_provisional.json", "sizing_long.json"]
@@ -12,7 +12,7 @@ CELLS = list(netlist.TRANSCONDUCTORS)
 
 
 def sizing(name):
-    return netlist.load_sizing(CASES / name)
+    return sizingfile.load(CASES / name)
 
 
 def centroid(units):
@@ -47,7 +47,7 @@ def test_centroid_order_mirrors_the_groups():
 
 
 def test_an_odd_input_unit_count_fails():
-    odd = copy.deepcopy(sizing(SIZINGS[0]))
+    odd = sizing(SIZINGS[0]).to_dict()
     odd["devices"]["in"]["units"] = 3
     with pytest.raises(layout.LayoutError, match="even"):
         layout.plan("gmcell_1out", odd)
@@ -80,22 +80,22 @@ def test_tcl_labels_every_port_in_order():
 
 @pytest.mark.parametrize("role", layout.ROLES)
 def test_a_sizing_with_a_missing_role_fails(role, tmp_path):
-    broken = copy.deepcopy(sizing(SIZINGS[0]))
+    broken = sizing(SIZINGS[0]).to_dict()
     del broken["devices"][role]
-    with pytest.raises(layout.LayoutError, match=role):
+    with pytest.raises(SizingFileError, match=f"sizes no {role} device"):
         layout.plan("gmcell_1out", broken)
     path = tmp_path / "broken.json"
     path.write_text(json.dumps(broken))
-    with pytest.raises(netlist.NetlistError):
+    with pytest.raises(SizingFileError, match=f"sizes no {role} device"):
         layout.build(path, tmp_path / "layout", ["gmcell_1out"], magic=False)
 
 
 def test_a_garbled_sizing_fails(tmp_path):
     path = tmp_path / "garbled.json"
     path.write_text('{"devices": {"in": ')
-    with pytest.raises(netlist.NetlistError):
+    with pytest.raises(SizingFileError, match="not JSON"):
         layout.build(path, tmp_path / "layout", magic=False)
-    short = copy.deepcopy(sizing(SIZINGS[0]))
+    short = sizing(SIZINGS[0]).to_dict()
     short["devices"]["trim"]["l"] = 0.15
     with pytest.raises(layout.LayoutError, match="trim"):
         layout.plan("gmcell_1out", short)
@@ -151,15 +151,42 @@ def test_a_magic_error_fails_the_build(tmp_path):
 
 
 def test_sizes_are_drawn_on_the_generator_grid():
-    assert layout.drawn(3.115) == 3.12
-    assert layout.drawn(1.75) == 1.75
-    coarse = copy.deepcopy(sizing(SIZINGS[0]))
+    assert netlist.snap(3.115) == 3.12 and netlist.snap(1.75) == 1.75
+    coarse = sizing(SIZINGS[0]).to_dict()
     coarse["devices"]["fixed"]["w"] = 3.115
     plan = layout.plan("gmcell_1out", coarse)
     assert {unit.w for unit in plan.units if unit.group.startswith("MF")} == {3.12}
-    coarse["devices"]["tail"]["l"] = 0.755
+    coarse["devices"]["tail"]["l"] = 1.996
     drawn = {unit.l for unit in layout.plan("gmcell_1out", coarse).units if unit.group == "M4"}
-    assert drawn == {device.l for device in netlist.devices("gmcell_1out", coarse) if device.group == "M4"} == {0.76}
+    assert drawn == {device.l for device in netlist.devices("gmcell_1out", coarse) if device.group == "M4"} == {2.0}
+
+
+# the size asked for, the size drawn and whether they are more than 0.5 % apart, with the drawn size on either side
+@pytest.mark.parametrize("asked, drawn, fails", [
+    (1.005, 1.0, False),
+    (0.985, 0.98, True),
+    (1.995, 2.0, False),
+    (0.995, 1.0, True),
+    (0.755, 0.76, True),
+])
+@pytest.mark.parametrize("role, label, group", [("tail", "l", "M4"), ("fixed", "w", "MF1P")])
+def test_a_size_that_the_grid_moves_too_far_fails(asked, drawn, fails, role, label, group):
+    assert netlist.snap(asked) == drawn
+    assert (abs(drawn - asked) > layout.DRAWN_ERROR * asked) == fails
+    moved = sizing(SIZINGS[0]).to_dict()
+    moved["devices"][role][label] = asked
+    if fails:
+        with pytest.raises(layout.LayoutError, match=f"device {role} {label} {asked:g} um is drawn as {drawn:g} um"):
+            layout.plan("gmcell_1out", moved)
+    else:
+        units = [unit for unit in layout.plan("gmcell_1out", moved).units if unit.group == group]
+        assert {getattr(unit, label) for unit in units} == {drawn}
+
+
+def test_one_rounding_function_serves_both_grids():
+    assert layout.snap.func is netlist.snap and layout.snap.keywords == {"grid": layout.GRID}
+    assert netlist.snap(1.2374, layout.GRID) == 1.235 and netlist.snap(1.2376, layout.GRID) == 1.24
+    assert netlist.snap(-0.0126, layout.GRID) == -0.015 and netlist.snap(1.2374) == 1.24
 
 
 def test_every_row_gap_has_a_tap_bar():
@@ -174,14 +201,14 @@ def test_every_row_gap_has_a_tap_bar():
 
 
 def test_a_diffusion_out_of_tap_reach_fails():
-    wide = copy.deepcopy(sizing(SIZINGS[0]))
+    wide = sizing(SIZINGS[0]).to_dict()
     wide["devices"]["in"]["w"] = 40.0
     with pytest.raises(layout.LayoutError, match="nearest tap"):
         layout.plan("gmcell_1out", wide)
 
 
 def test_roles_of_other_cells_are_left_alone():
-    extra = copy.deepcopy(sizing(SIZINGS[0]))
+    extra = sizing(SIZINGS[0]).to_dict()
     extra["devices"]["nic"] = {"type": "nfet", "w": 0.1, "l": 0.1, "units": 1}
     plan = layout.plan("gmcell_1out", extra)
     assert {unit.group for unit in plan.units} == {device.group for device in netlist.devices("gmcell_1out", extra)} | {"DUMMY"}
@@ -192,7 +219,7 @@ PAIRS = {"MA1": "A", "MA2": "A", "MB1": "B", "MB2": "B"}
 
 
 def divider_sizing(**changes):
-    found = copy.deepcopy(sizing(DIVIDER))
+    found = sizing(DIVIDER).to_dict()
     for role, size in changes.items():
         found["devices"][role].update(size)
     return found
@@ -339,12 +366,17 @@ def test_tcl_draws_every_planned_unit_once(cell):
     ("div", {"w": 0.41}, "div"),
     ("dtail", {"units": 3}, "dtail"),
     ("dfeed", {"w": 0.41}, "dfeed"),
-    ("div", {"units": "two"}, "div"),
 ])
 @pytest.mark.parametrize("cell", netlist.DIVIDERS + ("routpair",))
 def test_a_garbled_divider_sizing_fails(cell, role, size, message):
     with pytest.raises(layout.LayoutError, match=message):
         layout.plan(cell, divider_sizing(**{role: size}))
+
+
+@pytest.mark.parametrize("size", [{"units": "two"}, {"units": 2.5}, {"w": float("nan")}, {"type": "npn"}])
+def test_a_divider_sizing_that_is_no_sizing_fails(size):
+    with pytest.raises(SizingFileError, match="device div"):
+        layout.plan("nicdiv", divider_sizing(div=size))
 
 
 def test_divider_sizes_at_the_limit_pass():
@@ -355,7 +387,7 @@ def test_divider_sizes_at_the_limit_pass():
 
 @pytest.mark.parametrize("role", netlist.ROLES["nicdiv"])
 def test_a_divider_sizing_with_a_missing_role_fails(role):
-    broken = copy.deepcopy(sizing(DIVIDER))
+    broken = sizing(DIVIDER).to_dict()
     del broken["devices"][role]
     with pytest.raises(layout.LayoutError, match=role):
         layout.plan("nicdiv", broken)

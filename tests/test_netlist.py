@@ -1,11 +1,11 @@
-import copy
 import json
 from pathlib import Path
 
 import pytest
 
-from cliffgm import kit, netlist, sizing, spice
+from cliffgm import kit, netlist, sizing, sizingfile, spice
 from cliffgm.netlist import NetlistError
+from cliffgm.sizingfile import SizingFileError
 
 CASES = Path(__file__).parent / "cases"
 SIZINGS = ["sizing_provisional.json", "sizing_long.json"]
@@ -17,7 +17,7 @@ I0_PER_CELL = {"gmcell_1out": 3, "gmcell_2out": 5}
 
 
 def load(name):
-    return netlist.load_sizing(CASES / name)
+    return sizingfile.load(CASES / name)
 
 
 def header(text):
@@ -113,7 +113,7 @@ def test_tail_units_in_the_subcircuit(cell, name):
     sized = load(name)
     tail = sized["devices"]["tail"]
     for units in (1, tail["units"]):
-        changed = copy.deepcopy(sized)
+        changed = sized.to_dict()
         changed["devices"]["tail"]["units"] = units
         m4 = groups(netlist.subckt(cell, changed), "M4")
         assert len(m4) == I0_PER_CELL[cell] * units
@@ -151,7 +151,7 @@ def test_broken_loop(cell, name):
 
 
 def test_sizes_snapped_to_the_grid():
-    sized = copy.deepcopy(load(SIZINGS[0]))
+    sized = load(SIZINGS[0]).to_dict()
     sized["devices"]["in"].update(w=1.7549, l=5.0031)
     sized["devices"]["tail"].update(w=2.0051, l=1.996)
     sized["devices"]["trim"].update(w=0.50499)
@@ -168,19 +168,19 @@ def test_sizes_snapped_to_the_grid():
 
 @pytest.mark.parametrize("role", ["in", "tail", "src", "fixed", "trim"])
 def test_missing_device_fails(tmp_path, role):
-    sized = copy.deepcopy(load(SIZINGS[0]))
+    sized = load(SIZINGS[0]).to_dict()
     del sized["devices"][role]
     for cell in CELLS:
         with pytest.raises(NetlistError, match=role):
             netlist.subckt(cell, sized)
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(sized))
-    with pytest.raises(NetlistError, match=f"no {role} device"):
-        netlist.load_sizing(path)
+    with pytest.raises(SizingFileError, match=f"sizes no {role} device"):
+        sizingfile.load(path)
 
 
 def test_unknown_type_fails():
-    sized = copy.deepcopy(load(SIZINGS[0]))
+    sized = load(SIZINGS[0]).to_dict()
     sized["devices"]["src"]["type"] = "pnp"
     with pytest.raises(NetlistError, match="unknown type"):
         netlist.subckt("gmcell_1out", sized)
@@ -195,7 +195,7 @@ def test_unknown_type_fails():
     ("in", "w", "wide"),
 ])
 def test_garbled_size_fails(role, field, value):
-    sized = copy.deepcopy(load(SIZINGS[0]))
+    sized = load(SIZINGS[0]).to_dict()
     sized["devices"][role][field] = value
     with pytest.raises(NetlistError):
         netlist.subckt("gmcell_1out", sized)
@@ -209,7 +209,7 @@ def test_unknown_cell_fails():
 
 
 def test_a_stack_runs_from_drain_to_source():
-    sizing = load("sizing_provisional.json")
+    sizing = load("sizing_provisional.json").to_dict()
     sizing["devices"].update(json.loads((CASES / "sizing_divider.json").read_text())["devices"])
     sizing["devices"]["div"]["stack"] = 3
     found = [device for device in netlist.devices("nicdiv", sizing) if device.group == "MA1"]
@@ -224,7 +224,7 @@ def test_a_stack_runs_from_drain_to_source():
 
 @pytest.mark.parametrize("value", [0, -1, "two", None])
 def test_a_garbled_stack_fails(value):
-    sizing = load("sizing_provisional.json")
+    sizing = load("sizing_provisional.json").to_dict()
     sizing["devices"].update(json.loads((CASES / "sizing_divider.json").read_text())["devices"])
     sizing["devices"]["div"]["stack"] = value
     with pytest.raises(NetlistError):

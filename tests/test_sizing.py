@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cliffgm import kit, netlist, sizing, spice
+from cliffgm import kit, netlist, sizing, sizingfile, spice
 from cliffgm.sizing import SizingError
 
 CASES = Path(__file__).parent / "cases"
@@ -19,7 +19,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 
 
 def load(name):
-    return netlist.load_sizing(CASES / name)
+    return sizingfile.load(CASES / name)
 
 
 def tt():

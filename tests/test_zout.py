@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cliffgm import zout
+from cliffgm import sizingfile, zout
 from cliffgm.zout import ZoutError
 
 CASES = Path(__file__).parent / "cases"
@@ -48,6 +48,22 @@ def test_missing_environment_fails(monkeypatch):
         zout.environment()
 
 
+def test_command_fails_on_a_sizing_without_dividers(monkeypatch, tmp_path, capsys):
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    data = json.loads((CASES / "sizing_lpf3.json").read_text())
+    del data["dividers"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    assert zout.main(["--sizing", str(path)]) == 1
+    assert "holds no dividers" in capsys.readouterr().err
+    data = json.loads((CASES / "sizing_lpf3.json").read_text())
+    data["dividers"]["nodes"]["pair"]["ratio"] = float("nan")
+    path.write_text(json.dumps(data))
+    assert zout.main(["--sizing", str(path)]) == 1
+    assert "node pair ratio is nan" in capsys.readouterr().err
+
+
 def test_command_fails_without_signoff(monkeypatch, capsys):
     for name in ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
@@ -58,14 +74,13 @@ def test_command_fails_without_signoff(monkeypatch, capsys):
 def test_ratio_agrees_with_the_divider_node_bench(tmp_path, monkeypatch, capsys):
     from cliffgm import divider, kit, netlist
 
-    sizing = divider.with_dividers(sized())
+    sizing_path = CASES / "sizing_lpf3.json"
+    sizing = sizingfile.load(sizing_path)
     corner = kit.corner("tt")
     header = tmp_path / "header.spice"
     header.write_text(kit.header(corner))
     path = tmp_path / "routpair.spice"
     path.write_text(netlist.subckt("routpair", sizing))
-    sizing_path = tmp_path / "sizing.json"
-    sizing_path.write_text(json.dumps(sizing))
     environment = dict(ENVIRONMENT, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(path), SIGNOFF_DIR=str(tmp_path))
     for name, value in environment.items():
         monkeypatch.setenv(name, value)

@@ -1,0 +1,280 @@
+import json
+import math
+from collections.abc import Mapping
+from pathlib import Path
+from types import MappingProxyType
+
+from cliffgm import ROOT, divider, kit, netlist, sizing
+
+PENDING = ROOT / "signoff" / "pending"
+TYPES = ("nfet", "pfet")
+CORNER_FIGURES = ("i0", "k", "vgs")
+CHECK_NAMES = ("cell", "corner", "device")
+CHECK_FIGURES = ("i0", "margin", "phase_margin", "ugf", "loop_dc_gain", "x", "vs", "idd")
+NODE_FIGURES = ("node", "net", "vb_error", "gm_id", "it", "margin")
+POSITIVE = ("i0", "k", "it", "gm_id", "ratio", "gm")
+# the tables that need every corner of the limits file
+CORNERED = ("corners", "checks", "dividers")
+# what a build from a file needs before it sizes the dividers
+TRANSCONDUCTOR = ("gm_target", "corners", "k_slope_tt", "checks")
+# -4/gm of the stored gm gives the stored hand value to the last bits of a double
+HAND_AGREEMENT = 1e-9
+
+
+class SizingFileError(ValueError):
+    pass
+
+
+def _table(value, where):
+    if not isinstance(value, Mapping):
+        raise SizingFileError(f"{where} is not a table")
+    return value
+
+
+def _entry(table, key, where):
+    if key not in table:
+        raise SizingFileError(f"{where} has no {key}")
+    return table[key]
+
+
+def _number(value, where, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingFileError(f"{where} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise SizingFileError(f"{where} is {value!r}, not a finite number")
+    if positive and value <= 0:
+        raise SizingFileError(f"{where} is {value!r}, not a positive number")
+    return value
+
+
+def _count(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizingFileError(f"{where} is {value!r}, not a whole number of at least 1")
+    return value
+
+
+def _name(value, where):
+    if not isinstance(value, str) or not value:
+        raise SizingFileError(f"{where} is not a name: {value!r}")
+    return value
+
+
+def _figures(table, keys, where):
+    for key in keys:
+        _number(_entry(table, key, where), f"{where} {key}", positive=key in POSITIVE)
+
+
+def _covers(table, names, where):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise SizingFileError(f"{where} has no row at corner {', '.join(missing)}")
+
+
+def _devices(data, where):
+    devices = _table(_entry(data, "devices", where), f"{where}: devices")
+    for role in netlist.ROLES["gmcell_1out"]:
+        if role not in devices:
+            raise SizingFileError(f"{where} sizes no {role} device")
+    for role, size in devices.items():
+        here = f"{where}: device {role}"
+        size = _table(size, here)
+        kind = _entry(size, "type", here)
+        if kind not in TYPES:
+            raise SizingFileError(f"{here} has unknown type {kind!r}")
+        for key in ("w", "l"):
+            _number(_entry(size, key, here), f"{here} {key}", positive=True)
+        _count(_entry(size, "units", here), f"{here} units")
+        if "stack" in size:
+            _count(size["stack"], f"{here} stack")
+
+
+def _corners(data, names, where):
+    here = f"{where}: corners"
+    table = _table(data["corners"], here)
+    _covers(table, names, here)
+    for name, values in table.items():
+        _figures(_table(values, f"{here} {name}"), CORNER_FIGURES, f"{here} {name}")
+
+
+def _checks(data, names, where):
+    rows = data["checks"]
+    if not isinstance(rows, (list, tuple)):
+        raise SizingFileError(f"{where}: checks is not a list of rows")
+    seen = set()
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: checks row {index}"
+        row = _table(row, here)
+        for key in CHECK_NAMES:
+            _name(_entry(row, key, here), f"{here} {key}")
+        cell, corner = row["cell"], row["corner"]
+        here = f"{here} ({cell} at {corner})"
+        if cell not in sizing.CELLS:
+            raise SizingFileError(f"{here} names no cell of {', '.join(sizing.CELLS)}")
+        if (cell, corner) in seen:
+            raise SizingFileError(f"{here} repeats an earlier row")
+        seen.add((cell, corner))
+        _figures(row, CHECK_FIGURES, here)
+    missing = [f"{cell} at {corner}" for cell in sizing.CELLS for corner in names if (cell, corner) not in seen]
+    if missing:
+        raise SizingFileError(f"{where}: checks have no row of {', '.join(missing)}")
+
+
+def _dividers(data, names, where):
+    here = f"{where}: dividers"
+    dividers = _table(data["dividers"], here)
+    for role in netlist.ROLES["nicdiv"]:
+        if role not in data["devices"]:
+            raise SizingFileError(f"{where} holds dividers but sizes no {role} device")
+
+    nodes = _table(_entry(dividers, "nodes", here), f"{here} nodes")
+    unknown = [node for node in nodes if node not in divider.NODES]
+    missing = [node for node in divider.NODES if node not in nodes]
+    if unknown or missing:
+        raise SizingFileError(f"{here} nodes are {', '.join(nodes) or 'none'}, not {', '.join(divider.NODES)}")
+    for node, entry in nodes.items():
+        place = f"{here} node {node}"
+        entry = _table(entry, place)
+        _number(_entry(entry, "ratio", place), f"{place} ratio", positive=True)
+        rows = _table(_entry(entry, "corners", place), f"{place} corners")
+        _covers(rows, names, place)
+        for corner, row in rows.items():
+            row = _table(row, f"{place} at {corner}")
+            _figures(row, NODE_FIGURES, f"{place} at {corner}")
+            _name(_entry(row, "device", f"{place} at {corner}"), f"{place} at {corner} device")
+
+    place = f"{here} input"
+    entry = _table(_entry(dividers, "input", here), place)
+    _number(_entry(entry, "ratio", place), f"{place} ratio", positive=True)
+    for key, figure in (("worst", "vb_error"), ("slowest", "vb_follow")):
+        pick = _table(_entry(entry, key, place), f"{place} {key}")
+        corner = _name(_entry(pick, "corner", f"{place} {key}"), f"{place} {key} corner")
+        if corner not in names:
+            raise SizingFileError(f"{place} {key} names corner {corner}, which the limits file does not hold")
+        _figures(pick, ("swing", figure), f"{place} {key}")
+
+    place = f"{here} impedance"
+    entry = _table(_entry(dividers, "impedance", here), place)
+    _figures(entry, ("z", "gm", "hand", "ratio"), place)
+    hand = -4 / entry["gm"]
+    if abs(entry["hand"] / hand - 1) > HAND_AGREEMENT:
+        raise SizingFileError(f"{place} hand is {entry['hand']:.6g} ohm, but -4/gm is {hand:.6g} ohm")
+
+
+def validate(data, names, where):
+    """Fails unless every key is present, every number finite and every corner of names covered.
+
+    vcm and devices are needed; the corners, checks and dividers are checked in full wherever the file holds them.
+    """
+    data = _table(data, where)
+    _number(_entry(data, "vcm", where), f"{where}: vcm", positive=True)
+    _devices(data, where)
+    for key in ("gm_target", "k_slope_tt"):
+        if key in data:
+            _number(data[key], f"{where}: {key}", positive=True)
+    if "corners" in data:
+        _corners(data, names, where)
+    if "checks" in data:
+        _checks(data, names, where)
+    if "dividers" in data:
+        _dividers(data, names, where)
+
+
+def _freeze(value):
+    if isinstance(value, Mapping):
+        return MappingProxyType({key: _freeze(item) for key, item in value.items()})
+    if isinstance(value, (list, tuple)):
+        return tuple(_freeze(item) for item in value)
+    return value
+
+
+def _thaw(value):
+    if isinstance(value, Mapping):
+        return {key: _thaw(item) for key, item in value.items()}
+    if isinstance(value, tuple):
+        return [_thaw(item) for item in value]
+    return value
+
+
+class Sizing(Mapping):
+    """A checked sizing, read only; to_dict gives a copy to change."""
+
+    def __init__(self, data, source="the sizing", corners=None):
+        # a sizing of devices alone is drawn without the limits file, as a fault's copy of the package does
+        if corners is None and isinstance(data, Mapping) and not any(key in data for key in CORNERED):
+            corners = []
+        self.names = [corner.name for corner in (kit.corners() if corners is None else corners)]
+        self.source = str(source)
+        validate(data, self.names, self.source)
+        self._data = _freeze(data)
+
+    def __getitem__(self, key):
+        return self._data[key]
+
+    def __iter__(self):
+        return iter(self._data)
+
+    def __len__(self):
+        return len(self._data)
+
+    def __deepcopy__(self, memo):
+        return self
+
+    def to_dict(self):
+        return _thaw(self._data)
+
+    def need(self, *keys):
+        missing = [key for key in keys if key not in self._data]
+        if missing:
+            raise SizingFileError(f"{self.source} holds no {', '.join(missing)}")
+        return self
+
+
+def load(path, corners=None):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingFileError(f"no readable sizing {path}: {error.strerror or error}") from error
+    except UnicodeDecodeError as error:
+        raise SizingFileError(f"{path} is not a text file") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingFileError(f"{path} is not JSON: {error}") from error
+    return Sizing(data, path, corners)
+
+
+def checked(value, corners=None):
+    """A Sizing of a path, of a table or of a Sizing."""
+    if isinstance(value, Sizing):
+        return value
+    if isinstance(value, (str, Path)):
+        return load(value, corners)
+    return Sizing(value, corners=corners)
+
+
+def check(sized, pending=PENDING):
+    """Every design check of a built sizing, as a fresh build runs them; returns the misses that pending lists."""
+    sized = checked(sized).need(*TRANSCONDUCTOR, "dividers")
+    sizing.check(sized)
+    divider.check_impedance(sized["dividers"]["impedance"])
+    divider.check_input(sized["dividers"]["input"])
+    return divider.judge(divider.check(sized), divider.pending_keys(pending))
+
+
+def write(sized, folder):
+    """sizing.json, sizing.md and i0.csv of a sizing, the corners of i0.csv in the order of the limits file."""
+    sized = checked(sized).need(*TRANSCONDUCTOR)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(sized.to_dict(), indent=1, sort_keys=True) + "\n")
+    text = sizing.report(sized)
+    if "dividers" in sized:
+        text += "\n" + divider.report(sized)
+    (folder / "sizing.md").write_text(text)
+    table = sized["corners"]
+    order = [name for name in sized.names if name in table] + [name for name in table if name not in sized.names]
+    lines = ["corner,i0_a"] + [f"{name},{table[name]['i0']:.6e}" for name in order]
+    (folder / "i0.csv").write_text("\n".join(lines) + "\n")
+    return path
