@@ -2,7 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import divider, layout, netlist, sizing, sizingfile, spec
+from cliffgm import characterise, divider, kit, layout, netlist, sizing, sizingfile, spec, spice, zout
+from cliffgm.checks import rings
+
+ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
+          divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
+          zout.ZoutError, rings.RingError)
 
 
 def build(arguments):
@@ -39,9 +44,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (spec.SpecError, sizing.SizingError, sizingfile.SizingFileError, divider.DividerError, netlist.NetlistError,
-            layout.LayoutError) as error:
-        print(f"cliffgm: {error}", file=sys.stderr)
+    except ERRORS as error:
+        # a message can carry the lines of a tool's log, so it is folded onto the one line that the user reads
+        message = " ".join(str(error).split()) or type(error).__name__
+        print(f"cliffgm: {message}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,9 +1,15 @@
+import importlib
 import json
+import os
+import pkgutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from cliffgm import cli, divider, layout
+import cliffgm
+from cliffgm import ROOT, cli, divider, layout, kit, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -126,3 +132,53 @@ def test_dividers_sized_for_a_file_without_them_are_checked(tmp_path, capsys, mo
     assert "of the wrong sign" in one_line(capsys.readouterr().err)
     written = json.loads((tmp_path / "build" / "lpf3" / "sizing.json").read_text())
     assert written["dividers"]["impedance"]["z"] == 9e6
+
+
+# every error class of the package ends the command line with one line and status 1
+
+def project_errors():
+    found = set()
+    for module in pkgutil.walk_packages(cliffgm.__path__, "cliffgm."):
+        if module.name.endswith("__main__"):
+            continue
+        for value in vars(importlib.import_module(module.name)).values():
+            if isinstance(value, type) and issubclass(value, Exception) and value.__module__.startswith("cliffgm."):
+                found.add(value)
+    return sorted(found, key=lambda error: f"{error.__module__}.{error.__qualname__}")
+
+
+ERRORS = project_errors()
+
+
+def test_every_error_class_is_found():
+    assert {kit.KitError, spice.SpiceError, layout.LayoutError} <= set(ERRORS) and len(ERRORS) >= 10
+
+
+@pytest.mark.parametrize("error", ERRORS, ids=lambda error: error.__qualname__)
+def test_a_project_error_ends_with_one_line(monkeypatch, capsys, error):
+    def fail(arguments):
+        raise error("first line\nsecond line of a log")
+
+    monkeypatch.setattr(cli, "build", fail)
+    assert cli.main(["build", "specs/lpf3.yaml"]) == 1
+    captured = capsys.readouterr()
+    assert one_line(captured.err) == "cliffgm: first line second line of a log"
+    assert captured.out == ""
+
+
+def run_command(tmp_path, environment, *words):
+    return subprocess.run([sys.executable, "-m", "cliffgm", "build", "specs/lpf3.yaml", "--out", str(tmp_path / "build"),
+                           *words], cwd=ROOT, env=dict(os.environ, **environment), capture_output=True, text=True)
+
+
+def test_command_line_ends_a_kit_error_with_one_line(tmp_path):
+    result = run_command(tmp_path, {"PDK_ROOT": str(tmp_path / "nokit")}, "--sizing", str(BUILT))
+    assert result.returncode == 1
+    assert one_line(result.stderr) == f"cliffgm: no sky130A kit under {tmp_path / 'nokit'}"
+
+
+def test_command_line_ends_a_spice_error_with_one_line(tmp_path):
+    (tmp_path / "bin").mkdir()
+    result = run_command(tmp_path, {"PATH": str(tmp_path / "bin")}, "--jobs", "1")
+    assert result.returncode == 1
+    assert one_line(result.stderr) == "cliffgm: ngspice is not on the PATH"
