@@ -64,17 +64,19 @@ def test_no_multiplier_in_a_subcircuit(cell, name, broken):
 
 
 def _deck(monkeypatch, run, cell, sizing_):
+    """The one deck that a bench renders, with figures enough for an operating point and a loop run to finish."""
     decks = []
+    figures = {"dc_real": 1.0, "dc_gain": 1.0, "ugf": 1.0, "phase_margin": 90.0}
+    for name, *_ in netlist.logical(cell, sizing_):
+        figures.update({f"{name.lower()}.vds": 0.5, f"{name.lower()}.vdsat": 0.2})
 
     def fake(deck, folder, wanted=(), name="run"):
         decks.append(deck)
-        return {"dc_real": 1.0, "dc_gain": 1.0, "ugf": 1.0, "phase_margin": 90.0}
+        return dict(figures)
 
     monkeypatch.setattr(spice, "run", fake)
-    try:
-        run(cell, sizing_)
-    except sizing.SizingError:
-        pass
+    assert run(cell, sizing_)
+    assert len(decks) == 1
     return decks[0]
 
 
