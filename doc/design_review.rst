@@ -85,8 +85,8 @@ exist until that part is built.
      - The budget is 0.8 % of Gm sigma a cell. In the built cells M1, M2 and
        M3 share one W/L at L = 5 um (L_INPUT in cliffgm/sizing.py) and form
        one mirrored array with a dummy at each end of every row
-       (cliffgm/layout.py). L is set by the sizer and is not checked on a
-       sizing given with ``--sizing``. Matched divider mirrors,
+       (cliffgm/layout.py). L is set by the sizer, and cliffgm.sizing.check
+       fails a build below 5 um, also from ``--sizing``. Matched divider mirrors,
        common-centroid I0 mirrors and a device Monte Carlo before layout are
        not built yet.
      - tests/test_layout.py::test_input_array_is_common_centroid for the

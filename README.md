@@ -17,7 +17,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: spec, kit, spice, sizing, divider, netlist, layout, characterise, zout and the command line |
+| cliffgm/ | the package: spec, kit, spice, sizing, divider, sizingfile, netlist, layout, characterise, zout and the command line |
 | cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
@@ -28,6 +28,6 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 ## Command line
 
-`python3 -m cliffgm build SPEC` sizes the transconductors and then the dividers for the specification, writes build/NAME/sizing.json, sizing.md and i0.csv, the netlists in build/netlist and the layouts (.mag, GDS and LEF) with their guard records in build/layout. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers when the file holds none. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key.
+`python3 -m cliffgm build SPEC` sizes the transconductors and then the dividers for the specification, writes build/NAME/sizing.json, sizing.md and i0.csv, the netlists in build/netlist and the layouts (.mag, GDS and LEF) with their guard records in build/layout. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers when the file holds none. Either way the sizing is read and written by cliffgm.sizingfile, which refuses a file with a missing key, a number that is not finite or a corner of signoff/lpf3.limits.toml without its rows, and the build runs every design check of a fresh build on it: the transconductor margins, the divider windows, VB and margins, the divider impedance against -4/gm and the VB error and common-mode following of the input divider. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key. Every error of the package ends the command with one line on stderr and exit status 1.
 
 `python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner.
