@@ -12,17 +12,22 @@ ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, si
 
 def build(arguments):
     specification = spec.load(arguments.spec)
+    corners = spec.check_corners(specification, kit.corners())
     out = Path(arguments.out)
     folder = out / specification.name
     if arguments.sizing:
         sized = sizingfile.load(arguments.sizing).need(*sizingfile.TRANSCONDUCTOR)
     else:
-        sized = sizingfile.Sizing(sizing.run(folder / "sizing", workers=arguments.jobs))
+        result = sizing.run(folder / "sizing", corners, workers=arguments.jobs)
+        result["spec"] = spec.record(specification, arguments.spec)
+        sized = sizingfile.Sizing(result)
         print(sizing.report(sized))
     sizingfile.write(sized, folder)
     sizing.check(sized)
     if "dividers" not in sized:
-        sized = sizingfile.Sizing(divider.run(sized.to_dict(), folder / "divider", workers=arguments.jobs))
+        result = divider.run(sized.to_dict(), folder / "divider", corners, workers=arguments.jobs)
+        result = sizing.finish(result, folder / "finish", corners, workers=arguments.jobs)
+        sized = sizingfile.Sizing(result)
         sizingfile.write(sized, folder)
         print(divider.report(sized))
     for line in sizingfile.check(sized):

@@ -1,33 +1,50 @@
 import copy
 from pathlib import Path
 
+import numpy as np
+
 from cliffgm import kit, netlist, spice
 
-# divider transistors at the longest length whose VB-node capacitance stays near that of M3, in moderate inversion
+# the search's geometry of every divider transistor, and the tails and feed of every divider
 DEVICES = {
-    "div": {"type": "nfet", "w": 0.42, "l": 16.0, "units": 2},
-    "dtail": {"type": "nfet", "w": 0.84, "l": 8.0, "units": 2},
-    "dfeed": {"type": "pfet", "w": 4.0, "l": 8.0, "units": 2},
+    "div": {"type": "nfet", "w": 0.42, "l": 16.0, "units": 2, "stack": 3},
+    "div1": {"type": "nfet", "w": 0.42, "l": 12.0, "units": 2, "stack": 3},
+    "dtail": {"type": "nfet", "w": 4.0, "l": 4.0, "units": 2},
+    # wide and short, so that the PMOS diode leaves the drains of MR1 and MR2 high enough at 1.62 V and cold
+    "dfeed": {"type": "pfet", "w": 16.0, "l": 4.0, "units": 2},
 }
+# unit lengths and stack counts that a divider transistor may take; 19 um and longer units fail at ss
+UNIT_LENGTHS = (8.0, 10.0, 12.0, 14.0, 16.0)
+STACKS = (1, 2, 3, 4, 5, 6)
+PARALLEL = 2
 WINDOW = (0.0, 0.01)
-# the NIC is set so that the least net conductance over the corners sits this far above zero, never below it
+# the NIC is set so that the least wire conductance over the corners sits this far above zero, never below it
 FLOOR = 0.001
+GM_ID_TYPICAL = 10.0
+GM_ID_LIMIT = 16.0
+# the geometry search aims this far under GM_ID_TYPICAL, because the solved ratio moves gm a little
+GM_ID_AIM = 9.7
 VB_ERROR = 2e-3
 VDS_MARGIN = 0.05
+CURRENT_FACTORS = (1.0, 1.1)
 FREQUENCY = 1e3
 DRIVE = 0.5
 SERVO = 1e7
+# a stand-in servo that leaves more than this share of I0 on the wires, or drives its gate off the supplies, is at
+# its rail
+IMBALANCE = 0.01
 RATIO_BRACKET = (0.04, 0.25)
 # the plain divider only loads the node with its gates, so its bias barely matters
 PLAIN_RATIO = 0.1
 RATIO_LIMITS = (0.005, 1.0)
-INPUT_RATIOS = (0.2, 0.1, 0.05, 0.025, 0.0125, 0.00625, 0.003125)
+INPUT_RATIOS = (0.2, 0.14, 0.1, 0.07, 0.05, 0.035, 0.025, 0.0175)
 INPUT_SWING = 0.1
 # the frequency of the THD row's tone; VB must follow the input common mode there, which bounds It from below
 TONE = 1e5
 FOLLOW = 2 ** -0.5
 ITERATIONS = 10
 TOLERANCE = 2e-4
+STACK_ITERATIONS = 12
 IMPEDANCE_AGREEMENT = 0.15
 
 # driving output pairs of each node: (instance, cell, pair, crossed); the last entry is the cell whose input is the node
@@ -39,6 +56,12 @@ NODES = {
     "pair": ([("ta", "gmcell_2out", 1, False)], None),
 }
 FILTER_NODES = ("1", "L", "3")
+NODE_CELLS = {"1": "nicdiv1", "L": "nicdiv", "3": "nicdiv", "pair": "nicdiv"}
+INPUT_CELL = "nicdiv"
+# the node whose wires carry the output load of the specification
+LOADED = "3"
+NMOS = ("MA1", "MA2", "MB1", "MB2", "MR1", "MR2", "MTA", "MTB", "MTR", "MTD")
+PMOS = ("MPF", "MPD")
 
 
 class DividerError(RuntimeError):
@@ -46,8 +69,10 @@ class DividerError(RuntimeError):
 
 
 def with_dividers(sizing):
-    result = copy.deepcopy(sizing)
-    result["devices"].update(copy.deepcopy(DEVICES))
+    result = copy.deepcopy(dict(sizing))
+    result["devices"] = copy.deepcopy(dict(result["devices"]))
+    for role, size in DEVICES.items():
+        result["devices"].setdefault(role, copy.deepcopy(size))
     return result
 
 
@@ -90,50 +115,171 @@ def _cells(node, divider):
     return list(dict.fromkeys(names))
 
 
-def node_figures(node, divider, sizing, corner, i0, ratio, folder):
-    """Conductance of each wire of a node in the half circuit, VB - VCM and the divider's operating point."""
+def role(cell):
+    return netlist.DIVIDER_ROLE[cell]
+
+
+def probes(cell, sizing):
+    """(label, instance, model) of every device that the margins need, unit 0 of each, which sits at the drain of its
+    stack, and of every unit of the first stack of MA1, from which the gm of the whole transistor is worked out."""
+    found = [(name.lower(), f"x{name.lower()}_0", kit.NFET) for name in NMOS]
+    found += [(name.lower(), f"x{name.lower()}_0", kit.PFET) for name in PMOS]
+    found += [(f"ma1.u{step}", f"xma1_{step}", kit.NFET) for step in range(netlist.stack(sizing["devices"][role(cell)]))]
+    return found
+
+
+def stack_gm(units):
+    """gm of a series stack from the small-signal figures of its units, drain first, with drain, source and bulk
+    held: the currents of neighbouring units must agree at every inner node."""
+    count = len(units)
+    if not count:
+        raise DividerError("a stack of no units")
+    for unit in units:
+        for key in ("gm", "gds", "gmbs"):
+            if key not in unit or not np.isfinite(unit[key]):
+                raise DividerError(f"a unit of the stack has no {key}")
+    if count == 1:
+        return units[0]["gm"]
+
+    # unit k runs from node k (drain side) to node k + 1; nodes 1 to count - 1 are inner
+    # its current is gm (1 - v_{k+1}) + gds (v_k - v_{k+1}) - gmbs v_{k+1} for 1 V on the gate
+    matrix = np.zeros((count - 1, count - 1))
+    vector = np.zeros(count - 1)
+    for node in range(1, count):
+        upper, lower = units[node - 1], units[node]
+        row = node - 1
+        # current of the upper unit into the node minus that of the lower unit out of it is zero
+        matrix[row, row] -= upper["gm"] + upper["gds"] + upper["gmbs"]
+        vector[row] -= upper["gm"]
+        if node - 2 >= 0:
+            matrix[row, node - 2] += upper["gds"]
+        matrix[row, row] -= lower["gds"]
+        vector[row] += lower["gm"]
+        if node < count - 1:
+            matrix[row, node] += lower["gds"] + lower["gm"] + lower["gmbs"]
+    voltages = np.linalg.solve(matrix, vector)
+    first = units[0]
+    return float(first["gm"] * (1 - voltages[0]) - first["gds"] * voltages[0] - first["gmbs"] * voltages[0])
+
+
+def transistor_gm(figures, sizing, cell):
+    """gm and ID of one whole divider transistor (MA1, every parallel stack) from the probes of its first stack."""
+    size = sizing["devices"][role(cell)]
+    units = []
+    for step in range(netlist.stack(size)):
+        try:
+            units.append({key: figures[f"ma1.u{step}.{key}"] for key in ("gm", "gds", "gmbs", "id")})
+        except KeyError as error:
+            raise DividerError(f"no operating point of unit {step} of MA1") from error
+    parallel = int(size["units"])
+    return parallel * stack_gm(units), parallel * units[0]["id"]
+
+
+def stack_bench(sizing, cell, corner, current, folder):
+    """gm of one whole divider transistor by .ac, diode-biased at VCM with its source fed by current."""
+    size = sizing["devices"][role(cell)]
+    deck = spice.render("stack.sp", header=kit.header(corner), corner=corner.name, model=kit.NFET, w=size["w"],
+                        l=size["l"], units=int(size["units"]), stack=netlist.stack(size), vcm=sizing["vcm"],
+                        current=current)
+    return spice.run(deck, folder, wanted=("gm", "vs"))
+
+
+def current_for(sizing, cell, corner, gm, folder):
+    """The drain current at which one whole divider transistor has gm, by secant steps on log gm over log ID."""
+    current, previous = gm / GM_ID_TYPICAL, None
+    for index in range(STACK_ITERATIONS):
+        found = stack_bench(sizing, cell, corner, current, Path(folder) / f"{index}")["gm"]
+        if not found > 0:
+            raise DividerError(f"the divider transistor has gm {found:g} S at {current:g} A")
+        if abs(found / gm - 1) < 1e-3:
+            return current, found
+        slope = 0.8
+        if previous and previous[0] != current:
+            slope = float(np.log(found / previous[1]) / np.log(current / previous[0]))
+            slope = min(max(slope, 0.3), 1.2)
+        previous = (current, found)
+        current *= (gm / found) ** (1 / slope)
+    raise DividerError(f"no drain current gives {gm:g} S in {STACK_ITERATIONS} runs")
+
+
+def geometries():
+    """(unit length, stack) of every candidate, shortest transistor first; of equal lengths, the fewest units."""
+    found = {}
+    for length in UNIT_LENGTHS:
+        for count in STACKS:
+            total = length * count
+            if total not in found or count < found[total][1]:
+                found[total] = (length, count)
+    return [found[total] for total in sorted(found)]
+
+
+def nodesets(node, sizing, corner, i0, folder):
+    """VS and X of every cell instance from an operating point of one cell, VB at VCM; without them the node bench
+    can settle on a false state at cold corners."""
+    from cliffgm import sizing as cells
+    figures, _ = cells.operating_point("gmcell_2out", sizing, corner, i0, folder)
+    names = [name for name, *_ in bench(node)[0]]
+    found = {f"x{name}.vs": figures["vs"] for name in names}
+    found.update({f"x{name}.x": figures["x"] for name in names})
+    found["vbdiv"] = sizing["vcm"]
+    return found
+
+
+def node_figures(node, divider, sizing, corner, i0, ratio, folder, nodesets=None, load=0.0):
+    """Conductance of each wire of a node in the half circuit, VB - VCM, the stand-in servo and the divider's
+    operating point."""
     instances, held = bench(node)
     source = sizing["devices"]["src"]
     deck = spice.render(
         "node_z.sp", node=node, divider=divider, corner=corner.name, header=kit.header(corner),
         netlist="".join(netlist.subckt(cell, sizing) for cell in _cells(node, divider)), vdd=corner.vdd,
-        vcm=sizing["vcm"], i0=i0, it=ratio * i0, pmodel=kit.PFET, nmodel=kit.NFET, src_w=source["w"],
-        src_l=source["l"], src_units=source["units"], drive=DRIVE, instances=instances, held=held,
-        probes=["ma1", "ma2", "mta", "mtr", "mr1"], pprobes=["mpf", "mpd"], frequency=FREQUENCY, servo=SERVO)
+        vcm=sizing["vcm"], i0=i0, it=ratio * i0, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
+        src_units=source["units"], drive=DRIVE, instances=instances, held=held, prefix="xdiv",
+        probes=probes(divider, sizing), frequency=FREQUENCY, servo=SERVO, nodesets=nodesets or {}, load=load)
     figures = spice.run(deck, folder)
-    for name in ("g_p", "g_n", "vb_error", "ma1.gm", "ma1.id"):
+    for name in ("g_p", "g_n", "vb_error", "imbalance", "servo"):
         if name not in figures:
             raise DividerError(f"node {node} at {corner.name} printed no {name}")
+    check_servo(figures, i0, corner, node)
+    return figures
+
+
+def check_servo(figures, i0, corner, node):
+    """Fails where the stand-in servo is at its rail: its gate off the supplies, or the wires' DC current left."""
+    if not 0 <= figures["servo"] <= corner.vdd or abs(figures["imbalance"]) > IMBALANCE * i0:
+        raise DividerError(f"the stand-in servo of node {node} is at its rail at {corner.name}: gate at "
+                           f"{figures['servo']:.3f} V, {figures['imbalance'] * 1e9:+.2f} nA left on the wires")
     return figures
 
 
 def margins(figures):
-    """VDS margins of the divider. MR is left out: at 1.62 V and cold the PMOS diode puts its drain below saturation,
-    where it still holds the drain of MTR near the VDS of the tails, and VB is judged on its own."""
+    """VDS margin of every device of the divider, each at the drain end of its stack."""
     found = {}
-    for device in ("ma1", "ma2", "mta", "mtr", "mpf", "mpd"):
+    for device in NMOS + PMOS:
         try:
-            found[device.upper()] = abs(figures[f"{device}.vds"]) - abs(figures[f"{device}.vdsat"])
+            found[device] = abs(figures[f"{device.lower()}.vds"]) - abs(figures[f"{device.lower()}.vdsat"])
         except KeyError as error:
-            raise DividerError(f"no operating point of {device.upper()}") from error
+            raise DividerError(f"no operating point of {device}") from error
     return found
 
 
-def net_percent(figures, gm):
-    """The larger wire conductance of the node in % of Gm."""
-    return 100 * max(figures["g_p"], figures["g_n"]) / gm
+def wire_percent(figures, gm):
+    """The conductance of each wire of the node in % of Gm, P first."""
+    return 100 * figures["g_p"] / gm, 100 * figures["g_n"] / gm
 
 
-
-def sweep(node, divider, sizing, corners, currents, ratio, folder, workers):
+def sweep(node, divider, sizing, corners, currents, ratio, folder, workers, targets, factor=1.0):
     def one(corner):
-        return corner.name, node_figures(node, divider, sizing, corner, currents[corner.name], ratio,
-                                         Path(folder) / f"{divider}_{ratio:.5f}" / corner.name)
+        place = Path(folder) / f"{divider}_{ratio:.5f}_{factor:g}" / corner.name
+        i0 = currents[corner.name] * factor
+        sets = nodesets(node, sizing, corner, i0, place / "nodeset")
+        return corner.name, node_figures(node, divider, sizing, corner, i0, ratio, place, sets,
+                                         targets.get("load", 0.0) if node == LOADED else 0.0)
     return dict(spice.parallel(one, corners, workers))
 
 
 def lowest(nets):
-    """How far the least net conductance over the corners sits above the floor, in % of Gm."""
+    """How far the least wire conductance over the corners sits above the floor, in % of Gm."""
     if not nets:
         raise DividerError("no corners to judge")
     return min(nets) - 100 * FLOOR
@@ -174,79 +320,113 @@ def solve(evaluate, bracket=RATIO_BRACKET, iterations=ITERATIONS, tolerance=100 
     raise DividerError(f"It / I0 did not settle in {iterations} runs (bracket {low:.4f} to {high:.4f})")
 
 
-def size_node(node, sizing, corners, currents, folder, workers):
-    """It / I0 of the NIC of one node, set so that the least net conductance over the corners is FLOOR of Gm."""
-    gm = sizing["gm_target"]
-    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, Path(folder) / node, workers)
+def corner_row(figures, sizing, cell, corner, currents, ratio, gm):
+    """The report row of one corner: wires in % of Gm, VB, gm/ID of one whole transistor, It and the margins."""
+    transistor, current = transistor_gm(figures, sizing, cell)
+    found = margins(figures)
+    device = min(found, key=found.get)
+    net_p, net_n = wire_percent(figures, gm)
+    return {"net_p": net_p, "net_n": net_n, "vb_error": figures["vb_error"], "gm": transistor, "id": current,
+            "gm_id": transistor / current, "it": ratio * currents[corner], "margin": found[device], "device": device,
+            "imbalance": figures["imbalance"], "servo": figures["servo"]}
+
+
+def size_node(node, sizing, corners, currents, targets, folder, workers):
+    """It / I0 of the NIC of one node, set so that the least wire conductance over the corners is FLOOR of Gm, with
+    the plain divider's figures and the margins at 10 % more current beside it."""
+    cell = NODE_CELLS[node]
+    gm = {corner.name: targets[corner.name]["gm"] for corner in corners}
+    folder = Path(folder) / node
+    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, folder, workers, targets)
     found = {}
 
     def evaluate(ratio):
-        found[ratio] = sweep(node, "nicdiv", sizing, corners, currents, ratio, Path(folder) / node, workers)
-        return lowest([net_percent(figures, gm) for figures in found[ratio].values()])
+        found[ratio] = sweep(node, cell, sizing, corners, currents, ratio, folder, workers, targets)
+        return lowest([value for name, figures in found[ratio].items() for value in wire_percent(figures, gm[name])])
 
     ratio = solve(evaluate)
+    high = sweep(node, cell, sizing, corners, currents, ratio, folder, workers, targets, factor=CURRENT_FACTORS[-1])
     rows = {}
     for corner in corners:
-        figures = found[ratio][corner.name]
-        unit = figures["ma1.gm"]
-        rows[corner.name] = {
-            "node": 100 * max(plain[corner.name]["g_p"], plain[corner.name]["g_n"]) / gm,
-            "net": net_percent(figures, gm), "vb_error": figures["vb_error"],
-            "gm_id": unit / figures["ma1.id"], "it": ratio * currents[corner.name],
-            "margin": min(margins(figures).values()), "device": min(margins(figures), key=margins(figures).get)}
-    return {"ratio": ratio, "corners": rows}
+        name = corner.name
+        row = corner_row(found[ratio][name], sizing, cell, name, currents, ratio, gm[name])
+        row["node_p"], row["node_n"] = wire_percent(plain[name], gm[name])
+        high_margins = margins(high[name])
+        row["device_high"] = min(high_margins, key=high_margins.get)
+        row["margin_high"] = high_margins[row["device_high"]]
+        rows[name] = row
+    return {"ratio": ratio, "cell": cell, "corners": rows}
 
 
-def input_figures(sizing, corner, i0, ratio, swing, folder):
-    """VB against the mean of VL and VR for the divider of Tin, loaded by Tin, at a differential DC input, and the
-    share of a common-mode input on VL and VR that VB follows at the tone frequency."""
+def input_figures(sizing, corner, i0, ratio, swing, folder, cell=INPUT_CELL):
+    """VB against the mean of VL and VR for the divider of Tin, loaded by Tin, at a differential DC input, the share
+    of a common-mode input on VL and VR that VB follows at the tone frequency, and the divider's operating point."""
     source = sizing["devices"]["src"]
     deck = spice.render(
         "div_vb.sp", corner=corner.name, header=kit.header(corner),
-        netlist=netlist.subckt("nicdiv", sizing) + netlist.subckt("gmcell_1out", sizing), vdd=corner.vdd,
+        netlist=netlist.subckt(cell, sizing) + netlist.subckt("gmcell_1out", sizing), vdd=corner.vdd,
         vcm=sizing["vcm"], i0=i0, it=ratio * i0, swing=swing, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
-        src_units=source["units"], tone=TONE)
+        src_units=source["units"], tone=TONE, divider=cell, prefix="xdiv", probes=probes(cell, sizing))
     return spice.run(deck, folder, wanted=("vb_error", "vb_follow"))
 
 
-def size_input(sizing, corners, currents, folder, workers):
-    """The smallest It / I0 of the grid (which runs from large to small) that keeps VB within VB_ERROR of the input mean at every corner and swing, and
-    lets VB follow the input common mode to within 3 dB at the tone frequency.
+def size_input(sizing, corners, currents, folder, workers, cell=INPUT_CELL):
+    """The smallest It / I0 of the grid (which runs from large to small) that keeps VB within VB_ERROR of the input
+    mean at every corner and swing, lets VB follow the input common mode to within 3 dB at the tone frequency, holds
+    the divider transistors at GM_ID_TYPICAL at tt and GM_ID_LIMIT everywhere, and keeps every VDS margin.
 
     The DC error alone keeps falling as It falls, so the common-mode bandwidth of the VB node, loaded by the gates
-    of M3, is what bounds It from below.
+    of M3, and the inversion of the divider transistors bound It from below.
     """
     best, seen = None, []
     for ratio in INPUT_RATIOS:
-        jobs = [(corner, swing) for corner in corners for swing in (-INPUT_SWING, 0.0, INPUT_SWING)]
+        jobs = [(corner, swing, factor) for corner in corners for swing in (-INPUT_SWING, 0.0, INPUT_SWING)
+                for factor in CURRENT_FACTORS if swing == 0.0 or factor == 1.0]
 
         def one(job):
-            corner, swing = job
-            figures = input_figures(sizing, corner, currents[corner.name], ratio, swing,
-                                    Path(folder) / f"{ratio:.5f}" / f"{corner.name}_{swing:+.2f}")
-            return corner.name, swing, figures["vb_error"], figures["vb_follow"]
+            corner, swing, factor = job
+            figures = input_figures(sizing, corner, currents[corner.name] * factor, ratio, swing,
+                                    Path(folder) / f"{ratio:.5f}" / f"{corner.name}_{swing:+.2f}_{factor:g}", cell)
+            found = margins(figures)
+            device = min(found, key=found.get)
+            transistor, current = transistor_gm(figures, sizing, cell)
+            return {"corner": corner.name, "swing": swing, "factor": factor, "vb_error": figures["vb_error"],
+                    "vb_follow": figures["vb_follow"], "margin": found[device], "device": device,
+                    "gm_id": transistor / current}
         runs = spice.parallel(one, jobs, workers)
-        worst = max(runs, key=lambda entry: abs(entry[2]))
-        slowest = min(runs, key=lambda entry: entry[3])
-        seen.append(f"{ratio:g}: {worst[2] * 1e3:+.2f} mV at {worst[0]}, {slowest[3]:.3f} at {slowest[0]}")
-        if abs(worst[2]) > VB_ERROR or slowest[3] < FOLLOW:
+        worst = max(runs, key=lambda entry: abs(entry["vb_error"]))
+        slowest = min(runs, key=lambda entry: entry["vb_follow"])
+        tight = min(runs, key=lambda entry: entry["margin"])
+        weakest = max(runs, key=lambda entry: entry["gm_id"])
+        typical = max((entry for entry in runs if entry["corner"] == "tt"), key=lambda entry: entry["gm_id"],
+                      default=weakest)
+        seen.append(f"{ratio:g}: {worst['vb_error'] * 1e3:+.2f} mV at {worst['corner']}, follows "
+                    f"{slowest['vb_follow']:.3f} at {slowest['corner']}, gm/ID {typical['gm_id']:.1f} at tt, "
+                    f"{tight['margin'] * 1e3:.0f} mV of {tight['device']} at {tight['corner']}")
+        if (abs(worst["vb_error"]) > VB_ERROR or slowest["vb_follow"] < FOLLOW or tight["margin"] < VDS_MARGIN
+                or typical["gm_id"] > GM_ID_TYPICAL or weakest["gm_id"] > GM_ID_LIMIT):
             continue
-        best = {"ratio": ratio, "worst": {"corner": worst[0], "swing": worst[1], "vb_error": worst[2]},
-                "slowest": {"corner": slowest[0], "swing": slowest[1], "vb_follow": slowest[3]}}
+        pick = ("corner", "swing", "factor")
+        best = {"ratio": ratio, "cell": cell,
+                "worst": {**{key: worst[key] for key in pick}, "vb_error": worst["vb_error"]},
+                "slowest": {**{key: slowest[key] for key in pick}, "vb_follow": slowest["vb_follow"]},
+                "tight": {**{key: tight[key] for key in pick}, "margin": tight["margin"], "device": tight["device"]},
+                "gm_id_tt": typical["gm_id"],
+                "weakest": {**{key: weakest[key] for key in pick}, "gm_id": weakest["gm_id"]}}
     if best is None:
         raise DividerError(f"the divider of Tin keeps VB within {VB_ERROR * 1e3:g} mV and {FOLLOW:.3f} of the input "
-                           f"common mode at no It / I0 ({'; '.join(seen)})")
+                           f"common mode, gm/ID and the VDS margins at no It / I0 ({'; '.join(seen)})")
     return best
 
 
-def impedance(sizing, corner, i0, ratio, folder):
-    """The divider's differential impedance by .ac, against -4/gm of one divider transistor."""
-    deck = spice.render("div_z.sp", divider="nicdiv", corner=corner.name, header=kit.header(corner),
-                        netlist=netlist.subckt("nicdiv", sizing), vdd=corner.vdd, vcm=sizing["vcm"], it=ratio * i0,
-                        nmodel=kit.NFET, frequency=FREQUENCY)
-    figures = spice.run(deck, folder, wanted=("z", "gm_unit"))
-    gm = figures["gm_unit"] * sizing["devices"]["div"]["units"]
-    return {"z": figures["z"], "gm": gm, "hand": -4 / gm, "ratio": ratio}
+def impedance(sizing, corner, i0, ratio, folder, cell="nicdiv1"):
+    """The divider's differential impedance by .ac, against -4/gm of one whole divider transistor."""
+    deck = spice.render("div_z.sp", divider=cell, corner=corner.name, header=kit.header(corner),
+                        netlist=netlist.subckt(cell, sizing), vdd=corner.vdd, vcm=sizing["vcm"], it=ratio * i0,
+                        frequency=FREQUENCY, prefix="xdiv", probes=probes(cell, sizing))
+    figures = spice.run(deck, folder, wanted=("z",))
+    gm, _ = transistor_gm(figures, sizing, cell)
+    return {"z": figures["z"], "gm": gm, "hand": -4 / gm, "ratio": ratio, "cell": cell}
 
 
 def check_impedance(result):
@@ -273,14 +453,54 @@ def check_input(entry):
     return entry
 
 
-def run(sizing, folder, corners=None, workers=7):
+def choose(node_role, nodes, sizing, corners, currents, targets, folder, workers):
+    """The shortest divider transistor whose gm/ID at tt, at the gm that its nodes need there, is under GM_ID_AIM.
+
+    The needed gm comes from a ratio solved with the search's geometry, and the candidates are judged by a bench of
+    the transistor alone, so that only the chosen geometry is sized in full.
+    """
+    from cliffgm import sizing as cells
+    typical = next(corner for corner in corners if corner.name == "tt")
+    cell = next(NODE_CELLS[node] for node in nodes)
+    needed = 0.0
+    for node in nodes:
+        entry = size_node(node, sizing, corners, currents, targets, Path(folder) / "probe", workers)
+        needed = max(needed, entry["corners"]["tt"]["gm"])
+    tried = []
+    for length, count in geometries():
+        trial = copy.deepcopy(sizing)
+        trial["devices"][node_role].update(l=length, stack=count, units=PARALLEL)
+        try:
+            cells.check_units([("nfet", trial["devices"][node_role]["w"], length)], corners,
+                              Path(folder) / "units", workers)
+        except cells.SizingError as error:
+            tried.append({"l": length, "stack": count, "refused": str(error)})
+            continue
+        current, _ = current_for(trial, cell, typical, needed, Path(folder) / f"l{length:g}_s{count}")
+        tried.append({"l": length, "stack": count, "gm_id": needed / current})
+        if needed / current <= GM_ID_AIM:
+            return trial["devices"][node_role], {"gm": needed, "tried": tried}
+    raise DividerError(f"no divider transistor of the candidates reaches gm/ID {GM_ID_AIM:g} at {needed:g} S at tt")
+
+
+def run(sizing, folder, corners=None, workers=7, targets=None):
     folder = Path(folder)
     corners = corners or kit.corners()
     sized = with_dividers(sizing)
     currents = {name: values["i0"] for name, values in sized["corners"].items()}
-    nodes = {node: size_node(node, sized, corners, currents, folder / "nodes", workers) for node in NODES}
+    targets = targets or {name: {"gm": values["gm"]} for name, values in sized["corners"].items()}
+    load = sized.get("spec", {}).get("load", 0.0)
+    targets = {**targets, "load": load}
+    geometry = {}
+    for node_role, nodes in (("div", ("L", "3")), ("div1", ("1",))):
+        size, record = choose(node_role, nodes, sized, corners, currents, targets, folder / "geometry" / node_role,
+                              workers)
+        sized["devices"][node_role] = size
+        geometry[node_role] = record
+    nodes = {node: size_node(node, sized, corners, currents, targets, folder / "nodes", workers) for node in NODES}
     typical = next(corner for corner in corners if corner.name == "tt")
     sized["dividers"] = {
+        "geometry": geometry,
         "nodes": nodes,
         "input": size_input(sized, corners, currents, folder / "input", workers),
         "impedance": check_impedance(impedance(sized, typical, currents["tt"], nodes["1"]["ratio"],
@@ -298,26 +518,44 @@ def worst(rows, key, largest=True):
     return name, rows[name][key]
 
 
+def wires(rows):
+    """(corner, wire, value) of the least and of the greatest wire conductance over the corners."""
+    if not rows:
+        raise DividerError("no rows to judge")
+    found = [(corner, wire, row[f"net_{wire}"]) for corner, row in rows.items() for wire in ("p", "n")]
+    return min(found, key=lambda entry: entry[2]), max(found, key=lambda entry: entry[2])
+
+
 def check(sized):
-    """Every miss of the dividers as (pending key, message): the window of the filter nodes, VB and the VDS margin."""
+    """Every miss of the dividers as (pending key, message): the window of each wire of the filter nodes, VB, gm/ID
+    and the VDS margin at the corner's current and 10 % above it."""
     failures = []
     for node, entry in sized["dividers"]["nodes"].items():
         rows = entry["corners"]
         key = f"plan:divider:node_{node}"
         if node in FILTER_NODES:
-            low, high = worst(rows, "net", largest=False), worst(rows, "net")
-            if low[1] < 100 * WINDOW[0]:
-                failures.append((f"{key}:window", f"node {node} is over-cancelled at {low[0]} ({low[1]:+.3f} % of Gm)"))
-            if high[1] > 100 * WINDOW[1]:
-                failures.append((f"{key}:window", f"node {node} keeps {high[1]:+.3f} % of Gm at {high[0]}, above "
-                                 f"{100 * WINDOW[1]:g} %"))
+            low, high = wires(rows)
+            if low[2] < 100 * WINDOW[0]:
+                failures.append((f"{key}:window", f"wire {low[1].upper()} of node {node} is over-cancelled at "
+                                 f"{low[0]} ({low[2]:+.3f} % of Gm)"))
+            if high[2] > 100 * WINDOW[1]:
+                failures.append((f"{key}:window", f"wire {high[1].upper()} of node {node} keeps {high[2]:+.3f} % of "
+                                 f"Gm at {high[0]}, above {100 * WINDOW[1]:g} %"))
+            if "tt" in rows and rows["tt"]["gm_id"] > GM_ID_TYPICAL:
+                failures.append((f"{key}:gm_id", f"the divider transistors of node {node} run at gm/ID "
+                                 f"{rows['tt']['gm_id']:.1f} at tt, above {GM_ID_TYPICAL:g}"))
+            weakest = worst(rows, "gm_id")
+            if weakest[1] > GM_ID_LIMIT:
+                failures.append((f"{key}:gm_id", f"the divider transistors of node {node} run at gm/ID "
+                                 f"{weakest[1]:.1f} at {weakest[0]}, above {GM_ID_LIMIT:g}"))
         error = max(rows, key=lambda corner: abs(rows[corner]["vb_error"]))
         if abs(rows[error]["vb_error"]) > VB_ERROR:
             failures.append((f"{key}:vb", f"VB of node {node} is {rows[error]['vb_error'] * 1e3:+.2f} mV off VCM at {error}"))
-        margin = worst(rows, "margin", largest=False)
-        if margin[1] < VDS_MARGIN:
-            failures.append((f"{key}:margin", f"{rows[margin[0]]['device']} of the divider of node {node} has "
-                             f"{margin[1] * 1e3:.1f} mV of VDS margin at {margin[0]}"))
+        for figure, device, share in (("margin", "device", ""), ("margin_high", "device_high", " at 1.1 I0")):
+            margin = worst(rows, figure, largest=False)
+            if margin[1] < VDS_MARGIN:
+                failures.append((f"{key}:margin", f"{rows[margin[0]][device]} of the divider of node {node} has "
+                                 f"{margin[1] * 1e3:.1f} mV of VDS margin at {margin[0]}{share}"))
     return failures
 
 
@@ -345,29 +583,44 @@ def report(sized):
     lines = ["## Dividers", "",
              "Each node is measured in the half circuit with its driving output pairs, the cell whose input it is, "
              "and a divider across its wires, by an .ac run at 1 kHz with the wires driven in opposite phase. "
-             "The node column is with the plain active divider, the net column with the NIC divider at the "
-             f"ratio It / I0 of the node. The window of the net conductance is {100 * WINDOW[0]:g} to "
-             f"{100 * WINDOW[1]:g} % of Gm, and VB must stay within {VB_ERROR * 1e3:g} mV of VCM.", "",
-             "| node | It / I0 | corner | It (nA) | node (% of Gm) | net (% of Gm) | VB - VCM (mV) | gm/ID (1/V) "
-             "| worst VDS margin (mV) |", "|---|---|---|---|---|---|---|---|---|"]
+             "The node columns are with the plain active divider, the net columns with the NIC divider at the "
+             f"ratio It / I0 of the node. The window of the net conductance of each wire is {100 * WINDOW[0]:g} to "
+             f"{100 * WINDOW[1]:g} % of Gm, VB must stay within {VB_ERROR * 1e3:g} mV of VCM, and gm/ID of one whole "
+             f"divider transistor must be at most {GM_ID_TYPICAL:g} at tt and {GM_ID_LIMIT:g} at every corner. The "
+             "margins are at the corner's I0 and at 1.1 times it.", "",
+             "| divider transistor | w (um) | l (um) | stack | parallel stacks | nodes |", "|---|---|---|---|---|---|"]
+    for node_role in ("div1", "div"):
+        if node_role in sized["devices"]:
+            size = sized["devices"][node_role]
+            users = [node for node, cell in NODE_CELLS.items() if role(cell) == node_role]
+            if node_role == role(INPUT_CELL):
+                users.append("input")
+            lines.append(f"| {node_role} | {size['w']:g} | {size['l']:g} | {size.get('stack', 1)} | {size['units']} | "
+                         f"{', '.join(users)} |")
+    lines += ["", "| node | It / I0 | corner | It (nA) | node P, N (% of Gm) | net P, N (% of Gm) | VB - VCM (mV) "
+              "| gm/ID (1/V) | worst VDS margin (mV) | at 1.1 I0 (mV) |", "|---|---|---|---|---|---|---|---|---|---|"]
     order = [corner.name for corner in kit.corners()]
     for node in sorted(dividers["nodes"], key=lambda name: list(NODES).index(name) if name in NODES else len(NODES)):
         entry = dividers["nodes"][node]
         for corner in sorted(entry["corners"], key=lambda name: order.index(name) if name in order else len(order)):
             row = entry["corners"][corner]
-            lines.append(f"| {node} | {entry['ratio']:.4f} | {corner} | {row['it'] * 1e9:.1f} | {row['node']:.3f} | "
-                         f"{row['net']:+.3f} | {row['vb_error'] * 1e3:+.3f} | {row['gm_id']:.1f} | "
-                         f"{row['margin'] * 1e3:.0f} ({row['device']}) |")
+            lines.append(f"| {node} | {entry['ratio']:.4f} | {corner} | {row['it'] * 1e9:.1f} | "
+                         f"{row['node_p']:.3f}, {row['node_n']:.3f} | {row['net_p']:+.3f}, {row['net_n']:+.3f} | "
+                         f"{row['vb_error'] * 1e3:+.3f} | {row['gm_id']:.1f} | {row['margin'] * 1e3:.0f} "
+                         f"({row['device']}) | {row['margin_high'] * 1e3:.0f} ({row['device_high']}) |")
     entry = dividers["input"]
     impedance_row = dividers["impedance"]
     lines += ["", f"The divider of Tin runs at It / I0 = {entry['ratio']:g}, the smallest ratio of "
               f"{', '.join(f'{ratio:g}' for ratio in INPUT_RATIOS)} that keeps VB within {VB_ERROR * 1e3:g} mV of the "
-              f"mean of VL and VR at every corner with VL - VR of 0 and +-{INPUT_SWING:g} V, and lets VB follow the "
-              f"input common mode within 3 dB at {TONE / 1e3:g} kHz, the frequency of the THD tone. Its worst error is "
+              f"mean of VL and VR at every corner with VL - VR of 0 and +-{INPUT_SWING:g} V, lets VB follow the "
+              f"input common mode within 3 dB at {TONE / 1e3:g} kHz, the frequency of the THD tone, and holds gm/ID "
+              "and the VDS margins. Its worst error is "
               f"{entry['worst']['vb_error'] * 1e3:+.3f} mV ({entry['worst']['corner']}, VL - VR = "
               f"{entry['worst']['swing']:+g} V). VB follows {entry['slowest']['vb_follow']:.3f} of a common-mode "
               f"input at {TONE / 1e3:g} kHz at the slowest corner ({entry['slowest']['corner']}), against at least "
-              f"{FOLLOW:.3f}.", "",
+              f"{FOLLOW:.3f}. gm/ID is {entry['gm_id_tt']:.1f} at tt and at most {entry['weakest']['gm_id']:.1f} "
+              f"({entry['weakest']['corner']}), and the least VDS margin is {entry['tight']['margin'] * 1e3:.0f} mV "
+              f"({entry['tight']['device']} at {entry['tight']['corner']}, {entry['tight']['factor']:g} I0).", "",
               f"At tt and the ratio of node 1 the .ac impedance of the NIC divider between VL and VR is "
               f"{impedance_row['z'] / 1e6:.3f} Mohm, against -4/gm = {impedance_row['hand'] / 1e6:.3f} Mohm for one "
               f"divider transistor of gm = {impedance_row['gm'] * 1e6:.3f} uS.", ""]

@@ -12,8 +12,8 @@ from cliffgm.kit import KitError, pdk_root
 
 ROLES = ("in", "tail", "src", "fixed", "trim")
 OPTIONAL_ROLES = ("comp",)
-DIVIDER_ROLES = ("div", "dtail", "dfeed")
-DIVIDER_GROUPS = {"div": "divider", "dtail": "tails", "dfeed": "feed"}
+DIVIDER_ROLES = ("div", "div1", "dtail", "dfeed")
+DIVIDER_GROUPS = {"div": "divider", "div1": "divider", "dtail": "tails", "dfeed": "feed"}
 INTERDIGITATION = ("MA1", "MB1", "MA2", "MB2", "MR1", "MR2", "MTA", "MTB", "MTR", "MTD", "MPF", "MPD")
 GRID = 0.005
 
@@ -305,6 +305,8 @@ def _divider_groups(cell, sizing):
         names[role].append(name)
     found = []
     for role, group in DIVIDER_GROUPS.items():
+        if not names[role]:
+            continue
         order = sorted(names[role], key=lambda name: INTERDIGITATION.index(name) if name in INTERDIGITATION
                        else len(INTERDIGITATION))
         kinds = {by_group[name][0].kind for name in order}

@@ -8,6 +8,7 @@ PORTS = {
     "gmcell_1out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "CM1", "VBP", "VDD", "VSS"],
     "gmcell_2out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "OUT2P", "OUT2N", "CM1", "CM2", "VBP", "VDD", "VSS"],
     "nicdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
+    "nicdiv1": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
     "actdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
     "routpair": ["VL", "VR", "VB", "CMA1", "CMA2", "CMB1", "CMB2", "VBP", "ITNIC", "ITACT", "VBNIC", "VBACT",
                  "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
@@ -21,9 +22,11 @@ FIXTURES = {
                  ("XACT", "actdiv", ["OUTB1P", "OUTB1N", "VBACT", "ITACT", "VDD", "VSS"])],
 }
 TRANSCONDUCTORS = ("gmcell_1out", "gmcell_2out")
-DIVIDERS = ("nicdiv", "actdiv")
+DIVIDERS = ("nicdiv", "nicdiv1", "actdiv")
+# node 1 carries three output pairs, so its divider has a transistor of its own
+DIVIDER_ROLE = {"nicdiv": "div", "nicdiv1": "div1", "actdiv": "div"}
 ROLES = {cell: ("in", "tail", "src", "fixed", "trim") for cell in TRANSCONDUCTORS}
-ROLES.update({cell: ("div", "dtail", "dfeed") for cell in DIVIDERS})
+ROLES.update({cell: (DIVIDER_ROLE[cell], "dtail", "dfeed") for cell in DIVIDERS})
 ROLES.update({cell: tuple(dict.fromkeys(role for _, child, _ in FIXTURES[cell] for role in ROLES[child]))
               for cell in FIXTURES})
 GRID = 0.01
@@ -72,13 +75,14 @@ def _divider(cell):
     The replica pair MR copies pair A at balance, so the tail MTR that feeds the PMOS diode MPD works at the VDS of
     the tails MTA and MTB.
     """
-    drain_a, drain_b = ("VR", "VL") if cell == "nicdiv" else ("VDD", "VDD")
-    return [("MA1", "div", drain_a, "VL", "SA", "VSS"),
-            ("MA2", "div", "VB", "VB", "SA", "VSS"),
-            ("MB1", "div", drain_b, "VR", "SB", "VSS"),
-            ("MB2", "div", "VB", "VB", "SB", "VSS"),
-            ("MR1", "div", "GP", "VB", "SR", "VSS"),
-            ("MR2", "div", "GP", "VB", "SR", "VSS"),
+    drain_a, drain_b = ("VDD", "VDD") if cell == "actdiv" else ("VR", "VL")
+    role = DIVIDER_ROLE[cell]
+    return [("MA1", role, drain_a, "VL", "SA", "VSS"),
+            ("MA2", role, "VB", "VB", "SA", "VSS"),
+            ("MB1", role, drain_b, "VR", "SB", "VSS"),
+            ("MB2", role, "VB", "VB", "SB", "VSS"),
+            ("MR1", role, "GP", "VB", "SR", "VSS"),
+            ("MR2", role, "GP", "VB", "SR", "VSS"),
             ("MTA", "dtail", "SA", "IT", "VSS", "VSS"),
             ("MTB", "dtail", "SB", "IT", "VSS", "VSS"),
             ("MTR", "dtail", "SR", "IT", "VSS", "VSS"),
@@ -114,7 +118,7 @@ def logical(cell, sizing):
 def units(cell, role, size):
     """Parallel units of a device. M4 sinks every I0 of the cell, so its count is the number of I0 times its units."""
     count = int(size["units"])
-    if role == "div" and (count < 2 or count % 2):
+    if role in DIVIDER_ROLE.values() and (count < 2 or count % 2):
         raise NetlistError(f"a divider transistor needs an even number of units, at least two, not {count}")
     if role == "tail":
         count *= 1 + 2 * len(_pairs(cell))

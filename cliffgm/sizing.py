@@ -1,16 +1,50 @@
+import math
 from pathlib import Path
 
-from cliffgm import kit, netlist, spice
+from cliffgm import divider, kit, measure, netlist, spice
 
+# the design's choice: every transconductor has 32 uS at tt with the nominal MIM capacitance
 GM = 32e-6
 I0_TYPICAL = 3.2e-6
 L_INPUT = 5.0
 VDS_MARGIN = 0.05
-VDS_GUARD = 0.01
 PHASE_MARGIN = 60.0
 ITERATIONS = 8
 TOLERANCE = 1e-3
 K_AGREEMENT = 0.02
+
+# the predictor may ask up to 10 % more than the equation gives, so every margin holds there too
+CURRENT_FACTORS = (1.0, 1.1)
+# K over its typical value (80 uA/V2); THD at ff_cold falls fast above about 1.3
+K_SCALES = (1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3)
+VCM_FINE = [round(1.0 + 0.005 * step, 3) for step in range(61)]
+# margins are run at two VCMs and taken as straight lines between them
+VCM_REFERENCE = 1.1
+VCM_LOWER = 1.0
+TAIL_SIZES = [(w, l) for l in (2.0, 3.0, 4.0) for w in (3.0, 4.0, 6.0, 8.0, 12.0)]
+# only the best few choices of M4 at a K are run in full
+TRIES = 4
+SCREEN = (6.0, 3.0)
+SCREEN_SLACK = 0.015
+TAIL_UNITS = 1
+# wide PMOS loads keep their VDS well above VDSAT at 1.62 V and 125 C, where their output conductance rises fastest
+PMOS = {"l": 4.0, "units": 4, "w": 12.0, "fixed": 0.9, "trim": 0.25}
+CELLS = ("gmcell_1out", "gmcell_2out")
+
+MIM_UNIT = (10.0, 10.0)
+MIM_FREQUENCY = 1e6
+THD_SWING = 0.2
+THD_TONE = 1e5
+THD_STEPS = 400
+THD_PERIODS = 3
+THD_HARMONICS = 5
+# 6 dB under the THD row of the filter, for the three other cells and for mismatch
+CELL_THD = -46.0
+THD_SEARCH = ("ff_cold", "sf_cold")
+THD_REPORT = ("ff_cold", "sf_cold", "ss_hot")
+# the search holds the input divider at this ratio with the default divider geometry
+SEARCH_INPUT_RATIO = 0.04
+UNIT_BIAS = 0.9
 
 
 class SizingError(RuntimeError):
@@ -22,15 +56,72 @@ def _probes(cell, sizing):
             for name, role, *_ in netlist.logical(cell, sizing)]
 
 
+def _source(sizing):
+    source = sizing["devices"]["src"]
+    return dict(pmodel=kit.PFET, src_w=source["w"], src_l=source["l"], src_units=source["units"])
+
+
 def _bench(cell, sizing, corner, i0, broken=False):
     ports = netlist.PORTS[cell]
-    source = sizing["devices"]["src"]
     return dict(cell=cell, corner=corner.name, header=kit.header(corner), vdd=corner.vdd, vcm=sizing["vcm"], i0=i0,
                 netlist=netlist.subckt(cell, sizing, broken=broken), ports=" ".join(p.lower() for p in ports),
                 outputs=[p.lower() for p in ports if p.startswith("OUT")],
                 cmlines=[p.lower() for p in ports if p.startswith("CM")],
-                pmodel=kit.PFET, src_w=source["w"], src_l=source["l"], src_units=source["units"],
-                probes=[(name.lower(), model) for name, model in _probes(cell, sizing)])
+                probes=[(name.lower(), model) for name, model in _probes(cell, sizing)], **_source(sizing))
+
+
+def unit_capacitance(corner, folder):
+    """Capacitance of one MIM unit at a corner, by an .ac run."""
+    deck = spice.render("mim.sp", header=kit.header(corner), corner=corner.name, model=kit.MIM, w=MIM_UNIT[0],
+                        l=MIM_UNIT[1], frequency=MIM_FREQUENCY)
+    value = spice.run(deck, folder, wanted=("c",))["c"]
+    if not value > 0:
+        raise SizingError(f"the MIM unit has {value:g} F at {corner.name}")
+    return value
+
+
+def gm_targets(corners, folder, workers=7):
+    """Gm of every corner: GM scaled by the unit MIM capacitance of the corner over that of tt."""
+    typical = next((corner for corner in corners if corner.name == "tt"), None)
+    if typical is None:
+        raise SizingError("the corners hold no tt, against which the MIM capacitance is scaled")
+    values = dict(spice.parallel(lambda corner: (corner.name, unit_capacitance(corner, Path(folder) / corner.name)),
+                                 corners, workers))
+    return {name: {"c_unit": value, "gm": GM * value / values["tt"]} for name, value in values.items()}
+
+
+def unit_op(kind, w, l, corner, folder):
+    """One operating point of a single unit, which fails where the kit's model aborts for that geometry."""
+    model = kit.NFET if kind == "nfet" else kit.PFET
+    deck = spice.render("unit_op.sp", header=kit.header(corner), corner=corner.name, model=model, w=w, l=l,
+                        vdd=corner.vdd, bias=UNIT_BIAS, pfet=kind == "pfet")
+    return spice.run(deck, folder, wanted=("id",))
+
+
+def geometries(sizing):
+    """Every unit geometry that a sizing draws, as (type, w, l)."""
+    found = set()
+    for size in sizing["devices"].values():
+        found.add((size["type"], netlist.snap(float(size["w"])), netlist.snap(float(size["l"]))))
+    return sorted(found)
+
+
+def check_units(units, corners, folder, workers=7):
+    """Refuses a unit geometry whose operating point aborts ngspice at any corner."""
+    jobs = [(unit, corner) for unit in units for corner in corners]
+
+    def one(job):
+        (kind, w, l), corner = job
+        try:
+            unit_op(kind, w, l, corner, Path(folder) / f"{kind}_{w:g}_{l:g}" / corner.name)
+        except spice.SpiceError as error:
+            return f"{kind} {w:g}/{l:g} um at {corner.name}: {error}"
+        return None
+
+    failures = [failure for failure in spice.parallel(one, jobs, workers) if failure]
+    if failures:
+        raise SizingError("a unit geometry aborts ngspice: " + "; ".join(failures))
+    return units
 
 
 def k_at(corner, w, l, i0, vcm, folder, units=1):
@@ -96,14 +187,24 @@ def loop_gain(cell, sizing, corner, i0, folder):
     return figures
 
 
-VCM_GRID = [round(1.0 + 0.025 * step, 3) for step in range(13)]
-TAIL_LENGTHS = (4.0, 6.0, 8.0)
-TAIL_WIDTHS = (3.0, 4.0, 5.0, 6.0, 8.0)
-TAIL_UNITS = 1
-# wide PMOS loads keep their VDS well above VDSAT at 1.62 V and 125 C, where their output conductance rises fastest
-PMOS = {"l": 4.0, "units": 4, "w": 12.0, "fixed": 0.9, "trim": 0.25}
-CELLS = ("gmcell_1out", "gmcell_2out")
-
+def cell_thd(sizing, divider_cell, corner, i0, ratio, folder):
+    """THD of the output current of gmcell_1out with its divider, driven differentially at THD_SWING and THD_TONE,
+    over the last whole period of THD_PERIODS, with the outputs held at VCM."""
+    folder = Path(folder)
+    step = 1 / (THD_TONE * THD_STEPS)
+    deck = spice.render(
+        "cell_thd.sp", corner=corner.name, header=kit.header(corner),
+        netlist=netlist.subckt("gmcell_1out", sizing) + netlist.subckt(divider_cell, sizing), divider=divider_cell,
+        vdd=corner.vdd, vcm=sizing["vcm"], i0=i0, it=ratio * i0, swing=THD_SWING, tone=THD_TONE, step=step,
+        stop=THD_PERIODS / THD_TONE, data="iout.txt", **_source(sizing))
+    spice.run(deck, folder)
+    try:
+        time, current = measure.read_columns(folder / "iout.txt")
+        amplitudes = measure.harmonics(time, current, THD_TONE, THD_HARMONICS)
+        return {"thd_db": measure.thd_db(amplitudes), "gm": amplitudes[0] / (THD_SWING / 2),
+                "hd_db": [20 * math.log10(value / amplitudes[0]) for value in amplitudes[1:]]}
+    except measure.MeasureError as error:
+        raise SizingError(f"THD at {corner.name}: {error}") from error
 
 
 def base_sizing(vcm, w_in, units_in=2):
@@ -120,70 +221,142 @@ def base_sizing(vcm, w_in, units_in=2):
     }
 
 
-def worst_margin(cell, sizing, corners, currents, folder, workers):
-    def one(corner):
-        _, margins = operating_point(cell, sizing, corner, currents[corner.name], Path(folder) / corner.name)
-        name = min(margins, key=margins.get)
-        return margins[name], corner.name, name
-    return min(spice.parallel(one, corners, workers))
+def _jobs(corners):
+    return [(corner, factor) for corner in corners for factor in CURRENT_FACTORS]
 
 
-def size(folder, corners=None, workers=7):
-    """Input width at tt, then the lowest VCM whose best M4 keeps the VDS margin and its guard with the loop margin met.
+def margins_over(cell, sizing, corners, currents, folder, workers):
+    """(margins, corner, factor) of a cell at every corner and current factor."""
+    def one(job):
+        corner, factor = job
+        _, margins = operating_point(cell, sizing, corner, currents[corner.name] * factor,
+                                     Path(folder) / f"{corner.name}_{factor:g}")
+        return margins, corner.name, factor
+    return spice.parallel(one, _jobs(corners), workers)
 
-    VCM is held as low as the NMOS margins allow, because the output conductance of the PMOS loads at 1.62 V and 125 C
-    falls with every mV of VDD - VCM, and its spread over the corners is what the NIC divider cannot cancel.
+
+def predicted(reference, lower, vcm):
+    """The least margin at vcm, each device's margin taken as a straight line through its two runs."""
+    span = VCM_REFERENCE - VCM_LOWER
+    found = []
+    for (margins, corner, factor), (others, _, _) in zip(reference, lower):
+        for device, margin in margins.items():
+            slope = (margin - others[device]) / span
+            found.append(margin + slope * (vcm - VCM_REFERENCE))
+    return min(found)
+
+
+def candidates(reference, lower):
+    """VCM of the fine grid with its predicted least margin, best first."""
+    found = [(predicted(reference, lower, value), value) for value in VCM_FINE]
+    return sorted(found, key=lambda entry: (-entry[0], entry[1]))
+
+
+def least(runs):
+    margin, device, corner, factor = min((margin, device, corner, factor) for margins, corner, factor in runs
+                                         for device, margin in margins.items())
+    return {"margin": margin, "device": device, "corner": corner, "factor": factor}
+
+
+def loops_over(cell, sizing, corners, currents, folder, workers):
+    def one(job):
+        corner, factor = job
+        loop = loop_gain(cell, sizing, corner, currents[corner.name] * factor, Path(folder) / f"{corner.name}_{factor:g}")
+        return loop["phase_margin"], corner.name, factor
+    return spice.parallel(one, _jobs(corners), workers)
+
+
+def search_thd(sizing, corners, currents, folder, workers):
+    provisional = divider.with_dividers(sizing)
+    named = {corner.name: corner for corner in corners}
+
+    def one(name):
+        return name, cell_thd(provisional, "nicdiv", named[name], currents[name], SEARCH_INPUT_RATIO,
+                              Path(folder) / name)["thd_db"]
+    return dict(spice.parallel(one, [name for name in THD_SEARCH if name in named], workers))
+
+
+def size(folder, corners, targets, workers=7):
+    """K, M4 and VCM together: the least K whose best M4 and VCM keep every margin at every corner at the corner's
+    current and 10 % above it, with the loop margin met and the THD of one cell within CELL_THD.
+
+    The margins of each M4 are run at two VCMs, the VCM of the fine grid with the best predicted least margin is
+    taken, and the best few M4 are then run in full with their loops and THD. Of equal margins the lower VCM wins,
+    because the output conductance of the PMOS loads at 1.62 V and 125 C falls with every mV of VDD - VCM.
     """
     folder = Path(folder)
-    corners = corners or kit.corners()
     typical = next(c for c in corners if c.name == "tt")
     units_in = 2
-    w_in = input_width(typical, L_INPUT, 1.1, units_in, folder / "width")
-    w_in = netlist.snap(w_in / units_in) * units_in
+    tried = []
+    for scale in K_SCALES:
+        w_in = input_width(typical, L_INPUT, VCM_REFERENCE, units_in, folder / f"k{scale:g}" / "width",
+                           i0=I0_TYPICAL / scale)
 
-    best = None
-    for vcm in VCM_GRID:
-        pairs = spice.parallel(lambda c: (c.name, i0_at(c, w_in / units_in, L_INPUT, vcm, folder / "i0" / c.name, units=units_in)),
-                     corners, workers)
-        currents = {name: value[0] for name, value in pairs}
-        chosen = None
-        for l in TAIL_LENGTHS:
-            for w in TAIL_WIDTHS:
+        def current(corner):
+            return corner.name, i0_at(corner, w_in / units_in, L_INPUT, VCM_REFERENCE,
+                                      folder / f"k{scale:g}" / "i0" / corner.name, gm=targets[corner.name]["gm"],
+                                      units=units_in)[0]
+        currents = dict(spice.parallel(current, corners, workers))
+        ranked = []
+        for w, l in [SCREEN] + [size for size in TAIL_SIZES if size != SCREEN]:
+            runs = []
+            for vcm in (VCM_REFERENCE, VCM_LOWER):
                 sizing = base_sizing(vcm, w_in, units_in)
                 sizing["devices"]["tail"].update(w=w, l=l)
-                margin = worst_margin("gmcell_2out", sizing, corners, currents, folder / "op", workers)
-                if chosen is None or margin[0] > chosen[0][0]:
-                    loops = spice.parallel(lambda c: loop_gain("gmcell_2out", sizing, c, currents[c.name], folder / "loop" / c.name),
-                                 corners, workers)
-                    if min(loop["phase_margin"] for loop in loops) >= PHASE_MARGIN:
-                        chosen = (margin, sizing, currents)
-        if chosen is None:
-            continue
-        chosen = (min(worst_margin(cell, chosen[1], corners, currents, folder / "op", workers) for cell in CELLS),) \
-            + chosen[1:]
-        if best is None or chosen[0][0] > best[0][0]:
-            best = chosen
-        if chosen[0][0] >= VDS_MARGIN + VDS_GUARD:
-            return chosen
-    raise SizingError(f"no VCM and M4 keep {(VDS_MARGIN + VDS_GUARD) * 1e3:.0f} mV of VDS margin at every corner "
-                      f"(best {best[0] if best else None})")
+                runs.append(margins_over("gmcell_2out", sizing, corners, currents,
+                                         folder / f"k{scale:g}" / f"tail{w:g}_{l:g}" / f"line{vcm:g}", workers))
+            best, vcm = candidates(*runs)[0]
+            ranked.append((best, vcm, w, l))
+            # the margin of the best VCM barely depends on M4, so one M4 tells whether a K can reach the limit
+            if (w, l) == SCREEN and best < VDS_MARGIN - SCREEN_SLACK:
+                tried.append({"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best})
+                break
+        ranked.sort(key=lambda entry: (-entry[0], entry[1]))
+        for best, vcm, w, l in ranked[:TRIES]:
+            if best < VDS_MARGIN:
+                break
+            sizing = base_sizing(vcm, w_in, units_in)
+            sizing["devices"]["tail"].update(w=w, l=l)
+            place = folder / f"k{scale:g}" / f"tail{w:g}_{l:g}" / f"vcm{vcm:g}"
+            worst = least(margins_over("gmcell_2out", sizing, corners, currents, place / "op", workers))
+            entry = {"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best, "margin": worst["margin"],
+                     "device": worst["device"], "corner": worst["corner"], "factor": worst["factor"]}
+            tried.append(entry)
+            if worst["margin"] < VDS_MARGIN:
+                continue
+            phase = min(min(loops_over(cell, sizing, corners, currents, place / "loop" / cell, workers))
+                        for cell in CELLS)
+            entry["phase_margin"] = phase[0]
+            if phase[0] < PHASE_MARGIN:
+                continue
+            thd = search_thd(sizing, corners, currents, place / "thd", workers)
+            entry["thd_db"] = thd
+            if max(thd.values()) > CELL_THD:
+                continue
+            return sizing, scale, tried
+    best = max(tried, key=lambda entry: entry.get("margin", entry["predicted"])) if tried else None
+    raise SizingError(f"no K, M4 and VCM keep {VDS_MARGIN * 1e3:.0f} mV of VDS margin, {PHASE_MARGIN:g} degrees "
+                      f"and {CELL_THD:g} dB of cell THD at every corner (best tried {best})")
 
 
 def characterise(sizing, currents, folder, corners=None, workers=7):
-    """Worst VDS margin and loop margin of each cell at every corner, at that corner's I0."""
+    """Worst VDS margin and loop margin of each cell at every corner, at that corner's I0 and 10 % above it."""
     folder = Path(folder)
     corners = corners or kit.corners()
 
     def one(job):
-        cell, corner = job
-        i0 = currents[corner.name]
-        figures, margins = operating_point(cell, sizing, corner, i0, folder / "op" / cell / corner.name)
-        loop = loop_gain(cell, sizing, corner, i0, folder / "loop" / cell / corner.name)
+        cell, corner, factor = job
+        i0 = currents[corner.name] * factor
+        place = f"{corner.name}_{factor:g}"
+        figures, margins = operating_point(cell, sizing, corner, i0, folder / "op" / cell / place)
+        loop = loop_gain(cell, sizing, corner, i0, folder / "loop" / cell / place)
         device = min(margins, key=margins.get)
-        return {"cell": cell, "corner": corner.name, "i0": i0, "margin": margins[device], "device": device,
-                "phase_margin": loop["phase_margin"], "ugf": loop["ugf"], "loop_dc_gain": loop["dc_gain"],
-                "x": figures["x"], "vs": figures["vs"], "idd": figures["idd"]}
-    return spice.parallel(one, [(cell, corner) for cell in CELLS for corner in corners], workers)
+        return {"cell": cell, "corner": corner.name, "factor": factor, "i0": i0, "margin": margins[device],
+                "device": device, "phase_margin": loop["phase_margin"], "ugf": loop["ugf"],
+                "loop_dc_gain": loop["dc_gain"], "x": figures["x"], "vs": figures["vs"], "idd": figures["idd"],
+                "tail_current": figures["m4.id"] * netlist.units(cell, "tail", sizing["devices"]["tail"])}
+    jobs = [(cell, corner, factor) for cell in CELLS for corner in corners for factor in CURRENT_FACTORS]
+    return spice.parallel(one, jobs, workers)
 
 
 def worst(rows, key):
@@ -196,9 +369,15 @@ def worst(rows, key):
 def run(folder, corners=None, workers=7):
     folder = Path(folder)
     corners = corners or kit.corners()
-    margin, sizing, currents = size(folder / "search", corners, workers)
+    targets = gm_targets(corners, folder / "mim", workers)
+    sizing, scale, tried = size(folder / "search", corners, targets, workers)
     typical = next(c for c in corners if c.name == "tt")
     unit, units = sizing["devices"]["in"]["w"], sizing["devices"]["in"]["units"]
+
+    def current(corner):
+        return corner.name, i0_at(corner, unit, L_INPUT, sizing["vcm"], folder / "i0" / corner.name,
+                                  gm=targets[corner.name]["gm"], units=units)[0]
+    currents = dict(spice.parallel(current, corners, workers))
     k = {c.name: k_at(c, unit, L_INPUT, currents[c.name], sizing["vcm"], folder / "k" / c.name, units=units)
          for c in corners}
     slope = k_slope(typical, unit, L_INPUT, currents["tt"], sizing["vcm"], k["tt"]["vs"], folder / "k_slope",
@@ -206,36 +385,143 @@ def run(folder, corners=None, workers=7):
     rows = characterise(sizing, currents, folder / "check", corners, workers)
     result = dict(sizing)
     result["gm_target"] = GM
-    result["corners"] = {c.name: {"i0": currents[c.name], "k": k[c.name]["k"], "vgs": sizing["vcm"] - k[c.name]["vs"]}
+    result["k_scale"] = scale
+    result["search"] = tried
+    result["corners"] = {c.name: {"i0": currents[c.name], "k": k[c.name]["k"], "vgs": sizing["vcm"] - k[c.name]["vs"],
+                                  "gm": targets[c.name]["gm"], "c_unit": targets[c.name]["c_unit"],
+                                  "vov": 2 * currents[c.name] / targets[c.name]["gm"]}
                          for c in corners}
     result["k_slope_tt"] = slope
     result["checks"] = rows
     return result
 
 
+def finish(result, folder, corners=None, workers=7):
+    """THD of Tin with its sized divider at the report corners, and the supply current of the transconductors and
+    divider tails at the largest I0, once the dividers are sized."""
+    folder = Path(folder)
+    corners = {corner.name: corner for corner in corners or kit.corners()}
+    entry = result["dividers"]["input"]
+
+    def one(name):
+        figures = cell_thd(result, entry["cell"], corners[name], result["corners"][name]["i0"], entry["ratio"],
+                           folder / "thd" / name)
+        return {"corner": name, **figures}
+    result["thd"] = spice.parallel(one, [name for name in THD_REPORT if name in corners], workers)
+    result["supply"] = supply(result)
+    return result
+
+
+# transconductors of the filter, and its dividers with the node whose ratio each takes
+FILTER_CELLS = {"gmcell_1out": 1, "gmcell_2out": 3}
+FILTER_DIVIDERS = ("1", "L", "3", "input")
+# tails MTA, MTB and MTR, and the reference diode MTD that the bias cell feeds
+TAILS_PER_DIVIDER = 4
+# the bias cell and the common-mode amplifiers, not built yet, counted in I0 as the current budget allows them
+ALLOWANCE = 4.5
+
+
+def supply(result):
+    """Supply current at the corner of the largest I0, at that I0 and 10 % above it."""
+    rows = result["checks"]
+    largest = max(result["corners"], key=lambda name: result["corners"][name]["i0"])
+    found = []
+    for factor in CURRENT_FACTORS:
+        tails = {row["cell"]: row["tail_current"] for row in rows
+                 if row["corner"] == largest and row["factor"] == factor}
+        missing = [cell for cell in FILTER_CELLS if cell not in tails]
+        if missing:
+            raise SizingError(f"no tail current of {', '.join(missing)} at {largest}, {factor:g} I0")
+        i0 = result["corners"][largest]["i0"] * factor
+        transconductors = sum(count * tails[cell] for cell, count in FILTER_CELLS.items())
+        dividers = result["dividers"]
+        ratios = [dividers["nodes"][node]["ratio"] if node in dividers["nodes"] else dividers[node]["ratio"]
+                  for node in FILTER_DIVIDERS]
+        tail_current = TAILS_PER_DIVIDER * sum(ratios) * i0
+        found.append({"corner": largest, "factor": factor, "i0": i0, "transconductors": transconductors,
+                      "dividers": tail_current, "allowance": ALLOWANCE * i0,
+                      "total": transconductors + tail_current + ALLOWANCE * i0})
+    return found
+
+
 def report(result):
+    specification = result.get("spec", {})
+    path, name = specification.get("path", "SPEC"), specification.get("name", "NAME")
     lines = ["# Transconductor sizing", "",
-             "This file is generated by `python -m cliffgm build specs/lpf3.yaml`, which writes it to "
-             "build/lpf3/sizing.md. It is not edited by hand.", "",
-             f"VCM is {result['vcm']:g} V. Each corner is run at the I0 that I0 = Gm^2 / (4 K) gives for "
-             f"{result['gm_target'] * 1e6:g} uS there, with K of one input transistor drawn as its units. The VDS margin is "
-             "|VDS| - |VDSAT| of the worst transistor of the cell, and the loop is the M3-M4 loop, broken at the gate "
-             "of M4 by double injection.", "",
-             "| role | type | w (um) | l (um) | units |", "|---|---|---|---|---|"]
+             f"This file is generated by `python -m cliffgm build {path}`, which writes it to build/{name}/sizing.md. "
+             "It is not edited by hand.", "",
+             f"VCM is {result['vcm']:g} V. The Gm of every corner is {result['gm_target'] * 1e6:g} uS times the "
+             "capacitance of a 10 x 10 um MIM unit at that corner over that at tt, and I0 = Gm^2 / (4 K) there, with "
+             f"K of one input transistor drawn as its units. K is {result['k_scale']:g} times its typical value of "
+             f"{GM * GM / (4 * I0_TYPICAL) * 1e6:g} uA/V2. Every cell is run at the corner's I0 and at "
+             f"{CURRENT_FACTORS[-1]:g} times it. The VDS margin is |VDS| - |VDSAT| of the worst transistor of the "
+             "cell, and the loop is the M3-M4 loop, broken at the gate of M4 by double injection.", "",
+             "| role | type | w (um) | l (um) | units | stack |", "|---|---|---|---|---|---|"]
     for role, size in sorted(result["devices"].items()):
-        lines.append(f"| {role} | {size['type']} | {size['w']:g} | {size['l']:g} | {size['units']} |")
-    lines += ["", "| cell | corner | I0 (uA) | K (uA/V2) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |",
-             "|---|---|---|---|---|---|---|---|"]
+        lines.append(f"| {role} | {size['type']} | {size['w']:g} | {size['l']:g} | {size['units']} | "
+                     f"{size.get('stack', 1)} |")
+    lines += ["", "| corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |",
+              "|---|---|---|---|---|---|"]
+    for name, corner in result["corners"].items():
+        lines.append(f"| {name} | {corner['c_unit'] * 1e15:.1f} | {corner['gm'] * 1e6:.2f} | {corner['i0'] * 1e6:.3f} | "
+                     f"{corner['k'] * 1e6:.1f} | {corner['vov'] * 1e3:.0f} |")
+    lines += ["", "| cell | corner | I0 (uA) | worst VDS margin (mV) | device | loop phase margin (deg) "
+              "| loop UGF (MHz) |", "|---|---|---|---|---|---|---|"]
     for row in result["checks"]:
-        corner = result["corners"][row["corner"]]
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['i0'] * 1e6:.3f} | {corner['k'] * 1e6:.1f} | "
-                     f"{row['margin'] * 1e3:.0f} | {row['device']} | {row['phase_margin']:.1f} | {row['ugf'] / 1e6:.2f} |")
+        lines.append(f"| {row['cell']} | {row['corner']}{' +10 %' if row['factor'] > 1 else ''} | "
+                     f"{row['i0'] * 1e6:.3f} | {row['margin'] * 1e3:.0f} | {row['device']} | "
+                     f"{row['phase_margin']:.1f} | {row['ugf'] / 1e6:.2f} |")
     margin = worst(result["checks"], "margin")
     phase = worst(result["checks"], "phase_margin")
-    lines += ["", f"Worst VDS margin: {margin['margin'] * 1e3:.0f} mV ({margin['device']} of {margin['cell']} at {margin['corner']}).",
-              f"Worst loop phase margin: {phase['phase_margin']:.1f} degrees ({phase['cell']} at {phase['corner']}).",
+    lines += ["", f"Worst VDS margin: {margin['margin'] * 1e3:.0f} mV ({margin['device']} of {margin['cell']} at "
+                  f"{margin['corner']}, {margin['factor']:g} I0).",
+              f"Worst loop phase margin: {phase['phase_margin']:.1f} degrees ({phase['cell']} at {phase['corner']}, "
+              f"{phase['factor']:g} I0).",
               f"K at tt: {result['corners']['tt']['k'] * 1e6:.2f} uA/V2 from gm^2/(4 ID), "
               f"{result['k_slope_tt'] * 1e6:.2f} uA/V2 from the slope of sqrt(ID) over VGS.", ""]
+    lines += ["## Search", "",
+              "Each line is a choice of K, M4 and VCM in the order tried, with the least margin that two runs of VCM "
+              "predict for it and the figures of its full run. The "
+              "search takes the first that keeps every margin, the loop margin and the cell THD, with the input divider "
+              f"held at It / I0 = {SEARCH_INPUT_RATIO:g} and the search's divider geometry.", "",
+              "| K scale | M4 w/l (um) | VCM (V) | predicted least margin (mV) | worst VDS margin (mV) | where "
+              "| loop phase margin (deg) | cell THD (dB) |", "|---|---|---|---|---|---|---|---|"]
+    for entry in result.get("search", []):
+        phase = f"{entry['phase_margin']:.1f}" if "phase_margin" in entry else "not run"
+        thd = ", ".join(f"{value:.1f} ({name})" for name, value in entry["thd_db"].items()) if "thd_db" in entry \
+            else "not run"
+        if "margin" in entry:
+            measured = (f"{entry['margin'] * 1e3:.0f} | {entry['device']} at {entry['corner']}, "
+                        f"{entry['factor']:g} I0")
+        else:
+            measured = "not run | this K was screened out"
+        lines.append(f"| {entry['k_scale']:g} | {entry['tail_w']:g}/{entry['tail_l']:g} | {entry['vcm']:g} | "
+                     f"{entry['predicted'] * 1e3:.0f} | {measured} | {phase} | {thd} |")
+    if "thd" in result:
+        lines += ["", "## Distortion", "",
+                  f"gmcell_1out with its sized input divider, {THD_SWING * 1e3:g} mVpp differential at "
+                  f"{THD_TONE / 1e3:g} kHz, outputs held at VCM, harmonics 2 to {THD_HARMONICS} of the output "
+                  f"current over the last of {THD_PERIODS} periods. The bound of the sizer is {CELL_THD:g} dB at "
+                  f"{' and '.join(THD_SEARCH)}.", "",
+                  "| corner | THD (dB) | HD2 (dB) | HD3 (dB) | Gm at the tone (uS) |", "|---|---|---|---|---|"]
+        for row in result["thd"]:
+            lines.append(f"| {row['corner']} | {row['thd_db']:.1f} | {row['hd_db'][0]:.1f} | {row['hd_db'][1]:.1f} | "
+                         f"{row['gm'] * 1e6:.2f} |")
+    if "supply" in result:
+        budget = result.get("spec", {}).get("current_budget")
+        lines += ["", "## Supply current", "",
+                  "The transconductors are one gmcell_1out and three gmcell_2out, each counted by the current of its "
+                  "M4, which sinks every branch. Each of the four dividers of the filter draws four times its It (three "
+                  f"tails and the reference diode). The bias cell and the common-mode amplifiers are not built, and "
+                  f"{ALLOWANCE:g} I0 is allowed for them."
+                  + (f" The current budget of the specification is {budget * 1e6:g} uA." if budget else ""), "",
+                  "| corner | I0 (uA) | transconductors (uA) | divider tails (uA) | allowance (uA) | total (uA) |",
+                  "|---|---|---|---|---|---|"]
+        for row in result["supply"]:
+            lines.append(f"| {row['corner']}, {row['factor']:g} I0 | {row['i0'] * 1e6:.3f} | "
+                         f"{row['transconductors'] * 1e6:.1f} | {row['dividers'] * 1e6:.2f} | "
+                         f"{row['allowance'] * 1e6:.1f} | {row['total'] * 1e6:.1f} |")
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -255,6 +541,9 @@ def check(result):
         failures.append(f"VDS margin {margin['margin'] * 1e3:.1f} mV of {margin['device']} in {margin['cell']} at {margin['corner']}")
     if phase["phase_margin"] < PHASE_MARGIN:
         failures.append(f"loop phase margin {phase['phase_margin']:.1f} degrees of {phase['cell']} at {phase['corner']}")
+    for row in result.get("thd", []):
+        if row["corner"] in THD_SEARCH and row["thd_db"] > CELL_THD:
+            failures.append(f"cell THD {row['thd_db']:.1f} dB at {row['corner']}, above {CELL_THD:g} dB")
     if abs(slope / k - 1) > K_AGREEMENT:
         failures.append(f"K at tt is {k * 1e6:.2f} uA/V2 from gm^2/(4 ID) but {slope * 1e6:.2f} uA/V2 "
                         f"from the slope of sqrt(ID)")

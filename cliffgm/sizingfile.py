@@ -8,11 +8,14 @@ from cliffgm import ROOT, divider, kit, netlist, sizing
 
 PENDING = ROOT / "signoff" / "pending"
 TYPES = ("nfet", "pfet")
-CORNER_FIGURES = ("i0", "k", "vgs")
+CORNER_FIGURES = ("i0", "k", "vgs", "gm", "c_unit", "vov")
 CHECK_NAMES = ("cell", "corner", "device")
-CHECK_FIGURES = ("i0", "margin", "phase_margin", "ugf", "loop_dc_gain", "x", "vs", "idd")
-NODE_FIGURES = ("node", "net", "vb_error", "gm_id", "it", "margin")
-POSITIVE = ("i0", "k", "it", "gm_id", "ratio", "gm")
+CHECK_FIGURES = ("factor", "i0", "margin", "phase_margin", "ugf", "loop_dc_gain", "x", "vs", "idd", "tail_current")
+NODE_FIGURES = ("node_p", "node_n", "net_p", "net_n", "vb_error", "gm", "id", "gm_id", "it", "margin",
+                "margin_high", "imbalance", "servo")
+NODE_NAMES = ("device", "device_high")
+THD_FIGURES = ("thd_db", "gm")
+POSITIVE = ("i0", "k", "it", "gm_id", "ratio", "gm", "id", "c_unit", "vov", "factor")
 # the tables that need every corner of the limits file
 CORNERED = ("corners", "checks", "dividers")
 # what a build from a file needs before it sizes the dividers
@@ -110,11 +113,12 @@ def _checks(data, names, where):
         here = f"{here} ({cell} at {corner})"
         if cell not in sizing.CELLS:
             raise SizingFileError(f"{here} names no cell of {', '.join(sizing.CELLS)}")
-        if (cell, corner) in seen:
-            raise SizingFileError(f"{here} repeats an earlier row")
-        seen.add((cell, corner))
         _figures(row, CHECK_FIGURES, here)
-    missing = [f"{cell} at {corner}" for cell in sizing.CELLS for corner in names if (cell, corner) not in seen]
+        if (cell, corner, row["factor"]) in seen:
+            raise SizingFileError(f"{here} repeats an earlier row")
+        seen.add((cell, corner, row["factor"]))
+    missing = [f"{cell} at {corner}, {factor:g} I0" for cell in sizing.CELLS for corner in names
+               for factor in sizing.CURRENT_FACTORS if (cell, corner, factor) not in seen]
     if missing:
         raise SizingFileError(f"{where}: checks have no row of {', '.join(missing)}")
 
@@ -122,9 +126,10 @@ def _checks(data, names, where):
 def _dividers(data, names, where):
     here = f"{where}: dividers"
     dividers = _table(data["dividers"], here)
-    for role in netlist.ROLES["nicdiv"]:
-        if role not in data["devices"]:
-            raise SizingFileError(f"{where} holds dividers but sizes no {role} device")
+    for cell in netlist.DIVIDERS:
+        for role in netlist.ROLES[cell]:
+            if role not in data["devices"]:
+                raise SizingFileError(f"{where} holds dividers but sizes no {role} device")
 
     nodes = _table(_entry(dividers, "nodes", here), f"{here} nodes")
     unknown = [node for node in nodes if node not in divider.NODES]
@@ -140,12 +145,14 @@ def _dividers(data, names, where):
         for corner, row in rows.items():
             row = _table(row, f"{place} at {corner}")
             _figures(row, NODE_FIGURES, f"{place} at {corner}")
-            _name(_entry(row, "device", f"{place} at {corner}"), f"{place} at {corner} device")
+            for key in NODE_NAMES:
+                _name(_entry(row, key, f"{place} at {corner}"), f"{place} at {corner} {key}")
 
     place = f"{here} input"
     entry = _table(_entry(dividers, "input", here), place)
     _number(_entry(entry, "ratio", place), f"{place} ratio", positive=True)
-    for key, figure in (("worst", "vb_error"), ("slowest", "vb_follow")):
+    _number(_entry(entry, "gm_id_tt", place), f"{place} gm_id_tt", positive=True)
+    for key, figure in (("worst", "vb_error"), ("slowest", "vb_follow"), ("tight", "margin"), ("weakest", "gm_id")):
         pick = _table(_entry(entry, key, place), f"{place} {key}")
         corner = _name(_entry(pick, "corner", f"{place} {key}"), f"{place} {key} corner")
         if corner not in names:
@@ -158,6 +165,21 @@ def _dividers(data, names, where):
     hand = -4 / entry["gm"]
     if abs(entry["hand"] / hand - 1) > HAND_AGREEMENT:
         raise SizingFileError(f"{place} hand is {entry['hand']:.6g} ohm, but -4/gm is {hand:.6g} ohm")
+
+
+def _thd(data, where):
+    rows = data["thd"]
+    if not isinstance(rows, (list, tuple)) or not rows:
+        raise SizingFileError(f"{where}: thd is not a list of rows")
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: thd row {index}"
+        row = _table(row, here)
+        _name(_entry(row, "corner", here), f"{here} corner")
+        _figures(row, THD_FIGURES, here)
+    found = {row["corner"] for row in rows}
+    missing = [name for name in sizing.THD_SEARCH if name not in found]
+    if missing:
+        raise SizingFileError(f"{where}: thd has no row at corner {', '.join(missing)}")
 
 
 def validate(data, names, where):
@@ -177,6 +199,8 @@ def validate(data, names, where):
         _checks(data, names, where)
     if "dividers" in data:
         _dividers(data, names, where)
+    if "thd" in data:
+        _thd(data, where)
 
 
 def _freeze(value):
@@ -255,7 +279,7 @@ def checked(value, corners=None):
 
 def check(sized, pending=PENDING):
     """Every design check of a built sizing, as a fresh build runs them; returns the misses that pending lists."""
-    sized = checked(sized).need(*TRANSCONDUCTOR, "dividers")
+    sized = checked(sized).need(*TRANSCONDUCTOR, "dividers", "thd")
     sizing.check(sized)
     divider.check_impedance(sized["dividers"]["impedance"])
     divider.check_input(sized["dividers"]["input"])

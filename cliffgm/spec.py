@@ -165,3 +165,28 @@ def load(path):
         return _check(table)
     except SpecError as error:
         raise SpecError(f"{path}: {error}") from None
+
+
+def check_corners(specification, corners):
+    """Fails on a corner whose supply or temperature lies outside the specification's ranges, naming it."""
+    for corner in corners:
+        low, high = specification.supply
+        if not low - 1e-9 <= corner.vdd <= high + 1e-9:
+            raise SpecError(f"supply: corner {corner.name} runs at {corner.vdd:g} V, outside {low:g} to {high:g} V")
+        low, high = specification.temperature
+        if not low - 1e-9 <= corner.temp <= high + 1e-9:
+            raise SpecError(f"temperature: corner {corner.name} runs at {corner.temp:g} C, outside {low:g} to "
+                            f"{high:g} C")
+    return corners
+
+
+def record(specification, path):
+    """The specification as the build carries it, with the file that it came from."""
+    path = Path(path)
+    if path.is_absolute() and path.resolve().is_relative_to(Path.cwd().resolve()):
+        path = path.resolve().relative_to(Path.cwd().resolve())
+    return {"path": path.as_posix(), "name": specification.name, "type": specification.type,
+            "order": specification.order, "ripple": specification.ripple, "attenuation": specification.attenuation,
+            "band_edge": specification.band_edge, "supply": list(specification.supply),
+            "temperature": list(specification.temperature), "current_budget": specification.current_budget,
+            "load": specification.load}

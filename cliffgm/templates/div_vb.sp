@@ -9,12 +9,13 @@ vr vr 0 dc {{ vcm - swing / 2 }} ac 1
 vout1p out1p 0 {{ vcm }}
 vout1n out1n 0 {{ vcm }}
 xtin vl vr vb out1p out1n vbp vbp vdd vss gmcell_1out
-xdiv vl vr vb it vdd vss nicdiv
+xdiv vl vr vb it vdd vss {{ divider }}
 iit vdd it {{ it }}
 .control
 op
 let vb_error = v(vb) - {{ vcm }}
 echo "vb_error = $&vb_error"
+{% include "probes.sp" %}
 
 * the common mode of VL and VR, as VB follows it at the tone frequency
 ac lin 1 {{ tone }} {{ tone }}

@@ -9,8 +9,7 @@ xdiv vl vr vb it vdd vss {{ divider }}
 iit vdd it {{ it }}
 .control
 op
-let gm_unit = @m.xdiv.xma1_0.m{{ nmodel }}[gm]
-echo "gm_unit = $&gm_unit"
+{% include "probes.sp" %}
 ac lin 1 {{ frequency }} {{ frequency }}
 
 * 1 V between VL and VR; the current into VL is the divider's

@@ -13,26 +13,27 @@ x{{ name }} {{ nets | join(" ") }} {{ cell }}
 {% for wire in held %}
 v{{ wire }} {{ wire }} 0 {{ vcm }}
 {% endfor %}
+{% if load %}
+cloadp np 0 {{ load }}
+cloadn nn 0 {{ load }}
+{% endif %}
 * stand-in for the common-mode feedback: the trim gates of the node balance the wires' DC current
 bcm cmnode 0 v = v(vbp) + {{ servo }} * (i(vnp) + i(vnn))
 xdiv np nn vbdiv it vdd vss {{ divider }}
 iit vdd it {{ it }}
+{% if nodesets %}
+.nodeset {% for net, value in nodesets.items() %}v({{ net }})={{ "%.4f" % value }} {% endfor %}
+
+{% endif %}
 .control
 op
 let vb_error = v(vbdiv) - {{ vcm }}
 echo "vb_error = $&vb_error"
 let imbalance = i(vnp) + i(vnn)
 echo "imbalance = $&imbalance"
-{% for device in probes %}
-echo "{{ device }}.gm = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[gm]"
-echo "{{ device }}.id = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[id]"
-echo "{{ device }}.vds = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[vds]"
-echo "{{ device }}.vdsat = $&@m.xdiv.x{{ device }}_0.m{{ nmodel }}[vdsat]"
-{% endfor %}
-{% for device in pprobes %}
-echo "{{ device }}.vds = $&@m.xdiv.x{{ device }}_0.m{{ pmodel }}[vds]"
-echo "{{ device }}.vdsat = $&@m.xdiv.x{{ device }}_0.m{{ pmodel }}[vdsat]"
-{% endfor %}
+let servo = v(cmnode)
+echo "servo = $&servo"
+{% include "probes.sp" %}
 
 * conductance of each wire in the half circuit, from a differential drive
 ac lin 1 {{ frequency }} {{ frequency }}
