@@ -134,10 +134,13 @@ def units(cell, role, size):
 
 def stack(size):
     """Series units of each parallel unit, 1 for a plain transistor."""
+    value = size.get("stack", 1)
     try:
-        count = int(size.get("stack", 1))
+        count = int(value)
     except (TypeError, ValueError) as error:
-        raise NetlistError(f"stack {size.get('stack')!r} is not a whole number") from error
+        raise NetlistError(f"stack {value!r} is not a whole number") from error
+    if isinstance(value, bool) or count != value:
+        raise NetlistError(f"stack {value!r} is not a whole number")
     if count < 1:
         raise NetlistError(f"a stack needs at least one unit, not {count}")
     return count

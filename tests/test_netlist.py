@@ -222,7 +222,7 @@ def test_a_stack_runs_from_drain_to_source():
     assert len(inner) == 4
 
 
-@pytest.mark.parametrize("value", [0, -1, "two", None])
+@pytest.mark.parametrize("value", [0, -1, "two", None, 2.5, True, "3"])
 def test_a_garbled_stack_fails(value):
     sizing = load("sizing_provisional.json")
     sizing["devices"].update(json.loads((CASES / "sizing_divider.json").read_text())["devices"])
