@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import subprocess
 import sys
 import time
@@ -47,7 +48,8 @@ TRUNK_MIN = 2.0
 RING_WIDTH = 0.41
 RING_MARGIN = 0.6
 CONTACT_WIDTH = 0.17
-CONTACT_INSET = 0.3
+TAP_CUTS = 2
+LI_ENCLOSURE = 0.12
 WELL_ENCLOSURE = 0.18
 GROUP_GAP = 2.0
 MAX_ROW = 80.0
@@ -90,6 +92,8 @@ class Unit:
     source: str
     x: float = 0.0
     y: float = 0.0
+    strapped_drain: bool = False
+    strapped_source: bool = False
 
     @property
     def dummy(self):
@@ -116,13 +120,22 @@ class Unit:
     def gate_contact(self):
         return self.x, self.y + self.w / 2 + POLY_CONTACT[self.kind]
 
+    @property
+    def offset(self):
+        return self.l / 2 + SOURCE_OFFSET
+
     def terminals(self):
-        """(net, x, y, side) of each routed contact; side is up for the gate and down for source and drain."""
-        offset = self.l / 2 + SOURCE_OFFSET
+        """(net, x, y, side) of each routed contact; side is up for the gate and down for source and drain.
+
+        A contact on a net inside a series stack is strapped to its neighbour in the row and gets no track.
+        """
         gate_x, gate_y = self.gate_contact
-        return [(self.gate, gate_x, gate_y, "up"),
-                (self.source, self.x - offset, self.y, "down"),
-                (self.drain, self.x + offset, self.y, "down")]
+        found = [(self.gate, gate_x, gate_y, "up")]
+        if not self.strapped_source:
+            found.append((self.source, self.x - self.offset, self.y, "down"))
+        if not self.strapped_drain:
+            found.append((self.drain, self.x + self.offset, self.y, "down"))
+        return found
 
 
 @dataclass
@@ -215,12 +228,32 @@ def centroid_order(groups, units):
 
 
 def _units(cell, sizing):
+    """The stacks of every device, each a list of its series units from left to right.
+
+    A stack runs from its source unit on the left to its drain unit on the right, so that the drain contact of each
+    unit faces the source contact of the next one down the stack across a single unit gap.
+    """
+    roles = {row[0]: row[1] for row in netlist.logical(cell, sizing)}
+    try:
+        series = {role: netlist.stack(sizing["devices"][role]) for role in set(roles.values())}
+        found_devices = netlist.devices(cell, sizing)
+    except netlist.NetlistError as error:
+        raise LayoutError(f"{cell}: {error}") from error
     found = {}
-    for device in netlist.devices(cell, sizing):
-        found.setdefault(device.group, []).append(
-            Unit(device.name, device.group, device.kind, drawn(device.w), drawn(device.l), device.drain, device.gate,
-                 device.source))
+    for device in found_devices:
+        count = series[roles[device.group]]
+        step = int(device.name.rsplit("_", 1)[1]) % count
+        unit = Unit(device.name, device.group, device.kind, drawn(device.w), drawn(device.l), device.drain,
+                    device.gate, device.source, strapped_drain=step > 0, strapped_source=step < count - 1)
+        stacks = found.setdefault(device.group, [])
+        if step == 0:
+            stacks.append([])
+        stacks[-1].insert(0, unit)
     return found
+
+
+def _flat(stacks):
+    return [unit for stack in stacks for unit in stack]
 
 
 def dummy(name, sample):
@@ -229,33 +262,38 @@ def dummy(name, sample):
     return Unit(name, "DUMMY", sample.kind, sample.w, sample.l, supply, supply, supply)
 
 
+def _pitch(stack):
+    return sum(2 * unit.half_width + UNIT_GAP for unit in stack)
+
+
 def _input_rows(by_group, roles):
     """The common-centroid array: every row in mirror order with a dummy at each end, as few rows as fit MAX_ROW."""
     names = [name for name, role in roles if role == "in"]
     sample = by_group[names[0]][0]
-    units = len(by_group[names[0]])
-    pitch = 2 * sample.half_width + UNIT_GAP
+    stacks = len(by_group[names[0]])
+    pitch = _pitch(sample)
     count = 1
-    while (units // count) % 4 == 0 and (units // count * len(names) + 2) * pitch > MAX_ROW:
+    while (stacks // count) % 4 == 0 and (stacks // count * len(names)) * pitch + 2 * _pitch(sample[:1]) > MAX_ROW:
         count *= 2
     pending = {name: list(by_group[name]) for name in names}
     rows = []
     for index in range(count):
-        order = centroid_order(names, units // count)
-        row = [pending[name].pop(0) for name in order]
-        rows.append([dummy(f"DUMMY_{index}_{side}", sample) for side in (0, 1)])
+        order = centroid_order(names, stacks // count)
+        row = _flat(pending[name].pop(0) for name in order)
+        rows.append([dummy(f"DUMMY_{index}_{side}", sample[0]) for side in (0, 1)])
         rows[-1][1:1] = row
     return rows
 
 
-def _split(units, target):
+def _split(stacks, target):
+    """Stacks cut into rows of at most target um, a whole stack to a row."""
     rows, current, width = [], [], 0.0
-    for unit in units:
-        step = 2 * unit.half_width + UNIT_GAP
+    for stack in stacks:
+        step = _pitch(stack)
         if current and width + step > target:
             rows.append(current)
             current, width = [], 0.0
-        current.append(unit)
+        current.extend(stack)
         width += step
     if current:
         rows.append(current)
@@ -269,23 +307,27 @@ def _row_width(units):
 def interdigitated_rows(by_group, names, prefix):
     """One mirror-order sequence of the whole group, cut into as few equal rows as fit MAX_ROW, a dummy at each end.
 
-    Cutting a mirrored sequence into equal rows keeps every device's centroid at the centre of the array. A row
-    holds at least two units even where that is wider than MAX_ROW, so that it stays interdigitated.
+    A series stack is one element of the sequence and is never split. Cutting a mirrored sequence into equal rows
+    keeps every device's centroid at the centre of the array. A row holds at least two stacks even where that is
+    wider than MAX_ROW, so that it stays interdigitated.
     """
     counts = {len(by_group[name]) for name in names}
     if len(counts) != 1:
         raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in unit count")
+    lengths = {len(stack) for name in names for stack in by_group[name]}
+    if len(lengths) != 1:
+        raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in stack length")
     sequence = centroid_order(names, counts.pop())
     sample = by_group[names[0]][0]
-    pitch = 2 * sample.half_width + UNIT_GAP
+    pitch, end = _pitch(sample), _pitch(sample[:1])
     total = len(sequence)
     lengths = [length for length in range(total, 1, -1) if total % length == 0]
-    length = next((length for length in lengths if (length + 2) * pitch - UNIT_GAP <= MAX_ROW), lengths[-1])
+    length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= MAX_ROW), lengths[-1])
     pending = {name: list(by_group[name]) for name in names}
     rows = []
     for index in range(total // length):
-        row = [pending[name].pop(0) for name in sequence[index * length:(index + 1) * length]]
-        rows.append([dummy(f"{prefix}_{index}_0", sample)] + row + [dummy(f"{prefix}_{index}_1", sample)])
+        row = _flat(pending[name].pop(0) for name in sequence[index * length:(index + 1) * length])
+        rows.append([dummy(f"{prefix}_{index}_0", sample[0])] + row + [dummy(f"{prefix}_{index}_1", sample[0])])
     return rows
 
 
@@ -293,8 +335,8 @@ def _transconductor_groups(cell, sizing):
     roles = [(row[0], row[1]) for row in netlist.logical(cell, sizing)]
     by_group = _units(cell, sizing)
     array = _input_rows(by_group, roles)
-    tail = [unit for name, role in roles if role == "tail" for unit in by_group[name]]
-    loads = [unit for name, role in roles if by_group[name][0].kind == "pfet" for unit in by_group[name]]
+    tail = [unit for name, role in roles if role == "tail" for unit in _flat(by_group[name])]
+    loads = [stack for name, role in roles if by_group[name][0][0].kind == "pfet" for stack in by_group[name]]
     target = max(_row_width(array[0]), _row_width(tail), 20.0)
     return [Group("input", "nfet", [Row(units) for units in array]),
             Group("tail", "nfet", [Row(tail)]),
@@ -302,7 +344,7 @@ def _transconductor_groups(cell, sizing):
 
 
 def _divider_groups(cell, sizing):
-    """One ring a divider role; pair A and pair B alternate unit by unit, and devices not named are placed last."""
+    """One ring a divider role; pair A and pair B alternate stack by stack, and devices not named are placed last."""
     by_group = _units(cell, sizing)
     names = {role: [] for role in DIVIDER_GROUPS}
     for name, role, *_ in netlist.logical(cell, sizing):
@@ -313,7 +355,7 @@ def _divider_groups(cell, sizing):
     for role, group in DIVIDER_GROUPS.items():
         order = sorted(names[role], key=lambda name: INTERDIGITATION.index(name) if name in INTERDIGITATION
                        else len(INTERDIGITATION))
-        kinds = {by_group[name][0].kind for name in order}
+        kinds = {by_group[name][0][0].kind for name in order}
         if len(kinds) != 1:
             raise LayoutError(f"group {group} of {cell} holds {' and '.join(sorted(kinds)) or 'no devices'}")
         rows = interdigitated_rows(by_group, order, f"DUMMY_{group.upper()}")
@@ -409,40 +451,101 @@ def _taps(group):
     return boxes
 
 
-def _ring(group):
-    """Tap diffusion, contacts, li and met1 of a closed ring and its bars.
+def tap_sites(group):
+    """Contact boxes of a ring: short groups of cuts on its bottom and top sides and on every bar.
 
-    The right side carries no mcon, because the supply vias land on its met1 there.
+    Each horizontal line of tap gets as few groups as keep every point of the ring within TAP_REACH of one
+    across the width, because a cut of its own for every 0.34 um of ring gives the extracted supply a node each.
     """
     inner, outer = group.inner, group.outer
-    tap, contact = ("nsd", "nsc") if group.kind == "pfet" else ("psd", "psc")
-    half = CONTACT_WIDTH / 2
     centre = RING_WIDTH / 2
-    vertical = [(outer[0] + centre, False), (outer[2] - centre, True)]
-    horizontal = [outer[1] + centre, outer[3] - centre] + group.bars
-    strips = [((x - half, inner[1] + CONTACT_INSET, x + half, inner[3] - CONTACT_INSET), right) for x, right in vertical]
-    strips += [((inner[0] + CONTACT_INSET, y - half, inner[2] - CONTACT_INSET, y + half), False) for y in horizontal]
-    shapes = [("mcon", strip) for strip, right in strips if not right]
-    shapes += [(contact, strip) for strip, _ in strips]
-    for layer in (tap, "locali", "metal1"):
+    span = inner[2] - inner[0]
+    count = max(1, math.ceil(span / (2 * TAP_REACH)))
+    half = CONTACT_WIDTH / 2
+    length = (2 * TAP_CUTS - 1) * CONTACT_WIDTH
+    sites = []
+    for y in [outer[1] + centre, outer[3] - centre] + list(group.bars):
+        for index in range(count):
+            x = snap(inner[0] + (index + 0.5) * span / count)
+            sites.append((snap(x - length / 2), snap(y - half), snap(x + length / 2), snap(y + half)))
+    return sites
+
+
+def _ring(group):
+    """Tap diffusion and met1 of a closed ring and its bars, tied to the met1 by the grouped contacts of tap_sites."""
+    tap, contact = ("nsd", "nsc") if group.kind == "pfet" else ("psd", "psc")
+    shapes = []
+    for site in tap_sites(group):
+        shapes += [(contact, site), ("mcon", site)]
+        middle = (site[1] + site[3]) / 2
+        shapes.append(("locali", (site[0] - LI_ENCLOSURE, middle - RING_WIDTH / 2, site[2] + LI_ENCLOSURE,
+                                  middle + RING_WIDTH / 2)))
+    for layer in (tap, "metal1"):
         shapes.extend((layer, box) for box in _taps(group))
     return shapes
 
 
+def diffusion(unit):
+    return (unit.x - unit.l / 2 - CONTACT_SIDE, unit.y - unit.w / 2, unit.x + unit.l / 2 + CONTACT_SIDE,
+            unit.y + unit.w / 2)
+
+
+def _subtract(boxes, cut):
+    """The parts of boxes outside cut, as boxes."""
+    left = []
+    for box in boxes:
+        if cut[0] >= box[2] or cut[2] <= box[0] or cut[1] >= box[3] or cut[3] <= box[1]:
+            left.append(box)
+            continue
+        if box[0] < cut[0]:
+            left.append((box[0], box[1], cut[0], box[3]))
+        if cut[2] < box[2]:
+            left.append((cut[2], box[1], box[2], box[3]))
+        x1, x2 = max(box[0], cut[0]), min(box[2], cut[2])
+        if box[1] < cut[1]:
+            left.append((x1, box[1], x2, cut[1]))
+        if cut[3] < box[3]:
+            left.append((x1, cut[3], x2, box[3]))
+    return left
+
+
 def check_latchup(group):
-    """Every diffusion must lie within TAP_REACH of a tap above or below it, or the kit's LU.2 and LU.3 rules fail."""
-    taps = sorted([group.inner[1], group.inner[3]] + group.bars)
+    """Every diffusion must lie within TAP_REACH of a tap contact of its ring, or the kit's LU.2 and LU.3 rules fail.
+
+    The kit grows the contacts in square steps, so the reach is measured along x and y apart and the larger counts.
+    """
+    sites = tap_sites(group)
+    reach = [grow(site, TAP_REACH) for site in sites]
     for unit in group.units:
-        below = max(y for y in taps if y < unit.y)
-        above = min(y for y in taps if y > unit.y)
-        worst = min(max((below + above) / 2, unit.y - unit.w / 2), unit.y + unit.w / 2)
-        reach = min(worst - below, above - worst)
-        if reach > TAP_REACH:
-            raise LayoutError(f"{unit.name} lies {reach:.1f} um from the nearest tap of ring {group.name}")
+        left = [diffusion(unit)]
+        for box in reach:
+            left = _subtract(left, box)
+        if left:
+            corners = [(box[i], box[j]) for box in left for i in (0, 2) for j in (1, 3)]
+            far = max(min(max(site[0] - x, x - site[2], site[1] - y, y - site[3]) for site in sites)
+                      for x, y in corners)
+            raise LayoutError(f"{unit.name} lies {far:.2f} um from the nearest tap contact of ring {group.name}, "
+                              f"more than {TAP_REACH} um")
 
 
 def _square(x, y, size):
     return (x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def _straps(row):
+    """Met1 from the drain contact of each stack unit to the source contact of the next unit down the stack."""
+    shapes = []
+    ends = (row.units[0].strapped_source, row.units[-1].strapped_drain)
+    if any(ends):
+        raise LayoutError(f"a stack at the end of the row of {row.units[0].name} has no neighbour to strap to")
+    for left, right in zip(row.units, row.units[1:]):
+        if left.strapped_drain != right.strapped_source or (left.strapped_drain and left.drain != right.source):
+            raise LayoutError(f"{left.name} and {right.name} are side by side but do not share a stack net")
+        if left.strapped_drain:
+            low, high = left.x + left.offset - STUB_WIDTH / 2, right.x - right.offset + STUB_WIDTH / 2
+            height = min(PAD, left.w, right.w)
+            shapes.append(("metal1", (low, row.y - height / 2, high, row.y + height / 2)))
+    return shapes
 
 
 def _route(groups_placed, cell):
@@ -461,6 +564,7 @@ def _route(groups_placed, cell):
         supply = group.ring[1]
         ring_x = group.outer[2] - RING_WIDTH / 2
         for row in group.rows:
+            shapes.extend(_straps(row))
             columns = {}
             for unit in row.units:
                 for net, x, y, side in unit.terminals():

@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -178,6 +179,67 @@ def test_a_diffusion_out_of_tap_reach_fails():
     wide["devices"]["in"]["w"] = 40.0
     with pytest.raises(layout.LayoutError, match="nearest tap"):
         layout.plan("gmcell_1out", wide)
+
+
+def guarded(inner, units, bars=()):
+    group = layout.Group("tail", "nfet", [layout.Row(units)], bars=list(bars))
+    group.inner = inner
+    group.outer = layout.grow(inner, layout.RING_WIDTH)
+    return group
+
+
+def nfet(x, y, w=1.0, l=1.0):
+    return layout.Unit("M1_0", "M1", "nfet", w, l, "D", "G", "S", x=x, y=y)
+
+
+@pytest.mark.parametrize("x, passes", [(0.96, True), (0.93, False), (28.86, True), (28.89, False)])
+def test_a_diffusion_just_past_the_reach_of_a_contact_fails_across(x, passes):
+    # one contact group at x 14.655 to 15.165 um reaches from 0.155 to 29.665 um
+    group = guarded((0.41, 0.41, 29.41, 10.0), [nfet(x, 2.0)])
+    assert len(layout.tap_sites(group)) == 2
+    if passes:
+        layout.check_latchup(group)
+    else:
+        with pytest.raises(layout.LayoutError, match=r"M1_0 lies 14\.5\d um from the nearest tap contact of ring tail"):
+            layout.check_latchup(group)
+
+
+@pytest.mark.parametrize("y, passes", [(14.5, True), (14.6, False)])
+def test_a_diffusion_just_past_the_reach_of_a_contact_fails_along(y, passes):
+    # the contacts of the bottom side reach up to 14.79 um, those of the top side down to 25.62 um
+    group = guarded((0.41, 0.41, 10.0, 40.0), [nfet(5.0, y, w=0.5)])
+    if passes:
+        layout.check_latchup(group)
+    else:
+        with pytest.raises(layout.LayoutError, match="nearest tap contact"):
+            layout.check_latchup(group)
+    group.bars.append(20.0)
+    layout.check_latchup(group)
+
+
+@pytest.mark.parametrize("span, count", [(29.0, 1), (29.01, 2), (58.0, 2), (58.01, 3)])
+def test_each_side_and_bar_gets_as_few_contact_groups_as_reach(span, count):
+    group = guarded((0.41, 0.41, 0.41 + span, 30.0), [nfet(5.0, 5.0)], bars=[15.0])
+    sites = layout.tap_sites(group)
+    assert len(sites) == 3 * count
+    length = (2 * layout.TAP_CUTS - 1) * layout.CONTACT_WIDTH
+    for site in sites:
+        assert site[2] - site[0] == pytest.approx(length) and site[3] - site[1] == pytest.approx(layout.CONTACT_WIDTH)
+        assert group.inner[0] < site[0] < site[2] < group.inner[2]
+    assert sorted({round((site[1] + site[3]) / 2, 3) for site in sites}) == [0.205, 15.0, 30.205]
+
+
+@pytest.mark.parametrize("cell", netlist.DIVIDERS + ("gmcell_2out",))
+def test_ring_contacts_are_the_grouped_sites_alone(cell):
+    plan = layout.plan(cell, sizing(DIVIDER))
+    sites = [site for group in plan.groups for site in layout.tap_sites(group)]
+    contacts = [box for layer, box in plan.shapes if layer in ("psc", "nsc")]
+    assert sorted(contacts) == sorted(sites)
+    assert sorted(box for layer, box in plan.shapes if layer == "mcon") == sorted(sites)
+    lines = [(len(group.rows) + 1, math.ceil((group.inner[2] - group.inner[0]) / (2 * layout.TAP_REACH)))
+             for group in plan.groups]
+    assert len(sites) == sum(count * per_line for count, per_line in lines)
+    assert all(per_line <= 3 for _, per_line in lines)
 
 
 def test_roles_of_other_cells_are_left_alone():
@@ -365,3 +427,121 @@ def test_a_divider_sizing_with_a_missing_role_fails(role):
 def test_an_unknown_cell_fails():
     with pytest.raises(layout.LayoutError, match="unknown cell"):
         layout.plan("nodiv", sizing(DIVIDER))
+
+
+STACKED = "sizing_divider_stack.json"
+
+
+def stacked_sizing(**stacks):
+    found = copy.deepcopy(sizing(STACKED))
+    for role, count in stacks.items():
+        found["devices"][role]["stack"] = count
+    return found
+
+
+def stacks_of(plan, found, cell):
+    """Every stack of the plan as (device, parallel index, its units in drawn order), from the netlist's names."""
+    roles = {name: role for name, role, *_ in netlist.logical(cell, found)}
+    placed = {unit.name: unit for unit in plan.units}
+    for name, role in roles.items():
+        count = netlist.stack(found["devices"][role])
+        names = [device.name for device in netlist.devices(cell, found) if device.group == name]
+        for parallel in range(len(names) // count):
+            yield name, parallel, [placed[f"{name}_{parallel * count + step}"] for step in range(count)]
+
+
+@pytest.mark.parametrize("stacks", [{}, {"dtail": 2}, {"dtail": 2, "dfeed": 3}])
+@pytest.mark.parametrize("cell", netlist.DIVIDERS)
+def test_every_stack_is_drawn_side_by_side_and_strapped(cell, stacks):
+    found = stacked_sizing(**stacks)
+    plan = layout.plan(cell, found)
+    straps = {shape[1] for shape in plan.shapes if shape[0] == "metal1"}
+    rows = {id(row): row for group in plan.groups for row in group.rows}
+    tracked = {net for row in rows.values() for net in list(row.diffusion_tracks) + list(row.gate_tracks)}
+    seen = 0
+    for name, parallel, units in stacks_of(plan, found, cell):
+        row = next(row for row in rows.values() if units[0] in row.units)
+        index = row.units.index(units[0])
+        assert row.units[index - len(units) + 1:index + 1] == units[::-1], (name, parallel)
+        for drain_unit, source_unit in zip(units, units[1:]):
+            net = drain_unit.source
+            assert net == source_unit.drain and net not in tracked
+            low = source_unit.x + source_unit.offset - layout.STUB_WIDTH / 2
+            high = drain_unit.x - drain_unit.offset + layout.STUB_WIDTH / 2
+            assert any(box[0] == pytest.approx(low, abs=0.006) and box[2] == pytest.approx(high, abs=0.006)
+                       and box[1] < row.y < box[3] for box in straps), (name, net)
+            assert source_unit.x + source_unit.l / 2 < low < high < drain_unit.x - drain_unit.l / 2
+            seen += 1
+        assert units[0].drain in tracked and units[-1].source in tracked
+    assert seen == 6 * 2 * 2 + sum((count - 1) * (8 if role == "dtail" else 4) for role, count in stacks.items())
+
+
+@pytest.mark.parametrize("cell", netlist.DIVIDERS)
+def test_stacks_keep_the_interdigitation(cell):
+    found = stacked_sizing()
+    plan = layout.plan(cell, found)
+    divider = plan.groups[0]
+    for row in divider.rows:
+        assert row.units[0].dummy and row.units[-1].dummy
+        heads = [unit.group for unit in row.units[1:-1] if not unit.strapped_drain]
+        pairs = [PAIRS.get(name, "R") for name in heads]
+        assert len(heads) == 2 and pairs.count("A") == pairs.count("B")
+        for left, right in zip(heads, heads[1:]):
+            assert left != right
+    middle = centroid(divider.units)
+    for device in divider.devices:
+        own = centroid([unit for unit in divider.units if unit.group == device])
+        assert own == pytest.approx(middle, abs=0.01), device
+    order = [unit.group for row in divider.rows for unit in row.units if not unit.dummy and not unit.strapped_drain]
+    assert order == order[::-1]
+
+
+def test_a_stack_on_a_transconductor_role_is_drawn_whole():
+    found = copy.deepcopy(sizing(SIZINGS[0]))
+    for role in ("in", "fixed"):
+        found["devices"][role]["stack"] = 2
+    plan = layout.plan("gmcell_2out", found)
+    for name, parallel, units in stacks_of(plan, found, "gmcell_2out"):
+        row = next(row for group in plan.groups for row in group.rows if units[0] in row.units)
+        index = row.units.index(units[0])
+        assert row.units[index - len(units) + 1:index + 1] == units[::-1], (name, parallel)
+    array = plan.groups[0]
+    middle = centroid(array.units)
+    for device in array.devices:
+        assert centroid([unit for unit in array.units if unit.group == device]) == pytest.approx(middle, abs=0.01)
+
+
+def test_the_unstacked_sizing_draws_no_strap():
+    plan = layout.plan("nicdiv", sizing(DIVIDER))
+    assert not any(unit.strapped_drain or unit.strapped_source for unit in plan.units)
+    assert [unit.name for unit in plan.units] == [unit.name for unit in layout.plan("nicdiv", sizing(DIVIDER)).units]
+
+
+@pytest.mark.parametrize("value", [0, -1, "three", None, [3], 2.5, True])
+@pytest.mark.parametrize("role", ["div", "dtail", "dfeed"])
+def test_a_garbled_stack_fails(role, value):
+    found = stacked_sizing(**{role: value})
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices("nicdiv", found)
+    with pytest.raises(layout.LayoutError, match="stack"):
+        layout.plan("nicdiv", found)
+    with pytest.raises(layout.LayoutError, match="stack"):
+        layout.plan("routpair", found)
+
+
+def test_an_odd_stacked_unit_count_fails():
+    found = stacked_sizing()
+    found["devices"]["div"]["units"] = 3
+    with pytest.raises(layout.LayoutError, match="even"):
+        layout.plan("nicdiv", found)
+
+
+def test_a_stack_split_from_its_neighbour_fails():
+    plan = layout.plan("nicdiv", stacked_sizing())
+    row = plan.groups[0].rows[0]
+    row.units[2], row.units[3] = row.units[3], row.units[2]
+    with pytest.raises(layout.LayoutError, match="stack"):
+        layout._straps(row)
+    row = plan.groups[0].rows[1]
+    with pytest.raises(layout.LayoutError, match="end of the row"):
+        layout._straps(layout.Row(row.units[2:-1], y=row.y))
