@@ -37,7 +37,7 @@ RATIO_BRACKET = (0.04, 0.25)
 # the plain divider only loads the node with its gates, so its bias barely matters
 PLAIN_RATIO = 0.1
 RATIO_LIMITS = (0.005, 1.0)
-INPUT_RATIOS = (0.2, 0.14, 0.1, 0.07, 0.05, 0.035, 0.025, 0.0175)
+INPUT_RATIOS = (0.016, 0.02, 0.025, 0.032, 0.04, 0.05, 0.063, 0.08, 0.1, 0.125, 0.16, 0.2)
 INPUT_SWING = 0.1
 # the frequency of the THD row's tone; VB must follow the input common mode there, which bounds It from below
 TONE = 1e5
@@ -69,8 +69,7 @@ class DividerError(RuntimeError):
 
 
 def with_dividers(sizing):
-    result = copy.deepcopy(dict(sizing))
-    result["devices"] = copy.deepcopy(dict(result["devices"]))
+    result = sizing.to_dict() if hasattr(sizing, "to_dict") else copy.deepcopy(sizing)
     for role, size in DEVICES.items():
         result["devices"].setdefault(role, copy.deepcopy(size))
     return result
@@ -331,13 +330,12 @@ def corner_row(figures, sizing, cell, corner, currents, ratio, gm):
             "imbalance": figures["imbalance"], "servo": figures["servo"]}
 
 
-def size_node(node, sizing, corners, currents, targets, folder, workers):
+def size_node(node, sizing, corners, currents, targets, folder, workers, full=True):
     """It / I0 of the NIC of one node, set so that the least wire conductance over the corners is FLOOR of Gm, with
-    the plain divider's figures and the margins at 10 % more current beside it."""
+    the plain divider's figures and the margins at 10 % more current beside it unless full is false."""
     cell = NODE_CELLS[node]
     gm = {corner.name: targets[corner.name]["gm"] for corner in corners}
     folder = Path(folder) / node
-    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, folder, workers, targets)
     found = {}
 
     def evaluate(ratio):
@@ -345,6 +343,11 @@ def size_node(node, sizing, corners, currents, targets, folder, workers):
         return lowest([value for name, figures in found[ratio].items() for value in wire_percent(figures, gm[name])])
 
     ratio = solve(evaluate)
+    if not full:
+        return {"ratio": ratio, "cell": cell,
+                "corners": {name: dict(zip(("gm", "id"), transistor_gm(figures, sizing, cell)))
+                            for name, figures in found[ratio].items()}}
+    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, folder, workers, targets)
     high = sweep(node, cell, sizing, corners, currents, ratio, folder, workers, targets, factor=CURRENT_FACTORS[-1])
     rows = {}
     for corner in corners:
@@ -358,27 +361,29 @@ def size_node(node, sizing, corners, currents, targets, folder, workers):
     return {"ratio": ratio, "cell": cell, "corners": rows}
 
 
-def input_figures(sizing, corner, i0, ratio, swing, folder, cell=INPUT_CELL):
+def input_figures(sizing, corner, i0, ratio, swing, folder, cell=INPUT_CELL, text=None):
     """VB against the mean of VL and VR for the divider of Tin, loaded by Tin, at a differential DC input, the share
-    of a common-mode input on VL and VR that VB follows at the tone frequency, and the divider's operating point."""
+    of a common-mode input on VL and VR that VB follows at the tone frequency, and the divider's operating point.
+    text replaces the divider's subcircuit where given."""
     source = sizing["devices"]["src"]
     deck = spice.render(
         "div_vb.sp", corner=corner.name, header=kit.header(corner),
-        netlist=netlist.subckt(cell, sizing) + netlist.subckt("gmcell_1out", sizing), vdd=corner.vdd,
+        netlist=(text or netlist.subckt(cell, sizing)) + netlist.subckt("gmcell_1out", sizing), vdd=corner.vdd,
         vcm=sizing["vcm"], i0=i0, it=ratio * i0, swing=swing, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
         src_units=source["units"], tone=TONE, divider=cell, prefix="xdiv", probes=probes(cell, sizing))
     return spice.run(deck, folder, wanted=("vb_error", "vb_follow"))
 
 
 def size_input(sizing, corners, currents, folder, workers, cell=INPUT_CELL):
-    """The smallest It / I0 of the grid (which runs from large to small) that keeps VB within VB_ERROR of the input
+    """The smallest It / I0 of the grid (which runs from small to large) that keeps VB within VB_ERROR of the input
     mean at every corner and swing, lets VB follow the input common mode to within 3 dB at the tone frequency, holds
-    the divider transistors at GM_ID_TYPICAL at tt and GM_ID_LIMIT everywhere, and keeps every VDS margin.
+    the divider transistors at GM_ID_TYPICAL at tt and GM_ID_LIMIT everywhere at balance, and keeps every VDS
+    margin at every swing and at 10 % more current.
 
     The DC error alone keeps falling as It falls, so the common-mode bandwidth of the VB node, loaded by the gates
     of M3, and the inversion of the divider transistors bound It from below.
     """
-    best, seen = None, []
+    seen = []
     for ratio in INPUT_RATIOS:
         jobs = [(corner, swing, factor) for corner in corners for swing in (-INPUT_SWING, 0.0, INPUT_SWING)
                 for factor in CURRENT_FACTORS if swing == 0.0 or factor == 1.0]
@@ -397,9 +402,9 @@ def size_input(sizing, corners, currents, folder, workers, cell=INPUT_CELL):
         worst = max(runs, key=lambda entry: abs(entry["vb_error"]))
         slowest = min(runs, key=lambda entry: entry["vb_follow"])
         tight = min(runs, key=lambda entry: entry["margin"])
-        weakest = max(runs, key=lambda entry: entry["gm_id"])
-        typical = max((entry for entry in runs if entry["corner"] == "tt"), key=lambda entry: entry["gm_id"],
-                      default=weakest)
+        balanced = [entry for entry in runs if entry["swing"] == 0.0 and entry["factor"] == 1.0]
+        weakest = max(balanced, key=lambda entry: entry["gm_id"])
+        typical = next((entry for entry in balanced if entry["corner"] == "tt"), weakest)
         seen.append(f"{ratio:g}: {worst['vb_error'] * 1e3:+.2f} mV at {worst['corner']}, follows "
                     f"{slowest['vb_follow']:.3f} at {slowest['corner']}, gm/ID {typical['gm_id']:.1f} at tt, "
                     f"{tight['margin'] * 1e3:.0f} mV of {tight['device']} at {tight['corner']}")
@@ -407,22 +412,21 @@ def size_input(sizing, corners, currents, folder, workers, cell=INPUT_CELL):
                 or typical["gm_id"] > GM_ID_TYPICAL or weakest["gm_id"] > GM_ID_LIMIT):
             continue
         pick = ("corner", "swing", "factor")
-        best = {"ratio": ratio, "cell": cell,
+        return {"ratio": ratio, "cell": cell,
                 "worst": {**{key: worst[key] for key in pick}, "vb_error": worst["vb_error"]},
                 "slowest": {**{key: slowest[key] for key in pick}, "vb_follow": slowest["vb_follow"]},
                 "tight": {**{key: tight[key] for key in pick}, "margin": tight["margin"], "device": tight["device"]},
                 "gm_id_tt": typical["gm_id"],
                 "weakest": {**{key: weakest[key] for key in pick}, "gm_id": weakest["gm_id"]}}
-    if best is None:
-        raise DividerError(f"the divider of Tin keeps VB within {VB_ERROR * 1e3:g} mV and {FOLLOW:.3f} of the input "
-                           f"common mode, gm/ID and the VDS margins at no It / I0 ({'; '.join(seen)})")
-    return best
+    raise DividerError(f"the divider of Tin keeps VB within {VB_ERROR * 1e3:g} mV and {FOLLOW:.3f} of the input "
+                       f"common mode, gm/ID and the VDS margins at no It / I0 ({'; '.join(seen)})")
 
 
-def impedance(sizing, corner, i0, ratio, folder, cell="nicdiv1"):
-    """The divider's differential impedance by .ac, against -4/gm of one whole divider transistor."""
+def impedance(sizing, corner, i0, ratio, folder, cell="nicdiv1", text=None):
+    """The divider's differential impedance by .ac, against -4/gm of one whole divider transistor. text replaces the
+    divider's subcircuit where given."""
     deck = spice.render("div_z.sp", divider=cell, corner=corner.name, header=kit.header(corner),
-                        netlist=netlist.subckt(cell, sizing), vdd=corner.vdd, vcm=sizing["vcm"], it=ratio * i0,
+                        netlist=text or netlist.subckt(cell, sizing), vdd=corner.vdd, vcm=sizing["vcm"], it=ratio * i0,
                         frequency=FREQUENCY, prefix="xdiv", probes=probes(cell, sizing))
     figures = spice.run(deck, folder, wanted=("z",))
     gm, _ = transistor_gm(figures, sizing, cell)
@@ -448,6 +452,14 @@ def check_input(entry):
     if slowest["vb_follow"] < FOLLOW:
         failures.append(f"VB of the divider of Tin follows {slowest['vb_follow']:.3f} of the input common mode at "
                         f"{TONE / 1e3:g} kHz at {slowest['corner']}, under {FOLLOW:.3f}")
+    if entry["gm_id_tt"] > GM_ID_TYPICAL:
+        failures.append(f"the divider of Tin runs at gm/ID {entry['gm_id_tt']:.1f} at tt, above {GM_ID_TYPICAL:g}")
+    if entry["weakest"]["gm_id"] > GM_ID_LIMIT:
+        failures.append(f"the divider of Tin runs at gm/ID {entry['weakest']['gm_id']:.1f} at "
+                        f"{entry['weakest']['corner']}, above {GM_ID_LIMIT:g}")
+    if entry["tight"]["margin"] < VDS_MARGIN:
+        failures.append(f"{entry['tight']['device']} of the divider of Tin has {entry['tight']['margin'] * 1e3:.1f} mV "
+                        f"of VDS margin at {entry['tight']['corner']}")
     if failures:
         raise DividerError("; ".join(failures))
     return entry
@@ -464,7 +476,7 @@ def choose(node_role, nodes, sizing, corners, currents, targets, folder, workers
     cell = next(NODE_CELLS[node] for node in nodes)
     needed = 0.0
     for node in nodes:
-        entry = size_node(node, sizing, corners, currents, targets, Path(folder) / "probe", workers)
+        entry = size_node(node, sizing, corners, currents, targets, Path(folder) / "probe", workers, full=False)
         needed = max(needed, entry["corners"]["tt"]["gm"])
     tried = []
     for length, count in geometries():

@@ -329,7 +329,7 @@ def _transconductor_groups(cell, sizing):
     roles = [(row[0], row[1]) for row in netlist.logical(cell, sizing)]
     by_group = _units(cell, sizing)
     array = _input_rows(by_group, roles)
-    tail = [unit for name, role in roles if role == "tail" for unit in _flat(by_group[name])]
+    tail = [unit for name, role in roles if role in ("tail", "comp") for unit in _flat(by_group[name])]
     loads = [stack for name, role in roles if by_group[name][0][0].kind == "pfet" for stack in by_group[name]]
     target = max(_row_width(array[0]), _row_width(tail), 20.0)
     return [Group("input", "nfet", [Row(units) for units in array]),

@@ -1,4 +1,5 @@
 import math
+import warnings
 
 import numpy as np
 
@@ -10,7 +11,9 @@ class MeasureError(RuntimeError):
 def read_columns(path, columns=2):
     """Numeric columns of an ngspice wrdata file; a missing, short or garbled file fails."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"no readable waveform {path}: {error}") from error
     if data.shape[1] < columns or data.shape[0] < 2:

@@ -110,8 +110,8 @@ def logical(cell, sizing):
         for side in "PN":
             rows.append((f"MF{pair}{side}", "fixed", f"OUT{pair}{side}", "VBP", "VDD", "VDD"))
             rows.append((f"MT{pair}{side}", "trim", f"OUT{pair}{side}", f"CM{pair}", "VDD", "VDD"))
-    if "comp" in sizing["devices"]:
-        rows.append(("MC", "comp", "VDD", "X", "VDD", "VDD"))
+    if cell == "gmcell_1out" and "comp" in sizing["devices"]:
+        rows.append(("MC", "comp", "VSS", "X", "VSS", "VSS"))
     return rows
 
 

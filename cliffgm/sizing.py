@@ -21,12 +21,14 @@ VCM_FINE = [round(1.0 + 0.005 * step, 3) for step in range(61)]
 # margins are run at two VCMs and taken as straight lines between them
 VCM_REFERENCE = 1.1
 VCM_LOWER = 1.0
-TAIL_SIZES = [(w, l) for l in (2.0, 3.0, 4.0) for w in (3.0, 4.0, 6.0, 8.0, 12.0)]
+TAIL_SIZES = [(w, l) for l in (2.0, 3.0, 4.0) for w in (4.0, 6.0, 8.0)]
 # only the best few choices of M4 at a K are run in full
 TRIES = 4
 SCREEN = (6.0, 3.0)
 SCREEN_SLACK = 0.015
 TAIL_UNITS = 1
+# M4 units that gmcell_1out draws as a capacitor at X: gmcell_2out sinks five I0, gmcell_1out three
+COMP_UNITS = 2
 # wide PMOS loads keep their VDS well above VDSAT at 1.62 V and 125 C, where their output conductance rises fastest
 PMOS = {"l": 4.0, "units": 4, "w": 12.0, "fixed": 0.9, "trim": 0.25}
 CELLS = ("gmcell_1out", "gmcell_2out")
@@ -52,8 +54,9 @@ class SizingError(RuntimeError):
 
 
 def _probes(cell, sizing):
+    """Every transistor of a cell but the capacitor at X, whose drain and source are both on VSS."""
     return [(name, kit.NFET if sizing["devices"][role]["type"] == "nfet" else kit.PFET)
-            for name, role, *_ in netlist.logical(cell, sizing)]
+            for name, role, *_ in netlist.logical(cell, sizing) if role != "comp"]
 
 
 def _source(sizing):
@@ -207,9 +210,17 @@ def cell_thd(sizing, divider_cell, corner, i0, ratio, folder):
         raise SizingError(f"THD at {corner.name}: {error}") from error
 
 
-def base_sizing(vcm, w_in, units_in=2):
+def with_tail(sizing, w, l):
+    """M4 of w and l, and the capacitor of gmcell_1out drawn as M4's units, so that X of every cell carries the gate
+    capacitance of five I0 worth of M4, and the M3-M4 loop of gmcell_1out is no faster than that of gmcell_2out."""
+    sizing["devices"]["tail"].update(w=w, l=l)
+    sizing["devices"]["comp"] = {"type": "nfet", "w": w, "l": l, "units": COMP_UNITS * TAIL_UNITS}
+    return sizing
+
+
+def base_sizing(vcm, w_in, units_in=2, tail=(4.0, 4.0)):
     pmos = PMOS
-    return {
+    return with_tail({
         "vcm": vcm,
         "devices": {
             "in": {"type": "nfet", "w": netlist.snap(w_in / units_in), "l": L_INPUT, "units": units_in},
@@ -218,7 +229,7 @@ def base_sizing(vcm, w_in, units_in=2):
             "fixed": {"type": "pfet", "w": netlist.snap(pmos["w"] * pmos["fixed"]), "l": pmos["l"], "units": pmos["units"]},
             "trim": {"type": "pfet", "w": netlist.snap(pmos["w"] * pmos["trim"]), "l": pmos["l"], "units": pmos["units"]},
         },
-    }
+    }, *tail)
 
 
 def _jobs(corners):
@@ -301,8 +312,7 @@ def size(folder, corners, targets, workers=7):
         for w, l in [SCREEN] + [size for size in TAIL_SIZES if size != SCREEN]:
             runs = []
             for vcm in (VCM_REFERENCE, VCM_LOWER):
-                sizing = base_sizing(vcm, w_in, units_in)
-                sizing["devices"]["tail"].update(w=w, l=l)
+                sizing = base_sizing(vcm, w_in, units_in, (w, l))
                 runs.append(margins_over("gmcell_2out", sizing, corners, currents,
                                          folder / f"k{scale:g}" / f"tail{w:g}_{l:g}" / f"line{vcm:g}", workers))
             best, vcm = candidates(*runs)[0]
@@ -315,8 +325,7 @@ def size(folder, corners, targets, workers=7):
         for best, vcm, w, l in ranked[:TRIES]:
             if best < VDS_MARGIN:
                 break
-            sizing = base_sizing(vcm, w_in, units_in)
-            sizing["devices"]["tail"].update(w=w, l=l)
+            sizing = base_sizing(vcm, w_in, units_in, (w, l))
             place = folder / f"k{scale:g}" / f"tail{w:g}_{l:g}" / f"vcm{vcm:g}"
             worst = least(margins_over("gmcell_2out", sizing, corners, currents, place / "op", workers))
             entry = {"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best, "margin": worst["margin"],

@@ -65,32 +65,47 @@ def only_tt(data, *tables):
             entry["corners"] = {"tt": entry["corners"]["tt"]}
 
 
+def place(cell, corner, factor):
+    """The 1-based number of a check row in the built file, as the messages count them."""
+    rows = built()["checks"]
+    return next(index for index, row in enumerate(rows, 1)
+                if (row["cell"], row["corner"], row["factor"]) == (cell, corner, factor))
+
+
+def margin_row(data, cell, corner, factor=1.0):
+    return data["checks"][place(cell, corner, factor) - 1]
+
+
+WORST_INPUT = built()["dividers"]["input"]["worst"]["corner"]
+HAND = -4 / built()["dividers"]["impedance"]["gm"]
+
 EDITS = {
     "impedance_plus_9_mohm": (lambda data: data["dividers"]["impedance"].update(z=9e6),
                               "the divider impedance is 9e+06 ohm, of the wrong sign"),
-    "impedance_twice_the_hand_value": (lambda data: data["dividers"]["impedance"].update(z=-9.12e6),
-                                       "the divider impedance is -9.12e+06 ohm against -4/gm"),
+    "impedance_twice_the_hand_value": (lambda data: data["dividers"]["impedance"].update(z=2 * HAND),
+                                       f"the divider impedance is {2 * HAND:.4g} ohm against -4/gm"),
     "input_vb_error_50_mv": (lambda data: data["dividers"]["input"]["worst"].update(vb_error=50e-3),
-                             "VB of the divider of Tin is +50.00 mV off the input mean at sf_cold"),
+                             f"VB of the divider of Tin is +50.00 mV off the input mean at {WORST_INPUT}"),
     "input_vb_follow_0.1": (lambda data: data["dividers"]["input"]["slowest"].update(vb_follow=0.1),
                             "VB of the divider of Tin follows 0.100 of the input common mode at 100 kHz"),
     "only_tt_check_rows": (lambda data: only_tt(data, "checks"),
-                           "checks have no row of gmcell_1out at ss_cold, gmcell_1out at ss_hot"),
+                           "checks have no row of gmcell_1out at ss_cold, 1 I0, gmcell_1out at ss_cold, 1.1 I0"),
     "only_tt_corners": (lambda data: only_tt(data, "corners"), "corners has no row at corner ss_cold, ss_hot"),
     "only_tt_divider_rows": (lambda data: only_tt(data, "nodes"), "dividers node 1 has no row at corner ss_cold"),
     "only_tt_everywhere": (lambda data: only_tt(data, "checks", "corners", "nodes"),
                            "corners has no row at corner ss_cold"),
-    "nan_margin": (lambda data: data["checks"][3].update(margin=float("nan")),
-                   "checks row 4 (gmcell_1out at ff_cold) margin is nan, not a finite number"),
-    "row_without_margin": (lambda data: data["checks"][9].pop("margin"),
-                           "checks row 10 (gmcell_2out at ss_hot) has no margin"),
-    "vds_margin_just_short": (lambda data: data["checks"][9].update(margin=0.0499),
+    "nan_margin": (lambda data: margin_row(data, "gmcell_1out", "ff_cold").update(margin=float("nan")),
+                   f"checks row {place('gmcell_1out', 'ff_cold', 1.0)} (gmcell_1out at ff_cold) margin is nan, "
+                   "not a finite number"),
+    "row_without_margin": (lambda data: margin_row(data, "gmcell_2out", "ss_hot").pop("margin"),
+                           f"checks row {place('gmcell_2out', 'ss_hot', 1.0)} (gmcell_2out at ss_hot) has no margin"),
+    "vds_margin_just_short": (lambda data: margin_row(data, "gmcell_2out", "ss_hot").update(margin=0.0499),
                               "VDS margin 49.9 mV of M4 in gmcell_2out at ss_hot"),
-    "node_window_not_pending": (lambda data: data["dividers"]["nodes"]["1"]["corners"]["ss_hot"].update(net=1.5),
-                                "node 1 keeps +1.500 % of Gm at ss_hot, above 1 % (not in signoff/pending as "
+    "node_window_not_pending": (lambda data: data["dividers"]["nodes"]["1"]["corners"]["ss_hot"].update(net_p=1.5),
+                                "wire P of node 1 keeps +1.500 % of Gm at ss_hot, above 1 % (not in signoff/pending as "
                                 "plan:divider:node_1:window)"),
     "hand_value_edited": (lambda data: data["dividers"]["impedance"].update(hand=9e6),
-                          "dividers impedance hand is 9e+06 ohm, but -4/gm is -4.55987e+06 ohm"),
+                          f"dividers impedance hand is 9e+06 ohm, but -4/gm is {HAND:.6g} ohm"),
 }
 
 
@@ -110,7 +125,7 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: drawn.append(cell))
     assert build(tmp_path, built()) == 0
     assert capsys.readouterr().err == ""
-    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "actdiv", "routpair"]
+    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "routpair"]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
     assert sorted(path.name for path in (tmp_path / "build" / "netlist").iterdir()) == sorted(
         f"{cell}.spice" for cell in drawn)

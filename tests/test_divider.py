@@ -1,10 +1,11 @@
-import copy
 import json
+import math
+import re
 from pathlib import Path
 
 import pytest
 
-from cliffgm import characterise, divider, kit, netlist
+from cliffgm import characterise, divider, kit, netlist, sizingfile, spice
 from cliffgm.divider import DividerError
 
 CASES = Path(__file__).parent / "cases"
@@ -28,6 +29,18 @@ def test_solve_finds_the_root_of_a_falling_line():
         calls.append(ratio)
         return 1.0 - ratio / 0.07
     assert divider.solve(evaluate) == pytest.approx(0.07, rel=1e-3)
+    assert len(calls) <= divider.ITERATIONS
+
+
+def test_solve_settles_on_a_curve_where_plain_regula_falsi_stalls():
+    # one end of the bracket never moves on this convex curve, so without the halving the steps crawl
+    calls = []
+
+    def evaluate(ratio):
+        calls.append(ratio)
+        return math.exp(-ratio / 0.02) - 0.2
+    ratio = divider.solve(evaluate)
+    assert abs(math.exp(-ratio / 0.02) - 0.2) < 100 * divider.TOLERANCE
     assert len(calls) <= divider.ITERATIONS
 
 
@@ -63,9 +76,10 @@ def test_lowest_is_the_least_net_above_the_floor():
 
 # checks on synthetic results
 
-def row(net=0.5, vb_error=-0.5e-3, margin=0.2, device="MTA"):
-    return {"node": 1.5, "net": net, "vb_error": vb_error, "gm_id": 15.0, "it": 1e-7, "margin": margin,
-            "device": device}
+def row(net=0.5, vb_error=-0.5e-3, margin=0.2, device="MTA", net_n=None, gm_id=9.0, margin_high=0.2):
+    return {"node_p": 1.5, "node_n": 1.5, "net_p": net, "net_n": net if net_n is None else net_n,
+            "vb_error": vb_error, "gm": 1e-6, "id": 1e-7, "gm_id": gm_id, "it": 1e-7, "margin": margin,
+            "device": device, "margin_high": margin_high, "device_high": "MTB", "imbalance": 1e-9, "servo": 0.5}
 
 
 def result(node="L", **worst):
@@ -83,6 +97,10 @@ def result(node="L", **worst):
     ({"vb_error": -1.99e-3}, None),
     ({"margin": 0.0499}, "margin"),
     ({"margin": 0.0501}, None),
+    ({"margin_high": 0.0499}, "margin"),
+    ({"margin_high": 0.0501}, None),
+    ({"gm_id": 16.01}, "gm_id"),
+    ({"gm_id": 15.99}, None),
 ])
 def test_check_limits(worst, key):
     failures = divider.check(result(**worst))
@@ -93,15 +111,41 @@ def test_check_limits(worst, key):
         assert "ff_cold" in failures[0][1]
 
 
+@pytest.mark.parametrize("value, fails", [(10.01, True), (9.99, False)])
+def test_check_holds_gm_id_at_tt(value, fails):
+    checked = result()
+    checked["dividers"]["nodes"]["L"]["corners"]["tt"]["gm_id"] = value
+    assert [name for name, _ in divider.check(checked)] == (["plan:divider:node_L:gm_id"] if fails else [])
+
+
 def test_the_fixture_has_no_window():
     assert divider.check(result(node="pair", net=2.0)) == []
 
 
-def test_net_is_the_larger_wire_in_either_order():
-    assert divider.net_percent({"g_p": 0.32e-6, "g_n": 0.16e-6}, GM) == pytest.approx(1.0)
-    assert divider.net_percent({"g_p": 0.16e-6, "g_n": 0.32e-6}, GM) == pytest.approx(1.0)
+@pytest.mark.parametrize("net_p, net_n", [(0.5, -0.3), (-0.3, 0.5)])
+def test_a_negative_wire_fails_beside_a_positive_one(net_p, net_n):
+    failures = divider.check(result(net=net_p, net_n=net_n))
+    assert [name for name, _ in failures] == ["plan:divider:node_L:window"]
+    wire = "P" if net_p < 0 else "N"
+    assert f"wire {wire} of node L is over-cancelled at ff_cold (-0.300 % of Gm)" in failures[0][1]
+
+
+@pytest.mark.parametrize("net_p, net_n", [(0.5, 1.2), (1.2, 0.5)])
+def test_a_wire_over_the_window_fails_beside_one_inside(net_p, net_n):
+    failures = divider.check(result(net=net_p, net_n=net_n))
+    wire = "P" if net_p > 1 else "N"
+    assert failures == [("plan:divider:node_L:window", f"wire {wire} of node L keeps +1.200 % of Gm at ff_cold, "
+                         "above 1 %")]
+
+
+def test_wire_percent_keeps_each_wire():
+    assert divider.wire_percent({"g_p": 0.32e-6, "g_n": -0.16e-6}, GM) == pytest.approx((1.0, -0.5))
     with pytest.raises(KeyError):
-        divider.net_percent({"g_p": 0.16e-6}, GM)
+        divider.wire_percent({"g_p": 0.16e-6}, GM)
+
+
+def test_the_solver_judges_the_least_wire():
+    assert divider.lowest([0.5, -0.3, 0.9]) == pytest.approx(-0.3 - 100 * divider.FLOOR)
 
 
 def test_vb_check_picks_the_largest_error_of_either_sign():
@@ -192,7 +236,7 @@ def test_impedance_against_the_hand_value(typical):
 
 def test_nic_takes_half_its_gm_off_each_wire(typical):
     plain, nic = typical["plain"], typical["nic"]
-    gm = nic["ma1.gm"] * typical["sized"]["devices"]["div"]["units"]
+    gm, _ = divider.transistor_gm(nic, typical["sized"], "nicdiv")
     assert plain["g_p"] > 0 and nic["g_p"] < plain["g_p"]
     assert plain["g_p"] - nic["g_p"] == pytest.approx(gm / 2, rel=0.1)
 
@@ -223,56 +267,107 @@ def test_missing_figure_fails(monkeypatch, tmp_path):
 
 
 def test_margins_need_every_device():
-    with pytest.raises(DividerError, match="no operating point of MPD"):
-        divider.margins({f"{name}.{key}": 0.5 for name in ("ma1", "ma2", "mta", "mtr", "mpf") for key in ("vds", "vdsat")})
+    figures = {f"{name.lower()}.{key}": 0.5 for name in divider.NMOS + divider.PMOS for key in ("vds", "vdsat")}
+    assert set(divider.margins(figures)) == set(divider.NMOS + divider.PMOS)
+    for name in ("MR2", "MTD", "MPD"):
+        partial = {key: value for key, value in figures.items() if not key.startswith(name.lower() + ".")}
+        with pytest.raises(DividerError, match=f"no operating point of {name}"):
+            divider.margins(partial)
 
 
-def fake_input(errors, follows):
-    def input_figures(sizing, corner, i0, ratio, swing, folder):
-        return {"vb_error": errors[ratio] * (1.1 if corner.name == "ss_hot" else 1.0), "vb_follow": follows[ratio]}
+def op_figures(sized, margin=0.2, gm=1e-6, current=1e-7):
+    """Divider figures that margins reads, every device with the same margin, and the gm and ID of the whole
+    transistor under names that fake_transistor returns."""
+    figures = {f"{name.lower()}.{key}": value for name in divider.NMOS + divider.PMOS
+               for key, value in (("vds", 0.3 + margin), ("vdsat", 0.3))}
+    figures.update({"fake.gm": gm, "fake.id": current})
+    return figures
+
+
+@pytest.fixture
+def fake_transistor(monkeypatch):
+    monkeypatch.setattr(divider, "transistor_gm", lambda figures, sized, cell: (figures["fake.gm"], figures["fake.id"]))
+
+
+def fake_input(errors, follows, gm_ids=None, margins=None):
+    def input_figures(sized, corner, i0, ratio, swing, folder, cell=divider.INPUT_CELL):
+        figures = op_figures(sized, margin=(margins or {}).get(ratio, 0.2),
+                             gm=(gm_ids or {}).get(ratio, 9.0) * 1e-7)
+        figures.update({"vb_error": errors[ratio] * (1.1 if corner.name == "ss_hot" else 1.0),
+                        "vb_follow": follows[ratio]})
+        return figures
     return input_figures
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
-def test_input_divider_reports_its_worst_corner_in_either_order(monkeypatch, tmp_path, order):
-    def input_figures(sizing, corner, i0, ratio, swing, folder):
+def test_input_divider_reports_its_worst_corner_in_either_order(monkeypatch, tmp_path, order, fake_transistor):
+    def input_figures(sized, corner, i0, ratio, swing, folder, cell=divider.INPUT_CELL):
         slow = corner.name == "tt"
-        return {"vb_error": (-1.5e-3 if corner.name == "ss_hot" else 0.5e-3), "vb_follow": 0.75 if slow else 0.9}
+        figures = op_figures(sized, margin=0.1 if corner.name == "ss_hot" else 0.3)
+        figures.update({"vb_error": (-1.5e-3 if corner.name == "ss_hot" else 0.5e-3), "vb_follow": 0.75 if slow else 0.9})
+        return figures
     monkeypatch.setattr(divider, "input_figures", input_figures)
     corners = [kit.corner(name) for name in order]
     result = divider.size_input(sizing(), corners, {"tt": 3.2e-6, "ss_hot": 4.8e-6}, tmp_path, 1)
-    assert result["ratio"] == divider.INPUT_RATIOS[-1]
-    assert (result["worst"]["corner"], result["slowest"]["corner"]) == ("ss_hot", "tt")
+    assert result["ratio"] == divider.INPUT_RATIOS[0]
+    assert (result["worst"]["corner"], result["slowest"]["corner"], result["tight"]["corner"]) == \
+        ("ss_hot", "tt", "ss_hot")
 
 
-@pytest.mark.parametrize("errors, follows, chosen", [
-    # the error falls and the follow falls with It: the least ratio whose follow holds wins
-    ({0.2: 3e-3, 0.1: 1e-3, 0.05: 0.8e-3, 0.025: 0.6e-3, 0.0125: 0.5e-3, 0.00625: 0.5e-3, 0.003125: 0.5e-3},
-     {0.2: 0.9, 0.1: 0.85, 0.05: 0.8, 0.025: 0.708, 0.0125: 0.706, 0.00625: 0.6, 0.003125: 0.5}, 0.025),
-    # a ratio just past the VB limit is skipped even when a smaller one passes
-    ({0.2: 1e-3, 0.1: 1e-3, 0.05: 1e-3, 0.025: 1e-3, 0.0125: 1.83e-3, 0.00625: 1e-3, 0.003125: 1e-3},
-     {ratio: 0.9 for ratio in divider.INPUT_RATIOS}, 0.003125),
-    ({ratio: 1.81e-3 for ratio in divider.INPUT_RATIOS}, {ratio: 0.9 for ratio in divider.INPUT_RATIOS}, 0.003125),
+RATIOS = divider.INPUT_RATIOS
+
+
+@pytest.mark.parametrize("errors, follows, gm_ids, margins, chosen", [
+    # VB follows better as It rises: the least ratio whose follow holds wins, though a large one misses VB
+    ({ratio: 3e-3 if ratio == RATIOS[-1] else 0.5e-3 for ratio in RATIOS},
+     dict(zip(RATIOS, (0.5, 0.6, 0.706, 0.708, 0.8, 0.85, 0.9, 0.9, 0.9, 0.9, 0.9, 0.9))), None, None, RATIOS[3]),
+    # a ratio just past the VB limit is skipped, and the next one up wins
+    ({ratio: 1.83e-3 if ratio == RATIOS[0] else 1e-3 for ratio in RATIOS}, {ratio: 0.9 for ratio in RATIOS}, None,
+     None, RATIOS[1]),
+    ({ratio: 1.81e-3 for ratio in RATIOS}, {ratio: 0.9 for ratio in RATIOS}, None, None, RATIOS[0]),
+    # gm/ID falls as It rises, and the least ratio at or under 10 wins
+    ({ratio: 1e-3 for ratio in RATIOS}, {ratio: 0.9 for ratio in RATIOS},
+     dict(zip(RATIOS, (12.0, 11.0, 10.01, 9.99, 9.0, 8.0, 7.0, 6.5, 6.0, 5.5, 5.0, 4.5))), None, RATIOS[3]),
+    # a margin just under the limit is refused
+    ({ratio: 1e-3 for ratio in RATIOS}, {ratio: 0.9 for ratio in RATIOS}, None,
+     {ratio: 0.0499 if ratio in RATIOS[:5] else 0.0501 for ratio in RATIOS}, RATIOS[5]),
 ])
-def test_input_divider_takes_the_least_passing_ratio(monkeypatch, tmp_path, errors, follows, chosen):
-    monkeypatch.setattr(divider, "input_figures", fake_input(errors, follows))
+def test_input_divider_takes_the_least_passing_ratio(monkeypatch, tmp_path, errors, follows, gm_ids, margins, chosen,
+                                                    fake_transistor):
+    monkeypatch.setattr(divider, "input_figures", fake_input(errors, follows, gm_ids, margins))
     corners = [kit.corner("tt"), kit.corner("ss_hot")]
     result = divider.size_input(sizing(), corners, {"tt": 3.2e-6, "ss_hot": 4.8e-6}, tmp_path, 1)
     assert result["ratio"] == chosen
     assert result["worst"]["corner"] == "ss_hot"
 
 
-def test_input_divider_fails_when_no_ratio_passes(monkeypatch, tmp_path):
-    errors = {ratio: 1e-3 for ratio in divider.INPUT_RATIOS}
-    follows = {ratio: 0.7 for ratio in divider.INPUT_RATIOS}
+def test_input_divider_fails_when_no_ratio_passes(monkeypatch, tmp_path, fake_transistor):
+    errors = {ratio: 1e-3 for ratio in RATIOS}
+    follows = {ratio: 0.7 for ratio in RATIOS}
     monkeypatch.setattr(divider, "input_figures", fake_input(errors, follows))
     with pytest.raises(DividerError, match="at no It / I0"):
         divider.size_input(sizing(), [kit.corner("tt")], {"tt": 3.2e-6}, tmp_path, 1)
 
 
-def input_entry(vb_error=-0.5e-3, vb_follow=0.82):
+def input_entry(vb_error=-0.5e-3, vb_follow=0.82, gm_id_tt=9.0, gm_id=12.0, margin=0.2):
     return {"ratio": 0.0125, "worst": {"corner": "sf_cold", "swing": -0.1, "vb_error": vb_error},
-            "slowest": {"corner": "ss_hot", "swing": 0.0, "vb_follow": vb_follow}}
+            "slowest": {"corner": "ss_hot", "swing": 0.0, "vb_follow": vb_follow}, "gm_id_tt": gm_id_tt,
+            "weakest": {"corner": "ff_cold", "swing": 0.0, "gm_id": gm_id},
+            "tight": {"corner": "ss_hot", "swing": 0.0, "factor": 1.1, "margin": margin, "device": "MTA"}}
+
+
+@pytest.mark.parametrize("change, failure", [
+    ({"gm_id_tt": 10.01}, "gm/ID 10.0 at tt"), ({"gm_id_tt": 9.99}, None),
+    ({"gm_id": 16.01}, "gm/ID 16.0 at ff_cold"), ({"gm_id": 15.99}, None),
+    ({"margin": 0.0499}, "49.9 mV of VDS margin at ss_hot"), ({"margin": 0.0501}, None),
+])
+def test_input_check_of_inversion_and_margin(change, failure):
+    entry = input_entry(**change)
+    if failure is None:
+        assert divider.check_input(entry) is entry
+        return
+    with pytest.raises(DividerError, match=failure):
+        divider.check_input(entry)
 
 
 @pytest.mark.parametrize("vb_error, vb_follow, failures", [
@@ -295,3 +390,182 @@ def test_input_check_limits(vb_error, vb_follow, failures):
     assert len(parts) == len(failures)
     for part, failure in zip(parts, failures):
         assert failure in part
+
+
+@pytest.mark.parametrize("order", [divider.NMOS + divider.PMOS, tuple(reversed(divider.NMOS + divider.PMOS))])
+def test_corner_row_takes_the_least_margin_in_either_order(monkeypatch, order):
+    monkeypatch.setattr(divider, "transistor_gm", lambda figures, sized, cell: (1e-6, 1e-7))
+    figures = {"g_p": 0.1e-6, "g_n": 0.2e-6, "vb_error": 1e-4, "imbalance": 1e-9, "servo": 0.6}
+    for index, name in enumerate(order):
+        figures[f"{name.lower()}.vds"] = 0.5 + 0.01 * index
+        figures[f"{name.lower()}.vdsat"] = 0.1
+    row = divider.corner_row(figures, sizing(), "nicdiv", "tt", {"tt": 3e-6}, 0.05, GM)
+    assert row["device"] == order[0] and row["margin"] == pytest.approx(0.4)
+    assert (row["net_p"], row["net_n"]) == pytest.approx((100 * 0.1e-6 / GM, 100 * 0.2e-6 / GM))
+    assert row["gm_id"] == pytest.approx(10.0) and row["it"] == pytest.approx(0.15e-6)
+
+
+@pytest.mark.parametrize("servo, imbalance, fails", [
+    (0.6, 0.0099 * 3e-6, False), (0.6, 0.0101 * 3e-6, True), (0.6, -0.0101 * 3e-6, True),
+    (-0.001, 0.0, True), (1.8001, 0.0, True), (1.7999, 0.0, False), (0.0, 0.0, False),
+])
+def test_a_servo_at_its_rail_fails(servo, imbalance, fails):
+    figures = {"servo": servo, "imbalance": imbalance}
+    if fails:
+        with pytest.raises(DividerError, match="stand-in servo of node 1 is at its rail at tt"):
+            divider.check_servo(figures, 3e-6, tt(), "1")
+    else:
+        assert divider.check_servo(figures, 3e-6, tt(), "1") is figures
+
+
+def test_stack_gm_against_an_ac_run_of_the_whole_transistor(tmp_path):
+    sized = sizing()
+    for cell in ("nicdiv", "nicdiv1"):
+        size = sized["devices"][divider.role(cell)]
+        assert divider.netlist.stack(size) > 1
+        for current in (40e-9, 150e-9):
+            figures = divider.stack_bench(sized, cell, tt(), current, tmp_path / f"{cell}_{current:g}")
+            units = [{key: figures[f"u{step}.{key}"] for key in ("gm", "gds", "gmbs")}
+                     for step in range(divider.netlist.stack(size))]
+            # the .ac run drives the gate with the source held, exactly what the chain of units works out
+            assert size["units"] * divider.stack_gm(units) == pytest.approx(figures["gm"], rel=2e-3)
+            # and a stack is weaker than its drain unit alone
+            assert divider.stack_gm(units) < units[0]["gm"]
+
+
+def test_stack_gm_of_one_unit_and_of_nothing():
+    assert divider.stack_gm([{"gm": 1e-6, "gds": 1e-8, "gmbs": 2e-7}]) == 1e-6
+    with pytest.raises(DividerError):
+        divider.stack_gm([])
+    with pytest.raises(DividerError, match="gds"):
+        divider.stack_gm([{"gm": 1e-6, "gmbs": 0.0}, {"gm": 1e-6, "gds": 1e-7, "gmbs": 0.0}])
+
+
+def test_stack_gm_of_two_units_by_hand():
+    """The drain unit saturated (gm1, gds1, gmbs1) over a triode unit (gm2, gds2): KCL at the inner node gives
+    v = (gm1 - gm2) / (gm1 + gds1 + gmbs1 + gds2), and the drain current is gm2 + gds2 v."""
+    top, bottom = {"gm": 1.2e-6, "gds": 2e-9, "gmbs": 3e-7}, {"gm": 0.4e-6, "gds": 2.5e-6, "gmbs": 1e-7}
+    inner = (top["gm"] - bottom["gm"]) / (top["gm"] + top["gds"] + top["gmbs"] + bottom["gds"])
+    assert divider.stack_gm([top, bottom]) == pytest.approx(bottom["gm"] + bottom["gds"] * inner, rel=1e-9)
+
+
+def test_candidate_geometries_run_from_short_to_long():
+    found = divider.geometries()
+    totals = [length * count for length, count in found]
+    assert totals == sorted(totals) and len(set(totals)) == len(totals)
+    assert all(length in divider.UNIT_LENGTHS and count in divider.STACKS for length, count in found)
+    # of equal totals the fewest units win: 48 um is three of 16, not four of 12 or six of 8
+    assert (16.0, 3) in found and (12.0, 4) not in found and (8.0, 6) not in found
+
+
+# cell-level proxies of the nic_wide and div_half faults, on the built sizing
+
+BUILT = CASES / "sizing_lpf3.json"
+PROXY_CORNERS = ("tt", "ff_cold", "ss_hot")
+# the nic_wide fault repeats every NIC transistor three times, so its conductance must at least come near that
+WIDE_RATIO = 2.5
+# VB(+A) - VB(-A) of 0.04 Vov is the odd part of VB that gives HD2 of -40 dB at a differential amplitude A
+HALF_PAIR_HD2 = 0.01
+INNER = re.compile(r"M[A-Z0-9]+_\d+_\d+")
+
+
+def built():
+    return sizingfile.load(BUILT)
+
+
+def widened(text):
+    """The divider with every transistor repeated three times, pairs, tails and feed, the reference diode MTD once;
+    each copy of a stack gets its own inner nets."""
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        words = line.split()
+        if not words or not words[0].startswith("X") or words[0].startswith("XMTD_"):
+            continue
+        for copy in (1, 2):
+            nets = [f"{net}_W{copy}" if INNER.fullmatch(net) else net for net in words[1:5]]
+            lines.append(" ".join([f"{words[0]}_W{copy}"] + nets + words[5:]))
+    return "\n".join(lines) + "\n"
+
+
+def halved(text, sized, cell):
+    """The divider with half the parallel stacks of pair A (MA1 and MA2) removed."""
+    size = sized["devices"][divider.role(cell)]
+    series, kept = netlist.stack(size), size["units"] // 2
+    return "\n".join(line for line in text.splitlines()
+                     if not re.match(r"XMA[12]_(\d+) ", line)
+                     or int(re.match(r"XMA[12]_(\d+) ", line)[1]) < kept * series) + "\n"
+
+
+def test_the_widened_netlist_repeats_every_transistor_but_the_reference():
+    sized = built()
+    text = netlist.subckt("nicdiv1", sized)
+    wide = widened(text)
+    count = {name: len(re.findall(rf"^X{name}_", wide, re.M)) for name in divider.NMOS + divider.PMOS}
+    plain = {name: len(re.findall(rf"^X{name}_", text, re.M)) for name in divider.NMOS + divider.PMOS}
+    assert count == {name: plain[name] * (1 if name == "MTD" else 3) for name in plain}
+    assert len(set(re.findall(r"MA1_\d+_\d+(?:_W\d)?", wide))) == 3 * len(set(re.findall(r"MA1_\d+_\d+", text)))
+
+
+def test_the_halved_netlist_keeps_half_of_pair_a():
+    sized = built()
+    text = netlist.subckt("nicdiv", sized)
+    half = halved(text, sized, "nicdiv")
+    for name in ("MA1", "MA2"):
+        assert 2 * len(re.findall(rf"^X{name}_", half, re.M)) == len(re.findall(rf"^X{name}_", text, re.M))
+    for name in ("MB1", "MB2", "MR1", "MTA"):
+        assert len(re.findall(rf"^X{name}_", half, re.M)) == len(re.findall(rf"^X{name}_", text, re.M))
+
+
+@pytest.fixture(scope="module")
+def proxies(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("proxies")
+    sized = built()
+    nodes = sized["dividers"]["nodes"]
+    jobs = [(name, cell, node, variant) for name in PROXY_CORNERS for cell, node in (("nicdiv1", "1"), ("nicdiv", "L"))
+            for variant in ("sized", "wide")]
+
+    def one(job):
+        name, cell, node, variant = job
+        text = netlist.subckt(cell, sized)
+        return job, divider.impedance(sized, kit.corner(name), sized["corners"][name]["i0"], nodes[node]["ratio"],
+                                      folder / "z" / "_".join(job), cell, widened(text) if variant == "wide" else None)
+    impedances = dict(spice.parallel(one, jobs, 4))
+    entry = sized["dividers"]["input"]
+    jobs = [(name, swing, variant) for name in PROXY_CORNERS for swing in (-0.1, 0.0, 0.1) for variant in ("sized", "half")]
+
+    def vb(job):
+        name, swing, variant = job
+        text = netlist.subckt(entry["cell"], sized)
+        figures = divider.input_figures(sized, kit.corner(name), sized["corners"][name]["i0"], entry["ratio"], swing,
+                                        folder / "vb" / f"{name}_{swing:+g}_{variant}", entry["cell"],
+                                        halved(text, sized, entry["cell"]) if variant == "half" else None)
+        return job, figures["vb_error"]
+    errors = dict(spice.parallel(vb, jobs, 4))
+    for name in PROXY_CORNERS:
+        print(f"{name}: VB - VCM at VL - VR = -0.1, 0, +0.1 V: sized "
+              + ", ".join(f"{errors[(name, swing, 'sized')] * 1e3:+.2f}" for swing in (-0.1, 0.0, 0.1))
+              + " mV, half pair " + ", ".join(f"{errors[(name, swing, 'half')] * 1e3:+.2f}" for swing in (-0.1, 0.0, 0.1))
+              + " mV")
+        for cell, node in (("nicdiv1", "1"), ("nicdiv", "L")):
+            print(f"{name} {cell}: NIC conductance three times as wide over sized "
+                  f"{impedances[(name, cell, node, 'sized')]['z'] / impedances[(name, cell, node, 'wide')]['z']:.2f}")
+    return sized, impedances, errors
+
+
+@pytest.mark.parametrize("name", PROXY_CORNERS)
+@pytest.mark.parametrize("cell, node", [("nicdiv1", "1"), ("nicdiv", "L")])
+def test_nic_three_times_as_wide_is_at_least_twice_and_a_half_as_strong(proxies, name, cell, node):
+    _, impedances, _ = proxies
+    sized, wide = impedances[(name, cell, node, "sized")]["z"], impedances[(name, cell, node, "wide")]["z"]
+    assert sized < 0 and wide < 0
+    assert sized / wide >= WIDE_RATIO
+
+
+@pytest.mark.parametrize("name", PROXY_CORNERS)
+def test_half_a_pair_makes_vb_move_with_the_differential_input(proxies, name):
+    sized, _, errors = proxies
+    limit = 4 * HALF_PAIR_HD2 * sized["corners"][name]["vov"]
+    odd = {variant: errors[(name, 0.1, variant)] - errors[(name, -0.1, variant)] for variant in ("sized", "half")}
+    assert abs(odd["half"]) >= limit
+    assert abs(odd["sized"]) < limit / 10

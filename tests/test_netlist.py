@@ -145,7 +145,7 @@ def test_broken_loop(cell, name):
     assert [entry[0] for entry in others if "XG" in entry[1]] == []
     # X still holds the drains of M3 and MS (and the gate of MC where there is one)
     assert {entry[0].split("_")[0] for entry in others if "X" in entry[1]} == \
-        {"XM3", "XMS"} | ({"XMC"} if "comp" in sized["devices"] else set())
+        {"XM3", "XMS"} | ({"XMC"} if "comp" in sized["devices"] and cell == "gmcell_1out" else set())
     # apart from the cut, the two netlists are the same
     assert [entry for entry in instances(whole) if not entry[0].startswith("XM4_")] == others
     assert "XG" not in whole.split()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cliffgm import kit, netlist, sizing, sizingfile, spice
+from cliffgm import divider, kit, netlist, sizing, sizingfile, spice
 from cliffgm.sizing import SizingError
 
 CASES = Path(__file__).parent / "cases"
@@ -349,7 +349,7 @@ def test_hand_ugf_of_the_m3_m4_loop(tmp_path, cell, name):
     gates = [device for device, _, _, gate, _, _ in rows if gate == "X"]
     assert sorted(sources) == sorted(device for device, role in roles.items() if role == "in")
     assert drains["VS"] == ["M4"] and drains["X"] == ["M3", "MS"]
-    assert gates == ["M4"] + (["MC"] if "comp" in sized["devices"] else [])
+    assert gates == ["M4"] + (["MC"] if "comp" in sized["devices"] and cell == "gmcell_1out" else [])
     # the figures are of unit 0; the totals must keep the currents: M3 carries I0, M4 sinks them all
     assert total("M3", "id") == pytest.approx(I0, rel=0.02)
     assert total("M4", "id") == pytest.approx(sum(total(device, "id") for device in sources), rel=0.01)
@@ -381,3 +381,232 @@ def test_check_of_an_incomplete_sizing_fails(key):
     del checked[key]
     with pytest.raises(SizingError, match="holds no"):
         sizing.check(checked)
+
+
+# 8. the MIM unit against the kit's own parameters, and the Gm of each corner
+
+def kit_mim(cap):
+    """Capacitance of the 10 x 10 um unit from the kit's parameter file: area capacitance times the grown area."""
+    text = (kit.pdk_root() / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{cap}.spice").read_text()
+
+    def value(name):
+        match = re.search(rf"\.param {name} = \{{([-+\d.e]+)\+corner_factor\*([-+\d.e]+)\}}", text)
+        return float(match[1]) + float(match[2])
+    grown = [side + value("sw_cap_mim_dw") * 1e6 for side in sizing.MIM_UNIT]
+    return value("sw_cap_mim_ca") * grown[0] * grown[1]
+
+
+@pytest.mark.parametrize("name, cap", [("tt", "nom"), ("ss_hot", "high"), ("ff_cold", "low")])
+def test_mim_unit_against_the_kit_parameters(tmp_path, name, cap):
+    assert sizing.unit_capacitance(kit.corner(name), tmp_path) == pytest.approx(kit_mim(cap), rel=1e-4)
+
+
+def test_gm_targets_scale_with_the_mim_unit(monkeypatch, tmp_path):
+    values = {"tt": 200e-15, "ss_hot": 230e-15, "ff_cold": 180e-15}
+    monkeypatch.setattr(sizing, "unit_capacitance", lambda corner, folder: values[corner.name])
+    for names in (["ss_hot", "tt", "ff_cold"], ["tt", "ff_cold", "ss_hot"]):
+        targets = sizing.gm_targets([kit.corner(name) for name in names], tmp_path, 1)
+        assert targets["tt"]["gm"] == pytest.approx(sizing.GM)
+        assert targets["ss_hot"]["gm"] == pytest.approx(sizing.GM * 1.15)
+        assert targets["ff_cold"]["gm"] == pytest.approx(sizing.GM * 0.9)
+    with pytest.raises(SizingError, match="no tt"):
+        sizing.gm_targets([kit.corner("ss_hot")], tmp_path, 1)
+
+
+def test_a_dead_mim_unit_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": {"c": 0.0})
+    with pytest.raises(SizingError, match="MIM unit"):
+        sizing.unit_capacitance(tt(), tmp_path)
+
+
+# 9. unit geometries that abort ngspice
+
+def test_a_unit_that_aborts_ngspice_is_refused(tmp_path):
+    corners = [kit.corner("ss_cold"), kit.corner("ss_hot")]
+    with pytest.raises(SizingError, match="nfet 0.42/20 um at ss_hot"):
+        sizing.check_units([("nfet", 0.42, 16.0), ("nfet", 0.42, 20.0)], corners, tmp_path, 2)
+    assert sizing.check_units([("nfet", 0.42, 16.0)], corners, tmp_path / "short", 2)
+
+
+def test_every_drawn_geometry_is_listed():
+    sized = load(SIZINGS[0])
+    found = sizing.geometries(sized)
+    assert ("nfet", sized["devices"]["in"]["w"], sized["devices"]["in"]["l"]) in found
+    assert len(found) == len({(size["type"], size["w"], size["l"]) for size in sized["devices"].values()})
+
+
+# 10. the choice of VCM from margins taken as lines
+
+def lines(m3, m4, m3_low, m4_low, others=0.3):
+    """Runs at VCM_REFERENCE and VCM_LOWER of one corner, with M3, M4 and one more device."""
+    return ([({"M3": m3, "M4": m4, "MF1P": others}, "ss_hot", 1.0)],
+            [({"M3": m3_low, "M4": m4_low, "MF1P": others}, "ss_hot", 1.0)])
+
+
+def test_the_best_vcm_balances_m3_against_m4():
+    # M4 gains and M3 loses 1 V a V of VCM, so their lines cross 20 mV above the lower VCM at 0.11 V each
+    reference, lower = lines(0.03, 0.19, 0.13, 0.09)
+    best, vcm = sizing.candidates(reference, lower)[0]
+    assert vcm == pytest.approx(sizing.VCM_LOWER + 0.02)
+    assert best == pytest.approx(0.11)
+    assert sizing.predicted(reference, lower, sizing.VCM_REFERENCE) == pytest.approx(0.03)
+
+
+def test_the_least_device_decides_in_either_order():
+    reference, lower = lines(0.03, 0.19, 0.13, 0.09, others=0.05)
+    swapped = ([({key: value for key, value in reversed(list(reference[0][0].items()))}, "ss_hot", 1.0)],
+               [({key: value for key, value in reversed(list(lower[0][0].items()))}, "ss_hot", 1.0)])
+    for runs in ((reference, lower), swapped):
+        best, vcm = sizing.candidates(*runs)[0]
+        assert best == pytest.approx(0.05)
+        # the flat device holds every VCM where both lines stay above it level, and the lowest of them wins
+        assert vcm == pytest.approx(sizing.VCM_FINE[0])
+
+
+# 11. the search's decisions
+
+def fake_search(monkeypatch, margins, phases, thds):
+    """The search with its runs replaced: margins[scale] is the least margin of every run at that K, phases and thds
+    the loop margin and cell THD of the first full try at each K."""
+    monkeypatch.setattr(sizing, "input_width", lambda corner, l, vcm, units, folder, gm=sizing.GM, i0=I0: 4.0 * I0 / i0)
+    monkeypatch.setattr(sizing, "i0_at", lambda corner, w, l, vcm, folder, gm=sizing.GM, units=1: (I0, 8e-5))
+
+    def scale_of(sized):
+        return round(sized["devices"]["in"]["w"] * sized["devices"]["in"]["units"] / 4.0, 2)
+
+    def margins_over(cell, sized, corners, currents, folder, workers):
+        margin = margins[scale_of(sized)]
+        return [({"M3": margin, "M4": margin + 0.1}, corner.name, factor)
+                for corner in corners for factor in sizing.CURRENT_FACTORS]
+
+    monkeypatch.setattr(sizing, "margins_over", margins_over)
+    monkeypatch.setattr(sizing, "loops_over", lambda cell, sized, corners, currents, folder, workers:
+                        [(phases[scale_of(sized)], corner.name, 1.0) for corner in corners])
+    monkeypatch.setattr(sizing, "search_thd", lambda sized, corners, currents, folder, workers:
+                        {"ff_cold": thds[scale_of(sized)], "sf_cold": -60.0})
+
+
+def search(tmp_path):
+    targets = {name: {"gm": sizing.GM} for name in ("tt", "ss_hot")}
+    return sizing.size(tmp_path, [tt(), kit.corner("ss_hot")], targets, 1)
+
+
+def test_the_search_takes_the_least_k_that_passes(monkeypatch, tmp_path):
+    margins = {scale: 0.04 + 0.01 * index for index, scale in enumerate(sizing.K_SCALES)}
+    fake_search(monkeypatch, margins, {scale: 70.0 for scale in sizing.K_SCALES},
+                {scale: -50.0 for scale in sizing.K_SCALES})
+    _, scale, tried = search(tmp_path)
+    assert scale == sizing.K_SCALES[1]
+    assert all(entry["k_scale"] <= scale for entry in tried)
+
+
+def test_the_search_skips_a_margin_just_under_the_limit(monkeypatch, tmp_path):
+    margins = {scale: 0.0499 for scale in sizing.K_SCALES}
+    margins[sizing.K_SCALES[3]] = 0.0501
+    fake_search(monkeypatch, margins, {scale: 70.0 for scale in sizing.K_SCALES},
+                {scale: -50.0 for scale in sizing.K_SCALES})
+    assert search(tmp_path)[1] == sizing.K_SCALES[3]
+
+
+def test_the_search_skips_a_loop_under_60_degrees(monkeypatch, tmp_path):
+    phases = {scale: 59.9 for scale in sizing.K_SCALES}
+    phases[sizing.K_SCALES[2]] = 60.1
+    fake_search(monkeypatch, {scale: 0.08 for scale in sizing.K_SCALES}, phases,
+                {scale: -50.0 for scale in sizing.K_SCALES})
+    assert search(tmp_path)[1] == sizing.K_SCALES[2]
+
+
+def test_the_search_skips_a_cell_thd_over_its_bound(monkeypatch, tmp_path):
+    thds = {scale: sizing.CELL_THD + 0.1 for scale in sizing.K_SCALES}
+    thds[sizing.K_SCALES[-1]] = sizing.CELL_THD - 0.1
+    fake_search(monkeypatch, {scale: 0.08 for scale in sizing.K_SCALES}, {scale: 70.0 for scale in sizing.K_SCALES},
+                thds)
+    assert search(tmp_path)[1] == sizing.K_SCALES[-1]
+
+
+def test_the_search_fails_when_nothing_passes(monkeypatch, tmp_path):
+    fake_search(monkeypatch, {scale: 0.08 for scale in sizing.K_SCALES}, {scale: 59.0 for scale in sizing.K_SCALES},
+                {scale: -50.0 for scale in sizing.K_SCALES})
+    with pytest.raises(SizingError, match="no K, M4 and VCM"):
+        search(tmp_path)
+
+
+# 12. the cell THD bench, the capacitor at X and the supply current
+
+def test_cell_thd_at_tt(tmp_path):
+    sized = divider.with_dividers(load(SIZINGS[0]))
+    i0, k = sizing.i0_at(tt(), sized["devices"]["in"]["w"], sized["devices"]["in"]["l"], sized["vcm"],
+                         tmp_path / "i0", units=sized["devices"]["in"]["units"])
+    figures = sizing.cell_thd(sized, "nicdiv", tt(), i0, 0.05, tmp_path / "thd")
+    # the tone's amplitude gives Gm, which must be the 2 sqrt(I0 K) of the equation and the positive sense
+    assert figures["gm"] == pytest.approx(2 * math.sqrt(i0 * k), rel=0.05)
+    assert -90 < figures["thd_db"] < -40
+    assert max(figures["hd_db"]) == pytest.approx(figures["thd_db"], abs=3)
+
+
+def test_gmcell_1out_carries_the_missing_m4_units_as_a_capacitor():
+    sized = sizing.base_sizing(1.05, 4.0, 2, (6.0, 3.0))
+    one = [device for device in netlist.devices("gmcell_1out", sized) if device.gate == "X"]
+    two = [device for device in netlist.devices("gmcell_2out", sized) if device.gate == "X"]
+    assert len(one) == len(two) == 5
+    assert {(device.w, device.l) for device in one + two} == {(6.0, 3.0)}
+    assert all(device.drain == device.source == "VSS" for device in one if device.group == "MC")
+
+
+def supply_result(order):
+    rows = []
+    for corner, current in order:
+        for cell, count in (("gmcell_1out", 3), ("gmcell_2out", 5)):
+            for factor in sizing.CURRENT_FACTORS:
+                rows.append({"cell": cell, "corner": corner, "factor": factor, "tail_current": count * current * factor})
+    nodes = {node: {"ratio": 0.05} for node in ("1", "L", "3")}
+    return {"checks": rows, "corners": {corner: {"i0": current} for corner, current in order},
+            "dividers": {"nodes": nodes, "input": {"ratio": 0.1}}}
+
+
+@pytest.mark.parametrize("order", [[("tt", 2e-6), ("ss_hot", 5e-6)], [("ss_hot", 5e-6), ("tt", 2e-6)]])
+def test_supply_is_taken_at_the_largest_i0(order):
+    found = sizing.supply(supply_result(order))
+    assert [row["corner"] for row in found] == ["ss_hot", "ss_hot"]
+    first = found[0]
+    assert first["transconductors"] == pytest.approx((3 + 3 * 5) * 5e-6)
+    assert first["dividers"] == pytest.approx(4 * (3 * 0.05 + 0.1) * 5e-6)
+    assert first["total"] == pytest.approx(first["transconductors"] + first["dividers"] + sizing.ALLOWANCE * 5e-6)
+    assert found[1]["total"] == pytest.approx(1.1 * first["total"])
+
+
+def test_supply_without_a_cell_row_fails():
+    result = supply_result([("tt", 2e-6)])
+    result["checks"] = [row for row in result["checks"] if row["cell"] != "gmcell_1out"]
+    with pytest.raises(SizingError, match="gmcell_1out"):
+        sizing.supply(result)
+
+
+@pytest.mark.parametrize("value, fails", [(sizing.CELL_THD + 0.01, True), (sizing.CELL_THD - 0.01, False)])
+def test_check_holds_the_cell_thd(value, fails):
+    checked = result(row())
+    checked["thd"] = [{"corner": "ss_hot", "thd_db": -20.0}, {"corner": "ff_cold", "thd_db": value}]
+    if fails:
+        with pytest.raises(SizingError, match="cell THD"):
+            sizing.check(checked)
+    else:
+        sizing.check(checked)
+
+
+def report_result(rows):
+    corners = {name: {"i0": I0, "k": 8e-5, "vgs": 0.8, "gm": sizing.GM, "c_unit": 2e-13, "vov": 0.2}
+               for name in ("tt", "ss_hot")}
+    return {"vcm": 1.05, "devices": load(SIZINGS[0]).to_dict()["devices"], "gm_target": sizing.GM, "k_scale": 1.2,
+            "corners": corners, "k_slope_tt": 8e-5, "checks": rows,
+            "spec": {"path": "specs/other.yaml", "name": "other"}}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_report_names_the_least_margin_and_phase_in_either_order(flip):
+    rows = [dict(row(corner="tt", margin=0.2, phase_margin=62.0), factor=1.0),
+            dict(row(cell="gmcell_2out", corner="ss_hot", margin=0.06, device="M4", phase_margin=75.0), factor=1.1)]
+    text = sizing.report(report_result(rows[::-1] if flip else rows))
+    assert "Worst VDS margin: 60 mV (M4 of gmcell_2out at ss_hot, 1.1 I0)." in text
+    assert "Worst loop phase margin: 62.0 degrees (gmcell_1out at tt, 1 I0)." in text
+    # the report names the specification it was built from
+    assert "`python -m cliffgm build specs/other.yaml`" in text and "build/other/sizing.md" in text

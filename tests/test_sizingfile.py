@@ -54,9 +54,10 @@ def test_a_sizing_is_read_only():
         sized["devices"]["in"]["w"] = 3.0
     with pytest.raises(TypeError):
         sized["checks"][0]["margin"] = 0.0
+    width = sized["devices"]["in"]["w"]
     copied = sized.to_dict()
-    copied["devices"]["in"]["w"] = 3.0
-    assert sized["devices"]["in"]["w"] == 1.85
+    copied["devices"]["in"]["w"] = width + 1.0
+    assert sized["devices"]["in"]["w"] == width
     assert copy.deepcopy(sized) is sized
 
 
@@ -111,11 +112,11 @@ BROKEN = [
     (lambda data: data["corners"]["tt"].pop("vgs"), "corners tt has no vgs"),
     (lambda data: data["corners"]["ss_hot"].update(k=-5e-5), "corners ss_hot k is -5e-05, not a positive number"),
     (lambda data: data.update(checks={}), "checks is not a list of rows"),
-    (lambda data: data["checks"].append(dict(data["checks"][0])), "checks row 15 (gmcell_1out at tt) repeats"),
+    (lambda data: data["checks"].append(dict(data["checks"][0])), "checks row 29 (gmcell_1out at tt) repeats"),
     (lambda data: data["checks"][0].update(cell="gmcell_3out"), "checks row 1 (gmcell_3out at tt) names no cell"),
     (lambda data: data["checks"][2].pop("device"), "checks row 3 has no device"),
     (lambda data: data["checks"][2].update(corner=7), "checks row 3 corner is not a name: 7"),
-    (lambda data: data["checks"][13].update(phase_margin="70"), "checks row 14 (gmcell_2out at fs_hot) phase_margin"),
+    (lambda data: data["checks"][27].update(phase_margin="70"), "checks row 28 (gmcell_2out at fs_hot) phase_margin"),
     (lambda data: data["checks"][13].update(i0=0.0), "i0 is 0.0, not a positive number"),
     (lambda data: data["devices"].pop("dfeed"), "holds dividers but sizes no dfeed device"),
     (lambda data: data["dividers"].pop("input"), "dividers has no input"),
@@ -124,7 +125,10 @@ BROKEN = [
     (lambda data: data["dividers"]["nodes"]["3"].pop("ratio"), "dividers node 3 has no ratio"),
     (lambda data: data["dividers"]["nodes"]["pair"].update(ratio=0), "dividers node pair ratio is 0, not a positive"),
     (lambda data: data["dividers"]["nodes"]["L"]["corners"].pop("ff_cold"), "dividers node L has no row at corner ff_cold"),
-    (lambda data: node(data).update(net=NAN), "dividers node L at ss_hot net is nan"),
+    (lambda data: node(data).update(net_n=NAN), "dividers node L at ss_hot net_n is nan"),
+    (lambda data: node(data).pop("margin_high"), "dividers node L at ss_hot has no margin_high"),
+    (lambda data: data["thd"].pop(0), "thd has no row at corner ff_cold"),
+    (lambda data: data["thd"][1].update(thd_db=NAN), "thd row 2 thd_db is nan"),
     (lambda data: node(data).pop("vb_error"), "dividers node L at ss_hot has no vb_error"),
     (lambda data: node(data).pop("device"), "dividers node L at ss_hot has no device"),
     (lambda data: node(data).update(it=-1e-7), "dividers node L at ss_hot it is -1e-07, not a positive"),
@@ -159,7 +163,8 @@ def test_the_corners_come_from_the_limits_file(tmp_path):
         sizingfile.load(BUILT, corners)
     data = built()
     data["corners"]["nokit_cold"] = data["corners"]["ss_cold"]
-    with pytest.raises(SizingFileError, match="checks have no row of gmcell_1out at nokit_cold, gmcell_2out at"):
+    with pytest.raises(SizingFileError, match="checks have no row of gmcell_1out at nokit_cold, 1 I0, gmcell_1out at "
+                       "nokit_cold, 1.1 I0, gmcell_2out at"):
         Sizing(data, corners=corners)
 
 
@@ -178,7 +183,7 @@ def test_a_sizing_of_the_transconductors_alone_loads(tmp_path):
 
 def test_check_runs_the_design_checks(tmp_path):
     data = built()
-    data["checks"][5]["phase_margin"] = 59.9
+    data["checks"][10]["phase_margin"] = 59.9
     with pytest.raises(SizingError, match="loop phase margin 59.9 degrees of gmcell_1out at sf_cold"):
         sizingfile.check(data)
     data = built()
@@ -192,6 +197,6 @@ def test_check_runs_the_design_checks(tmp_path):
     with pytest.raises(DividerError, match="holds plan:divider:node_1:window, but nothing fails under it"):
         sizingfile.check(built(), pending)
     data = built()
-    data["dividers"]["nodes"]["1"]["corners"]["tt"]["net"] = 1.01
+    data["dividers"]["nodes"]["1"]["corners"]["tt"]["net_n"] = 1.01
     assert sizingfile.check(data, pending) == [
-        "unmet, listed as plan:divider:node_1:window: node 1 keeps +1.010 % of Gm at tt, above 1 %"]
+        "unmet, listed as plan:divider:node_1:window: wire N of node 1 keeps +1.010 % of Gm at tt, above 1 %"]

@@ -1,14 +1,14 @@
 * gmcell_1out, written by cliffgm.netlist from the sizing
 .subckt gmcell_1out VL VR VB OUT1P OUT1N CM1 VBP VDD VSS
-XM1_0 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM1_1 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM2_0 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM2_1 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM3_0 X VB VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM3_1 X VB VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM4_0 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
-XM4_1 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
-XM4_2 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
+XM1_0 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM1_1 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM2_0 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM2_1 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM3_0 X VB VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM3_1 X VB VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM4_0 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
+XM4_1 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
+XM4_2 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
 XMS_0 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
 XMS_1 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
 XMS_2 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
@@ -29,4 +29,6 @@ XMT1N_0 OUT1N CM1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 nf=1
 XMT1N_1 OUT1N CM1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 nf=1
 XMT1N_2 OUT1N CM1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 nf=1
 XMT1N_3 OUT1N CM1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 nf=1
+XMC_0 VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
+XMC_1 VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
 .ends gmcell_1out

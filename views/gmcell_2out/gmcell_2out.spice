@@ -1,20 +1,20 @@
 * gmcell_2out, written by cliffgm.netlist from the sizing
 .subckt gmcell_2out VL VR VB OUT1P OUT1N OUT2P OUT2N CM1 CM2 VBP VDD VSS
-XM1A_0 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM1A_1 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM2A_0 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM2A_1 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM1B_0 OUT2N VL VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM1B_1 OUT2N VL VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM2B_0 OUT2P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM2B_1 OUT2P VR VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM3_0 X VB VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM3_1 X VB VS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=5 nf=1
-XM4_0 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
-XM4_1 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
-XM4_2 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
-XM4_3 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
-XM4_4 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
+XM1A_0 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM1A_1 OUT1N VL VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM2A_0 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM2A_1 OUT1P VR VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM1B_0 OUT2N VL VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM1B_1 OUT2N VL VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM2B_0 OUT2P VR VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM2B_1 OUT2P VR VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM3_0 X VB VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM3_1 X VB VS VSS sky130_fd_pr__nfet_01v8 w=2.28 l=5 nf=1
+XM4_0 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
+XM4_1 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
+XM4_2 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
+XM4_3 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
+XM4_4 VS X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1
 XMS_0 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
 XMS_1 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
 XMS_2 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1

@@ -6,7 +6,8 @@ Every file here is generated and is kept equal to the freshly built one by the [
 |---|---|
 | gmcell_1out | transconductor with one output pair (Tin) |
 | gmcell_2out | transconductor with two output pairs (T1, TL, T3) |
-| nicdiv | NIC voltage divider |
+| nicdiv | NIC voltage divider of nodes L and 3 and of Tin |
+| nicdiv1 | NIC voltage divider of node 1, which carries three output pairs |
 | actdiv | plain active divider, used only in the output-resistance fixture |
 
 | file | generator |
