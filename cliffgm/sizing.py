@@ -54,9 +54,13 @@ class SizingError(RuntimeError):
 
 
 def _probes(cell, sizing):
-    """Every transistor of a cell but the capacitor at X, whose drain and source are both on VSS."""
     return [(name, kit.NFET if sizing["devices"][role]["type"] == "nfet" else kit.PFET)
-            for name, role, *_ in netlist.logical(cell, sizing) if role != "comp"]
+            for name, role, *_ in netlist.logical(cell, sizing)]
+
+
+def _saturated(cell, sizing):
+    """Every transistor of a cell but the capacitor at X, whose drain and source are both on VSS."""
+    return [name for name, role, *_ in netlist.logical(cell, sizing) if role != "comp"]
 
 
 def _source(sizing):
@@ -172,7 +176,7 @@ def operating_point(cell, sizing, corner, i0, folder):
     values = _bench(cell, sizing, corner, i0)
     figures = spice.run(spice.render("cell_op.sp", **values), folder)
     margins = {}
-    for name, _ in _probes(cell, sizing):
+    for name in _saturated(cell, sizing):
         key = name.lower()
         try:
             margins[name] = abs(figures[f"{key}.vds"]) - abs(figures[f"{key}.vdsat"])
