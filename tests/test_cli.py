@@ -197,3 +197,11 @@ def test_command_line_ends_a_spice_error_with_one_line(tmp_path):
     result = run_command(tmp_path, {"PATH": str(tmp_path / "bin")}, "--jobs", "1")
     assert result.returncode == 1
     assert one_line(result.stderr) == "cliffgm: ngspice is not on the PATH"
+
+
+def test_a_corner_outside_the_specification_stops_the_build(tmp_path, capsys, monkeypatch):
+    corners = kit.corners() + [kit.Corner("nokit_hot", "ss", 1.62, 150.0, "high", "high")]
+    monkeypatch.setattr(kit, "corners", lambda limits=None: corners)
+    assert cli.main(["build", "specs/lpf3.yaml", "--out", str(tmp_path), "--sizing", str(BUILT)]) == 1
+    assert "temperature: corner nokit_hot runs at 150 C, outside -40 to 125 C" in one_line(capsys.readouterr().err)
+    assert not (tmp_path / "lpf3").exists()

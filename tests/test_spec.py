@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from cliffgm import ROOT
-from cliffgm.spec import KEYS, SpecError, load, quantity
+from cliffgm import ROOT, kit
+from cliffgm.spec import KEYS, SpecError, check_corners, load, quantity, record
 
 GOOD = ROOT / "specs" / "lpf3.yaml"
 CASES = Path(__file__).parent / "cases" / "spec"
@@ -166,3 +166,36 @@ def test_binary_file(tmp_path):
     path.write_bytes(b"name: lpf3\n\xff\xfe\x00\x81")
     with pytest.raises(SpecError, match=r"lpf3\.yaml: not YAML"):
         load(path)
+
+
+# the corners of the limits file against the specification's ranges
+
+def nokit(vdd, temp):
+    return kit.Corner("nokit_corner", "tt", vdd, temp)
+
+
+@pytest.mark.parametrize("vdd, temp, key", [
+    (1.6199, 27.0, "supply"), (1.9801, 27.0, "supply"), (1.62, 27.0, None), (1.98, 27.0, None),
+    (1.8, -40.01, "temperature"), (1.8, 125.01, "temperature"), (1.8, -40.0, None), (1.8, 125.0, None),
+])
+def test_a_corner_outside_the_ranges_stops_the_build(vdd, temp, key):
+    specification = load(ROOT / "specs" / "lpf3.yaml")
+    corners = [kit.corner("tt"), nokit(vdd, temp)]
+    if key is None:
+        assert check_corners(specification, corners) == corners
+        return
+    with pytest.raises(SpecError, match=rf"^{key}: corner nokit_corner runs at"):
+        check_corners(specification, corners)
+
+
+def test_every_corner_of_the_limits_file_is_inside_the_shipped_ranges():
+    assert check_corners(load(ROOT / "specs" / "lpf3.yaml"), kit.corners())
+
+
+def test_the_record_carries_what_the_build_needs(tmp_path):
+    specification = load(ROOT / "specs" / "lpf3.yaml")
+    found = record(specification, "specs/lpf3.yaml")
+    assert found["path"] == "specs/lpf3.yaml" and found["name"] == "lpf3"
+    assert (found["type"], found["order"], found["ripple"], found["attenuation"]) == ("elliptic", 3, 0.28, 28.0)
+    assert (found["band_edge"], found["load"], found["current_budget"]) == (1e6, 0.2e-12, 200e-6)
+    assert found["supply"] == [1.62, 1.98] and found["temperature"] == [-40.0, 125.0]
