@@ -9,8 +9,10 @@ vcma2 cma2 vbp 0
 vcmb2 cmb2 vbp 0
 
 * stand-ins for the common-mode feedback: the trim gates of each measured pair balance its wires' DC current
-bcma1 cma1 0 v = v(vbp) + {{ servo }} * (i(vap) + i(van))
-bcmb1 cmb1 0 v = v(vbp) + {{ servo }} * (i(vbp_) + i(vbn_))
+* the outputs are clamped to VSS and VDD as an amplifier's would be; unclamped, the operating point of the
+* schematic at ss_cold ran to trim gates gigavolts away
+bcma1 cma1 0 v = min(max(v(vbp) + {{ servo }} * (i(vap) + i(van)), 0), {{ vdd }})
+bcmb1 cmb1 0 v = min(max(v(vbp) + {{ servo }} * (i(vbp_) + i(vbn_)), 0), {{ vdd }})
 initnic vdd itnic {{ it }}
 itact vdd itact {{ it }}
 vap outa1p 0 dc {{ vcm }} ac 0.5
@@ -22,11 +24,20 @@ va2n outa2n 0 {{ vcm }}
 vb2p outb2p 0 {{ vcm }}
 vb2n outb2n 0 {{ vcm }}
 xdut hold hold hold cma1 cma2 cmb1 cmb2 vbp itnic itact vbnic vbact outa1p outa1n outa2p outa2n outb1p outb1n outb2p outb2n vdd vss routpair
+* the operating point starts from VBP of the reference alone; without it Newton and gmin stepping fail on the
+* extracted fixture, and at ss_cold source stepping too
+.nodeset v(vbp)={{ vbp }} v(cma1)={{ vbp }} v(cmb1)={{ vbp }} v(vbnic)={{ vcm }} v(vbact)={{ vcm }}
 .control
 op
 let vb_nic = v(vbnic) - {{ vcm }}
 let vb_nic_mv = vb_nic * 1000
 echo "vb_nic_mv = $&vb_nic_mv"
+
+* DC current that each servo leaves on its measured pair's wires
+let imbalance_nic_na = (i(vap) + i(van)) * 1e9
+let imbalance_act_na = (i(vbp_) + i(vbn_)) * 1e9
+echo "imbalance_nic_na = $&imbalance_nic_na"
+echo "imbalance_act_na = $&imbalance_act_na"
 ac lin 1 {{ frequency }} {{ frequency }}
 
 * wire conductance in the half circuit; the resistance of the pair is 2 / g
