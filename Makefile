@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SPEC ?= specs/lpf3.yaml
 JOBS ?= 7
+RUN ?= build/signoff/lpf3
 
-.PHONY: all build views unit rings signoff test clean
+.PHONY: all build views unit rings signoff reports test clean
 
 all: build
 
@@ -18,6 +19,9 @@ unit:
 
 signoff: build
 	signoff run signoff/lpf3.toml
+
+reports:
+	$(PYTHON) -m cliffgm.report routpair --run $(RUN) --out doc/reports/routpair.md
 
 rings: build
 	$(PYTHON) -m cliffgm.checks.rings $(patsubst %.guard.json,%.gds,$(wildcard build/layout/*.guard.json))

@@ -9,6 +9,7 @@ The first release is a third-order elliptic lowpass with a 1 MHz band edge (spec
 | command | what it does |
 |---|---|
 | `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts under build/ |
+| `make reports` | writes doc/reports/routpair.md from the zout figures of the signoff run in build/signoff/lpf3 (another run folder with `RUN=...`) |
 | `make test` | runs `make`, the unit tests, the ring check of every layout and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
 
 The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, and the machine's `signoff` command. `.ci/run` installs the Python packages into .venv, installs Debian packages for a missing ngspice, Netgen or KLayout, runs `make test` and prints signoff/pending.
@@ -17,7 +18,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: spec, kit, spice, sizing, divider, netlist, layout, characterise, zout and the command line |
+| cliffgm/ | the package: spec, kit, spice, sizing, divider, netlist, layout, characterise, zout, report and the command line |
 | cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
@@ -30,4 +31,4 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 `python3 -m cliffgm build SPEC` sizes the transconductors and then the dividers for the specification, writes build/NAME/sizing.json, sizing.md and i0.csv, the netlists in build/netlist and the layouts (.mag, GDS and LEF) with their guard records in build/layout. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers when the file holds none. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key.
 
-`python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner.
+`python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner. It fails a corner where the stand-in common-mode servo of either measured pair leaves more DC current on its wires than it would with its trim gate 0.2 V from VBP. `python3 -m cliffgm.report routpair --run RUN` writes the routpair report from rout_ratio in RUN/spec/values.csv and the other zout figures in the command log of each corner, where RUN is the folder of `signoff run signoff/lpf3.toml` (build/signoff/lpf3) or of `signoff sim signoff/lpf3.toml zout` (build/signoff/lpf3.sim.zout), and fails on a missing file, corner or figure and on a line it cannot read.
