@@ -1,5 +1,4 @@
 import json
-import math
 
 import pytest
 
@@ -112,14 +111,22 @@ def test_row_wrong_sense(key, value, message):
         row(sized([corner("tt")]), corner("tt"), values)
 
 
+def test_row_by_hand():
+    # 2 sqrt(3.2 uA * 80 uA/V2) = 32 uS; 33.6 uS is 5 % above it, and 0.16 uS is 0.5 % of 32 uS
+    values = figures(g=0.16e-6)
+    values.update(gm1=33.6e-6, gm2=32e-6)
+    entry = row(sized([corner("tt")]), corner("tt"), values)
+    assert entry["target"] == pytest.approx(32e-6)
+    assert (entry["error1"], entry["error2"]) == (pytest.approx(5.0), pytest.approx(0.0, abs=1e-9))
+    assert entry["share_out2p"] == pytest.approx(0.5)
+    assert entry["share_out1n"] == pytest.approx(100 * 0.16 / 33.6)
+
+
 def test_row_just_positive():
     values = figures()
     values["gm1"] = 1e-12
     entry = row(sized([corner("tt")]), corner("tt"), values)
-    assert entry["target"] == pytest.approx(2 * math.sqrt(3.2e-6 * 80e-6))
-    assert entry["error2"] == pytest.approx(100 * (32e-6 / entry["target"] - 1))
     assert entry["share_out1p"] == pytest.approx(100 * 0.2e-6 / 1e-12)
-    assert entry["share_out2p"] == pytest.approx(100 * 0.2e-6 / 32e-6)
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.1 - 1e-6, True), (1.1 + 1e-6, False), (0.9 + 1e-6, True),
@@ -190,12 +197,17 @@ def test_main_fails_on_missing_netlist(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
+    """The provisional cell at tt, biased at the I0 that gives GM by I0 = GM^2 / (4 K) with K from the slope of
+    sqrt(ID) of one input transistor, so that the Gm of the cell is not held against the K of its own bench."""
     folder = tmp_path_factory.mktemp("typical")
     tt = kit.corner("tt")
     data = json.loads(PROVISIONAL.read_text())
-    width = data["devices"]["in"]["w"] * data["devices"]["in"]["units"]
-    i0, k = sizing.i0_at(tt, width, data["devices"]["in"]["l"], data["vcm"], folder / "i0")
-    data["corners"] = {"tt": {"i0": i0, "k": k}}
+    device = data["devices"]["in"]
+    vs = sizing.k_at(tt, device["w"], device["l"], sizing.I0_TYPICAL, data["vcm"], folder / "vs",
+                     units=device["units"])["vs"]
+    k = sizing.k_slope(tt, device["w"], device["l"], sizing.I0_TYPICAL, data["vcm"], vs, folder / "slope",
+                       units=device["units"])
+    data["corners"] = {"tt": {"i0": sizing.GM ** 2 / (4 * k), "k": k}}
     path = folder / "gmcell_2out.spice"
     path.write_text(netlist.subckt("gmcell_2out", data))
     return tt, data, path, folder
@@ -204,12 +216,10 @@ def typical(tmp_path_factory):
 def test_schematic_at_tt(typical):
     tt, data, path, folder = typical
     rows, schematic = characterise.characterise(path, data, [tt], folder / "bench", schematic=path)
-    target = 2 * math.sqrt(data["corners"]["tt"]["i0"] * data["corners"]["tt"]["k"])
-    assert target == pytest.approx(sizing.GM, rel=2e-3)
     for pair in characterise.PAIRS:
-        assert rows[0][f"gm{pair}"] == pytest.approx(target, rel=0.05)
+        assert rows[0][f"gm{pair}"] == pytest.approx(sizing.GM, rel=0.05)
     for wire in characterise.WIRES:
-        assert 0 < schematic[0][f"g_{wire}"] < 0.05 * target
+        assert 0 < schematic[0][f"g_{wire}"] < 0.05 * sizing.GM
         assert schematic[0][f"g_{wire}"] == pytest.approx(schematic[0][f"gds_{wire}"], rel=0.05)
 
 

@@ -126,18 +126,31 @@ def test_toy_phase_margin_is_counted_from_dc(toy):
     assert figures["phase_margin"] == pytest.approx(margin, abs=0.05)
 
 
-# 2. K from gm^2 / (4 ID) against K from the slope of sqrt(ID)
+# 2. K from gm^2 / (4 ID) against K from the slope of sqrt(ID) and against the square law
 
-def test_k_two_ways(tmp_path):
+# u0 with its length term lu0, and toxe, of the tt card of sky130_fd_pr__nfet_01v8 for 4 <= L < 8 um and
+# 1.68 <= W < 2 um (sky130_fd_pr__nfet_01v8__model.38 in sky130_fd_pr__nfet_01v8__tt.pm3.spice)
+U0, LU0, TOXE = 3.099400868e-02, -1.184525426e-9, 4.148e-09
+EPSILON_OX = 3.9 * 8.854e-12
+
+
+def square_law_k(w, l, units):
+    """K = u0 Cox W / (2 L) for units parallel units of width w, lengths in um."""
+    assert 1.68 <= w < 2.0 and 4.0 <= l < 8.0
+    return (U0 + LU0 / (l * 1e-6)) * EPSILON_OX / TOXE * units * w / (2 * l)
+
+
+def test_k_against_the_slope_and_the_square_law(tmp_path):
     device = load("sizing_provisional.json")["devices"]["in"]
     figures = sizing.k_at(tt(), device["w"], device["l"], I0, 1.225, tmp_path / "k", units=device["units"])
     slope = sizing.k_slope(tt(), device["w"], device["l"], I0, 1.225, figures["vs"], tmp_path / "slope",
                            units=device["units"])
-    assert figures["id"] == pytest.approx(I0, rel=1e-3)
-    assert figures["k"] == pytest.approx(figures["gm"] ** 2 / (4 * figures["id"]), rel=1e-4)
-    assert slope == pytest.approx(figures["k"], rel=0.02)
-    # the input transistor of the case was sized for the target gm at I0
-    assert figures["gm"] == pytest.approx(sizing.GM, rel=0.05)
+    hand = square_law_k(device["w"], device["l"], device["units"])
+    print(f"K {figures['k'] * 1e6:.2f} uA/V2 from gm^2/(4 ID), {slope * 1e6:.2f} from the slope, "
+          f"{hand * 1e6:.2f} by the square law")
+    assert figures["k"] == pytest.approx(slope, rel=0.02)
+    # the square law leaves out the body factor and mobility degradation, which both lower K
+    assert 0.7 * hand < figures["k"] < hand
 
 
 def test_k_not_positive(monkeypatch, tmp_path):
