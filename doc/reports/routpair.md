@@ -22,4 +22,4 @@ The bench was run on the extracted routpair ("rc" parasitics) at every corner. r
 
 The stretch row rout_ratio asks for at least 5 and is met at fs_hot only. The least ratio is 3.19 (ff_hot_lowv).
 
-The ratio of the schematic at tt is compared with the divider sizer's node bench, with both dividers at the fixture's own It / I0, by tests/test_zout.py::test_ratio_agrees_with_the_divider_node_bench.
+The ratio of the schematic at tt is compared with the divider sizer's node bench, with both dividers at the fixture's own It / I0, by tests/test_zout.py::test_ratio_agrees_with_the_divider_node_bench, which holds the two within 5 %.
