@@ -1,5 +1,4 @@
 import json
-import math
 import re
 from pathlib import Path
 
@@ -38,9 +37,9 @@ def test_solve_settles_on_a_curve_where_plain_regula_falsi_stalls():
 
     def evaluate(ratio):
         calls.append(ratio)
-        return math.exp(-ratio / 0.02) - 0.2
+        return (0.1 / ratio) ** 3 - 1
     ratio = divider.solve(evaluate)
-    assert abs(math.exp(-ratio / 0.02) - 0.2) < 100 * divider.TOLERANCE
+    assert abs((0.1 / ratio) ** 3 - 1) < 100 * divider.TOLERANCE
     assert len(calls) <= divider.ITERATIONS
 
 
