@@ -1,17 +1,35 @@
 Design review
 =============
 
-The plan of cliff-gm came with a design review of ten findings, R1 to R10,
-and a second set of cases was raised later, of which S1 and S2 hold for the
-plan as written. Each row gives the case that fails, its severity, the fix taken
-into the plan (or the reason for none) and the test or run that covers it. The
-figures of R1 to R10 are those of the plan's review, which came from ngspice
-runs of circuit pieces and a numpy model of the ladder, not from project code.
-Those of S1 and S2 are the second set's, except the 3.6 to 10.4 fF of S1, which
-is worked out from them. None of these was rerun for this table. Where a row
-says that a fix is in the code, it names the file that holds it. A part that is
-not built yet is named by its key in signoff/pending, and its test does not
-exist until that part is built.
+cliff-gm builds a third-order elliptic gm-C lowpass on SKY130 (specs/lpf3.yaml)
+from local-feedback transconductors with NIC voltage dividers. Today
+``python -m cliffgm build specs/lpf3.yaml`` sizes, netlists and lays out the
+transconductor cells gmcell_1out and gmcell_2out, the NIC dividers nicdiv and
+nicdiv1, the plain divider actdiv and the output-resistance fixture routpair,
+and ``signoff run signoff/lpf3.toml`` judges these cells and the zout bench.
+The sizing is kept in build/lpf3/sizing.json, which cliffgm/sizingfile.py alone
+reads and writes (tests/test_sizingfile.py), and a build from ``--sizing`` runs
+every design check of a fresh build on it
+(tests/test_cli.py::test_an_edited_sizing_stops_the_build). The filter top
+cell, its benches, the common-mode amplifier, the bias cell, the capacitor
+arrays, the I0 predictor and every fault but ring_gone are not built, and each
+stands in signoff/pending under its key.
+
+The plan came with a design review of ten findings, R1 to R10. A second set of
+cases was raised later, of which S1 and S2 hold for the plan, and a review after
+the first landing added T1 to T10. Each row gives the case that fails, its
+severity, the fix and the test or run that covers it. The failing cases and
+their figures are the reviews' own, from ngspice runs of circuit pieces, a
+transistor-level ladder outside the project and a numpy model of the ladder.
+The 3.6 to 10.4 fF of S1 is worked out from the figures of that set, and none
+of these figures was rerun for this table. A figure of the build names the
+command that made it. The figures of doc/reports/sizing.md come from
+``python -m cliffgm build specs/lpf3.yaml``. A part that is not built is named
+by its key in signoff/pending, and its test does not exist until that part is
+built.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -29,19 +47,25 @@ exist until that part is built.
        Gm at tt. The ladder model then gives 0.61 to 0.76 dB of ripple and a
        band edge 6 to 8 % high, with no mismatch.
      - high
-     - The tail current It is the sizing variable, mirrored from I0. The
-       sizer sets It / I0 of each node so that the least net conductance over
-       the corners is 0.1 % of Gm, and the build fails unless every node stays
-       between 0 and +1 % of Gm. The built design needs far less than I0/10
-       (It / I0 of 0.035 for node 1 and 0.019 for nodes L and 3 in
-       doc/reports/sizing.md, from ``python -m cliffgm build specs/lpf3.yaml``), because the
-       cells were given wide PMOS loads and a VCM of 1.075 V, which cut and
-       flatten their output conductance.
-     - The second .ac run of every node at every corner in
-       ``python -m cliffgm build specs/lpf3.yaml`` (cliffgm/divider.py,
-       report in doc/reports/sizing.md), with its limits in
-       tests/test_divider.py::test_check_limits. The ac bench at tt and
-       ff_cold on the schematic (lpf3:spec:ripple, lpf3:spec:band_edge).
+     - The tail current It of each NIC is the sizing variable, set as a ratio
+       It / I0 (cliffgm/divider.py). The ratio of each filter node is solved
+       so that its least wire conductance over the corners sits 0.1 % of Gm
+       above zero. The build fails where any wire of nodes 1, L and 3 leaves
+       0 to +1 % of Gm at any corner, unless signoff/pending lists it under
+       plan:divider:node_N:window, and no such key is listed. In
+       doc/reports/sizing.md It / I0 is 0.0655 for node 1 and 0.0402 for
+       nodes L and 3, and the net wire conductance runs from +0.086 % (nodes
+       L and 3 at ff_cold) to +0.495 % of Gm (node 1 at ss_hot). The benches
+       feed It from an ideal source, because the mirror from I0 belongs to
+       the bias cell (plan:cell:bias).
+     - The .ac node runs of every node at every corner in the build
+       (cliffgm/divider.py), with the window in
+       tests/test_divider.py::test_check_limits,
+       tests/test_divider.py::test_a_negative_wire_fails_beside_a_positive_one
+       and
+       tests/test_divider.py::test_a_wire_over_the_window_fails_beside_one_inside.
+       The ac bench at tt and ff_cold on the filter (lpf3:spec:ripple,
+       lpf3:spec:band_edge).
    * - R2, common-mode loops unstable
      - A wire has only 0.1 to 0.2 pF of common-mode capacitance. A 13:1
        mirror to the loads, with the VB node and the gate line as further
@@ -49,15 +73,20 @@ exist until that part is built.
        with VB as the sense. At sf_cold and 1.62 V the amplifier input leaves
        saturation above VCM = 1.11 V.
      - high
-     - Each PMOS load is split into a fixed and a trim part (MF and MT in
-       cliffgm/netlist.py, in place). The trim part is driven through a mirror
-       of ratio 2 or less, the compensated gate line is the dominant pole, and
-       every loop keeps 60 degrees at every corner. The sizer now takes the
-       lowest VCM that keeps the cells' VDS margins (1.075 V), which is under
-       the 1.11 V bound. The amplifier itself is not built (plan:cell:cmfb).
-     - A common-mode loop-gain run of nodes 1, L and 3 at every corner
-       (cell cmfb, not built yet, plan:cell:cmfb). The startup bench at
-       sf_cold and ff_hot_lowv (lpf3:spec:startup).
+     - Each PMOS load is split into a fixed part MF on VBP and a trim part MT
+       on CM1 or CM2 (cliffgm/netlist.py). The amplifier, its mirror of
+       ratio 2 or less and its loops are not built (plan:cell:cmfb), and
+       after T7 the plan takes the wire capacitance as their dominant pole.
+       The sizer chooses VCM from the margins of the transconductors alone,
+       1.02 V in doc/reports/sizing.md, which is under the 1.11 V bound. In
+       the node bench of the divider sizer a stand-in servo drives the trim
+       gates, and a servo gate outside 0 to VDD or more than 1 % of I0 left
+       on the wires fails the run (cliffgm.divider.check_servo). The zout
+       bench has the same stand-in servo without that bound.
+     - No common-mode loop has been run. The loop-gain run of nodes 1, L and
+       3 at every corner (plan:cell:cmfb) and the startup bench at sf_cold
+       and ff_hot_lowv (lpf3:spec:startup). The servo bound in
+       tests/test_divider.py::test_a_servo_at_its_rail_fails.
    * - R3, VB offset
      - A 4.9 % mismatch between the PMOS feed (0.6 V across it) and the NMOS
        tails (0.21 V) puts VB 21 mV high at tt. Gm falls by 11 % and moves
@@ -65,15 +94,21 @@ exist until that part is built.
        and a K taken from a lone transistor cannot show it. The band edge
        would land about 11 % low.
      - high
-     - The feed and the tails are one matched mirror. A replica pair holds
-       the drain of the tail copy that feeds the PMOS diode at the VDS of the
-       tails, and VB - VCM is held under 2 mV at every corner. The predictor takes K
-       and ID1 from an operating point of the whole cell with its divider and
-       loads. The per-corner I0 of the sizer (i0.csv) still takes K from a
-       lone input transistor, so it cannot stand in for the predictor.
-     - The VB - VCM figure of the divider sizer at every corner, a build
-       failure above 2 mV (tests/test_divider.py::test_check_limits,
-       tests/test_divider.py::test_vb_agrees_between_the_node_bench_and_the_divider_alone).
+     - The tails (MTA, MTB, MTR and MTD) and the PMOS feed and diode (MPF
+       and MPD) of each divider form one mirror, and the replica pair MR1 and
+       MR2 copies pair A at balance, so that MTR, which feeds the diode,
+       works at the VDS of the tails (cliffgm/netlist.py). The build fails
+       where VB - VCM of a node exceeds 2 mV at any corner, unless listed
+       under plan:divider:node_N:vb. The worst in doc/reports/sizing.md is
+       -1.234 mV (node 1 at ss_cold). The mirror error itself is not
+       measured. The predictor, which takes K and ID1 from the whole cell, is
+       not built (plan:check:predict). build/lpf3/i0.csv holds the sizer's
+       I0, whose K comes from an input transistor alone, so it cannot stand
+       in for the predictor.
+     - The VB - VCM figure of every node at every corner in the build, with
+       the 2 mV bound in tests/test_divider.py::test_check_limits and the
+       figure in
+       tests/test_divider.py::test_vb_agrees_between_the_node_bench_and_the_divider_alone.
        The ac bench at the predicted I0 at every corner (plan:check:predict,
        lpf3:spec:band_edge).
    * - R4, no mismatch budget
@@ -82,17 +117,22 @@ exist until that part is built.
        sigma was 0.19 dB, so only 61 % of sets keep all 40 samples within
        0.5 dB, and one set put the band edge 3.6 % high.
      - high
-     - The budget is 0.8 % of Gm sigma a cell. In the built cells M1, M2 and
-       M3 share one W/L at L = 5 um (L_INPUT in cliffgm/sizing.py) and form
-       one mirrored array with a dummy at each end of every row
-       (cliffgm/layout.py). L is set by the sizer, and cliffgm.sizing.check
-       fails a build below 5 um, also from ``--sizing``. Matched divider mirrors,
-       common-centroid I0 mirrors and a device Monte Carlo before layout are
-       not built yet.
-     - tests/test_layout.py::test_input_array_is_common_centroid for the
-       array. The gain_error_mc and band_edge_mc rows over 40 samples
-       (lpf3:spec:gain_error_mc, lpf3:spec:band_edge_mc). ``make mc N=300``
-       outside CI, a target not in the Makefile yet (plan:check:mc).
+     - The budget is 0.8 % of Gm sigma a cell. M1, M2 and M3 share one W/L
+       (two units of 2.28/5 um in doc/reports/sizing.md), with L fixed at
+       5 um by L_INPUT in cliffgm/sizing.py, and form one common-centroid
+       array with a dummy at each end of every row (cliffgm/layout.py). The
+       NIC pairs are interdigitated with end dummies. cliffgm.sizing.check
+       fails a sizing with shorter inputs on a fresh build and on a build
+       from ``--sizing``, where it runs again through
+       cliffgm.sizingfile.check. The common-centroid I0 mirrors
+       (plan:cell:bias) and the device Monte Carlo (plan:check:mc) are not
+       built, and no mismatch figure has been run.
+     - tests/test_layout.py::test_input_array_is_common_centroid,
+       tests/test_layout.py::test_divider_rows_are_interdigitated_with_end_dummies
+       and tests/test_sizing.py::test_check_holds_the_input_length. The
+       gain_error_mc and band_edge_mc rows over 40 samples
+       (lpf3:spec:gain_error_mc, lpf3:spec:band_edge_mc) and ``make mc
+       N=300`` outside CI (plan:check:mc).
    * - R5, rows with samples judged at tt only
      - The slow, hot band edge and the fast, cold THD, on which the budgets
        rest, were never judged. A predictor that gave the typical I0 at
@@ -100,7 +140,7 @@ exist until that part is built.
      - high
      - signoff/lpf3.limits.toml holds gain_error, ripple, stop_atten,
        band_edge and thd once without samples at all seven corners and once
-       with samples at tt (the rows ending in _mc). In place.
+       with samples at tt (the rows ending in _mc).
      - The corner rows of the locked limits (lpf3:spec:band_edge and the
        other lpf3:spec rows, pending until lpf3 is built). The predict_typical
        fault, which must fail spec:band_edge (plan:fault:predict_typical).
@@ -109,13 +149,16 @@ exist until that part is built.
        samples runs them in series. The plan's own figures came to about
        64 min on 8 cores and 150 min on 2 cores, against a 60 min limit.
      - high
-     - Faults name rows without samples. The I0 of each corner is computed
-       once at build time and written to i0.csv (by the sizer today, see R3).
-       Benches have short forms with time targets, a fault build reruns only
-       what its patch touches, and a budget is kept for 2 and for 8 cores.
+     - Faults name rows without samples. The one fault built, ring_gone, is a
+       command fault on the ring check (signoff/lpf3.toml). The build writes
+       the I0 of every corner once, to build/lpf3/i0.csv, from the sizer (see
+       R3). Short bench forms with time targets, fault builds that rerun only
+       what their patch touches and the budget for 2 and 8 cores come with
+       the filter benches and faults (the lpf3:spec and plan:fault keys) and
+       are not built.
      - The elapsed time that .ci/run prints, recorded in every closing note,
        and a run of .ci/run under ``taskset -c 0,1`` at review. Neither was
-       run for this table.
+       run for this table. The zout bench times are given under T3.
    * - R7, NIC impedance reference off by 2
      - With Gm = d(ID1 - ID2)/dVin a divider pair has the gm of one device.
        A simulated pair gave -1.16 Mohm, which is -4/gm and not -2/Gm, so a
@@ -123,50 +166,57 @@ exist until that part is built.
        also loaded one output pair with a divider sized for a whole node,
        which gives a negative Rout.
      - medium
-     - The reference is -4/gm of one divider transistor, which is -2/Gm_nic
-       with Gm_nic = gm/2 in *An NIC Voltage Divider for a Linear
-       Transconductor*, section 4, equation 14. The divider of the fixture is
-       sized for one output pair.
-     - The impedance check of every build against -4/gm
-       (cliffgm.divider.check_impedance) and
-       tests/test_divider.py::test_impedance_against_the_hand_value. The zout
-       bench on the extracted routpair fixture at every corner (stretch row
-       rout_ratio), compared once with the sizer's node bench in
+     - The reference is -4/gm of one whole divider transistor, which is
+       -2/Gm_nic with Gm_nic = gm/2 in *An NIC Voltage Divider for a Linear
+       Transconductor*, section 4, equation 14.
+       cliffgm.divider.check_impedance compares the .ac impedance of nicdiv1
+       at tt with -4/gm within 15 % on every build, a build from
+       ``--sizing`` included. doc/reports/sizing.md gives -5.132 Mohm
+       against -5.191 Mohm. The divider of the fixture is sized for one
+       output pair (node pair, It / I0 = 0.0119).
+     - tests/test_divider.py::test_impedance_against_the_hand_value,
+       tests/test_divider.py::test_impedance_check_catches_sign_and_factor_two
+       and tests/test_cli.py::test_an_edited_sizing_stops_the_build. The zout
+       bench on the extracted routpair at every corner in ``signoff run
+       signoff/lpf3.toml`` (stretch row rout_ratio), compared once with the
+       node bench in
        tests/test_zout.py::test_ratio_agrees_with_the_divider_node_bench.
    * - R8, nic_wide cannot fail
      - With the cancellation set at tt, a NIC three times as wide raises gm
        by at most the square root of 3. Ripple stays at 0.38 to 0.41 dB and
        passes.
      - medium
-     - The cancellation is set at the corner with the largest output
-       conductance to Gm and never over-cancels, and the divider transistors
-       stay where gm grows with width. The sizer's tests run the ripple of
-       the clean and the 3x NIC at tt, ff_cold and ss_hot before layout. If
-       the 3x NIC still passes, the fault stays in as a listed miss.
-     - The nic_wide fault (plan:fault:nic_wide), and the ripple runs of the
-       clean and the 3x NIC, which need the filter (plan:cell:lpf3). The built
-       divider transistors run at gm/ID of 12 to 26 (doc/reports/sizing.md),
-       in weak to moderate
-       inversion, where three times the width raises gm by less than the
-       square root of 3, so this fault is at risk.
+     - The ratio of each node is solved over all corners, so no corner is
+       over-cancelled. For nodes 1, L and 3 the least wire, at the floor, is
+       at ff_cold (+0.095 % and +0.086 % of Gm in doc/reports/sizing.md),
+       and the largest node conductance is at ss_hot. The divider
+       transistors are stacks held at gm/ID of at most 10 at tt (T2). The
+       ripple runs of the clean and the 3x NIC need the filter
+       (plan:cell:lpf3) and are not built. A cell-level proxy stands in (T6).
+     - tests/test_divider.py::test_nic_three_times_as_wide_is_at_least_twice_and_a_half_as_strong.
+       The nic_wide fault (plan:fault:nic_wide).
    * - R9, div_half crashes instead of failing
      - The input divider has nothing to cancel and shrinks to the least width
        of 0.42 um. Half of that has no model in the kit ("could not find a
        valid modelname"), so every THD run is void. A valid half width would
        give HD2 near -33 dB, a clear fail.
      - medium
-     - Every divider transistor is an even number of repeated units of at
-       least 0.42 um with no m=, and the patch removes half the units of one
-       pair. The built cells already draw repeated units this way.
-       cliffgm/netlist.py writes one instance a unit with no m=, and
-       cliffgm/layout.py refuses a width below 0.42 um.
-     - The div_half fault (plan:fault:div_half), with
-       ``signoff sim signoff/lpf3.toml thd`` on the patched copy ending
-       without an ngspice error (lpf3:spec:thd). For the built cells,
-       tests/test_netlist.py::test_no_multiplier_in_a_subcircuit and
-       tests/test_layout.py::test_tcl_has_one_gencell_call_per_unit. For the
-       dividers, tests/test_layout.py::test_divider_units_are_even_and_wide_enough
-       and tests/test_layout.py::test_a_garbled_divider_sizing_fails.
+     - Every divider transistor is two parallel series stacks of 0.42 um
+       units with no m=, so half a pair is one stack of valid units.
+       cliffgm/netlist.py writes one instance a unit, and cliffgm/layout.py
+       refuses a width under 0.42 um or an odd unit count. The input divider
+       takes the geometry of nicdiv and the least It / I0 of its grid that
+       keeps VB within 2 mV of the input mean, lets VB follow the input
+       common mode at 100 kHz and holds gm/ID and the margins (0.04 in
+       doc/reports/sizing.md).
+     - tests/test_netlist.py::test_no_multiplier_in_a_subcircuit,
+       tests/test_layout.py::test_tcl_has_one_gencell_call_per_unit,
+       tests/test_layout.py::test_divider_units_are_even_and_wide_enough and
+       tests/test_layout.py::test_a_garbled_divider_sizing_fails. The halved
+       input divider runs without an ngspice error in
+       tests/test_divider.py::test_half_a_pair_makes_vb_move_with_the_differential_input
+       (T2). The div_half fault, with ``signoff sim signoff/lpf3.toml thd``
+       on the patched copy (plan:fault:div_half, lpf3:spec:thd).
    * - R10, rows of the next release block the first
      - The rows of the next release in signoff/pending keep the first
        release from being cut.
@@ -185,20 +235,223 @@ exist until that part is built.
        Gm/gm exceeds the 0.1 to 0.2 pF of a node, from 3.6 to 10.4 fF by
        these figures.
      - high
-     - Each floating C1, CL2 and C3 is replaced by two capacitors of C_half,
-       one from each wire to VSS. Because this changes the common-mode
-       capacitance of every wire, the loops of R2 are compensated again. A
-       common-mode step on the whole filter is run before layout.
-     - The common-mode step on the whole filter (cell lpf3, not built yet,
-       plan:cell:lpf3), with the common-mode loop-gain runs of R2
-       (plan:cell:cmfb).
+     - The plan replaces each floating C1, CL2 and C3 by two capacitors of
+       C_half, one from each wire to VSS, and runs a common-mode step on the
+       whole filter before layout. The capacitors (plan:cell:capacitors) and
+       the filter (plan:cell:lpf3) are not built. The common-mode loops then
+       take the wire capacitance as their dominant pole (T7).
+     - The common-mode step on the whole filter (plan:cell:lpf3), with the
+       common-mode loop-gain runs of R2 (plan:cell:cmfb).
    * - S2, a stuck start passes the start-up row
      - At ss_cold the filter can start with node L low, TL off, nodes 1 and 3
        near VDD and no headroom for VB. The output still settles within
        tolerance of its own final values, and the ac and thd benches start
        from a solved operating point, so no row fails.
      - high
-     - The startup bench takes its final values from the operating point of
-       the ac bench and fails unless nodes 1, L and 3 all end within the
-       row's tolerances of it.
-     - The startup bench (cell lpf3, not built yet, lpf3:spec:startup).
+     - The startup bench is to take its final values from the operating
+       point of the ac bench and fail unless nodes 1, L and 3 all end within
+       the row's tolerances of it. Not built.
+     - The startup bench (lpf3:spec:startup).
+
+Findings after the first landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - T1, cells sized at the wrong current
+     - The sizer checked the margins at the I0 that gives 32 uS, but the band
+       edge on target needs 32 uS times the MIM corner, so I0 runs from
+       1.80 uA (ff_cold) to 6.16 uA (ss_hot). There M4 kept 8 to 18 mV of VDS
+       margin at ss_hot and M3 39 to 43 mV at ff_hot_lowv.
+     - high
+     - cliffgm/sizing.py takes the Gm of each corner as 32 uS times the
+       capacitance of a 10 x 10 um cap_mim_m3_1 unit at that corner, from an
+       ngspice .ac run, over that at tt, and I0 = Gm^2 / (4 K) there. Every
+       VDS margin and both M3-M4 loops are checked at that I0 and at 1.1
+       times it at every corner. K, M4 and VCM are chosen together (T9). In
+       doc/reports/sizing.md K is 1.2 times 80 uA/V2, M4 is 6/2 um and VCM is
+       1.02 V. I0 runs from 1.651 uA (ff_cold) to 4.860 uA (ss_hot), the
+       worst VDS margin is 53 mV (M4 of gmcell_2out at ss_hot, 1.1 I0) and
+       the worst loop margin 62.0 degrees (gmcell_2out at sf_cold, 1.1 I0).
+       The supply current at ss_hot is 114.1 uA, and 125.4 uA at 1.1 I0,
+       with 4.5 I0 allowed for the bias cell and amplifiers that are not
+       built. gmcell_1out carries two M4 units as a capacitor at X (MC, drain
+       and source on VSS), so that its M3-M4 loop is no faster than that of
+       gmcell_2out.
+     - tests/test_sizing.py::test_mim_unit_against_the_kit_parameters
+       compares the unit with the kit's parameter files.
+       tests/test_sizing.py::test_gm_targets_scale_with_the_mim_unit,
+       tests/test_sizing.py::test_check_limits and
+       tests/test_sizing.py::test_gmcell_1out_carries_the_missing_m4_units_as_a_capacitor.
+       The ac bench at the predicted I0 (plan:check:predict,
+       lpf3:spec:band_edge).
+   * - T2, dividers in weak inversion
+     - The built dividers ran at gm/ID 12 to 26. Three times the NIC width
+       barely moved gm and shifted VB 42 to 81 mV instead, which collapsed
+       the band edge to 139 to 250 kHz while the ripple to that edge stayed
+       0.28 dB. Half a pair shifted VB by about n UT ln 2 (15 to 24 mV), so
+       div_half gave THD of -46 to -52 dB (a pass) and a gain error of +0.5
+       to +0.9 dB. MR1 and MR2 were in triode at sf_cold.
+     - high
+     - Each divider transistor is two parallel series stacks of 0.42 um wide
+       units (cliffgm/divider.py). Node 1 has its own geometry (cell
+       nicdiv1, role div1), and nodes L and 3, the input divider and the
+       fixture share one (cell nicdiv, role div). Each is the shortest stack
+       whose gm/ID at tt, at the gm that its nodes need there, is under 9.7.
+       gm/ID is that of the whole stacked transistor, worked out from the
+       small-signal figures of its units (cliffgm.divider.stack_gm). The
+       build fails where gm/ID on nodes 1, L or 3 exceeds 10 at tt or 16 at
+       any corner, unless signoff/pending lists it. doc/reports/sizing.md
+       gives four 0.42/10 um units in series for div1 and four 0.42/14 um
+       units for div, and gm/ID of 9.1 (node 1) and 9.7 (nodes L and 3 and
+       the input divider) at tt and at most 14.1 (ff_cold). The divider of
+       the fixture (node pair) is not held to this rule and runs at gm/ID up
+       to 19.8. Cell-level proxies of both faults run on the built sizing
+       (tests/cases/sizing_lpf3.json) at tt, ff_cold and ss_hot. A NIC with
+       every transistor but MTD repeated three times has 3.00 times the
+       conductance at all three corners. With half of pair A of the input
+       divider removed, VB - VCM at VL - VR = -0.1, 0 and +0.1 V is +8.99,
+       +1.03 and -6.68 mV at tt (-0.24, -0.31 and -0.24 mV as sized), +7.26,
+       +0.55 and -5.89 mV at ff_cold and +31.41, +16.12 and +2.38 mV at
+       ss_hot. The proxies fixture prints these figures under ``python -m
+       pytest -s tests/test_divider.py``. The nic_wide and div_half faults on
+       the filter are not built.
+     - tests/test_divider.py::test_stack_gm_against_an_ac_run_of_the_whole_transistor,
+       tests/test_divider.py::test_stack_gm_of_two_units_by_hand,
+       tests/test_divider.py::test_check_holds_gm_id_at_tt,
+       tests/test_divider.py::test_check_limits,
+       tests/test_divider.py::test_nic_three_times_as_wide_is_at_least_twice_and_a_half_as_strong
+       and
+       tests/test_divider.py::test_half_a_pair_makes_vb_move_with_the_differential_input.
+       The nic_wide and div_half faults on the filter (plan:fault:nic_wide,
+       plan:fault:div_half), as listed misses where a fault misses its row.
+   * - T3, extraction too dense
+     - The tap rings extracted into 17,059 and 24,152 resistors on the two
+       dividers, 98 % on VSS, and the zout bench on the 46,490-resistor
+       fixture took about 6 of 9.5 minutes of CI. The filter's transient
+       benches would not fit CI.
+     - high
+     - Rings and bars keep whole tap and metal1 but carry contact cuts only
+       in groups of two, as few as keep every diffusion within 14.5 um, the
+       reach of the kit's latch-up rules (cliffgm/layout.py, tap_sites and
+       check_latchup). With ``signoff extract signoff/lpf3.toml CELL`` on
+       the sizing of commit a9c4251, nicdiv fell from 17,059 to 569
+       resistors, actdiv from 24,152 to 583 and routpair from 46,490 to
+       2,413. The zout bench of ``signoff run signoff/lpf3.toml`` then took
+       5 to 20 s a corner on one core, against about 5 minutes at tt before.
+       The counts and times of the current build are recorded in the closing
+       note of the issue.
+     - tests/test_layout.py::test_each_side_and_bar_gets_as_few_contact_groups_as_reach,
+       tests/test_layout.py::test_ring_contacts_are_the_grouped_sites_alone,
+       tests/test_layout.py::test_a_diffusion_just_past_the_reach_of_a_contact_fails_across
+       and
+       tests/test_layout.py::test_a_diffusion_just_past_the_reach_of_a_contact_fails_along.
+       Resistor counts and bench times in every closing note. The filter's
+       transient benches (lpf3:spec:thd, lpf3:spec:startup).
+   * - T4, false operating point
+     - Without node sets on VS, X and the divider outputs, the operating
+       point of the filter settled on a wrong state at ss_cold and sf_cold,
+       and an ac bench would judge that state.
+     - high
+     - The node bench of the divider sizer gives node sets on VS and X of
+       every cell instance, from an operating point of one gmcell_2out at the
+       corner, and on VB at VCM (cliffgm.divider.nodesets). The filter
+       benches, their operating-point check and node sets for them are not
+       built.
+     - No test covers the node sets alone. The node runs of every build use
+       them at every corner. The operating-point check of the ac bench
+       (plan:cell:lpf3, lpf3:spec:gain_error and the other ac rows) and the
+       startup bench at every corner (lpf3:spec:startup).
+   * - T5, divider tails without headroom
+     - Held at gm/ID 10 at ff_cold (90 nA a transistor), the same divider
+       carries 308 nA at ss_hot, where its VGS is 1.08 V and the tail node
+       sits at 28 mV with VCM = 1.11 V. A 0.62 uA tail needs about 190 mV.
+     - high
+     - gm/ID is held at tt and bounded at every corner (T2). The tails MTA,
+       MTB, MTR and MTD are 4/4 um, and the feed MPF and diode MPD are
+       16/4 um PMOS, so that MR1 and MR2 stay saturated at sf_cold. Every
+       divider device (MA1, MA2, MB1, MB2, MR1, MR2, MTA, MTB, MTR, MTD, MPF
+       and MPD) is in the VDS margin check at each corner's I0 and at 1.1
+       times it, and the build fails under 50 mV unless signoff/pending
+       lists it. In doc/reports/sizing.md the least margin of the filter
+       nodes is 53 mV (MTR of node 1 at ss_hot, 1.1 I0), MR1 keeps 82 mV at
+       sf_cold and the input divider keeps at least 79 mV (MTA at ss_hot).
+     - tests/test_divider.py::test_check_limits,
+       tests/test_divider.py::test_margins_need_every_device,
+       tests/test_divider.py::test_corner_row_takes_the_least_margin_in_either_order
+       and tests/test_divider.py::test_input_check_of_inversion_and_margin.
+   * - T6, nic_wide still misses ripple
+     - Three times the width of the crossed transistors at a fixed It raises
+       gm 1.52 to 1.80 times, which nets -1.3 to -2.1 % on node 1 and gives a
+       ripple of 0.38 to 0.43 dB in the ladder model, a pass.
+     - medium-high
+     - The patch is to repeat every transistor of each NIC three times, the
+       pairs with their tail and feed branches, and keep the reference diode
+       MTD once. The patch on the filter is not built (plan:fault:nic_wide).
+       The proxy in tests/test_divider.py makes the same change to the
+       divider netlist and measured 3.00 times the conductance (T2). The
+       ripple of the filter with it has not been run.
+     - tests/test_divider.py::test_the_widened_netlist_repeats_every_transistor_but_the_reference
+       and
+       tests/test_divider.py::test_nic_three_times_as_wide_is_at_least_twice_and_a_half_as_strong.
+       The nic_wide fault on the filter (plan:fault:nic_wide), a listed miss
+       if it still passes.
+   * - T7, gate-line compensation no longer buildable
+     - With the node capacitors to VSS, each wire's common mode has a pole
+       at 14 to 26 kHz. A dominant gate line would need about 300 Hz, or
+       2.7 nF, and would slew past the 100 us start-up row.
+     - medium
+     - The plan takes the wire capacitance as the dominant pole, with no
+       gate-line capacitor and every other pole above three times the
+       unity-gain frequency. The amplifier is not built (plan:cell:cmfb).
+     - The common-mode loop-gain run at every corner (plan:cell:cmfb) and the
+       startup bench (lpf3:spec:startup).
+   * - T8, a kit unit that voids every ss run
+     - nfet_01v8 at 0.42 um and 19 to 20 um aborted the operating point at
+       ss with "Pclm is not positive", at -40, 27 and 125 C.
+     - medium
+     - cliffgm.sizing.check_units runs one operating point of a unit
+       geometry at every sign-off corner and refuses one that ngspice aborts.
+       The divider geometry search calls it for every unit length it tries,
+       and those run from 8 to 16 um. The units of the transconductors are
+       listed by cliffgm.sizing.geometries but are not passed through
+       check_units in a build.
+     - tests/test_sizing.py::test_a_unit_that_aborts_ngspice_is_refused,
+       which refuses 0.42 x 20 um at ss_hot and passes 0.42 x 16 um, and
+       tests/test_sizing.py::test_every_drawn_geometry_is_listed.
+   * - T9, K cannot carry the ss_hot margin alone
+     - The Tin cell at ff_cold gave THD of -62, -50 and -44.8 dB at 1, 1.25
+       and 1.5 times the landed K.
+     - medium
+     - The search takes K from 1.0 to 1.3 times 80 uA/V2 in steps of 0.05,
+       with M4 (nine sizes of 4 to 8 um by 2 to 4 um) and VCM (1.0 to 1.3 V
+       on a 5 mV grid). Margins are run at VCM = 1.0 and 1.1 V and taken as
+       lines, and the best VCM is run in full with the loops of both cells
+       and the THD of gmcell_1out with its divider (200 mVpp differential at
+       100 kHz, at ff_cold and sf_cold, bound -46 dB). The least K that
+       passes is taken, 1.2 in doc/reports/sizing.md. There the THD with the
+       sized input divider is -49.5 dB at ff_cold, -66.0 dB at sf_cold and
+       -58.6 dB at ss_hot, and cliffgm.sizing.check fails a sizing above
+       -46 dB at ff_cold or sf_cold.
+     - tests/test_sizing.py::test_the_search_takes_the_least_k_that_passes,
+       tests/test_sizing.py::test_the_search_skips_a_margin_just_under_the_limit,
+       tests/test_sizing.py::test_the_search_skips_a_loop_under_60_degrees,
+       tests/test_sizing.py::test_the_search_skips_a_cell_thd_over_its_bound,
+       tests/test_sizing.py::test_the_best_vcm_balances_m3_against_m4 and
+       tests/test_sizing.py::test_check_holds_the_cell_thd. The thd bench at
+       every corner (lpf3:spec:thd).
+   * - T10, floating capacitor values in the table
+     - The capacitor table still gave the floating values (3.05, 2.43 and
+       3.05 pF), which would put the band edge near 2 MHz.
+     - low
+     - The plan gives the values to VSS of each wire (6.10, 4.86 and
+       6.10 pF). The capacitor mapping and arrays are not built
+       (plan:cell:capacitors).
+     - The ideal-element ladder run of the mapping (plan:cell:capacitors).
