@@ -32,6 +32,7 @@ def build(arguments):
         print(divider.report(sized))
     for line in sizingfile.check(sized):
         print(line)
+    sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
     netlist.write(sized, out / "netlist")
     layout.build(sized, out / "layout", netlist_dir=out / "netlist")
     print(f"built {specification.name} into {out}")

@@ -13,7 +13,7 @@ DEVICES = {
     # wide and short, so that the PMOS diode leaves the drains of MR1 and MR2 high enough at 1.62 V and cold
     "dfeed": {"type": "pfet", "w": 16.0, "l": 4.0, "units": 2},
 }
-# unit lengths and stack counts that a divider transistor may take; 19 um and longer units fail at ss
+# unit lengths and stack counts that a divider transistor may take; a 0.42 x 20 um unit fails at ss_hot
 UNIT_LENGTHS = (8.0, 10.0, 12.0, 14.0, 16.0)
 STACKS = (1, 2, 3, 4, 5, 6)
 PARALLEL = 2

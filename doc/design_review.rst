@@ -82,11 +82,15 @@ First review
        the node bench of the divider sizer a stand-in servo drives the trim
        gates, and a servo gate outside 0 to VDD or more than 1 % of I0 left
        on the wires fails the run (cliffgm.divider.check_servo). The zout
-       bench has the same stand-in servo without that bound.
+       bench clamps its stand-in servos to the supplies and fails a corner
+       where either leaves more DC current on its wires than a trim gate
+       0.2 V from VBP would (cliffgm.zout.check_servos).
      - No common-mode loop has been run. The loop-gain run of nodes 1, L and
        3 at every corner (plan:cell:cmfb) and the startup bench at sf_cold
-       and ff_hot_lowv (lpf3:spec:startup). The servo bound in
-       tests/test_divider.py::test_a_servo_at_its_rail_fails.
+       and ff_hot_lowv (lpf3:spec:startup). The servo bounds in
+       tests/test_divider.py::test_a_servo_at_its_rail_fails,
+       tests/test_zout.py::test_servo_limit and
+       tests/test_zout.py::test_servo_at_its_rail_fails.
    * - R3, VB offset
      - A 4.9 % mismatch between the PMOS feed (0.6 V across it) and the NMOS
        tails (0.21 V) puts VB 21 mV high at tt. Gm falls by 11 % and moves
@@ -420,12 +424,15 @@ Findings after the first landing
      - cliffgm.sizing.check_units runs one operating point of a unit
        geometry at every sign-off corner and refuses one that ngspice aborts.
        The divider geometry search calls it for every unit length it tries,
-       and those run from 8 to 16 um. The units of the transconductors are
-       listed by cliffgm.sizing.geometries but are not passed through
-       check_units in a build.
+       and those run from 8 to 16 um, and every build runs it on every unit
+       geometry that it draws (cliffgm.sizing.geometries). With the kit's
+       combined model library the 0.42 x 20 um unit fails at ss_hot with a
+       singular matrix rather than the message of the review, and a 0.42 x
+       19.5 um unit runs at ss_cold and ss_hot.
      - tests/test_sizing.py::test_a_unit_that_aborts_ngspice_is_refused,
-       which refuses 0.42 x 20 um at ss_hot and passes 0.42 x 16 um, and
-       tests/test_sizing.py::test_every_drawn_geometry_is_listed.
+       which refuses 0.42 x 20 um at ss_hot and passes 0.42 x 16 and 19.5 um
+       at ss_cold and ss_hot, tests/test_sizing.py::test_every_drawn_geometry_is_listed
+       and tests/test_cli.py::test_a_built_sizing_builds.
    * - T9, K cannot carry the ss_hot margin alone
      - The Tin cell at ff_cold gave THD of -62, -50 and -44.8 dB at 1, 1.25
        and 1.5 times the landed K.

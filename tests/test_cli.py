@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import cliffgm
-from cliffgm import ROOT, cli, divider, layout, kit, spice
+from cliffgm import ROOT, cli, divider, layout, kit, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -121,9 +121,12 @@ def test_an_edited_sizing_stops_the_build(tmp_path, capsys, monkeypatch, name):
 
 
 def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
-    drawn = []
+    drawn, checked = [], []
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: drawn.append(cell))
+    monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: checked.extend(units))
     assert build(tmp_path, built()) == 0
+    # every unit geometry that the build draws has its operating point run at every corner
+    assert sorted(checked) == sizing.geometries(built()) and ("nfet", 0.42, built()["devices"]["div"]["l"]) in checked
     assert capsys.readouterr().err == ""
     assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "routpair"]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()

@@ -438,7 +438,7 @@ def test_a_unit_that_aborts_ngspice_is_refused(tmp_path):
     corners = [kit.corner("ss_cold"), kit.corner("ss_hot")]
     with pytest.raises(SizingError, match="nfet 0.42/20 um at ss_hot"):
         sizing.check_units([("nfet", 0.42, 16.0), ("nfet", 0.42, 20.0)], corners, tmp_path, 2)
-    assert sizing.check_units([("nfet", 0.42, 16.0)], corners, tmp_path / "short", 2)
+    assert sizing.check_units([("nfet", 0.42, 16.0), ("nfet", 0.42, 19.5)], corners, tmp_path / "short", 2)
 
 
 def test_every_drawn_geometry_is_listed():
