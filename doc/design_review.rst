@@ -82,9 +82,9 @@ First review
        the node bench of the divider sizer a stand-in servo drives the trim
        gates, and a servo gate outside 0 to VDD or more than 1 % of I0 left
        on the wires fails the run (cliffgm.divider.check_servo). The zout
-       bench clamps its stand-in servos to the supplies and fails a corner
-       where either leaves more DC current on its wires than a trim gate
-       0.2 V from VBP would (cliffgm.zout.check_servos).
+       bench fails a corner where either of its stand-in servos leaves more
+       DC current on its wires than a trim gate 0.2 V from VBP would
+       (cliffgm.zout.check_servos).
      - No common-mode loop has been run. The loop-gain run of nodes 1, L and
        3 at every corner (plan:cell:cmfb) and the startup bench at sf_cold
        and ff_hot_lowv (lpf3:spec:startup). The servo bounds in

@@ -9,10 +9,10 @@ vcma2 cma2 vbp 0
 vcmb2 cmb2 vbp 0
 
 * stand-ins for the common-mode feedback: the trim gates of each measured pair balance its wires' DC current
-* the outputs are clamped to VSS and VDD as an amplifier's would be; unclamped, the operating point of the
-* schematic at ss_cold ran to trim gates gigavolts away
-bcma1 cma1 0 v = min(max(v(vbp) + {{ servo }} * (i(vap) + i(van)), 0), {{ vdd }})
-bcmb1 cmb1 0 v = min(max(v(vbp) + {{ servo }} * (i(vbp_) + i(vbn_)), 0), {{ vdd }})
+* the outputs are not clamped, because a clamp stalls the operating point for minutes; a servo at its rail shows
+* as a DC current left on the wires instead, which the bench bounds
+bcma1 cma1 0 v = v(vbp) + {{ servo }} * (i(vap) + i(van))
+bcmb1 cmb1 0 v = v(vbp) + {{ servo }} * (i(vbp_) + i(vbn_))
 initnic vdd itnic {{ it }}
 itact vdd itact {{ it }}
 vap outa1p 0 dc {{ vcm }} ac 0.5
