@@ -148,7 +148,7 @@ def routpair(rows, netlist, minimum, run_label, command, source):
              "alone (node `pair` in doc/reports/sizing.md). The zout bench (cliffgm/zout.py, template "
              "cliffgm/templates/zout.sp) holds VL, VR and VB at VCM, drives each measured pair in opposite phase at "
              "1 kHz, and servos the trim gates of each measured pair so that its wires carry no DC current into the "
-             "bench sources, as the common-mode feedback will. The servo outputs are clamped to VSS and VDD. The "
+             "bench sources, as the common-mode feedback will. The "
              "output resistance of a pair is 2/g, where g is the real part of the current per volt drawn by one "
              "wire. rout_ratio is the resistance with nicdiv over the resistance with actdiv.", "",
              f"The bench fails a corner where a servo leaves more than {zout.imbalance_limit():g} nA on its wires, "
