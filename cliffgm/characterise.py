@@ -1,10 +1,9 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from cliffgm import kit, netlist, sizingfile, spice
+from cliffgm import kit, label, netlist, sizingfile, spice, write_report
 
 CELL = "gmcell_2out"
 PAIRS = (1, 2)
@@ -204,11 +203,6 @@ def characterise(netlist_path, sizing, corners, folder, workers=WORKERS, schemat
     return results[:len(corners)], results[len(corners):] or None
 
 
-def _label(path):
-    path = Path(path)
-    relative = os.path.relpath(path.resolve(), Path.cwd())
-    return path.as_posix() if relative.startswith("..") else Path(relative).as_posix()
-
 
 def command(netlist_label, sizing_label, out_label, schematic_label=None):
     words = [PROG, "--netlist", netlist_label]
@@ -317,15 +311,12 @@ def main(argv=None):
         schematic = load_netlist(arguments.schematic) if arguments.schematic else None
         sizing = sizingfile.load(arguments.sizing, corners).need("corners")
         rows, schematic_rows = characterise(netlist_path, sizing, corners, arguments.work, arguments.jobs, schematic)
-        text = report(rows, sizing["vcm"], _label(arguments.netlist), _label(arguments.sizing), _label(arguments.out),
-                      schematic_rows, _label(arguments.schematic) if schematic else None)
+        text = report(rows, sizing["vcm"], label(arguments.netlist), label(arguments.sizing), label(arguments.out),
+                      schematic_rows, label(arguments.schematic) if schematic else None)
     except (CharacteriseError, kit.KitError, sizingfile.SizingFileError) as error:
         print(f"cliffgm.characterise: {error}", file=sys.stderr)
         return 1
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"wrote {out} from {len(rows)} corners")
+    write_report(arguments.out, text, len(rows))
     return 0
 
 

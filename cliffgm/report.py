@@ -1,13 +1,12 @@
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-from cliffgm import ROOT, kit, zout
+from cliffgm import ROOT, kit, label, write_report, zout
 
 PROG = "python3 -m cliffgm.report"
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -118,11 +117,6 @@ def made_by(run, netlist):
     return f"signoff sim {config} {' '.join(match[3].split('+'))}" + " --schematic" * (netlist == "schematic")
 
 
-def _label(path):
-    path = Path(path)
-    relative = os.path.relpath(path.resolve(), Path.cwd())
-    return path.as_posix() if relative.startswith("..") else Path(relative).as_posix()
-
 
 def routpair_figures(run, corners):
     """rout_ratio of every corner from values.csv, and the other zout figures from the command log of each corner."""
@@ -191,15 +185,12 @@ def main(argv=None):
         if minimum is None:
             raise ReportError(f"{arguments.limits} sets no min for {ROUT_ROW}")
         rows, netlist = routpair_figures(arguments.run, corners)
-        command = f"{PROG} routpair --run {_label(arguments.run)} --out {_label(arguments.out)}"
-        text = routpair(rows, netlist, minimum, _label(arguments.run), command, made_by(arguments.run, netlist))
+        command = f"{PROG} routpair --run {label(arguments.run)} --out {label(arguments.out)}"
+        text = routpair(rows, netlist, minimum, label(arguments.run), command, made_by(arguments.run, netlist))
     except (ReportError, kit.KitError) as error:
         print(f"cliffgm.report: {error}", file=sys.stderr)
         return 1
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"wrote {out} from {len(rows)} corners")
+    write_report(arguments.out, text, len(rows))
     return 0
 
 

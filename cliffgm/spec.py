@@ -6,6 +6,8 @@ from pathlib import Path
 
 import yaml
 
+from cliffgm import label
+
 TYPES = ("elliptic", "chebyshev", "butterworth")
 COMMON = ("name", "type", "order", "band_edge", "supply", "temperature", "current_budget", "load")
 
@@ -182,10 +184,7 @@ def check_corners(specification, corners):
 
 def record(specification, path):
     """The specification as the build carries it, with the file that it came from."""
-    path = Path(path)
-    if path.is_absolute() and path.resolve().is_relative_to(Path.cwd().resolve()):
-        path = path.resolve().relative_to(Path.cwd().resolve())
-    return {"path": path.as_posix(), "name": specification.name, "type": specification.type,
+    return {"path": label(path), "name": specification.name, "type": specification.type,
             "order": specification.order, "ripple": specification.ripple, "attenuation": specification.attenuation,
             "band_edge": specification.band_edge, "supply": list(specification.supply),
             "temperature": list(specification.temperature), "current_budget": specification.current_budget,
