@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from cliffgm import kit, label, netlist, sizingfile, spice, write_report
+from cliffgm.sizing import GM
 
 CELL = "gmcell_2out"
 PAIRS = (1, 2)
@@ -221,8 +222,8 @@ def report(rows, vcm, netlist_label, sizing_label, out_label, schematic_rows=Non
              "output wire is held at VCM by a voltage source. VBP comes from a diode-connected replica of the I0 "
              "source fed with the I0 of the corner, and CM1 and CM2 are tied to VBP. I0 and K of one input "
              f"transistor at each corner are taken from {sizing_label}, where I0 is the current that the equation "
-             "I0 = Gm^2 / (4 K) gives for the Gm of the corner (32 uS times the MIM unit capacitance of the corner over "
-             "that of tt). The reference is 2 sqrt(I0 K).", "",
+             f"I0 = Gm^2 / (4 K) gives for the Gm of the corner ({GM * 1e6:g} uS times the MIM unit capacitance of "
+             "the corner over that of tt). The reference is 2 sqrt(I0 K).", "",
              f"Gm is measured by an .ac run at {FREQUENCY / 1e3:g} kHz with 1 V between VL and VR. It is the current "
              "that leaves the cell at OUTxP minus the current that leaves it at OUTxN, divided by VL - VR. M1 has its "
              "drain on OUTxN, so a rise of VL draws more current from OUTxN and leaves more of the load current to "

@@ -267,13 +267,13 @@ def wire_percent(figures, gm):
     return 100 * figures["g_p"] / gm, 100 * figures["g_n"] / gm
 
 
-def sweep(node, divider, sizing, corners, currents, ratio, folder, workers, targets, factor=1.0):
+def sweep(node, divider, sizing, corners, currents, ratio, folder, workers, factor=1.0):
     def one(corner):
         place = Path(folder) / f"{divider}_{ratio:.5f}_{factor:g}" / corner.name
         i0 = currents[corner.name] * factor
         sets = nodesets(node, sizing, corner, i0, place / "nodeset")
         return corner.name, node_figures(node, divider, sizing, corner, i0, ratio, place, sets,
-                                         targets.get("load", 0.0) if node == LOADED else 0.0)
+                                         sizing.get("spec", {}).get("load", 0.0) if node == LOADED else 0.0)
     return dict(spice.parallel(one, corners, workers))
 
 
@@ -330,16 +330,16 @@ def corner_row(figures, sizing, cell, corner, currents, ratio, gm):
             "imbalance": figures["imbalance"], "servo": figures["servo"]}
 
 
-def size_node(node, sizing, corners, currents, targets, folder, workers, full=True):
+def size_node(node, sizing, corners, currents, folder, workers, full=True):
     """It / I0 of the NIC of one node, set so that the least wire conductance over the corners is FLOOR of Gm, with
     the plain divider's figures and the margins at 10 % more current beside it unless full is false."""
     cell = NODE_CELLS[node]
-    gm = {corner.name: targets[corner.name]["gm"] for corner in corners}
+    gm = {corner.name: sizing["corners"][corner.name]["gm"] for corner in corners}
     folder = Path(folder) / node
     found = {}
 
     def evaluate(ratio):
-        found[ratio] = sweep(node, cell, sizing, corners, currents, ratio, folder, workers, targets)
+        found[ratio] = sweep(node, cell, sizing, corners, currents, ratio, folder, workers)
         return lowest([value for name, figures in found[ratio].items() for value in wire_percent(figures, gm[name])])
 
     ratio = solve(evaluate)
@@ -347,8 +347,8 @@ def size_node(node, sizing, corners, currents, targets, folder, workers, full=Tr
         return {"ratio": ratio, "cell": cell,
                 "corners": {name: dict(zip(("gm", "id"), transistor_gm(figures, sizing, cell)))
                             for name, figures in found[ratio].items()}}
-    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, folder, workers, targets)
-    high = sweep(node, cell, sizing, corners, currents, ratio, folder, workers, targets, factor=CURRENT_FACTORS[-1])
+    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, folder, workers)
+    high = sweep(node, cell, sizing, corners, currents, ratio, folder, workers, factor=CURRENT_FACTORS[-1])
     rows = {}
     for corner in corners:
         name = corner.name
@@ -465,7 +465,7 @@ def check_input(entry):
     return entry
 
 
-def choose(node_role, nodes, sizing, corners, currents, targets, folder, workers):
+def choose(node_role, nodes, sizing, corners, currents, folder, workers):
     """The shortest divider transistor whose gm/ID at tt, at the gm that its nodes need there, is under GM_ID_AIM.
 
     The needed gm comes from a ratio solved with the search's geometry, and the candidates are judged by a bench of
@@ -476,7 +476,7 @@ def choose(node_role, nodes, sizing, corners, currents, targets, folder, workers
     cell = next(NODE_CELLS[node] for node in nodes)
     needed = 0.0
     for node in nodes:
-        entry = size_node(node, sizing, corners, currents, targets, Path(folder) / "probe", workers, full=False)
+        entry = size_node(node, sizing, corners, currents, Path(folder) / "probe", workers, full=False)
         needed = max(needed, entry["corners"]["tt"]["gm"])
     tried = []
     for length, count in geometries():
@@ -495,21 +495,18 @@ def choose(node_role, nodes, sizing, corners, currents, targets, folder, workers
     raise DividerError(f"no divider transistor of the candidates reaches gm/ID {GM_ID_AIM:g} at {needed:g} S at tt")
 
 
-def run(sizing, folder, corners=None, workers=7, targets=None):
+def run(sizing, folder, corners=None, workers=7):
     folder = Path(folder)
     corners = corners or kit.corners()
     sized = with_dividers(sizing)
     currents = {name: values["i0"] for name, values in sized["corners"].items()}
-    targets = targets or {name: {"gm": values["gm"]} for name, values in sized["corners"].items()}
-    load = sized.get("spec", {}).get("load", 0.0)
-    targets = {**targets, "load": load}
     geometry = {}
     for node_role, nodes in (("div", ("L", "3")), ("div1", ("1",))):
-        size, record = choose(node_role, nodes, sized, corners, currents, targets, folder / "geometry" / node_role,
+        size, record = choose(node_role, nodes, sized, corners, currents, folder / "geometry" / node_role,
                               workers)
         sized["devices"][node_role] = size
         geometry[node_role] = record
-    nodes = {node: size_node(node, sized, corners, currents, targets, folder / "nodes", workers) for node in NODES}
+    nodes = {node: size_node(node, sized, corners, currents, folder / "nodes", workers) for node in NODES}
     typical = next(corner for corner in corners if corner.name == "tt")
     sized["dividers"] = {
         "geometry": geometry,

@@ -323,9 +323,14 @@ def size(folder, corners, targets, workers=7):
             ranked.append((best, vcm, w, l))
             # the margin of the best VCM barely depends on M4, so one M4 tells whether a K can reach the limit
             if (w, l) == SCREEN and best < VDS_MARGIN - SCREEN_SLACK:
-                tried.append({"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best})
+                tried.append({"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best,
+                              "skipped": "this K was screened out"})
                 break
         ranked.sort(key=lambda entry: (-entry[0], entry[1]))
+        if ranked[0][0] < VDS_MARGIN and len(ranked) > 1:
+            best, vcm, w, l = ranked[0]
+            tried.append({"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best,
+                          "skipped": "no M4 at this K is predicted to reach the limit"})
         for best, vcm, w, l in ranked[:TRIES]:
             if best < VDS_MARGIN:
                 break
@@ -507,7 +512,7 @@ def report(result):
             measured = (f"{entry['margin'] * 1e3:.0f} | {entry['device']} at {entry['corner']}, "
                         f"{entry['factor']:g} I0")
         else:
-            measured = "not run | this K was screened out"
+            measured = f"not run | {entry['skipped']}"
         lines.append(f"| {entry['k_scale']:g} | {entry['tail_w']:g}/{entry['tail_l']:g} | {entry['vcm']:g} | "
                      f"{entry['predicted'] * 1e3:.0f} | {measured} | {phase} | {thd} |")
     if "thd" in result:
@@ -563,4 +568,3 @@ def check(result):
     if failures:
         raise SizingError("; ".join(failures))
     return margin, phase
-

@@ -568,3 +568,18 @@ def test_half_a_pair_makes_vb_move_with_the_differential_input(proxies, name):
     odd = {variant: errors[(name, 0.1, variant)] - errors[(name, -0.1, variant)] for variant in ("sized", "half")}
     assert abs(odd["half"]) >= limit
     assert abs(odd["sized"]) < limit / 10
+
+
+@pytest.mark.parametrize("node, loaded", [("3", True), ("1", False), ("L", False)])
+def test_the_load_of_the_specification_enters_node_3_alone(monkeypatch, tmp_path, node, loaded):
+    sized = built().to_dict()
+    decks = []
+
+    def run(deck, folder, wanted=(), name="run"):
+        decks.append(deck)
+        return {"g_p": 1e-7, "g_n": 1e-7, "vb_error": 0.0, "imbalance": 0.0, "servo": 0.6}
+    monkeypatch.setattr(divider.spice, "run", run)
+    monkeypatch.setattr(divider, "nodesets", lambda *args: {})
+    divider.sweep(node, divider.NODE_CELLS[node], sized, [tt()], {"tt": 3e-6}, 0.05, tmp_path, 1)
+    load = f"cloadp np 0 {sized['spec']['load']}"
+    assert (load in decks[-1]) == loaded and ("cloadn nn 0" in decks[-1]) == loaded

@@ -511,6 +511,8 @@ def test_the_search_takes_the_least_k_that_passes(monkeypatch, tmp_path):
     _, scale, tried = search(tmp_path)
     assert scale == sizing.K_SCALES[1]
     assert all(entry["k_scale"] <= scale for entry in tried)
+    # the first K is predicted short of the limit with every M4, and the record says so
+    assert tried[0]["k_scale"] == sizing.K_SCALES[0] and "no M4" in tried[0]["skipped"]
 
 
 def test_the_search_skips_a_margin_just_under_the_limit(monkeypatch, tmp_path):
