@@ -536,8 +536,8 @@ def wires(rows):
 
 
 def check(sized):
-    """Every miss of the dividers as (pending key, message): the window of each wire of the filter nodes, VB, gm/ID
-    and the VDS margin at the corner's current and 10 % above it."""
+    """Every miss of the dividers as (pending key, message): the window of each wire of the filter nodes, and of
+    every node VB, gm/ID and the VDS margin at the corner's current and 10 % above it."""
     failures = []
     for node, entry in sized["dividers"]["nodes"].items():
         rows = entry["corners"]
@@ -550,13 +550,14 @@ def check(sized):
             if high[2] > 100 * WINDOW[1]:
                 failures.append((f"{key}:window", f"wire {high[1].upper()} of node {node} keeps {high[2]:+.3f} % of "
                                  f"Gm at {high[0]}, above {100 * WINDOW[1]:g} %"))
-            if "tt" in rows and rows["tt"]["gm_id"] > GM_ID_TYPICAL:
-                failures.append((f"{key}:gm_id", f"the divider transistors of node {node} run at gm/ID "
-                                 f"{rows['tt']['gm_id']:.1f} at tt, above {GM_ID_TYPICAL:g}"))
-            weakest = worst(rows, "gm_id")
-            if weakest[1] > GM_ID_LIMIT:
-                failures.append((f"{key}:gm_id", f"the divider transistors of node {node} run at gm/ID "
-                                 f"{weakest[1]:.1f} at {weakest[0]}, above {GM_ID_LIMIT:g}"))
+
+        if "tt" in rows and rows["tt"]["gm_id"] > GM_ID_TYPICAL:
+            failures.append((f"{key}:gm_id", f"the divider transistors of node {node} run at gm/ID "
+                             f"{rows['tt']['gm_id']:.1f} at tt, above {GM_ID_TYPICAL:g}"))
+        weakest = worst(rows, "gm_id")
+        if weakest[1] > GM_ID_LIMIT:
+            failures.append((f"{key}:gm_id", f"the divider transistors of node {node} run at gm/ID "
+                             f"{weakest[1]:.1f} at {weakest[0]}, above {GM_ID_LIMIT:g}"))
         error = max(rows, key=lambda corner: abs(rows[corner]["vb_error"]))
         if abs(rows[error]["vb_error"]) > VB_ERROR:
             failures.append((f"{key}:vb", f"VB of node {node} is {rows[error]['vb_error'] * 1e3:+.2f} mV off VCM at {error}"))

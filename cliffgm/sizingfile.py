@@ -15,6 +15,7 @@ NODE_FIGURES = ("node_p", "node_n", "net_p", "net_n", "vb_error", "gm", "id", "g
                 "margin_high", "imbalance", "servo")
 NODE_NAMES = ("device", "device_high")
 THD_FIGURES = ("thd_db", "gm")
+SEARCH_FIGURES = ("k_scale", "tail_w", "tail_l", "vcm", "predicted")
 POSITIVE = ("i0", "k", "it", "gm_id", "ratio", "gm", "id", "c_unit", "vov", "factor")
 # the tables that need every corner of the limits file
 CORNERED = ("corners", "checks", "dividers")
@@ -167,6 +168,22 @@ def _dividers(data, names, where):
         raise SizingFileError(f"{place} hand is {entry['hand']:.6g} ohm, but -4/gm is {hand:.6g} ohm")
 
 
+def _search(data, where):
+    rows = data["search"]
+    if not isinstance(rows, (list, tuple)):
+        raise SizingFileError(f"{where}: search is not a list of rows")
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: search row {index}"
+        row = _table(row, here)
+        _figures(row, SEARCH_FIGURES, here)
+        if "margin" in row:
+            _number(row["margin"], f"{here} margin")
+            for key in ("device", "corner"):
+                _name(_entry(row, key, here), f"{here} {key}")
+        else:
+            _name(_entry(row, "skipped", here), f"{here} skipped")
+
+
 def _thd(data, where):
     rows = data["thd"]
     if not isinstance(rows, (list, tuple)) or not rows:
@@ -201,6 +218,8 @@ def validate(data, names, where):
         _dividers(data, names, where)
     if "thd" in data:
         _thd(data, where)
+    if "search" in data:
+        _search(data, where)
 
 
 def _freeze(value):

@@ -22,8 +22,10 @@ def test_a_built_sizing_loads_and_passes_every_check():
     sized = sizingfile.load(BUILT)
     assert sized.names == [corner.name for corner in kit.corners()]
     assert sized.need(*sizingfile.TRANSCONDUCTOR, "dividers") is sized
-    assert sizingfile.check(sized) == []
-    assert sizingfile.check(built()) == []
+    # the one miss of the built design is the fixture's gm/ID, which signoff/pending lists
+    listed = sizingfile.check(sized)
+    assert listed and all(line.startswith("unmet, listed as plan:divider:node_pair:gm_id: ") for line in listed)
+    assert sizingfile.check(built()) == listed
 
 
 def test_write_keeps_the_format(tmp_path):
@@ -128,6 +130,9 @@ BROKEN = [
     (lambda data: node(data).update(net_n=NAN), "dividers node L at ss_hot net_n is nan"),
     (lambda data: node(data).pop("margin_high"), "dividers node L at ss_hot has no margin_high"),
     (lambda data: data["thd"].pop(0), "thd has no row at corner ff_cold"),
+    (lambda data: data["search"][0].pop("skipped"), "search row 1 has no skipped"),
+    (lambda data: data["search"][-1].update(margin=NAN), "margin is nan"),
+    (lambda data: data["search"][-1].pop("predicted"), "has no predicted"),
     (lambda data: data["thd"][1].update(thd_db=NAN), "thd row 2 thd_db is nan"),
     (lambda data: node(data).pop("vb_error"), "dividers node L at ss_hot has no vb_error"),
     (lambda data: node(data).pop("device"), "dividers node L at ss_hot has no device"),
@@ -193,10 +198,10 @@ def test_check_runs_the_design_checks(tmp_path):
     with pytest.raises(DividerError, match="no pending list"):
         sizingfile.check(built(), tmp_path / "pending")
     pending = tmp_path / "pending"
-    pending.write_text("plan:divider:node_1:window   listed here\n")
+    pending.write_text("plan:divider:node_1:window   listed here\nplan:divider:node_pair:gm_id   listed here\n")
     with pytest.raises(DividerError, match="holds plan:divider:node_1:window, but nothing fails under it"):
         sizingfile.check(built(), pending)
     data = built()
     data["dividers"]["nodes"]["1"]["corners"]["tt"]["net_n"] = 1.01
-    assert sizingfile.check(data, pending) == [
-        "unmet, listed as plan:divider:node_1:window: wire N of node 1 keeps +1.010 % of Gm at tt, above 1 %"]
+    assert sizingfile.check(data, pending)[0] == \
+        "unmet, listed as plan:divider:node_1:window: wire N of node 1 keeps +1.010 % of Gm at tt, above 1 %"

@@ -71,6 +71,7 @@ Each line is a choice of K, M4 and VCM in the order tried, with the least margin
 | 1 | 6/3 | 1.115 | 12 | not run | this K was screened out | not run | not run |
 | 1.05 | 6/3 | 1.1 | 22 | not run | this K was screened out | not run | not run |
 | 1.1 | 6/3 | 1.08 | 31 | not run | this K was screened out | not run | not run |
+| 1.15 | 4/2 | 1.075 | 47 | not run | no M4 at this K is predicted to reach the limit | not run | not run |
 | 1.2 | 4/2 | 1.06 | 56 | 56 | M3 at ff_hot_lowv, 1 I0 | 55.7 | not run |
 | 1.2 | 6/2 | 1.02 | 53 | 53 | M4 at ss_hot, 1.1 I0 | 62.0 | -49.6 (ff_cold), -66.8 (sf_cold) |
 
