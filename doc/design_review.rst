@@ -311,13 +311,14 @@ Findings after the first landing
        whose gm/ID at tt, at the gm that its nodes need there, is under 9.7.
        gm/ID is that of the whole stacked transistor, worked out from the
        small-signal figures of its units (cliffgm.divider.stack_gm). The
-       build fails where gm/ID on nodes 1, L or 3 exceeds 10 at tt or 16 at
-       any corner, unless signoff/pending lists it. doc/reports/sizing.md
+       build fails where gm/ID of any divider exceeds 10 at tt or 16 at any
+       corner, unless signoff/pending lists it. doc/reports/sizing.md
        gives four 0.42/10 um units in series for div1 and four 0.42/14 um
        units for div, and gm/ID of 9.1 (node 1) and 9.7 (nodes L and 3 and
        the input divider) at tt and at most 14.1 (ff_cold). The divider of
-       the fixture (node pair) is not held to this rule and runs at gm/ID up
-       to 19.8. Cell-level proxies of both faults run on the built sizing
+       the fixture (node pair) cancels one output pair only and runs at
+       gm/ID of 14.6 at tt and up to 19.8 (ff_cold), a miss listed as
+       plan:divider:node_pair:gm_id. Cell-level proxies of both faults run on the built sizing
        (tests/cases/sizing_lpf3.json) at tt, ff_cold and ss_hot. A NIC with
        every transistor but MTD repeated three times has 3.00 times the
        conductance at all three corners. With half of pair A of the input
