@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import characterise, divider, kit, layout, measure, netlist, report, sizing, sizingfile, spec, spice, zout
+from cliffgm import ROOT, characterise, divider, kit, layout, measure, netlist, report, sizing, sizingfile, spec, spice, zout
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
@@ -12,22 +12,22 @@ ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, si
 
 def build(arguments):
     specification = spec.load(arguments.spec)
-    corners = spec.check_corners(specification, kit.corners())
+    corners = spec.check_corners(specification, kit.corners(ROOT / "signoff" / f"{specification.name}.limits.toml"))
     out = Path(arguments.out)
     folder = out / specification.name
     if arguments.sizing:
-        sized = sizingfile.load(arguments.sizing).need(*sizingfile.TRANSCONDUCTOR)
+        sized = sizingfile.load(arguments.sizing, corners).need(*sizingfile.TRANSCONDUCTOR)
     else:
         result = sizing.run(folder / "sizing", corners, workers=arguments.jobs)
         result["spec"] = spec.record(specification, arguments.spec)
-        sized = sizingfile.Sizing(result)
+        sized = sizingfile.Sizing(result, corners=corners)
         print(sizing.report(sized))
     sizingfile.write(sized, folder)
     sizing.check(sized)
     if "dividers" not in sized:
         result = divider.run(sized.to_dict(), folder / "divider", corners, workers=arguments.jobs)
         result = sizing.finish(result, folder / "finish", corners, workers=arguments.jobs)
-        sized = sizingfile.Sizing(result)
+        sized = sizingfile.Sizing(result, corners=corners)
         sizingfile.write(sized, folder)
         print(divider.report(sized))
     for line in sizingfile.check(sized):

@@ -208,3 +208,10 @@ def test_a_corner_outside_the_specification_stops_the_build(tmp_path, capsys, mo
     assert cli.main(["build", "specs/lpf3.yaml", "--out", str(tmp_path), "--sizing", str(BUILT)]) == 1
     assert "temperature: corner nokit_hot runs at 150 C, outside -40 to 125 C" in one_line(capsys.readouterr().err)
     assert not (tmp_path / "lpf3").exists()
+
+
+def test_a_specification_without_its_limits_file_stops_the_build(tmp_path, capsys):
+    spec = tmp_path / "nokit_filter.yaml"
+    spec.write_text((ROOT / "specs" / "lpf3.yaml").read_text().replace("name: lpf3", "name: nokit_filter"))
+    assert cli.main(["build", str(spec), "--out", str(tmp_path / "build")]) == 1
+    assert "no limits file" in one_line(capsys.readouterr().err)
