@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from cliffgm import kit, netlist, spice
+from cliffgm import sizing as transconductors
 
 # the search's geometry of every divider transistor, and the tails and feed of every divider
 DEVICES = {
@@ -25,8 +26,8 @@ GM_ID_LIMIT = 16.0
 # the geometry search aims this far under GM_ID_TYPICAL, because the solved ratio moves gm a little
 GM_ID_AIM = 9.7
 VB_ERROR = 2e-3
-VDS_MARGIN = 0.05
-CURRENT_FACTORS = (1.0, 1.1)
+VDS_MARGIN = transconductors.VDS_MARGIN
+CURRENT_FACTORS = transconductors.CURRENT_FACTORS
 FREQUENCY = 1e3
 DRIVE = 0.5
 SERVO = 1e7
@@ -215,8 +216,7 @@ def geometries():
 def nodesets(node, sizing, corner, i0, folder):
     """VS and X of every cell instance from an operating point of one cell, VB at VCM; without them the node bench
     can settle on a false state at cold corners."""
-    from cliffgm import sizing as cells
-    figures, _ = cells.operating_point("gmcell_2out", sizing, corner, i0, folder)
+    figures, _ = transconductors.operating_point("gmcell_2out", sizing, corner, i0, folder)
     names = [name for name, *_ in bench(node)[0]]
     found = {f"x{name}.vs": figures["vs"] for name in names}
     found.update({f"x{name}.x": figures["x"] for name in names})
@@ -471,7 +471,6 @@ def choose(node_role, nodes, sizing, corners, currents, folder, workers):
     The needed gm comes from a ratio solved with the search's geometry, and the candidates are judged by a bench of
     the transistor alone, so that only the chosen geometry is sized in full.
     """
-    from cliffgm import sizing as cells
     typical = next(corner for corner in corners if corner.name == "tt")
     cell = next(NODE_CELLS[node] for node in nodes)
     needed = 0.0
@@ -483,9 +482,9 @@ def choose(node_role, nodes, sizing, corners, currents, folder, workers):
         trial = copy.deepcopy(sizing)
         trial["devices"][node_role].update(l=length, stack=count, units=PARALLEL)
         try:
-            cells.check_units([("nfet", trial["devices"][node_role]["w"], length)], corners,
-                              Path(folder) / "units", workers)
-        except cells.SizingError as error:
+            transconductors.check_units([("nfet", trial["devices"][node_role]["w"], length)], corners,
+                                        Path(folder) / "units", workers)
+        except transconductors.SizingError as error:
             tried.append({"l": length, "stack": count, "refused": str(error)})
             continue
         current, _ = current_for(trial, cell, typical, needed, Path(folder) / f"l{length:g}_s{count}")

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from cliffgm import divider, kit, measure, netlist, spice
+from cliffgm import kit, measure, netlist, spice
 
 # the design's choice: every transconductor has 32 uS at tt with the nominal MIM capacitance
 GM = 32e-6
@@ -282,6 +282,8 @@ def loops_over(cell, sizing, corners, currents, folder, workers):
 
 
 def search_thd(sizing, corners, currents, folder, workers):
+    # the divider sizer builds on this module, so it is imported where the search first needs a divider
+    from cliffgm import divider
     provisional = divider.with_dividers(sizing)
     named = {corner.name: corner for corner in corners}
 

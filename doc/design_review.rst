@@ -161,8 +161,10 @@ First review
        the filter benches and faults (the lpf3:spec and plan:fault keys) and
        are not built.
      - The elapsed time that .ci/run prints, recorded in every closing note,
-       and a run of .ci/run under ``taskset -c 0,1`` at review. Neither was
-       run for this table. The zout bench times are given under T3.
+       and a run of .ci/run under ``taskset -c 0,1`` at review. For the
+       cells of doc/reports/sizing.md, .ci/run on a clean clone printed 231 s
+       on 8 cores and 465 s under ``taskset -c 0,1``. The zout bench times
+       are given under T3.
    * - R7, NIC impedance reference off by 2
      - With Gm = d(ID1 - ID2)/dVin a divider pair has the gm of one device.
        A simulated pair gave -1.16 Mohm, which is -4/gm and not -2/Gm, so a
@@ -346,13 +348,16 @@ Findings after the first landing
      - Rings and bars keep whole tap and metal1 but carry contact cuts only
        in groups of two, as few as keep every diffusion within 14.5 um, the
        reach of the kit's latch-up rules (cliffgm/layout.py, tap_sites and
-       check_latchup). With ``signoff extract signoff/lpf3.toml CELL`` on
-       the sizing of commit a9c4251, nicdiv fell from 17,059 to 569
-       resistors, actdiv from 24,152 to 583 and routpair from 46,490 to
-       2,413. The zout bench of ``signoff run signoff/lpf3.toml`` then took
-       5 to 20 s a corner on one core, against about 5 minutes at tt before.
-       The counts and times of the current build are recorded in the closing
-       note of the issue.
+       check_latchup). Counted as the R lines of the netlist that
+       ``signoff extract signoff/lpf3.toml CELL`` writes, on the sizing of
+       commit a9c4251 nicdiv fell from 17,059 to 569 resistors, actdiv from
+       24,152 to 583 and routpair from 46,490 to 2,413. On the sizing of
+       doc/reports/sizing.md, with its stacked dividers, the counts are
+       1,251 (nicdiv), 979 (nicdiv1), 1,250 (actdiv), 311 (gmcell_1out), 475
+       (gmcell_2out) and 3,326 (routpair). The zout bench,
+       ``taskset -c 5 signoff sim signoff/lpf3.toml zout --corner CORNER``,
+       takes 7.6 to 16.3 s a corner on one core with klu, against 5 minutes
+       2 s at tt on the layout of commit a9c4251.
      - tests/test_layout.py::test_each_side_and_bar_gets_as_few_contact_groups_as_reach,
        tests/test_layout.py::test_ring_contacts_are_the_grouped_sites_alone,
        tests/test_layout.py::test_a_diffusion_just_past_the_reach_of_a_contact_fails_across

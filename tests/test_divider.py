@@ -583,3 +583,67 @@ def test_the_load_of_the_specification_enters_node_3_alone(monkeypatch, tmp_path
     divider.sweep(node, divider.NODE_CELLS[node], sized, [tt()], {"tt": 3e-6}, 0.05, tmp_path, 1)
     load = f"cloadp np 0 {sized['spec']['load']}"
     assert (load in decks[-1]) == loaded and ("cloadn nn 0" in decks[-1]) == loaded
+
+
+# the drain current for a gm, and the choice of geometry
+
+def power_law(monkeypatch, gm_of):
+    calls = []
+
+    def stack_bench(sized, cell, corner, current, folder):
+        calls.append(current)
+        return {"gm": gm_of(current), "vs": 0.3}
+    monkeypatch.setattr(divider, "stack_bench", stack_bench)
+    return calls
+
+
+def test_current_for_settles_on_a_power_law(monkeypatch, tmp_path):
+    calls = power_law(monkeypatch, lambda current: 2e-3 * current ** 0.7)
+    current, found = divider.current_for(sizing(), "nicdiv", tt(), 0.8e-6, tmp_path)
+    assert found == pytest.approx(0.8e-6, rel=1e-3)
+    assert current == pytest.approx((0.8e-6 / 2e-3) ** (1 / 0.7), rel=2e-3)
+    assert len(calls) <= divider.STACK_ITERATIONS
+
+
+def test_current_for_fails_on_a_dead_transistor_and_after_its_count(monkeypatch, tmp_path):
+    power_law(monkeypatch, lambda current: 0.0)
+    with pytest.raises(DividerError, match="has gm 0 S"):
+        divider.current_for(sizing(), "nicdiv", tt(), 0.8e-6, tmp_path)
+    calls = power_law(monkeypatch, lambda current: 0.5e-6)
+    with pytest.raises(DividerError, match=f"in {divider.STACK_ITERATIONS} runs"):
+        divider.current_for(sizing(), "nicdiv", tt(), 0.8e-6, tmp_path)
+    assert len(calls) == divider.STACK_ITERATIONS
+
+
+def fake_choice(monkeypatch, gm_ids, refused=()):
+    """The geometry search with gm/ID of each (unit length, stack) given, and some geometries refused."""
+    monkeypatch.setattr(divider, "size_node", lambda *args, **kwargs: {"corners": {"tt": {"gm": 1e-6}}})
+
+    def check_units(units, corners, folder, workers=7):
+        if any(length in refused for _, _, length in units):
+            raise divider.transconductors.SizingError("aborts")
+        return units
+
+    def current_for(trial, cell, corner, gm, folder):
+        size = trial["devices"]["div"]
+        return gm / gm_ids[(size["l"], size["stack"])], gm
+    monkeypatch.setattr(divider.transconductors, "check_units", check_units)
+    monkeypatch.setattr(divider, "current_for", current_for)
+
+
+def test_choose_takes_the_shortest_geometry_just_under_the_aim(monkeypatch, tmp_path):
+    found = divider.geometries()
+    gm_ids = {geometry: divider.GM_ID_AIM + 0.01 for geometry in found}
+    gm_ids[found[5]] = divider.GM_ID_AIM - 0.01
+    gm_ids[found[7]] = divider.GM_ID_AIM - 1.0
+    fake_choice(monkeypatch, gm_ids, refused=(found[3][0],))
+    size, record = divider.choose("div", ("L",), sizing(), [tt()], {"tt": 3e-6}, tmp_path, 1)
+    assert (size["l"], size["stack"], size["units"]) == (*found[5], divider.PARALLEL)
+    assert [entry.get("refused") is not None for entry in record["tried"]] == \
+        [found[index][0] == found[3][0] for index in range(6)]
+
+
+def test_choose_fails_when_no_geometry_reaches_the_aim(monkeypatch, tmp_path):
+    fake_choice(monkeypatch, {geometry: divider.GM_ID_AIM + 0.01 for geometry in divider.geometries()})
+    with pytest.raises(DividerError, match="no divider transistor of the candidates"):
+        divider.choose("div", ("L",), sizing(), [tt()], {"tt": 3e-6}, tmp_path, 1)
