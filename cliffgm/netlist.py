@@ -10,6 +10,7 @@ PORTS = {
     "nicdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
     "nicdiv1": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
     "actdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
+    "cmfb": ["VP", "VN", "VCM", "CM", "IT", "VDD", "VSS"],
     "routpair": ["VL", "VR", "VB", "CMA1", "CMA2", "CMB1", "CMB2", "VBP", "ITNIC", "ITACT", "VBNIC", "VBACT",
                  "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
 }
@@ -27,6 +28,7 @@ DIVIDERS = ("nicdiv", "nicdiv1", "actdiv")
 DIVIDER_ROLE = {"nicdiv": "div", "nicdiv1": "div1", "actdiv": "div"}
 ROLES = {cell: ("in", "tail", "src", "fixed", "trim") for cell in TRANSCONDUCTORS}
 ROLES.update({cell: (DIVIDER_ROLE[cell], "dtail", "dfeed") for cell in DIVIDERS})
+ROLES["cmfb"] = ("cin", "cdiode", "cfold", "cload", "cref", "ctail")
 ROLES.update({cell: tuple(dict.fromkeys(role for _, child, _ in FIXTURES[cell] for role in ROLES[child]))
               for cell in FIXTURES})
 GRID = 0.01
@@ -91,12 +93,34 @@ def _divider(cell):
             ("MPD", "dfeed", "GP", "GP", "VDD", "VDD")]
 
 
+def _cmfb():
+    """Two pairs compare the wires VP and VN with VCM. The VCM sides feed a wide PMOS diode, whose current is folded
+    through an NMOS mirror into the diode MPC of the gate line CM, so the VCM-side drains sit a low-density VSG under
+    VDD and not the VSG of the trim loads. MPC has the geometry of a trim load, so every trim on the line mirrors it.
+    """
+    return [("MD", "cref", "IT", "IT", "VSS", "VSS"),
+            ("MTP", "ctail", "SP", "IT", "VSS", "VSS"),
+            ("MTN", "ctail", "SN", "IT", "VSS", "VSS"),
+            ("MIP", "cin", "D1", "VP", "SP", "VSS"),
+            ("MRP", "cin", "D2", "VCM", "SP", "VSS"),
+            ("MIN", "cin", "D1", "VN", "SN", "VSS"),
+            ("MRN", "cin", "D2", "VCM", "SN", "VSS"),
+            ("MPA", "cdiode", "D1", "D1", "VDD", "VDD"),
+            ("MPB", "cdiode", "D2", "D2", "VDD", "VDD"),
+            ("MPO", "cdiode", "D3", "D2", "VDD", "VDD"),
+            ("MFD", "cfold", "D3", "D3", "VSS", "VSS"),
+            ("MFO", "cfold", "CM", "D3", "VSS", "VSS"),
+            ("MPC", "cload", "CM", "CM", "VDD", "VDD")]
+
+
 def logical(cell, sizing):
     """The transistors of a cell as the sizer sees them: (name, role, drain, gate, source, bulk)."""
     if cell not in PORTS:
         raise NetlistError(f"unknown cell {cell}")
     if cell in DIVIDERS:
         return _divider(cell)
+    if cell == "cmfb":
+        return _cmfb()
     pairs = _pairs(cell)
     rows = []
     for pair in pairs:
