@@ -2,12 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import ROOT, characterise, divider, kit, layout, measure, netlist, report, sizing, sizingfile, spec, spice, zout
+from cliffgm import ROOT, characterise, cmfb, divider, kit, layout, measure, netlist, report, sizing, sizingfile, spec, spice, zout
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
-          zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError)
+          zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, cmfb.CmfbError)
 
 
 def build(arguments):
