@@ -34,6 +34,11 @@ MISMATCH_SEED = 1
 TRIM_SIGMAS = 3.0
 
 
+ROW_NAMES = ("node", "corner", "device", "neighbour")
+ROW_FIGURES = ("factor", "i0", "ipin", "cm_offset", "vb_offset", "phase_margin", "ugf", "dc_gain", "margin",
+               "neighbour_margin", "trim_up", "trim_down", "trim_need") + tuple(f"pole_{stage}" for stage in STAGES)
+
+
 class CmfbError(RuntimeError):
     pass
 
@@ -170,10 +175,10 @@ def neighbours(node, sizing):
     return labels
 
 
-def trim_range(node, sizing, corner, i0, ipin, folder, sets):
+def trim_range(node, sizing, corner, i0, ipin, folder, sets, step=SENSE_STEP):
     """Current the trims can add to and take from each wire held at VCM, against the amplifier at balance."""
     vcm = sizing["vcm"]
-    senses = [("low", vcm - SENSE_STEP), ("mid", vcm), ("high", vcm + SENSE_STEP)]
+    senses = [("low", vcm - step), ("mid", vcm), ("high", vcm + step)]
     deck = _deck("cm_trim.sp", node, sizing, corner, i0, ipin, sets, senses=senses)
     figures = spice.run(deck, folder, wanted=[f"{label}.push_{side}" for label, _ in senses for side in "pn"])
     up = min(figures[f"low.push_{side}"] - figures[f"mid.push_{side}"] for side in "pn")
@@ -298,3 +303,67 @@ def run(sizing, folder, corners=None, workers=7):
     sized["cmfb"] = {"ratio": ratio, "trim_gate": figures["cm_line"],
                      "search": [{"ratio": r, "cm_offset": o} for r, o in points]}
     return sized
+
+
+def check(sized):
+    """Every miss of the common-mode loops as (pending key, message)."""
+    found = []
+    for row in sized["cmfb"]["rows"]:
+        for kind, message in failures({"rows": [row]}):
+            found.append((f"plan:cmfb:node_{row['node']}:{kind}", message))
+    return found
+
+
+def pending_keys(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError as error:
+        raise CmfbError(f"no pending list {path}") from error
+    return {line.split()[0] for line in lines if line.startswith("plan:cmfb:")}
+
+
+def judge(found, keys):
+    """Fails on a miss that the pending list does not hold, and on a pending cmfb row under which nothing fails."""
+    missed = {key for key, _ in found}
+    problems = [f"{message} (not in signoff/pending as {key})" for key, message in found if key not in keys]
+    problems += [f"signoff/pending holds {key}, but nothing fails under it" for key in sorted(keys - missed)]
+    if problems:
+        raise CmfbError("; ".join(problems))
+    return [f"unmet, listed as {key}: {message}" for key, message in found]
+
+
+def report(sized):
+    amplifier = sized["cmfb"]
+    devices = sized["devices"]
+    lines = ["## Common-mode amplifiers", "",
+             "Each node has one cmfb. Two pairs compare the wires with VCM, and the current of their VCM sides is "
+             "folded into the gate-line diode MPC, which has the geometry of a trim load, so every trim load on the "
+             f"node mirrors it at {mirror_ratio(sized):g}. The IT pin takes {amplifier['ratio']:.4f} I0 and each of "
+             f"the two tails sinks {TAIL_MULTIPLE} times it. The ratio puts the common mode of node 1 on VCM at tt.",
+             "", "| device | role | type | w (um) | l (um) | units |", "|---|---|---|---|---|---|"]
+    for name, role, *_ in netlist.logical("cmfb", sized):
+        size = devices[role]
+        lines.append(f"| {name} | {role} | {size['type']} | {size['w']:g} | {size['l']:g} | "
+                     f"{netlist.units('cmfb', role, size)} |")
+    lines += ["", "The loop of each node is broken at its gate line by double injection, in a bench that holds the "
+              "node's transconductors, divider and amplifier with the drawn node capacitors, the other nodes held at "
+              "VCM. The poles are the 3 dB frequencies of the pair (wires to D2), the fold mirror (D2 to D3) and the "
+              f"gate line (D3 to CM) in the closed loop, each of which must lie above {POLE_FACTOR:g} times the "
+              f"unity-gain frequency. The phase margin must be at least {PHASE_MARGIN:g} degrees, every amplifier "
+              f"device other than a diode and every device of the node's cells must keep {VDS_MARGIN * 1e3:g} mV of "
+              "VDS margin at the common mode where the loop settles, and the trim range in both directions must "
+              f"cover It / 2 of the node's divider plus {TRIM_SIGMAS:g} sigma of the loads on a wire. The sigma of "
+              f"one load (fixed and trim part) is {100 * amplifier['load_sigma']:.2f} % of its "
+              f"{amplifier['load_current'] * 1e6:.2f} uA, from {MISMATCH_SAMPLES} copies at tt with the kit's "
+              f"mismatch models (seed {MISMATCH_SEED}), and scales with the square root of the number of loads.", "",
+              "| node | corner | I0 factor | CM - VCM (mV) | phase margin (deg) | UGF (kHz) | DC gain | slowest pole (kHz) "
+              "| amplifier margin (mV) | node margin (mV) | trim up / down (nA) | needed (nA) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in amplifier["rows"]:
+        slowest = min(STAGES, key=lambda stage: row[f"pole_{stage}"])
+        lines.append(f"| {row['node']} | {row['corner']} | {row['factor']:g} | {row['cm_offset'] * 1e3:+.1f} | "
+                     f"{row['phase_margin']:.1f} | {row['ugf'] / 1e3:.0f} | {row['dc_gain']:.1f} | "
+                     f"{row[f'pole_{slowest}'] / 1e3:.0f} ({slowest}) | {row['margin'] * 1e3:.0f} ({row['device']}) | "
+                     f"{row['neighbour_margin'] * 1e3:.0f} ({row['neighbour']}) | "
+                     f"{row['trim_up'] * 1e9:.0f} / {row['trim_down'] * 1e9:.0f} | {row['trim_need'] * 1e9:.0f} |")
+    return "\n".join(lines) + "\n"

@@ -4,7 +4,7 @@ from collections.abc import Mapping
 from pathlib import Path
 from types import MappingProxyType
 
-from cliffgm import ROOT, divider, kit, netlist, sizing
+from cliffgm import ROOT, cmfb, divider, kit, netlist, sizing
 
 PENDING = ROOT / "signoff" / "pending"
 TYPES = ("nfet", "pfet")
@@ -199,6 +199,38 @@ def _thd(data, where):
         raise SizingFileError(f"{where}: thd has no row at corner {', '.join(missing)}")
 
 
+def _amplifiers(data, names, where):
+    here = f"{where}: cmfb"
+    table = _table(data["cmfb"], here)
+    for role in netlist.ROLES["cmfb"]:
+        if role not in data["devices"]:
+            raise SizingFileError(f"{where} holds cmfb but sizes no {role} device")
+    _number(_entry(table, "ratio", here), f"{here} ratio", positive=True)
+    _number(_entry(table, "trim_gate", here), f"{here} trim_gate", positive=True)
+    if "rows" not in table:
+        return
+    for key in ("load_sigma", "load_current"):
+        _number(_entry(table, key, here), f"{here} {key}", positive=True)
+    rows = table["rows"]
+    if not isinstance(rows, (list, tuple)):
+        raise SizingFileError(f"{here} rows is not a list of rows")
+    seen = set()
+    for index, row in enumerate(rows, 1):
+        place = f"{here} row {index}"
+        row = _table(row, place)
+        for key in cmfb.ROW_NAMES:
+            _name(_entry(row, key, place), f"{place} {key}")
+        _figures(row, cmfb.ROW_FIGURES, place)
+        entry = (row["node"], row["corner"], row["factor"])
+        if entry in seen:
+            raise SizingFileError(f"{place} repeats an earlier row")
+        seen.add(entry)
+    missing = [f"node {node} at {corner}, {factor:g} I0" for node in divider.FILTER_NODES for corner in names
+               for factor in cmfb.CURRENT_FACTORS if (node, corner, factor) not in seen]
+    if missing:
+        raise SizingFileError(f"{here} has no row of {', '.join(missing)}")
+
+
 def validate(data, names, where):
     """Fails unless every key is present, every number finite and every corner of names covered.
 
@@ -220,6 +252,8 @@ def validate(data, names, where):
         _thd(data, where)
     if "search" in data:
         _search(data, where)
+    if "cmfb" in data:
+        _amplifiers(data, names, where)
 
 
 def _freeze(value):
@@ -302,7 +336,10 @@ def check(sized, pending=PENDING):
     sizing.check(sized)
     divider.check_impedance(sized["dividers"]["impedance"])
     divider.check_input(sized["dividers"]["input"])
-    return divider.judge(divider.check(sized), divider.pending_keys(pending))
+    found = divider.judge(divider.check(sized), divider.pending_keys(pending))
+    if "cmfb" in sized and "rows" in sized["cmfb"]:
+        found += cmfb.judge(cmfb.check(sized), cmfb.pending_keys(pending))
+    return found
 
 
 def write(sized, folder):
@@ -315,6 +352,8 @@ def write(sized, folder):
     text = sizing.report(sized)
     if "dividers" in sized:
         text += "\n" + divider.report(sized)
+    if "cmfb" in sized and "rows" in sized["cmfb"]:
+        text += "\n" + cmfb.report(sized)
     (folder / "sizing.md").write_text(text)
     table = sized["corners"]
     order = [name for name in sized.names if name in table] + [name for name in table if name not in sized.names]
