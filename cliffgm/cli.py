@@ -2,12 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import ROOT, characterise, divider, kit, layout, measure, netlist, report, sizing, sizingfile, spec, spice, zout
+from cliffgm import (ROOT, characterise, divider, kit, ladder, layout, measure, netlist, prototype, report, sizing,
+                     sizingfile, spec, spice, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
-          zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError)
+          zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
+          ladder.LadderError)
 
 
 def build(arguments):
@@ -32,6 +34,12 @@ def build(arguments):
         print(divider.report(sized))
     for line in sizingfile.check(sized):
         print(line)
+    if "ladder" not in sized:
+        result = ladder.run(sized.to_dict(), specification, folder / "ladder", corners, workers=arguments.jobs)
+        sized = sizingfile.Sizing(result, corners=corners)
+        sizingfile.write(sized, folder)
+    ladder.check(sized, specification)
+    print(f"wrote {ladder.write(sized, folder)}")
     sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
     netlist.write(sized, out / "netlist")
     layout.build(sized, out / "layout", netlist_dir=out / "netlist")

@@ -224,19 +224,39 @@ def nodesets(node, sizing, corner, i0, folder):
     return found
 
 
-def node_figures(node, divider, sizing, corner, i0, ratio, folder, nodesets=None, load=0.0):
+def gate_instance(node):
+    """A copy of the cell whose input the node is, its input pair on the wires and every output held, so that the
+    node bench sees the gates of its input transistors without the cell's own termination."""
+    _, load = NODES[node]
+    name, cell = f"{load[0]}_gates", load[1]
+    nets = {"VL": "np", "VR": "nn", "VB": "hold", "VBP": "vbp", "VDD": "vdd", "VSS": "vss"}
+    nets.update({line: "vbp" for line in netlist.PORTS[cell] if line.startswith("CM")})
+    nets.update({wire: f"{name}_{wire.lower()}" for wire in _wires(cell)})
+    return (name, cell, [nets[port] for port in netlist.PORTS[cell]]), [nets[wire] for wire in _wires(cell)], load[0]
+
+
+def node_figures(node, divider, sizing, corner, i0, ratio, folder, nodesets=None, load=0.0, band_edge=None):
     """Conductance of each wire of a node in the half circuit, VB - VCM, the stand-in servo and the divider's
-    operating point."""
+    operating point. Where band_edge is given, the capacitance of each wire at that frequency too, with the gates
+    of the cell whose input the node is on the wires."""
     instances, held = bench(node)
+    nodesets = dict(nodesets or {})
+    if band_edge:
+        gates, outputs, copied = gate_instance(node)
+        instances, held = instances + [gates], held + outputs
+        for net in ("vs", "x"):
+            if f"x{copied}.{net}" in nodesets:
+                nodesets[f"x{gates[0]}.{net}"] = nodesets[f"x{copied}.{net}"]
     source = sizing["devices"]["src"]
     deck = spice.render(
         "node_z.sp", node=node, divider=divider, corner=corner.name, header=kit.header(corner),
         netlist="".join(netlist.subckt(cell, sizing) for cell in _cells(node, divider)), vdd=corner.vdd,
         vcm=sizing["vcm"], i0=i0, it=ratio * i0, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
         src_units=source["units"], drive=DRIVE, instances=instances, held=held, prefix="xdiv",
-        probes=probes(divider, sizing), frequency=FREQUENCY, servo=SERVO, nodesets=nodesets or {}, load=load)
+        probes=probes(divider, sizing), frequency=FREQUENCY, servo=SERVO, nodesets=nodesets, load=load,
+        band_edge=band_edge or 0.0)
     figures = spice.run(deck, folder)
-    for name in ("g_p", "g_n", "vb_error", "imbalance", "servo"):
+    for name in ("g_p", "g_n", "vb_error", "imbalance", "servo") + (("c_p", "c_n") if band_edge else ()):
         if name not in figures:
             raise DividerError(f"node {node} at {corner.name} printed no {name}")
     check_servo(figures, i0, corner, node)
@@ -267,13 +287,14 @@ def wire_percent(figures, gm):
     return 100 * figures["g_p"] / gm, 100 * figures["g_n"] / gm
 
 
-def sweep(node, divider, sizing, corners, currents, ratio, folder, workers, factor=1.0):
+def sweep(node, divider, sizing, corners, currents, ratio, folder, workers, factor=1.0, band_edge=None):
     def one(corner):
         place = Path(folder) / f"{divider}_{ratio:.5f}_{factor:g}" / corner.name
         i0 = currents[corner.name] * factor
         sets = nodesets(node, sizing, corner, i0, place / "nodeset")
         return corner.name, node_figures(node, divider, sizing, corner, i0, ratio, place, sets,
-                                         sizing.get("spec", {}).get("load", 0.0) if node == LOADED else 0.0)
+                                         sizing.get("spec", {}).get("load", 0.0) if node == LOADED else 0.0,
+                                         band_edge)
     return dict(spice.parallel(one, corners, workers))
 
 

@@ -17,8 +17,14 @@ NODE_NAMES = ("device", "device_high")
 THD_FIGURES = ("thd_db", "gm")
 SEARCH_FIGURES = ("k_scale", "tail_w", "tail_l", "vcm", "predicted")
 POSITIVE = ("i0", "k", "it", "gm_id", "ratio", "gm", "id", "c_unit", "vov", "factor")
+PROTOTYPE_LISTS = ("shunt", "series", "bridge", "zeros")
+CONNECTION_NAMES = ("transconductor", "cell", "input", "node")
+PAPER_FIGURES = ("ladder", "paper", "deviation", "bound")
+WIRE_FIGURES = ("c_p", "c_n", "g_p_edge", "g_n_edge")
+CAPACITOR_FIGURES = ("c", "target", "drawn", "parasitic", "rounding")
+CAPACITOR_KINDS = ("node", "bridge")
 # the tables that need every corner of the limits file
-CORNERED = ("corners", "checks", "dividers")
+CORNERED = ("corners", "checks", "dividers", "ladder")
 # what a build from a file needs before it sizes the dividers
 TRANSCONDUCTOR = ("gm_target", "corners", "k_slope_tt", "checks")
 # -4/gm of the stored gm gives the stored hand value to the last bits of a double
@@ -168,6 +174,94 @@ def _dividers(data, names, where):
         raise SizingFileError(f"{place} hand is {entry['hand']:.6g} ohm, but -4/gm is {hand:.6g} ohm")
 
 
+def _corner_set(table, names, where):
+    """Fails unless a table has a row at exactly the corners of names."""
+    _covers(table, names, where)
+    extra = [name for name in table if name not in names]
+    if extra:
+        raise SizingFileError(f"{where} has a row at corner {', '.join(extra)}, which the limits file does not hold")
+
+
+def _rows(value, where):
+    if not isinstance(value, (list, tuple)) or not value:
+        raise SizingFileError(f"{where} is not a list of rows")
+    return [_table(row, f"{where} row {index}") for index, row in enumerate(value, 1)]
+
+
+def _ladder(data, names, where):
+    here = f"{where}: ladder"
+    ladder = _table(data["ladder"], here)
+    place = f"{here} prototype"
+    prototype = _table(_entry(ladder, "prototype", here), place)
+    _name(_entry(prototype, "kind", place), f"{place} kind")
+    _count(_entry(prototype, "order", place), f"{place} order")
+    for key in PROTOTYPE_LISTS:
+        values = _entry(prototype, key, place)
+        if not isinstance(values, (list, tuple)):
+            raise SizingFileError(f"{place} {key} is not a list")
+        for index, value in enumerate(values, 1):
+            _number(value, f"{place} {key} {index}", positive=key != "bridge")
+    for key in ("gm", "band_edge"):
+        _number(_entry(ladder, key, here), f"{here} {key}", positive=True)
+    for key in ("wiring", "sense"):
+        if _number(_entry(ladder, key, here), f"{here} {key}") < 0:
+            raise SizingFileError(f"{here} {key} is negative")
+    nodes = _entry(ladder, "nodes", here)
+    if not isinstance(nodes, (list, tuple)) or not nodes:
+        raise SizingFileError(f"{here} nodes is not a list of names")
+    for node in nodes:
+        _name(node, f"{here} node")
+
+    for index, row in enumerate(_rows(_entry(ladder, "connections", here), f"{here} connections"), 1):
+        place = f"{here} connections row {index}"
+        for key in CONNECTION_NAMES:
+            _name(_entry(row, key, place), f"{place} {key}")
+        _count(_entry(row, "pair", place), f"{place} pair")
+        if _entry(row, "sign", place) not in (1, -1) or isinstance(row["sign"], bool):
+            raise SizingFileError(f"{place} sign is {row['sign']!r}, not 1 or -1")
+    for index, row in enumerate(_rows(_entry(ladder, "paper", here), f"{here} paper"), 1):
+        place = f"{here} paper row {index}"
+        _name(_entry(row, "ratio", place), f"{place} ratio")
+        _figures(row, PAPER_FIGURES, place)
+
+    place = f"{here} parasitics"
+    parasitics = _table(_entry(ladder, "parasitics", here), place)
+    for node, rows in parasitics.items():
+        rows = _table(rows, f"{place} node {node}")
+        _corner_set(rows, names, f"{place} node {node}")
+        for corner, row in rows.items():
+            _figures(_table(row, f"{place} node {node} at {corner}"), WIRE_FIGURES, f"{place} node {node} at {corner}")
+
+    place = f"{here} unit"
+    unit = _table(_entry(ladder, "unit", here), place)
+    for key in ("w", "l"):
+        _number(_entry(unit, key, place), f"{place} {key}", positive=True)
+    values = _table(_entry(unit, "corners", place), f"{place} corners")
+    _corner_set(values, names, f"{place} corners")
+    for corner, value in values.items():
+        _number(value, f"{place} at {corner}", positive=True)
+
+    for index, row in enumerate(_rows(_entry(ladder, "capacitors", here), f"{here} capacitors"), 1):
+        place = f"{here} capacitors row {index}"
+        name = _name(_entry(row, "name", place), f"{place} name")
+        place = f"{place} ({name})"
+        if _entry(row, "kind", place) not in CAPACITOR_KINDS:
+            raise SizingFileError(f"{place} kind is {row['kind']!r}, not one of {', '.join(CAPACITOR_KINDS)}")
+        ends = _entry(row, "nodes", place)
+        if not isinstance(ends, (list, tuple)) or any(end not in nodes for end in ends) or not ends:
+            raise SizingFileError(f"{place} nodes {ends!r} are not nodes of the ladder")
+        if row["kind"] == "node" and ends[0] not in parasitics:
+            raise SizingFileError(f"{place} sits on node {ends[0]}, which has no parasitics")
+        _figures(row, CAPACITOR_FIGURES, place)
+        for key in ("c", "target", "drawn"):
+            _number(row[key], f"{place} {key}", positive=True)
+        _count(_entry(row, "units", place), f"{place} units")
+        errors = _table(_entry(row, "error", place), f"{place} error")
+        _corner_set(errors, names, f"{place} error")
+        for corner, value in errors.items():
+            _number(value, f"{place} error at {corner}")
+
+
 def _search(data, where):
     rows = data["search"]
     if not isinstance(rows, (list, tuple)):
@@ -216,6 +310,8 @@ def validate(data, names, where):
         _checks(data, names, where)
     if "dividers" in data:
         _dividers(data, names, where)
+    if "ladder" in data:
+        _ladder(data, names, where)
     if "thd" in data:
         _thd(data, where)
     if "search" in data:

@@ -41,5 +41,18 @@ let gp = -real(i(vnp)) / {{ drive }}
 let gn = real(i(vnn)) / {{ drive }}
 echo "g_p = $&gp"
 echo "g_n = $&gn"
+{% if band_edge %}
+
+* capacitance of each wire in the half circuit at the band edge
+ac lin 1 {{ band_edge }} {{ band_edge }}
+let cp = -imag(i(vnp)) / ({{ drive }} * 2 * pi * {{ band_edge }})
+let cn = imag(i(vnn)) / ({{ drive }} * 2 * pi * {{ band_edge }})
+let gpe = -real(i(vnp)) / {{ drive }}
+let gne = real(i(vnn)) / {{ drive }}
+echo "c_p = $&cp"
+echo "c_n = $&cn"
+echo "g_p_edge = $&gpe"
+echo "g_n_edge = $&gne"
+{% endif %}
 .endc
 .end
