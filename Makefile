@@ -14,6 +14,7 @@ views: build
 	for cell in gmcell_1out gmcell_2out nicdiv nicdiv1 actdiv; do mkdir -p views/$$cell; \
 	    cp build/netlist/$$cell.spice build/layout/$$cell.lef views/$$cell/ || exit 1; done
 	cp build/lpf3/sizing.md doc/reports/sizing.md
+	cp build/lpf3/ladder.md doc/reports/ladder.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

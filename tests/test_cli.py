@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import cliffgm
-from cliffgm import ROOT, cli, divider, layout, kit, sizing, spice
+from cliffgm import ROOT, cli, divider, ladder, layout, kit, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -150,6 +150,40 @@ def test_dividers_sized_for_a_file_without_them_are_checked(tmp_path, capsys, mo
     assert "of the wrong sign" in one_line(capsys.readouterr().err)
     written = json.loads((tmp_path / "build" / "lpf3" / "sizing.json").read_text())
     assert written["dividers"]["impedance"]["z"] == 9e6
+
+
+def test_a_sizing_without_a_ladder_maps_it_once_and_writes_it(tmp_path, capsys, monkeypatch):
+    data = built()
+    stored = data.pop("ladder")
+    calls = []
+
+    def run(sizing, specification, folder, corners=None, workers=7):
+        calls.append(specification.name)
+        return dict(sizing, ladder=stored)
+
+    monkeypatch.setattr(ladder, "run", run)
+    monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
+    monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
+    assert build(tmp_path, data) == 0
+    assert calls == ["lpf3"]
+    assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
+    assert (tmp_path / "build" / "lpf3" / "ladder.md").read_text().startswith("# Ladder and capacitors")
+
+
+def test_a_sizing_with_a_ladder_is_not_mapped_again(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(ladder, "run", lambda *args, **kwargs: pytest.fail("the ladder was mapped again"))
+    monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
+    monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
+    assert build(tmp_path, built()) == 0
+
+
+def test_a_ladder_of_other_elements_stops_the_build(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(layout, "build", lambda *args, **kwargs: pytest.fail("the build went on to the layout"))
+    data = built()
+    data["ladder"]["prototype"]["series"][0] = 0.96
+    assert build(tmp_path, data) == 1
+    assert "order: the sizing's series elements [0.96] are not the specification's" in one_line(capsys.readouterr().err)
+    assert not (tmp_path / "build" / "netlist").exists()
 
 
 # every error class of the package ends the command line with one line and status 1

@@ -1,3 +1,5 @@
 # Test inputs
 
-sizing_lpf3.json is build/lpf3/sizing.json as `python -m cliffgm build specs/lpf3.yaml` wrote it in the commit that last changed it. It is generated and not edited by hand; the tests edit copies of it.
+sizing_lpf3.json is build/lpf3/sizing.json as `python -m cliffgm build specs/lpf3.yaml` wrote it in the commit that last changed it. It is generated and not edited by hand; the tests edit copies of it. Its ladder key was added by `python -m cliffgm build specs/lpf3.yaml --sizing tests/cases/sizing_lpf3.json --out build --jobs 2` from the file before it, which held no ladder.
+
+spec/elliptic5.yaml is a fifth-order elliptic specification for the ideal-ladder test of tests/test_ladder.py, and ladder_ideal.sp is the template of that test's ngspice deck of ideal transconductors and capacitors.
