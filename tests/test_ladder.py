@@ -331,3 +331,63 @@ def test_ideal_ladder_with_a_crossed_pair_fails(name, tmp_path):
     # the gyrator pair from the last node back to the one before it
     rows[-1]["sign"] = -rows[-1]["sign"]
     assert worst_db(ladder_, rows, tmp_path) > 0.05
+
+
+# the node bench at the band edge
+
+TOXE = 4.148e-9
+COX = 3.9 * 8.854e-12 / TOXE
+
+
+def node_run(node, folder, load=0.0, gates=True, monkeypatch=None):
+    sized = sizingfile.load(BUILT).to_dict()
+    corner = kit.corner("tt")
+    i0 = sized["corners"]["tt"]["i0"]
+    sets = divider.nodesets(node, sized, corner, i0, Path(folder) / "nodeset")
+    if not gates:
+        original = divider.gate_instance
+
+        def held(name):
+            (instance_, cell, nets), outputs, copied = original(name)
+            return (instance_, cell, ["hold" if net in ("np", "nn") else net for net in nets]), outputs, copied
+        monkeypatch.setattr(divider, "gate_instance", held)
+    ratio = sized["dividers"]["nodes"][node]["ratio"]
+    return divider.node_figures(node, divider.NODE_CELLS[node], sized, corner, i0, ratio, folder, sets, load, 1e6)
+
+
+def test_node_bench_capacitance_against_a_known_load(tmp_path):
+    small = node_run("3", tmp_path / "small", load=0.2e-12)
+    large = node_run("3", tmp_path / "large", load=1.2e-12)
+    for wire in ("c_p", "c_n"):
+        assert large[wire] - small[wire] == pytest.approx(1.0e-12, rel=5e-3)
+
+
+def test_gates_of_the_next_cell_against_two_thirds_w_l_cox(tmp_path, monkeypatch):
+    sized = built()
+    size = sized["devices"]["in"]
+    # M1A and M1B of gmcell_2out have their gates on VL, and its source node is quiet for a differential drive
+    hand = 2 / 3 * COX * 2 * size["units"] * size["w"] * size["l"] * 1e-12
+    with_gates = node_run("L", tmp_path / "with", monkeypatch=monkeypatch)
+    without = node_run("L", tmp_path / "without", gates=False, monkeypatch=monkeypatch)
+    assert with_gates["c_p"] - without["c_p"] == pytest.approx(hand, rel=0.15)
+
+
+def test_node_bench_without_a_band_edge_is_unchanged(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(): decks.append(deck) or {
+        "g_p": 1e-8, "g_n": 1e-8, "vb_error": 0.0, "imbalance": 0.0, "servo": 0.5, "c_p": 4e-13, "c_n": 4e-13})
+    sized = built()
+    corner = kit.corner("tt")
+    divider.node_figures("1", "nicdiv1", sized, corner, 3e-6, 0.05, tmp_path)
+    divider.node_figures("1", "nicdiv1", sized, corner, 3e-6, 0.05, tmp_path, band_edge=1e6)
+    plain, edge = decks
+    assert "c_p" not in plain and "t1_gates" not in plain
+    assert "xt1_gates np nn hold" in edge and 'echo "c_p = $&cp"' in edge
+    assert set(plain.splitlines()) <= set(edge.splitlines())
+
+
+def test_node_bench_without_its_capacitance_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(): {
+        "g_p": 1e-8, "g_n": 1e-8, "vb_error": 0.0, "imbalance": 0.0, "servo": 0.5, "c_p": 4e-13})
+    with pytest.raises(divider.DividerError, match="printed no c_n"):
+        divider.node_figures("1", "nicdiv1", built(), kit.corner("tt"), 3e-6, 0.05, tmp_path, band_edge=1e6)
