@@ -337,8 +337,8 @@ def _wire_split(table):
     return max(abs(row["c_p"] - row["c_n"]) for rows in table.values() for row in rows.values())
 
 
-def _spread(rows):
-    values = {corner: wire_parasitic(rows, corner) for corner in rows}
+def _spread(rows, corners):
+    values = {corner: wire_parasitic(rows, corner) for corner in corners}
     low, high = min(values, key=values.get), max(values, key=values.get)
     return values, (low, values[low]), (high, values[high])
 
@@ -404,17 +404,19 @@ def report(sized):
               f"({entry['band_edge'] / 1e6:g} MHz), as the imaginary part of the half-circuit admittance over omega. "
               "The bench holds the driving output pairs with their loads, the node's NIC divider at its sized "
               "It / I0, a copy of the cell whose input the node is with its input pair on the wires and its outputs "
-              "held, and on node 3 the output load of the specification. Each corner runs at its own I0. The "
+              f"held, and on node {divider.LOADED} the output load of the specification. Each corner runs at its own I0. The "
               "conductance at the band edge is that of the same run. The two wires of a node differ by at most "
               f"{_wire_split(entry['parasitics']) * 1e15:.3f} fF, and the table gives their mean.", "",
               "| node | " + " | ".join(corners) + " | spread (pF) |", "|---" * (len(corners) + 2) + "|"]
-    for node, rows in entry["parasitics"].items():
-        values, low, high = _spread(rows)
+    for node in [node for node in entry["nodes"] if node in entry["parasitics"]]:
+        rows = entry["parasitics"][node]
+        values, low, high = _spread(rows, corners)
         lines.append(f"| {node} | " + " | ".join(f"{values[corner] * 1e12:.3f}" for corner in corners)
                      + f" | {(high[1] - low[1]) * 1e12:.3f} ({low[0]} to {high[0]}) |")
     lines += ["", "The conductance of each wire at the band edge, in % of Gm at tt, is as follows.", "",
               "| node | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
-    for node, rows in entry["parasitics"].items():
+    for node in [node for node in entry["nodes"] if node in entry["parasitics"]]:
+        rows = entry["parasitics"][node]
         lines.append(f"| {node} | "
                      + " | ".join(f"{100 * (rows[corner]['g_p_edge'] + rows[corner]['g_n_edge']) / 2 / entry['gm']:.2f}"
                                   for corner in corners) + " |")

@@ -391,3 +391,14 @@ def test_node_bench_without_its_capacitance_fails(tmp_path, monkeypatch):
         "g_p": 1e-8, "g_n": 1e-8, "vb_error": 0.0, "imbalance": 0.0, "servo": 0.5, "c_p": 4e-13})
     with pytest.raises(divider.DividerError, match="printed no c_n"):
         divider.node_figures("1", "nicdiv1", built(), kit.corner("tt"), 3e-6, 0.05, tmp_path, band_edge=1e6)
+
+
+def test_report_keeps_its_order_for_any_order_of_the_tables():
+    data = built()
+    entry = data["ladder"]
+    reordered = copy.deepcopy(data)
+    reordered["ladder"]["parasitics"] = {node: dict(reversed(list(entry["parasitics"][node].items())))
+                                         for node in reversed(list(entry["parasitics"]))}
+    reordered["ladder"]["unit"]["corners"] = dict(reversed(list(entry["unit"]["corners"].items())))
+    assert list(reordered["ladder"]["parasitics"]) != list(entry["parasitics"])
+    assert ladder.report(sizingfile.Sizing(reordered)) == ladder.report(sizingfile.Sizing(data))

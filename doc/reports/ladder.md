@@ -47,16 +47,16 @@ The parasitic capacitance of each wire is measured by the node bench of the divi
 | node | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot | spread (pF) |
 |---|---|---|---|---|---|---|---|---|
 | 1 | 0.430 | 0.448 | 0.441 | 0.428 | 0.419 | 0.446 | 0.415 | 0.033 (fs_hot to ss_cold) |
-| 3 | 0.642 | 0.662 | 0.656 | 0.634 | 0.627 | 0.660 | 0.625 | 0.036 (fs_hot to ss_cold) |
 | L | 0.442 | 0.461 | 0.456 | 0.434 | 0.427 | 0.460 | 0.425 | 0.036 (fs_hot to ss_cold) |
+| 3 | 0.642 | 0.662 | 0.656 | 0.634 | 0.627 | 0.660 | 0.625 | 0.036 (fs_hot to ss_cold) |
 
 The conductance of each wire at the band edge, in % of Gm at tt, is as follows.
 
 | node | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
 | 1 | 0.62 | 0.76 | 0.90 | 0.66 | 0.72 | 0.73 | 0.59 |
-| 3 | 1.21 | 1.33 | 1.33 | 1.32 | 1.26 | 1.32 | 1.16 |
 | L | 1.21 | 1.33 | 1.32 | 1.32 | 1.26 | 1.32 | 1.17 |
+| 3 | 1.21 | 1.33 | 1.33 | 1.32 | 1.26 | 1.32 | 1.16 |
 
 A wiring allowance of 30 fF a wire is added to the measured value (about 330 um of 0.3 um met1 at 0.089 fF/um, from the area and edge capacitance over the well in the kit's Magic tech file), and a sense term of 0 fF for the common-mode amplifier, which senses VB of the divider and not a wire.
 
