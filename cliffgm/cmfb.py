@@ -91,12 +91,17 @@ def instances(node):
 
 
 def capacitance(sizing, node, corner):
-    """Capacitance drawn on each wire of a node at a corner; a bridging capacitor goes to a held node, so it loads the
-    wire's common mode as a capacitor to ground."""
+    """Capacitance drawn on each wire of a node at a corner, whole units of the ladder's MIM unit. A bridging
+    capacitor goes to a node that the bench holds, so it loads the wire's common mode as a capacitor to ground."""
     try:
-        return sizing["ladder"]["drawn"][node][corner]
+        table = sizing["ladder"]
+        unit = table["unit"]["corners"][corner]
+        found = [entry["units"] * unit for entry in table["capacitors"] if node in entry["nodes"]]
     except (KeyError, TypeError) as error:
         raise CmfbError(f"the sizing has no drawn capacitance of node {node} at {corner}") from error
+    if not found:
+        raise CmfbError(f"the ladder draws no capacitor on node {node}")
+    return sum(found)
 
 
 def probes(node, sizing):

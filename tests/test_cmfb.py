@@ -137,9 +137,21 @@ def test_a_missing_operating_point_fails():
 
 def test_a_missing_capacitance_fails():
     sized = sizing()
-    del sized["ladder"]["drawn"]["L"]
+    del sized["ladder"]["unit"]["corners"]["tt"]
     with pytest.raises(cmfb.CmfbError, match="no drawn capacitance of node L"):
         cmfb.capacitance(sized, "L", "tt")
+    sized = sizing()
+    sized["ladder"]["capacitors"] = [entry for entry in sized["ladder"]["capacitors"] if "L" not in entry["nodes"]]
+    with pytest.raises(cmfb.CmfbError, match="no capacitor on node L"):
+        cmfb.capacitance(sized, "L", "tt")
+
+
+def test_the_drawn_capacitance_sums_the_node_and_bridge_units():
+    sized = sizing()
+    unit = sized["ladder"]["unit"]["corners"]["ss_hot"]
+    counts = {entry["name"]: entry["units"] for entry in sized["ladder"]["capacitors"]}
+    assert cmfb.capacitance(sized, "1", "ss_hot") == pytest.approx((counts["C1"] + counts["C2"]) * unit)
+    assert cmfb.capacitance(sized, "L", "ss_hot") == pytest.approx(counts["CL2"] * unit)
 
 
 def test_the_unity_gain_frequency_agrees_with_the_trim_transconductance(tmp_path):
@@ -153,8 +165,7 @@ def test_the_unity_gain_frequency_agrees_with_the_trim_transconductance(tmp_path
     loop = cmfb.loop("L", sized, corner, i0, ipin, tmp_path / "loop", sets)
     step = cmfb.trim_range("L", sized, corner, i0, ipin, tmp_path / "trim", sets, step=0.005)
     conductance = (step["up"] + step["down"]) / (2 * 0.005)
-    # the wire's parasitic capacitance as the ladder estimates it for this node
-    total = cmfb.capacitance(sized, "L", "tt") + 0.27e-12
+    total = cmfb.capacitance(sized, "L", "tt") + sized["ladder"]["parasitics"]["L"]["tt"]["c_p"]
     hand = conductance / (2 * math.pi * total)
     assert loop["ugf"] == pytest.approx(hand, rel=0.3)
     assert loop["phase_margin"] > 60
