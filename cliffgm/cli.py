@@ -40,6 +40,17 @@ def build(arguments):
         sizingfile.write(sized, folder)
     ladder.check(sized, specification)
     print(f"wrote {ladder.write(sized, folder)}")
+    if "cmfb" not in sized:
+        result = cmfb.run(sized.to_dict(), folder / "cmfb", corners, workers=arguments.jobs)
+        sized = sizingfile.Sizing(result, corners=corners)
+    if "rows" not in sized["cmfb"]:
+        result = sized.to_dict()
+        result["cmfb"].update(cmfb.characterise(result, corners, folder / "cmfb" / "check", workers=arguments.jobs))
+        sized = sizingfile.Sizing(result, corners=corners)
+        sizingfile.write(sized, folder)
+        print(cmfb.report(sized))
+    for line in sizingfile.check(sized):
+        print(line)
     sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
     netlist.write(sized, out / "netlist")
     layout.build(sized, out / "layout", netlist_dir=out / "netlist")
