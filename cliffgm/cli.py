@@ -2,12 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import ROOT, characterise, divider, kit, layout, measure, netlist, report, sizing, sizingfile, spec, spice, zout
+from cliffgm import ROOT, bias, characterise, divider, kit, layout, measure, netlist, report, sizing, sizingfile, spec, spice, zout
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
-          zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError)
+          zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, bias.BiasError)
 
 
 def build(arguments):
@@ -32,6 +32,12 @@ def build(arguments):
         print(divider.report(sized))
     for line in sizingfile.check(sized):
         print(line)
+    if "bias" not in sized:
+        sized = sizingfile.Sizing(bias.run(sized, folder / "bias", corners, workers=arguments.jobs), corners=corners)
+        sizingfile.write(sized, folder)
+        print(bias.report(sized))
+        for line in bias.judge(bias.check(sized), bias.pending_keys(sizingfile.PENDING)):
+            print(line)
     sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
     netlist.write(sized, out / "netlist")
     layout.build(sized, out / "layout", netlist_dir=out / "netlist")

@@ -148,6 +148,7 @@ class Group:
     outer: tuple = None
     bars: list = field(default_factory=list)
     matched: bool = False
+    centred: bool = False
 
     @property
     def ring(self):
@@ -229,13 +230,13 @@ def _units(cell, sizing):
     """
     roles = {row[0]: row[1] for row in netlist.logical(cell, sizing)}
     try:
-        series = {role: netlist.stack(sizing["devices"][role]) for role in set(roles.values())}
+        series = {name: netlist.unit_counts(cell, name, role, sizing)[1] for name, role in roles.items()}
         found_devices = netlist.devices(cell, sizing)
     except netlist.NetlistError as error:
         raise LayoutError(f"{cell}: {error}") from error
     found = {}
     for device in found_devices:
-        count = series[roles[device.group]]
+        count = series[device.group]
         step = int(device.name.rsplit("_", 1)[1]) % count
         unit = Unit(device.name, device.group, device.kind, device.w, device.l, device.drain,
                     device.gate, device.source, strapped_drain=step > 0, strapped_source=step < count - 1)
@@ -377,6 +378,61 @@ def _fixture_groups(cell, sizing):
     return found
 
 
+def palindrome(counts):
+    """Device names in a mirror-symmetric sequence, each name spread evenly over each half; at most one device may
+    have an odd count, and its odd element takes the centre."""
+    odd = [name for name, count in counts if count % 2]
+    if len(odd) > 1:
+        raise LayoutError(f"devices {', '.join(odd)} have odd counts; a common centroid allows one at the centre")
+    spread = sorted(((index + 0.5) / (count // 2), order, name) for order, (name, count) in enumerate(counts)
+                    for index in range(count // 2))
+    half = [name for _, _, name in spread]
+    return half + odd + half[::-1]
+
+
+def centroid_rows(by_group, counts, prefix, target):
+    """Stacks in a palindrome, cut into rows whose cuts mirror about the centre, a dummy at each end of a row.
+
+    With mirrored cuts the last row is the first reversed, so every device keeps its centroid at the centre of the
+    array once the rows are centred; a row is never shorter than one stack.
+    """
+    sequence = palindrome(counts)
+    pending = {name: list(by_group[name]) for name, _ in counts}
+    stacks = [pending[name].pop(0) for name in sequence]
+    widths = [_pitch(stack) for stack in stacks]
+    cuts, width = [], 0.0
+    for index in range(len(stacks) // 2):
+        if width and width + widths[index] > target:
+            cuts.append(index)
+            width = 0.0
+        width += widths[index]
+    total = len(stacks)
+    bounds = sorted(set([0] + cuts + [total - cut for cut in cuts] + [total]))
+    sample = stacks[0][0]
+    rows = []
+    for index, (start, end) in enumerate(zip(bounds, bounds[1:])):
+        row = _flat(stacks[start:end])
+        rows.append([dummy(f"{prefix}_{index}_0", sample)] + row + [dummy(f"{prefix}_{index}_1", sample)])
+    return rows
+
+
+# the NMOS mirror, the VBP diode with the common-mode tails, and the low-line diode with the divider tails
+BIAS_GROUPS = (("mirror", "nfet", ("MNR", "MNV", "MNL")),
+               ("vbp", "pfet", ("MPV", "MICM1", "MICML", "MICM3")),
+               ("tails", "pfet", ("MPL", "MITIN", "MIT1", "MITL", "MIT3")))
+BIAS_ROW = 120.0
+
+
+def _bias_groups(cell, sizing):
+    by_group = _units(cell, sizing)
+    found = []
+    for name, kind, devices in BIAS_GROUPS:
+        counts = [(device, len(by_group[device])) for device in devices]
+        rows = centroid_rows(by_group, counts, f"DUMMY_{name.upper()}", BIAS_ROW)
+        found.append(Group(name, kind, [Row(units) for units in rows], matched=True, centred=True))
+    return found
+
+
 def groups(cell, sizing):
     """Device groups of a cell from bottom to top, each in its own ring.
 
@@ -391,6 +447,8 @@ def groups(cell, sizing):
         return _fixture_groups(cell, sizing)
     if cell in netlist.DIVIDERS:
         return _divider_groups(cell, sizing)
+    if cell == "bias":
+        return _bias_groups(cell, sizing)
     return _transconductor_groups(cell, sizing)
 
 
@@ -428,6 +486,8 @@ def _place(group, origin_y):
             cursor += TRACK_PITCH
         cursor += TRACK_PITCH * max(0, slots["up"] - len(_nets(row.units, "up")))
         x = inner_x + RING_MARGIN + PAD
+        if group.centred:
+            x += snap((max(_row_width(other.units) for other in group.rows) - _row_width(row.units)) / 2)
         for unit in row.units:
             unit.x = snap(x + unit.half_width)
             unit.y = row.y

@@ -12,6 +12,7 @@ PORTS = {
     "actdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
     "routpair": ["VL", "VR", "VB", "CMA1", "CMA2", "CMB1", "CMB2", "VBP", "ITNIC", "ITACT", "VBNIC", "VBACT",
                  "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
+    "bias": ["IBIAS", "VBP", "ITIN", "IT1", "ITL", "IT3", "ICM1", "ICML", "ICM3", "VDD", "VSS"],
 }
 FIXTURES = {
     "routpair": [("XA", "gmcell_2out", ["VL", "VR", "VB", "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "CMA1", "CMA2", "VBP",
@@ -29,6 +30,11 @@ ROLES = {cell: ("in", "tail", "src", "fixed", "trim") for cell in TRANSCONDUCTOR
 ROLES.update({cell: (DIVIDER_ROLE[cell], "dtail", "dfeed") for cell in DIVIDERS})
 ROLES.update({cell: tuple(dict.fromkeys(role for _, child, _ in FIXTURES[cell] for role in ROLES[child]))
               for cell in FIXTURES})
+# the bias cell's NMOS mirror unit, its PMOS unit of the small currents and the VBP diode of the src unit
+ROLES["bias"] = ("bn", "bp", "src")
+# every sourced output of the bias cell and the device that drives it
+BIAS_OUTPUTS = {"ITIN": "MITIN", "IT1": "MIT1", "ITL": "MITL", "IT3": "MIT3", "ICM1": "MICM1", "ICML": "MICML",
+                "ICM3": "MICM3"}
 GRID = 0.01
 
 
@@ -91,12 +97,27 @@ def _divider(cell):
             ("MPD", "dfeed", "GP", "GP", "VDD", "VDD")]
 
 
+def _bias():
+    """MNR takes I0 on IBIAS; MNV sinks I0 from the VBP diode MPV, which drives the common-mode tails, and MNL a
+    share of I0 from the diode MPL, whose gate line VPL drives the divider tails."""
+    rows = [("MNR", "bn", "IBIAS", "IBIAS", "VSS", "VSS"),
+            ("MNV", "bn", "VBP", "IBIAS", "VSS", "VSS"),
+            ("MNL", "bn", "VPL", "IBIAS", "VSS", "VSS"),
+            ("MPV", "src", "VBP", "VBP", "VDD", "VDD"),
+            ("MPL", "bp", "VPL", "VPL", "VDD", "VDD")]
+    rows += [(device, "src", pin, "VBP", "VDD", "VDD") if pin.startswith("ICM") else
+             (device, "bp", pin, "VPL", "VDD", "VDD") for pin, device in BIAS_OUTPUTS.items()]
+    return rows
+
+
 def logical(cell, sizing):
     """The transistors of a cell as the sizer sees them: (name, role, drain, gate, source, bulk)."""
     if cell not in PORTS:
         raise NetlistError(f"unknown cell {cell}")
     if cell in DIVIDERS:
         return _divider(cell)
+    if cell == "bias":
+        return _bias()
     pairs = _pairs(cell)
     rows = []
     for pair in pairs:
@@ -139,6 +160,21 @@ def stack(size):
     return count
 
 
+def unit_counts(cell, name, role, sizing):
+    """(parallel, series) units of one device; the bias cell gives each device its own."""
+    if cell != "bias":
+        size = sizing["devices"][role]
+        return units(cell, role, size), stack(size)
+    try:
+        entry = sizing["bias"]["devices"][name]
+        parallel, series = int(entry["parallel"]), stack({"stack": entry["stack"]})
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetlistError(f"the sizing gives no parallel and stack units of {name} of the bias cell") from error
+    if parallel < 1:
+        raise NetlistError(f"{name} of the bias cell has {parallel} parallel units")
+    return parallel, series
+
+
 def devices(cell, sizing):
     """Every drawn transistor of a cell, one entry a unit."""
     found = []
@@ -153,8 +189,8 @@ def devices(cell, sizing):
             raise NetlistError(f"device {role} has unknown type {kind}")
         if not (w > 0 and l > 0 and count >= 1):
             raise NetlistError(f"device {role} has w {w:g}, l {l:g} and {count} units; each must be positive")
-        series = stack(size)
-        for parallel in range(units(cell, role, size)):
+        parallel_units, series = unit_counts(cell, name, role, sizing)
+        for parallel in range(parallel_units):
             # unit 0 of each stack sits at the drain, so it is the one that saturates
             nets = [drain] + [f"{name}_{parallel}_{step}" for step in range(1, series)] + [source]
             for step in range(series):

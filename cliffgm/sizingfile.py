@@ -4,7 +4,7 @@ from collections.abc import Mapping
 from pathlib import Path
 from types import MappingProxyType
 
-from cliffgm import ROOT, divider, kit, netlist, sizing
+from cliffgm import ROOT, bias, divider, kit, netlist, sizing
 
 PENDING = ROOT / "signoff" / "pending"
 TYPES = ("nfet", "pfet")
@@ -18,7 +18,11 @@ THD_FIGURES = ("thd_db", "gm")
 SEARCH_FIGURES = ("k_scale", "tail_w", "tail_l", "vcm", "predicted")
 POSITIVE = ("i0", "k", "it", "gm_id", "ratio", "gm", "id", "c_unit", "vov", "factor")
 # the tables that need every corner of the limits file
-CORNERED = ("corners", "checks", "dividers")
+CORNERED = ("corners", "checks", "dividers", "bias")
+BIAS_OUTPUT_FIGURES = ("wanted", "count_ratio", "factor")
+BIAS_ROW_FIGURES = ("factor", "i0", "margin")
+BIAS_PIN_FIGURES = ("current", "ratio", "error")
+BIAS_WINDOW_FIGURES = ("it", "ratio", "net_p", "net_n", "vb_error")
 # what a build from a file needs before it sizes the dividers
 TRANSCONDUCTOR = ("gm_target", "corners", "k_slope_tt", "checks")
 # -4/gm of the stored gm gives the stored hand value to the last bits of a double
@@ -168,6 +172,75 @@ def _dividers(data, names, where):
         raise SizingFileError(f"{place} hand is {entry['hand']:.6g} ohm, but -4/gm is {hand:.6g} ohm")
 
 
+def _bias(data, names, where):
+    here = f"{where}: bias"
+    table = _table(data["bias"], here)
+    for role in netlist.ROLES["bias"]:
+        if role not in data["devices"]:
+            raise SizingFileError(f"{where} holds a bias table but sizes no {role} device")
+    devices = _table(_entry(table, "devices", here), f"{here} devices")
+    for name in bias.DEVICE_NAMES:
+        entry = _table(_entry(devices, name, f"{here} devices"), f"{here} device {name}")
+        for key in ("parallel", "stack"):
+            _count(_entry(entry, key, f"{here} device {name}"), f"{here} device {name} {key}")
+
+    outputs = _table(_entry(table, "outputs", here), f"{here} outputs")
+    for pin in bias.PINS:
+        place = f"{here} output {pin}"
+        entry = _table(_entry(outputs, pin, f"{here} outputs"), place)
+        _figures(entry, BIAS_OUTPUT_FIGURES, place)
+        for key in BIAS_OUTPUT_FIGURES:
+            _number(entry[key], f"{place} {key}", positive=True)
+        _name(_entry(entry, "rounding", place), f"{place} rounding")
+
+    rows = _entry(table, "rows", here)
+    if not isinstance(rows, (list, tuple)):
+        raise SizingFileError(f"{here} rows is not a list of rows")
+    seen = set()
+    for index, row in enumerate(rows, 1):
+        place = f"{here} row {index}"
+        row = _table(row, place)
+        corner = _name(_entry(row, "corner", place), f"{place} corner")
+        _name(_entry(row, "device", place), f"{place} device")
+        _figures(row, BIAS_ROW_FIGURES, place)
+        place = f"{place} ({corner}, {row['factor']:g} I0)"
+        margins = _table(_entry(row, "margins", place), f"{place} margins")
+        for name in bias.DEVICE_NAMES:
+            _number(_entry(margins, name, f"{place} margins"), f"{place} margin of {name}")
+        delivered = _table(_entry(row, "outputs", place), f"{place} outputs")
+        for pin in bias.PINS:
+            entry = _table(_entry(delivered, pin, f"{place} outputs"), f"{place} {pin}")
+            _figures(entry, BIAS_PIN_FIGURES, f"{place} {pin}")
+            for key in ("current", "ratio"):
+                _number(entry[key], f"{place} {pin} {key}", positive=True)
+            ratio = entry["current"] / row["i0"]
+            error = 100 * (entry["ratio"] / outputs[pin]["wanted"] - 1)
+            if abs(entry["ratio"] / ratio - 1) > bias.ERROR_AGREEMENT or abs(entry["error"] - error) > bias.ERROR_AGREEMENT:
+                raise SizingFileError(f"{place} {pin} ratio {entry['ratio']:.6g} and error {entry['error']:.6g} % "
+                                      f"disagree with its current, I0 and wanted ratio")
+        if (corner, row["factor"]) in seen:
+            raise SizingFileError(f"{place} repeats an earlier row")
+        seen.add((corner, row["factor"]))
+    found = {corner for corner, _ in seen}
+    missing = [f"{corner} at {factor:g} I0" for corner in names for factor in bias.CURRENT_FACTORS
+               if (corner, factor) not in seen]
+    extra = sorted(found - set(names)) if names else []
+    if missing or extra:
+        raise SizingFileError(f"{here} rows miss {', '.join(missing) or 'nothing'} and hold corners "
+                              f"{', '.join(extra) or 'none'} beyond the limits file")
+
+    window = _table(_entry(table, "window", here), f"{here} window")
+    if sorted(window) != sorted(divider.FILTER_NODES):
+        raise SizingFileError(f"{here} window holds nodes {', '.join(window) or 'none'}, not "
+                              f"{', '.join(divider.FILTER_NODES)}")
+    for node, entries in window.items():
+        place = f"{here} window of node {node}"
+        entries = _table(entries, place)
+        _covers(entries, names, place)
+        for corner, entry in entries.items():
+            _figures(_table(entry, f"{place} at {corner}"), BIAS_WINDOW_FIGURES, f"{place} at {corner}")
+
+
 def _search(data, where):
     rows = data["search"]
     if not isinstance(rows, (list, tuple)):
@@ -216,6 +289,10 @@ def validate(data, names, where):
         _checks(data, names, where)
     if "dividers" in data:
         _dividers(data, names, where)
+    if "bias" in data:
+        if "dividers" not in data:
+            raise SizingFileError(f"{where} holds a bias table but no dividers")
+        _bias(data, names, where)
     if "thd" in data:
         _thd(data, where)
     if "search" in data:
@@ -302,7 +379,10 @@ def check(sized, pending=PENDING):
     sizing.check(sized)
     divider.check_impedance(sized["dividers"]["impedance"])
     divider.check_input(sized["dividers"]["input"])
-    return divider.judge(divider.check(sized), divider.pending_keys(pending))
+    found = divider.judge(divider.check(sized), divider.pending_keys(pending))
+    if "bias" in sized:
+        found += bias.judge(bias.check(sized), bias.pending_keys(pending))
+    return found
 
 
 def write(sized, folder):
@@ -315,6 +395,8 @@ def write(sized, folder):
     text = sizing.report(sized)
     if "dividers" in sized:
         text += "\n" + divider.report(sized)
+    if "bias" in sized:
+        text += "\n" + bias.report(sized)
     (folder / "sizing.md").write_text(text)
     table = sized["corners"]
     order = [name for name in sized.names if name in table] + [name for name in table if name not in sized.names]

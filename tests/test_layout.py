@@ -288,7 +288,7 @@ def divider_sizing(**changes):
 
 
 def test_the_divider_sizing_covers_every_cell():
-    assert netlist.cells(sizing(DIVIDER)) == list(netlist.PORTS)
+    assert netlist.cells(sizing(DIVIDER)) == [cell for cell in netlist.PORTS if cell != "bias"]
     assert netlist.cells(sizing(SIZINGS[0])) == CELLS
 
 

@@ -175,7 +175,7 @@ def test_the_corners_come_from_the_limits_file(tmp_path):
 
 def test_a_sizing_of_the_transconductors_alone_loads(tmp_path):
     data = built()
-    del data["dividers"]
+    del data["dividers"], data["bias"]
     for role in ("div", "dtail", "dfeed"):
         del data["devices"][role]
     sized = Sizing(data)

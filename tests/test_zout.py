@@ -65,7 +65,7 @@ def test_command_fails_on_a_sizing_without_dividers(monkeypatch, tmp_path, capsy
     for name, value in ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
     data = json.loads((CASES / "sizing_lpf3.json").read_text())
-    del data["dividers"]
+    del data["dividers"], data["bias"]
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
     assert zout.main(["--sizing", str(path)]) == 1

@@ -6,6 +6,8 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 
 | role | type | w (um) | l (um) | units | stack |
 |---|---|---|---|---|---|
+| bn | nfet | 2 | 8 | 1 | 1 |
+| bp | pfet | 2 | 8 | 1 | 1 |
 | comp | nfet | 6 | 2 | 2 | 1 |
 | dfeed | pfet | 16 | 4 | 2 | 1 |
 | div | nfet | 0.42 | 14 | 2 | 4 |
@@ -19,13 +21,13 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 
 | corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |
 |---|---|---|---|---|---|
-| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
-| ss_cold | 234.1 | 36.35 | 2.589 | 127.6 | 142 |
-| ss_hot | 234.1 | 36.35 | 4.860 | 68.0 | 267 |
 | ff_cold | 180.0 | 27.95 | 1.651 | 118.3 | 118 |
 | ff_hot_lowv | 180.0 | 27.95 | 2.820 | 69.3 | 202 |
-| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
 | fs_hot | 180.0 | 27.95 | 2.886 | 67.7 | 207 |
+| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
+| ss_cold | 234.1 | 36.35 | 2.589 | 127.6 | 142 |
+| ss_hot | 234.1 | 36.35 | 4.860 | 68.0 | 267 |
+| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
 
 | cell | corner | I0 (uA) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |
 |---|---|---|---|---|---|---|
@@ -137,3 +139,78 @@ Each node is measured in the half circuit with its driving output pairs, the cel
 The divider of Tin runs at It / I0 = 0.04, the smallest ratio of 0.016, 0.02, 0.025, 0.032, 0.04, 0.05, 0.063, 0.08, 0.1, 0.125, 0.16, 0.2 that keeps VB within 2 mV of the mean of VL and VR at every corner with VL - VR of 0 and +-0.1 V, lets VB follow the input common mode within 3 dB at 100 kHz, the frequency of the THD tone, and holds gm/ID and the VDS margins. Its worst error is -1.192 mV (ss_cold, VL - VR = +0 V). VB follows 0.859 of a common-mode input at 100 kHz at the slowest corner (ff_cold), against at least 0.707. gm/ID is 9.7 at tt and at most 14.1 (ff_cold), and the least VDS margin is 79 mV (MTA at ss_hot, 1 I0).
 
 At tt and the ratio of node 1 the .ac impedance of the NIC divider between VL and VR is -5.132 Mohm, against -4/gm = -5.191 Mohm for one divider transistor of gm = 0.771 uS.
+
+## Bias cell
+
+The cell sinks I0 in the NMOS diode MNR at IBIAS. MNV mirrors it into the PMOS diode MPV of the src unit, whose gate line VBP biases every I0 source and fixed load and the common-mode tails ICM1, ICML and ICM3. MNL mirrors a share of I0 into the PMOS diode MPL, whose gate line VPL biases the divider tails ITIN, IT1, ITL and IT3. Every device is drawn from repeated units, each output as parallel stacks of series units, so that a small ratio needs no narrow device. A node divider takes the greatest unit-count ratio not above its sized ratio, the input divider the least not below it, and a common-mode tail the nearest.
+
+| device | unit | parallel | stack |
+|---|---|---|---|
+| MNR | nfet 2/8 | 4 | 1 |
+| MNV | nfet 2/8 | 4 | 1 |
+| MNL | nfet 2/8 | 3 | 1 |
+| MPV | pfet 12/4 | 4 | 1 |
+| MPL | pfet 2/8 | 4 | 1 |
+| MITIN | pfet 2/8 | 2 | 8 |
+| MIT1 | pfet 2/8 | 2 | 6 |
+| MITL | pfet 2/8 | 2 | 9 |
+| MIT3 | pfet 2/8 | 2 | 9 |
+| MICM1 | pfet 12/4 | 2 | 2 |
+| MICML | pfet 12/4 | 2 | 2 |
+| MICM3 | pfet 12/4 | 2 | 2 |
+
+Each output is run into an NMOS diode of the geometry of the divider's MTD (the common-mode tails into one of dtail until the cmfb cell is sized), and VBP into a stand-in MS of the src unit with its drain held at X of gmcell_2out. The error is the delivered ratio over the wanted one, less 1.
+
+| output | wanted | units | unit-count ratio | tt | tt +10 % | ss_cold | ss_cold +10 % | ss_hot | ss_hot +10 % | ff_cold | ff_cold +10 % | ff_hot_lowv | ff_hot_lowv +10 % | sf_cold | sf_cold +10 % | fs_hot | fs_hot +10 % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| VBP | 1.0000 | 4 x 1 | 1.0000 | 1.0016 (+0.16 %) | 1.0011 (+0.11 %) | 0.9863 (-1.37 %) | 0.9862 (-1.38 %) | 0.9982 (-0.18 %) | 0.9977 (-0.23 %) | 1.0080 (+0.80 %) | 1.0072 (+0.72 %) | 1.0028 (+0.28 %) | 1.0023 (+0.23 %) | 0.9870 (-1.30 %) | 0.9869 (-1.31 %) | 1.0122 (+1.22 %) | 1.0114 (+1.14 %) |
+| ITIN | 0.0400 | 2 x 8 | 0.0469 | 0.0438 (+9.44 %) | 0.0436 (+9.09 %) | 0.0426 (+6.47 %) | 0.0425 (+6.30 %) | 0.0432 (+8.05 %) | 0.0431 (+7.74 %) | 0.0441 (+10.15 %) | 0.0439 (+9.66 %) | 0.0442 (+10.52 %) | 0.0440 (+10.02 %) | 0.0426 (+6.52 %) | 0.0425 (+6.30 %) | 0.0445 (+11.17 %) | 0.0443 (+10.69 %) |
+| IT1 | 0.0655 | 2 x 6 | 0.0625 | 0.0584 (-10.78 %) | 0.0583 (-11.02 %) | 0.0570 (-13.07 %) | 0.0569 (-13.18 %) | 0.0578 (-11.76 %) | 0.0577 (-11.98 %) | 0.0588 (-10.27 %) | 0.0586 (-10.62 %) | 0.0590 (-9.99 %) | 0.0587 (-10.35 %) | 0.0570 (-13.04 %) | 0.0569 (-13.19 %) | 0.0593 (-9.43 %) | 0.0591 (-9.78 %) |
+| ITL | 0.0402 | 2 x 9 | 0.0417 | 0.0389 (-3.16 %) | 0.0388 (-3.49 %) | 0.0378 (-5.84 %) | 0.0378 (-6.01 %) | 0.0384 (-4.46 %) | 0.0383 (-4.74 %) | 0.0392 (-2.50 %) | 0.0390 (-2.96 %) | 0.0393 (-2.17 %) | 0.0391 (-2.63 %) | 0.0378 (-5.79 %) | 0.0378 (-6.00 %) | 0.0395 (-1.61 %) | 0.0394 (-2.05 %) |
+| IT3 | 0.0402 | 2 x 9 | 0.0417 | 0.0389 (-3.29 %) | 0.0388 (-3.61 %) | 0.0378 (-5.97 %) | 0.0378 (-6.13 %) | 0.0384 (-4.58 %) | 0.0383 (-4.87 %) | 0.0392 (-2.63 %) | 0.0390 (-3.09 %) | 0.0393 (-2.30 %) | 0.0391 (-2.76 %) | 0.0378 (-5.92 %) | 0.0378 (-6.12 %) | 0.0395 (-1.74 %) | 0.0394 (-2.18 %) |
+| ICM1 | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
+| ICML | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
+| ICM3 | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
+
+| corner | I0 (uA) | least VDS margin (mV) | device |
+|---|---|---|---|
+| tt | 2.666 | 416 | MNL |
+| tt +10 % | 2.933 | 397 | MNL |
+| ss_cold | 2.589 | 178 | MNL |
+| ss_cold +10 % | 2.848 | 163 | MNL |
+| ss_hot | 4.860 | 139 | MNL |
+| ss_hot +10 % | 5.345 | 109 | MNL |
+| ff_cold | 1.651 | 575 | MNR |
+| ff_cold +10 % | 1.816 | 577 | MNR |
+| ff_hot_lowv | 2.820 | 319 | MNL |
+| ff_hot_lowv +10 % | 3.102 | 296 | MNL |
+| sf_cold | 2.528 | 156 | MNL |
+| sf_cold +10 % | 2.781 | 141 | MNL |
+| fs_hot | 2.886 | 494 | MNR |
+| fs_hot +10 % | 3.175 | 496 | MNR |
+
+The net conductance of every wire of nodes 1, L and 3 is measured again by the divider sizer's node run with the It that the bias cell delivers at each corner's I0. Its window is 0 to 1 % of Gm.
+
+| node | corner | It (nA) | It / I0 | net P, N (% of Gm) | VB - VCM (mV) |
+|---|---|---|---|---|---|
+| 1 | tt | 155.8 | 0.0584 | +0.239, +0.239 | -0.362 |
+| 1 | ss_cold | 147.4 | 0.0570 | +0.349, +0.349 | -1.164 |
+| 1 | ss_hot | 280.9 | 0.0578 | +0.588, +0.588 | -0.812 |
+| 1 | ff_cold | 97.1 | 0.0588 | +0.180, +0.180 | -0.136 |
+| 1 | ff_hot_lowv | 166.3 | 0.0590 | +0.386, +0.386 | -0.410 |
+| 1 | sf_cold | 144.0 | 0.0570 | +0.331, +0.331 | -1.098 |
+| 1 | fs_hot | 171.2 | 0.0593 | +0.225, +0.225 | +0.660 |
+| L | tt | 103.7 | 0.0389 | +0.134, +0.134 | -0.308 |
+| L | ss_cold | 97.9 | 0.0378 | +0.209, +0.209 | -1.116 |
+| L | ss_hot | 186.5 | 0.0384 | +0.365, +0.365 | -0.680 |
+| L | ff_cold | 64.7 | 0.0392 | +0.099, +0.099 | -0.106 |
+| L | ff_hot_lowv | 110.8 | 0.0393 | +0.231, +0.231 | -0.333 |
+| L | sf_cold | 95.7 | 0.0378 | +0.197, +0.197 | -1.059 |
+| L | fs_hot | 114.1 | 0.0395 | +0.125, +0.125 | +0.724 |
+| 3 | tt | 103.7 | 0.0389 | +0.135, +0.135 | -0.308 |
+| 3 | ss_cold | 97.9 | 0.0378 | +0.214, +0.214 | -1.116 |
+| 3 | ss_hot | 186.5 | 0.0384 | +0.367, +0.367 | -0.680 |
+| 3 | ff_cold | 64.7 | 0.0392 | +0.100, +0.100 | -0.106 |
+| 3 | ff_hot_lowv | 110.8 | 0.0393 | +0.232, +0.232 | -0.333 |
+| 3 | sf_cold | 95.7 | 0.0378 | +0.202, +0.202 | -1.059 |
+| 3 | fs_hot | 114.1 | 0.0395 | +0.123, +0.123 | +0.724 |
