@@ -398,7 +398,8 @@ def report(sized):
               f"node run with the It that the bias cell delivers at each corner's I0. Its window is "
               f"{100 * WINDOW[0]:g} to {100 * WINDOW[1]:g} % of Gm.", "",
               "| node | corner | It (nA) | It / I0 | net P, N (% of Gm) | VB - VCM (mV) |", "|---|---|---|---|---|---|"]
-    for node, entries in bias["window"].items():
+    for node in divider.FILTER_NODES:
+        entries = bias["window"][node]
         for corner in sorted(entries, key=lambda name: order.index(name) if name in order else len(order)):
             entry = entries[corner]
             lines.append(f"| {node} | {corner} | {entry['it'] * 1e9:.1f} | {entry['ratio']:.4f} | "
