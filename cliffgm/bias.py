@@ -368,9 +368,12 @@ def report(sized):
              "whose gate line VBP biases every I0 source and fixed load and the common-mode tails ICM1, ICML and ICM3. "
              "MNL mirrors a share of I0 into the PMOS diode MPL, whose gate line VPL biases the divider tails ITIN, "
              "IT1, ITL and IT3. Every device is drawn from repeated units, each output as parallel stacks of series "
-             "units, so that a small ratio needs no narrow device. A node divider takes the greatest unit-count ratio "
-             "not above its sized ratio, the input divider the least not below it, and a common-mode tail the "
-             "nearest.", "",
+             "units, so that a small ratio needs no narrow device. The counts are first rounded on the unit-count ratio "
+             "and then again on the ratio over the systematic factor (delivered over unit-count ratio at tt) of the "
+             f"last choice, at most {CORRECTIONS} times. Of every choice run, a node divider keeps the one whose "
+             "ratio delivered at tt is the greatest not above its sized ratio, the input divider the least not below "
+             "it, and a common-mode tail the nearest, because more It over-cancels a node while the input divider's "
+             "ratio is the least that keeps VB following the input.", "",
              "| device | unit | parallel | stack |", "|---|---|---|---|"]
     roles = {name: role for name, role, *_ in netlist.logical("bias", sized)}
     for name in DEVICE_NAMES:
@@ -390,6 +393,10 @@ def report(sized):
                             for entry in rows)
         lines.append(f"| {pin} | {output['wanted']:.4f} | {devices[name]['parallel']} x {devices[name]['stack']} | "
                      f"{output['count_ratio']:.4f} | {errors} |")
+    lines += ["", f"The factor column is the delivered over the unit-count ratio at tt of the kept counts. Every device "
+              f"must keep {VDS_MARGIN * 1e3:g} mV of VDS margin at the drain unit of its stack.", "",
+              "| output | factor at tt |", "|---|---|"]
+    lines += [f"| {pin} | {bias['outputs'][pin]['factor']:.4f} |" for pin in netlist.BIAS_OUTPUTS]
     lines += ["", "| corner | I0 (uA) | least VDS margin (mV) | device |", "|---|---|---|---|"]
     for entry in rows:
         lines.append(f"| {entry['corner']}{' +10 %' if entry['factor'] > 1 else ''} | {entry['i0'] * 1e6:.3f} | "

@@ -142,7 +142,7 @@ At tt and the ratio of node 1 the .ac impedance of the NIC divider between VL an
 
 ## Bias cell
 
-The cell sinks I0 in the NMOS diode MNR at IBIAS. MNV mirrors it into the PMOS diode MPV of the src unit, whose gate line VBP biases every I0 source and fixed load and the common-mode tails ICM1, ICML and ICM3. MNL mirrors a share of I0 into the PMOS diode MPL, whose gate line VPL biases the divider tails ITIN, IT1, ITL and IT3. Every device is drawn from repeated units, each output as parallel stacks of series units, so that a small ratio needs no narrow device. A node divider takes the greatest unit-count ratio not above its sized ratio, the input divider the least not below it, and a common-mode tail the nearest.
+The cell sinks I0 in the NMOS diode MNR at IBIAS. MNV mirrors it into the PMOS diode MPV of the src unit, whose gate line VBP biases every I0 source and fixed load and the common-mode tails ICM1, ICML and ICM3. MNL mirrors a share of I0 into the PMOS diode MPL, whose gate line VPL biases the divider tails ITIN, IT1, ITL and IT3. Every device is drawn from repeated units, each output as parallel stacks of series units, so that a small ratio needs no narrow device. The counts are first rounded on the unit-count ratio and then again on the ratio over the systematic factor (delivered over unit-count ratio at tt) of the last choice, at most 4 times. Of every choice run, a node divider keeps the one whose ratio delivered at tt is the greatest not above its sized ratio, the input divider the least not below it, and a common-mode tail the nearest, because more It over-cancels a node while the input divider's ratio is the least that keeps VB following the input.
 
 | device | unit | parallel | stack |
 |---|---|---|---|
@@ -171,6 +171,18 @@ Each output is run into an NMOS diode of the geometry of the divider's MTD (the 
 | ICM1 | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
 | ICML | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
 | ICM3 | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
+
+The factor column is the delivered over the unit-count ratio at tt of the kept counts. Every device must keep 50 mV of VDS margin at the drain unit of its stack.
+
+| output | factor at tt |
+|---|---|
+| ITIN | 0.9339 |
+| IT1 | 0.9352 |
+| ITL | 0.9337 |
+| IT3 | 0.9337 |
+| ICM1 | 1.0431 |
+| ICML | 1.0431 |
+| ICM3 | 1.0431 |
 
 | corner | I0 (uA) | least VDS margin (mV) | device |
 |---|---|---|---|
