@@ -2,14 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, characterise, cmfb, divider, kit, ladder, layout, measure, netlist, prototype, report, sizing,
+from cliffgm import (ROOT, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist, prototype, report, sizing,
                      sizingfile, spec, spice, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
-          ladder.LadderError, cmfb.CmfbError)
+          ladder.LadderError, cmfb.CmfbError, bias.BiasError)
 
 
 def build(arguments):
@@ -43,6 +43,12 @@ def build(arguments):
     if "cmfb" not in sized:
         result = cmfb.run(sized.to_dict(), folder / "cmfb", corners, workers=arguments.jobs)
         sized = sizingfile.Sizing(result, corners=corners)
+    if "bias" not in sized:
+        sized = sizingfile.Sizing(bias.run(sized, folder / "bias", corners, workers=arguments.jobs), corners=corners)
+        sizingfile.write(sized, folder)
+        print(bias.report(sized))
+        for line in bias.judge(bias.check(sized), bias.pending_keys(sizingfile.PENDING)):
+            print(line)
     if "rows" not in sized["cmfb"]:
         result = sized.to_dict()
         result["cmfb"].update(cmfb.characterise(result, corners, folder / "cmfb" / "check", workers=arguments.jobs))
