@@ -16,6 +16,10 @@ OPTIONAL_ROLES = ("comp",)
 DIVIDER_ROLES = ("div", "div1", "dtail", "dfeed")
 DIVIDER_GROUPS = {"div": "divider", "div1": "divider", "dtail": "tails", "dfeed": "feed"}
 INTERDIGITATION = ("MA1", "MB1", "MA2", "MB2", "MR1", "MR2", "MTA", "MTB", "MTR", "MTD", "MPF", "MPD")
+# rings of the common-mode amplifier from bottom to top, each with its sets of devices placed in mirror order
+CMFB_GROUPS = {"input": [("MIP", "MRP", "MIN", "MRN")],
+               "mirrors": [("MTP", "MTN", "MD"), ("MFD", "MFO")],
+               "loads": [("MPA", "MPB", "MPO"), ("MPC",)]}
 GRID = 0.005
 
 # device generator geometry, from the gate centre, with botc 0
@@ -359,6 +363,61 @@ def _divider_groups(cell, sizing):
     return found
 
 
+def ratio_order(counts):
+    """Devices of unequal unit counts in one mirror-order sequence, each spread evenly over its half.
+
+    A device with an odd count puts its odd unit in the middle, so at most one device may have one.
+    """
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise LayoutError(f"devices {', '.join(odd)} all have odd unit counts; a mirrored row centres one only")
+    keys = []
+    for index, (name, count) in enumerate(counts.items()):
+        keys += [((step + 0.5) / (count // 2), index, name) for step in range(count // 2)]
+    half = [name for *_, name in sorted(keys)]
+    return half + odd + half[::-1]
+
+
+def mirrored_rows(by_group, names, prefix):
+    """The devices of one set in ratio order, cut into as few equal rows as fit MAX_ROW, a dummy at each end.
+
+    Cutting a mirrored sequence into equal rows keeps every device's centroid at the centre of the set.
+    """
+    lengths = {len(stack) for name in names for stack in by_group[name]}
+    if len(lengths) != 1:
+        raise LayoutError(f"devices {', '.join(names)} of one mirrored set differ in stack length")
+    sequence = ratio_order({name: len(by_group[name]) for name in names})
+    sample = by_group[names[0]][0]
+    pitch, end = _pitch(sample), _pitch(sample[:1])
+    total = len(sequence)
+    lengths = [length for length in range(total, 0, -1) if total % length == 0 and (length > 1 or total == 1)]
+    length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= MAX_ROW), lengths[-1])
+    pending = {name: list(by_group[name]) for name in names}
+    rows = []
+    for index in range(total // length):
+        row = _flat(pending[name].pop(0) for name in sequence[index * length:(index + 1) * length])
+        rows.append([dummy(f"{prefix}_{index}_0", sample[0])] + row + [dummy(f"{prefix}_{index}_1", sample[0])])
+    return rows
+
+
+def _cmfb_groups(cell, sizing):
+    """The four input transistors in one array, the NMOS mirrors in a second ring and the PMOS devices in a third."""
+    by_group = _units(cell, sizing)
+    placed = [name for sets in CMFB_GROUPS.values() for names in sets for name in names]
+    missing = sorted(set(by_group) - set(placed))
+    if missing:
+        raise LayoutError(f"devices {', '.join(missing)} of {cell} are in no group")
+    found = []
+    for group, sets in CMFB_GROUPS.items():
+        kinds = {by_group[name][0][0].kind for names in sets for name in names}
+        if len(kinds) != 1:
+            raise LayoutError(f"group {group} of {cell} holds {' and '.join(sorted(kinds))}")
+        rows = [units for index, names in enumerate(sets)
+                for units in mirrored_rows(by_group, names, f"DUMMY_{group.upper()}{index}")]
+        found.append(Group(group, kinds.pop(), [Row(units) for units in rows], matched=True))
+    return found
+
+
 def _fixture_groups(cell, sizing):
     """The groups of every instance, flattened: internal nets and names take the instance name, ports its nets."""
     found = []
@@ -381,7 +440,8 @@ def groups(cell, sizing):
     """Device groups of a cell from bottom to top, each in its own ring.
 
     A transconductor has its input array, tail and PMOS loads, a divider its source-coupled pairs, tails and PMOS
-    feed, and a fixture the groups of its instances in turn.
+    feed, the common-mode amplifier its input array, NMOS mirrors and PMOS loads, and a fixture the groups of its
+    instances in turn.
     """
     if cell not in netlist.PORTS:
         raise LayoutError(f"unknown cell {cell}")
@@ -391,6 +451,8 @@ def groups(cell, sizing):
         return _fixture_groups(cell, sizing)
     if cell in netlist.DIVIDERS:
         return _divider_groups(cell, sizing)
+    if cell == "cmfb":
+        return _cmfb_groups(cell, sizing)
     return _transconductor_groups(cell, sizing)
 
 

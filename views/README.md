@@ -9,11 +9,14 @@ Every file here is generated and is kept equal to the freshly built one by the [
 | nicdiv | NIC voltage divider of nodes L and 3 and of Tin |
 | nicdiv1 | NIC voltage divider of node 1, which carries three output pairs |
 | actdiv | plain active divider, used only in the output-resistance fixture |
+| cmfb | common-mode amplifier of the gate lines |
 
 | file | generator |
 |---|---|
 | CELL/CELL.spice | cliffgm.netlist, from build/lpf3/sizing.json (`python3 -m cliffgm build specs/lpf3.yaml`) |
 | CELL/CELL.lef | Magic's `lef write`, run by cliffgm.layout in the same build |
+
+The cmfb views are built from tests/cases/sizing_cmfb.json (`python3 -m cliffgm.layout --sizing tests/cases/sizing_cmfb.json cmfb`) until the build adds the cmfb devices to its own sizing.
 
 The fixture routpair has no views, since its netlist is made of the cells above.
 
