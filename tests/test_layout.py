@@ -8,6 +8,7 @@ from cliffgm import layout, netlist, sizingfile
 from cliffgm.sizingfile import SizingFileError
 
 CASES = Path(__file__).parent / "cases"
+ROOT_VIEWS = Path(__file__).parent.parent / "views" / "cmfb"
 SIZINGS = ["sizing_provisional.json", "sizing_long.json"]
 CELLS = list(netlist.TRANSCONDUCTORS)
 
@@ -580,3 +581,165 @@ def test_a_stack_split_from_its_neighbour_fails():
     row = plan.groups[0].rows[1]
     with pytest.raises(layout.LayoutError, match="end of the row"):
         layout._straps(layout.Row(row.units[2:-1], y=row.y))
+
+
+CMFB = "sizing_cmfb.json"
+CMFB_SETS = [names for sets in layout.CMFB_GROUPS.values() for names in sets]
+
+
+def cmfb_sizing(**changes):
+    found = sizing(CMFB).to_dict()
+    for role, size in changes.items():
+        found["devices"][role].update(size)
+    return found
+
+
+def set_rows(group, names):
+    return [row for row in group.rows if {unit.group for unit in row.units if not unit.dummy} <= set(names)]
+
+
+@pytest.mark.parametrize("changes, rows", [({}, 1), ({"cin": {"l": 8.0}}, 2), ({"cin": {"units": 4}}, 2)])
+def test_cmfb_input_array_is_common_centroid_with_end_dummies(changes, rows):
+    found = cmfb_sizing(**changes)
+    plan = layout.plan("cmfb", found)
+    array = plan.groups[0]
+    assert array.name == "input" and array.kind == "nfet"
+    assert array.devices == sorted(name for name, role, *_ in netlist.logical("cmfb", found) if role == "cin")
+    for row in array.rows:
+        assert row.units[0].dummy and row.units[-1].dummy
+        assert not any(unit.dummy for unit in row.units[1:-1])
+        width = row.units[-1].box[2] - row.units[0].box[0]
+        assert width <= layout.MAX_ROW
+
+    middle = centroid(array.units)
+    for device in array.devices:
+        assert centroid([unit for unit in array.units if unit.group == device]) == pytest.approx(middle, abs=0.01)
+    order = [unit.group for row in array.rows for unit in row.units if not unit.dummy]
+    assert order == order[::-1]
+    assert len(array.rows) == rows
+
+
+def test_cmfb_mirrors_and_loads_are_mirrored_sets_with_end_dummies():
+    plan = layout.plan("cmfb", sizing(CMFB))
+    assert [(group.name, group.kind) for group in plan.groups] == [("input", "nfet"), ("mirrors", "nfet"),
+                                                                    ("loads", "pfet")]
+    for group in plan.groups:
+        for names in layout.CMFB_GROUPS[group.name]:
+            rows = set_rows(group, names)
+            units = [unit for row in rows for unit in row.units]
+            assert rows and {unit.group for unit in units if not unit.dummy} == set(names)
+            for row in rows:
+                assert row.units[0].dummy and row.units[-1].dummy
+                assert not any(unit.dummy for unit in row.units[1:-1])
+            middle = centroid(units)
+            for device in names:
+                own = centroid([unit for unit in units if unit.group == device])
+                assert own == pytest.approx(middle, abs=0.01), (group.name, device)
+
+    mirror = set_rows(plan.groups[1], ("MTP", "MTN", "MD"))[0]
+    counts = {name: sum(unit.group == name for unit in mirror.units) for name in ("MD", "MTP", "MTN")}
+    assert counts == {"MD": 2, "MTP": 4, "MTN": 4}
+
+
+def test_cmfb_units_equal_the_netlist_devices():
+    found = sizing(CMFB)
+    plan = layout.plan("cmfb", found)
+    drawn = {unit.name: unit for unit in plan.units if not unit.dummy}
+    devices = netlist.devices("cmfb", found)
+    assert sorted(drawn) == sorted(device.name for device in devices)
+    for device in devices:
+        unit = drawn[device.name]
+        assert (unit.kind, unit.w, unit.l, unit.drain, unit.gate, unit.source) == (
+            device.kind, device.w, device.l, device.drain, device.gate, device.source)
+    calls = [line.split()[2] for line in layout.tcl(plan).splitlines() if "magic::gencell " in line]
+    assert sorted(calls) == sorted(unit.name for unit in plan.units)
+    labels = [line.split()[1] for line in layout.tcl(plan).splitlines() if line.strip().startswith("label ")]
+    assert labels == netlist.PORTS["cmfb"]
+
+
+def test_every_cmfb_group_is_guarded(tmp_path):
+    layout.build(CASES / CMFB, tmp_path / "layout", ["cmfb"], magic=False)
+    record = json.loads((tmp_path / "layout" / "cmfb.guard.json").read_text())
+    assert record["cell"] == "cmfb"
+    found = {ring["group"]: (ring["ring"], ring["net"], set(ring["devices"])) for ring in record["rings"]}
+    assert found == {"input": ("ptap", "VSS", {"MIP", "MRP", "MIN", "MRN"}),
+                     "mirrors": ("ptap", "VSS", {"MD", "MTP", "MTN", "MFD", "MFO"}),
+                     "loads": ("ntap", "VDD", {"MPA", "MPB", "MPO", "MPC"})}
+    for ring in record["rings"]:
+        inner, outer, units = ring["inner_um"], ring["outer_um"], ring["units_um"]
+        assert outer[0] < inner[0] < units[0] < units[2] < inner[2] < outer[2]
+        assert outer[1] < inner[1] < units[1] < units[3] < inner[3] < outer[3]
+
+    plan = layout.plan("cmfb", sizing(CMFB))
+    for group, ring in zip(plan.groups, record["rings"]):
+        assert len(ring["bars_um"]) == len(group.rows) - 1
+        for unit in group.units:
+            if unit.dummy:
+                assert unit.kind == group.kind
+                assert (unit.drain, unit.gate, unit.source) == (group.ring[1],) * 3
+    sites = [site for group in plan.groups for site in layout.tap_sites(group)]
+    assert sorted(box for layer, box in plan.shapes if layer in ("psc", "nsc")) == sorted(sites)
+
+
+def test_ratio_order_spreads_unequal_counts_and_mirrors():
+    assert layout.ratio_order({"A": 4, "B": 4, "C": 2}) == ["A", "B", "C", "A", "B", "B", "A", "C", "B", "A"]
+    assert layout.ratio_order({"C": 2, "A": 4, "B": 4}) == ["A", "B", "C", "A", "B", "B", "A", "C", "B", "A"]
+    assert layout.ratio_order({"A": 2, "B": 2}) == layout.centroid_order(["A", "B"], 2)
+    assert layout.ratio_order({"A": 2, "B": 1}) == ["A", "B", "A"]
+    assert layout.ratio_order({"A": 1}) == ["A"]
+    with pytest.raises(layout.LayoutError, match="odd"):
+        layout.ratio_order({"A": 3, "B": 1})
+
+
+# twelve units of the gate-line diode fit MAX_ROW; thirteen do not, but a prime count stays in one row
+@pytest.mark.parametrize("changes, rows", [({}, 1), ({"units": 1}, 1), ({"units": 12}, 1), ({"units": 13}, 1),
+                                           ({"units": 14}, 2)])
+def test_cmfb_gate_line_diode_rows(changes, rows):
+    found = cmfb_sizing(cload=changes)
+    loads = layout.plan("cmfb", found).groups[2]
+    diode = set_rows(loads, ("MPC",))
+    assert len(diode) == rows
+    assert sum(len(row.units) - 2 for row in diode) == found["devices"]["cload"]["units"]
+    width = max(row.units[-1].box[2] - row.units[0].box[0] for row in diode)
+    assert (width <= layout.MAX_ROW) == (changes.get("units") != 13)
+
+
+def test_cmfb_sets_of_unequal_stacks_fail():
+    found = cmfb_sizing(cref={"stack": 2})
+    with pytest.raises(layout.LayoutError, match="stack length"):
+        layout.plan("cmfb", found)
+
+
+@pytest.mark.parametrize("changes", [{"cref": {"units": 1}, "ctail": {"units": 3}},
+                                     {"ctail": {"units": 3}, "cref": {"units": 1}}])
+def test_cmfb_two_odd_counts_in_one_set_fail(changes):
+    with pytest.raises(layout.LayoutError, match="odd unit counts"):
+        layout.plan("cmfb", cmfb_sizing(**changes))
+
+
+def test_a_cmfb_device_in_no_group_or_in_a_group_of_both_kinds_fails(monkeypatch):
+    groups = dict(layout.CMFB_GROUPS, loads=[("MPA", "MPB", "MPO")])
+    monkeypatch.setattr(layout, "CMFB_GROUPS", groups)
+    with pytest.raises(layout.LayoutError, match="MPC of cmfb are in no group"):
+        layout.plan("cmfb", sizing(CMFB))
+    groups["mirrors"] = [("MTP", "MTN", "MD"), ("MFD", "MFO"), ("MPC",)]
+    with pytest.raises(layout.LayoutError, match="group mirrors of cmfb holds nfet and pfet"):
+        layout.plan("cmfb", sizing(CMFB))
+
+
+@pytest.mark.parametrize("role", netlist.ROLES["cmfb"])
+def test_a_cmfb_sizing_with_a_missing_role_fails(role):
+    broken = sizing(CMFB).to_dict()
+    del broken["devices"][role]
+    with pytest.raises(layout.LayoutError, match=f"no {role} device"):
+        layout.plan("cmfb", broken)
+    assert "cmfb" not in netlist.cells(broken)
+
+
+def test_magic_writes_the_cmfb_views(tmp_path):
+    plans = layout.build(CASES / CMFB, tmp_path / "layout", ["cmfb"], tmp_path / "netlist")
+    lef = (tmp_path / "layout" / "cmfb.lef").read_text()
+    for port in netlist.PORTS["cmfb"]:
+        assert f"PIN {port}\n" in lef
+    assert (tmp_path / "netlist" / "cmfb.spice").read_text() == (ROOT_VIEWS / "cmfb.spice").read_text()
+    assert plans["cmfb"].area > 0
