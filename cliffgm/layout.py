@@ -414,7 +414,8 @@ def _cmfb_groups(cell, sizing):
             raise LayoutError(f"group {group} of {cell} holds {' and '.join(sorted(kinds))}")
         rows = [units for index, names in enumerate(sets)
                 for units in mirrored_rows(by_group, names, f"DUMMY_{group.upper()}{index}")]
-        found.append(Group(group, kinds.pop(), [Row(units) for units in rows], matched=True))
+        # only a set cut into several rows needs them on one pitch
+        found.append(Group(group, kinds.pop(), [Row(units) for units in rows], matched=len(rows) > len(sets)))
     return found
 
 
