@@ -383,8 +383,8 @@ def mirrored_rows(by_group, names, prefix):
 
     Cutting a mirrored sequence into equal rows keeps every device's centroid at the centre of the set.
     """
-    lengths = {len(stack) for name in names for stack in by_group[name]}
-    if len(lengths) != 1:
+    series = {len(stack) for name in names for stack in by_group[name]}
+    if len(series) != 1:
         raise LayoutError(f"devices {', '.join(names)} of one mirrored set differ in stack length")
     sequence = ratio_order({name: len(by_group[name]) for name in names})
     sample = by_group[names[0]][0]
@@ -407,6 +407,9 @@ def _cmfb_groups(cell, sizing):
     missing = sorted(set(by_group) - set(placed))
     if missing:
         raise LayoutError(f"devices {', '.join(missing)} of {cell} are in no group")
+    unknown = sorted(set(placed) - set(by_group))
+    if unknown:
+        raise LayoutError(f"the groups of {cell} name {', '.join(unknown)}, which it does not have")
     found = []
     for group, sets in CMFB_GROUPS.items():
         kinds = {by_group[name][0][0].kind for names in sets for name in names}

@@ -710,20 +710,25 @@ def test_cmfb_sets_of_unequal_stacks_fail():
         layout.plan("cmfb", found)
 
 
-@pytest.mark.parametrize("changes", [{"cref": {"units": 1}, "ctail": {"units": 3}},
-                                     {"ctail": {"units": 3}, "cref": {"units": 1}}])
-def test_cmfb_two_odd_counts_in_one_set_fail(changes):
+@pytest.mark.parametrize("counts", [{"A": 3, "B": 1, "C": 2}, {"C": 2, "B": 1, "A": 3}])
+def test_two_odd_counts_in_one_set_fail(counts):
+    with pytest.raises(layout.LayoutError, match="devices [AB], [AB] all have odd unit counts"):
+        layout.ratio_order(counts)
     with pytest.raises(layout.LayoutError, match="odd unit counts"):
-        layout.plan("cmfb", cmfb_sizing(**changes))
+        layout.plan("cmfb", cmfb_sizing(cref={"units": 1}, ctail={"units": 3}))
 
 
-def test_a_cmfb_device_in_no_group_or_in_a_group_of_both_kinds_fails(monkeypatch):
+def test_a_cmfb_device_in_no_group_in_a_group_of_both_kinds_or_unknown_fails(monkeypatch):
     groups = dict(layout.CMFB_GROUPS, loads=[("MPA", "MPB", "MPO")])
     monkeypatch.setattr(layout, "CMFB_GROUPS", groups)
     with pytest.raises(layout.LayoutError, match="MPC of cmfb are in no group"):
         layout.plan("cmfb", sizing(CMFB))
     groups["mirrors"] = [("MTP", "MTN", "MD"), ("MFD", "MFO"), ("MPC",)]
     with pytest.raises(layout.LayoutError, match="group mirrors of cmfb holds nfet and pfet"):
+        layout.plan("cmfb", sizing(CMFB))
+    groups["mirrors"] = [("MTP", "MTN", "MD"), ("MFD", "MFO")]
+    groups["loads"] = [("MPA", "MPB", "MPO"), ("MPC", "MPX")]
+    with pytest.raises(layout.LayoutError, match="name MPX, which it does not have"):
         layout.plan("cmfb", sizing(CMFB))
 
 
