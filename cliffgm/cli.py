@@ -51,7 +51,8 @@ def build(arguments):
             print(line)
     if "rows" not in sized["cmfb"]:
         result = sized.to_dict()
-        result["cmfb"].update(cmfb.characterise(result, corners, folder / "cmfb" / "check", workers=arguments.jobs))
+        result["cmfb"].update(cmfb.characterise(result, corners, folder / "cmfb" / "check", workers=arguments.jobs,
+                                                currents=cmfb.delivered(result)))
         sized = sizingfile.Sizing(result, corners=corners)
         sizingfile.write(sized, folder)
         print(cmfb.report(sized))

@@ -32,6 +32,8 @@ SENSE_STEP = 0.2
 MISMATCH_SAMPLES = 40
 MISMATCH_SEED = 1
 TRIM_SIGMAS = 3.0
+# the bias output that feeds the IT pin of each node's amplifier
+BIAS_PINS = {"1": "ICM1", "L": "ICML", "3": "ICM3"}
 
 
 ROW_NAMES = ("node", "corner", "device", "neighbour")
@@ -308,6 +310,22 @@ def run(sizing, folder, corners=None, workers=7):
     sized["cmfb"] = {"ratio": ratio, "trim_gate": figures["cm_line"],
                      "search": [{"ratio": r, "cm_offset": o} for r, o in points]}
     return sized
+
+
+def delivered(sizing):
+    """The IT current of each node's amplifier that the bias cell delivers, by node, corner and current factor."""
+    table = {}
+    for row in sizing["bias"]["rows"]:
+        for node, pin in BIAS_PINS.items():
+            table[(node, row["corner"], row["factor"])] = row["outputs"][pin]["current"]
+
+    def current(node, corner, factor):
+        try:
+            return table[(node, corner, factor)]
+        except KeyError as error:
+            raise CmfbError(f"the bias cell has no current of {BIAS_PINS.get(node, node)} at {corner}, "
+                            f"{factor:g} I0") from error
+    return current
 
 
 def check(sized):

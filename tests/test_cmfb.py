@@ -186,3 +186,15 @@ def test_the_load_sigma_agrees_with_separate_seeds(tmp_path):
     apart = statistics.stdev(values) * math.sqrt(2) / statistics.fmean(values)
     assert 0.6 < together / apart < 1.67
     assert 0.002 < together < 0.03
+
+
+def test_the_amplifier_takes_the_current_that_the_bias_cell_delivers():
+    rows = [{"corner": "tt", "factor": 1.0, "outputs": {"ICM1": {"current": 1e-7}, "ICML": {"current": 2e-7},
+                                                       "ICM3": {"current": 3e-7}}},
+            {"corner": "tt", "factor": 1.1, "outputs": {"ICM1": {"current": 4e-7}, "ICML": {"current": 5e-7},
+                                                       "ICM3": {"current": 6e-7}}}]
+    current = cmfb.delivered({"bias": {"rows": rows}})
+    assert [current(node, "tt", 1.0) for node in ("1", "L", "3")] == [1e-7, 2e-7, 3e-7]
+    assert current("L", "tt", 1.1) == 5e-7
+    with pytest.raises(cmfb.CmfbError, match="no current of ICM3 at ss_hot"):
+        current("3", "ss_hot", 1.0)
