@@ -23,6 +23,10 @@ CURRENT_FACTORS = transconductors.CURRENT_FACTORS
 REFERENCE_UNITS = (2, 4, 6, 8)
 DIODE_UNITS = tuple(range(2, 17, 2))
 STACK_LIMIT = 12
+# a common-mode tail is drawn from short stacks, because a stack's share of current drifts over the corners and the
+# common mode of a node moves about 0.7 V for every unit of I0 in its amplifier's tail; the amplifier's own mirror
+# takes up the error of the count at tt
+CMFB_STACK_LIMIT = 3
 OUTPUT_UNITS = 24
 CORRECTIONS = 4
 
@@ -109,7 +113,7 @@ def choose(sizing, targets=None):
         raise BiasError("no unit counts draw the divider tails")
     _, reference, low, diode, outputs = best
     for pin in CMFB_OUTPUTS:
-        outputs[pin] = fraction(float(ratios[pin] / Fraction(low, reference * diode)), NEAREST)
+        outputs[pin] = fraction(float(ratios[pin] / Fraction(low, reference * diode)), NEAREST, stacks=stack_limit(pin))
     devices = {"MNR": (reference, 1), "MNV": (reference, 1), "MNL": (low, 1), "MPV": (source_units, 1),
                "MPL": (diode, 1)}
     devices.update({netlist.BIAS_OUTPUTS[pin]: counts for pin, counts in outputs.items()})
@@ -176,7 +180,7 @@ def corrected(sizing, corners, folder):
             counts = (devices[name]["parallel"], devices[name]["stack"])
             base = count_ratio(devices, pin) * counts[1] / counts[0]
             runs[pin][counts] = factor * count_ratio(devices, pin)
-            parallel, stack = fraction(ratios[pin] / (factor * base), rounding(pin))
+            parallel, stack = fraction(ratios[pin] / (factor * base), rounding(pin), stacks=stack_limit(pin))
             devices[name] = {"parallel": parallel, "stack": stack}
         if devices == current["bias"]["devices"]:
             break
@@ -308,6 +312,10 @@ def run(sizing, folder, corners=None, workers=7):
     sized["bias"]["rows"] = rows
     sized["bias"]["window"] = window(sized, rows, corners, folder / "window", workers)
     return sized
+
+
+def stack_limit(pin):
+    return CMFB_STACK_LIMIT if pin in CMFB_OUTPUTS else STACK_LIMIT
 
 
 def rounding(pin):

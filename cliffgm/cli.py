@@ -50,7 +50,7 @@ def build(arguments):
         for line in bias.judge(bias.check(sized), bias.pending_keys(sizingfile.PENDING)):
             print(line)
     if "rows" not in sized["cmfb"]:
-        result = sized.to_dict()
+        result = cmfb.fit(sized.to_dict())
         result["cmfb"].update(cmfb.characterise(result, corners, folder / "cmfb" / "check", workers=arguments.jobs,
                                                 currents=cmfb.delivered(result)))
         sized = sizingfile.Sizing(result, corners=corners)

@@ -12,9 +12,11 @@ DEVICES = {
     "cdiode": {"type": "pfet", "w": 8.0, "l": 2.0, "units": 4},
     "cfold": {"type": "nfet", "w": 2.0, "l": 4.0, "units": 2},
     "cref": {"type": "nfet", "w": 2.0, "l": 4.0, "units": 2},
-    "ctail": {"type": "nfet", "w": 2.0, "l": 4.0, "units": 4},
+    "ctail": {"type": "nfet", "w": 2.0, "l": 4.0, "units": 2},
 }
-TAIL_MULTIPLE = 2
+TAIL_MULTIPLE = 1
+# MD is set to the IT current that the bias cell delivers by its width alone
+WIDTH_RANGE = (1.0, 4.0)
 MIRROR_LIMIT = 2.0
 VDS_MARGIN = transconductors.VDS_MARGIN
 CURRENT_FACTORS = transconductors.CURRENT_FACTORS
@@ -25,7 +27,7 @@ FSTOP = 1e10
 STAGES = ("pair", "mirror", "line")
 # devices whose drain is not their own gate
 SATURATED = ("MIP", "MRP", "MIN", "MRN", "MTP", "MTN", "MPO", "MFO")
-RATIO_GUESSES = (0.05, 0.08)
+RATIO_GUESSES = (0.1, 0.16)
 RATIO_TOLERANCE = 0.5e-3
 RATIO_ITERATIONS = 6
 SENSE_STEP = 0.2
@@ -70,11 +72,11 @@ def mirror_ratio(sizing):
 
 
 def tail_multiple(sizing):
+    """Current of each tail over that of MD, from their units and widths at one length."""
     devices = sizing["devices"]
-    ratio = devices["ctail"]["units"] / devices["cref"]["units"]
-    if any(devices["ctail"][key] != devices["cref"][key] for key in ("type", "w", "l")) or ratio != TAIL_MULTIPLE:
-        raise CmfbError(f"the tail must be {TAIL_MULTIPLE} times the units of MD in the same geometry")
-    return ratio
+    if any(devices["ctail"][key] != devices["cref"][key] for key in ("type", "l")):
+        raise CmfbError("MD and the tails differ in length or type, so they do not mirror")
+    return strength(devices["ctail"]) / strength(devices["cref"])
 
 
 def instances(node):
@@ -305,7 +307,8 @@ def run(sizing, folder, corners=None, workers=7):
     corners = corners or kit.corners()
     sized = with_cmfb(sizing)
     mirror_ratio(sized)
-    tail_multiple(sized)
+    if tail_multiple(sized) != TAIL_MULTIPLE:
+        raise CmfbError(f"the tails must sink {TAIL_MULTIPLE} times the current of MD while the ratio is searched")
     ratio, points, figures = choose(sized, corners, folder / "ratio")
     sized["cmfb"] = {"ratio": ratio, "trim_gate": figures["cm_line"],
                      "search": [{"ratio": r, "cm_offset": o} for r, o in points]}
@@ -326,6 +329,24 @@ def delivered(sizing):
             raise CmfbError(f"the bias cell has no current of {BIAS_PINS.get(node, node)} at {corner}, "
                             f"{factor:g} I0") from error
     return current
+
+
+def fit(sizing):
+    """The sizing with the width of MD scaled by the IT current that the bias cell delivers at tt over the one that
+    the ratio search asked for, so that each tail sinks the current of the search; the units and length stay."""
+    result = copy.deepcopy(sizing)
+    ratio = result["cmfb"]["ratio"]
+    rows = [row for row in result["bias"]["rows"] if row["corner"] == "tt" and row["factor"] == CURRENT_FACTORS[0]]
+    if len(rows) != 1:
+        raise CmfbError("the bias table has no single row at tt and the corner's I0")
+    pin = rows[0]["outputs"][BIAS_PINS["1"]]["ratio"]
+    width = netlist.snap(result["devices"]["cref"]["w"] * pin / ratio)
+    if not width >= WIDTH_RANGE[0] or width > WIDTH_RANGE[1]:
+        raise CmfbError(f"MD would be {width:g} um wide for {pin:.4f} I0 on its IT pin, outside "
+                        f"{WIDTH_RANGE[0]:g} to {WIDTH_RANGE[1]:g} um")
+    result["devices"]["cref"]["w"] = width
+    result["cmfb"]["delivered"] = pin
+    return result
 
 
 def check(sized):
@@ -361,8 +382,10 @@ def report(sized):
     lines = ["## Common-mode amplifiers", "",
              "Each node has one cmfb. Two pairs compare the wires with VCM, and the current of their VCM sides is "
              "folded into the gate-line diode MPC, which has the geometry of a trim load, so every trim load on the "
-             f"node mirrors it at {mirror_ratio(sized):g}. The IT pin takes {amplifier['ratio']:.4f} I0 and each of "
-             f"the two tails sinks {TAIL_MULTIPLE} times it. The ratio puts the common mode of node 1 on VCM at tt.",
+             f"node mirrors it at {mirror_ratio(sized):g}. Each of the two tails must sink {amplifier['ratio']:.4f} "
+             "I0, the current that puts the common mode of node 1 on VCM at tt. The bias cell delivers "
+             f"{amplifier['delivered']:.4f} I0 into the IT pin at tt, so MD is drawn {devices['cref']['w']:g} um wide "
+             f"against {devices['ctail']['w']:g} um of each tail unit.",
              "", "| device | role | type | w (um) | l (um) | units |", "|---|---|---|---|---|---|"]
     for name, role, *_ in netlist.logical("cmfb", sized):
         size = devices[role]

@@ -437,7 +437,7 @@ FILTER_CELLS = {"gmcell_1out": 1, "gmcell_2out": 3}
 FILTER_DIVIDERS = ("1", "L", "3", "input")
 # tails MTA, MTB and MTR, and the reference diode MTD that the bias cell feeds
 TAILS_PER_DIVIDER = 4
-# the bias cell and the common-mode amplifiers, not built yet, counted in I0 as the current budget allows them
+# the bias cell and the common-mode amplifiers, sized after the supply table, counted in I0 as the budget allows them
 ALLOWANCE = 4.5
 
 
@@ -532,8 +532,8 @@ def report(result):
         lines += ["", "## Supply current", "",
                   "The transconductors are one gmcell_1out and three gmcell_2out, each counted by the current of its "
                   "M4, which sinks every branch. Each of the four dividers of the filter draws four times its It (three "
-                  f"tails and the reference diode). The bias cell and the common-mode amplifiers are not built, and "
-                  f"{ALLOWANCE:g} I0 is allowed for them."
+                  f"tails and the reference diode). The bias cell and the common-mode amplifiers are sized after this "
+                  f"table, so {ALLOWANCE:g} I0 is allowed for them here, and their unit counts are in their own sections."
                   + (f" The current budget of the specification is {budget * 1e6:g} uA." if budget else ""), "",
                   "| corner | I0 (uA) | transconductors (uA) | divider tails (uA) | allowance (uA) | total (uA) |",
                   "|---|---|---|---|---|---|"]

@@ -374,7 +374,7 @@ def _amplifiers(data, names, where):
     _number(_entry(table, "trim_gate", here), f"{here} trim_gate", positive=True)
     if "rows" not in table:
         return
-    for key in ("load_sigma", "load_current"):
+    for key in ("load_sigma", "load_current", "delivered"):
         _number(_entry(table, key, here), f"{here} {key}", positive=True)
     rows = table["rows"]
     if not isinstance(rows, (list, tuple)):

@@ -77,7 +77,9 @@ def test_the_wanted_ratios_follow_the_sizing():
     ratios = bias.wanted(data)
     assert ratios["IT1"] == data["dividers"]["nodes"]["1"]["ratio"]
     assert ratios["ITIN"] == data["dividers"]["input"]["ratio"]
-    assert ratios["ICML"] == bias.CMFB_RATIO
+    assert ratios["ICML"] == data["cmfb"]["ratio"]
+    del data["cmfb"]
+    assert bias.wanted(data)["ICML"] == bias.CMFB_RATIO
     data["cmfb"] = {"ratio": 0.5}
     assert bias.wanted(data)["ICM3"] == 0.5
     data["cmfb"] = {"ratio": NAN}

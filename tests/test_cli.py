@@ -128,7 +128,7 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     # every unit geometry that the build draws has its operating point run at every corner
     assert sorted(checked) == sizing.geometries(built()) and ("nfet", 0.42, built()["devices"]["div"]["l"]) in checked
     assert capsys.readouterr().err == ""
-    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "routpair", "bias"]
+    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias"]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
     assert sorted(path.name for path in (tmp_path / "build" / "netlist").iterdir()) == sorted(
         f"{cell}.spice" for cell in drawn)

@@ -90,7 +90,7 @@ def test_a_search_that_never_settles_fails_after_its_count():
         calls.append(r)
         return math.copysign(1.0, r - 0.0641) * abs(r - 0.0641) ** 0.2
     with pytest.raises(cmfb.CmfbError, match="did not settle"):
-        cmfb.solve_ratio(wild, iterations=2)
+        cmfb.solve_ratio(wild, guesses=(0.05, 0.08), iterations=2)
     assert len(calls) == 4
 
 
@@ -116,17 +116,46 @@ def test_a_gate_line_of_another_length_is_refused():
         cmfb.mirror_ratio(sized)
 
 
-def test_the_tails_are_twice_the_reference():
-    assert cmfb.tail_multiple(sizing()) == 2
+def test_each_tail_is_its_width_and_units_over_md():
+    assert cmfb.tail_multiple(sizing()) == cmfb.TAIL_MULTIPLE
     sized = sizing()
     sized["devices"]["ctail"]["units"] = 6
-    with pytest.raises(cmfb.CmfbError, match="tail"):
+    assert cmfb.tail_multiple(sized) == 3
+    sized["devices"]["cref"]["w"] = 1.0
+    assert cmfb.tail_multiple(sized) == 6
+    sized["devices"]["cref"]["l"] = 2.0
+    with pytest.raises(cmfb.CmfbError, match="length or type"):
         cmfb.tail_multiple(sized)
+
+
+def bias_rows(pin, corner="tt", factor=1.0):
+    outputs = {name: {"ratio": pin, "current": pin * 2.7e-6} for name in ("ICM1", "ICML", "ICM3")}
+    return {"rows": [{"corner": corner, "factor": factor, "outputs": outputs}]}
+
+
+@pytest.mark.parametrize("share", [0.9, 1.1])
+def test_md_takes_the_width_that_keeps_the_tail_on_the_delivered_current(share):
+    sized = sizing()
+    sized["bias"] = bias_rows(sized["cmfb"]["ratio"] * share)
+    fitted = cmfb.fit(sized)
+    assert fitted["devices"]["cref"]["w"] == pytest.approx(sized["devices"]["cref"]["w"] * share, abs=0.005)
+    tail = fitted["cmfb"]["delivered"] * cmfb.tail_multiple(fitted)
+    assert tail == pytest.approx(sized["cmfb"]["ratio"], rel=0.005)
+
+
+def test_md_outside_its_widths_or_no_typical_row_fails():
+    sized = sizing()
+    sized["bias"] = bias_rows(sized["cmfb"]["ratio"] * 0.4)
+    with pytest.raises(cmfb.CmfbError, match="outside"):
+        cmfb.fit(sized)
+    sized["bias"] = bias_rows(sized["cmfb"]["ratio"], corner="ss_hot")
+    with pytest.raises(cmfb.CmfbError, match="no single row at tt"):
+        cmfb.fit(sized)
 
 
 def test_the_cell_draws_the_units_of_its_roles():
     found = netlist.devices("cmfb", sizing())
-    assert len([d for d in found if d.group in ("MTP", "MTN")]) == 2 * len([d for d in found if d.group == "MD"]) * 2
+    assert len([d for d in found if d.group in ("MTP", "MTN")]) == 2 * cmfb.TAIL_MULTIPLE * len([d for d in found if d.group == "MD"])
     assert {d.group for d in found if d.model == kit.PFET} == {"MPA", "MPB", "MPO", "MPC"}
 
 

@@ -638,7 +638,8 @@ def test_cmfb_mirrors_and_loads_are_mirrored_sets_with_end_dummies():
 
     mirror = set_rows(plan.groups[1], ("MTP", "MTN", "MD"))[0]
     counts = {name: sum(unit.group == name for unit in mirror.units) for name in ("MD", "MTP", "MTN")}
-    assert counts == {"MD": 2, "MTP": 4, "MTN": 4}
+    devices = sizing(CMFB)["devices"]
+    assert counts == {"MD": devices["cref"]["units"], "MTP": devices["ctail"]["units"], "MTN": devices["ctail"]["units"]}
 
 
 def test_cmfb_units_equal_the_netlist_devices():
@@ -743,7 +744,7 @@ def test_a_cmfb_sizing_with_a_missing_role_fails(role):
 
 
 def test_magic_writes_the_cmfb_views(tmp_path):
-    plans = layout.build(CASES / CMFB, tmp_path / "layout", ["cmfb"], tmp_path / "netlist")
+    plans = layout.build(CASES / "sizing_lpf3.json", tmp_path / "layout", ["cmfb"], tmp_path / "netlist")
     lef = (tmp_path / "layout" / "cmfb.lef").read_text()
     for port in netlist.PORTS["cmfb"]:
         assert f"PIN {port}\n" in lef

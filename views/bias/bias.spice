@@ -83,16 +83,22 @@ XMIT3_14 MIT3_1_5 VPL MIT3_1_6 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
 XMIT3_15 MIT3_1_6 VPL MIT3_1_7 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
 XMIT3_16 MIT3_1_7 VPL MIT3_1_8 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
 XMIT3_17 MIT3_1_8 VPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
-XMICM1_0 ICM1 VBP MICM1_0_1 VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICM1_1 MICM1_0_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICM1_2 ICM1 VBP MICM1_1_1 VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICM1_3 MICM1_1_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICML_0 ICML VBP MICML_0_1 VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICML_1 MICML_0_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICML_2 ICML VBP MICML_1_1 VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICML_3 MICML_1_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICM3_0 ICM3 VBP MICM3_0_1 VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICM3_1 MICM3_0_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICM3_2 ICM3 VBP MICM3_1_1 VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
-XMICM3_3 MICM3_1_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1
+XMICM1_0 ICM1 VPL MICM1_0_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM1_1 MICM1_0_1 VPL MICM1_0_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM1_2 MICM1_0_2 VPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM1_3 ICM1 VPL MICM1_1_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM1_4 MICM1_1_1 VPL MICM1_1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM1_5 MICM1_1_2 VPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICML_0 ICML VPL MICML_0_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICML_1 MICML_0_1 VPL MICML_0_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICML_2 MICML_0_2 VPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICML_3 ICML VPL MICML_1_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICML_4 MICML_1_1 VPL MICML_1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICML_5 MICML_1_2 VPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM3_0 ICM3 VPL MICM3_0_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM3_1 MICM3_0_1 VPL MICM3_0_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM3_2 MICM3_0_2 VPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM3_3 ICM3 VPL MICM3_1_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM3_4 MICM3_1_1 VPL MICM3_1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
+XMICM3_5 MICM3_1_2 VPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1
 .ends bias

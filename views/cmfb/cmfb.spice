@@ -1,15 +1,11 @@
 * cmfb, written by cliffgm.netlist from the sizing
 .subckt cmfb VP VN VCM CM IT VDD VSS
-XMD_0 IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XMD_1 IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+XMD_0 IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=4 nf=1
+XMD_1 IT IT VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=4 nf=1
 XMTP_0 SP IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMTP_1 SP IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XMTP_2 SP IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XMTP_3 SP IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMTN_0 SN IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMTN_1 SN IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XMTN_2 SN IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-XMTN_3 SN IT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMIP_0 D1 VP SP VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
 XMIP_1 D1 VP SP VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
 XMRP_0 D2 VCM SP VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1

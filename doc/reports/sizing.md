@@ -8,7 +8,13 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 |---|---|---|---|---|---|
 | bn | nfet | 2 | 8 | 1 | 1 |
 | bp | pfet | 2 | 8 | 1 | 1 |
+| cdiode | pfet | 8 | 2 | 4 | 1 |
+| cfold | nfet | 2 | 4 | 2 | 1 |
+| cin | nfet | 1 | 4 | 2 | 1 |
+| cload | pfet | 3 | 4 | 4 | 1 |
 | comp | nfet | 6 | 2 | 2 | 1 |
+| cref | nfet | 1.85 | 4 | 2 | 1 |
+| ctail | nfet | 2 | 4 | 2 | 1 |
 | dfeed | pfet | 16 | 4 | 2 | 1 |
 | div | nfet | 0.42 | 14 | 2 | 4 |
 | div1 | nfet | 0.42 | 10 | 2 | 4 |
@@ -21,13 +27,13 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 
 | corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |
 |---|---|---|---|---|---|
-| ff_cold | 180.0 | 27.95 | 1.651 | 118.3 | 118 |
-| ff_hot_lowv | 180.0 | 27.95 | 2.820 | 69.3 | 202 |
-| fs_hot | 180.0 | 27.95 | 2.886 | 67.7 | 207 |
-| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
+| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
 | ss_cold | 234.1 | 36.35 | 2.589 | 127.6 | 142 |
 | ss_hot | 234.1 | 36.35 | 4.860 | 68.0 | 267 |
-| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
+| ff_cold | 180.0 | 27.95 | 1.651 | 118.3 | 118 |
+| ff_hot_lowv | 180.0 | 27.95 | 2.820 | 69.3 | 202 |
+| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
+| fs_hot | 180.0 | 27.95 | 2.886 | 67.7 | 207 |
 
 | cell | corner | I0 (uA) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |
 |---|---|---|---|---|---|---|
@@ -89,7 +95,7 @@ gmcell_1out with its sized input divider, 200 mVpp differential at 100 kHz, outp
 
 ## Supply current
 
-The transconductors are one gmcell_1out and three gmcell_2out, each counted by the current of its M4, which sinks every branch. Each of the four dividers of the filter draws four times its It (three tails and the reference diode). The bias cell and the common-mode amplifiers are not built, and 4.5 I0 is allowed for them. The current budget of the specification is 200 uA.
+The transconductors are one gmcell_1out and three gmcell_2out, each counted by the current of its M4, which sinks every branch. Each of the four dividers of the filter draws four times its It (three tails and the reference diode). The bias cell and the common-mode amplifiers are sized after this table, so 4.5 I0 is allowed for them here, and their unit counts are in their own sections. The current budget of the specification is 200 uA.
 
 | corner | I0 (uA) | transconductors (uA) | divider tails (uA) | allowance (uA) | total (uA) |
 |---|---|---|---|---|---|
@@ -140,9 +146,76 @@ The divider of Tin runs at It / I0 = 0.04, the smallest ratio of 0.016, 0.02, 0.
 
 At tt and the ratio of node 1 the .ac impedance of the NIC divider between VL and VR is -5.132 Mohm, against -4/gm = -5.191 Mohm for one divider transistor of gm = 0.771 uS.
 
+## Common-mode amplifiers
+
+Each node has one cmfb. Two pairs compare the wires with VCM, and the current of their VCM sides is folded into the gate-line diode MPC, which has the geometry of a trim load, so every trim load on the node mirrors it at 1. Each of the two tails must sink 0.1278 I0, the current that puts the common mode of node 1 on VCM at tt. The bias cell delivers 0.1182 I0 into the IT pin at tt, so MD is drawn 1.85 um wide against 2 um of each tail unit.
+
+| device | role | type | w (um) | l (um) | units |
+|---|---|---|---|---|---|
+| MD | cref | nfet | 1.85 | 4 | 2 |
+| MTP | ctail | nfet | 2 | 4 | 2 |
+| MTN | ctail | nfet | 2 | 4 | 2 |
+| MIP | cin | nfet | 1 | 4 | 2 |
+| MRP | cin | nfet | 1 | 4 | 2 |
+| MIN | cin | nfet | 1 | 4 | 2 |
+| MRN | cin | nfet | 1 | 4 | 2 |
+| MPA | cdiode | pfet | 8 | 2 | 4 |
+| MPB | cdiode | pfet | 8 | 2 | 4 |
+| MPO | cdiode | pfet | 8 | 2 | 4 |
+| MFD | cfold | nfet | 2 | 4 | 2 |
+| MFO | cfold | nfet | 2 | 4 | 2 |
+| MPC | cload | pfet | 3 | 4 | 4 |
+
+The loop of each node is broken at its gate line by double injection, in a bench that holds the node's transconductors, divider and amplifier with the drawn node capacitors, the other nodes held at VCM. The poles are the 3 dB frequencies of the pair (wires to D2), the fold mirror (D2 to D3) and the gate line (D3 to CM) in the closed loop, each of which must lie above 3 times the unity-gain frequency. The phase margin must be at least 60 degrees, every amplifier device other than a diode and every device of the node's cells must keep 50 mV of VDS margin at the common mode where the loop settles, and the trim range in both directions must cover It / 2 of the node's divider plus 3 sigma of the loads on a wire. The sigma of one load (fixed and trim part) is 0.71 % of its 2.76 uA, from 40 copies at tt with the kit's mismatch models (seed 1), and scales with the square root of the number of loads.
+
+| node | corner | I0 factor | CM - VCM (mV) | phase margin (deg) | UGF (kHz) | DC gain | slowest pole (kHz) | amplifier margin (mV) | node margin (mV) | trim up / down (nA) | needed (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | tt | 1 | +1.1 | 89.5 | 96 | 17.1 | 700 (line) | 295 (MTP) | 171 (tl.m4) | 989 / 1015 | 189 |
+| 1 | tt | 1.1 | +1.5 | 89.5 | 104 | 17.3 | 752 (line) | 290 (MTP) | 161 (tl.m4) | 1084 / 1112 | 208 |
+| 1 | ss_cold | 1 | -6.4 | 91.6 | 86 | 16.3 | 790 (line) | 173 (MRP) | 143 (div.mtr) | 911 / 921 | 186 |
+| 1 | ss_cold | 1.1 | -6.0 | 91.7 | 93 | 16.6 | 849 (line) | 171 (MRP) | 135 (div.mtr) | 1001 / 1011 | 205 |
+| 1 | ss_hot | 1 | +1.2 | 93.2 | 106 | 13.2 | 976 (line) | 260 (MTP) | 69 (div.mtr) | 1704 / 1741 | 261 |
+| 1 | ss_hot | 1.1 | +1.7 | 94.3 | 108 | 13.5 | 1042 (line) | 252 (MTP) | 53 (tl.m4) | 1862 / 1902 | 287 |
+| 1 | ff_cold | 1 | -0.7 | 88.5 | 82 | 17.0 | 555 (line) | 310 (MTP) | 217 (t1.m4) | 622 / 642 | 156 |
+| 1 | ff_cold | 1.1 | -0.3 | 88.5 | 88 | 17.3 | 597 (line) | 306 (MTP) | 210 (t1.m4) | 682 / 703 | 171 |
+| 1 | ff_hot_lowv | 1 | -10.3 | 94.2 | 92 | 8.2 | 706 (line) | 338 (MTP) | 55 (tin.m3) | 1026 / 1053 | 194 |
+| 1 | ff_hot_lowv | 1.1 | -8.8 | 93.8 | 100 | 8.7 | 752 (line) | 332 (MTP) | 62 (tin.m3) | 1122 / 1150 | 213 |
+| 1 | sf_cold | 1 | -9.9 | 91.8 | 88 | 15.5 | 804 (line) | 101 (MRP) | 93 (div.mr1) | 888 / 880 | 184 |
+| 1 | sf_cold | 1.1 | -9.4 | 91.9 | 95 | 15.8 | 862 (line) | 98 (MRP) | 90 (div.mr1) | 975 / 963 | 203 |
+| 1 | fs_hot | 1 | +10.0 | 90.3 | 93 | 14.1 | 649 (line) | 298 (MTP) | 130 (t1.m3) | 1080 / 1116 | 196 |
+| 1 | fs_hot | 1.1 | +10.6 | 90.3 | 100 | 14.5 | 696 (line) | 291 (MTP) | 127 (tl.m4) | 1181 / 1219 | 216 |
+| L | tt | 1 | +2.8 | 70.2 | 228 | 23.4 | 981 (line) | 296 (MTP) | 171 (t1.m4) | 659 / 676 | 136 |
+| L | tt | 1.1 | +3.3 | 70.0 | 247 | 23.8 | 1054 (line) | 290 (MTP) | 161 (t1.m4) | 723 / 741 | 150 |
+| L | ss_cold | 1 | -2.0 | 74.0 | 212 | 21.3 | 1079 (line) | 175 (MRP) | 150 (tl.m4) | 607 / 614 | 135 |
+| L | ss_cold | 1.1 | -1.5 | 73.8 | 229 | 21.7 | 1159 (line) | 172 (MRP) | 142 (tl.m4) | 667 / 674 | 148 |
+| L | ss_hot | 1 | +4.2 | 74.2 | 268 | 21.5 | 1364 (line) | 262 (MTP) | 70 (t1.m4) | 1136 / 1161 | 181 |
+| L | ss_hot | 1.1 | +4.9 | 74.2 | 288 | 21.4 | 1456 (line) | 253 (MTP) | 53 (t1.m4) | 1241 / 1268 | 199 |
+| L | ff_cold | 1 | +0.2 | 67.5 | 202 | 21.4 | 782 (line) | 310 (MTP) | 217 (t1.m4) | 415 / 428 | 116 |
+| L | ff_cold | 1.1 | +0.7 | 67.3 | 219 | 21.8 | 841 (line) | 306 (MTP) | 211 (t1.m4) | 454 / 469 | 128 |
+| L | ff_hot_lowv | 1 | -9.1 | 71.4 | 227 | 20.4 | 997 (line) | 339 (MTP) | 56 (t1.m3) | 684 / 702 | 140 |
+| L | ff_hot_lowv | 1.1 | -7.3 | 71.0 | 246 | 20.7 | 1059 (line) | 332 (MTP) | 62 (t1.m3) | 748 / 767 | 154 |
+| L | sf_cold | 1 | -5.8 | 74.7 | 209 | 20.5 | 1100 (line) | 102 (MRP) | 106 (div.mr1) | 592 / 586 | 134 |
+| L | sf_cold | 1.1 | -5.2 | 74.5 | 226 | 20.9 | 1180 (line) | 100 (MRN) | 102 (div.mr1) | 650 / 642 | 147 |
+| L | fs_hot | 1 | +9.1 | 68.3 | 235 | 24.1 | 928 (line) | 298 (MTP) | 131 (tl.m3) | 720 / 744 | 141 |
+| L | fs_hot | 1.1 | +9.7 | 68.1 | 254 | 24.4 | 994 (line) | 291 (MTP) | 127 (t1.m4) | 787 / 813 | 155 |
+| 3 | tt | 1 | +1.4 | 98.1 | 41 | 15.1 | 993 (line) | 295 (MTP) | 171 (tl.m4) | 659 / 676 | 137 |
+| 3 | tt | 1.1 | +1.8 | 98.2 | 44 | 15.4 | 1067 (line) | 290 (MTP) | 161 (tl.m4) | 723 / 741 | 150 |
+| 3 | ss_cold | 1 | -7.3 | 98.5 | 36 | 14.7 | 1135 (line) | 173 (MRP) | 146 (t3.m4) | 607 / 614 | 135 |
+| 3 | ss_cold | 1.1 | -6.9 | 98.6 | 39 | 14.9 | 1219 (line) | 170 (MRP) | 138 (t3.m4) | 667 / 674 | 148 |
+| 3 | ss_hot | 1 | +1.6 | 100.3 | 49 | 11.2 | 1384 (line) | 260 (MTP) | 70 (tl.m4) | 1136 / 1161 | 181 |
+| 3 | ss_hot | 1.1 | +2.0 | 100.5 | 51 | 11.4 | 1480 (line) | 252 (MTP) | 53 (tl.m4) | 1241 / 1268 | 199 |
+| 3 | ff_cold | 1 | -0.3 | 97.6 | 34 | 15.5 | 786 (line) | 310 (MTP) | 217 (t3.m4) | 415 / 428 | 116 |
+| 3 | ff_cold | 1.1 | +0.1 | 97.6 | 36 | 15.8 | 846 (line) | 306 (MTP) | 211 (t3.m4) | 454 / 469 | 128 |
+| 3 | ff_hot_lowv | 1 | -9.4 | 103.9 | 39 | 6.3 | 999 (line) | 339 (MTP) | 56 (tl.m3) | 684 / 702 | 140 |
+| 3 | ff_hot_lowv | 1.1 | -8.0 | 103.4 | 42 | 6.7 | 1064 (line) | 332 (MTP) | 62 (tl.m3) | 748 / 767 | 154 |
+| 3 | sf_cold | 1 | -10.7 | 98.7 | 37 | 14.0 | 1154 (line) | 100 (MRP) | 110 (div.mr1) | 592 / 586 | 134 |
+| 3 | sf_cold | 1.1 | -10.3 | 98.8 | 40 | 14.2 | 1238 (line) | 98 (MRP) | 106 (div.mr1) | 650 / 642 | 147 |
+| 3 | fs_hot | 1 | +11.7 | 99.5 | 39 | 11.7 | 912 (line) | 299 (MTP) | 129 (t3.m3) | 720 / 744 | 141 |
+| 3 | fs_hot | 1.1 | +12.3 | 99.5 | 42 | 12.1 | 978 (line) | 292 (MTP) | 127 (tl.m4) | 787 / 813 | 155 |
+
 ## Bias cell
 
-The cell sinks I0 in the NMOS diode MNR at IBIAS. MNV mirrors it into the PMOS diode MPV of the src unit, whose gate line VBP biases every I0 source and fixed load and the common-mode tails ICM1, ICML and ICM3. MNL mirrors a share of I0 into the PMOS diode MPL, whose gate line VPL biases the divider tails ITIN, IT1, ITL and IT3. Every device is drawn from repeated units, each output as parallel stacks of series units, so that a small ratio needs no narrow device. The counts are first rounded on the unit-count ratio and then again on the ratio over the systematic factor (delivered over unit-count ratio at tt) of the last choice, at most 4 times. Of every choice run, a node divider keeps the one whose ratio delivered at tt is the greatest not above its sized ratio, the input divider the least not below it, and a common-mode tail the nearest, because more It over-cancels a node while the input divider's ratio is the least that keeps VB following the input.
+The cell sinks I0 in the NMOS diode MNR at IBIAS. MNV mirrors it into the PMOS diode MPV of the src unit, whose gate line VBP biases every I0 source and fixed load. MNL mirrors a share of I0 into the PMOS diode MPL, whose gate line VPL biases the divider tails ITIN, IT1, ITL and IT3 and the common-mode tails ICM1, ICML and ICM3. Every device is drawn from repeated units, each output as parallel stacks of series units, so that a small ratio needs no narrow device. The counts are first rounded on the unit-count ratio and then again on the ratio over the systematic factor (delivered over unit-count ratio at tt) of the last choice, at most 4 times. Of every choice run, a node divider keeps the one whose ratio delivered at tt is the greatest not above its sized ratio, the input divider the least not below it, and a common-mode tail the nearest, because more It over-cancels a node while the input divider's ratio is the least that keeps VB following the input.
 
 | device | unit | parallel | stack |
 |---|---|---|---|
@@ -155,11 +228,11 @@ The cell sinks I0 in the NMOS diode MNR at IBIAS. MNV mirrors it into the PMOS d
 | MIT1 | pfet 2/8 | 2 | 6 |
 | MITL | pfet 2/8 | 2 | 9 |
 | MIT3 | pfet 2/8 | 2 | 9 |
-| MICM1 | pfet 12/4 | 2 | 2 |
-| MICML | pfet 12/4 | 2 | 2 |
-| MICM3 | pfet 12/4 | 2 | 2 |
+| MICM1 | pfet 2/8 | 2 | 3 |
+| MICML | pfet 2/8 | 2 | 3 |
+| MICM3 | pfet 2/8 | 2 | 3 |
 
-Each output is run into an NMOS diode of the geometry of the divider's MTD (the common-mode tails into one of dtail until the cmfb cell is sized), and VBP into a stand-in MS of the src unit with its drain held at X of gmcell_2out. The error is the delivered ratio over the wanted one, less 1.
+Each divider output is run into an NMOS diode of the geometry of the divider's MTD, each common-mode tail into the diode MD of cmfb (one of dtail where cmfb is not sized), and VBP into a stand-in MS of the src unit with its drain held at X of gmcell_2out. The error is the delivered ratio over the wanted one, less 1.
 
 | output | wanted | units | unit-count ratio | tt | tt +10 % | ss_cold | ss_cold +10 % | ss_hot | ss_hot +10 % | ff_cold | ff_cold +10 % | ff_hot_lowv | ff_hot_lowv +10 % | sf_cold | sf_cold +10 % | fs_hot | fs_hot +10 % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -168,9 +241,9 @@ Each output is run into an NMOS diode of the geometry of the divider's MTD (the 
 | IT1 | 0.0655 | 2 x 6 | 0.0625 | 0.0584 (-10.78 %) | 0.0583 (-11.02 %) | 0.0570 (-13.07 %) | 0.0569 (-13.18 %) | 0.0578 (-11.76 %) | 0.0577 (-11.98 %) | 0.0588 (-10.27 %) | 0.0586 (-10.62 %) | 0.0590 (-9.99 %) | 0.0587 (-10.35 %) | 0.0570 (-13.04 %) | 0.0569 (-13.19 %) | 0.0593 (-9.43 %) | 0.0591 (-9.78 %) |
 | ITL | 0.0402 | 2 x 9 | 0.0417 | 0.0389 (-3.16 %) | 0.0388 (-3.49 %) | 0.0378 (-5.84 %) | 0.0378 (-6.01 %) | 0.0384 (-4.46 %) | 0.0383 (-4.74 %) | 0.0392 (-2.50 %) | 0.0390 (-2.96 %) | 0.0393 (-2.17 %) | 0.0391 (-2.63 %) | 0.0378 (-5.79 %) | 0.0378 (-6.00 %) | 0.0395 (-1.61 %) | 0.0394 (-2.05 %) |
 | IT3 | 0.0402 | 2 x 9 | 0.0417 | 0.0389 (-3.29 %) | 0.0388 (-3.61 %) | 0.0378 (-5.97 %) | 0.0378 (-6.13 %) | 0.0384 (-4.58 %) | 0.0383 (-4.87 %) | 0.0392 (-2.63 %) | 0.0390 (-3.09 %) | 0.0393 (-2.30 %) | 0.0391 (-2.76 %) | 0.0378 (-5.92 %) | 0.0378 (-6.12 %) | 0.0395 (-1.74 %) | 0.0394 (-2.18 %) |
-| ICM1 | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
-| ICML | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
-| ICM3 | 0.2500 | 2 x 2 | 0.2500 | 0.2608 (+4.31 %) | 0.2590 (+3.62 %) | 0.2507 (+0.30 %) | 0.2493 (-0.28 %) | 0.2552 (+2.10 %) | 0.2537 (+1.50 %) | 0.2632 (+5.29 %) | 0.2614 (+4.58 %) | 0.2651 (+6.04 %) | 0.2634 (+5.37 %) | 0.2513 (+0.52 %) | 0.2498 (-0.07 %) | 0.2669 (+6.75 %) | 0.2651 (+6.05 %) |
+| ICM1 | 0.1278 | 2 x 3 | 0.1250 | 0.1182 (-7.54 %) | 0.1180 (-7.67 %) | 0.1156 (-9.52 %) | 0.1156 (-9.56 %) | 0.1174 (-8.19 %) | 0.1171 (-8.36 %) | 0.1187 (-7.17 %) | 0.1184 (-7.39 %) | 0.1188 (-7.02 %) | 0.1185 (-7.25 %) | 0.1156 (-9.53 %) | 0.1155 (-9.60 %) | 0.1197 (-6.35 %) | 0.1194 (-6.58 %) |
+| ICML | 0.1278 | 2 x 3 | 0.1250 | 0.1182 (-7.54 %) | 0.1180 (-7.67 %) | 0.1156 (-9.52 %) | 0.1156 (-9.56 %) | 0.1174 (-8.19 %) | 0.1171 (-8.36 %) | 0.1187 (-7.17 %) | 0.1184 (-7.39 %) | 0.1188 (-7.02 %) | 0.1185 (-7.25 %) | 0.1156 (-9.53 %) | 0.1155 (-9.60 %) | 0.1197 (-6.35 %) | 0.1194 (-6.58 %) |
+| ICM3 | 0.1278 | 2 x 3 | 0.1250 | 0.1182 (-7.54 %) | 0.1180 (-7.67 %) | 0.1156 (-9.52 %) | 0.1156 (-9.56 %) | 0.1174 (-8.19 %) | 0.1171 (-8.36 %) | 0.1187 (-7.17 %) | 0.1184 (-7.39 %) | 0.1188 (-7.02 %) | 0.1185 (-7.25 %) | 0.1156 (-9.53 %) | 0.1155 (-9.60 %) | 0.1197 (-6.35 %) | 0.1194 (-6.58 %) |
 
 The factor column is the delivered over the unit-count ratio at tt of the kept counts. Every device must keep 50 mV of VDS margin at the drain unit of its stack.
 
@@ -180,9 +253,9 @@ The factor column is the delivered over the unit-count ratio at tt of the kept c
 | IT1 | 0.9352 |
 | ITL | 0.9337 |
 | IT3 | 0.9337 |
-| ICM1 | 1.0431 |
-| ICML | 1.0431 |
-| ICM3 | 1.0431 |
+| ICM1 | 0.9454 |
+| ICML | 0.9454 |
+| ICM3 | 0.9454 |
 
 | corner | I0 (uA) | least VDS margin (mV) | device |
 |---|---|---|---|
