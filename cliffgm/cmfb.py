@@ -385,7 +385,9 @@ def report(sized):
              f"node mirrors it at {mirror_ratio(sized):g}. Each of the two tails must sink {amplifier['ratio']:.4f} "
              "I0, the current that puts the common mode of node 1 on VCM at tt. The bias cell delivers "
              f"{amplifier['delivered']:.4f} I0 into the IT pin at tt, so MD is drawn {devices['cref']['w']:g} um wide "
-             f"against {devices['ctail']['w']:g} um of each tail unit.",
+             f"against {devices['ctail']['w']:g} um of each tail unit. The sense is on the wires and not on VB of "
+             "the node's divider, because the VB node of the long divider stacks is slow: with both pairs on VB, "
+             "node L keeps 38.8 degrees at fs_hot (`pytest -s tests/test_cmfb.py -k sense_on_vb`).",
              "", "| device | role | type | w (um) | l (um) | units |", "|---|---|---|---|---|---|"]
     for name, role, *_ in netlist.logical("cmfb", sized):
         size = devices[role]

@@ -227,3 +227,24 @@ def test_the_amplifier_takes_the_current_that_the_bias_cell_delivers():
     assert current("L", "tt", 1.1) == 5e-7
     with pytest.raises(cmfb.CmfbError, match="no current of ICM3 at ss_hot"):
         current("3", "ss_hot", 1.0)
+
+
+def test_a_sense_on_vb_leaves_node_l_under_its_phase_margin(tmp_path, monkeypatch):
+    """The design choice of a separate sense: the same amplifier with both pairs on VB of node L's divider, as the
+    plan's first choice has it, against the sense on the wires, at fs_hot."""
+    sized = sizing()
+    corner = kit.corner("fs_hot")
+    i0 = sized["corners"]["fs_hot"]["i0"]
+    ipin = sized["cmfb"]["ratio"] * i0
+    sets = cmfb.nodesets("L", sized, corner, i0, tmp_path / "nodeset")
+    wires = cmfb.loop("L", sized, corner, i0, ipin, tmp_path / "wires", sets)
+    render = spice.render
+
+    def on_vb(template, **values):
+        text = render(template, **values)
+        return text.replace("xcm np nn vcm", "xcm vbdiv vbdiv vcm") if template == "cm_loop.sp" else text
+    monkeypatch.setattr(spice, "render", on_vb)
+    vb = cmfb.loop("L", sized, corner, i0, ipin, tmp_path / "vb", sets)
+    assert wires["phase_margin"] > cmfb.PHASE_MARGIN > vb["phase_margin"]
+    print(f"node L at fs_hot: {wires['phase_margin']:.1f} degrees with the wires as the sense, "
+          f"{vb['phase_margin']:.1f} with VB")

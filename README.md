@@ -2,7 +2,7 @@
 
 cliff-gm turns a filter specification in YAML into a sized, laid-out and signed-off gyrator-C ladder on SKY130. Every circuit is drawn from sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 of the sky130A kit, every number that the tool writes comes from an ngspice run that it templates itself, and every block is judged by the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3, and the input) and nicdiv1 (node 1), the plain active divider actdiv, the output-resistance fixture routpair and the bias cell bias are sized, netlisted and laid out today. The rest of the filter is listed in signoff/pending.
+The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3, and the input) and nicdiv1 (node 1), the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The rest of the filter is listed in signoff/pending.
 
 ## Set-up
 
@@ -29,6 +29,6 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 ## Command line
 
-`python3 -m cliffgm build SPEC` checks the corners of signoff/NAME.limits.toml, NAME being the name of the specification, against the supply and temperature ranges of the specification, sizes the transconductors at the current that the MIM capacitance of each corner asks for and then the dividers, runs the distortion of one cell with its divider, maps the ladder prototype of the specification onto the cells (connection table, parasitic capacitance of every wire at each corner, MIM unit and unit counts of every capacitor), sizes the common-mode amplifier cmfb and the unit counts of the bias cell, checks the common-mode loop of every node with the currents that the bias cell delivers, and writes build/NAME/sizing.json (which carries the specification), sizing.md, ladder.md and i0.csv, the netlists in build/netlist and the layouts (.mag, GDS and LEF) with their guard records in build/layout. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers, and maps only the ladder or sizes only cmfb and the bias cell, where the file holds none. A stored ladder must be that of the specification. Either way the sizing is read and written by cliffgm.sizingfile, which refuses a file with a missing key, a number that is not finite or a corner of the limits file without its rows, and the build runs every design check of a fresh build on it: the transconductor margins and loops at the corner currents and 10 % above them, the cell distortion, the divider window of every wire, VB, gm/ID and margins, the divider impedance against -4/gm and the VB error and common-mode following of the input divider. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key, on a bias mirror under 50 mV of VDS margin or a wire outside the window with the It that the bias cell delivers unless it is listed under its plan:bias key, and on a common-mode loop under 60 degrees, a pole under three times its unity-gain frequency, a device under 50 mV of VDS margin at the common mode where the loop settles or a trim range short of its need unless it is listed under its plan:cmfb key. Every error of the package ends the command with one line on stderr and exit status 1.
+`python3 -m cliffgm build SPEC` checks the corners of signoff/NAME.limits.toml, NAME being the name of the specification, against the supply and temperature ranges of the specification, sizes the transconductors at the current that the MIM capacitance of each corner asks for and then the dividers, runs the distortion of one cell with its divider, maps the ladder prototype of the specification onto the cells (connection table, parasitic capacitance of every wire at each corner, MIM unit and unit counts of every capacitor), sizes the common-mode amplifier cmfb and the unit counts of the bias cell, checks the common-mode loop of every node with the currents that the bias cell delivers, and writes build/NAME/sizing.json (which carries the specification), sizing.md, ladder.md and i0.csv, the netlists in build/netlist and the layouts (.mag, GDS and LEF) with their guard records in build/layout. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers, maps only the ladder and sizes only cmfb and the bias cell where the file holds none of them. A stored ladder must be that of the specification. Either way the sizing is read and written by cliffgm.sizingfile, which refuses a file with a missing key, a number that is not finite or a corner of the limits file without its rows, and the build runs every design check of a fresh build on it: the transconductor margins and loops at the corner currents and 10 % above them, the cell distortion, the divider window of every wire, VB, gm/ID and margins, the divider impedance against -4/gm and the VB error and common-mode following of the input divider. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key, on a bias mirror under 50 mV of VDS margin or a wire outside the window with the It that the bias cell delivers unless it is listed under its plan:bias key, and on a common-mode loop under 60 degrees, a pole under three times its unity-gain frequency, a device under 50 mV of VDS margin at the common mode where the loop settles or a trim range short of its need unless it is listed under its plan:cmfb key. Every error of the package ends the command with one line on stderr and exit status 1.
 
 `python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner. It fails a corner where the stand-in common-mode servo of either measured pair leaves more DC current on its wires than it would with its trim gate 0.2 V from VBP. `python3 -m cliffgm.report routpair --run RUN` writes the routpair report from rout_ratio in RUN/spec/values.csv and the other zout figures in the command log of each corner, where RUN is the folder of `signoff run signoff/lpf3.toml` (build/signoff/lpf3) or of `signoff sim signoff/lpf3.toml zout` (build/signoff/lpf3.sim.zout), and fails on a missing file, corner or figure and on a line it cannot read.

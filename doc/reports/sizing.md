@@ -27,13 +27,13 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 
 | corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |
 |---|---|---|---|---|---|
-| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
-| ss_cold | 234.1 | 36.35 | 2.589 | 127.6 | 142 |
-| ss_hot | 234.1 | 36.35 | 4.860 | 68.0 | 267 |
 | ff_cold | 180.0 | 27.95 | 1.651 | 118.3 | 118 |
 | ff_hot_lowv | 180.0 | 27.95 | 2.820 | 69.3 | 202 |
-| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
 | fs_hot | 180.0 | 27.95 | 2.886 | 67.7 | 207 |
+| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
+| ss_cold | 234.1 | 36.35 | 2.589 | 127.6 | 142 |
+| ss_hot | 234.1 | 36.35 | 4.860 | 68.0 | 267 |
+| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
 
 | cell | corner | I0 (uA) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |
 |---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ At tt and the ratio of node 1 the .ac impedance of the NIC divider between VL an
 
 ## Common-mode amplifiers
 
-Each node has one cmfb. Two pairs compare the wires with VCM, and the current of their VCM sides is folded into the gate-line diode MPC, which has the geometry of a trim load, so every trim load on the node mirrors it at 1. Each of the two tails must sink 0.1278 I0, the current that puts the common mode of node 1 on VCM at tt. The bias cell delivers 0.1182 I0 into the IT pin at tt, so MD is drawn 1.85 um wide against 2 um of each tail unit.
+Each node has one cmfb. Two pairs compare the wires with VCM, and the current of their VCM sides is folded into the gate-line diode MPC, which has the geometry of a trim load, so every trim load on the node mirrors it at 1. Each of the two tails must sink 0.1278 I0, the current that puts the common mode of node 1 on VCM at tt. The bias cell delivers 0.1182 I0 into the IT pin at tt, so MD is drawn 1.85 um wide against 2 um of each tail unit. The sense is on the wires and not on VB of the node's divider, because the VB node of the long divider stacks is slow: with both pairs on VB, node L keeps 38.8 degrees at fs_hot (`pytest -s tests/test_cmfb.py -k sense_on_vb`).
 
 | device | role | type | w (um) | l (um) | units |
 |---|---|---|---|---|---|
