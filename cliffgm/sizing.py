@@ -482,7 +482,12 @@ def report(result):
                      f"{size.get('stack', 1)} |")
     lines += ["", "| corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |",
               "|---|---|---|---|---|---|"]
-    for name, corner in result["corners"].items():
+    # a sizing read from its file holds its corners in the order of the names, so the limits file orders them
+    order = list(getattr(result, "names", [])) or list(result["corners"])
+    names = [name for name in order if name in result["corners"]] + [name for name in result["corners"]
+                                                                       if name not in order]
+    for name in names:
+        corner = result["corners"][name]
         lines.append(f"| {name} | {corner['c_unit'] * 1e15:.1f} | {corner['gm'] * 1e6:.2f} | {corner['i0'] * 1e6:.3f} | "
                      f"{corner['k'] * 1e6:.1f} | {corner['vov'] * 1e3:.0f} |")
     lines += ["", "| cell | corner | I0 (uA) | worst VDS margin (mV) | device | loop phase margin (deg) "

@@ -625,3 +625,12 @@ def test_report_names_the_least_margin_and_phase_in_either_order(flip):
     assert "Worst loop phase margin: 62.0 degrees (gmcell_1out at tt, 1 I0)." in text
     # the report names the specification it was built from
     assert "`python -m cliffgm build specs/other.yaml`" in text and "build/other/sizing.md" in text
+
+
+def test_the_report_lists_the_corners_of_a_read_sizing_in_the_limits_order():
+    read = sizingfile.load(Path(__file__).parent / "cases" / "sizing_lpf3.json")
+    text = sizing.report(read)
+    rows = [line.split(" | ")[0].strip("| ") for line in text.splitlines()
+            if line.startswith("| ") and " | " in line and line.split(" | ")[0].strip("| ") in read["corners"]]
+    assert rows[:len(read.names)] == list(read.names)
+    assert sorted(read["corners"]) != list(read.names)

@@ -27,13 +27,13 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 
 | corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |
 |---|---|---|---|---|---|
-| ff_cold | 180.0 | 27.95 | 1.651 | 118.3 | 118 |
-| ff_hot_lowv | 180.0 | 27.95 | 2.820 | 69.3 | 202 |
-| fs_hot | 180.0 | 27.95 | 2.886 | 67.7 | 207 |
-| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
+| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
 | ss_cold | 234.1 | 36.35 | 2.589 | 127.6 | 142 |
 | ss_hot | 234.1 | 36.35 | 4.860 | 68.0 | 267 |
-| tt | 206.0 | 32.00 | 2.666 | 96.0 | 167 |
+| ff_cold | 180.0 | 27.95 | 1.651 | 118.3 | 118 |
+| ff_hot_lowv | 180.0 | 27.95 | 2.820 | 69.3 | 202 |
+| sf_cold | 234.1 | 36.35 | 2.528 | 130.7 | 139 |
+| fs_hot | 180.0 | 27.95 | 2.886 | 67.7 | 207 |
 
 | cell | corner | I0 (uA) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |
 |---|---|---|---|---|---|---|
