@@ -3,7 +3,7 @@ import math
 from fractions import Fraction
 from pathlib import Path
 
-from cliffgm import divider, kit, netlist, spice
+from cliffgm import divider, kit, netlist, pending, spice
 from cliffgm import sizing as transconductors
 
 # long units for matching; both carry a fraction of a microampere at the smallest I0
@@ -349,21 +349,12 @@ def check(sized):
 
 
 def pending_keys(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError as error:
-        raise BiasError(f"no pending list {path}") from error
-    return {line.split()[0] for line in lines if line.startswith("plan:bias:")}
+    return pending.keys(path, "plan:bias:", BiasError)
 
 
 def judge(failures, keys):
     """Fails on a miss that the pending list does not hold, and on a pending bias row under which nothing fails."""
-    missed = {key for key, _ in failures}
-    problems = [f"{message} (not in signoff/pending as {key})" for key, message in failures if key not in keys]
-    problems += [f"signoff/pending holds {key}, but nothing fails under it" for key in sorted(keys - missed)]
-    if problems:
-        raise BiasError("; ".join(problems))
-    return [f"unmet, listed as {key}: {message}" for key, message in failures]
+    return pending.judge(failures, keys, BiasError)
 
 
 def report(sized):

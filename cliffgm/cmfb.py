@@ -3,7 +3,7 @@ import math
 import statistics
 from pathlib import Path
 
-from cliffgm import divider, kit, netlist, spice
+from cliffgm import divider, kit, netlist, pending, spice
 from cliffgm import sizing as transconductors
 
 # MD takes the current of the IT pin and each of the two tails sinks TAIL_MULTIPLE times it, from repeated units
@@ -265,7 +265,9 @@ def characterise(sizing, corners, folder, workers=7, currents=None):
         neighbour = min(others, key=others.get)
         trims = trim_range(node, sizing, corner, i0, ipin, place / "trim", sets)
         drivers = len(divider.NODES[node][0])
-        need = sizing["dividers"]["nodes"][node]["ratio"] * i0 / 2 + TRIM_SIGMAS * math.sqrt(drivers) * sigma * load * factor
+        # the loads carry their share of the corner's I0, and sigma is taken at tt
+        share = load * i0 / sizing["corners"]["tt"]["i0"]
+        need = sizing["dividers"]["nodes"][node]["ratio"] * i0 / 2 + TRIM_SIGMAS * math.sqrt(drivers) * sigma * share
         row = {"node": node, "corner": corner.name, "factor": factor, "i0": i0, "ipin": ipin,
                "cm_offset": figures["cm_offset"], "vb_offset": figures["vb_offset"],
                "phase_margin": figures["phase_margin"], "ugf": figures["ugf"], "dc_gain": figures["dc_gain"],
@@ -310,7 +312,7 @@ def run(sizing, folder, corners=None, workers=7):
     if tail_multiple(sized) != TAIL_MULTIPLE:
         raise CmfbError(f"the tails must sink {TAIL_MULTIPLE} times the current of MD while the ratio is searched")
     ratio, points, figures = choose(sized, corners, folder / "ratio")
-    sized["cmfb"] = {"ratio": ratio, "trim_gate": figures["cm_line"],
+    sized["cmfb"] = {"ratio": ratio, "trim_gate": figures["cm_line"], "search_width": sized["devices"]["cref"]["w"],
                      "search": [{"ratio": r, "cm_offset": o} for r, o in points]}
     return sized
 
@@ -340,7 +342,7 @@ def fit(sizing):
     if len(rows) != 1:
         raise CmfbError("the bias table has no single row at tt and the corner's I0")
     pin = rows[0]["outputs"][BIAS_PINS["1"]]["ratio"]
-    width = netlist.snap(result["devices"]["cref"]["w"] * pin / ratio)
+    width = netlist.snap(result["cmfb"]["search_width"] * pin / ratio)
     if not width >= WIDTH_RANGE[0] or width > WIDTH_RANGE[1]:
         raise CmfbError(f"MD would be {width:g} um wide for {pin:.4f} I0 on its IT pin, outside "
                         f"{WIDTH_RANGE[0]:g} to {WIDTH_RANGE[1]:g} um")
@@ -359,21 +361,12 @@ def check(sized):
 
 
 def pending_keys(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError as error:
-        raise CmfbError(f"no pending list {path}") from error
-    return {line.split()[0] for line in lines if line.startswith("plan:cmfb:")}
+    return pending.keys(path, "plan:cmfb:", CmfbError)
 
 
-def judge(found, keys):
+def judge(failures, keys):
     """Fails on a miss that the pending list does not hold, and on a pending cmfb row under which nothing fails."""
-    missed = {key for key, _ in found}
-    problems = [f"{message} (not in signoff/pending as {key})" for key, message in found if key not in keys]
-    problems += [f"signoff/pending holds {key}, but nothing fails under it" for key in sorted(keys - missed)]
-    if problems:
-        raise CmfbError("; ".join(problems))
-    return [f"unmet, listed as {key}: {message}" for key, message in found]
+    return pending.judge(failures, keys, CmfbError)
 
 
 def report(sized):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cliffgm import kit, netlist, spice
+from cliffgm import kit, netlist, pending, spice
 from cliffgm import sizing as transconductors
 
 # the search's geometry of every divider transistor, and the tails and feed of every divider
@@ -590,22 +590,12 @@ def check(sized):
 
 
 def pending_keys(path):
-    """Keys of the project's own divider rows in the pending list."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError as error:
-        raise DividerError(f"no pending list {path}") from error
-    return {line.split()[0] for line in lines if line.startswith("plan:divider:")}
+    return pending.keys(path, "plan:divider:", DividerError)
 
 
 def judge(failures, keys):
     """Fails on a miss that the pending list does not hold, and on a pending divider row under which nothing fails."""
-    missed = {key for key, _ in failures}
-    problems = [f"{message} (not in signoff/pending as {key})" for key, message in failures if key not in keys]
-    problems += [f"signoff/pending holds {key}, but nothing fails under it" for key in sorted(keys - missed)]
-    if problems:
-        raise DividerError("; ".join(problems))
-    return [f"unmet, listed as {key}: {message}" for key, message in failures]
+    return pending.judge(failures, keys, DividerError)
 
 
 def report(sized):

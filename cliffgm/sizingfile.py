@@ -372,6 +372,7 @@ def _amplifiers(data, names, where):
             raise SizingFileError(f"{where} holds cmfb but sizes no {role} device")
     _number(_entry(table, "ratio", here), f"{here} ratio", positive=True)
     _number(_entry(table, "trim_gate", here), f"{here} trim_gate", positive=True)
+    _number(_entry(table, "search_width", here), f"{here} search_width", positive=True)
     if "rows" not in table:
         return
     for key in ("load_sigma", "load_current", "delivered"):

@@ -139,6 +139,7 @@ def test_md_takes_the_width_that_keeps_the_tail_on_the_delivered_current(share):
     sized["bias"] = bias_rows(sized["cmfb"]["ratio"] * share)
     fitted = cmfb.fit(sized)
     assert fitted["devices"]["cref"]["w"] == pytest.approx(sized["devices"]["cref"]["w"] * share, abs=0.005)
+    assert cmfb.fit(fitted)["devices"]["cref"]["w"] == fitted["devices"]["cref"]["w"]
     tail = fitted["cmfb"]["delivered"] * cmfb.tail_multiple(fitted)
     assert tail == pytest.approx(sized["cmfb"]["ratio"], rel=0.005)
 
