@@ -317,14 +317,19 @@ def interdigitated_rows(by_group, names, prefix):
     if len(lengths) != 1:
         raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in stack length")
     sequence = centroid_order(names, counts.pop())
+    total = len(sequence)
+    return _cut(by_group, names, sequence, prefix, [length for length in range(total, 1, -1) if total % length == 0])
+
+
+def _cut(by_group, names, sequence, prefix, lengths):
+    """A sequence of stacks cut into rows of the first length of lengths that fits MAX_ROW (else the last), each
+    with a dummy at either end."""
     sample = by_group[names[0]][0]
     pitch, end = _pitch(sample), _pitch(sample[:1])
-    total = len(sequence)
-    lengths = [length for length in range(total, 1, -1) if total % length == 0]
     length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= MAX_ROW), lengths[-1])
     pending = {name: list(by_group[name]) for name in names}
     rows = []
-    for index in range(total // length):
+    for index in range(len(sequence) // length):
         row = _flat(pending[name].pop(0) for name in sequence[index * length:(index + 1) * length])
         rows.append([dummy(f"{prefix}_{index}_0", sample[0])] + row + [dummy(f"{prefix}_{index}_1", sample[0])])
     return rows
@@ -388,17 +393,9 @@ def mirrored_rows(by_group, names, prefix):
     if len(series) != 1:
         raise LayoutError(f"devices {', '.join(names)} of one mirrored set differ in stack length")
     sequence = ratio_order({name: len(by_group[name]) for name in names})
-    sample = by_group[names[0]][0]
-    pitch, end = _pitch(sample), _pitch(sample[:1])
     total = len(sequence)
-    lengths = [length for length in range(total, 0, -1) if total % length == 0 and (length > 1 or total == 1)]
-    length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= MAX_ROW), lengths[-1])
-    pending = {name: list(by_group[name]) for name in names}
-    rows = []
-    for index in range(total // length):
-        row = _flat(pending[name].pop(0) for name in sequence[index * length:(index + 1) * length])
-        rows.append([dummy(f"{prefix}_{index}_0", sample[0])] + row + [dummy(f"{prefix}_{index}_1", sample[0])])
-    return rows
+    return _cut(by_group, names, sequence, prefix,
+                [length for length in range(total, 0, -1) if total % length == 0 and (length > 1 or total == 1)])
 
 
 def _cmfb_groups(cell, sizing):

@@ -205,3 +205,27 @@ def test_check_runs_the_design_checks(tmp_path):
     data["dividers"]["nodes"]["1"]["corners"]["tt"]["net_n"] = 1.01
     assert sizingfile.check(data, pending)[0] == \
         "unmet, listed as plan:divider:node_1:window: wire N of node 1 keeps +1.010 % of Gm at tt, above 1 %"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.pop("search_width"), "has no search_width"),
+    (lambda t: t.pop("delivered"), "has no delivered"),
+    (lambda t: t.update(load_sigma=float("nan")), "not a finite number"),
+    (lambda t: t.update(ratio=-0.1), "not a positive number"),
+    (lambda t: t["rows"].pop(), "has no row of node 3 at fs_hot, 1.1 I0"),
+    (lambda t: t["rows"].append(dict(t["rows"][0])), "repeats an earlier row"),
+    (lambda t: t["rows"][0].pop("phase_margin"), "has no phase_margin"),
+    (lambda t: t["rows"][0].update(neighbour=""), "not a name"),
+])
+def test_a_broken_cmfb_table_is_refused(change, message):
+    data = built()
+    change(data["cmfb"])
+    with pytest.raises(sizingfile.SizingFileError, match=message):
+        sizingfile.Sizing(data)
+
+
+def test_a_cmfb_table_without_its_devices_is_refused():
+    data = built()
+    del data["devices"]["cload"]
+    with pytest.raises(sizingfile.SizingFileError, match="holds cmfb but sizes no cload device"):
+        sizingfile.Sizing(data)
