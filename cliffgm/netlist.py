@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from cliffgm.kit import NFET, PFET
+from cliffgm.kit import MIM, NFET, PFET
 
 PORTS = {
     "gmcell_1out": ["VL", "VR", "VB", "OUT1P", "OUT1N", "CM1", "VBP", "VDD", "VSS"],
@@ -38,6 +38,15 @@ ROLES["bias"] = ("bn", "bp", "src")
 BIAS_OUTPUTS = {"ITIN": "MITIN", "IT1": "MIT1", "ITL": "MITL", "IT3": "MIT3", "ICM1": "MICM1", "ICML": "MICML",
                 "ICM3": "MICM3"}
 GRID = 0.01
+# the filter top cell, whose children are the cells above; it has no layout yet
+TOP = "lpf3"
+TOP_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS"]
+# the wires of every node of the ladder inside lpf3, the input's the pins INP and INN and node 3's the outputs
+WIRES = {"IN": ("INP", "INN"), "1": ("N1P", "N1N"), "L": ("NLP", "NLN"), "3": ("OUTP", "OUTN")}
+# the divider cell across each transconductor's input and the bias pin of its tail current
+TOP_DIVIDERS = {"IN": ("nicdiv", "ITIN"), "1": ("nicdiv1", "IT1"), "L": ("nicdiv", "ITL"), "3": ("nicdiv", "IT3")}
+# the bias pin of each node's common-mode amplifier
+TOP_AMPLIFIERS = {"1": "ICM1", "L": "ICML", "3": "ICM3"}
 
 
 class NetlistError(ValueError):
@@ -253,12 +262,113 @@ def subckt(cell, sizing, broken=False):
     return "\n".join(lines) + "\n"
 
 
+def _tag(node):
+    return node.upper()
+
+
+def top_instances(sizing):
+    """The instances of lpf3 as (name, cell, nets in port order), from the ladder's connection table.
+
+    Every transconductor takes its input from the wires of its input node, VB from its own divider and the gate line
+    of the trim loads of each output pair from the common-mode amplifier of the node that the pair drives. A pair
+    of sign -1 is crossed. The bias cell feeds VBP to every transconductor and the tail currents of the dividers
+    and amplifiers.
+    """
+    try:
+        rows = sizing["ladder"]["connections"]
+        nodes = list(sizing["ladder"]["nodes"])
+    except (KeyError, TypeError) as error:
+        raise NetlistError("the sizing has no ladder connections and nodes, so lpf3 can't be written") from error
+    if sorted(nodes) != sorted(TOP_AMPLIFIERS) or any(node not in WIRES for node in nodes):
+        raise NetlistError(f"lpf3 is drawn for the nodes {', '.join(TOP_AMPLIFIERS)}, not {', '.join(nodes)}")
+    found, cells_of = {}, {}
+    for row in rows:
+        name, cell, source, node = row["transconductor"], row["cell"], row["input"], row["node"]
+        if cell not in TRANSCONDUCTORS or source not in WIRES or node not in TOP_AMPLIFIERS:
+            raise NetlistError(f"connection {row} names a cell or node that lpf3 does not hold")
+        if cells_of.setdefault(name, (cell, source)) != (cell, source):
+            raise NetlistError(f"transconductor {name} appears as {cells_of[name]} and {(cell, source)}")
+        nets = found.setdefault(name, {"VL": WIRES[source][0], "VR": WIRES[source][1], "VB": f"VB{_tag(source)}",
+                                       "VBP": "VBP", "VDD": "VDD", "VSS": "VSS"})
+        pair = int(row["pair"])
+        if f"OUT{pair}P" in nets or f"OUT{pair}P" not in PORTS[cell]:
+            raise NetlistError(f"output pair {pair} of {name} is connected twice or does not exist")
+        plus, minus = WIRES[node] if row["sign"] > 0 else WIRES[node][::-1]
+        nets.update({f"OUT{pair}P": plus, f"OUT{pair}N": minus, f"CM{pair}": f"CM{_tag(node)}"})
+    instances = []
+    for name, nets in found.items():
+        cell = cells_of[name][0]
+        missing = [port for port in PORTS[cell] if port not in nets]
+        if missing:
+            raise NetlistError(f"{name} has no connection on {', '.join(missing)}")
+        instances.append((f"X{name.upper()}", cell, [nets[port] for port in PORTS[cell]]))
+    sources = {source for cell, source in cells_of.values()}
+    if sources != set(TOP_DIVIDERS):
+        raise NetlistError(f"the transconductors take their inputs from {sorted(sources)}, not from "
+                           f"{sorted(TOP_DIVIDERS)}")
+    for source, (cell, pin) in TOP_DIVIDERS.items():
+        instances.append((f"XD{_tag(source).upper()}", cell,
+                          [*WIRES[source], f"VB{_tag(source)}", pin, "VDD", "VSS"]))
+    for node, pin in TOP_AMPLIFIERS.items():
+        instances.append((f"XCM{_tag(node).upper()}", "cmfb", [*WIRES[node], "VCM", f"CM{_tag(node)}", pin, "VDD", "VSS"]))
+    # the bias cell's pins carry the names of the nets that they feed
+    instances.append(("XBIAS", "bias", list(PORTS["bias"])))
+    return instances
+
+
+def top_capacitors(sizing):
+    """The MIM units of lpf3 as (name, top plate, bottom plate): each node capacitor drawn once from each wire to
+    VSS, the bridge once from each wire of its first node to the same wire of its second. The top plate is on the
+    wire, so the bottom plate's larger parasitic sits on VSS or, for a bridge, on the wire of the later node."""
+    try:
+        table = sizing["ladder"]["capacitors"]
+        unit = sizing["ladder"]["unit"]
+        w, l = float(unit["w"]), float(unit["l"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetlistError("the sizing has no capacitor table and MIM unit, so lpf3 can't be written") from error
+    found = []
+    for entry in table:
+        count, nodes = int(entry["units"]), list(entry["nodes"])
+        if count < 1 or any(node not in WIRES for node in nodes):
+            raise NetlistError(f"capacitor {entry['name']} has {count} units on nodes {nodes}")
+        if entry["kind"] == "node" and len(nodes) == 1:
+            ends = [(WIRES[nodes[0]][side], "VSS") for side in (0, 1)]
+        elif entry["kind"] == "bridge" and len(nodes) == 2:
+            ends = [(WIRES[nodes[0]][side], WIRES[nodes[1]][side]) for side in (0, 1)]
+        else:
+            raise NetlistError(f"capacitor {entry['name']} is a {entry['kind']} on {len(nodes)} nodes")
+        for (top, bottom), side in zip(ends, "PN"):
+            found += [(f"X{entry['name']}{side}_{index}", top, bottom) for index in range(count)]
+    return found, snap(w), snap(l)
+
+
+def top(sizing):
+    """lpf3: the subcircuits of its children, then the top cell with its instances and MIM units."""
+    instances = top_instances(sizing)
+    children = dict.fromkeys(cell for _, cell, _ in instances)
+    lines = [subckt(child, sizing).rstrip("\n") for child in children]
+    lines.append(f".subckt {TOP} {' '.join(TOP_PORTS)}")
+    lines += [f"{name} {' '.join(nets)} {cell}" for name, cell, nets in instances]
+    units, w, l = top_capacitors(sizing)
+    lines += [f"{name} {first} {second} {MIM} w={w:g} l={l:g}" for name, first, second in units]
+    lines.append(f".ends {TOP}")
+    return "\n".join(lines) + "\n"
+
+
+def has_top(sizing):
+    return all(key in sizing for key in ("ladder", "cmfb", "bias")) and set(cells(sizing)) >= {"nicdiv", "cmfb",
+                                                                                               "bias"}
+
+
 def write(sizing, folder, names=None):
+    """The netlist of every cell that the sizing covers, or of names; lpf3 too once the sizing holds its parts."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    names = list(names or cells(sizing) + ([TOP] if has_top(sizing) else []))
     paths = []
-    for cell in names or cells(sizing):
+    for cell in names:
         path = folder / f"{cell}.spice"
-        path.write_text(f"* {cell}, written by cliffgm.netlist from the sizing\n" + subckt(cell, sizing))
+        text = top(sizing) if cell == TOP else subckt(cell, sizing)
+        path.write_text(f"* {cell}, written by cliffgm.netlist from the sizing\n" + text)
         paths.append(path)
     return paths

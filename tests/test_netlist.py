@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cliffgm import kit, netlist, sizing, sizingfile, spice
+from cliffgm import divider, kit, netlist, sizing, sizingfile, spice
 from cliffgm.netlist import NetlistError
 from cliffgm.sizingfile import SizingFileError
 
@@ -231,3 +231,100 @@ def test_a_garbled_stack_fails(value):
     sizing["devices"]["div"]["stack"] = value
     with pytest.raises(NetlistError):
         netlist.devices("nicdiv", sizing)
+
+
+# the filter top cell lpf3
+def top_lines(sized):
+    text = netlist.top(sized)
+    start = text.index(f".subckt {netlist.TOP} ")
+    return text, text[start:].splitlines()
+
+
+def test_top_holds_the_cells_of_the_architecture():
+    sized = load("sizing_lpf3.json")
+    text, lines = top_lines(sized)
+    assert lines[0].split()[2:] == ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS"]
+    assert lines[-1] == f".ends {netlist.TOP}"
+    cells = [line.split()[-1] for line in lines[1:-1] if kit.MIM not in line]
+    assert sorted(cells) == sorted(["gmcell_1out"] + ["gmcell_2out"] * 3 + ["nicdiv"] * 3 + ["nicdiv1"]
+                                   + ["cmfb"] * 3 + ["bias"])
+    # every child's subcircuit is in the file once, before the top cell
+    for cell in set(cells):
+        assert text.count(f".subckt {cell} ") == 1
+        assert text.index(f".subckt {cell} ") < text.index(f".subckt {netlist.TOP} ")
+    assert " m=" not in text.lower()
+
+
+def test_top_outputs_match_the_node_bench_of_the_divider_sizer():
+    """Reads the output pairs back from the text and compares them with divider.NODES, written apart from the
+    ladder's connection table: the same drivers, the same crossed pairs, and each pair's trim line on its node."""
+    _, lines = top_lines(load("sizing_lpf3.json"))
+    wires = {pair: node for node, pair in netlist.WIRES.items()}
+    found = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        cell = words[-1]
+        if cell not in netlist.TRANSCONDUCTORS:
+            continue
+        nets = dict(zip(netlist.PORTS[cell], words[1:-1]))
+        for pair in (1, 2) if cell == "gmcell_2out" else (1,):
+            plus, minus = nets[f"OUT{pair}P"], nets[f"OUT{pair}N"]
+            crossed = (minus, plus) in wires
+            node = wires[(minus, plus) if crossed else (plus, minus)]
+            assert nets[f"CM{pair}"] == f"CM{node}"
+            found.setdefault(node, []).append((words[0][1:].lower(), cell, pair, crossed))
+    for node in ("1", "L", "3"):
+        assert sorted(found[node]) == sorted(divider.NODES[node][0])
+
+
+def test_top_capacitors_match_the_table():
+    sized = load("sizing_lpf3.json")
+    _, lines = top_lines(sized)
+    units = [line.split() for line in lines if kit.MIM in line]
+    counts = {}
+    for name, top, bottom, _, w, l in units:
+        assert (w, l) == ("w=6", "l=6")
+        counts[(name.split("_")[0][1:], top, bottom)] = counts.get((name.split("_")[0][1:], top, bottom), 0) + 1
+    table = {entry["name"]: entry["units"] for entry in sized["ladder"]["capacitors"]}
+    assert counts == {("C1P", "N1P", "VSS"): table["C1"], ("C1N", "N1N", "VSS"): table["C1"],
+                      ("CL2P", "NLP", "VSS"): table["CL2"], ("CL2N", "NLN", "VSS"): table["CL2"],
+                      ("C3P", "OUTP", "VSS"): table["C3"], ("C3N", "OUTN", "VSS"): table["C3"],
+                      ("C2P", "N1P", "OUTP"): table["C2"], ("C2N", "N1N", "OUTN"): table["C2"]}
+
+
+def test_top_dividers_amplifiers_and_bias():
+    _, lines = top_lines(load("sizing_lpf3.json"))
+    by_name = {line.split()[0]: line.split()[1:] for line in lines[1:-1]}
+    assert by_name["XDIN"] == ["INP", "INN", "VBIN", "ITIN", "VDD", "VSS", "nicdiv"]
+    assert by_name["XD1"] == ["N1P", "N1N", "VB1", "IT1", "VDD", "VSS", "nicdiv1"]
+    assert by_name["XD3"] == ["OUTP", "OUTN", "VB3", "IT3", "VDD", "VSS", "nicdiv"]
+    assert by_name["XCML"] == ["NLP", "NLN", "VCM", "CML", "ICML", "VDD", "VSS", "cmfb"]
+    assert by_name["XBIAS"][:-1] == netlist.PORTS["bias"]
+    # each transconductor takes VB from the divider across its own input
+    assert by_name["XTIN"][:3] == ["INP", "INN", "VBIN"] and by_name["XT3"][:3] == ["OUTP", "OUTN", "VB3"]
+
+
+def test_top_refuses_a_sizing_without_its_parts():
+    sized = load("sizing_lpf3.json").to_dict()
+    del sized["ladder"]
+    with pytest.raises(NetlistError, match="ladder connections"):
+        netlist.top(sized)
+    sized = load("sizing_lpf3.json").to_dict()
+    sized["ladder"]["connections"][0]["node"] = "5"
+    with pytest.raises(NetlistError, match="does not hold"):
+        netlist.top(sized)
+    sized = load("sizing_lpf3.json").to_dict()
+    sized["ladder"]["connections"].pop()
+    with pytest.raises(NetlistError, match="no connection on"):
+        netlist.top(sized)
+    sized = load("sizing_lpf3.json").to_dict()
+    sized["ladder"]["capacitors"][0]["units"] = 0
+    with pytest.raises(NetlistError, match="units"):
+        netlist.top(sized)
+
+
+def test_write_adds_the_top_only_with_its_parts(tmp_path):
+    names = [path.name for path in netlist.write(load("sizing_lpf3.json"), tmp_path)]
+    assert "lpf3.spice" in names
+    names = [path.name for path in netlist.write(load(SIZINGS[0]), tmp_path / "cells")]
+    assert "lpf3.spice" not in names
