@@ -130,8 +130,9 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     assert capsys.readouterr().err == ""
     assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias"]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
+    # lpf3 has a netlist and no layout yet
     assert sorted(path.name for path in (tmp_path / "build" / "netlist").iterdir()) == sorted(
-        f"{cell}.spice" for cell in drawn)
+        f"{cell}.spice" for cell in drawn + ["lpf3"])
 
 
 def test_dividers_sized_for_a_file_without_them_are_checked(tmp_path, capsys, monkeypatch):
