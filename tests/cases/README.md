@@ -5,3 +5,5 @@ sizing_lpf3.json is build/lpf3/sizing.json as `python -m cliffgm build specs/lpf
 spec/elliptic5.yaml is a fifth-order elliptic specification for the ideal-ladder test of tests/test_ladder.py, and ladder_ideal.sp is the template of that test's ngspice deck of ideal transconductors and capacitors.
 
 sizing_cmfb.json is sizing_lpf3.json with the devices of cmfb added and its amplifier ratio chosen by cliffgm.cmfb.run, which wrote it.
+
+cmstep_rc.sp is the template of the single-pole deck of tests/test_cmstep.py, which checks the settling time of the common-mode step measurement against its hand value. Its node carries the name of a wire of lpf3, so that the bench's own waveform reader reads it.
