@@ -15,6 +15,7 @@ views: build
 	    cp build/netlist/$$cell.spice build/layout/$$cell.lef views/$$cell/ || exit 1; done
 	cp build/lpf3/sizing.md doc/reports/sizing.md
 	cp build/lpf3/ladder.md doc/reports/ladder.md
+	cp build/lpf3/cmstep.md doc/reports/cmstep.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -2,14 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist, prototype, report, sizing,
-                     sizingfile, spec, spice, zout)
+from cliffgm import (ROOT, bias, characterise, cmfb, cmstep, divider, kit, ladder, layout, measure, netlist, prototype,
+                     report, sizing, sizingfile, spec, spice, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
-          ladder.LadderError, cmfb.CmfbError, bias.BiasError)
+          ladder.LadderError, cmfb.CmfbError, bias.BiasError, cmstep.CmstepError)
 
 
 def build(arguments):
@@ -61,6 +61,9 @@ def build(arguments):
     sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
     netlist.write(sized, out / "netlist")
     layout.build(sized, out / "layout", netlist_dir=out / "netlist")
+    for line in cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
+                             folder / "cmstep", folder / "cmstep.md", workers=arguments.jobs):
+        print(line)
     print(f"built {specification.name} into {out}")
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import cliffgm
-from cliffgm import ROOT, cli, divider, ladder, layout, kit, sizing, spice
+from cliffgm import ROOT, cli, cmstep, divider, ladder, layout, kit, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -120,14 +120,30 @@ def test_an_edited_sizing_stops_the_build(tmp_path, capsys, monkeypatch, name):
     assert not (tmp_path / "build" / "netlist").exists()
 
 
+def stepped(calls):
+    """A stand-in for the common-mode step of the build, which records what it was given to run."""
+    def step(sized, corners, netlist_path, i0_path, folder, report_path, workers=3):
+        calls.append({"netlist": netlist_path, "written": Path(netlist_path).is_file(), "i0": Path(i0_path).read_text(),
+                      "report": report_path, "workers": workers})
+        return ["cmstep stand-in"]
+    return step
+
+
 def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
-    drawn, checked = [], []
+    drawn, checked, steps = [], [], []
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: drawn.append(cell))
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: checked.extend(units))
+    monkeypatch.setattr(cmstep, "build", stepped(steps))
     assert build(tmp_path, built()) == 0
+    # the common-mode step runs once, on the written lpf3 netlist with the I0 table of the build
+    out = tmp_path / "build"
+    assert steps == [{"netlist": out / "netlist" / "lpf3.spice", "written": True,
+                      "i0": (out / "lpf3" / "i0.csv").read_text(), "report": out / "lpf3" / "cmstep.md", "workers": 7}]
+    assert steps[0]["i0"].startswith("corner,i0_a\ntt,")
+    captured = capsys.readouterr()
+    assert captured.err == "" and "cmstep stand-in" in captured.out
     # every unit geometry that the build draws has its operating point run at every corner
     assert sorted(checked) == sizing.geometries(built()) and ("nfet", 0.42, built()["devices"]["div"]["l"]) in checked
-    assert capsys.readouterr().err == ""
     assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias"]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
     # lpf3 has a netlist and no layout yet
@@ -166,6 +182,7 @@ def test_a_sizing_without_a_ladder_maps_it_once_and_writes_it(tmp_path, capsys, 
     monkeypatch.setattr(ladder, "run", run)
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
+    monkeypatch.setattr(cmstep, "build", stepped([]))
     assert build(tmp_path, data) == 0
     assert calls == ["lpf3"]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
@@ -176,6 +193,7 @@ def test_a_sizing_with_a_ladder_is_not_mapped_again(tmp_path, capsys, monkeypatc
     monkeypatch.setattr(ladder, "run", lambda *args, **kwargs: pytest.fail("the ladder was mapped again"))
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
+    monkeypatch.setattr(cmstep, "build", stepped([]))
     assert build(tmp_path, built()) == 0
 
 
