@@ -372,3 +372,29 @@ def write(sizing, folder, names=None):
         path.write_text(f"* {cell}, written by cliffgm.netlist from the sizing\n" + text)
         paths.append(path)
     return paths
+
+
+def main(argv=None):
+    """Writes the netlists of a stored sizing, as a fault's build does after a patch to this module."""
+    import argparse
+    import sys
+
+    from cliffgm import sizingfile
+
+    parser = argparse.ArgumentParser(prog="python3 -m cliffgm.netlist", description=main.__doc__)
+    parser.add_argument("--sizing", default="build/lpf3/sizing.json")
+    parser.add_argument("--out", default="build/netlist")
+    parser.add_argument("cells", nargs="*", help="the cells to write; all that the sizing covers where none is named")
+    arguments = parser.parse_args(argv)
+    try:
+        paths = write(sizingfile.load(arguments.sizing), arguments.out, arguments.cells or None)
+    except (NetlistError, sizingfile.SizingFileError) as error:
+        print(f"cliffgm.netlist: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
