@@ -2,14 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist, prototype, report, sizing,
-                     sizingfile, spec, spice, zout)
+from cliffgm import (ROOT, acmeasure, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist,
+                     prototype, report, sizing, sizingfile, spec, spice, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
-          ladder.LadderError, cmfb.CmfbError, bias.BiasError)
+          ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError)
 
 
 def build(arguments):

@@ -18,7 +18,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, sizing, divider, cmfb, bias, sizingfile, netlist, layout, characterise, zout, report and the command line |
+| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, acmeasure, sizing, divider, cmfb, bias, sizingfile, netlist, layout, characterise, zout, report and the command line |
 | cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
