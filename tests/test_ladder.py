@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import ideal_ladder
 from cliffgm import ROOT, divider, kit, ladder, measure, prototype, sizingfile, spec, spice
 
 CASES = Path(__file__).parent / "cases"
@@ -277,35 +278,9 @@ def test_an_edited_ladder_fails_to_load(name):
 
 # the second simulation: an ideal gm-C ladder in ngspice against the prototype
 
-def wire(node):
-    return "in" if node == ladder.INPUT else f"n{node.lower()}"
-
-
 def ideal_deck(prototype_, rows, folder, gm=GM, band_edge=1e6):
-    transconductors = []
-    for index, row in enumerate(rows):
-        source, target = wire(row["input"]), wire(row["node"])
-        # current Gm/2 (VP - VN) of the input flows into wire P of the output, out of wire N; crossed if negative
-        positive, negative = (f"{target}n", f"{target}p") if row["sign"] > 0 else (f"{target}p", f"{target}n")
-        transconductors.append((f"{row['transconductor']}_{index}", positive, negative, f"{source}p", f"{source}n",
-                                gm / 2))
-    capacitors = []
-    for row in ladder.capacitors(prototype_, gm, band_edge):
-        if row["kind"] == "node":
-            capacitors += [(f"{row['name']}p", f"{wire(row['nodes'][0])}p", "0", row["target"]),
-                           (f"{row['name']}n", f"{wire(row['nodes'][0])}n", "0", row["target"])]
-        else:
-            first, second = (wire(node) for node in row["nodes"])
-            capacitors += [(f"{row['name']}p", f"{first}p", f"{second}p", row["target"]),
-                           (f"{row['name']}n", f"{first}n", f"{second}n", row["target"])]
-    nodes = ladder.node_names(prototype_.order)
-    wires = [f"{wire(node)}{side}" for node in nodes for side in "pn"]
-    deck = spice.render((CASES / "ladder_ideal.sp").read_text(), transconductors=transconductors,
-                        capacitors=capacitors, wires=wires, leak=1e7 / gm, points=100, start=0.01 * band_edge,
-                        stop=10 * band_edge, output=wire(nodes[-1]), data="gain.txt")
-    spice.run(deck, folder)
-    frequency, gain = measure.read_columns(Path(folder) / "gain.txt")
-    return frequency, gain
+    sweep = f"dec 100 {0.01 * band_edge} {10 * band_edge}"
+    return measure.read_columns(ideal_ladder.run(prototype_, rows, folder, [sweep], gm=gm, band_edge=band_edge))
 
 
 def worst_db(prototype_, rows, folder):

@@ -12,8 +12,13 @@ rdc{{ wire }} {{ wire }} 0 {{ "%.6e" % leak }}
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac 0.5 180
 .control
-ac dec {{ points }} {{ start }} {{ stop }}
+{% for sweep in sweeps %}
+ac {{ sweep }}
 let gain = db(v({{ output }}p) - v({{ output }}n))
 wrdata {{ data }} gain
+{% if loop.first %}
+set appendwrite
+{% endif %}
+{% endfor %}
 .endc
 .end
