@@ -2,14 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, acmeasure, bias, characterise, cmfb, cmstep, divider, kit, ladder, layout, measure,
-                     netlist, prototype, report, sizing, sizingfile, spec, spice, zout)
+from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, kit, ladder, layout, measure,
+                     netlist, prototype, report, sizing, sizingfile, spec, spice, vbdiv, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
-          ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError, cmstep.CmstepError)
+          ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError, cmstep.CmstepError,
+          bench.BenchError, vbdiv.VbdivError)
 
 
 def build(arguments):
@@ -56,6 +57,11 @@ def build(arguments):
         sized = sizingfile.Sizing(result, corners=corners)
         sizingfile.write(sized, folder)
         print(cmfb.report(sized))
+    if "vbdiv" not in sized:
+        sized = sizingfile.Sizing(vbdiv.run(sized.to_dict(), folder / "vbdiv", corners, workers=arguments.jobs),
+                                  corners=corners)
+        sizingfile.write(sized, folder)
+        print(vbdiv.report(sized))
     for line in sizingfile.check(sized):
         print(line)
     sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
@@ -67,6 +73,11 @@ def build(arguments):
     print(f"built {specification.name} into {out}")
 
 
+def bench_command(arguments):
+    sized = sizingfile.load(arguments.sizing)
+    bench.run(arguments.name, sized, arguments.i0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cliffgm", description="gm-C gyrator ladder filters on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -76,6 +87,11 @@ def main(argv=None):
     command.add_argument("--sizing", help="a sizing.json to build from instead of sizing anew")
     command.add_argument("--jobs", type=int, default=7)
     command.set_defaults(run=build)
+    command = commands.add_parser("bench", help="run a bench of the filter at the corner and sample that signoff sets")
+    command.add_argument("name", choices=sorted(bench.BENCHES))
+    command.add_argument("--sizing", default="build/lpf3/sizing.json")
+    command.add_argument("--i0", default="build/lpf3/i0.csv", help="the predicted I0 of every corner")
+    command.set_defaults(run=bench_command)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -39,7 +39,8 @@ def wires():
 
 
 def biases():
-    return [f"VB{node}" for node in netlist.TOP_DIVIDERS]
+    """VB of every NIC divider and VF of every averager, which gives VB to the gyrator's transconductors."""
+    return [f"VB{node}" for node in netlist.TOP_DIVIDERS] + [f"VF{node}" for node in netlist.FAST]
 
 
 def lines():
@@ -51,7 +52,7 @@ def judged():
 
 
 def nodes():
-    """Every recorded node of lpf3: the six wires, the four VB and the three gate lines."""
+    """Every recorded node of lpf3: the six wires, the four VB, the three VF and the three gate lines."""
     return judged() + lines()
 
 
@@ -174,10 +175,22 @@ def extrema(deviation, floor=FLOOR):
     return found
 
 
+def growth(peaks):
+    """The largest ratio of an extremum to the one before it, from the first extremum of at least half the largest
+    on (0 where there is no such pair). A small kick before the main response is left out, so the response itself
+    does not count as growth, while a ringing that grows to the end of the run, or grows again after it decayed, is
+    still seen."""
+    if len(peaks) < 2:
+        return 0.0
+    first = next(index for index, peak in enumerate(peaks) if peak >= max(peaks) / 2)
+    ratios = [later / earlier for earlier, later in zip(peaks[first:], peaks[first + 1:])]
+    return max(ratios, default=0.0)
+
+
 def measure(moments, values, start, before, after, band=BAND, floor=FLOOR, tail=TAIL):
     """Figures of one node about a step at start: the drift from the operating point before the step, and after it the
     peak deviation from the operating point after the step, the settling time into the band, the final error and the
-    ratio of the last completed extremum to the one before it (0 where there are fewer than two)."""
+    growth of the ringing (see growth)."""
     moments, values = np.asarray(moments, float), np.asarray(values, float)
     if len(moments) != len(values):
         raise CmstepError("the waveform has unequal columns")
@@ -202,7 +215,7 @@ def measure(moments, values, start, before, after, band=BAND, floor=FLOOR, tail=
     return {"before": before, "after": after, "shift": after - before,
             "drift": float(drift[np.argmax(np.abs(drift))]), "peak": float(deviation[np.argmax(np.abs(deviation))]),
             "settling": settling, "final": float(deviation[-1]),
-            "growth": peaks[-1] / peaks[-2] if len(peaks) > 1 else 0.0,
+            "growth": growth(peaks),
             "settled": settling is not None and settling <= (1 - tail) * length, "length": length}
 
 
@@ -217,7 +230,7 @@ def misses(figures, band=BAND):
         found.append(f"enters the band only {figures['settling'] * 1e6:.1f} us after the step, in the last "
                      f"{TAIL * 100:g} % of the run")
     if figures["growth"] > 1:
-        found.append(f"rings with growing amplitude (last to previous extremum {figures['growth']:.2f})")
+        found.append(f"rings with growing amplitude (an extremum over the one before it {figures['growth']:.2f})")
     return found
 
 
@@ -328,9 +341,10 @@ def report(result, sizing, netlist_path, i0_path):
             "is the largest deviation from the operating point before the step over the stretch before it. After "
             "the step, the peak is the largest deviation from the operating point, the settling time is the time "
             f"after the step at which the node last comes back into the band of {BAND * 1e3:g} mV about it, and the "
-            "final error is the deviation at the end of the run. The growth is the ratio of the last completed "
-            "extremum of the deviation to the one before it, counting only extrema of at least "
-            f"{FLOOR * 1e3:g} mV, and no ringing is shown where fewer than two remain.", "",
+            "final error is the deviation at the end of the run. The growth is the largest ratio of a completed "
+            "extremum of the deviation to the one before it, from the first extremum of at least half the largest "
+            f"on, counting only extrema of at least {FLOOR * 1e3:g} mV, so that a small kick before the main "
+            "response is not taken for growth; no ringing is shown where no such pair remains.", "",
             "A wire or VB fails where it drifts out of the band before the step, is outside the band at the end of "
             f"the run or comes back into it only in the last {TAIL * 100:g} % of the run after the step, or rings "
             f"with a growth above 1. A wire of the operating point before the step more than {OP_WINDOW * 1e3:g} mV "

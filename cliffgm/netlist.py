@@ -14,6 +14,7 @@ PORTS = {
     "routpair": ["VL", "VR", "VB", "CMA1", "CMA2", "CMB1", "CMB2", "VBP", "ITNIC", "ITACT", "VBNIC", "VBACT",
                  "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
     "bias": ["IBIAS", "VBP", "ITIN", "IT1", "ITL", "IT3", "ICM1", "ICML", "ICM3", "VDD", "VSS"],
+    "vbdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
 }
 FIXTURES = {
     "routpair": [("XA", "gmcell_2out", ["VL", "VR", "VB", "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "CMA1", "CMA2", "VBP",
@@ -29,6 +30,10 @@ DIVIDERS = ("nicdiv", "nicdiv1", "actdiv")
 DIVIDER_ROLE = {"nicdiv": "div", "nicdiv1": "div1", "actdiv": "div"}
 ROLES = {cell: ("in", "tail", "src", "fixed", "trim") for cell in TRANSCONDUCTORS}
 ROLES.update({cell: (DIVIDER_ROLE[cell], "dtail", "dfeed") for cell in DIVIDERS})
+# the fast averaging divider that gives VB to the gyrator's transconductors: a plain active divider of short
+# transistors whose tails mirror the IT line of the NIC divider on the same node, so it has no diode of its own
+AVERAGER = "vbdiv"
+ROLES[AVERAGER] = ("vdiv", "vtail", "vfeed", "vref")
 ROLES["cmfb"] = ("cin", "cdiode", "cfold", "cload", "cref", "ctail")
 ROLES.update({cell: tuple(dict.fromkeys(role for _, child, _ in FIXTURES[cell] for role in ROLES[child]))
               for cell in FIXTURES})
@@ -45,6 +50,10 @@ TOP_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS"]
 WIRES = {"IN": ("INP", "INN"), "1": ("N1P", "N1N"), "L": ("NLP", "NLN"), "3": ("OUTP", "OUTN")}
 # the divider cell across each transconductor's input and the bias pin of its tail current
 TOP_DIVIDERS = {"IN": ("nicdiv", "ITIN"), "1": ("nicdiv1", "IT1"), "L": ("nicdiv", "ITL"), "3": ("nicdiv", "IT3")}
+# the nodes of the gyrator, whose transconductors take VB from an averager (net VF of the node) and not from the
+# NIC divider: the divider's VB follows the wires' common mode only to 230 to 460 kHz, and above that every cell
+# passes the common mode of its input to the nodes it drives, which closes a positive loop through nodes 1, L and 3
+FAST = ("1", "L", "3")
 # the bias pin of each node's common-mode amplifier
 TOP_AMPLIFIERS = {"1": "ICM1", "L": "ICML", "3": "ICM3"}
 
@@ -108,6 +117,25 @@ def _divider(cell):
             ("MPD", "dfeed", "GP", "GP", "VDD", "VDD")]
 
 
+def _averager():
+    """The averager: pairs A and B as in actdiv, their input drains on VDD. Its short transistors split their tail
+    current unevenly, the input side at a large VDS taking more, so the replica pair copies that split too: MR1 has
+    its drain on VDD like MA1, and MR2 feeds the diode MPD like MA2 feeds VB. MPF, of twice the units of MPD, then
+    sources the current of MA2 and MB2 at balance. The tails take their gate from the IT line of the NIC divider on
+    the same node, so the averager has no diode of its own."""
+    return [("MA1", "vdiv", "VDD", "VL", "SA", "VSS"),
+            ("MA2", "vdiv", "VB", "VB", "SA", "VSS"),
+            ("MB1", "vdiv", "VDD", "VR", "SB", "VSS"),
+            ("MB2", "vdiv", "VB", "VB", "SB", "VSS"),
+            ("MR1", "vdiv", "VDD", "VB", "SR", "VSS"),
+            ("MR2", "vdiv", "GP", "VB", "SR", "VSS"),
+            ("MTA", "vtail", "SA", "IT", "VSS", "VSS"),
+            ("MTB", "vtail", "SB", "IT", "VSS", "VSS"),
+            ("MTR", "vtail", "SR", "IT", "VSS", "VSS"),
+            ("MPF", "vfeed", "VB", "GP", "VDD", "VDD"),
+            ("MPD", "vref", "GP", "GP", "VDD", "VDD")]
+
+
 def _cmfb():
     """Two pairs compare the wires VP and VN with VCM. The VCM sides feed a wide PMOS diode, whose current is folded
     through an NMOS mirror into the diode MPC of the gate line CM, so the VCM-side drains sit a low-density VSG under
@@ -146,6 +174,8 @@ def logical(cell, sizing):
         raise NetlistError(f"unknown cell {cell}")
     if cell in DIVIDERS:
         return _divider(cell)
+    if cell == AVERAGER:
+        return _averager()
     if cell == "cmfb":
         return _cmfb()
     if cell == "bias":
@@ -171,7 +201,7 @@ def logical(cell, sizing):
 def units(cell, role, size):
     """Parallel units of a device. M4 sinks every I0 of the cell, so its count is the number of I0 times its units."""
     count = int(size["units"])
-    if role in DIVIDER_ROLE.values() and (count < 2 or count % 2):
+    if role in (*DIVIDER_ROLE.values(), ROLES[AVERAGER][0]) and (count < 2 or count % 2):
         raise NetlistError(f"a divider transistor needs an even number of units, at least two, not {count}")
     if role == "tail":
         count *= 1 + 2 * len(_pairs(cell))
@@ -288,7 +318,8 @@ def top_instances(sizing):
             raise NetlistError(f"connection {row} names a cell or node that lpf3 does not hold")
         if cells_of.setdefault(name, (cell, source)) != (cell, source):
             raise NetlistError(f"transconductor {name} appears as {cells_of[name]} and {(cell, source)}")
-        nets = found.setdefault(name, {"VL": WIRES[source][0], "VR": WIRES[source][1], "VB": f"VB{_tag(source)}",
+        vb = f"VF{_tag(source)}" if source in FAST else f"VB{_tag(source)}"
+        nets = found.setdefault(name, {"VL": WIRES[source][0], "VR": WIRES[source][1], "VB": vb,
                                        "VBP": "VBP", "VDD": "VDD", "VSS": "VSS"})
         pair = int(row["pair"])
         if f"OUT{pair}P" in nets or f"OUT{pair}P" not in PORTS[cell]:
@@ -309,6 +340,9 @@ def top_instances(sizing):
     for source, (cell, pin) in TOP_DIVIDERS.items():
         instances.append((f"XD{_tag(source).upper()}", cell,
                           [*WIRES[source], f"VB{_tag(source)}", pin, "VDD", "VSS"]))
+    for node in FAST:
+        instances.append((f"XVF{_tag(node)}", AVERAGER, [*WIRES[node], f"VF{_tag(node)}", TOP_DIVIDERS[node][1], "VDD",
+                                                        "VSS"]))
     for node, pin in TOP_AMPLIFIERS.items():
         instances.append((f"XCM{_tag(node).upper()}", "cmfb", [*WIRES[node], "VCM", f"CM{_tag(node)}", pin, "VDD", "VSS"]))
     # the bias cell's pins carry the names of the nets that they feed
@@ -357,7 +391,7 @@ def top(sizing):
 
 def has_top(sizing):
     return all(key in sizing for key in ("ladder", "cmfb", "bias")) and set(cells(sizing)) >= {"nicdiv", "cmfb",
-                                                                                               "bias"}
+                                                                                               "bias", AVERAGER}
 
 
 def write(sizing, folder, names=None):

@@ -4,7 +4,7 @@ from collections.abc import Mapping
 from pathlib import Path
 from types import MappingProxyType
 
-from cliffgm import ROOT, bias, cmfb, divider, kit, netlist, sizing
+from cliffgm import ROOT, bias, cmfb, divider, kit, netlist, sizing, vbdiv
 
 PENDING = ROOT / "signoff" / "pending"
 TYPES = ("nfet", "pfet")
@@ -397,6 +397,34 @@ def _amplifiers(data, names, where):
         raise SizingFileError(f"{here} has no row of {', '.join(missing)}")
 
 
+def _averagers(data, names, where):
+    here = f"{where}: vbdiv"
+    table = _table(data["vbdiv"], here)
+    for role in netlist.ROLES[netlist.AVERAGER]:
+        if role not in data["devices"]:
+            raise SizingFileError(f"{where} holds vbdiv but sizes no {role} device")
+    _count(_entry(table, "units", here), f"{here} units")
+    for index, entry in enumerate(_rows(_entry(table, "search", here), f"{here} search"), 1):
+        entry = _table(entry, f"{here} search {index}")
+        _count(_entry(entry, "units", f"{here} search {index}"), f"{here} search {index} units")
+        _figures(entry, ("pole", "margin", "vb_error"), f"{here} search {index}")
+    seen = set()
+    for index, row in enumerate(_rows(_entry(table, "rows", here), f"{here} rows"), 1):
+        place = f"{here} row {index}"
+        row = _table(row, place)
+        for key in vbdiv.ROW_NAMES:
+            _name(_entry(row, key, place), f"{place} {key}")
+        _figures(row, vbdiv.ROW_FIGURES, place)
+        entry = (row["node"], row["corner"], row["factor"])
+        if entry in seen:
+            raise SizingFileError(f"{place} repeats an earlier row")
+        seen.add(entry)
+    missing = [f"node {node} at {corner}, {factor:g} I0" for node in netlist.FAST for corner in names
+               for factor in vbdiv.CURRENT_FACTORS if (node, corner, factor) not in seen]
+    if missing:
+        raise SizingFileError(f"{here} has no row of {', '.join(missing)}")
+
+
 def validate(data, names, where):
     """Fails unless every key is present, every number finite and every corner of names covered.
 
@@ -426,6 +454,8 @@ def validate(data, names, where):
         _search(data, where)
     if "cmfb" in data:
         _amplifiers(data, names, where)
+    if "vbdiv" in data:
+        _averagers(data, names, where)
 
 
 def _freeze(value):
@@ -513,6 +543,8 @@ def check(sized, pending=PENDING):
         found += cmfb.judge(cmfb.check(sized), cmfb.pending_keys(pending))
     if "bias" in sized:
         found += bias.judge(bias.check(sized), bias.pending_keys(pending))
+    if "vbdiv" in sized:
+        found += vbdiv.judge(vbdiv.check(sized), vbdiv.pending_keys(pending))
     return found
 
 
@@ -530,6 +562,8 @@ def write(sized, folder):
         text += "\n" + cmfb.report(sized)
     if "bias" in sized:
         text += "\n" + bias.report(sized)
+    if "vbdiv" in sized:
+        text += "\n" + vbdiv.report(sized)
     (folder / "sizing.md").write_text(text)
     table = sized["corners"]
     order = [name for name in sized.names if name in table] + [name for name in table if name not in sized.names]

@@ -144,7 +144,7 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     assert captured.err == "" and "cmstep stand-in" in captured.out
     # every unit geometry that the build draws has its operating point run at every corner
     assert sorted(checked) == sizing.geometries(built()) and ("nfet", 0.42, built()["devices"]["div"]["l"]) in checked
-    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias"]
+    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias", "vbdiv"]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
     # lpf3 has a netlist and no layout yet
     assert sorted(path.name for path in (tmp_path / "build" / "netlist").iterdir()) == sorted(

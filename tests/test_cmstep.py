@@ -87,7 +87,7 @@ def test_a_growing_ringing_inside_the_band_fails():
     found = figures(ringing(0.6e-3, 1.02))
     assert found["settled"] and max(abs(found["peak"]), abs(found["final"])) < cmstep.BAND
     assert found["growth"] == pytest.approx(1.02, rel=0.01)
-    assert cmstep.misses(found) == ["rings with growing amplitude (last to previous extremum 1.02)"]
+    assert cmstep.misses(found) == ["rings with growing amplitude (an extremum over the one before it 1.02)"]
 
 
 def test_a_ringing_just_under_a_growth_of_one_passes():
@@ -169,7 +169,7 @@ def test_a_miss_is_keyed_by_corner_and_kind():
 def test_every_reason_of_a_node_is_given():
     found = cmstep.check(result({"N1P": {"drift": -0.006, "growth": 1.5}}), AFTER)
     assert found == [("plan:cmstep:tt:input", "input step at tt: N1P leaves its operating point by -6.00 mV before "
-                                              "the step and rings with growing amplitude (last to previous extremum "
+                                              "the step and rings with growing amplitude (an extremum over the one before it "
                                               "1.50)")]
 
 
@@ -344,7 +344,7 @@ def test_the_node_sets_cover_every_wire_vb_and_transconductor():
         if cell in netlist.TRANSCONDUCTORS:
             assert found[f"xlpf3.{name.lower()}.vs"] == rows[cell]["vs"]
             assert found[f"xlpf3.{name.lower()}.x"] == rows[cell]["x"]
-    assert len(found) == 10 + 2 * 4 and cmstep.net("OUTP") == "outp" and cmstep.net("VBL") == "xlpf3.vbl"
+    assert len(found) == 13 + 2 * 4 and cmstep.net("OUTP") == "outp" and cmstep.net("VBL") == "xlpf3.vbl"
 
 
 def test_a_corner_without_its_operating_point_has_no_node_sets():
@@ -414,8 +414,18 @@ def test_the_node_sets_give_the_operating_point_at_tt(typical_input_step):
     assert typical_input_step["nodes"]["VBIN"]["shift"] == pytest.approx(cmstep.STEP, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="the common mode of the lpf3 schematic leaves its operating point within a few "
-                                       "microseconds and latches with nodes 1 and 3 low and node L high, because the "
-                                       "VB of every divider lags the wires (doc/reports/cmstep.md)")
 def test_the_filter_holds_its_operating_point_through_an_input_step_at_tt(typical_input_step):
     assert cmstep.check({"runs": [typical_input_step]}, sizing()["vcm"]) == []
+
+
+@pytest.mark.parametrize("peaks, expected", [
+    ([0.76e-3, 59e-3], 0.0),                          # a small kick before the main response is no growth
+    ([59e-3, 0.76e-3], 0.76 / 59),
+    ([0.76e-3, 59e-3, 20e-3, 7e-3], 7 / 20),          # the decay after the response, the kick left out
+    ([1e-3, 2e-3, 4e-3, 8e-3], 2.0),                  # a ringing that grows to the end of the run
+    ([40e-3, 20e-3, 10e-3, 5e-3, 6e-3], 1.2),         # that decays and then grows again
+    ([5e-3, 6e-3, 3e-3], 1.2),                        # the largest ratio, wherever it lies
+    ([6e-3, 3e-3, 5e-3], 5 / 3),
+    ([1e-3], 0.0), ([], 0.0)])
+def test_growth_from_the_first_extremum_of_half_the_largest(peaks, expected):
+    assert cmstep.growth(peaks) == pytest.approx(expected)

@@ -289,7 +289,7 @@ def divider_sizing(**changes):
 
 
 def test_the_divider_sizing_covers_every_cell():
-    assert netlist.cells(sizing(DIVIDER)) == [cell for cell in netlist.PORTS if cell not in ("cmfb", "bias")]
+    assert netlist.cells(sizing(DIVIDER)) == [cell for cell in netlist.PORTS if cell not in ("cmfb", "bias", "vbdiv")]
     assert netlist.cells(sizing(SIZINGS[0])) == CELLS
 
 

@@ -247,7 +247,7 @@ def test_top_holds_the_cells_of_the_architecture():
     assert lines[-1] == f".ends {netlist.TOP}"
     cells = [line.split()[-1] for line in lines[1:-1] if kit.MIM not in line]
     assert sorted(cells) == sorted(["gmcell_1out"] + ["gmcell_2out"] * 3 + ["nicdiv"] * 3 + ["nicdiv1"]
-                                   + ["cmfb"] * 3 + ["bias"])
+                                   + ["vbdiv"] * 3 + ["cmfb"] * 3 + ["bias"])
     # every child's subcircuit is in the file once, before the top cell
     for cell in set(cells):
         assert text.count(f".subckt {cell} ") == 1
@@ -300,8 +300,11 @@ def test_top_dividers_amplifiers_and_bias():
     assert by_name["XD3"] == ["OUTP", "OUTN", "VB3", "IT3", "VDD", "VSS", "nicdiv"]
     assert by_name["XCML"] == ["NLP", "NLN", "VCM", "CML", "ICML", "VDD", "VSS", "cmfb"]
     assert by_name["XBIAS"][:-1] == netlist.PORTS["bias"]
-    # each transconductor takes VB from the divider across its own input
-    assert by_name["XTIN"][:3] == ["INP", "INN", "VBIN"] and by_name["XT3"][:3] == ["OUTP", "OUTN", "VB3"]
+    # Tin takes VB from the divider across its input, the gyrator's cells from the averager across theirs, whose
+    # tails share the IT line of the node's divider
+    assert by_name["XTIN"][:3] == ["INP", "INN", "VBIN"] and by_name["XT3"][:3] == ["OUTP", "OUTN", "VF3"]
+    assert by_name["XT1"][2] == "VF1" and by_name["XTL"][2] == "VFL"
+    assert by_name["XVFL"] == ["NLP", "NLN", "VFL", "ITL", "VDD", "VSS", "vbdiv"]
 
 
 def test_top_refuses_a_sizing_without_its_parts():

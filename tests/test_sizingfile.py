@@ -22,9 +22,10 @@ def test_a_built_sizing_loads_and_passes_every_check():
     sized = sizingfile.load(BUILT)
     assert sized.names == [corner.name for corner in kit.corners()]
     assert sized.need(*sizingfile.TRANSCONDUCTOR, "dividers") is sized
-    # the one miss of the built design is the fixture's gm/ID, which signoff/pending lists
+    # the misses of the built design are the fixture's gm/ID and the averagers' VB error, which signoff/pending lists
     listed = sizingfile.check(sized)
-    assert listed and all(line.startswith("unmet, listed as plan:divider:node_pair:gm_id: ") for line in listed)
+    assert listed and all(line.startswith(("unmet, listed as plan:divider:node_pair:gm_id: ",
+                                           "unmet, listed as plan:vbdiv:node_")) for line in listed)
     assert sizingfile.check(built()) == listed
 
 
@@ -198,7 +199,8 @@ def test_check_runs_the_design_checks(tmp_path):
     with pytest.raises(DividerError, match="no pending list"):
         sizingfile.check(built(), tmp_path / "pending")
     pending = tmp_path / "pending"
-    pending.write_text("plan:divider:node_1:window   listed here\nplan:divider:node_pair:gm_id   listed here\n")
+    pending.write_text("plan:divider:node_1:window   listed here\nplan:divider:node_pair:gm_id   listed here\n"
+                       + "".join(f"plan:vbdiv:node_{node}:vb_error   listed here\n" for node in ("1", "L", "3")))
     with pytest.raises(DividerError, match="holds plan:divider:node_1:window, but nothing fails under it"):
         sizingfile.check(built(), pending)
     data = built()

@@ -1,0 +1,168 @@
+"""The filter's benches, rendered for signoff's command benches: `python3 -m cliffgm bench NAME`.
+
+signoff sets SIGNOFF_HEADER (models, temperature, seed and supply of the corner or sample), SIGNOFF_NETLIST (lpf3
+and its children), SIGNOFF_DIR (the run's own folder), SIGNOFF_CORNER and SIGNOFF_VDD. IBIAS is the predicted I0 of
+the corner from build/NAME/i0.csv. Every bench checks the filter's operating point first and fails on a false state.
+"""
+import math
+import os
+from pathlib import Path
+
+from cliffgm import acmeasure, kit, netlist, predict, prototype, spice
+
+# the operating point is taken as the filter's own where every wire and every VB lies this close to VCM; the
+# common-mode loops settle within -10.7 to +12.3 mV of VCM at every corner (doc/reports/sizing.md), while the false
+# state of a study of the first cells put wires hundreds of mV away
+OP_WIRE = 0.05
+# and where the current of M3 of every transconductor lies this close to I0; M3 takes the current of MS, a copy of
+# the VBP diode of the bias cell, so a false state starves or floods it
+OP_CURRENT = 0.1
+# sweep points: a coarse sweep per decade, the passband edge in steps of 2 kHz at a 1 MHz edge, and the stopband
+COARSE = 20
+EDGE = (0.5, 1.2)
+EDGE_STEP = 2e-3
+STOP_POINTS = 100
+# the stopband sweep starts this far below the stop edge so that the edge lies between refined points
+STOP_MARGIN = 0.98
+FIGURES = ("gain_error_db", "ripple_db", "band_edge_hz", "stop_atten_db", "idd_ua", "i0_ua")
+INSTANCE = "xdut"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"signoff did not set {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def stored_prototype(sizing):
+    try:
+        stored = sizing["ladder"]["prototype"]
+        return prototype.Prototype(stored["kind"], stored["order"], stored["ripple"], stored["attenuation"],
+                                   tuple(stored["shunt"]), tuple(stored["series"]), tuple(stored["bridge"]),
+                                   tuple(stored["zeros"]), stored["stop_edge"])
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"the sizing has no ladder prototype: {error}") from error
+
+
+def transconductors(sizing):
+    """(instance, cell) of every transconductor of lpf3, from the top cell's own instance list."""
+    return [(name.lower(), cell) for name, cell, _ in netlist.top_instances(sizing) if cell in netlist.TRANSCONDUCTORS]
+
+
+def wires(sizing):
+    """(label, net) of every wire of the ladder's nodes, of the VB of every divider and of the VF of every averager,
+    as the bench probes them."""
+    found = [(wire.lower(), f"{INSTANCE}.{wire.lower()}" if wire not in netlist.TOP_PORTS else wire.lower())
+             for pair in netlist.WIRES.values() for wire in pair]
+    found = [(label, net) for label, net in found if label not in ("inp", "inn")]
+    found += [(f"vb{node.lower()}", f"{INSTANCE}.vb{node.lower()}") for node in netlist.TOP_DIVIDERS]
+    found += [(f"vf{node.lower()}", f"{INSTANCE}.vf{node.lower()}") for node in netlist.FAST]
+    return found
+
+
+def m3_units(sizing, cell):
+    return [device.name.lower() for device in netlist.devices(cell, sizing) if device.group == "M3"]
+
+
+def currents(sizing):
+    """(label, vector) of the drain current of every unit of M3 of every transconductor."""
+    return [(f"{name}.{unit}", f"@m.{INSTANCE}.{name}.x{unit}.m{kit.NFET}[id]")
+            for name, cell in transconductors(sizing) for unit in m3_units(sizing, cell)]
+
+
+def nodesets(sizing, corner):
+    """Every wire and VB at VCM, and VS and X of every transconductor from the sizer's operating point of its cell at
+    the corner."""
+    vcm = sizing["vcm"]
+    found = {net: vcm for _, net in wires(sizing)}
+    points = {row["cell"]: row for row in sizing["checks"]
+              if row["corner"] == corner and row["factor"] == 1.0}
+    for name, cell in transconductors(sizing):
+        if cell not in points:
+            raise BenchError(f"the sizing has no operating point of {cell} at {corner} for the node sets")
+        found[f"{INSTANCE}.{name}.vs"] = points[cell]["vs"]
+        found[f"{INSTANCE}.{name}.x"] = points[cell]["x"]
+    return found
+
+
+def check_op(figures, sizing, i0, wire=OP_WIRE, current=OP_CURRENT):
+    """Fails on a false operating point: a wire or VB further than wire from VCM, or M3 of a transconductor whose
+    current (its units summed) is further than current, as a share, from I0. Returns the worst of both."""
+    vcm = sizing["vcm"]
+    failures, worst_wire, worst_current = [], 0.0, 0.0
+    for label, _ in wires(sizing):
+        value = figures.get(f"op.{label}")
+        if value is None:
+            raise BenchError(f"the bench printed no operating point of {label}")
+        worst_wire = max(worst_wire, abs(value - vcm))
+        if not abs(value - vcm) <= wire:
+            failures.append(f"{label} at {value:.4f} V, {1e3 * (value - vcm):+.1f} mV from VCM")
+    for name, cell in transconductors(sizing):
+        units = [figures.get(f"op.{name}.{unit}") for unit in m3_units(sizing, cell)]
+        if None in units:
+            raise BenchError(f"the bench printed no current of M3 of {name}")
+        share = sum(units) / i0 - 1
+        worst_current = max(worst_current, abs(share))
+        if not abs(share) <= current:
+            failures.append(f"M3 of {name} at {1e6 * sum(units):.4g} uA, {100 * share:+.1f} % from I0")
+    if failures:
+        raise BenchError(f"false operating point (wires within {1e3 * wire:g} mV of VCM and M3 within "
+                         f"{100 * current:g} % of I0 are wanted): " + "; ".join(failures))
+    return worst_wire, worst_current
+
+
+def sweep_values(sizing, specification):
+    """The three sweeps of the ac bench, scaled by the band edge and stop edge of the specification."""
+    edge = specification["band_edge"]
+    stop = stored_prototype(sizing).stop_edge * edge
+    points = int(round((EDGE[1] - EDGE[0]) / EDGE_STEP)) + 1
+    return dict(coarse=COARSE, edge_points=points, edge_start=f"{EDGE[0] * edge:.6g}", edge_stop=f"{EDGE[1] * edge:.6g}",
+                stop_points=STOP_POINTS, stop_start=f"{STOP_MARGIN * stop:.6g}")
+
+
+def ac(env, sizing, i0, folder):
+    """Runs the ac bench; returns the printed figures and the worst wire and M3 deviation of its operating point."""
+    specification = sizing["spec"]
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(folder)
+    data = "ac.txt"
+    deck = spice.render("ac.sp", corner=corner, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                        vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0, load=specification["load"],
+                        nodesets=nodesets(sizing, corner), wires=wires(sizing), currents=currents(sizing), data=data,
+                        **sweep_values(sizing, specification))
+    # ngspice appends to the sweep file, so a file of an earlier run in the folder is removed first
+    (folder / data).unlink(missing_ok=True)
+    found = spice.run(deck, folder, wanted=("op.idd",), name="ac")
+    worst_wire, worst_current = check_op(found, sizing, i0)
+    frequency, gain = acmeasure.read_sweep(folder / data)
+    ladder = stored_prototype(sizing)
+    edge = specification["band_edge"]
+    figures = acmeasure.figures(frequency, gain, acmeasure.prototype_gain_db(ladder, edge),
+                                ladder.ripple, ladder.stop_edge * edge)
+    figures["idd_ua"] = 1e6 * (found["op.idd"] + i0)
+    figures["i0_ua"] = 1e6 * i0
+    figures["op_wire_mv"] = 1e3 * worst_wire
+    figures["op_m3_percent"] = 100 * worst_current
+    return figures
+
+
+BENCHES = {"ac": ac}
+
+
+def run(name, sizing, i0_path):
+    """One bench at the corner and sample that signoff set; prints every figure as "name = value"."""
+    if name not in BENCHES:
+        raise BenchError(f"no bench {name}; the benches are {', '.join(BENCHES)}")
+    env = environment()
+    i0 = predict.read_i0(i0_path, env["SIGNOFF_CORNER"])
+    figures = BENCHES[name](env, sizing, i0, Path(env["SIGNOFF_DIR"]) / name)
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{key} is {value}")
+        print(f"{key} = {value:.6g}")
+    return figures

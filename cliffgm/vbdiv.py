@@ -1,0 +1,187 @@
+"""The averager vbdiv: the fast divider that gives VB to the transconductors T1, TL and T3.
+
+The NIC divider of a node follows the common mode of its wires only up to 230 to 460 kHz, because its long stacks
+(kept at a gm/ID of 10 or less at a tail current near I0/20) load VB with about 1.2 pF. Above that pole each
+transconductor passes the common mode of its input, against a VB that stands still, to the nodes it drives, and the
+common mode of nodes 1, L and 3 has a mode (1, -2, 1) in which that coupling is positive. It grew with a time
+constant of about 0.44 us at tt in the common-mode step of the whole filter (doc/reports/cmstep.md). With VB taken
+from an ideal average through a single pole, the filter ran away with the pole at 1 MHz and settled with it at
+1.5 MHz and above at tt, sf_cold and ff_hot_lowv, so the averager is sized for a pole of at least POLE.
+
+The averager is a plain active divider of short transistors: its input drains are on VDD, so it draws no current
+from the wires, and its VB settles at the mean of the wires by symmetry. Its tails have the geometry of the NIC
+divider's tails and take their gate from the IT line of that divider, so their current is a whole multiple of It.
+"""
+import copy
+from pathlib import Path
+
+from cliffgm import divider, kit, netlist, pending, spice
+from cliffgm import sizing as transconductors
+
+DEVICES = {
+    "vdiv": {"type": "nfet", "w": 2.0, "l": 2.0, "units": 2},
+    "vfeed": {"type": "pfet", "w": 8.0, "l": 4.0, "units": 16},
+    "vref": {"type": "pfet", "w": 8.0, "l": 4.0, "units": 8},
+}
+# the search over the unit count of each tail, in units of the NIC divider's tail unit
+TAIL_UNITS = (2, 4, 6, 8, 10, 12, 16, 20)
+POLE = 3e6
+VB_ERROR = divider.VB_ERROR
+VDS_MARGIN = transconductors.VDS_MARGIN
+CURRENT_FACTORS = transconductors.CURRENT_FACTORS
+# devices whose drain is not their own gate; the input drains sit on VDD
+SATURATED = ("MA1", "MB1", "MR1", "MR2", "MTA", "MTB", "MTR", "MPF")
+ROW_NAMES = ("node", "corner", "device")
+ROW_FIGURES = ("factor", "i0", "it", "pole", "vb_error", "margin", "tail")
+PENDING_PREFIX = "plan:vbdiv:"
+
+
+class VbdivError(RuntimeError):
+    pass
+
+
+def with_averager(sizing, units):
+    """The sizing with the averager's devices, each tail of `units` units of the NIC divider's tail."""
+    result = copy.deepcopy(sizing)
+    for role, size in DEVICES.items():
+        result["devices"].setdefault(role, copy.deepcopy(size))
+    tail = copy.deepcopy(result["devices"]["dtail"])
+    tail["units"] = units
+    result["devices"]["vtail"] = tail
+    return result
+
+
+def probes(sizing):
+    model = {"nfet": kit.NFET, "pfet": kit.PFET}
+    devices = netlist.logical(netlist.AVERAGER, sizing)
+    return [(name.lower(), f"x{name.lower()}_0", model[sizing["devices"][role]["type"]]) for name, role, *_ in devices]
+
+
+def it_current(sizing, node, corner, factor):
+    """The current into the IT line of the node's NIC divider: as the bias cell delivers it where it is sized, else
+    the divider's ratio of the corner's I0."""
+    i0 = sizing["corners"][corner]["i0"] * factor
+    pin = netlist.TOP_DIVIDERS[node][1]
+    for row in sizing.get("bias", {}).get("rows", []):
+        if row["corner"] == corner and row["factor"] == factor:
+            return i0, row["outputs"][pin]["current"]
+    return i0, sizing["dividers"]["nodes"][node]["ratio"] * i0
+
+
+def measure(sizing, node, corner, factor, folder):
+    """Pole and error of VB, and the VDS margin of every averager device, at one node, corner and current."""
+    i0, it = it_current(sizing, node, corner.name, factor)
+    point = next((row for row in sizing["checks"] if row["cell"] == "gmcell_2out" and row["corner"] == corner.name
+                  and row["factor"] == factor), None)
+    if point is None:
+        raise VbdivError(f"the sizing has no operating point of gmcell_2out at {corner.name}, {factor:g} I0")
+    source = sizing["devices"]["src"]
+    cells = ("gmcell_2out", divider.NODE_CELLS[node], netlist.AVERAGER)
+    deck = spice.render("vb_pole.sp", node=node, corner=corner.name, header=kit.header(corner),
+                        netlist="".join(netlist.subckt(cell, sizing) for cell in cells), vdd=corner.vdd,
+                        vcm=sizing["vcm"], i0=i0, it=it, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
+                        src_units=source["units"], divider=divider.NODE_CELLS[node], vs=point["vs"], x=point["x"],
+                        probes=probes(sizing), prefix="xavg")
+    figures = spice.run(deck, folder, wanted=("vb_error", "pole", "low"))
+    margins = {}
+    for name in SATURATED:
+        key = name.lower()
+        try:
+            margins[name] = abs(figures[f"{key}.vds"]) - abs(figures[f"{key}.vdsat"])
+        except KeyError as error:
+            raise VbdivError(f"no operating point of {name} of the averager at {corner.name}") from error
+    device = min(margins, key=margins.get)
+    units = netlist.units(netlist.AVERAGER, "vtail", sizing["devices"]["vtail"])
+    return {"node": node, "corner": corner.name, "factor": factor, "i0": i0, "it": it, "pole": figures["pole"],
+            "vb_error": figures["vb_error"], "margin": margins[device], "device": device,
+            "tail": abs(figures["mta.id"]) * units}
+
+
+def failures(rows, pole=POLE, vb_error=VB_ERROR, margin=VDS_MARGIN):
+    """Every figure of the averager outside its limit, as (kind, message)."""
+    found = []
+    for row in rows:
+        where = f"node {row['node']} at {row['corner']}, {row['factor']:g} I0"
+        if not row["pole"] >= pole:
+            found.append(("pole", f"{where}: VB follows the wires to {row['pole'] / 1e6:.2f} MHz, under "
+                                  f"{pole / 1e6:g} MHz"))
+        if not abs(row["vb_error"]) <= vb_error:
+            found.append(("vb_error", f"{where}: VB is {row['vb_error'] * 1e3:+.2f} mV from the wires' mean, beyond "
+                                      f"{vb_error * 1e3:g} mV"))
+        if not row["margin"] >= margin:
+            found.append(("margin", f"{where}: {row['device']} keeps {row['margin'] * 1e3:.1f} mV of VDS margin"))
+    return found
+
+
+def characterise(sizing, corners, folder, workers=7):
+    jobs = [(node, corner, factor) for node in netlist.FAST for corner in corners for factor in CURRENT_FACTORS]
+
+    def one(job):
+        node, corner, factor = job
+        return measure(sizing, node, corner, factor, Path(folder) / node / f"{corner.name}_{factor:g}")
+    return spice.parallel(one, jobs, workers)
+
+
+def run(sizing, folder, corners=None, workers=7):
+    """The fewest tail units that meet the pole and the margins at every node, corner and current. The VB error is
+    judged apart (check), because more tail current does not lower it: it comes from the unequal VDS of the feed MPF
+    and of the replica's diode MPD, which the search cannot change."""
+    folder = Path(folder)
+    corners = corners or kit.corners()
+    search = []
+    for units in TAIL_UNITS:
+        sized = with_averager(sizing, units)
+        rows = characterise(sized, corners, folder / f"units{units}", workers)
+        missed = [entry for entry in failures(rows) if entry[0] != "vb_error"]
+        search.append({"units": units, "pole": min(row["pole"] for row in rows),
+                       "margin": min(row["margin"] for row in rows),
+                       "vb_error": max(abs(row["vb_error"]) for row in rows)})
+        if not missed:
+            sized["vbdiv"] = {"units": units, "rows": rows, "search": search}
+            return sized
+    raise VbdivError(f"no tail of up to {TAIL_UNITS[-1]} units meets the averager's pole and margins: "
+                     + "; ".join(message for _, message in missed[:3]))
+
+
+def check(sized):
+    return [(f"{PENDING_PREFIX}node_{row['node']}:{kind}", message)
+            for row in sized["vbdiv"]["rows"] for kind, message in failures([row])]
+
+
+def pending_keys(path):
+    return pending.keys(path, PENDING_PREFIX, VbdivError)
+
+
+def judge(found, keys):
+    return pending.judge(found, keys, VbdivError)
+
+
+def report(sized):
+    averager = sized["vbdiv"]
+    devices = sized["devices"]
+    lines = ["## Averagers", "",
+             "T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, "
+             "whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes "
+             "the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs "
+             "away in the mode (1, -2, 1). The averager is a plain active divider of short transistors whose VB "
+             f"must follow the wires to at least {POLE / 1e6:g} MHz, stay within {VB_ERROR * 1e3:g} mV of their mean "
+             f"and keep {VDS_MARGIN * 1e3:g} mV of VDS margin in every device, at every corner at I0 and 10 % above. "
+             "Its tails mirror the IT line of the node's NIC divider, each from "
+             f"{averager['units']} units of that divider's tail unit, the fewest of the search.", "",
+             "| device | role | type | w (um) | l (um) | units |", "|---|---|---|---|---|---|"]
+    for name, role, *_ in netlist.logical(netlist.AVERAGER, sized):
+        size = devices[role]
+        lines.append(f"| {name} | {role} | {size['type']} | {size['w']:g} | {size['l']:g} | "
+                     f"{netlist.units(netlist.AVERAGER, role, size)} |")
+    lines += ["", "| tail units | slowest pole (MHz) | least margin (mV) | largest VB error (mV) |",
+              "|---|---|---|---|"]
+    for entry in averager["search"]:
+        lines.append(f"| {entry['units']} | {entry['pole'] / 1e6:.2f} | {entry['margin'] * 1e3:.0f} | "
+                     f"{entry['vb_error'] * 1e3:.2f} |")
+    lines += ["", "| node | corner | I0 factor | It (nA) | tail (nA) | pole (MHz) | VB - mean (mV) | margin (mV) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for row in averager["rows"]:
+        lines.append(f"| {row['node']} | {row['corner']} | {row['factor']:g} | {row['it'] * 1e9:.0f} | "
+                     f"{row['tail'] * 1e9:.0f} | {row['pole'] / 1e6:.2f} | {row['vb_error'] * 1e3:+.2f} | "
+                     f"{row['margin'] * 1e3:.0f} ({row['device']}) |")
+    return "\n".join(lines) + "\n"

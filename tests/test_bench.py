@@ -1,0 +1,165 @@
+from pathlib import Path
+
+import pytest
+
+import ideal_ladder
+from cliffgm import acmeasure, bench, kit, ladder, netlist, sizingfile
+from cliffgm.bench import BenchError
+
+CASES = Path(__file__).parent / "cases"
+SIZED = sizingfile.load(CASES / "sizing_lpf3.json")
+VCM = SIZED["vcm"]
+I0 = SIZED["corners"]["tt"]["i0"]
+
+
+def good_op():
+    """Printed operating-point figures of a right state: every wire at VCM, every M3 at I0 over its units."""
+    figures = {f"op.{label}": VCM for label, _ in bench.wires(SIZED)}
+    for name, cell in bench.transconductors(SIZED):
+        units = bench.m3_units(SIZED, cell)
+        figures.update({f"op.{name}.{unit}": I0 / len(units) for unit in units})
+    return figures
+
+
+def test_the_op_check_passes_a_right_state():
+    assert bench.check_op(good_op(), SIZED, I0) == (0.0, pytest.approx(0.0, abs=1e-12))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", [(-1e-4, True), (1e-4, False)])
+def test_a_wire_just_inside_and_outside_its_tolerance(sign, step, passes):
+    figures = good_op()
+    figures["op.nlp"] = VCM + sign * (bench.OP_WIRE + step)
+    if passes:
+        assert bench.check_op(figures, SIZED, I0)[0] == pytest.approx(bench.OP_WIRE + step)
+    else:
+        with pytest.raises(BenchError, match="false operating point.*nlp"):
+            bench.check_op(figures, SIZED, I0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, passes", [(-1e-3, True), (1e-3, False)])
+def test_an_m3_current_just_inside_and_outside_its_tolerance(sign, step, passes):
+    figures = good_op()
+    unit = bench.m3_units(SIZED, "gmcell_2out")[0]
+    count = len(bench.m3_units(SIZED, "gmcell_2out"))
+    # one unit carries the whole share of the error, so the sum over the units is off by it
+    figures[f"op.xtl.{unit}"] = I0 / count + sign * (bench.OP_CURRENT + step) * I0
+    if passes:
+        assert bench.check_op(figures, SIZED, I0)[1] == pytest.approx(bench.OP_CURRENT + step)
+    else:
+        with pytest.raises(BenchError, match="M3 of xtl"):
+            bench.check_op(figures, SIZED, I0)
+
+
+@pytest.mark.parametrize("first, second", [("n1p", "vb3"), ("vb3", "n1p")])
+def test_the_op_check_reports_the_worst_wire_in_either_order(first, second):
+    figures = good_op()
+    figures[f"op.{first}"] = VCM + 0.01
+    figures[f"op.{second}"] = VCM - 0.03
+    assert bench.check_op(figures, SIZED, I0)[0] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("first, second", [("xtin", "xt3"), ("xt3", "xtin")])
+def test_the_op_check_reports_the_worst_m3_in_either_order(first, second):
+    figures = good_op()
+    for name, share in ((first, 0.02), (second, -0.05)):
+        cell = dict(bench.transconductors(SIZED))[name]
+        unit = bench.m3_units(SIZED, cell)[0]
+        figures[f"op.{name}.{unit}"] += share * I0
+    assert bench.check_op(figures, SIZED, I0)[1] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("missing", ["op.n1n", "op.vbin", "op.xt1.m3_1"])
+def test_a_missing_op_figure_fails(missing):
+    figures = good_op()
+    del figures[missing]
+    with pytest.raises(BenchError, match="printed no"):
+        bench.check_op(figures, SIZED, I0)
+
+
+def test_the_bench_probes_every_wire_vb_and_m3():
+    labels = [label for label, _ in bench.wires(SIZED)]
+    assert labels == ["n1p", "n1n", "nlp", "nln", "outp", "outn", "vbin", "vb1", "vbl", "vb3", "vf1", "vfl", "vf3"]
+    assert dict(bench.wires(SIZED))["outp"] == "outp" and dict(bench.wires(SIZED))["n1p"] == "xdut.n1p"
+    assert [name for name, _ in bench.transconductors(SIZED)] == ["xtin", "xt1", "xtl", "xt3"]
+    assert len(bench.currents(SIZED)) == 4 * SIZED["devices"]["in"]["units"]
+
+
+def test_node_sets_come_from_the_corner_and_fail_without_it():
+    sets = bench.nodesets(SIZED, "sf_cold")
+    row = next(row for row in SIZED["checks"] if row["corner"] == "sf_cold" and row["cell"] == "gmcell_2out"
+               and row["factor"] == 1.0)
+    assert sets["xdut.xtl.vs"] == row["vs"] and sets["xdut.xtl.x"] == row["x"]
+    assert sets["xdut.vbl"] == VCM and sets["outn"] == VCM
+    with pytest.raises(BenchError, match="no operating point"):
+        bench.nodesets(SIZED, "nokit_corner")
+
+
+def test_the_sweeps_are_scaled_by_the_band_edge():
+    values = bench.sweep_values(SIZED, {"band_edge": 2e6})
+    assert float(values["edge_start"]) == pytest.approx(1e6) and float(values["edge_stop"]) == pytest.approx(2.4e6)
+    assert float(values["stop_start"]) == pytest.approx(bench.STOP_MARGIN * bench.stored_prototype(SIZED).stop_edge
+                                                        * 2e6, rel=1e-5)
+    assert values["edge_points"] == 351
+
+
+def test_a_sizing_without_its_prototype_fails():
+    broken = SIZED.to_dict()
+    del broken["ladder"]["prototype"]
+    with pytest.raises(BenchError, match="prototype"):
+        bench.stored_prototype(broken)
+
+
+def test_the_environment_must_be_set(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "x")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(BenchError, match="SIGNOFF_NETLIST"):
+        bench.environment()
+
+
+def signoff_env(folder, corner):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(kit.header(corner))
+    (folder / "lpf3.spice").write_text(netlist.top(SIZED))
+    return dict(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "lpf3.spice"),
+                SIGNOFF_CORNER=corner.name, SIGNOFF_VDD=str(corner.vdd))
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ac")
+    return bench.ac(signoff_env(folder, kit.corner("tt")), SIZED, I0, folder / "run")
+
+
+def test_the_ac_bench_at_tt(typical):
+    assert set(bench.FIGURES) <= set(typical)
+    assert typical["op_wire_mv"] < 20 and typical["op_m3_percent"] < 2
+    # the supply current against the count of the architecture's budget: 3 + 15 I0 in the transconductors alone
+    assert 18 * I0 * 1e6 < typical["idd_ua"] < 30 * I0 * 1e6
+    assert typical["i0_ua"] == pytest.approx(1e6 * I0)
+
+
+def test_the_ac_bench_against_the_ideal_ladder(typical, tmp_path):
+    """The second simulation: the ideal-element ladder of the mapping through the same measurement, close enough to
+    catch a factor of 2 in frequency (the band edge within 3 %) or a swapped edge (the attenuation within 3 dB)."""
+    ladder_ = bench.stored_prototype(SIZED)
+    stop = ladder_.stop_edge * 1e6
+    sweeps = ["dec 20 1e3 1e8", "lin 351 5e5 1.2e6", f"dec 100 {0.98 * stop:.6g} 1e8"]
+    data = ideal_ladder.run(ladder_, ladder.connections(ladder_), tmp_path, sweeps)
+    frequency, gain = acmeasure.read_sweep(data)
+    ideal = acmeasure.figures(frequency, gain, acmeasure.prototype_gain_db(ladder_, 1e6), ladder_.ripple, stop)
+    assert typical["band_edge_hz"] == pytest.approx(ideal["band_edge_hz"], rel=0.03)
+    assert typical["ripple_db"] == pytest.approx(ideal["ripple_db"], abs=0.05)
+    assert typical["stop_atten_db"] == pytest.approx(ideal["stop_atten_db"], abs=3.0)
+    assert typical["gain_error_db"] == pytest.approx(ideal["gain_error_db"], abs=0.1)
+
+
+def test_the_false_state_without_node_sets_fails(tmp_path, monkeypatch):
+    """Without node sets the filter settles on a false state at tt (wires near 0.67 and 1.74 V), which the op check
+    must refuse."""
+    monkeypatch.setattr(bench, "nodesets", lambda sizing, corner: {})
+    with pytest.raises(BenchError, match="false operating point"):
+        bench.ac(signoff_env(tmp_path, kit.corner("tt")), SIZED, I0, tmp_path / "run")
