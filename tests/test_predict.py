@@ -1,0 +1,373 @@
+import importlib.util
+import json
+import math
+import shutil
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cliffgm
+from cliffgm import ROOT, cli, kit, ladder, predict, prototype, sizing, sizingfile, spice
+
+CASES = Path(__file__).parent / "cases"
+BUILT = CASES / "sizing_lpf3.json"
+PATCH = Path(__file__).parent / "faults" / "predict_typical.patch"
+NAN, INF = float("nan"), float("inf")
+
+try:
+    from cliffgm import acmeasure  # noqa: F401
+except ImportError:
+    # a stand-in of the ac bench's band-edge measurement: the highest crossing below the stopband edge of the gain
+    # at the reference frequency less the ripple, interpolated on log frequency
+    def band_edge(frequency, gain_db, ripple_db, stop_edge_hz, reference_hz=1e5):
+        frequency, gain_db = np.asarray(frequency, float), np.asarray(gain_db, float)
+        level = np.interp(np.log(reference_hz), np.log(frequency), gain_db) - ripple_db
+        keep = frequency < stop_edge_hz
+        frequency, gain_db = np.log(frequency[keep]), gain_db[keep] - level
+        last = np.nonzero(gain_db >= 0)[0][-1]
+        return float(np.exp(frequency[last] + (frequency[last + 1] - frequency[last])
+                            * gain_db[last] / (gain_db[last] - gain_db[last + 1])))
+
+    standin = types.ModuleType("cliffgm.acmeasure")
+    standin.band_edge = band_edge
+    sys.modules["cliffgm.acmeasure"] = standin
+    cliffgm.acmeasure = standin
+
+
+def built():
+    return sizingfile.load(BUILT)
+
+
+def lpf3():
+    entry = built()["ladder"]
+    stored = entry["prototype"]
+    return entry, stored["ripple"], stored["stop_edge"] * entry["band_edge"]
+
+
+def totals(entry, corner="tt"):
+    """The total capacitance of every capacitor at a corner, from the sizing's table."""
+    unit = entry["unit"]["corners"][corner]
+    found = {}
+    for row in entry["capacitors"]:
+        value = row["units"] * unit
+        if row["kind"] == "node":
+            value += ladder.wire_parasitic(entry["parasitics"][row["nodes"][0]], corner) + ladder.WIRING + ladder.SENSE
+        found[row["name"]] = value
+    return found
+
+
+def stored_model(entry, fractions=None, corner="tt"):
+    parasitics = {node: ladder.wire_parasitic(rows, corner) for node, rows in entry["parasitics"].items()}
+    return predict.network(entry, entry["unit"]["corners"][corner], parasitics,
+                           fractions or {node: 0.0 for node in entry["nodes"]})
+
+
+# the ladder model
+
+def test_the_model_without_conductance_is_the_prototype_scaled_by_the_capacitances():
+    entry, ripple, stop_edge = lpf3()
+    stored, found = entry["prototype"], totals(entry)
+    gm, wp = 32e-6, 2 * math.pi * entry["band_edge"]
+    scaled = prototype.Prototype(stored["kind"], 3, ripple, stored["attenuation"],
+                                 (found["C1"] * wp / gm, found["C3"] * wp / gm), (found["CL2"] * wp / gm,),
+                                 (found["C2"] * wp / gm,), tuple(stored["zeros"]), stored["stop_edge"])
+    frequencies = np.geomspace(1e4, 1e7, 301)
+    expected = 20 * np.log10(np.abs(scaled.response(frequencies / entry["band_edge"])))
+    model = stored_model(entry)
+    assert np.max(np.abs(predict.gain(model, gm, frequencies) - expected)) < 1e-9
+    fine = np.union1d(np.geomspace(1e3, stop_edge * 0.999, 4001), [predict.REFERENCE])
+    prototype_edge = predict.measure_edge(fine, 20 * np.log10(np.abs(scaled.response(fine / entry["band_edge"]))),
+                                          ripple, stop_edge)
+    assert predict.edge(model, gm, ripple, stop_edge) == pytest.approx(prototype_edge, rel=1e-5)
+
+
+def test_one_percent_of_gm_on_every_node_moves_the_edge_by_about_minus_2_4_percent():
+    entry, ripple, stop_edge = lpf3()
+    clean = predict.edge(stored_model(entry), 32e-6, ripple, stop_edge)
+    lossy = predict.edge(stored_model(entry, {node: 0.01 for node in entry["nodes"]}), 32e-6, ripple, stop_edge)
+    # -2.41 % with the sizing's capacitors at tt
+    assert lossy / clean - 1 == pytest.approx(-0.024, abs=0.002)
+
+
+def test_the_band_edge_scales_with_gm():
+    entry, ripple, stop_edge = lpf3()
+    model = stored_model(entry, {"1": 0.006, "L": 0.012, "3": 0.012})
+    goal = predict.target(model, 32e-6, 1e6, ripple, stop_edge)
+    # one scaling lands within 0.1 %; only the fixed 100 kHz reference keeps it from being exact
+    assert predict.edge(model, goal["scaled"], ripple, stop_edge) == pytest.approx(1e6, rel=1e-3)
+    assert predict.edge(model, goal["gm"], ripple, stop_edge) == pytest.approx(1e6, rel=1e-5)
+    assert goal["scaled"] == pytest.approx(32e-6 * 1e6 / goal["reference_edge"])
+    # twice the Gm moves the reference to half the normalized frequency, which costs 0.4 %
+    assert predict.edge(model, 64e-6, ripple, stop_edge) == pytest.approx(2 * goal["reference_edge"], rel=1e-2)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda parasitics: parasitics.pop("L"), "node L has no parasitic capacitance"),
+    (lambda parasitics: parasitics.update({"3": NAN}), "parasitic capacitance of node 3 is nan"),
+    (lambda parasitics: parasitics.update({"1": 0.0}), "parasitic capacitance of node 1 is 0.0, not a positive"),
+])
+def test_a_missing_or_garbled_parasitic_fails_the_model(change, message):
+    entry = built()["ladder"]
+    parasitics = {node: ladder.wire_parasitic(rows, "tt") for node, rows in entry["parasitics"].items()}
+    change(parasitics)
+    with pytest.raises(predict.PredictError, match=message):
+        predict.network(entry, 7.5e-14, parasitics, {node: 0.0 for node in entry["nodes"]})
+
+
+def test_a_missing_unit_fails_the_model():
+    entry = built()["ladder"]
+    parasitics = {node: 4e-13 for node in entry["nodes"]}
+    with pytest.raises(predict.PredictError, match="the MIM unit is None"):
+        predict.network(entry, None, parasitics, {node: 0.0 for node in entry["nodes"]})
+
+
+# the iteration
+
+def square_law(k=96e-6):
+    return lambda i0: {"gm": 2 * math.sqrt(i0 * k), "k": k, "id1": i0, "vb_error": 0.0}
+
+
+def scripted(values, goal):
+    calls = []
+
+    def evaluate(i0):
+        calls.append(i0)
+        return {"gm": goal * values[min(len(calls), len(values)) - 1]}
+    return evaluate, calls
+
+
+def test_the_square_law_settles_in_two_steps():
+    found = predict.iterate(square_law(), 32e-6, 3.2e-6)
+    assert found["i0"] == pytest.approx((32e-6) ** 2 / (4 * 96e-6), rel=1e-9)
+    assert found["iterations"] == 2
+
+
+def test_a_law_below_the_square_settles_by_secant():
+    found = predict.iterate(lambda i0: {"gm": 0.8 * i0 ** 0.45}, 0.8 * 4e-6 ** 0.45, 2.5e-6)
+    assert found["i0"] == pytest.approx(4e-6, rel=1e-3)
+    assert found["iterations"] <= 4
+
+
+def test_a_corner_that_settles_on_the_eighth_iteration_passes():
+    evaluate, calls = scripted([1.05] * 7 + [1.0], 32e-6)
+    found = predict.iterate(evaluate, 32e-6, 3e-6)
+    assert found["iterations"] == len(calls) == predict.ITERATIONS == 8
+
+
+def test_a_corner_that_would_settle_on_the_ninth_fails():
+    evaluate, calls = scripted([1.05] * 8 + [1.0], 32e-6)
+    with pytest.raises(predict.PredictError, match="I0 did not settle in 8 iterations"):
+        predict.iterate(evaluate, 32e-6, 3e-6)
+    assert len(calls) == 8
+
+
+@pytest.mark.parametrize("gm", [0.0, -1e-6, NAN, None])
+def test_a_garbled_gm_fails_the_iteration(gm):
+    with pytest.raises(predict.PredictError, match="not a"):
+        predict.iterate(lambda i0: {"gm": gm}, 32e-6, 3e-6)
+
+
+def test_the_node_figures_are_measured_again_far_from_the_estimate(tmp_path):
+    sized, measured = built(), []
+    nodes = {node: {"c_p": 4e-13, "c_n": 4e-13, "g_p_edge": 2e-7, "g_n_edge": 2e-7} for node in ("1", "L", "3")}
+
+    def measure(i0, place):
+        measured.append(i0)
+        return {"unit": 7.5645e-14, "nodes": nodes}
+    row = predict.predict(sized, kit.corner("tt"), tmp_path, 1e-6, square_law(), measure)
+    assert row["passes"] == 2 and measured[0] == 1e-6 and measured[1] == pytest.approx(row["i0"], rel=predict.REMEASURE)
+    assert "gm_target_1khz" not in row and "low" not in row["nodes"]["L"]
+
+
+# the benches
+
+def fake_cells(monkeypatch, figures):
+    decks = []
+    monkeypatch.setattr(sizing, "operating_point", lambda *args: ({"vs": 0.26, "x": 0.8}, {}))
+
+    def run(deck, folder, wanted=(), name="run"):
+        decks.append(deck)
+        return spice.parse("\n".join(f"{key} = {value}" for key, value in figures.items()), wanted)
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def cell_figures(m3=1.3e-6, vb_error=-4e-4):
+    return {f"{name}.{key}": value for name in ("t1", "tl", "t3")
+            for key, value in (("vb_error", vb_error), ("m1a.id", 1.36e-6), ("m1a.gm", 16.2e-6), ("m3.id", m3))}
+
+
+def test_each_cell_runs_with_the_divider_of_its_node(tmp_path, monkeypatch):
+    sized = built()
+    decks = fake_cells(monkeypatch, cell_figures())
+    found = predict.cells(sized, kit.corner("tt"), 2.6e-6, tmp_path)
+    ratios = {node: sized["dividers"]["nodes"][node]["ratio"] for node in ("1", "L", "3")}
+    assert "xdiv_t1 hold hold t1_vb t1_it vdd vss nicdiv1\n" in decks[0]
+    assert "xdiv_t3 hold hold t3_vb t3_it vdd vss nicdiv\n" in decks[0]
+    assert f"iit_tl vdd tl_it {ratios['L'] * 2.6e-6}\n" in decks[0]
+    assert "xtl hold hold tl_vb tl_out1p tl_out1n tl_out2p tl_out2n vbp vbp vbp vdd vss gmcell_2out\n" in decks[0]
+    # M1A is two units: gm and ID of the whole transistor, and 2 sqrt(ID1 K) is its gm
+    assert found["id1"] == pytest.approx(2.72e-6) and found["gm"] == pytest.approx(32.4e-6)
+    assert found["k"] == pytest.approx((32.4e-6) ** 2 / (4 * 2.72e-6))
+
+
+@pytest.mark.parametrize("m3, vb_error", [(2.0e-6, 0.0), (1.3e-6, 0.05)])
+def test_a_false_state_of_a_cell_fails(tmp_path, monkeypatch, m3, vb_error):
+    fake_cells(monkeypatch, cell_figures(m3, vb_error))
+    with pytest.raises(predict.PredictError, match="settles on a false state"):
+        predict.cells(built(), kit.corner("tt"), 2.6e-6, tmp_path)
+
+
+def test_a_unit_that_prints_no_capacitance_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": spice.parse("", wanted))
+    with pytest.raises(spice.SpiceError, match="ngspice printed no value for c"):
+        predict.unit_capacitance(built(), kit.corner("tt"), tmp_path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("c_n", None, "node 3 at tt gives no c_n"),
+    ("g_p_edge", None, "node 3 at tt gives no g_p_edge"),
+    ("c_p", 0.0, "c_p of node 3 at tt is 0.0, not a positive number"),
+    ("g_n_edge", NAN, "g_n_edge of node 3 at tt is nan"),
+])
+def test_a_missing_or_garbled_wire_figure_fails(tmp_path, monkeypatch, key, value, message):
+    def sweep(node, cell, sized, corners, currents, ratio, folder, workers, factor=1.0, band_edge=None):
+        figures = {"c_p": 4e-13, "c_n": 4e-13, "g_p_edge": 2e-7, "g_n_edge": 2e-7, "g_p": 4e-8, "g_n": 4e-8}
+        if node == "3":
+            figures.pop(key) if value is None else figures.update({key: value})
+        return {corners[0].name: figures}
+    monkeypatch.setattr(predict.divider, "sweep", sweep)
+    with pytest.raises(predict.PredictError, match=message):
+        predict.node_figures(built(), kit.corner("tt"), 2.6e-6, tmp_path)
+
+
+# the hand check at tt: Gm = 2 pi f C_total / c of each node, I0 = Gm^2 / (4 K)
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    sized, corner = built(), kit.corner("tt")
+    folder = tmp_path_factory.mktemp("typical")
+    row = predict.run(sized, [corner], folder / "predict", workers=1)[0]
+    size = sized["devices"]["in"]
+    k = sizing.k_at(corner, size["w"], size["l"], sized["corners"]["tt"]["i0"], sized["vcm"], folder / "k",
+                    units=size["units"])["k"]
+    entry = sized["ladder"]
+    found = totals(entry)
+    hands = {row_["name"]: (2 * math.pi * entry["band_edge"] * found[row_["name"]] / row_["c"]) ** 2 / (4 * k)
+             for row_ in entry["capacitors"] if row_["kind"] == "node"}
+    return row, hands
+
+
+def test_the_prediction_at_tt_agrees_with_the_hand_calculation(typical):
+    row, hands = typical
+    # the mean over the node capacitors, 2.661 uA against 2.704 uA when this test was written
+    hand = sum(hands.values()) / len(hands)
+    assert abs(row["i0"] / hand - 1) < 0.05
+    assert abs(2 * row["i0"] / hand - 1) > 0.05
+    assert row["iterations"] <= predict.ITERATIONS and row["passes"] == 1
+
+
+@pytest.mark.xfail(strict=True, reason="C1 alone gives 2.568 uA, 5.3 % under the prediction: the hand value leaves "
+                                       "out the net conductance at the band edge and the 100 kHz reference of the row")
+def test_the_prediction_at_tt_agrees_with_the_hand_calculation_of_c1_alone(typical):
+    row, hands = typical
+    assert abs(row["i0"] / hands["C1"] - 1) < 0.05
+
+
+# i0.csv
+
+def rows_of(corners, scale=1.0):
+    return [{"corner": corner.name, "i0": scale * (2e-6 + 1e-7 * index)} for index, corner in enumerate(corners)]
+
+
+def test_i0_csv_keeps_the_order_and_reads_back(tmp_path):
+    corners = kit.corners()
+    path = predict.write_csv(rows_of(corners), tmp_path / "i0.csv")
+    assert [line.split(",")[0] for line in path.read_text().splitlines()] == ["corner"] + [c.name for c in corners]
+    assert predict.read_i0(path, "ss_hot") == pytest.approx(2.2e-6)
+
+
+@pytest.mark.parametrize("text, corner, message", [
+    (None, "tt", "no readable I0 table"),
+    ("corner,i0_a\ntt,2.7e-06\n", "ss_hot", "has no row for corner ss_hot"),
+    ("corner,i0_a\ntt,2.7 uA\n", "tt", "the current of tt is not a number: '2.7 uA'"),
+    ("corner,i0_a\ntt,0\n", "tt", "the current of tt is 0, not a positive number"),
+    ("corner,i0_a\ntt,-2.7e-06\n", "tt", "is -2.7e-06, not a positive number"),
+    ("corner,i0_a\ntt,nan\n", "tt", "is nan, not a positive number"),
+    ("corner,i0_a\ntt,2.7e-06\nss_hot\n", "tt", "line 3 is not a corner and a current"),
+    ("corner,i0_a\ntt,2.7e-06\ntt,2.8e-06\n", "tt", "line 3 repeats corner tt"),
+    ("corner,current\ntt,2.7e-06\n", "tt", "does not begin with the header corner,i0_a"),
+    ("", "tt", "does not begin with the header"),
+])
+def test_a_missing_or_garbled_i0_csv_fails_where_it_is_read(tmp_path, text, corner, message):
+    path = tmp_path / "i0.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(predict.PredictError, match=message):
+        predict.read_i0(path, corner)
+
+
+# the command line
+
+def fake_row(corner, i0):
+    nodes = {node: {"parasitic": 4.4e-13, "edge": 0.012, "low": 0.0012} for node in ("1", "L", "3")}
+    return {"corner": corner.name, "estimate": i0, "measured_at": i0, "i0": i0, "iterations": 3, "passes": 1,
+            "unit": 7.56e-14, "gm_target": 32.7e-6, "gm_target_1khz": 31.9e-6, "gm_reference": 32.4e-6,
+            "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4, "nodes": nodes}
+
+
+def test_the_command_writes_the_currents_the_report_and_the_table(tmp_path, monkeypatch, capsys):
+    seen = []
+
+    def run(sized, corners, folder, workers=7, known=None):
+        seen.append((len(corners), workers, known))
+        return [fake_row(corner, 2e-6 + 1e-9 * index) for index, corner in enumerate(corners)]
+    monkeypatch.setattr(predict, "run", run)
+    assert cli.main(["predict", "specs/lpf3.yaml", "--out", str(tmp_path), "--sizing", str(BUILT), "--jobs", "3",
+                     "--table"]) == 0
+    folder = tmp_path / "lpf3"
+    assert predict.read_i0(folder / "i0.csv", "fs_hot") == pytest.approx(2.006e-6)
+    assert (folder / "predict.md").read_text().startswith("# Bias-current prediction")
+    text = (folder / "i0.md").read_text()
+    assert "generated by `python -m cliffgm predict specs/lpf3.yaml --table`" in text
+    assert len([line for line in text.splitlines() if line.startswith("| ") and line[2:4] in kit.PROCESSES]) == 75
+    assert [count for count, *_ in seen] == [7, 225] and seen[1][1] == 3
+    assert seen[1][2][("ss", 1.62, 125.0, "high", "high")] == built()["corners"]["ss_hot"]["i0"]
+
+
+def test_the_command_without_a_sizing_fails_with_one_line(tmp_path, capsys):
+    assert cli.main(["predict", "specs/lpf3.yaml", "--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith(f"cliffgm: no readable sizing {tmp_path / 'lpf3' / 'sizing.json'}")
+
+
+def test_the_table_holds_every_corner_once():
+    corners = predict.table_corners()
+    assert len(corners) == len({corner.name for corner in corners}) == 225
+    assert all(corner.res == corner.cap for corner in corners)
+
+
+# the predict_typical fault
+
+def test_the_fault_patch_applies_and_returns_the_typical_current(tmp_path, monkeypatch):
+    assert PATCH.read_text().splitlines()[0].startswith("This is a deliberate test bug")
+    target = tmp_path / "cliffgm" / "predict.py"
+    target.parent.mkdir()
+    shutil.copy(ROOT / "cliffgm" / "predict.py", target)
+    for check in (["--check"], []):
+        result = subprocess.run(["git", "apply", *check, str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+    spec = importlib.util.spec_from_file_location("predict_typical", target)
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    corners = kit.corners()
+    currents = {corner.name: 2e-6 + 1e-7 * index for index, corner in enumerate(corners)}
+    for module in (patched, predict):
+        monkeypatch.setattr(module, "estimate", lambda sized, corner, folder, known=None: 0.0)
+        monkeypatch.setattr(module, "predict", lambda sized, corner, folder, start: {"corner": corner.name,
+                                                                                       "i0": currents[corner.name]})
+    assert [row["i0"] for row in predict.run(built(), corners, tmp_path, workers=1)] == list(currents.values())
+    assert [row["i0"] for row in patched.run(built(), corners, tmp_path, workers=1)] == [currents["tt"]] * 7
