@@ -2,19 +2,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist, prototype, report, sizing,
-                     sizingfile, spec, spice, zout)
+from cliffgm import (ROOT, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist, predict, prototype,
+                     report, sizing, sizingfile, spec, spice, write_report, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
-          ladder.LadderError, cmfb.CmfbError, bias.BiasError)
+          ladder.LadderError, cmfb.CmfbError, bias.BiasError, predict.PredictError)
 
 
 def build(arguments):
     specification = spec.load(arguments.spec)
-    corners = spec.check_corners(specification, kit.corners(ROOT / "signoff" / f"{specification.name}.limits.toml"))
+    corners = limits(specification)
     out = Path(arguments.out)
     folder = out / specification.name
     if arguments.sizing:
@@ -58,10 +58,32 @@ def build(arguments):
         print(cmfb.report(sized))
     for line in sizingfile.check(sized):
         print(line)
+    rows = predict.run(sized, corners, folder / "predict", workers=arguments.jobs)
+    print(f"wrote {predict.write(rows, sized, folder, verb='build')}")
     sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
     netlist.write(sized, out / "netlist")
     layout.build(sized, out / "layout", netlist_dir=out / "netlist")
     print(f"built {specification.name} into {out}")
+
+
+def limits(specification):
+    return spec.check_corners(specification, kit.corners(ROOT / "signoff" / f"{specification.name}.limits.toml"))
+
+
+def predict_currents(arguments):
+    specification = spec.load(arguments.spec)
+    corners = limits(specification)
+    out = Path(arguments.out)
+    folder = out / specification.name
+    sized = sizingfile.load(arguments.sizing or folder / "sizing.json", corners).need(
+        *sizingfile.TRANSCONDUCTOR, "dividers", "ladder")
+    ladder.check(sized, specification)
+    rows = predict.run(sized, corners, folder / "predict", workers=arguments.jobs)
+    print(f"wrote {predict.write(rows, sized, folder)}")
+    if arguments.table:
+        rows = predict.run_table(sized, folder / "predict" / "table", workers=arguments.jobs,
+                                 known=predict.known_currents(sized, corners))
+        write_report(folder / "i0.md", predict.table(rows, sized), len(rows))
 
 
 def main(argv=None):
@@ -73,6 +95,14 @@ def main(argv=None):
     command.add_argument("--sizing", help="a sizing.json to build from instead of sizing anew")
     command.add_argument("--jobs", type=int, default=7)
     command.set_defaults(run=build)
+    command = commands.add_parser("predict", help="predict the I0 that puts the band edge on target at every corner")
+    command.add_argument("spec")
+    command.add_argument("--out", default="build")
+    command.add_argument("--sizing", help="the sizing.json to predict from, build/NAME/sizing.json by default")
+    command.add_argument("--jobs", type=int, default=7)
+    command.add_argument("--table", action="store_true",
+                         help="also write build/NAME/i0.md over process, supply, temperature and capacitor corner")
+    command.set_defaults(run=predict_currents)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -517,7 +517,7 @@ def check(sized, pending=PENDING):
 
 
 def write(sized, folder):
-    """sizing.json, sizing.md and i0.csv of a sizing, the corners of i0.csv in the order of the limits file."""
+    """sizing.json and sizing.md of a sizing; i0.csv comes from the predictor alone."""
     sized = checked(sized).need(*TRANSCONDUCTOR)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -531,8 +531,4 @@ def write(sized, folder):
     if "bias" in sized:
         text += "\n" + bias.report(sized)
     (folder / "sizing.md").write_text(text)
-    table = sized["corners"]
-    order = [name for name in sized.names if name in table] + [name for name in table if name not in sized.names]
-    lines = ["corner,i0_a"] + [f"{name},{table[name]['i0']:.6e}" for name in order]
-    (folder / "i0.csv").write_text("\n".join(lines) + "\n")
     return path

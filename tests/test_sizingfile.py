@@ -31,8 +31,8 @@ def test_a_built_sizing_loads_and_passes_every_check():
 def test_write_keeps_the_format(tmp_path):
     path = sizingfile.write(sizingfile.load(BUILT), tmp_path)
     assert path.read_text() == BUILT.read_text()
-    assert [line.split(",")[0] for line in (tmp_path / "i0.csv").read_text().splitlines()] == \
-        ["corner"] + [corner.name for corner in kit.corners()]
+    # the currents of the benches come from the predictor, never from the sizer's corner estimates
+    assert not (tmp_path / "i0.csv").exists()
     text = (tmp_path / "sizing.md").read_text()
     assert text.startswith("# Transconductor sizing") and "## Dividers" in text
 
