@@ -2,14 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist, predict, prototype,
-                     report, sizing, sizingfile, spec, spice, write_report, zout)
+from cliffgm import (ROOT, acmeasure, bias, characterise, cmfb, divider, kit, ladder, layout, measure, netlist,
+                     predict, prototype, report, sizing, sizingfile, spec, spice, write_report, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
-          ladder.LadderError, cmfb.CmfbError, bias.BiasError, predict.PredictError)
+          ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError, predict.PredictError)
 
 
 def build(arguments):
