@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cliffgm import divider, kit, ladder, netlist, spice
+from cliffgm import acmeasure, divider, kit, ladder, netlist, spice
 from cliffgm import sizing as transconductors
 
 ITERATIONS = 8
@@ -108,8 +108,6 @@ def gain(model, gm, frequencies):
 
 
 def measure_edge(frequencies, gains, ripple, stop_edge):
-    # the measurement module of the ac bench is imported here, so that the model is judged by the rows' own code
-    from cliffgm import acmeasure
     return acmeasure.band_edge(list(frequencies), list(gains), ripple, stop_edge, reference_hz=REFERENCE)
 
 

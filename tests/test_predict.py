@@ -3,40 +3,17 @@ import json
 import math
 import shutil
 import subprocess
-import sys
-import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-import cliffgm
 from cliffgm import ROOT, cli, kit, ladder, predict, prototype, sizing, sizingfile, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
 PATCH = Path(__file__).parent / "faults" / "predict_typical.patch"
 NAN, INF = float("nan"), float("inf")
-
-try:
-    from cliffgm import acmeasure  # noqa: F401
-except ImportError:
-    # a stand-in of the ac bench's band-edge measurement: the highest crossing below the stopband edge of the gain
-    # at the reference frequency less the ripple, interpolated on log frequency
-    def band_edge(frequency, gain_db, ripple_db, stop_edge_hz, reference_hz=1e5):
-        frequency, gain_db = np.asarray(frequency, float), np.asarray(gain_db, float)
-        level = np.interp(np.log(reference_hz), np.log(frequency), gain_db) - ripple_db
-        keep = frequency < stop_edge_hz
-        frequency, gain_db = np.log(frequency[keep]), gain_db[keep] - level
-        last = np.nonzero(gain_db >= 0)[0][-1]
-        return float(np.exp(frequency[last] + (frequency[last + 1] - frequency[last])
-                            * gain_db[last] / (gain_db[last] - gain_db[last + 1])))
-
-    standin = types.ModuleType("cliffgm.acmeasure")
-    standin.band_edge = band_edge
-    sys.modules["cliffgm.acmeasure"] = standin
-    cliffgm.acmeasure = standin
-
 
 def built():
     return sizingfile.load(BUILT)
@@ -79,7 +56,7 @@ def test_the_model_without_conductance_is_the_prototype_scaled_by_the_capacitanc
     expected = 20 * np.log10(np.abs(scaled.response(frequencies / entry["band_edge"])))
     model = stored_model(entry)
     assert np.max(np.abs(predict.gain(model, gm, frequencies) - expected)) < 1e-9
-    fine = np.union1d(np.geomspace(1e3, stop_edge * 0.999, 4001), [predict.REFERENCE])
+    fine = np.union1d(np.geomspace(1e3, 1e8, 20001), [predict.REFERENCE])
     prototype_edge = predict.measure_edge(fine, 20 * np.log10(np.abs(scaled.response(fine / entry["band_edge"]))),
                                           ripple, stop_edge)
     assert predict.edge(model, gm, ripple, stop_edge) == pytest.approx(prototype_edge, rel=1e-5)
