@@ -266,6 +266,16 @@ def _key(corner):
     return (corner.process, round(corner.vdd, 6), round(corner.temp, 6), corner.res, corner.cap)
 
 
+def row_definition(entry):
+    """The ripple below the 100 kHz gain that marks the band edge (3.01 dB without a ripple), and the stopband edge
+    in Hz below which the band-edge row reads it."""
+    stored = entry["prototype"]
+    if stored["stop_edge"] is None:
+        raise PredictError("the band-edge row reads below the stopband edge, and the ladder has none")
+    ripple = stored["ripple"] if stored["ripple"] is not None else 10 * math.log10(2)
+    return ripple, stored["stop_edge"] * entry["band_edge"]
+
+
 def predict(sized, corner, folder, start, evaluate=None, measure=None):
     """The I0 of one corner and the figures behind it, from the current start at which the node figures are first
     measured. evaluate(i0) and measure(i0, folder) default to the cell and node benches.
@@ -274,18 +284,14 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None):
     NIC dividers cancel the node conductance well at 1 kHz but less and less towards the band edge, where it rises
     to several times its 1 kHz value, and the edge is shaped by the loss there. The gain at the 100 kHz reference
     sees about the 1 kHz figure, so a constant conductance sets that gain a little low, which puts this target
-    below the one of a conductance that follows frequency. The 1 kHz figure is kept beside it,
-    with the Gm target that it would give. The node figures are measured again at the predicted I0 where it lies
-    more than REMEASURE from the current that they were measured at.
+    below the one of a conductance that follows frequency. The 1 kHz figure is kept beside it, with the Gm target
+    that it would give. The node figures are measured again at the predicted I0 where it lies more than REMEASURE
+    from the current that they were measured at.
     """
     folder = Path(folder)
     entry = sized["ladder"]
-    stored = entry["prototype"]
-    if stored["stop_edge"] is None:
-        raise PredictError("the band-edge row reads below the stopband edge, and the ladder has none")
     band_edge = entry["band_edge"]
-    ripple = stored["ripple"] if stored["ripple"] is not None else 10 * math.log10(2)
-    stop_edge = stored["stop_edge"] * band_edge
+    ripple, stop_edge = row_definition(entry)
     measure = measure or (lambda i0, place: {"unit": unit_capacitance(sized, corner, place / "unit"),
                                               "nodes": node_figures(sized, corner, i0, place / "nodes")})
     i0 = start
@@ -408,24 +414,26 @@ def report(rows, sized, verb="predict"):
              f"{entry['band_edge'] / 1e6:g} MHz at the current estimate. The half-circuit ladder (Gm everywhere, "
              "each node its units of the corner's unit plus its parasitic, the wiring allowance and the sense term, "
              "and its net conductance at the band edge as a fraction of Gm) is solved by nodal analysis, and the "
-             f"band edge is measured as the band_edge row defines it, {entry['prototype']['ripple']:g} dB below "
+             f"band edge is measured as the band_edge row defines it, {row_definition(entry)[0]:g} dB below "
              f"the gain at {REFERENCE / 1e3:g} kHz. The conductance at the band edge is used because the "
              "NIC dividers cancel less of the node conductance there than at 1 kHz, and the edge is shaped near its "
-             "own frequency. The target column at the 1 kHz conductance shows how much that choice moves Gm. "
+             f"own frequency. The gain at {REFERENCE / 1e3:g} kHz sees about the 1 kHz conductance, which a constant "
+             "conductance does not follow. The target column at the 1 kHz conductance shows how much the choice "
+             "moves Gm. "
              "I0 is then iterated until Gm = 2 sqrt(ID1 K) of input transistor M1A, with K = gm^2 / (4 ID), meets "
              "the target, from an operating point of the gmcell_2out of each filter node with its divider and "
              f"held outputs (the mean of the three). It stops when I0 moves by less than {TOLERANCE:.1%} and fails "
              f"after {ITERATIONS} iterations.", "",
-             "| corner | unit C (fF) | estimate (uA) | Gm target (uS) | at the 1 kHz conductance (uS) | I0 (uA) | "
-             "K (uA/V2) | ID1 (uA) | VB - VCM (mV) | iterations |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| corner | unit C (fF) | node figures at (uA) | Gm target (uS) | at the 1 kHz conductance (uS) | "
+             "I0 (uA) | K (uA/V2) | ID1 (uA) | VB - VCM (mV) | iterations | passes |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         slow = f"{row['gm_target_1khz'] * 1e6:.3f}" if "gm_target_1khz" in row else "not measured"
         lines.append(f"| {row['corner']} | {row['unit'] * 1e15:.2f} | {row['measured_at'] * 1e6:.3f} | "
                      f"{row['gm_target'] * 1e6:.3f} | {slow} | {row['i0'] * 1e6:.3f} | {row['k'] * 1e6:.2f} | "
-                     f"{row['id1'] * 1e6:.3f} | {row['vb_error'] * 1e3:+.2f} | {row['iterations']} |")
+                     f"{row['id1'] * 1e6:.3f} | {row['vb_error'] * 1e3:+.2f} | {row['iterations']} | {row['passes']} |")
     lines += ["", "The parasitic capacitance of each node is the mean of its two wires, and its net conductance is "
-              "in % of the Gm of the estimate.", "",
+              "in % of Gm at the current of the node figures.", "",
               "| corner | " + " | ".join(f"node {node} (pF)" for node in nodes) + " | "
               + " | ".join(f"node {node} at the edge (%)" for node in nodes) + " | "
               + " | ".join(f"node {node} at 1 kHz (%)" for node in nodes) + " |",

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import cliffgm
-from cliffgm import ROOT, cli, divider, ladder, layout, kit, sizing, spice
+from cliffgm import ROOT, cli, divider, ladder, layout, kit, predict, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -23,6 +23,21 @@ def build(tmp_path, data):
     path = tmp_path / "edited.json"
     path.write_text(json.dumps(data))
     return cli.main(["build", "specs/lpf3.yaml", "--out", str(tmp_path / "build"), "--sizing", str(path)])
+
+
+def stub_predict(monkeypatch):
+    """Stands in for the predictor, whose own tests run it, and records the corners that the build asks for."""
+    calls = []
+
+    def run(sized, corners, folder, workers=7, known=None):
+        calls.append([corner.name for corner in corners])
+        return [{"corner": corner.name, "i0": 2e-6 + 1e-8 * index, "estimate": 2e-6, "measured_at": 2e-6,
+                 "iterations": 2, "passes": 1, "unit": 7.56e-14, "gm_target": 32.7e-6, "gm_reference": 32.4e-6,
+                 "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4,
+                 "nodes": {node: {"parasitic": 4.4e-13, "edge": 0.012} for node in ("1", "L", "3")}}
+                for index, corner in enumerate(corners)]
+    monkeypatch.setattr(predict, "run", run)
+    return calls
 
 
 def one_line(text):
@@ -122,6 +137,7 @@ def test_an_edited_sizing_stops_the_build(tmp_path, capsys, monkeypatch, name):
 
 def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     drawn, checked = [], []
+    predicted = stub_predict(monkeypatch)
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: drawn.append(cell))
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: checked.extend(units))
     assert build(tmp_path, built()) == 0
@@ -129,6 +145,12 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     assert sorted(checked) == sizing.geometries(built()) and ("nfet", 0.42, built()["devices"]["div"]["l"]) in checked
     assert capsys.readouterr().err == ""
     assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias"]
+    # i0.csv holds the predictor's currents at the sign-off corners, in the order of the limits file
+    names = [corner.name for corner in kit.corners()]
+    assert predicted == [names]
+    assert (tmp_path / "build" / "lpf3" / "i0.csv").read_text().splitlines() == ["corner,i0_a"] + [
+        f"{name},{2e-6 + 1e-8 * index:.6e}" for index, name in enumerate(names)]
+    assert (tmp_path / "build" / "lpf3" / "predict.md").read_text().startswith("# Bias-current prediction")
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
     assert sorted(path.name for path in (tmp_path / "build" / "netlist").iterdir()) == sorted(
         f"{cell}.spice" for cell in drawn)
@@ -164,6 +186,7 @@ def test_a_sizing_without_a_ladder_maps_it_once_and_writes_it(tmp_path, capsys, 
 
     monkeypatch.setattr(ladder, "run", run)
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
+    stub_predict(monkeypatch)
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
     assert build(tmp_path, data) == 0
     assert calls == ["lpf3"]
@@ -174,6 +197,7 @@ def test_a_sizing_without_a_ladder_maps_it_once_and_writes_it(tmp_path, capsys, 
 def test_a_sizing_with_a_ladder_is_not_mapped_again(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(ladder, "run", lambda *args, **kwargs: pytest.fail("the ladder was mapped again"))
     monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
+    stub_predict(monkeypatch)
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
     assert build(tmp_path, built()) == 0
 
