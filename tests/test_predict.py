@@ -335,8 +335,10 @@ def test_the_fault_patch_applies_and_returns_the_typical_current(tmp_path, monke
     target.parent.mkdir()
     shutil.copy(ROOT / "cliffgm" / "predict.py", target)
     for check in (["--check"], []):
-        result = subprocess.run(["git", "apply", *check, str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
-        assert result.returncode == 0, result.stderr
+        result = subprocess.run(["git", "apply", "--verbose", *check, str(PATCH)], cwd=tmp_path, capture_output=True,
+                                text=True)
+        # a hunk that only applies at an offset was made against an older file
+        assert result.returncode == 0 and "offset" not in result.stderr, result.stderr
     spec = importlib.util.spec_from_file_location("predict_typical", target)
     patched = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(patched)
