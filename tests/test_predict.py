@@ -142,6 +142,13 @@ def test_a_corner_that_would_settle_on_the_ninth_fails():
     assert len(calls) == 8
 
 
+@pytest.mark.parametrize("step, calls", [(1.0009, 1), (1.0011, 2), (1 / 1.0009, 1), (1 / 1.0011, 2)])
+def test_a_step_just_under_a_tenth_of_a_percent_stops(step, calls):
+    # the first step is the square law, so a Gm off by step^-0.5 asks for a step of step
+    evaluate, made = scripted([step ** -0.5, 1.0], 32e-6)
+    assert predict.iterate(evaluate, 32e-6, 3e-6)["iterations"] == calls == len(made)
+
+
 @pytest.mark.parametrize("gm", [0.0, -1e-6, NAN, None])
 def test_a_garbled_gm_fails_the_iteration(gm):
     with pytest.raises(predict.PredictError, match="not a"):
@@ -192,11 +199,26 @@ def test_each_cell_runs_with_the_divider_of_its_node(tmp_path, monkeypatch):
     assert found["k"] == pytest.approx((32.4e-6) ** 2 / (4 * 2.72e-6))
 
 
-@pytest.mark.parametrize("m3, vb_error", [(2.0e-6, 0.0), (1.3e-6, 0.05)])
-def test_a_false_state_of_a_cell_fails(tmp_path, monkeypatch, m3, vb_error):
+@pytest.mark.parametrize("m3, vb_error, fails", [
+    (1.3e-6 * 1.049, 0.0, False), (1.3e-6 * 1.051, 0.0, True), (1.3e-6 * 0.951, 0.0, False),
+    (1.3e-6 * 0.949, 0.0, True), (1.3e-6, 0.0199, False), (1.3e-6, 0.0201, True), (1.3e-6, -0.0201, True),
+])
+def test_a_false_state_of_a_cell_fails(tmp_path, monkeypatch, m3, vb_error, fails):
+    # M3 is two units, so 1.3 uA a unit is the 2.6 uA of I0
     fake_cells(monkeypatch, cell_figures(m3, vb_error))
-    with pytest.raises(predict.PredictError, match="settles on a false state"):
-        predict.cells(built(), kit.corner("tt"), 2.6e-6, tmp_path)
+    if fails:
+        with pytest.raises(predict.PredictError, match="settles on a false state"):
+            predict.cells(built(), kit.corner("tt"), 2.6e-6, tmp_path)
+    else:
+        assert predict.cells(built(), kit.corner("tt"), 2.6e-6, tmp_path)["vb_error"] == vb_error
+
+
+@pytest.mark.parametrize("first, last", [(-1e-3, 2e-3), (2e-3, -1e-3)])
+def test_the_worst_vb_error_of_the_three_cells_is_reported(tmp_path, monkeypatch, first, last):
+    figures = cell_figures()
+    figures.update({"t1.vb_error": first, "tl.vb_error": 0.5e-3, "t3.vb_error": last})
+    fake_cells(monkeypatch, figures)
+    assert predict.cells(built(), kit.corner("tt"), 2.6e-6, tmp_path)["vb_error"] == 2e-3
 
 
 def test_a_unit_that_prints_no_capacitance_fails(tmp_path, monkeypatch):
