@@ -14,177 +14,177 @@ A wire or VB fails where it drifts out of the band before the step, is outside t
 
 | corner | step | I0 (uA) | last to settle | its settling time (us) | nodes that fail |
 |---|---|---|---|---|---|
-| tt | input | 2.6664 | N1P | not settled | 9 |
-| tt | supply | 2.6664 | N1P | not settled | 9 |
-| sf_cold | input | 2.5279 | N1P | not settled | 9 |
-| sf_cold | supply | 2.5279 | N1P | not settled | 9 |
-| ff_hot_lowv | input | 2.8201 | N1P | not settled | 9 |
-| ff_hot_lowv | supply | 2.8201 | N1P | not settled | 9 |
+| tt | input | 2.7036 | N1P | not settled | 9 |
+| tt | supply | 2.7036 | N1P | not settled | 9 |
+| sf_cold | input | 2.5392 | N1P | not settled | 9 |
+| sf_cold | supply | 2.5392 | N1P | not settled | 9 |
+| ff_hot_lowv | input | 2.8407 | N1P | not settled | 9 |
+| ff_hot_lowv | supply | 2.8407 | N1P | not settled | 9 |
 
 ## Input step at tt
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.02002 | 1.01919 | -0.83 | -5.80 | -506.47 | not settled | -346.30 | no ringing | fail |
-| N1N | 1.02002 | 1.01919 | -0.83 | -5.80 | -506.47 | not settled | -346.30 | no ringing | fail |
-| NLP | 1.02001 | 1.02003 | +0.02 | +10.97 | +776.39 | not settled | +716.57 | no ringing | fail |
-| NLN | 1.02001 | 1.02003 | +0.02 | +10.97 | +776.39 | not settled | +716.57 | no ringing | fail |
-| OUTP | 1.02025 | 1.02025 | +0.00 | -5.39 | -495.49 | not settled | -351.06 | no ringing | fail |
-| OUTN | 1.02025 | 1.02025 | +0.00 | -5.39 | -495.49 | not settled | -351.06 | no ringing | fail |
-| VBIN | 1.01966 | 1.06954 | +49.88 | +0.00 | -49.88 | 1.44 | -0.00 | no ringing | pass |
-| VB1 | 1.01965 | 1.01883 | -0.82 | -3.39 | -343.11 | not settled | -343.11 | no ringing | fail |
-| VBL | 1.01971 | 1.01972 | +0.01 | +5.09 | +706.34 | not settled | +704.59 | no ringing | fail |
-| VB3 | 1.01994 | 1.01994 | +0.00 | -2.49 | -348.18 | not settled | -348.18 | no ringing | fail |
-| CM1 | 0.78547 | 0.78492 | -0.55 | -1.89 | -42.55 | not settled | -42.05 | no ringing | information |
-| CML | 0.78546 | 0.78547 | +0.01 | +4.02 | +387.35 | not settled | +387.35 | no ringing | information |
-| CM3 | 0.78561 | 0.78561 | -0.00 | -1.95 | -43.62 | not settled | -42.75 | no ringing | information |
+| N1P | 1.02010 | 1.01925 | -0.85 | -93.67 | -496.26 | not settled | -345.19 | no ringing | fail |
+| N1N | 1.02010 | 1.01925 | -0.85 | -93.67 | -496.26 | not settled | -345.19 | no ringing | fail |
+| NLP | 1.02010 | 1.02009 | -0.01 | +156.82 | +776.10 | not settled | +716.13 | no ringing | fail |
+| NLN | 1.02010 | 1.02009 | -0.01 | +156.82 | +776.10 | not settled | +716.13 | no ringing | fail |
+| OUTP | 1.02033 | 1.02031 | -0.02 | -89.19 | -483.61 | not settled | -350.00 | no ringing | fail |
+| OUTN | 1.02033 | 1.02031 | -0.02 | -89.19 | -483.61 | not settled | -350.00 | no ringing | fail |
+| VBIN | 1.01966 | 1.06953 | +49.87 | -0.01 | -49.88 | 1.67 | +0.00 | no ringing | pass |
+| VB1 | 1.01973 | 1.01889 | -0.84 | -48.91 | -342.02 | not settled | -342.02 | no ringing | fail |
+| VBL | 1.01978 | 1.01978 | +0.00 | +68.50 | +706.03 | not settled | +704.17 | no ringing | fail |
+| VB3 | 1.02002 | 1.02000 | -0.02 | -36.58 | -347.14 | not settled | -347.14 | no ringing | fail |
+| CM1 | 0.78471 | 0.78416 | -0.55 | -23.18 | -42.49 | not settled | -42.17 | no ringing | information |
+| CML | 0.78471 | 0.78470 | -0.01 | +42.78 | +388.25 | not settled | +388.25 | no ringing | information |
+| CM3 | 0.78485 | 0.78484 | -0.01 | -24.33 | -43.88 | not settled | -42.85 | no ringing | information |
 
-- input step at tt: N1P leaves its operating point by -5.80 mV before the step and ends -346.30 mV from its operating point
-- input step at tt: N1N leaves its operating point by -5.80 mV before the step and ends -346.30 mV from its operating point
-- input step at tt: NLP leaves its operating point by +10.97 mV before the step and ends +716.57 mV from its operating point
-- input step at tt: NLN leaves its operating point by +10.97 mV before the step and ends +716.57 mV from its operating point
-- input step at tt: OUTP leaves its operating point by -5.39 mV before the step and ends -351.06 mV from its operating point
-- input step at tt: OUTN leaves its operating point by -5.39 mV before the step and ends -351.06 mV from its operating point
-- input step at tt: VB1 ends -343.11 mV from its operating point
-- input step at tt: VBL leaves its operating point by +5.09 mV before the step and ends +704.59 mV from its operating point
-- input step at tt: VB3 ends -348.18 mV from its operating point
+- input step at tt: N1P leaves its operating point by -93.67 mV before the step and ends -345.19 mV from its operating point
+- input step at tt: N1N leaves its operating point by -93.67 mV before the step and ends -345.19 mV from its operating point
+- input step at tt: NLP leaves its operating point by +156.82 mV before the step and ends +716.13 mV from its operating point
+- input step at tt: NLN leaves its operating point by +156.82 mV before the step and ends +716.13 mV from its operating point
+- input step at tt: OUTP leaves its operating point by -89.19 mV before the step and ends -350.00 mV from its operating point
+- input step at tt: OUTN leaves its operating point by -89.19 mV before the step and ends -350.00 mV from its operating point
+- input step at tt: VB1 leaves its operating point by -48.91 mV before the step and ends -342.02 mV from its operating point
+- input step at tt: VBL leaves its operating point by +68.50 mV before the step and ends +704.17 mV from its operating point
+- input step at tt: VB3 leaves its operating point by -36.58 mV before the step and ends -347.14 mV from its operating point
 
 ## Supply step at tt
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.02002 | 1.02159 | +1.57 | -5.80 | -480.25 | not settled | -349.99 | no ringing | fail |
-| N1N | 1.02002 | 1.02159 | +1.57 | -5.80 | -480.25 | not settled | -349.99 | no ringing | fail |
-| NLP | 1.02001 | 1.02155 | +1.54 | +10.97 | +823.65 | not settled | +766.83 | no ringing | fail |
-| NLN | 1.02001 | 1.02155 | +1.54 | +10.97 | +823.65 | not settled | +766.83 | no ringing | fail |
-| OUTP | 1.02025 | 1.02178 | +1.53 | -5.39 | -482.97 | not settled | -353.66 | no ringing | fail |
-| OUTN | 1.02025 | 1.02178 | +1.53 | -5.39 | -482.97 | not settled | -353.66 | no ringing | fail |
-| VBIN | 1.01966 | 1.01978 | +0.12 | +0.00 | +1.83 | 0.00 | +0.00 | 0.28 | pass |
-| VB1 | 1.01965 | 1.02134 | +1.69 | -3.39 | -346.28 | not settled | -346.28 | no ringing | fail |
-| VBL | 1.01971 | 1.02136 | +1.65 | +5.09 | +755.81 | not settled | +754.34 | no ringing | fail |
-| VB3 | 1.01994 | 1.02159 | +1.65 | -2.49 | -350.39 | not settled | -350.39 | no ringing | fail |
-| CM1 | 0.78547 | 0.83605 | +50.58 | -1.89 | -52.53 | not settled | -43.56 | no ringing | information |
-| CML | 0.78546 | 0.83603 | +50.56 | +4.02 | +386.55 | not settled | +386.55 | no ringing | information |
-| CM3 | 0.78561 | 0.83617 | +50.56 | -1.95 | -52.57 | not settled | -43.68 | no ringing | information |
+| N1P | 1.02010 | 1.02166 | +1.56 | -93.67 | -480.51 | not settled | -348.93 | no ringing | fail |
+| N1N | 1.02010 | 1.02166 | +1.56 | -93.67 | -480.51 | not settled | -348.93 | no ringing | fail |
+| NLP | 1.02010 | 1.02163 | +1.53 | +156.82 | +823.59 | not settled | +766.41 | no ringing | fail |
+| NLN | 1.02010 | 1.02163 | +1.53 | +156.82 | +823.59 | not settled | +766.41 | no ringing | fail |
+| OUTP | 1.02033 | 1.02186 | +1.53 | -89.19 | -483.08 | not settled | -352.65 | no ringing | fail |
+| OUTN | 1.02033 | 1.02186 | +1.53 | -89.19 | -483.08 | not settled | -352.65 | no ringing | fail |
+| VBIN | 1.01966 | 1.01978 | +0.12 | -0.01 | +2.26 | 0.00 | +0.00 | no ringing | pass |
+| VB1 | 1.01973 | 1.02141 | +1.68 | -48.91 | -345.22 | not settled | -345.22 | no ringing | fail |
+| VBL | 1.01978 | 1.02143 | +1.65 | +68.50 | +755.46 | not settled | +753.95 | no ringing | fail |
+| VB3 | 1.02002 | 1.02166 | +1.64 | -36.58 | -349.37 | not settled | -349.37 | no ringing | fail |
+| CM1 | 0.78471 | 0.83528 | +50.58 | -23.18 | -74.53 | not settled | -43.67 | no ringing | information |
+| CML | 0.78471 | 0.83526 | +50.56 | +42.78 | +387.53 | not settled | +387.53 | no ringing | information |
+| CM3 | 0.78485 | 0.83540 | +50.55 | -24.33 | -75.70 | not settled | -43.79 | no ringing | information |
 
-- supply step at tt: N1P leaves its operating point by -5.80 mV before the step and ends -349.99 mV from its operating point
-- supply step at tt: N1N leaves its operating point by -5.80 mV before the step and ends -349.99 mV from its operating point
-- supply step at tt: NLP leaves its operating point by +10.97 mV before the step and ends +766.83 mV from its operating point
-- supply step at tt: NLN leaves its operating point by +10.97 mV before the step and ends +766.83 mV from its operating point
-- supply step at tt: OUTP leaves its operating point by -5.39 mV before the step and ends -353.66 mV from its operating point
-- supply step at tt: OUTN leaves its operating point by -5.39 mV before the step and ends -353.66 mV from its operating point
-- supply step at tt: VB1 ends -346.28 mV from its operating point
-- supply step at tt: VBL leaves its operating point by +5.09 mV before the step and ends +754.34 mV from its operating point
-- supply step at tt: VB3 ends -350.39 mV from its operating point
+- supply step at tt: N1P leaves its operating point by -93.67 mV before the step and ends -348.93 mV from its operating point
+- supply step at tt: N1N leaves its operating point by -93.67 mV before the step and ends -348.93 mV from its operating point
+- supply step at tt: NLP leaves its operating point by +156.82 mV before the step and ends +766.41 mV from its operating point
+- supply step at tt: NLN leaves its operating point by +156.82 mV before the step and ends +766.41 mV from its operating point
+- supply step at tt: OUTP leaves its operating point by -89.19 mV before the step and ends -352.65 mV from its operating point
+- supply step at tt: OUTN leaves its operating point by -89.19 mV before the step and ends -352.65 mV from its operating point
+- supply step at tt: VB1 leaves its operating point by -48.91 mV before the step and ends -345.22 mV from its operating point
+- supply step at tt: VBL leaves its operating point by +68.50 mV before the step and ends +753.95 mV from its operating point
+- supply step at tt: VB3 leaves its operating point by -36.58 mV before the step and ends -349.37 mV from its operating point
 
 ## Input step at sf_cold
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00525 | 1.00441 | -0.84 | +12.38 | -558.00 | not settled | -325.19 | no ringing | fail |
-| N1N | 1.00525 | 1.00441 | -0.84 | +12.38 | -558.00 | not settled | -325.19 | no ringing | fail |
-| NLP | 1.00558 | 1.00559 | +0.01 | -24.26 | +613.43 | not settled | +541.69 | no ringing | fail |
-| NLN | 1.00558 | 1.00559 | +0.01 | -24.26 | +613.43 | not settled | +541.69 | no ringing | fail |
-| OUTP | 1.00576 | 1.00576 | +0.00 | +11.46 | -552.00 | not settled | -330.30 | no ringing | fail |
-| OUTN | 1.00576 | 1.00576 | +0.00 | +11.46 | -552.00 | not settled | -330.30 | no ringing | fail |
-| VBIN | 1.01889 | 1.06875 | +49.86 | -0.00 | -49.86 | 1.51 | -0.00 | no ringing | pass |
-| VB1 | 1.00419 | 1.00335 | -0.84 | +7.78 | -327.59 | not settled | -325.43 | no ringing | fail |
-| VBL | 1.00456 | 1.00457 | +0.01 | -12.12 | +531.55 | not settled | +531.05 | no ringing | fail |
-| VB3 | 1.00474 | 1.00474 | +0.00 | +5.78 | -330.15 | not settled | -330.15 | no ringing | fail |
-| CM1 | 0.44827 | 0.44764 | -0.63 | +3.85 | -26.62 | not settled | -25.70 | no ringing | information |
-| CML | 0.44843 | 0.44844 | +0.01 | -7.44 | +214.10 | not settled | +214.10 | no ringing | information |
-| CM3 | 0.44852 | 0.44853 | +0.00 | +3.91 | -27.65 | not settled | -26.59 | no ringing | information |
+| N1P | 1.00527 | 1.00443 | -0.84 | +11.70 | -558.14 | not settled | -324.85 | no ringing | fail |
+| N1N | 1.00527 | 1.00443 | -0.84 | +11.70 | -558.14 | not settled | -324.85 | no ringing | fail |
+| NLP | 1.00560 | 1.00561 | +0.01 | -22.89 | +613.41 | not settled | +541.38 | no ringing | fail |
+| NLN | 1.00560 | 1.00561 | +0.01 | -22.89 | +613.41 | not settled | +541.38 | no ringing | fail |
+| OUTP | 1.00578 | 1.00578 | +0.00 | +10.83 | -550.37 | not settled | -329.97 | no ringing | fail |
+| OUTN | 1.00578 | 1.00578 | +0.00 | +10.83 | -550.37 | not settled | -329.97 | no ringing | fail |
+| VBIN | 1.01889 | 1.06874 | +49.85 | -0.00 | -49.85 | 1.50 | +0.00 | no ringing | pass |
+| VB1 | 1.00420 | 1.00337 | -0.83 | +7.35 | -327.29 | not settled | -325.09 | no ringing | fail |
+| VBL | 1.00457 | 1.00459 | +0.02 | -11.43 | +531.31 | not settled | +530.75 | no ringing | fail |
+| VB3 | 1.00476 | 1.00475 | -0.01 | +5.45 | -329.83 | not settled | -329.83 | no ringing | fail |
+| CM1 | 0.44807 | 0.44745 | -0.62 | +3.64 | -26.67 | not settled | -25.75 | no ringing | information |
+| CML | 0.44823 | 0.44825 | +0.01 | -7.05 | +213.88 | not settled | +213.88 | no ringing | information |
+| CM3 | 0.44832 | 0.44832 | +0.00 | +3.69 | -27.68 | not settled | -26.62 | no ringing | information |
 
-- input step at sf_cold: N1P leaves its operating point by +12.38 mV before the step and ends -325.19 mV from its operating point
-- input step at sf_cold: N1N leaves its operating point by +12.38 mV before the step and ends -325.19 mV from its operating point
-- input step at sf_cold: NLP leaves its operating point by -24.26 mV before the step and ends +541.69 mV from its operating point
-- input step at sf_cold: NLN leaves its operating point by -24.26 mV before the step and ends +541.69 mV from its operating point
-- input step at sf_cold: OUTP leaves its operating point by +11.46 mV before the step and ends -330.30 mV from its operating point
-- input step at sf_cold: OUTN leaves its operating point by +11.46 mV before the step and ends -330.30 mV from its operating point
-- input step at sf_cold: VB1 leaves its operating point by +7.78 mV before the step and ends -325.43 mV from its operating point
-- input step at sf_cold: VBL leaves its operating point by -12.12 mV before the step and ends +531.05 mV from its operating point
-- input step at sf_cold: VB3 leaves its operating point by +5.78 mV before the step and ends -330.15 mV from its operating point
+- input step at sf_cold: N1P leaves its operating point by +11.70 mV before the step and ends -324.85 mV from its operating point
+- input step at sf_cold: N1N leaves its operating point by +11.70 mV before the step and ends -324.85 mV from its operating point
+- input step at sf_cold: NLP leaves its operating point by -22.89 mV before the step and ends +541.38 mV from its operating point
+- input step at sf_cold: NLN leaves its operating point by -22.89 mV before the step and ends +541.38 mV from its operating point
+- input step at sf_cold: OUTP leaves its operating point by +10.83 mV before the step and ends -329.97 mV from its operating point
+- input step at sf_cold: OUTN leaves its operating point by +10.83 mV before the step and ends -329.97 mV from its operating point
+- input step at sf_cold: VB1 leaves its operating point by +7.35 mV before the step and ends -325.09 mV from its operating point
+- input step at sf_cold: VBL leaves its operating point by -11.43 mV before the step and ends +530.75 mV from its operating point
+- input step at sf_cold: VB3 leaves its operating point by +5.45 mV before the step and ends -329.83 mV from its operating point
 
 ## Supply step at sf_cold
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00525 | 1.00733 | +2.08 | +12.38 | -958.47 | not settled | -331.37 | no ringing | fail |
-| N1N | 1.00525 | 1.00733 | +2.08 | +12.38 | -958.47 | not settled | -331.37 | no ringing | fail |
-| NLP | 1.00558 | 1.00761 | +2.03 | -24.26 | +662.31 | not settled | +598.41 | no ringing | fail |
-| NLN | 1.00558 | 1.00761 | +2.03 | -24.26 | +662.31 | not settled | +598.41 | no ringing | fail |
-| OUTP | 1.00576 | 1.00778 | +2.02 | +11.46 | -975.20 | not settled | -335.00 | no ringing | fail |
-| OUTN | 1.00576 | 1.00778 | +2.02 | +11.46 | -975.20 | not settled | -335.00 | no ringing | fail |
-| VBIN | 1.01889 | 1.01902 | +0.13 | -0.00 | -69.00 | 14.71 | -0.00 | 0.46 | pass |
-| VB1 | 1.00419 | 1.00639 | +2.20 | +7.78 | +344.02 | not settled | -331.26 | no ringing | fail |
-| VBL | 1.00456 | 1.00670 | +2.14 | -12.12 | +586.70 | not settled | +586.60 | no ringing | fail |
-| VB3 | 1.00474 | 1.00688 | +2.14 | +5.78 | -334.61 | not settled | -334.61 | no ringing | fail |
-| CM1 | 0.44827 | 0.49880 | +50.53 | +3.85 | +191.25 | not settled | -27.34 | 4.11 | information |
-| CML | 0.44843 | 0.49894 | +50.51 | -7.44 | +303.09 | not settled | +303.09 | no ringing | information |
-| CM3 | 0.44852 | 0.49903 | +50.51 | +3.91 | +200.19 | not settled | -27.56 | 4.31 | information |
+| N1P | 1.00527 | 1.00735 | +2.08 | +11.70 | -958.20 | not settled | -331.06 | no ringing | fail |
+| N1N | 1.00527 | 1.00735 | +2.08 | +11.70 | -958.20 | not settled | -331.06 | no ringing | fail |
+| NLP | 1.00560 | 1.00763 | +2.03 | -22.89 | +662.29 | not settled | +598.25 | no ringing | fail |
+| NLN | 1.00560 | 1.00763 | +2.03 | -22.89 | +662.29 | not settled | +598.25 | no ringing | fail |
+| OUTP | 1.00578 | 1.00780 | +2.02 | +10.83 | -975.11 | not settled | -334.71 | no ringing | fail |
+| OUTN | 1.00578 | 1.00780 | +2.02 | +10.83 | -975.11 | not settled | -334.71 | no ringing | fail |
+| VBIN | 1.01889 | 1.01902 | +0.13 | -0.00 | -71.10 | 14.71 | -0.00 | 0.44 | pass |
+| VB1 | 1.00420 | 1.00641 | +2.21 | +7.35 | +344.42 | not settled | -330.96 | no ringing | fail |
+| VBL | 1.00457 | 1.00672 | +2.15 | -11.43 | +586.54 | not settled | +586.44 | no ringing | fail |
+| VB3 | 1.00476 | 1.00689 | +2.13 | +5.45 | -334.31 | not settled | -334.31 | no ringing | fail |
+| CM1 | 0.44807 | 0.49860 | +50.53 | +3.64 | +191.34 | not settled | -27.37 | 4.09 | information |
+| CML | 0.44823 | 0.49874 | +50.51 | -7.05 | +302.93 | not settled | +302.93 | no ringing | information |
+| CM3 | 0.44832 | 0.49883 | +50.50 | +3.69 | +200.31 | not settled | -27.60 | 4.29 | information |
 
-- supply step at sf_cold: N1P leaves its operating point by +12.38 mV before the step and ends -331.37 mV from its operating point
-- supply step at sf_cold: N1N leaves its operating point by +12.38 mV before the step and ends -331.37 mV from its operating point
-- supply step at sf_cold: NLP leaves its operating point by -24.26 mV before the step and ends +598.41 mV from its operating point
-- supply step at sf_cold: NLN leaves its operating point by -24.26 mV before the step and ends +598.41 mV from its operating point
-- supply step at sf_cold: OUTP leaves its operating point by +11.46 mV before the step and ends -335.00 mV from its operating point
-- supply step at sf_cold: OUTN leaves its operating point by +11.46 mV before the step and ends -335.00 mV from its operating point
-- supply step at sf_cold: VB1 leaves its operating point by +7.78 mV before the step and ends -331.26 mV from its operating point
-- supply step at sf_cold: VBL leaves its operating point by -12.12 mV before the step and ends +586.60 mV from its operating point
-- supply step at sf_cold: VB3 leaves its operating point by +5.78 mV before the step and ends -334.61 mV from its operating point
+- supply step at sf_cold: N1P leaves its operating point by +11.70 mV before the step and ends -331.06 mV from its operating point
+- supply step at sf_cold: N1N leaves its operating point by +11.70 mV before the step and ends -331.06 mV from its operating point
+- supply step at sf_cold: NLP leaves its operating point by -22.89 mV before the step and ends +598.25 mV from its operating point
+- supply step at sf_cold: NLN leaves its operating point by -22.89 mV before the step and ends +598.25 mV from its operating point
+- supply step at sf_cold: OUTP leaves its operating point by +10.83 mV before the step and ends -334.71 mV from its operating point
+- supply step at sf_cold: OUTN leaves its operating point by +10.83 mV before the step and ends -334.71 mV from its operating point
+- supply step at sf_cold: VB1 leaves its operating point by +7.35 mV before the step and ends -330.96 mV from its operating point
+- supply step at sf_cold: VBL leaves its operating point by -11.43 mV before the step and ends +586.44 mV from its operating point
+- supply step at sf_cold: VB3 leaves its operating point by +5.45 mV before the step and ends -334.31 mV from its operating point
 
 ## Input step at ff_hot_lowv
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00945 | 1.00337 | -6.08 | +213.58 | -762.83 | not settled | -379.98 | no ringing | fail |
-| N1N | 1.00945 | 1.00337 | -6.08 | +213.58 | -762.83 | not settled | -379.98 | no ringing | fail |
-| NLP | 1.01025 | 1.01065 | +0.40 | -492.91 | +609.09 | not settled | +530.70 | no ringing | fail |
-| NLN | 1.01025 | 1.01065 | +0.40 | -492.91 | +609.09 | not settled | +530.70 | no ringing | fail |
-| OUTP | 1.01047 | 1.01025 | -0.22 | +193.69 | -798.22 | not settled | -392.02 | no ringing | fail |
-| OUTN | 1.01047 | 1.01025 | -0.22 | +193.69 | -798.22 | not settled | -392.02 | no ringing | fail |
-| VBIN | 1.01963 | 1.06946 | +49.83 | +0.02 | -49.82 | 4.20 | +0.00 | 0.10 | pass |
-| VB1 | 1.00907 | 1.00301 | -6.06 | +191.62 | -376.20 | not settled | -376.20 | no ringing | fail |
-| VBL | 1.00994 | 1.01034 | +0.40 | -299.61 | +526.76 | not settled | +519.24 | no ringing | fail |
-| VB3 | 1.01017 | 1.00994 | -0.23 | +151.61 | -388.27 | not settled | -388.27 | no ringing | fail |
-| CM1 | 0.77530 | 0.77220 | -3.10 | +118.47 | +160.84 | not settled | -43.09 | no ringing | information |
-| CML | 0.77579 | 0.77624 | +0.45 | -47.48 | +426.22 | not settled | +426.22 | no ringing | information |
-| CM3 | 0.77593 | 0.77602 | +0.08 | +120.79 | +178.58 | not settled | -46.91 | no ringing | information |
+| N1P | 1.00957 | 1.00354 | -6.03 | +214.50 | -764.60 | not settled | -379.31 | no ringing | fail |
+| N1N | 1.00957 | 1.00354 | -6.03 | +214.50 | -764.60 | not settled | -379.31 | no ringing | fail |
+| NLP | 1.01035 | 1.01073 | +0.38 | -492.86 | +609.02 | not settled | +530.26 | no ringing | fail |
+| NLN | 1.01035 | 1.01073 | +0.38 | -492.86 | +609.02 | not settled | +530.26 | no ringing | fail |
+| OUTP | 1.01058 | 1.01034 | -0.24 | +194.61 | -795.30 | not settled | -391.33 | no ringing | fail |
+| OUTN | 1.01058 | 1.01034 | -0.24 | +194.61 | -795.30 | not settled | -391.33 | no ringing | fail |
+| VBIN | 1.01963 | 1.06946 | +49.83 | +0.02 | -49.82 | 4.10 | -0.00 | 0.10 | pass |
+| VB1 | 1.00919 | 1.00318 | -6.01 | +192.65 | -375.55 | not settled | -375.55 | no ringing | fail |
+| VBL | 1.01005 | 1.01042 | +0.37 | -299.44 | +526.48 | not settled | +518.85 | no ringing | fail |
+| VB3 | 1.01028 | 1.01004 | -0.24 | +152.55 | -387.60 | not settled | -387.60 | no ringing | fail |
+| CM1 | 0.77486 | 0.77178 | -3.08 | +119.06 | +161.48 | not settled | -43.23 | no ringing | information |
+| CML | 0.77534 | 0.77578 | +0.43 | -47.59 | +426.61 | not settled | +426.61 | no ringing | information |
+| CM3 | 0.77548 | 0.77556 | +0.07 | +121.43 | +179.11 | not settled | -47.01 | no ringing | information |
 
-- input step at ff_hot_lowv: N1P leaves its operating point by +213.58 mV before the step and ends -379.98 mV from its operating point
-- input step at ff_hot_lowv: N1N leaves its operating point by +213.58 mV before the step and ends -379.98 mV from its operating point
-- input step at ff_hot_lowv: NLP leaves its operating point by -492.91 mV before the step and ends +530.70 mV from its operating point
-- input step at ff_hot_lowv: NLN leaves its operating point by -492.91 mV before the step and ends +530.70 mV from its operating point
-- input step at ff_hot_lowv: OUTP leaves its operating point by +193.69 mV before the step and ends -392.02 mV from its operating point
-- input step at ff_hot_lowv: OUTN leaves its operating point by +193.69 mV before the step and ends -392.02 mV from its operating point
-- input step at ff_hot_lowv: VB1 leaves its operating point by +191.62 mV before the step and ends -376.20 mV from its operating point
-- input step at ff_hot_lowv: VBL leaves its operating point by -299.61 mV before the step and ends +519.24 mV from its operating point
-- input step at ff_hot_lowv: VB3 leaves its operating point by +151.61 mV before the step and ends -388.27 mV from its operating point
+- input step at ff_hot_lowv: N1P leaves its operating point by +214.50 mV before the step and ends -379.31 mV from its operating point
+- input step at ff_hot_lowv: N1N leaves its operating point by +214.50 mV before the step and ends -379.31 mV from its operating point
+- input step at ff_hot_lowv: NLP leaves its operating point by -492.86 mV before the step and ends +530.26 mV from its operating point
+- input step at ff_hot_lowv: NLN leaves its operating point by -492.86 mV before the step and ends +530.26 mV from its operating point
+- input step at ff_hot_lowv: OUTP leaves its operating point by +194.61 mV before the step and ends -391.33 mV from its operating point
+- input step at ff_hot_lowv: OUTN leaves its operating point by +194.61 mV before the step and ends -391.33 mV from its operating point
+- input step at ff_hot_lowv: VB1 leaves its operating point by +192.65 mV before the step and ends -375.55 mV from its operating point
+- input step at ff_hot_lowv: VBL leaves its operating point by -299.44 mV before the step and ends +518.85 mV from its operating point
+- input step at ff_hot_lowv: VB3 leaves its operating point by +152.55 mV before the step and ends -387.60 mV from its operating point
 
 ## Supply step at ff_hot_lowv
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00945 | 1.01125 | +1.80 | +213.58 | -785.18 | not settled | -389.57 | no ringing | fail |
-| N1N | 1.00945 | 1.01125 | +1.80 | +213.58 | -785.18 | not settled | -389.57 | no ringing | fail |
-| NLP | 1.01025 | 1.01189 | +1.64 | -492.91 | +657.85 | not settled | +582.26 | no ringing | fail |
-| NLN | 1.01025 | 1.01189 | +1.64 | -492.91 | +657.85 | not settled | +582.26 | no ringing | fail |
-| OUTP | 1.01047 | 1.01212 | +1.65 | +193.69 | -804.99 | not settled | -395.81 | no ringing | fail |
-| OUTN | 1.01047 | 1.01212 | +1.65 | +193.69 | -804.99 | not settled | -395.81 | no ringing | fail |
-| VBIN | 1.01963 | 1.01979 | +0.16 | +0.02 | -18.59 | 3.85 | -0.00 | 0.19 | pass |
-| VB1 | 1.00907 | 1.01102 | +1.95 | +191.62 | -385.34 | not settled | -385.34 | no ringing | fail |
-| VBL | 1.00994 | 1.01173 | +1.79 | -299.61 | +576.33 | not settled | +569.99 | no ringing | fail |
-| VB3 | 1.01017 | 1.01196 | +1.79 | +151.61 | -391.66 | not settled | -391.66 | no ringing | fail |
-| CM1 | 0.77530 | 0.82602 | +50.71 | +118.47 | +177.48 | not settled | -47.30 | no ringing | information |
-| CML | 0.77579 | 0.82640 | +50.61 | -47.48 | +429.22 | not settled | +429.22 | no ringing | information |
-| CM3 | 0.77593 | 0.82655 | +50.62 | +120.79 | +182.60 | not settled | -47.84 | no ringing | information |
+| N1P | 1.00957 | 1.01137 | +1.80 | +214.50 | -781.84 | not settled | -388.90 | no ringing | fail |
+| N1N | 1.00957 | 1.01137 | +1.80 | +214.50 | -781.84 | not settled | -388.90 | no ringing | fail |
+| NLP | 1.01035 | 1.01199 | +1.64 | -492.86 | +657.75 | not settled | +581.86 | no ringing | fail |
+| NLN | 1.01035 | 1.01199 | +1.64 | -492.86 | +657.75 | not settled | +581.86 | no ringing | fail |
+| OUTP | 1.01058 | 1.01223 | +1.65 | +194.61 | -807.11 | not settled | -395.16 | no ringing | fail |
+| OUTN | 1.01058 | 1.01223 | +1.65 | +194.61 | -807.11 | not settled | -395.16 | no ringing | fail |
+| VBIN | 1.01963 | 1.01979 | +0.16 | +0.02 | -18.77 | 3.82 | -0.00 | 0.19 | pass |
+| VB1 | 1.00919 | 1.01114 | +1.95 | +192.65 | -384.67 | not settled | -384.67 | no ringing | fail |
+| VBL | 1.01005 | 1.01183 | +1.78 | -299.44 | +576.03 | not settled | +569.63 | no ringing | fail |
+| VB3 | 1.01028 | 1.01207 | +1.79 | +152.55 | -391.02 | not settled | -391.02 | no ringing | fail |
+| CM1 | 0.77486 | 0.82557 | +50.71 | +119.06 | +178.04 | not settled | -47.42 | no ringing | information |
+| CML | 0.77534 | 0.82595 | +50.61 | -47.59 | +429.65 | not settled | +429.65 | no ringing | information |
+| CM3 | 0.77548 | 0.82610 | +50.61 | +121.43 | +183.23 | not settled | -47.95 | no ringing | information |
 
-- supply step at ff_hot_lowv: N1P leaves its operating point by +213.58 mV before the step and ends -389.57 mV from its operating point
-- supply step at ff_hot_lowv: N1N leaves its operating point by +213.58 mV before the step and ends -389.57 mV from its operating point
-- supply step at ff_hot_lowv: NLP leaves its operating point by -492.91 mV before the step and ends +582.26 mV from its operating point
-- supply step at ff_hot_lowv: NLN leaves its operating point by -492.91 mV before the step and ends +582.26 mV from its operating point
-- supply step at ff_hot_lowv: OUTP leaves its operating point by +193.69 mV before the step and ends -395.81 mV from its operating point
-- supply step at ff_hot_lowv: OUTN leaves its operating point by +193.69 mV before the step and ends -395.81 mV from its operating point
-- supply step at ff_hot_lowv: VB1 leaves its operating point by +191.62 mV before the step and ends -385.34 mV from its operating point
-- supply step at ff_hot_lowv: VBL leaves its operating point by -299.61 mV before the step and ends +569.99 mV from its operating point
-- supply step at ff_hot_lowv: VB3 leaves its operating point by +151.61 mV before the step and ends -391.66 mV from its operating point
+- supply step at ff_hot_lowv: N1P leaves its operating point by +214.50 mV before the step and ends -388.90 mV from its operating point
+- supply step at ff_hot_lowv: N1N leaves its operating point by +214.50 mV before the step and ends -388.90 mV from its operating point
+- supply step at ff_hot_lowv: NLP leaves its operating point by -492.86 mV before the step and ends +581.86 mV from its operating point
+- supply step at ff_hot_lowv: NLN leaves its operating point by -492.86 mV before the step and ends +581.86 mV from its operating point
+- supply step at ff_hot_lowv: OUTP leaves its operating point by +194.61 mV before the step and ends -395.16 mV from its operating point
+- supply step at ff_hot_lowv: OUTN leaves its operating point by +194.61 mV before the step and ends -395.16 mV from its operating point
+- supply step at ff_hot_lowv: VB1 leaves its operating point by +192.65 mV before the step and ends -384.67 mV from its operating point
+- supply step at ff_hot_lowv: VBL leaves its operating point by -299.44 mV before the step and ends +569.63 mV from its operating point
+- supply step at ff_hot_lowv: VB3 leaves its operating point by +152.55 mV before the step and ends -391.02 mV from its operating point
