@@ -10,10 +10,11 @@ from pathlib import Path
 
 from cliffgm import acmeasure, kit, netlist, predict, prototype, spice
 
-# the operating point is taken as the filter's own where every wire and every VB lies this close to VCM; the
-# common-mode loops settle within -10.7 to +12.3 mV of VCM at every corner (doc/reports/sizing.md), while the false
-# state of a study of the first cells put wires hundreds of mV away
-OP_WIRE = 0.05
+# the operating point is taken as the filter's own where every wire, VB and VF lies this close to VCM. The false
+# state that the schematic settles on without node sets puts the wires of nodes 1 and 3 at 0.67 V and those of
+# node L at 1.74 V, 350 and 720 mV from VCM at tt, while the mismatch samples at tt move the common mode of a node by
+# up to about 56 mV and a divider's VB by up to 65 mV (signoff sim signoff/lpf3.toml ac, 40 samples)
+OP_WIRE = 0.15
 # and where the current of M3 of every transconductor lies this close to I0; M3 takes the current of MS, a copy of
 # the VBP diode of the bias cell, so a false state starves or floods it
 OP_CURRENT = 0.1

@@ -1,11 +1,10 @@
-import csv
 import math
 import time
 from pathlib import Path
 
 import numpy as np
 
-from cliffgm import ROOT, kit, label, netlist, pending, spice
+from cliffgm import ROOT, kit, label, netlist, pending, predict, spice
 from cliffgm import sizing as transconductors
 
 CORNERS = ("tt", "sf_cold", "ff_hot_lowv")
@@ -75,28 +74,6 @@ def timing(sizing):
     start = math.ceil(SETTLED_TAUS * tau * 1e6) * 1e-6
     stop = start + math.ceil(RUN_TAUS * tau * 1e6) * 1e-6
     return {"ugf": slowest, "tau": tau, "start": start, "stop": stop, "maxstep": stop / STEPS}
-
-
-def read_i0(path, corner):
-    """The I0 of a corner from the table corner,i0_a that the build writes."""
-    path = Path(path)
-    try:
-        with path.open(newline="") as handle:
-            rows = list(csv.reader(handle))
-    except (FileNotFoundError, IsADirectoryError) as error:
-        raise CmstepError(f"no I0 table {path}") from error
-    if not rows or rows[0] != ["corner", "i0_a"]:
-        raise CmstepError(f"{path} does not begin with the header corner,i0_a")
-    found = [row for row in rows[1:] if row and row[0] == corner]
-    if len(found) != 1 or len(found[0]) != 2:
-        raise CmstepError(f"{path} holds {len(found)} rows of corner {corner}, not one of two columns")
-    try:
-        value = float(found[0][1])
-    except ValueError as error:
-        raise CmstepError(f"{path}: I0 of {corner} is {found[0][1]!r}, not a number") from error
-    if not (math.isfinite(value) and value > 0):
-        raise CmstepError(f"{path}: I0 of {corner} is {value:g} A")
-    return value
 
 
 def nodesets(sizing, corner):
@@ -257,7 +234,7 @@ def run(sizing, corners, netlist_path, i0_path, folder, workers=3):
     if missing:
         raise CmstepError(f"the corners hold no {', '.join(missing)}")
     times = timing(sizing)
-    jobs = [(named[name], kind, read_i0(i0_path, name)) for name in CORNERS for kind in KINDS]
+    jobs = [(named[name], kind, predict.read_i0(i0_path, name)) for name in CORNERS for kind in KINDS]
 
     def one(job):
         corner, kind, i0 = job

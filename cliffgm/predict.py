@@ -191,7 +191,9 @@ def node_figures(sized, corner, i0, folder):
 
 def cell_instances(sized, i0):
     """The gmcell_2out whose input is each filter node, with the node's divider across its input pair and its
-    outputs held at VCM: (name, cell, nets, divider, divider nets, It) and the held wires."""
+    outputs held at VCM: (name, cell, nets, divider, divider nets, It, averager nets) and the held wires. Where the
+    sizing holds the averager, the cell takes VB from it, as in lpf3, and the divider keeps a VB of its own; the
+    averager's tails share the divider's IT line."""
     instances, held = [], []
     for node in divider.FILTER_NODES:
         name, cell = divider.NODES[node][1]
@@ -201,11 +203,13 @@ def cell_instances(sized, i0):
         nets.update({port: f"{name}_{port.lower()}" for port in outputs})
         held += [nets[port] for port in outputs]
         cell_divider = divider.NODE_CELLS[node]
-        divider_nets = {"VL": "hold", "VR": "hold", "VB": f"{name}_vb", "IT": f"{name}_it", "VDD": "vdd",
-                        "VSS": "vss"}
+        averaged = "vbdiv" in sized and node in netlist.FAST
+        divider_nets = {"VL": "hold", "VR": "hold", "VB": f"{name}_vbn" if averaged else f"{name}_vb",
+                        "IT": f"{name}_it", "VDD": "vdd", "VSS": "vss"}
+        averager_nets = ["hold", "hold", f"{name}_vb", f"{name}_it", "vdd", "vss"] if averaged else []
         instances.append((name, cell, [nets[port] for port in netlist.PORTS[cell]], cell_divider,
                           [divider_nets[port] for port in netlist.PORTS[cell_divider]],
-                          sized["dividers"]["nodes"][node]["ratio"] * i0))
+                          sized["dividers"]["nodes"][node]["ratio"] * i0, averager_nets))
     return instances, held
 
 
@@ -218,7 +222,8 @@ def cells(sized, corner, i0, folder):
     nodesets = {}
     for name, *_ in instances:
         nodesets.update({f"x{name}.vs": single["vs"], f"x{name}.x": single["x"], f"{name}_vb": sized["vcm"]})
-    used = dict.fromkeys(["gmcell_2out"] + [entry[3] for entry in instances])
+    used = dict.fromkeys(["gmcell_2out"] + [entry[3] for entry in instances]
+                         + ([netlist.AVERAGER] if any(entry[6] for entry in instances) else []))
     source = sized["devices"]["src"]
     deck = spice.render(
         "cell_div_op.sp", corner=corner.name, header=kit.header(corner),

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cliffgm import cmstep, kit, netlist, spice
+from cliffgm import cmstep, kit, netlist, predict, spice
 
 CASES = Path(__file__).parent / "cases"
 START, STOP, COUNT = 5e-6, 195e-6, 4001
@@ -226,31 +226,6 @@ def test_a_sizing_without_loops_has_no_timing(sized):
 
 # inputs that are missing or garbled
 
-def test_the_i0_of_a_corner_is_read(tmp_path):
-    path = tmp_path / "i0.csv"
-    path.write_text("corner,i0_a\ntt,2.666433e-06\nsf_cold,2.527851e-06\n")
-    assert cmstep.read_i0(path, "sf_cold") == 2.527851e-06
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "no I0 table"),
-    ("", "header"),
-    ("corner,i0\ntt,2e-6\n", "header"),
-    ("corner,i0_a\nss_hot,2e-6\n", "0 rows of corner tt"),
-    ("corner,i0_a\ntt,2e-6\ntt,3e-6\n", "2 rows of corner tt"),
-    ("corner,i0_a\ntt,2e-6,1\n", "not one of two columns"),
-    ("corner,i0_a\ntt,two\n", "not a number"),
-    ("corner,i0_a\ntt,nan\n", "nan A"),
-    ("corner,i0_a\ntt,-2e-6\n", "-2e-06 A"),
-])
-def test_a_missing_or_garbled_i0_table_fails(tmp_path, text, message):
-    path = tmp_path / "i0.csv"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(cmstep.CmstepError, match=message):
-        cmstep.read_i0(path, "tt")
-
-
 def waveform_text(rows, names=("N1P", "VB3")):
     header = "time " + " ".join(f"v({cmstep.net(name)})" for name in names)
     return "\n".join([header] + [" ".join(f"{value:.10e}" for value in row) for row in rows]) + "\n"
@@ -402,7 +377,7 @@ def typical_input_step(tmp_path_factory):
     sized = sizing()
     netlist.write(sized, folder, names=[netlist.TOP])
     (folder / "i0.csv").write_text(f"corner,i0_a\ntt,{sized['corners']['tt']['i0']:.6e}\n")
-    i0 = cmstep.read_i0(folder / "i0.csv", "tt")
+    i0 = predict.read_i0(folder / "i0.csv", "tt")
     return cmstep.simulate(sized, kit.corner("tt"), "input", folder / "lpf3.spice", i0, folder / "run",
                            cmstep.timing(sized))
 

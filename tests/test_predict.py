@@ -190,8 +190,10 @@ def test_each_cell_runs_with_the_divider_of_its_node(tmp_path, monkeypatch):
     decks = fake_cells(monkeypatch, cell_figures())
     found = predict.cells(sized, kit.corner("tt"), 2.6e-6, tmp_path)
     ratios = {node: sized["dividers"]["nodes"][node]["ratio"] for node in ("1", "L", "3")}
-    assert "xdiv_t1 hold hold t1_vb t1_it vdd vss nicdiv1\n" in decks[0]
-    assert "xdiv_t3 hold hold t3_vb t3_it vdd vss nicdiv\n" in decks[0]
+    # the cell takes VB from the averager, which shares the divider's IT line; the divider keeps a VB of its own
+    assert "xdiv_t1 hold hold t1_vbn t1_it vdd vss nicdiv1\n" in decks[0]
+    assert "xdiv_t3 hold hold t3_vbn t3_it vdd vss nicdiv\n" in decks[0]
+    assert "xavg_t3 hold hold t3_vb t3_it vdd vss vbdiv\n" in decks[0]
     assert f"iit_tl vdd tl_it {ratios['L'] * 2.6e-6}\n" in decks[0]
     assert "xtl hold hold tl_vb tl_out1p tl_out1n tl_out2p tl_out2n vbp vbp vbp vdd vss gmcell_2out\n" in decks[0]
     # M1A is two units: gm and ID of the whole transistor, and 2 sqrt(ID1 K) is its gm
@@ -270,8 +272,6 @@ def test_the_prediction_at_tt_agrees_with_the_hand_calculation(typical):
     assert row["iterations"] <= predict.ITERATIONS and row["passes"] == 1
 
 
-@pytest.mark.xfail(strict=True, reason="C1 alone gives 2.568 uA, 5.3 % under the prediction: the hand value leaves "
-                                       "out the net conductance at the band edge and the 100 kHz reference of the row")
 def test_the_prediction_at_tt_agrees_with_the_hand_calculation_of_c1_alone(typical):
     row, hands = typical
     assert abs(row["i0"] / hands["C1"] - 1) < 0.05
@@ -298,6 +298,7 @@ def test_i0_csv_keeps_the_order_and_reads_back(tmp_path):
     ("corner,i0_a\ntt,-2.7e-06\n", "tt", "is -2.7e-06, not a positive number"),
     ("corner,i0_a\ntt,nan\n", "tt", "is nan, not a positive number"),
     ("corner,i0_a\ntt,2.7e-06\nss_hot\n", "tt", "line 3 is not a corner and a current"),
+    ("corner,i0_a\ntt,2.7e-06,1\n", "tt", "line 2 is not a corner and a current"),
     ("corner,i0_a\ntt,2.7e-06\ntt,2.8e-06\n", "tt", "line 3 repeats corner tt"),
     ("corner,current\ntt,2.7e-06\n", "tt", "does not begin with the header corner,i0_a"),
     ("", "tt", "does not begin with the header"),

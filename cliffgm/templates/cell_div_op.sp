@@ -5,10 +5,13 @@ vdd vdd 0 {{ vdd }}
 vss vss 0 0
 vhold hold 0 {{ vcm }}
 {% include "bias.sp" %}
-{% for name, cell, nets, divider, divider_nets, it in instances %}
+{% for name, cell, nets, divider, divider_nets, it, averager_nets in instances %}
 x{{ name }} {{ nets | join(" ") }} {{ cell }}
 xdiv_{{ name }} {{ divider_nets | join(" ") }} {{ divider }}
 iit_{{ name }} vdd {{ name }}_it {{ it }}
+{% if averager_nets %}
+xavg_{{ name }} {{ averager_nets | join(" ") }} vbdiv
+{% endif %}
 {% endfor %}
 {% for wire in held %}
 v{{ wire }} {{ wire }} 0 {{ vcm }}
@@ -19,7 +22,7 @@ v{{ wire }} {{ wire }} 0 {{ vcm }}
 {% endif %}
 .control
 op
-{% for name, cell, nets, divider, divider_nets, it in instances %}
+{% for name, cell, nets, divider, divider_nets, it, averager_nets in instances %}
 let vb_{{ name }} = v({{ name }}_vb) - {{ vcm }}
 echo "{{ name }}.vb_error = $&vb_{{ name }}"
 {% for device in probes %}
