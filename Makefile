@@ -16,6 +16,7 @@ views: build
 	cp build/lpf3/sizing.md doc/reports/sizing.md
 	cp build/lpf3/ladder.md doc/reports/ladder.md
 	cp build/lpf3/cmstep.md doc/reports/cmstep.md
+	mkdir -p views/lpf3 && cp build/netlist/lpf3.spice views/lpf3/
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -19,12 +19,12 @@ from cliffgm import divider, kit, netlist, pending, spice
 from cliffgm import sizing as transconductors
 
 DEVICES = {
-    "vdiv": {"type": "nfet", "w": 2.0, "l": 2.0, "units": 2},
+    "vdiv": {"type": "nfet", "w": 4.0, "l": 4.0, "units": 2},
     "vfeed": {"type": "pfet", "w": 8.0, "l": 4.0, "units": 16},
     "vref": {"type": "pfet", "w": 8.0, "l": 4.0, "units": 8},
 }
 # the search over the unit count of each tail, in units of the NIC divider's tail unit
-TAIL_UNITS = (2, 4, 6, 8, 10, 12, 16, 20)
+TAIL_UNITS = (4, 8, 12, 16, 20, 24, 28, 32)
 POLE = 3e6
 VB_ERROR = divider.VB_ERROR
 VDS_MARGIN = transconductors.VDS_MARGIN
@@ -68,8 +68,8 @@ def it_current(sizing, node, corner, factor):
     return i0, sizing["dividers"]["nodes"][node]["ratio"] * i0
 
 
-def measure(sizing, node, corner, factor, folder):
-    """Pole and error of VB, and the VDS margin of every averager device, at one node, corner and current."""
+def deck(sizing, node, corner, factor):
+    """The averager of a node with the node's NIC divider and the cell that it feeds, its wires driven together."""
     i0, it = it_current(sizing, node, corner.name, factor)
     point = next((row for row in sizing["checks"] if row["cell"] == "gmcell_2out" and row["corner"] == corner.name
                   and row["factor"] == factor), None)
@@ -77,12 +77,17 @@ def measure(sizing, node, corner, factor, folder):
         raise VbdivError(f"the sizing has no operating point of gmcell_2out at {corner.name}, {factor:g} I0")
     source = sizing["devices"]["src"]
     cells = ("gmcell_2out", divider.NODE_CELLS[node], netlist.AVERAGER)
-    deck = spice.render("vb_pole.sp", node=node, corner=corner.name, header=kit.header(corner),
+    return spice.render("vb_pole.sp", node=node, corner=corner.name, header=kit.header(corner),
                         netlist="".join(netlist.subckt(cell, sizing) for cell in cells), vdd=corner.vdd,
                         vcm=sizing["vcm"], i0=i0, it=it, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
                         src_units=source["units"], divider=divider.NODE_CELLS[node], vs=point["vs"], x=point["x"],
                         probes=probes(sizing), prefix="xavg")
-    figures = spice.run(deck, folder, wanted=("vb_error", "pole", "low"))
+
+
+def measure(sizing, node, corner, factor, folder):
+    """Pole and error of VB, and the VDS margin of every averager device, at one node, corner and current."""
+    i0, it = it_current(sizing, node, corner.name, factor)
+    figures = spice.run(deck(sizing, node, corner, factor), folder, wanted=("vb_error", "pole", "low"))
     margins = {}
     for name in SATURATED:
         key = name.lower()
