@@ -47,6 +47,7 @@ ITERATIONS = 10
 TOLERANCE = 2e-4
 STACK_ITERATIONS = 12
 IMPEDANCE_AGREEMENT = 0.15
+GRID_AGREEMENT = 1e-9
 
 # driving output pairs of each node: (instance, cell, pair, crossed); the last entry is the cell whose input is the node
 NODES = {
@@ -235,13 +236,20 @@ def gate_instance(node):
     return (name, cell, [nets[port] for port in netlist.PORTS[cell]]), [nets[wire] for wire in _wires(cell)], load[0]
 
 
-def node_figures(node, divider, sizing, corner, i0, ratio, folder, nodesets=None, load=0.0, band_edge=None):
+def node_figures(node, divider, sizing, corner, i0, ratio, folder, nodesets=None, load=0.0, band_edge=None,
+                 frequencies=(), step=None, attached=(), feeds=(), bias_nets=None):
     """Conductance of each wire of a node in the half circuit, VB - VCM, the stand-in servo and the divider's
-    operating point. Where band_edge is given, the capacitance of each wire at that frequency too, with the gates
-    of the cell whose input the node is on the wires."""
+    operating point. Where band_edge is given, the capacitance of each wire at that frequency too, and where
+    frequencies are given, on a linear grid of step Hz, the conductance and capacitance of each wire at each of
+    them as c_p.K, g_p.K and so on for point K, with its frequency as at.K. Either puts the gates of the cell whose
+    input the node is on the wires. attached adds (name, cell, nets) instances, such as the other cells on the
+    wires in the filter, feeds adds (net, current) sources from VDD, and bias_nets, (output nets, idle loads) of
+    the bias cell, puts the bias cell in place of the ideal VBP diode and the It source, with the divider's IT on
+    the net it."""
     instances, held = bench(node)
+    instances = instances + list(attached)
     nodesets = dict(nodesets or {})
-    if band_edge:
+    if band_edge or frequencies:
         gates, outputs, copied = gate_instance(node)
         instances, held = instances + [gates], held + outputs
         for net in ("vs", "x"):
@@ -250,17 +258,35 @@ def node_figures(node, divider, sizing, corner, i0, ratio, folder, nodesets=None
     source = sizing["devices"]["src"]
     deck = spice.render(
         "node_z.sp", node=node, divider=divider, corner=corner.name, header=kit.header(corner),
-        netlist="".join(netlist.subckt(cell, sizing) for cell in _cells(node, divider)), vdd=corner.vdd,
-        vcm=sizing["vcm"], i0=i0, it=ratio * i0, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
+        netlist="".join(netlist.subckt(cell, sizing)
+                        for cell in dict.fromkeys(_cells(node, divider) + [cell for _, cell, _ in attached]
+                                                  + (["bias"] if bias_nets else []))),
+        vdd=corner.vdd, vcm=sizing["vcm"], i0=i0, it=ratio * i0, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
         src_units=source["units"], drive=DRIVE, instances=instances, held=held, prefix="xdiv",
         probes=probes(divider, sizing), frequency=FREQUENCY, servo=SERVO, nodesets=nodesets, load=load,
-        band_edge=band_edge or 0.0)
+        band_edge=band_edge or 0.0, grid=grid(frequencies, step) if frequencies else None, feeds=list(feeds),
+        nmodel=kit.NFET,
+        bias_nets=bias_nets[0] if bias_nets else None, bias_loads=bias_nets[1] if bias_nets else [])
     figures = spice.run(deck, folder)
     for name in ("g_p", "g_n", "vb_error", "imbalance", "servo") + (("c_p", "c_n") if band_edge else ()):
         if name not in figures:
             raise DividerError(f"node {node} at {corner.name} printed no {name}")
     check_servo(figures, i0, corner, node)
     return figures
+
+
+def grid(frequencies, step):
+    """The linear .ac sweep from the first to the last of frequencies in steps of step, and the index of every
+    frequency in it; a frequency off the grid fails."""
+    frequencies = [float(frequency) for frequency in frequencies]
+    if not step or not step > 0 or any(second <= first for first, second in zip(frequencies, frequencies[1:])):
+        raise DividerError(f"the frequencies {frequencies} do not rise on a grid of {step!r} Hz")
+    indices = [round((frequency - frequencies[0]) / step) for frequency in frequencies]
+    for index, frequency in zip(indices, frequencies):
+        if abs(frequencies[0] + index * step - frequency) > GRID_AGREEMENT * frequency:
+            raise DividerError(f"{frequency:g} Hz lies off the grid of {step:g} Hz from {frequencies[0]:g} Hz")
+    return {"start": frequencies[0], "stop": frequencies[0] + indices[-1] * step, "count": indices[-1] + 1,
+            "indices": indices}
 
 
 def check_servo(figures, i0, corner, node):

@@ -265,6 +265,48 @@ def test_missing_figure_fails(monkeypatch, tmp_path):
         divider.node_figures("L", "nicdiv", sizing(), tt(), 3.2e-6, 0.02, tmp_path)
 
 
+def test_the_grid_holds_every_frequency_of_the_list():
+    found = divider.grid([1e5, 3e5, 8.5e5, 2e6], 5e4)
+    assert found == {"start": 1e5, "stop": 2e6, "count": 39, "indices": [0, 4, 15, 38]}
+    # a point within the agreement of its grid frequency is on it, one just past it is not
+    assert divider.grid([1e5, 3e5 * (1 + 0.9e-9)], 5e4)["indices"] == [0, 4]
+    with pytest.raises(DividerError, match="lies off the grid of 50000 Hz"):
+        divider.grid([1e5, 3e5 * (1 + 1.1e-9)], 5e4)
+
+
+@pytest.mark.parametrize("frequencies, step", [([1e5, 3.2e5], 5e4), ([3e5, 1e5], 5e4), ([1e5, 1e5], 5e4),
+                                               ([1e5, 3e5], 0.0), ([1e5, 3e5], None)])
+def test_a_list_off_its_grid_fails(frequencies, step):
+    with pytest.raises(DividerError):
+        divider.grid(frequencies, step)
+
+
+def test_the_node_bench_with_the_filter_cells_and_a_list_of_frequencies(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, wanted=()):
+        decks.append(deck)
+        return {"g_p": 1e-7, "g_n": 1e-7, "vb_error": 0.0, "imbalance": 0.0, "servo": 1.0, "c_p": 1e-13,
+                "c_n": 1e-13}
+    monkeypatch.setattr(divider.spice, "run", run)
+    nets = (["itin_idle", "it1_idle", "it", "it3_idle", "icm1_idle", "icm", "icm3_idle"],
+            [("itin_idle", {"units": 2, "w": 4.0, "l": 4.0})])
+    sized = sizingfile.load(CASES / "sizing_lpf3.json")
+    divider.node_figures("L", "nicdiv", sized, tt(), 3.2e-6, 0.02, tmp_path, frequencies=[1e5, 1e6, 2e6],
+                         step=5e4, attached=[("cm", "cmfb", ["np", "nn", "hold", "cmsense", "icm", "vdd", "vss"])],
+                         bias_nets=nets)
+    deck = decks[0]
+    assert "ac lin 39 100000.0 2000000.0\n" in deck and "let cp = cps[18]\n" in deck
+    assert 'echo "g_n.2 = $&gn"\n' in deck and 'echo "at.1 = $&fpoint"\n' in deck
+    assert "xcm np nn hold cmsense icm vdd vss cmfb\n" in deck and ".subckt cmfb " in deck
+    assert "xbias ibias vbp itin_idle it1_idle it it3_idle icm1_idle icm icm3_idle vdd vss bias\n" in deck
+    assert "xlitin_idle_1 itin_idle itin_idle vss vss" in deck
+    # the bias cell feeds IT and VBP, so neither the ideal It source nor the VBP diode is there
+    assert "iit " not in deck and "xref" not in deck
+    # the gates of the node's own cell are on the wires, as at the band edge
+    assert "xtl_gates np nn hold" in deck
+
+
 def test_margins_need_every_device():
     figures = {f"{name.lower()}.{key}": 0.5 for name in divider.NMOS + divider.PMOS for key in ("vds", "vdsat")}
     assert set(divider.margins(figures)) == set(divider.NMOS + divider.PMOS)
