@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cliffgm import acmeasure, divider, kit, ladder, netlist, spice
+from cliffgm import acmeasure, bias, divider, kit, ladder, netlist, spice
 from cliffgm import sizing as transconductors
 
 ITERATIONS = 8
@@ -28,7 +28,16 @@ STATE_VB = 20e-3
 # frequency grid of the model: a coarse sweep, then a fine one around the edge that it finds
 SWEEP = (1e3, 1e8, 1001)
 REFINE = (1.05, 401)
-WIRE_FIGURES = ("c_p", "c_n", "g_p_edge", "g_n_edge")
+# the points, in units of the band edge, at which the wires' admittance and the cells' transconductance are measured;
+# they span the 100 kHz reference, the passband edge and the stopband edge of lpf3
+POINTS = (0.1, 0.3, 0.5, 0.7, 0.85, 1.0, 1.15, 1.3, 2.0)
+# the node bench runs one linear sweep in this step, in units of the band edge, which holds every point
+POINT_STEP = 0.05
+# the transconductance of every output pair is taken relative to its value at this frequency
+LOW = divider.FREQUENCY
+WIRE_FIGURES = ("c_p", "c_n", "g_p", "g_n")
+# a printed frequency must match the one asked for to this share
+SAME_FREQUENCY = 1e-6
 HEADER = "corner,i0_a"
 # the corners of the I0 table: res follows cap, as the kit's combined library allows
 SUPPLIES = (1.62, 1.80, 1.98)
@@ -51,19 +60,64 @@ def _finite(value, where, positive=False):
 # ladder model
 
 @dataclass(frozen=True)
+class Curve:
+    """A quantity measured at increasing frequencies in Hz, linear between them over log frequency and held at its
+    end values outside them. A complex quantity is interpolated as magnitude and unwrapped phase."""
+    frequencies: tuple
+    values: tuple
+
+    def __call__(self, at):
+        place = np.log(np.asarray(at, float))
+        points = np.log(np.asarray(self.frequencies))
+        values = np.asarray(self.values)
+        if not np.iscomplexobj(values):
+            return np.interp(place, points, values)
+        magnitude = np.interp(place, points, np.abs(values))
+        phase = np.interp(place, points, np.unwrap(np.angle(values)))
+        return magnitude * np.exp(1j * phase)
+
+
+def curve(frequencies, values, where, positive=False):
+    """A Curve from measured points; a missing, garbled or unordered point fails."""
+    frequencies, values = list(frequencies), list(values)
+    if not frequencies or len(frequencies) != len(values):
+        raise PredictError(f"{where} has {len(frequencies)} frequencies against {len(values)} values")
+    for frequency in frequencies:
+        _finite(frequency, f"a frequency of {where}", positive=True)
+    if any(second <= first for first, second in zip(frequencies, frequencies[1:])):
+        raise PredictError(f"the frequencies of {where} do not rise")
+    checked = []
+    for frequency, value in zip(frequencies, values):
+        if isinstance(value, complex):
+            if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
+                raise PredictError(f"{where} at {frequency:g} Hz is {value!r}, not a finite non-zero number")
+            checked.append(value)
+        else:
+            checked.append(_finite(value, f"{where} at {frequency:g} Hz", positive=positive))
+    return Curve(tuple(float(frequency) for frequency in frequencies), tuple(checked))
+
+
+def constant(value):
+    return Curve((1.0,), (value,))
+
+
+@dataclass(frozen=True)
 class Network:
-    """The half-circuit ladder: node capacitance matrix in F, the transconductor coupling and the input drive in
-    units of Gm, and the net conductance of every node as a fraction of Gm."""
+    """The half-circuit ladder: the capacitance matrix of the MIM capacitors and allowances in F, the parasitic
+    capacitance of every node in F and its net conductance as a fraction of Gm over frequency, and every
+    transconductor output pair as (node, input node or None for the input drive, sign, transfer), the transfer
+    being Gm(f) / Gm over frequency, or None for a flat one."""
     nodes: tuple
     capacitance: np.ndarray
-    coupling: np.ndarray
-    drive: np.ndarray
-    conductance: np.ndarray
+    parasitic: tuple
+    conductance: tuple
+    links: tuple
 
 
-def network(entry, unit, parasitics, fractions):
+def network(entry, unit, parasitics, fractions, transfers=None):
     """The ladder of a sizing's ladder entry with a unit capacitance, the parasitic capacitance of every node (the
-    mean of its wires) and its net conductance as a fraction of Gm."""
+    mean of its wires) and its net conductance as a fraction of Gm, each a number or a Curve over frequency, and the
+    transfer Curve of every output pair keyed by (transconductor, pair), all flat where transfers is None."""
     nodes = tuple(entry["nodes"])
     index = {node: number for number, node in enumerate(nodes)}
     unit = _finite(unit, "the MIM unit", positive=True)
@@ -73,12 +127,8 @@ def network(entry, unit, parasitics, fractions):
         value = row["units"] * unit
         ends = [index[node] for node in row["nodes"]]
         if row["kind"] == "node":
-            node = row["nodes"][0]
-            if node not in parasitics:
-                raise PredictError(f"node {node} has no parasitic capacitance")
-            parasitic = _finite(parasitics[node], f"the parasitic capacitance of node {node}", positive=True)
-            capacitance[ends[0], ends[0]] += value + parasitic + ladder.WIRING + ladder.SENSE
-            loaded.add(node)
+            capacitance[ends[0], ends[0]] += value + ladder.WIRING + ladder.SENSE
+            loaded.add(row["nodes"][0])
         else:
             first, second = ends
             capacitance[first, first] += value
@@ -89,21 +139,47 @@ def network(entry, unit, parasitics, fractions):
     if missing:
         raise PredictError(f"node {', '.join(missing)} has no node capacitor")
 
-    coupling, drive = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
+    parasitic, conductance = [], []
+    for node in nodes:
+        if node not in parasitics:
+            raise PredictError(f"node {node} has no parasitic capacitance")
+        value = parasitics[node]
+        parasitic.append(value if isinstance(value, Curve) else
+                         constant(_finite(value, f"the parasitic capacitance of node {node}", positive=True)))
+        value = fractions.get(node)
+        conductance.append(value if isinstance(value, Curve) else
+                           constant(_finite(value, f"the net conductance of node {node}")))
+
+    links = []
     for row in entry["connections"]:
-        if row["input"] == ladder.INPUT:
-            drive[index[row["node"]]] += row["sign"]
-        else:
-            coupling[index[row["node"]], index[row["input"]]] += row["sign"]
-    conductance = np.array([_finite(fractions.get(node), f"the net conductance of node {node}") for node in nodes])
-    return Network(nodes, capacitance, coupling, drive, conductance)
+        transfer = None
+        if transfers is not None:
+            key = (row["transconductor"], row["pair"])
+            if key not in transfers:
+                raise PredictError(f"output pair {row['pair']} of {row['transconductor']} has no transconductance "
+                                   "over frequency")
+            transfer = transfers[key]
+        column = None if row["input"] == ladder.INPUT else index[row["input"]]
+        links.append((index[row["node"]], column, row["sign"], transfer))
+    return Network(nodes, capacitance, tuple(parasitic), tuple(conductance), tuple(links))
 
 
 def gain(model, gm, frequencies):
     """V(last node) / V(IN) of the model at Gm, in dB."""
-    s = 2j * np.pi * np.asarray(frequencies, float)
-    matrix = s[:, None, None] * model.capacitance + gm * (np.diag(model.conductance) - model.coupling)
-    voltages = np.linalg.solve(matrix, np.broadcast_to(gm * model.drive, (len(s), len(model.nodes)))[..., None])
+    frequencies = np.asarray(frequencies, float)
+    s = 2j * np.pi * frequencies
+    count = len(model.nodes)
+    matrix = s[:, None, None] * model.capacitance.astype(complex)
+    for node in range(count):
+        matrix[:, node, node] += s * model.parasitic[node](frequencies) + gm * model.conductance[node](frequencies)
+    drive = np.zeros((len(s), count), complex)
+    for node, column, sign, transfer in model.links:
+        value = gm * sign * (transfer(frequencies) if transfer is not None else 1.0)
+        if column is None:
+            drive[:, node] += value
+        else:
+            matrix[:, node, column] -= value
+    voltages = np.linalg.solve(matrix, drive[..., None])
     return 20 * np.log10(np.abs(voltages[:, -1, 0]))
 
 
@@ -167,90 +243,219 @@ def unit_capacitance(sized, corner, folder):
                    positive=True)
 
 
+def points(sized):
+    """The frequencies in Hz at which the wires and the cells are measured."""
+    return [factor * sized["ladder"]["band_edge"] for factor in POINTS]
+
+
+def hookup(sized, used):
+    """The nets of the bias cell's outputs in port order and the (net, load) of every output that feeds nothing, used
+    mapping a pin to the net that it feeds; None where the sizing holds no bias cell."""
+    if "bias" not in netlist.cells(sized) or "devices" not in sized.get("bias", {}):
+        return None
+    loads = dict(bias.loads(sized))
+    nets, idle = [], []
+    for pin in netlist.BIAS_OUTPUTS:
+        if pin in used:
+            nets.append(used[pin])
+        else:
+            nets.append(f"{pin.lower()}_idle")
+            idle.append((nets[-1], loads[pin.lower()]))
+    return nets, idle
+
+
+def wire_loads(sized, node, i0):
+    """The cells that sit on the wires of a node in the filter and that the divider sizer's node bench leaves out:
+    the averager, which shares the divider's IT line, and the common-mode amplifier with its tail line. Returns
+    the instances, the bias cell's hookup (None without one) and the current sources that stand in for it."""
+    attached, used, feeds = [], {netlist.TOP_DIVIDERS[node][1]: "it"}, []
+    if "vbdiv" in sized and node in netlist.FAST:
+        attached.append(("avg", netlist.AVERAGER, ["np", "nn", "vf", "it", "vdd", "vss"]))
+    if "cmfb" in netlist.cells(sized) and "cmfb" in sized:
+        attached.append(("cm", "cmfb", ["np", "nn", "hold", "cmsense", "icm", "vdd", "vss"]))
+        used[netlist.TOP_AMPLIFIERS[node]] = "icm"
+        feeds.append(("icm", sized["cmfb"]["ratio"] * i0))
+    nets = hookup(sized, used)
+    return attached, nets, ([] if nets else feeds)
+
+
 def node_figures(sized, corner, i0, folder):
-    """Capacitance and conductance of each wire of every filter node at the band edge, and the 1 kHz conductance,
-    by the divider sizer's node bench at i0."""
-    band_edge = sized["ladder"]["band_edge"]
+    """Conductance and capacitance of each wire of every filter node at each of points(sized), and the 1 kHz
+    conductance, by the divider sizer's node bench at i0 with the bias cell, the averager and the common-mode
+    amplifier of the node on its wires, as in the filter."""
+    frequencies = points(sized)
     found = {}
     for node in divider.FILTER_NODES:
+        place = Path(folder) / node
         ratio = sized["dividers"]["nodes"][node]["ratio"]
-        runs = divider.sweep(node, divider.NODE_CELLS[node], sized, [corner], {corner.name: i0}, ratio,
-                             Path(folder) / node, 1, band_edge=band_edge)
-        figures = runs.get(corner.name, {})
-        row = {}
-        for key in WIRE_FIGURES:
-            if key not in figures:
-                raise PredictError(f"the node bench of node {node} at {corner.name} gives no {key}")
-            row[key] = _finite(figures[key], f"{key} of node {node} at {corner.name}", positive=key.startswith("c"))
-        for key in ("g_p", "g_n"):
-            if key in figures:
-                row[key] = _finite(figures[key], f"{key} of node {node} at {corner.name}")
-        found[node] = row
+        attached, nets, feeds = wire_loads(sized, node, i0)
+        sets = divider.nodesets(node, sized, corner, i0, place / "nodeset")
+        # the averager's output too: without it, the node bench of node L settles on a false state at tt, 1.98 V,
+        # -40 C and the high capacitor corner
+        if any(cell == netlist.AVERAGER for _, cell, _ in attached):
+            sets["vf"] = sized["vcm"]
+        load = sized.get("spec", {}).get("load", 0.0) if node == divider.LOADED else 0.0
+        figures = divider.node_figures(node, divider.NODE_CELLS[node], sized, corner, i0, ratio, place, sets, load,
+                                       frequencies=frequencies, step=POINT_STEP * sized["ladder"]["band_edge"],
+                                       attached=attached, feeds=feeds, bias_nets=nets)
+        found[node] = wire_rows(figures, frequencies, f"the node bench of node {node} at {corner.name}")
     return found
 
 
-def cell_instances(sized, i0):
+def _printed(figures, key, where, positive=False):
+    if key not in figures:
+        raise PredictError(f"{where} gives no {key}")
+    return _finite(figures[key], f"{key} of {where}", positive=positive)
+
+
+def _frequency(figures, label, frequency, where):
+    printed = _printed(figures, f"at.{label}", where, positive=True)
+    if abs(printed / frequency - 1) > SAME_FREQUENCY:
+        raise PredictError(f"{where} measured point {label} at {printed:g} Hz, not at {frequency:g} Hz")
+
+
+def wire_rows(figures, frequencies, where):
+    """The 1 kHz conductance and the admittance at every point of each wire, from the node bench's figures."""
+    row = {"g_p": _printed(figures, "g_p", where), "g_n": _printed(figures, "g_n", where), "frequencies": frequencies}
+    for key in WIRE_FIGURES:
+        row[key + "_f"] = []
+    for label, frequency in enumerate(frequencies):
+        _frequency(figures, label, frequency, where)
+        for key in WIRE_FIGURES:
+            row[key + "_f"].append(_printed(figures, f"{key}.{label}", where, positive=key.startswith("c")))
+    return row
+
+
+def sources(driven=False):
+    """(input node, instance, cell) of the transconductor of every filter node, and of Tin first where driven."""
+    found = [(node, *divider.NODES[node][1]) for node in divider.FILTER_NODES]
+    return ([(ladder.INPUT, ladder.SOURCE, "gmcell_1out")] if driven else []) + found
+
+
+def output_pairs(cell):
+    return sorted({int(port[3]) for port in netlist.PORTS[cell] if port.startswith("OUT")})
+
+
+def cell_instances(sized, i0, driven=False):
     """The gmcell_2out whose input is each filter node, with the node's divider across its input pair and its
     outputs held at VCM: (name, cell, nets, divider, divider nets, It, averager nets) and the held wires. Where the
     sizing holds the averager, the cell takes VB from it, as in lpf3, and the divider keeps a VB of its own; the
-    averager's tails share the divider's IT line."""
+    averager's tails share the divider's IT line. driven puts the inputs on the nets inp and inn and adds Tin, a
+    gmcell_1out with the input divider, which sets its VB as in lpf3."""
     instances, held = [], []
-    for node in divider.FILTER_NODES:
-        name, cell = divider.NODES[node][1]
-        nets = {"VL": "hold", "VR": "hold", "VB": f"{name}_vb", "VBP": "vbp", "VDD": "vdd", "VSS": "vss"}
+    inputs = ("inp", "inn") if driven else ("hold", "hold")
+    for node, name, cell in sources(driven):
+        nets = {"VL": inputs[0], "VR": inputs[1], "VB": f"{name}_vb", "VBP": "vbp", "VDD": "vdd", "VSS": "vss"}
         nets.update({port: "vbp" for port in netlist.PORTS[cell] if port.startswith("CM")})
         outputs = [port for port in netlist.PORTS[cell] if port.startswith("OUT")]
         nets.update({port: f"{name}_{port.lower()}" for port in outputs})
         held += [nets[port] for port in outputs]
-        cell_divider = divider.NODE_CELLS[node]
+        if node == ladder.INPUT:
+            cell_divider, ratio = divider.INPUT_CELL, sized["dividers"]["input"]["ratio"]
+        else:
+            cell_divider, ratio = divider.NODE_CELLS[node], sized["dividers"]["nodes"][node]["ratio"]
         averaged = "vbdiv" in sized and node in netlist.FAST
-        divider_nets = {"VL": "hold", "VR": "hold", "VB": f"{name}_vbn" if averaged else f"{name}_vb",
+        divider_nets = {"VL": inputs[0], "VR": inputs[1], "VB": f"{name}_vbn" if averaged else f"{name}_vb",
                         "IT": f"{name}_it", "VDD": "vdd", "VSS": "vss"}
-        averager_nets = ["hold", "hold", f"{name}_vb", f"{name}_it", "vdd", "vss"] if averaged else []
+        averager_nets = [*inputs, f"{name}_vb", f"{name}_it", "vdd", "vss"] if averaged else []
         instances.append((name, cell, [nets[port] for port in netlist.PORTS[cell]], cell_divider,
-                          [divider_nets[port] for port in netlist.PORTS[cell_divider]],
-                          sized["dividers"]["nodes"][node]["ratio"] * i0, averager_nets))
+                          [divider_nets[port] for port in netlist.PORTS[cell_divider]], ratio * i0, averager_nets))
     return instances, held
+
+
+def cell_deck(sized, corner, i0, folder, driven=False):
+    """The cell bench: its deck, instances and node sets; the bias cell feeds VBP and every IT line where the sizing
+    holds one."""
+    single, _ = transconductors.operating_point("gmcell_2out", sized, corner, i0, Path(folder) / "nodeset")
+    instances, held = cell_instances(sized, i0, driven)
+    nodesets = {}
+    for name, _, _, _, divider_nets, _, averager_nets in instances:
+        nodesets.update({f"x{name}.vs": single["vs"], f"x{name}.x": single["x"], f"{name}_vb": sized["vcm"]})
+        # the divider's own VB too: without it, the bench with the bias cell settles on a false state at ss_cold
+        if averager_nets:
+            nodesets[divider_nets[2]] = sized["vcm"]
+    bias_nets = hookup(sized, {netlist.TOP_DIVIDERS[node][1]: f"{name}_it" for node, name, _ in sources(driven)})
+    used = dict.fromkeys([entry[1] for entry in instances] + [entry[3] for entry in instances]
+                         + ([netlist.AVERAGER] if any(entry[6] for entry in instances) else [])
+                         + (["bias"] if bias_nets else []))
+    source = sized["devices"]["src"]
+    values = dict(corner=corner.name, header=kit.header(corner),
+                  netlist="".join(netlist.subckt(cell, sized) for cell in used), vdd=corner.vdd, vcm=sized["vcm"],
+                  i0=i0, pmodel=kit.PFET, nmodel=kit.NFET, src_w=source["w"], src_l=source["l"],
+                  src_units=source["units"], instances=instances, held=held, nodesets=nodesets, model=kit.NFET,
+                  bias_nets=bias_nets[0] if bias_nets else None, bias_loads=bias_nets[1] if bias_nets else [])
+    return values, instances
+
+
+def check_state(figures, sized, corner, i0, instances, cell="gmcell_2out"):
+    """Fails where a cell of the bench sits on a false operating point: M3 further than STATE_CURRENT from I0 or
+    VB further than STATE_VB from VCM."""
+    units = netlist.units(cell, "in", sized["devices"]["in"])
+    for name, *_ in instances:
+        reference = units * figures[f"{name}.m3.id"]
+        vb_error = figures[f"{name}.vb_error"]
+        if abs(reference / i0 - 1) > STATE_CURRENT or abs(vb_error) > STATE_VB:
+            raise PredictError(f"{name} with its divider settles on a false state at {corner.name}: M3 carries "
+                               f"{reference * 1e6:.3f} uA of {i0 * 1e6:.3f} uA, VB is {vb_error * 1e3:+.1f} mV off VCM")
 
 
 def cells(sized, corner, i0, folder):
     """ID1, K = gm^2 / (4 ID) and Gm = 2 sqrt(ID1 K) of input transistor M1A of every filter node's transconductor,
-    run whole with its divider and loads, and their mean."""
+    run whole with its divider, averager, loads and the bias cell, and their mean."""
     folder = Path(folder)
-    single, _ = transconductors.operating_point("gmcell_2out", sized, corner, i0, folder / "nodeset")
-    instances, held = cell_instances(sized, i0)
-    nodesets = {}
-    for name, *_ in instances:
-        nodesets.update({f"x{name}.vs": single["vs"], f"x{name}.x": single["x"], f"{name}_vb": sized["vcm"]})
-    used = dict.fromkeys(["gmcell_2out"] + [entry[3] for entry in instances]
-                         + ([netlist.AVERAGER] if any(entry[6] for entry in instances) else []))
-    source = sized["devices"]["src"]
-    deck = spice.render(
-        "cell_div_op.sp", corner=corner.name, header=kit.header(corner),
-        netlist="".join(netlist.subckt(cell, sized) for cell in used), vdd=corner.vdd, vcm=sized["vcm"], i0=i0,
-        pmodel=kit.PFET, src_w=source["w"], src_l=source["l"], src_units=source["units"], instances=instances,
-        held=held, nodesets=nodesets, probes=("m1a", "m3"), model=kit.NFET)
+    values, instances = cell_deck(sized, corner, i0, folder)
+    deck = spice.render("cell_div_op.sp", probes=("m1a", "m3"), frequencies=[], pairs=[], **values)
     wanted = [f"{name}.{figure}" for name, *_ in instances
               for figure in ("vb_error", "m1a.id", "m1a.gm", "m3.id")]
     figures = spice.run(deck, folder, wanted=wanted)
+    check_state(figures, sized, corner, i0, instances)
 
     units = netlist.units("gmcell_2out", "in", sized["devices"]["in"])
     rows = {}
     for node, (name, *_) in zip(divider.FILTER_NODES, instances):
         id1 = _finite(units * figures[f"{name}.m1a.id"], f"ID1 of {name} at {corner.name}", positive=True)
         gm1 = _finite(units * figures[f"{name}.m1a.gm"], f"gm of M1A of {name} at {corner.name}", positive=True)
-        reference = units * figures[f"{name}.m3.id"]
-        vb_error = figures[f"{name}.vb_error"]
-        if abs(reference / i0 - 1) > STATE_CURRENT or abs(vb_error) > STATE_VB:
-            raise PredictError(f"{name} with its divider settles on a false state at {corner.name}: M3 carries "
-                               f"{reference * 1e6:.3f} uA of {i0 * 1e6:.3f} uA, VB is {vb_error * 1e3:+.1f} mV off VCM")
         k = gm1 * gm1 / (4 * id1)
-        rows[node] = {"id1": id1, "k": k, "gm": 2 * math.sqrt(id1 * k), "vb_error": vb_error}
+        rows[node] = {"id1": id1, "k": k, "gm": 2 * math.sqrt(id1 * k), "vb_error": figures[f"{name}.vb_error"]}
     count = len(rows)
     return {"gm": sum(row["gm"] for row in rows.values()) / count,
             "k": sum(row["k"] for row in rows.values()) / count,
             "id1": sum(row["id1"] for row in rows.values()) / count,
             "vb_error": max((row["vb_error"] for row in rows.values()), key=abs), "cells": rows}
+
+
+def transfers(sized, corner, i0, folder):
+    """Gm of every output pair of Tin, T1, TL and T3 against frequency, by an .ac run of the cell bench with the
+    inputs driven differentially and the outputs held. Each (transconductor, pair) maps to its frequencies,
+    points(sized), its complex Gm at LOW in S and the transfer Gm(f) / Gm at LOW at each frequency."""
+    folder = Path(folder)
+    frequencies = points(sized)
+    values, instances = cell_deck(sized, corner, i0, folder, driven=True)
+    pairs = [(name, pair, f"{name}_out{pair}p", f"{name}_out{pair}n")
+             for name, cell, *_ in instances for pair in output_pairs(cell)]
+    labels = [("low", LOW)] + list(enumerate(frequencies))
+    deck = spice.render("cell_div_op.sp", probes=("m3",), frequencies=labels, pairs=pairs, **values)
+    figures = spice.run(deck, folder)
+    where = f"the cell bench at {corner.name}"
+    for name, *_ in instances:
+        for key in ("vb_error", "m3.id"):
+            _printed(figures, f"{name}.{key}", where)
+    for name, cell, *_ in instances:
+        check_state(figures, sized, corner, i0, [(name,)], cell)
+
+    found = {}
+    for name, pair, *_ in pairs:
+        measured = []
+        for label, frequency in labels:
+            _frequency(figures, label, frequency, where)
+            measured.append(complex(_printed(figures, f"{name}.pair{pair}.re.{label}", where),
+                                    _printed(figures, f"{name}.pair{pair}.im.{label}", where)))
+        low = measured[0]
+        if not abs(low) > 0:
+            raise PredictError(f"output pair {pair} of {name} has no transconductance at {LOW:g} Hz at {corner.name}")
+        found[(name, pair)] = {"frequencies": frequencies, "low": low,
+                               "transfer": [value / low for value in measured[1:]]}
+    return found
 
 
 def estimate(sized, corner, folder, known=None):
@@ -281,24 +486,39 @@ def row_definition(entry):
     return ripple, stored["stop_edge"] * entry["band_edge"]
 
 
-def predict(sized, corner, folder, start, evaluate=None, measure=None):
-    """The I0 of one corner and the figures behind it, from the current start at which the node figures are first
-    measured. evaluate(i0) and measure(i0, folder) default to the cell and node benches.
+def curves(measured, gm):
+    """The parasitic capacitance and the net conductance (a fraction of gm) of every node over frequency, each the
+    mean of its two wires, and the transfer Gm(f) / Gm of every output pair, from the measured figures."""
+    parasitics, fractions, transfers = {}, {}, {}
+    for node, row in measured["nodes"].items():
+        parasitics[node] = curve(row["frequencies"], [(p + n) / 2 for p, n in zip(row["c_p_f"], row["c_n_f"])],
+                                 f"the parasitic capacitance of node {node}", positive=True)
+        fractions[node] = curve(row["frequencies"], [(p + n) / 2 / gm for p, n in zip(row["g_p_f"], row["g_n_f"])],
+                                f"the net conductance of node {node}")
+    for (name, pair), row in measured["cells"].items():
+        transfers[(name, pair)] = curve(row["frequencies"], [complex(value) for value in row["transfer"]],
+                                        f"the transconductance of output pair {pair} of {name}")
+    return parasitics, fractions, transfers
 
-    The model takes the net conductance of every node at the band edge (g_p_edge and g_n_edge), not at 1 kHz. The
-    NIC dividers cancel the node conductance well at 1 kHz but less and less towards the band edge, where it rises
-    to several times its 1 kHz value, and the edge is shaped by the loss there. The gain at the 100 kHz reference
-    sees about the 1 kHz figure, so a constant conductance sets that gain a little low, which puts this target
-    below the one of a conductance that follows frequency. The 1 kHz figure is kept beside it, with the Gm target
-    that it would give. The node figures are measured again at the predicted I0 where it lies more than REMEASURE
-    from the current that they were measured at.
+
+def predict(sized, corner, folder, start, evaluate=None, measure=None):
+    """The I0 of one corner and the figures behind it, from the current start at which the node and cell figures
+    are first measured. evaluate(i0) and measure(i0, folder) default to the cell and node benches.
+
+    The model takes the admittance of every node and the transconductance of every output pair over frequency,
+    as measured at points(sized) and interpolated between them. The NIC dividers cancel the node conductance well
+    at 1 kHz but less and less towards the band edge, and the Gm of a cell turns in phase there, through the
+    gate-drain capacitance of its input pair and its M3-M4 loop; both shape the edge. The target with a flat Gm is
+    kept beside it. The figures are measured again at the predicted I0 where it lies more than REMEASURE from the
+    current that they were measured at.
     """
     folder = Path(folder)
     entry = sized["ladder"]
     band_edge = entry["band_edge"]
     ripple, stop_edge = row_definition(entry)
     measure = measure or (lambda i0, place: {"unit": unit_capacitance(sized, corner, place / "unit"),
-                                              "nodes": node_figures(sized, corner, i0, place / "nodes")})
+                                              "nodes": node_figures(sized, corner, i0, place / "nodes"),
+                                              "cells": transfers(sized, corner, i0, place / "transfers")})
     i0 = start
     for number in range(1, PASSES + 1):
         place = folder / f"pass{number}"
@@ -312,24 +532,27 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None):
             return runs[current]
 
         reference = cached(i0)
-        parasitics = {node: (row["c_p"] + row["c_n"]) / 2 for node, row in measured["nodes"].items()}
-        fractions = {node: (row["g_p_edge"] + row["g_n_edge"]) / 2 / reference["gm"]
-                     for node, row in measured["nodes"].items()}
-        model = network(entry, measured["unit"], parasitics, fractions)
+        parasitics, fractions, transfer = curves(measured, reference["gm"])
+        model = network(entry, measured["unit"], parasitics, fractions, transfer)
         goal = target(model, reference["gm"], band_edge, ripple, stop_edge)
+        flat = target(network(entry, measured["unit"], parasitics, fractions), reference["gm"], band_edge, ripple,
+                      stop_edge)
         found = iterate(cached, goal["gm"], i0)
         row = {"corner": corner.name, "estimate": start, "i0": found["i0"], "iterations": found["iterations"],
-               "passes": number, "unit": measured["unit"], "gm_target": goal["gm"], "gm_reference": reference["gm"],
-               "edge_reference": goal["reference_edge"], "k": found["figures"]["k"], "id1": found["figures"]["id1"],
-               "vb_error": found["figures"]["vb_error"], "measured_at": i0, "nodes": {}}
-        slow = {node: (item["g_p"] + item["g_n"]) / 2 / reference["gm"] for node, item in measured["nodes"].items()
-                if "g_p" in item and "g_n" in item}
-        if len(slow) == len(fractions):
-            row["gm_target_1khz"] = target(network(entry, measured["unit"], parasitics, slow), reference["gm"],
-                                           band_edge, ripple, stop_edge)["gm"]
-        for node in measured["nodes"]:
-            row["nodes"][node] = {"parasitic": parasitics[node], "edge": fractions[node],
-                                  **({"low": slow[node]} if node in slow else {})}
+               "passes": number, "unit": measured["unit"], "gm_target": goal["gm"], "gm_target_flat": flat["gm"],
+               "gm_reference": reference["gm"], "edge_reference": goal["reference_edge"],
+               "k": found["figures"]["k"], "id1": found["figures"]["id1"], "vb_error": found["figures"]["vb_error"],
+               "measured_at": i0, "nodes": {}, "cells": {}}
+        for node, item in measured["nodes"].items():
+            row["nodes"][node] = {"frequencies": list(item["frequencies"]),
+                                  "parasitic": list(parasitics[node].values),
+                                  "conductance": list(fractions[node].values),
+                                  "low": (item["g_p"] + item["g_n"]) / 2 / reference["gm"]}
+        for (name, pair), item in measured["cells"].items():
+            values = np.asarray(item["transfer"], complex)
+            row["cells"][f"{name}.{pair}"] = {"frequencies": list(item["frequencies"]), "low": abs(item["low"]),
+                                              "magnitude": list(np.abs(values)),
+                                              "phase": list(np.degrees(np.unwrap(np.angle(values))))}
         if abs(found["i0"] / i0 - 1) <= REMEASURE:
             return row
         i0 = found["i0"]
@@ -405,50 +628,73 @@ def _command(sized, verb, extra=""):
     return f"python -m cliffgm {verb} {path}{extra}"
 
 
+def _mhz(frequency):
+    return f"{frequency / 1e6:g} MHz"
+
+
 def report(rows, sized, verb="predict"):
     specification = sized.get("spec", {})
     name = specification.get("name", "NAME")
     entry = sized["ladder"]
     nodes = list(divider.FILTER_NODES)
+    frequencies = points(sized)
+    edge_point = POINTS.index(1.0)
     lines = ["# Bias-current prediction", "",
              f"This file is generated by `{_command(sized, verb)}`, which writes it to build/{name}/predict.md with "
              f"the currents in build/{name}/i0.csv. It is not edited by hand.", "",
              "At each corner the MIM unit of the ladder "
-             f"({entry['unit']['w']:g} x {entry['unit']['l']:g} um) and the parasitic capacitance and net "
-             "conductance of every wire are measured by ngspice, the wires by the divider sizer's node bench at "
-             f"{entry['band_edge'] / 1e6:g} MHz at the current estimate. The half-circuit ladder (Gm everywhere, "
-             "each node its units of the corner's unit plus its parasitic, the wiring allowance and the sense term, "
-             "and its net conductance at the band edge as a fraction of Gm) is solved by nodal analysis, and the "
-             f"band edge is measured as the band_edge row defines it, {row_definition(entry)[0]:g} dB below "
-             f"the gain at {REFERENCE / 1e3:g} kHz. The conductance at the band edge is used because the "
-             "NIC dividers cancel less of the node conductance there than at 1 kHz, and the edge is shaped near its "
-             f"own frequency. The gain at {REFERENCE / 1e3:g} kHz sees about the 1 kHz conductance, which a constant "
-             "conductance does not follow. The target column at the 1 kHz conductance shows how much the choice "
-             "moves Gm. "
+             f"({entry['unit']['w']:g} x {entry['unit']['l']:g} um) is measured by ngspice, and so are the "
+             "admittance of every wire and the transconductance of every output pair at "
+             f"{', '.join(_mhz(frequency) for frequency in frequencies)}, at the current estimate. The wires are "
+             "measured by the divider sizer's node bench with the bias cell, the averager and the common-mode "
+             "amplifier of the node on them, as in the filter. Each transconductor is measured by an .ac run of the "
+             "cell bench (its divider, its averager where the filter has one and the bias cell, outputs held at "
+             f"VCM), as Gm(f) / Gm({LOW / 1e3:g} kHz). The half-circuit ladder (each node its units of the corner's "
+             "unit, the wiring allowance and the sense term, its parasitic capacitance and its net conductance as a "
+             "fraction of Gm, and every output pair Gm times its own Gm(f) / Gm) is solved by nodal analysis, "
+             "with every measured figure interpolated linearly over log frequency between the points and held at "
+             "the end values outside them. Its band edge is measured as the band_edge row defines it, "
+             f"{row_definition(entry)[0]:g} dB below the gain at {REFERENCE / 1e3:g} kHz. The column with a flat "
+             "Gm is the target of the same model with no phase on any Gm. "
              "I0 is then iterated until Gm = 2 sqrt(ID1 K) of input transistor M1A, with K = gm^2 / (4 ID), meets "
-             "the target, from an operating point of the gmcell_2out of each filter node with its divider and "
-             f"held outputs (the mean of the three). It stops when I0 moves by less than {TOLERANCE:.1%} and fails "
-             f"after {ITERATIONS} iterations.", "",
-             "| corner | unit C (fF) | node figures at (uA) | Gm target (uS) | at the 1 kHz conductance (uS) | "
+             "the target, from an operating point of the gmcell_2out of each filter node with its divider, "
+             f"averager, bias cell and held outputs (the mean of the three). It stops when I0 moves by less than "
+             f"{TOLERANCE:.1%} and fails after {ITERATIONS} iterations.", "",
+             "| corner | unit C (fF) | figures at (uA) | Gm target (uS) | with a flat Gm (uS) | "
              "I0 (uA) | K (uA/V2) | ID1 (uA) | VB - VCM (mV) | iterations | passes |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        slow = f"{row['gm_target_1khz'] * 1e6:.3f}" if "gm_target_1khz" in row else "not measured"
         lines.append(f"| {row['corner']} | {row['unit'] * 1e15:.2f} | {row['measured_at'] * 1e6:.3f} | "
-                     f"{row['gm_target'] * 1e6:.3f} | {slow} | {row['i0'] * 1e6:.3f} | {row['k'] * 1e6:.2f} | "
-                     f"{row['id1'] * 1e6:.3f} | {row['vb_error'] * 1e3:+.2f} | {row['iterations']} | {row['passes']} |")
-    lines += ["", "The parasitic capacitance of each node is the mean of its two wires, and its net conductance is "
-              "in % of Gm at the current of the node figures.", "",
-              "| corner | " + " | ".join(f"node {node} (pF)" for node in nodes) + " | "
-              + " | ".join(f"node {node} at the edge (%)" for node in nodes) + " | "
-              + " | ".join(f"node {node} at 1 kHz (%)" for node in nodes) + " |",
-              "|---" * (1 + 3 * len(nodes)) + "|"]
+                     f"{row['gm_target'] * 1e6:.3f} | {row['gm_target_flat'] * 1e6:.3f} | {row['i0'] * 1e6:.3f} | "
+                     f"{row['k'] * 1e6:.2f} | {row['id1'] * 1e6:.3f} | {row['vb_error'] * 1e3:+.2f} | "
+                     f"{row['iterations']} | {row['passes']} |")
+
+    heads = " | ".join(_mhz(frequency) for frequency in frequencies)
+    columns = 2 + len(frequencies)
+    lines += ["", "## Wires", "",
+              "The net conductance of each node is the mean of its two wires in % of Gm at the current of the "
+              f"figures, first at {LOW / 1e3:g} kHz, where the divider window is judged, and then at each point.", "",
+              f"| corner | node | {LOW / 1e3:g} kHz | {heads} |", "|" + "---|" * (columns + 1)]
     for row in rows:
-        entries = [f"{row['nodes'][node]['parasitic'] * 1e12:.3f}" for node in nodes]
-        entries += [f"{100 * row['nodes'][node]['edge']:+.3f}" for node in nodes]
-        entries += [f"{100 * row['nodes'][node]['low']:+.3f}" if "low" in row["nodes"][node] else "not measured"
-                   for node in nodes]
-        lines.append(f"| {row['corner']} | " + " | ".join(entries) + " |")
+        for node in nodes:
+            item = row["nodes"][node]
+            lines.append(f"| {row['corner']} | {node} | {100 * item['low']:+.3f} | "
+                         + " | ".join(f"{100 * value:+.3f}" for value in item["conductance"]) + " |")
+    lines += ["", "The parasitic capacitance of each node, the mean of its two wires, is in pF.", "",
+              f"| corner | node | {heads} |", "|" + "---|" * columns]
+    for row in rows:
+        for node in nodes:
+            lines.append(f"| {row['corner']} | {node} | "
+                         + " | ".join(f"{value * 1e12:.3f}" for value in row["nodes"][node]["parasitic"]) + " |")
+    lines += ["", "## Transconductors", "",
+              f"The phase of Gm(f) / Gm({LOW / 1e3:g} kHz) of every output pair is in degrees, a lag negative. The "
+              f"last column is its magnitude at {_mhz(frequencies[edge_point])}.", "",
+              f"| corner | pair | Gm at {LOW / 1e3:g} kHz (uS) | {heads} | magnitude |", "|" + "---|" * (columns + 2)]
+    for row in rows:
+        for pair, item in row["cells"].items():
+            lines.append(f"| {row['corner']} | {pair} | {item['low'] * 1e6:.3f} | "
+                         + " | ".join(f"{value:+.3f}" for value in item["phase"])
+                         + f" | {item['magnitude'][edge_point]:.5f} |")
     lines.append("")
     return "\n".join(lines)
 

@@ -31,10 +31,15 @@ def stub_predict(monkeypatch):
 
     def run(sized, corners, folder, workers=7, known=None):
         calls.append([corner.name for corner in corners])
+        frequencies = predict.points(sized)
+        nodes = {node: {"frequencies": frequencies, "parasitic": [4.4e-13] * 9, "conductance": [0.012] * 9,
+                        "low": 0.0012} for node in ("1", "L", "3")}
+        cells = {pair: {"frequencies": frequencies, "low": 32.5e-6, "magnitude": [1.0] * 9, "phase": [-0.4] * 9}
+                 for pair in ("tin.1", "t1.1", "t1.2", "tl.1", "tl.2", "t3.1", "t3.2")}
         return [{"corner": corner.name, "i0": 2e-6 + 1e-8 * index, "estimate": 2e-6, "measured_at": 2e-6,
-                 "iterations": 2, "passes": 1, "unit": 7.56e-14, "gm_target": 32.7e-6, "gm_reference": 32.4e-6,
-                 "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4,
-                 "nodes": {node: {"parasitic": 4.4e-13, "edge": 0.012} for node in ("1", "L", "3")}}
+                 "iterations": 2, "passes": 1, "unit": 7.56e-14, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6,
+                 "gm_reference": 32.4e-6, "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6,
+                 "vb_error": -4e-4, "nodes": nodes, "cells": cells}
                 for index, corner in enumerate(corners)]
     monkeypatch.setattr(predict, "run", run)
     return calls

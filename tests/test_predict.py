@@ -13,7 +13,7 @@ from cliffgm import ROOT, cli, kit, ladder, predict, prototype, sizing, sizingfi
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
 PATCH = Path(__file__).parent / "faults" / "predict_typical.patch"
-NAN, INF = float("nan"), float("inf")
+NAN = float("nan")
 
 def built():
     return sizingfile.load(BUILT)
@@ -80,6 +80,80 @@ def test_the_band_edge_scales_with_gm():
     assert goal["scaled"] == pytest.approx(32e-6 * 1e6 / goal["reference_edge"])
     # twice the Gm moves the reference to half the normalized frequency, which costs 0.4 %
     assert predict.edge(model, 64e-6, ripple, stop_edge) == pytest.approx(2 * goal["reference_edge"], rel=1e-2)
+
+
+def flat_transfers(entry, value=1.0):
+    return {(row["transconductor"], row["pair"]): predict.constant(complex(value)) for row in entry["connections"]}
+
+
+def test_a_flat_gm_and_a_constant_admittance_give_the_edge_of_the_constant_model():
+    entry, ripple, stop_edge = lpf3()
+    fractions = {"1": 0.006, "L": 0.012, "3": 0.012}
+    parasitics = {node: ladder.wire_parasitic(rows, "tt") for node, rows in entry["parasitics"].items()}
+    plain = predict.network(entry, entry["unit"]["corners"]["tt"], parasitics, fractions)
+    frequencies = [1e5, 1e6, 2e6]
+    curved = predict.network(
+        entry, entry["unit"]["corners"]["tt"],
+        {node: predict.curve(frequencies, [value] * 3, "c") for node, value in parasitics.items()},
+        {node: predict.curve(frequencies, [value] * 3, "g") for node, value in fractions.items()},
+        flat_transfers(entry))
+    # the model with a constant conductance and capacitance and no Gm phase gave 977903.597 Hz before it took
+    # figures over frequency
+    assert predict.edge(plain, 32e-6, ripple, stop_edge) == pytest.approx(977903.597, abs=0.01)
+    assert predict.edge(curved, 32e-6, ripple, stop_edge) == pytest.approx(977903.597, abs=0.01)
+
+
+@pytest.mark.parametrize("delay, rises", [(1.3e-9, True), (-1.3e-9, False)])
+def test_a_phase_lag_on_every_gm_lifts_the_edge_and_a_lead_lowers_it(delay, rises):
+    entry, ripple, stop_edge = lpf3()
+    frequencies = np.geomspace(1e4, 1e8, 41)
+    model = stored_model(entry, {"1": 0.006, "L": 0.012, "3": 0.012})
+    flat = predict.edge(model, 32e-6, ripple, stop_edge)
+    # a lag of about 0.47 degrees at 1 MHz, as the cell bench measures at tt, or a lead of as much
+    turned = {key: predict.curve(frequencies, np.exp(-2j * np.pi * frequencies * delay), "h")
+              for key in flat_transfers(entry)}
+    phased = predict.edge(predict.network(entry, entry["unit"]["corners"]["tt"],
+                                          {node: ladder.wire_parasitic(rows, "tt")
+                                           for node, rows in entry["parasitics"].items()},
+                                          {"1": 0.006, "L": 0.012, "3": 0.012}, turned), 32e-6, ripple, stop_edge)
+    assert (phased > flat * 1.005) if rises else (phased < flat / 1.005)
+
+
+def test_the_curves_return_a_measured_point_and_hold_their_ends():
+    frequencies = [1e5, 3e5, 1e6, 2e6]
+    conductance = predict.curve(frequencies, [0.001, 0.003, 0.012, 0.02], "g")
+    transfer = predict.curve(frequencies, [complex(np.exp(-1j * angle)) for angle in (0.001, 0.003, 0.008, 0.016)],
+                             "h")
+    assert conductance([3e5, 1e6]) == pytest.approx([0.003, 0.012], abs=1e-15)
+    assert transfer([1e6])[0] == pytest.approx(np.exp(-0.008j), abs=1e-15)
+    assert conductance([1e3, 1e5 * 0.999, 2e6 * 1.001, 1e8]) == pytest.approx([0.001, 0.001, 0.02, 0.02], abs=1e-15)
+    assert np.angle(transfer([1e3, 1e8])) == pytest.approx([-0.001, -0.016], abs=1e-15)
+    # halfway in log frequency is halfway in value
+    assert conductance([math.sqrt(1e6 * 2e6)])[0] == pytest.approx(0.016, abs=1e-12)
+    assert np.angle(transfer([math.sqrt(1e6 * 2e6)])[0]) == pytest.approx(-0.012, abs=1e-12)
+
+
+@pytest.mark.parametrize("frequencies, values, message", [
+    ([1e5, 1e6], [1.0], "has 2 frequencies against 1 values"),
+    ([], [], "has 0 frequencies"),
+    ([1e6, 1e5], [1.0, 2.0], "do not rise"),
+    ([1e5, 1e5], [1.0, 2.0], "do not rise"),
+    ([0.0, 1e5], [1.0, 2.0], "a frequency of g is 0.0, not a positive"),
+    ([1e5, 1e6], [1.0, NAN], "g at 1e\\+06 Hz is nan"),
+    ([1e5, 1e6], [1.0, 0j], "g at 1e\\+06 Hz is 0j, not a finite non-zero"),
+])
+def test_a_garbled_curve_fails(frequencies, values, message):
+    with pytest.raises(predict.PredictError, match=message):
+        predict.curve(frequencies, values, "g")
+
+
+def test_a_connection_without_its_transfer_fails_the_model():
+    entry = built()["ladder"]
+    transfers = flat_transfers(entry)
+    transfers.pop(("t3", 2))
+    with pytest.raises(predict.PredictError, match="output pair 2 of t3 has no transconductance"):
+        predict.network(entry, 7.5e-14, {node: 4e-13 for node in entry["nodes"]},
+                        {node: 0.0 for node in entry["nodes"]}, transfers)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -155,16 +229,38 @@ def test_a_garbled_gm_fails_the_iteration(gm):
         predict.iterate(lambda i0: {"gm": gm}, 32e-6, 3e-6)
 
 
+def measured_figures(sized, phase=0.0):
+    frequencies = predict.points(sized)
+    nodes = {node: {"frequencies": frequencies, "g_p": 4e-8, "g_n": 4e-8, "c_p_f": [4e-13] * 9, "c_n_f": [4e-13] * 9,
+                    "g_p_f": [2e-7] * 9, "g_n_f": [2e-7] * 9} for node in ("1", "L", "3")}
+    cells = {(row["transconductor"], row["pair"]): {
+        "frequencies": frequencies, "low": 32e-6 + 0j,
+        "transfer": [complex(np.exp(1j * phase * frequency / 1e6)) for frequency in frequencies]}
+        for row in sized["ladder"]["connections"]}
+    return {"unit": 7.5645e-14, "nodes": nodes, "cells": cells}
+
+
 def test_the_node_figures_are_measured_again_far_from_the_estimate(tmp_path):
     sized, measured = built(), []
-    nodes = {node: {"c_p": 4e-13, "c_n": 4e-13, "g_p_edge": 2e-7, "g_n_edge": 2e-7} for node in ("1", "L", "3")}
 
     def measure(i0, place):
         measured.append(i0)
-        return {"unit": 7.5645e-14, "nodes": nodes}
+        return measured_figures(sized)
     row = predict.predict(sized, kit.corner("tt"), tmp_path, 1e-6, square_law(), measure)
     assert row["passes"] == 2 and measured[0] == 1e-6 and measured[1] == pytest.approx(row["i0"], rel=predict.REMEASURE)
-    assert "gm_target_1khz" not in row and "low" not in row["nodes"]["L"]
+    assert row["gm_target"] == pytest.approx(row["gm_target_flat"], rel=1e-12)
+    assert row["nodes"]["L"]["conductance"] == pytest.approx([2e-7 / row["gm_reference"]] * 9)
+    assert row["cells"]["t1.2"]["phase"] == pytest.approx([0.0] * 9)
+
+
+def test_a_measured_phase_lag_lowers_the_gm_target(tmp_path):
+    sized = built()
+    rows = [predict.predict(sized, kit.corner("tt"), tmp_path / f"{phase}", 2.6e-6, square_law(),
+                            lambda i0, place, phase=phase: measured_figures(sized, phase)) for phase in (0.0, -0.008)]
+    assert rows[0]["gm_target"] == rows[0]["gm_target_flat"]
+    assert rows[1]["gm_target"] < rows[1]["gm_target_flat"] / 1.01
+    assert rows[1]["gm_target"] < rows[0]["gm_target"] / 1.01
+    assert rows[1]["cells"]["tin.1"]["phase"][5] == pytest.approx(math.degrees(-0.008))
 
 
 # the benches
@@ -194,7 +290,11 @@ def test_each_cell_runs_with_the_divider_of_its_node(tmp_path, monkeypatch):
     assert "xdiv_t1 hold hold t1_vbn t1_it vdd vss nicdiv1\n" in decks[0]
     assert "xdiv_t3 hold hold t3_vbn t3_it vdd vss nicdiv\n" in decks[0]
     assert "xavg_t3 hold hold t3_vb t3_it vdd vss vbdiv\n" in decks[0]
-    assert f"iit_tl vdd tl_it {ratios['L'] * 2.6e-6}\n" in decks[0]
+    # the bias cell feeds VBP and the IT lines as in the filter, and its other outputs go into their load diodes
+    assert "xbias ibias vbp itin_idle t1_it tl_it t3_it icm1_idle icml_idle icm3_idle vdd vss bias\n" in decks[0]
+    assert "iibias vdd ibias 2.6e-06\n" in decks[0] and "iit_" not in decks[0] and "iref" not in decks[0]
+    assert "xlicm3_idle_1 icm3_idle icm3_idle vss vss" in decks[0] and "xlit1" not in decks[0]
+    assert ratios["L"] > 0
     assert "xtl hold hold tl_vb tl_out1p tl_out1n tl_out2p tl_out2n vbp vbp vbp vdd vss gmcell_2out\n" in decks[0]
     # M1A is two units: gm and ID of the whole transistor, and 2 sqrt(ID1 K) is its gm
     assert found["id1"] == pytest.approx(2.72e-6) and found["gm"] == pytest.approx(32.4e-6)
@@ -229,21 +329,101 @@ def test_a_unit_that_prints_no_capacitance_fails(tmp_path, monkeypatch):
         predict.unit_capacitance(built(), kit.corner("tt"), tmp_path)
 
 
-@pytest.mark.parametrize("key, value, message", [
-    ("c_n", None, "node 3 at tt gives no c_n"),
-    ("g_p_edge", None, "node 3 at tt gives no g_p_edge"),
-    ("c_p", 0.0, "c_p of node 3 at tt is 0.0, not a positive number"),
-    ("g_n_edge", NAN, "g_n_edge of node 3 at tt is nan"),
+def wire_figures(frequencies):
+    figures = {"g_p": 4e-8, "g_n": 4e-8}
+    for label, frequency in enumerate(frequencies):
+        figures.update({f"at.{label}": frequency, f"c_p.{label}": 4e-13, f"c_n.{label}": 4e-13,
+                        f"g_p.{label}": 2e-7, f"g_n.{label}": 2e-7})
+    return figures
+
+
+def fake_nodes(monkeypatch, change=None):
+    calls = []
+
+    def node_figures(node, cell, sized, corner, i0, ratio, folder, sets, load, **values):
+        calls.append((node, sets, values))
+        figures = wire_figures(values["frequencies"])
+        if change and node == "3":
+            change(figures)
+        return figures
+    monkeypatch.setattr(predict.divider, "nodesets", lambda *args: {"vbdiv": 1.02})
+    monkeypatch.setattr(predict.divider, "node_figures", node_figures)
+    return calls
+
+
+def test_the_node_bench_takes_every_point_and_the_cells_on_the_wires(tmp_path, monkeypatch):
+    calls = fake_nodes(monkeypatch)
+    sized = built()
+    found = predict.node_figures(sized, kit.corner("tt"), 2.6e-6, tmp_path)
+    assert found["L"]["c_n_f"] == [4e-13] * 9 and found["1"]["g_p"] == 4e-8
+    node, sets, values = calls[1]
+    assert node == "L" and values["frequencies"] == [factor * 1e6 for factor in predict.POINTS]
+    assert sets == {"vbdiv": 1.02, "vf": sized["vcm"]} and values["step"] == pytest.approx(5e4)
+    grid = predict.divider.grid(values["frequencies"], values["step"])
+    assert grid["count"] == 39 and grid["indices"] == [0, 4, 8, 12, 15, 18, 21, 24, 38]
+    assert [name for name, *_ in values["attached"]] == ["avg", "cm"]
+    assert values["bias_nets"][0] == ["itin_idle", "it1_idle", "it", "it3_idle", "icm1_idle", "icm", "icm3_idle"]
+    assert values["feeds"] == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda figures: figures.pop("c_n.4"), "node 3 at tt gives no c_n.4"),
+    (lambda figures: figures.pop("g_p.8"), "node 3 at tt gives no g_p.8"),
+    (lambda figures: figures.pop("at.0"), "node 3 at tt gives no at.0"),
+    (lambda figures: figures.pop("g_n"), "node 3 at tt gives no g_n"),
+    (lambda figures: figures.update({"at.5": 1.001e6}), "measured point 5 at 1.001e\\+06 Hz, not at 1e\\+06 Hz"),
+    (lambda figures: figures.update({"c_p.2": 0.0}), "c_p.2 of the node bench of node 3 at tt is 0.0, not a pos"),
+    (lambda figures: figures.update({"g_n.7": NAN}), "g_n.7 of the node bench of node 3 at tt is nan"),
 ])
-def test_a_missing_or_garbled_wire_figure_fails(tmp_path, monkeypatch, key, value, message):
-    def sweep(node, cell, sized, corners, currents, ratio, folder, workers, factor=1.0, band_edge=None):
-        figures = {"c_p": 4e-13, "c_n": 4e-13, "g_p_edge": 2e-7, "g_n_edge": 2e-7, "g_p": 4e-8, "g_n": 4e-8}
-        if node == "3":
-            figures.pop(key) if value is None else figures.update({key: value})
-        return {corners[0].name: figures}
-    monkeypatch.setattr(predict.divider, "sweep", sweep)
+def test_a_missing_or_garbled_wire_figure_fails(tmp_path, monkeypatch, change, message):
+    fake_nodes(monkeypatch, change)
     with pytest.raises(predict.PredictError, match=message):
         predict.node_figures(built(), kit.corner("tt"), 2.6e-6, tmp_path)
+
+
+def transfer_figures(sized, change=None):
+    labels = [("low", predict.LOW)] + list(enumerate(predict.points(sized)))
+    figures = {}
+    for name in ("tin", "t1", "tl", "t3"):
+        figures.update({f"{name}.vb_error": -4e-4, f"{name}.m3.id": 1.3e-6, f"{name}.m3.gm": 1.6e-5})
+        for pair in ((1,) if name == "tin" else (1, 2)):
+            for label, frequency in labels:
+                figures[f"at.{label}"] = frequency
+                figures[f"{name}.pair{pair}.re.{label}"] = 32e-6
+                figures[f"{name}.pair{pair}.im.{label}"] = -32e-6 * 1e-9 * frequency
+    if change:
+        change(figures)
+    return figures
+
+
+def test_the_cell_bench_gives_the_transfer_of_every_output_pair(tmp_path, monkeypatch):
+    sized = built()
+    decks = fake_cells(monkeypatch, transfer_figures(sized))
+    found = predict.transfers(sized, kit.corner("tt"), 2.6e-6, tmp_path)
+    assert sorted(found) == [("t1", 1), ("t1", 2), ("t3", 1), ("t3", 2), ("tin", 1), ("tl", 1), ("tl", 2)]
+    transfer = found[("tin", 1)]["transfer"]
+    assert transfer[5] == pytest.approx((1 - 1e-3j) / (1 - 1e-6j))
+    assert "xtin inp inn tin_vb tin_out1p tin_out1n vbp vbp vdd vss gmcell_1out\n" in decks[0]
+    assert "xdiv_tin inp inn tin_vb tin_it vdd vss nicdiv\n" in decks[0] and "xavg_tin" not in decks[0]
+    assert "xbias ibias vbp tin_it t1_it tl_it t3_it icm1_idle icml_idle icm3_idle vdd vss bias\n" in decks[0]
+    assert "vinn inn 0 dc 1.02 ac 0.5 180\n" in decks[0]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda figures: figures.pop("tl.pair2.im.3"), "gives no tl.pair2.im.3"),
+    (lambda figures: figures.pop("tin.pair1.re.low"), "gives no tin.pair1.re.low"),
+    (lambda figures: figures.pop("at.8"), "gives no at.8"),
+    (lambda figures: figures.update({"at.low": 2e3}), "measured point low at 2000 Hz, not at 1000 Hz"),
+    (lambda figures: figures.update({"at.3": -7e5}), "at.3 of the cell bench at tt is -700000.0, not a positive"),
+    (lambda figures: figures.update({"t1.pair1.re.low": 0.0, "t1.pair1.im.low": 0.0}),
+     "output pair 1 of t1 has no transconductance at 1000 Hz"),
+    (lambda figures: figures.update({"tin.m3.id": 1.3e-6 * 0.94}), "tin with its divider settles on a false state"),
+])
+def test_a_missing_or_garbled_cell_figure_fails(tmp_path, monkeypatch, change, message):
+    sized = built()
+    fake_cells(monkeypatch, transfer_figures(sized, change))
+    with pytest.raises(predict.PredictError, match=message):
+        predict.transfers(sized, kit.corner("tt"), 2.6e-6, tmp_path)
 
 
 # the hand check at tt: Gm = 2 pi f C_total / c of each node, I0 = Gm^2 / (4 K)
@@ -314,10 +494,15 @@ def test_a_missing_or_garbled_i0_csv_fails_where_it_is_read(tmp_path, text, corn
 # the command line
 
 def fake_row(corner, i0):
-    nodes = {node: {"parasitic": 4.4e-13, "edge": 0.012, "low": 0.0012} for node in ("1", "L", "3")}
+    frequencies = predict.points(built())
+    nodes = {node: {"frequencies": frequencies, "parasitic": [4.4e-13] * 9, "conductance": [0.012] * 9,
+                    "low": 0.0012} for node in ("1", "L", "3")}
+    cells = {pair: {"frequencies": frequencies, "low": 32.5e-6, "magnitude": [1.0] * 9,
+                    "phase": [-0.47 * frequency / 1e6 for frequency in frequencies]}
+             for pair in ("tin.1", "t1.1", "t1.2", "tl.1", "tl.2", "t3.1", "t3.2")}
     return {"corner": corner.name, "estimate": i0, "measured_at": i0, "i0": i0, "iterations": 3, "passes": 1,
-            "unit": 7.56e-14, "gm_target": 32.7e-6, "gm_target_1khz": 31.9e-6, "gm_reference": 32.4e-6,
-            "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4, "nodes": nodes}
+            "unit": 7.56e-14, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6, "gm_reference": 32.4e-6,
+            "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4, "nodes": nodes, "cells": cells}
 
 
 def test_the_command_writes_the_currents_the_report_and_the_table(tmp_path, monkeypatch, capsys):
@@ -331,7 +516,11 @@ def test_the_command_writes_the_currents_the_report_and_the_table(tmp_path, monk
                      "--table"]) == 0
     folder = tmp_path / "lpf3"
     assert predict.read_i0(folder / "i0.csv", "fs_hot") == pytest.approx(2.006e-6)
-    assert (folder / "predict.md").read_text().startswith("# Bias-current prediction")
+    text = (folder / "predict.md").read_text()
+    assert text.startswith("# Bias-current prediction")
+    # the figures that the model used: conductance and phase at every point, in every corner
+    assert "| fs_hot | L | +0.120 | +1.200 | +1.200 |" in text
+    assert "| tt | t3.2 | 32.500 | -0.047 | -0.141 | -0.235 |" in text and "| -0.940 | 1.00000 |" in text
     text = (folder / "i0.md").read_text()
     assert "generated by `python -m cliffgm predict specs/lpf3.yaml --table`" in text
     assert len([line for line in text.splitlines() if line.startswith("| ") and line[2:4] in kit.PROCESSES]) == 75
