@@ -3,7 +3,7 @@ SPEC ?= specs/lpf3.yaml
 JOBS ?= 7
 RUN ?= build/signoff/lpf3
 
-.PHONY: all build views unit rings signoff reports test clean
+.PHONY: all build views unit rings signoff reports ripple test clean
 
 all: build
 
@@ -16,6 +16,7 @@ views: build
 	cp build/lpf3/sizing.md doc/reports/sizing.md
 	cp build/lpf3/ladder.md doc/reports/ladder.md
 	cp build/lpf3/cmstep.md doc/reports/cmstep.md
+	cp build/lpf3/predict.md doc/reports/predict.md
 	mkdir -p views/lpf3 && cp build/netlist/lpf3.spice views/lpf3/
 
 unit:
@@ -26,6 +27,11 @@ signoff: build
 
 reports:
 	$(PYTHON) -m cliffgm.report routpair --run $(RUN) --out doc/reports/routpair.md
+
+# the ripple study, from the ac bench of `signoff sim signoff/lpf3.toml ac`; doc/reports/ripple.md is a copy
+ripple:
+	$(PYTHON) -m cliffgm.ripple --out build/lpf3/ripple.md
+	cp build/lpf3/ripple.md doc/reports/ripple.md
 
 rings: build
 	$(PYTHON) -m cliffgm.checks.rings $(patsubst %.guard.json,%.gds,$(wildcard build/layout/*.guard.json))

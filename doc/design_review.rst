@@ -5,15 +5,20 @@ cliff-gm builds a third-order elliptic gm-C lowpass on SKY130 (specs/lpf3.yaml)
 from local-feedback transconductors with NIC voltage dividers. Today
 ``python -m cliffgm build specs/lpf3.yaml`` sizes, netlists and lays out the
 transconductor cells gmcell_1out and gmcell_2out, the NIC dividers nicdiv and
-nicdiv1, the plain divider actdiv and the output-resistance fixture routpair,
-and ``signoff run signoff/lpf3.toml`` judges these cells and the zout bench.
-The sizing is kept in build/lpf3/sizing.json, which cliffgm/sizingfile.py alone
-reads and writes (tests/test_sizingfile.py), and a build from ``--sizing`` runs
-every design check of a fresh build on it
-(tests/test_cli.py::test_an_edited_sizing_stops_the_build). The filter top
-cell, its benches, the common-mode amplifier, the bias cell, the capacitor
-arrays, the I0 predictor and every fault but ring_gone are not built, and each
-stands in signoff/pending under its key.
+nicdiv1, the averager vbdiv, the plain divider actdiv, the output-resistance
+fixture routpair, the common-mode amplifier cmfb and the bias cell, maps the
+ladder onto MIM unit counts, writes the filter top cell lpf3 as a netlist,
+predicts the I0 of every corner and runs the common-mode step of lpf3.
+``signoff run signoff/lpf3.toml`` judges these cells, the zout bench and the ac
+bench of lpf3 on its schematic. The sizing is kept in build/lpf3/sizing.json,
+which cliffgm/sizingfile.py alone reads and writes (tests/test_sizingfile.py),
+and a build from ``--sizing`` runs every design check of a fresh build on it
+(tests/test_cli.py::test_an_edited_sizing_stops_the_build). The layout of
+lpf3, the capacitor arrays, the thd and start-up benches and the faults that
+need them are not built, and each stands in signoff/pending under its key.
+The rows of the first review below were written before these parts were
+built; where a row names a part as not built, the pending list is the record
+of what is still open.
 
 The plan came with a design review of ten findings, R1 to R10. A second set of
 cases was raised later, of which S1 and S2 hold for the plan, and a review after
@@ -468,3 +473,69 @@ Findings after the first landing
        6.10 pF). The capacitor mapping and arrays are not built
        (plan:cell:capacitors).
      - The ideal-element ladder run of the mapping (plan:cell:capacitors).
+
+Findings while building the filter
+----------------------------------
+
+These were found in issue 9 by runs of the project's own benches on the lpf3
+schematic; each figure names its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - U1, common mode of the filter runs away
+     - With VB of every transconductor taken from its NIC divider, the
+       common mode of lpf3 left its operating point within microseconds at
+       tt, sf_cold and ff_hot_lowv and latched with nodes 1 and 3 about
+       0.35 V low and node L 0.5 to 0.8 V high, the mode (1, -2, 1) of the
+       nodes' common-mode coupling. The divider's VB follows the wires only
+       to 230 to 460 kHz, and above that each cell passes the common mode
+       of its input to the nodes it drives. With an ideal average through
+       one pole the filter ran away with the pole at 1 MHz and settled at
+       1.5 MHz and above. The cmfb loop runs hold the other nodes at VCM and
+       could not see it.
+     - high
+     - T1, TL and T3 take VB from an averager vbdiv (cliffgm/vbdiv.py), a
+       plain active divider of 4 x 4 um pairs whose tails mirror the NIC
+       divider's IT line; its VB follows the wires to 3.3 MHz or more at
+       every corner. Its VB lies -3.41 to +1.19 mV from the wires' mean,
+       beyond 2 mV at ss_cold and sf_cold (plan:vbdiv:node_N:vb_error).
+     - The common-mode step of the build (doc/reports/cmstep.md, six runs
+       that pass), tests/test_cmstep.py and tests/test_vbdiv.py.
+   * - U2, band edge high by 0.2 to 3.2 %
+     - A predictor with the node admittance of the band edge at every
+       frequency and a Gm without phase put the schematic's band edge at
+       1.002 to 1.032 MHz, and stop_atten missed at ff_cold, ff_hot_lowv and
+       fs_hot (24.2 to 24.8 dB).
+     - high
+     - The predictor measures the wire admittance and the Gm of every output
+       pair at nine frequencies and interpolates them in its model
+       (cliffgm/predict.py). The lag of Gm, 0.42 to 0.54 degrees at 1 MHz,
+       comes from the gate-drain capacitance of the input pair; the node
+       conductance rises from 0.1 to 0.6 % of Gm at 100 kHz to 0.7 to 1.5 %
+       at 1 MHz. The band edge now lies at 996.6 to 1005.4 kHz.
+     - The ac bench at every corner (lpf3:spec:band_edge/schematic and
+       stop_atten/schematic pass) and doc/reports/ripple.md.
+   * - U3, gain error under mismatch
+     - 6 of 40 mismatch samples at tt give a gain error above 0.5 dB, at
+       most 0.857 dB (signoff run signoff/lpf3.toml, gain_error_mc).
+     - high
+     - Not fixed. The VB errors of Tin's input divider and of T3's averager
+       under mismatch explain the spread (correlation 0.90 with -d / Vov);
+       neither holds the 0.8 % Gm budget under mismatch.
+     - lpf3:spec:gain_error_mc/schematic in signoff/pending.
+   * - U4, nic_wide cannot fail the ripple row
+     - Three times each NIC divider gives 0.31 to 0.36 dB of ripple but a
+       band edge of 388 to 929 kHz, because the wider stacks add capacitance
+       to the wires and droop the passband.
+     - medium
+     - The fault stays in and is listed (lpf3:faults:nic_wide); no design is
+       weakened to make it catch.
+     - The nic_wide [[fault]] of signoff/lpf3.toml.
+

@@ -9,6 +9,7 @@ The first release is a third-order elliptic lowpass with a 1 MHz band edge (spec
 | command | what it does |
 |---|---|
 | `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts under build/ |
+| `make ripple` | writes doc/reports/ripple.md, the ripple study, after `signoff sim signoff/lpf3.toml ac` |
 | `make reports` | writes doc/reports/routpair.md from the zout figures of the signoff run in build/signoff/lpf3 (another run folder with `RUN=...`) |
 | `make test` | runs `make`, the unit tests, the ring check of every layout and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
 
@@ -36,5 +37,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 `python3 -m cliffgm bench ac` is the ac bench of the filter, which signoff runs as a command bench on lpf3 at every corner and mismatch sample (signoff/lpf3.toml). It includes signoff's header and netlist, sets IBIAS to the corner's I0 from build/lpf3/i0.csv, drives INP and INN differentially about VCM, loads OUTP and OUTN with the load of the specification and starts the operating point from node sets taken from the sizer's operating points of the cells. It fails on a false operating point: a wire, VB or VF further than 150 mV from VCM, or M3 of a transconductor further than 10 % from I0. It then sweeps from 1 kHz to 100 MHz, refined near the band edge and over the stopband, and prints gain_error_db, ripple_db, band_edge_hz, stop_atten_db, idd_ua and i0_ua as the rows of signoff/lpf3.limits.toml define them (cliffgm.acmeasure), with op_wire_mv and op_m3_percent for information.
 
 `python3 -m cliffgm.netlist` writes the netlists of build/lpf3/sizing.json into build/netlist, lpf3 among them, as a fault's build does after a patch. The build also runs the common-mode step of lpf3 (cliffgm.cmstep): a 50 mV step of the input common mode and one of VDD at tt, sf_cold and ff_hot_lowv, every wire, VB and VF of which must come back within 5 mV of its operating point and stay there without a growing ringing; it writes build/lpf3/cmstep.md (doc/reports/cmstep.md) and fails on a miss unless signoff/pending lists it under plan:cmstep.
+
+`python3 -m cliffgm.ripple` (`make ripple`) is a study of where the passband ripple departs from the prototype's 0.28 dB: at tt, ff_cold and ss_hot it takes the predictor's ladder model from the prototype through the drawn capacitors, the node conductance and the excess phase of the cells, measures each step as the rows define the figures, and sets the ac bench's figures of the last `signoff sim signoff/lpf3.toml ac` beside them (doc/reports/ripple.md).
 
 `python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner. It fails a corner where the stand-in common-mode servo of either measured pair leaves more DC current on its wires than it would with its trim gate 0.2 V from VBP. `python3 -m cliffgm.report routpair --run RUN` writes the routpair report from rout_ratio in RUN/spec/values.csv and the other zout figures in the command log of each corner, where RUN is the folder of `signoff run signoff/lpf3.toml` (build/signoff/lpf3) or of `signoff sim signoff/lpf3.toml zout` (build/signoff/lpf3.sim.zout), and fails on a missing file, corner or figure and on a line it cannot read.

@@ -6,7 +6,7 @@ The testbench (cliffgm/templates/cmstep.sp) holds the filter top cell of build/n
 
 The slowest common-mode loop of the sizing has its unity-gain frequency at 33.6 kHz, a time constant of 4.74 us. The stretch before the step is 1 time constant long and the run after it 40, each rounded up to whole microseconds, so the step is at 5 us and the run ends at 195 us. The time step is at most 1/4000 of the run (48.75 ns).
 
-The operating point of a node is its value in the DC operating point with the stepped source at its value after the step. The shift is that value less the operating point before the step, and the drift is the largest deviation from the operating point before the step over the stretch before it. After the step, the peak is the largest deviation from the operating point, the settling time is the time after the step at which the node last comes back into the band of 5 mV about it, and the final error is the deviation at the end of the run. The growth is the ratio of the last completed extremum of the deviation to the one before it, counting only extrema of at least 0.5 mV, and no ringing is shown where fewer than two remain.
+The operating point of a node is its value in the DC operating point with the stepped source at its value after the step. The shift is that value less the operating point before the step, and the drift is the largest deviation from the operating point before the step over the stretch before it. After the step, the peak is the largest deviation from the operating point, the settling time is the time after the step at which the node last comes back into the band of 5 mV about it, and the final error is the deviation at the end of the run. The growth is the largest ratio of a completed extremum of the deviation to the one before it, from the first extremum of at least half the largest on, counting only extrema of at least 0.5 mV, so that a small kick before the main response is not taken for growth; no ringing is shown where no such pair remains.
 
 A wire or VB fails where it drifts out of the band before the step, is outside the band at the end of the run or comes back into it only in the last 10 % of the run after the step, or rings with a growth above 1. A wire of the operating point before the step more than 50 mV from VCM fails the run as a false state. The gate lines CM1, CML and CM3 are given for information and are not judged. A miss fails the build unless signoff/pending lists it under plan:cmstep:CORNER:KIND.
 
@@ -14,177 +14,135 @@ A wire or VB fails where it drifts out of the band before the step, is outside t
 
 | corner | step | I0 (uA) | last to settle | its settling time (us) | nodes that fail |
 |---|---|---|---|---|---|
-| tt | input | 2.7036 | N1P | not settled | 9 |
-| tt | supply | 2.7036 | N1P | not settled | 9 |
-| sf_cold | input | 2.5392 | N1P | not settled | 9 |
-| sf_cold | supply | 2.5392 | N1P | not settled | 9 |
-| ff_hot_lowv | input | 2.8407 | N1P | not settled | 9 |
-| ff_hot_lowv | supply | 2.8407 | N1P | not settled | 9 |
+| tt | input | 2.6536 | VB1 | 3.44 | 0 |
+| tt | supply | 2.6536 | N1P | 0.00 | 0 |
+| sf_cold | input | 2.4682 | VB1 | 4.42 | 0 |
+| sf_cold | supply | 2.4682 | NLP | 0.05 | 0 |
+| ff_hot_lowv | input | 2.7808 | VB1 | 3.59 | 0 |
+| ff_hot_lowv | supply | 2.7808 | N1P | 0.00 | 0 |
 
 ## Input step at tt
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.02010 | 1.01925 | -0.85 | -93.67 | -496.26 | not settled | -345.19 | no ringing | fail |
-| N1N | 1.02010 | 1.01925 | -0.85 | -93.67 | -496.26 | not settled | -345.19 | no ringing | fail |
-| NLP | 1.02010 | 1.02009 | -0.01 | +156.82 | +776.10 | not settled | +716.13 | no ringing | fail |
-| NLN | 1.02010 | 1.02009 | -0.01 | +156.82 | +776.10 | not settled | +716.13 | no ringing | fail |
-| OUTP | 1.02033 | 1.02031 | -0.02 | -89.19 | -483.61 | not settled | -350.00 | no ringing | fail |
-| OUTN | 1.02033 | 1.02031 | -0.02 | -89.19 | -483.61 | not settled | -350.00 | no ringing | fail |
-| VBIN | 1.01966 | 1.06953 | +49.87 | -0.01 | -49.88 | 1.67 | +0.00 | no ringing | pass |
-| VB1 | 1.01973 | 1.01889 | -0.84 | -48.91 | -342.02 | not settled | -342.02 | no ringing | fail |
-| VBL | 1.01978 | 1.01978 | +0.00 | +68.50 | +706.03 | not settled | +704.17 | no ringing | fail |
-| VB3 | 1.02002 | 1.02000 | -0.02 | -36.58 | -347.14 | not settled | -347.14 | no ringing | fail |
-| CM1 | 0.78471 | 0.78416 | -0.55 | -23.18 | -42.49 | not settled | -42.17 | no ringing | information |
-| CML | 0.78471 | 0.78470 | -0.01 | +42.78 | +388.25 | not settled | +388.25 | no ringing | information |
-| CM3 | 0.78485 | 0.78484 | -0.01 | -24.33 | -43.88 | not settled | -42.85 | no ringing | information |
-
-- input step at tt: N1P leaves its operating point by -93.67 mV before the step and ends -345.19 mV from its operating point
-- input step at tt: N1N leaves its operating point by -93.67 mV before the step and ends -345.19 mV from its operating point
-- input step at tt: NLP leaves its operating point by +156.82 mV before the step and ends +716.13 mV from its operating point
-- input step at tt: NLN leaves its operating point by +156.82 mV before the step and ends +716.13 mV from its operating point
-- input step at tt: OUTP leaves its operating point by -89.19 mV before the step and ends -350.00 mV from its operating point
-- input step at tt: OUTN leaves its operating point by -89.19 mV before the step and ends -350.00 mV from its operating point
-- input step at tt: VB1 leaves its operating point by -48.91 mV before the step and ends -342.02 mV from its operating point
-- input step at tt: VBL leaves its operating point by +68.50 mV before the step and ends +704.17 mV from its operating point
-- input step at tt: VB3 leaves its operating point by -36.58 mV before the step and ends -347.14 mV from its operating point
+| N1P | 1.01668 | 1.01585 | -0.83 | +0.01 | -64.34 | 3.01 | +0.01 | no ringing | pass |
+| N1N | 1.01668 | 1.01585 | -0.83 | +0.01 | -64.34 | 3.01 | +0.01 | no ringing | pass |
+| NLP | 1.01502 | 1.01503 | +0.01 | +0.03 | +12.34 | 2.16 | -0.00 | 0.43 | pass |
+| NLN | 1.01502 | 1.01503 | +0.01 | +0.03 | +12.34 | 2.16 | -0.00 | 0.43 | pass |
+| OUTP | 1.01546 | 1.01544 | -0.02 | -0.02 | -8.62 | 1.00 | -0.00 | 0.42 | pass |
+| OUTN | 1.01546 | 1.01544 | -0.02 | -0.02 | -8.62 | 1.00 | -0.00 | 0.42 | pass |
+| VBIN | 1.01966 | 1.06954 | +49.88 | +0.00 | -49.88 | 1.61 | -0.00 | no ringing | pass |
+| VB1 | 1.01633 | 1.01550 | -0.83 | -0.01 | -53.30 | 3.44 | +0.01 | no ringing | pass |
+| VBL | 1.01473 | 1.01473 | +0.00 | -0.03 | +6.87 | 1.26 | +0.00 | 0.34 | pass |
+| VB3 | 1.01516 | 1.01514 | -0.02 | -0.02 | -4.88 | 0.00 | +0.00 | 0.42 | pass |
+| VF1 | 1.01573 | 1.01490 | -0.83 | -0.01 | -63.72 | 3.03 | +0.01 | no ringing | pass |
+| VFL | 1.01416 | 1.01417 | +0.01 | +0.02 | +12.07 | 2.17 | -0.00 | 0.43 | pass |
+| VF3 | 1.01460 | 1.01457 | -0.03 | -0.02 | -8.43 | 1.03 | +0.00 | no ringing | pass |
+| CM1 | 0.78369 | 0.78319 | -0.50 | +0.04 | -25.87 | 2.94 | +0.04 | no ringing | information |
+| CML | 0.78267 | 0.78274 | +0.08 | +0.08 | +6.86 | 1.18 | -0.00 | 0.42 | information |
+| CM3 | 0.78294 | 0.78299 | +0.05 | +0.07 | -4.49 | 0.00 | +0.00 | 0.46 | information |
 
 ## Supply step at tt
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.02010 | 1.02166 | +1.56 | -93.67 | -480.51 | not settled | -348.93 | no ringing | fail |
-| N1N | 1.02010 | 1.02166 | +1.56 | -93.67 | -480.51 | not settled | -348.93 | no ringing | fail |
-| NLP | 1.02010 | 1.02163 | +1.53 | +156.82 | +823.59 | not settled | +766.41 | no ringing | fail |
-| NLN | 1.02010 | 1.02163 | +1.53 | +156.82 | +823.59 | not settled | +766.41 | no ringing | fail |
-| OUTP | 1.02033 | 1.02186 | +1.53 | -89.19 | -483.08 | not settled | -352.65 | no ringing | fail |
-| OUTN | 1.02033 | 1.02186 | +1.53 | -89.19 | -483.08 | not settled | -352.65 | no ringing | fail |
-| VBIN | 1.01966 | 1.01978 | +0.12 | -0.01 | +2.26 | 0.00 | +0.00 | no ringing | pass |
-| VB1 | 1.01973 | 1.02141 | +1.68 | -48.91 | -345.22 | not settled | -345.22 | no ringing | fail |
-| VBL | 1.01978 | 1.02143 | +1.65 | +68.50 | +755.46 | not settled | +753.95 | no ringing | fail |
-| VB3 | 1.02002 | 1.02166 | +1.64 | -36.58 | -349.37 | not settled | -349.37 | no ringing | fail |
-| CM1 | 0.78471 | 0.83528 | +50.58 | -23.18 | -74.53 | not settled | -43.67 | no ringing | information |
-| CML | 0.78471 | 0.83526 | +50.56 | +42.78 | +387.53 | not settled | +387.53 | no ringing | information |
-| CM3 | 0.78485 | 0.83540 | +50.55 | -24.33 | -75.70 | not settled | -43.79 | no ringing | information |
-
-- supply step at tt: N1P leaves its operating point by -93.67 mV before the step and ends -348.93 mV from its operating point
-- supply step at tt: N1N leaves its operating point by -93.67 mV before the step and ends -348.93 mV from its operating point
-- supply step at tt: NLP leaves its operating point by +156.82 mV before the step and ends +766.41 mV from its operating point
-- supply step at tt: NLN leaves its operating point by +156.82 mV before the step and ends +766.41 mV from its operating point
-- supply step at tt: OUTP leaves its operating point by -89.19 mV before the step and ends -352.65 mV from its operating point
-- supply step at tt: OUTN leaves its operating point by -89.19 mV before the step and ends -352.65 mV from its operating point
-- supply step at tt: VB1 leaves its operating point by -48.91 mV before the step and ends -345.22 mV from its operating point
-- supply step at tt: VBL leaves its operating point by +68.50 mV before the step and ends +753.95 mV from its operating point
-- supply step at tt: VB3 leaves its operating point by -36.58 mV before the step and ends -349.37 mV from its operating point
+| N1P | 1.01668 | 1.01905 | +2.37 | +0.01 | -2.38 | 0.00 | -0.01 | 0.94 | pass |
+| N1N | 1.01668 | 1.01905 | +2.37 | +0.01 | -2.38 | 0.00 | -0.01 | 0.94 | pass |
+| NLP | 1.01502 | 1.01775 | +2.73 | +0.03 | -2.75 | 0.00 | -0.01 | no ringing | pass |
+| NLN | 1.01502 | 1.01775 | +2.73 | +0.03 | -2.75 | 0.00 | -0.01 | no ringing | pass |
+| OUTP | 1.01546 | 1.01820 | +2.74 | -0.02 | -2.76 | 0.00 | -0.01 | no ringing | pass |
+| OUTN | 1.01546 | 1.01820 | +2.74 | -0.02 | -2.76 | 0.00 | -0.01 | no ringing | pass |
+| VBIN | 1.01966 | 1.01979 | +0.13 | +0.00 | +0.75 | 0.00 | -0.00 | no ringing | pass |
+| VB1 | 1.01633 | 1.01881 | +2.48 | -0.01 | -2.49 | 0.00 | -0.01 | 0.75 | pass |
+| VBL | 1.01473 | 1.01756 | +2.83 | -0.03 | -2.86 | 0.00 | -0.01 | no ringing | pass |
+| VB3 | 1.01516 | 1.01801 | +2.85 | -0.02 | -2.87 | 0.00 | -0.01 | no ringing | pass |
+| VF1 | 1.01573 | 1.01834 | +2.61 | -0.01 | -2.62 | 0.00 | -0.01 | 0.85 | pass |
+| VFL | 1.01416 | 1.01714 | +2.98 | +0.02 | -3.00 | 0.00 | -0.01 | no ringing | pass |
+| VF3 | 1.01460 | 1.01759 | +2.99 | -0.02 | -3.01 | 0.00 | -0.01 | no ringing | pass |
+| CM1 | 0.78369 | 0.83476 | +51.07 | +0.04 | -51.05 | 0.09 | -0.00 | 0.02 | information |
+| CML | 0.78267 | 0.83396 | +51.29 | +0.08 | -51.23 | 0.09 | +0.01 | no ringing | information |
+| CM3 | 0.78294 | 0.83424 | +51.30 | +0.07 | -51.25 | 0.09 | +0.00 | no ringing | information |
 
 ## Input step at sf_cold
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00527 | 1.00443 | -0.84 | +11.70 | -558.14 | not settled | -324.85 | no ringing | fail |
-| N1N | 1.00527 | 1.00443 | -0.84 | +11.70 | -558.14 | not settled | -324.85 | no ringing | fail |
-| NLP | 1.00560 | 1.00561 | +0.01 | -22.89 | +613.41 | not settled | +541.38 | no ringing | fail |
-| NLN | 1.00560 | 1.00561 | +0.01 | -22.89 | +613.41 | not settled | +541.38 | no ringing | fail |
-| OUTP | 1.00578 | 1.00578 | +0.00 | +10.83 | -550.37 | not settled | -329.97 | no ringing | fail |
-| OUTN | 1.00578 | 1.00578 | +0.00 | +10.83 | -550.37 | not settled | -329.97 | no ringing | fail |
-| VBIN | 1.01889 | 1.06874 | +49.85 | -0.00 | -49.85 | 1.50 | +0.00 | no ringing | pass |
-| VB1 | 1.00420 | 1.00337 | -0.83 | +7.35 | -327.29 | not settled | -325.09 | no ringing | fail |
-| VBL | 1.00457 | 1.00459 | +0.02 | -11.43 | +531.31 | not settled | +530.75 | no ringing | fail |
-| VB3 | 1.00476 | 1.00475 | -0.01 | +5.45 | -329.83 | not settled | -329.83 | no ringing | fail |
-| CM1 | 0.44807 | 0.44745 | -0.62 | +3.64 | -26.67 | not settled | -25.75 | no ringing | information |
-| CML | 0.44823 | 0.44825 | +0.01 | -7.05 | +213.88 | not settled | +213.88 | no ringing | information |
-| CM3 | 0.44832 | 0.44832 | +0.00 | +3.69 | -27.68 | not settled | -26.62 | no ringing | information |
-
-- input step at sf_cold: N1P leaves its operating point by +11.70 mV before the step and ends -324.85 mV from its operating point
-- input step at sf_cold: N1N leaves its operating point by +11.70 mV before the step and ends -324.85 mV from its operating point
-- input step at sf_cold: NLP leaves its operating point by -22.89 mV before the step and ends +541.38 mV from its operating point
-- input step at sf_cold: NLN leaves its operating point by -22.89 mV before the step and ends +541.38 mV from its operating point
-- input step at sf_cold: OUTP leaves its operating point by +10.83 mV before the step and ends -329.97 mV from its operating point
-- input step at sf_cold: OUTN leaves its operating point by +10.83 mV before the step and ends -329.97 mV from its operating point
-- input step at sf_cold: VB1 leaves its operating point by +7.35 mV before the step and ends -325.09 mV from its operating point
-- input step at sf_cold: VBL leaves its operating point by -11.43 mV before the step and ends +530.75 mV from its operating point
-- input step at sf_cold: VB3 leaves its operating point by +5.45 mV before the step and ends -329.83 mV from its operating point
+| N1P | 0.99222 | 0.99147 | -0.74 | -0.05 | -69.01 | 4.05 | -0.12 | no ringing | pass |
+| N1N | 0.99222 | 0.99147 | -0.74 | -0.05 | -69.01 | 4.05 | -0.12 | no ringing | pass |
+| NLP | 0.98573 | 0.98565 | -0.08 | -0.13 | +12.63 | 1.39 | +0.00 | 0.22 | pass |
+| NLN | 0.98573 | 0.98565 | -0.08 | -0.13 | +12.63 | 1.39 | +0.00 | 0.22 | pass |
+| OUTP | 0.98655 | 0.98643 | -0.12 | -0.11 | -8.86 | 1.25 | -0.00 | 0.35 | pass |
+| OUTN | 0.98655 | 0.98643 | -0.12 | -0.11 | -8.86 | 1.25 | -0.00 | 0.35 | pass |
+| VBIN | 1.01890 | 1.06876 | +49.86 | -0.00 | -49.86 | 1.71 | -0.00 | no ringing | pass |
+| VB1 | 0.99120 | 0.99046 | -0.74 | -0.05 | -61.57 | 4.42 | -0.12 | no ringing | pass |
+| VBL | 0.98477 | 0.98469 | -0.08 | -0.13 | +7.75 | 1.70 | +0.00 | 0.20 | pass |
+| VB3 | 0.98558 | 0.98546 | -0.12 | -0.11 | -5.55 | 1.36 | -0.00 | 0.41 | pass |
+| VF1 | 0.98920 | 0.98846 | -0.74 | -0.05 | -68.31 | 4.06 | -0.12 | no ringing | pass |
+| VFL | 0.98285 | 0.98277 | -0.08 | -0.13 | +12.34 | 1.43 | +0.00 | 0.23 | pass |
+| VF3 | 0.98365 | 0.98354 | -0.12 | -0.11 | -8.66 | 1.28 | -0.00 | 0.35 | pass |
+| CM1 | 0.44352 | 0.44301 | -0.51 | +0.05 | -15.81 | 3.37 | +0.21 | no ringing | information |
+| CML | 0.44094 | 0.44102 | +0.08 | +0.10 | +4.89 | 0.00 | +0.00 | 0.21 | information |
+| CM3 | 0.44125 | 0.44131 | +0.06 | +0.10 | -3.00 | 0.00 | -0.00 | 0.39 | information |
 
 ## Supply step at sf_cold
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00527 | 1.00735 | +2.08 | +11.70 | -958.20 | not settled | -331.06 | no ringing | fail |
-| N1N | 1.00527 | 1.00735 | +2.08 | +11.70 | -958.20 | not settled | -331.06 | no ringing | fail |
-| NLP | 1.00560 | 1.00763 | +2.03 | -22.89 | +662.29 | not settled | +598.25 | no ringing | fail |
-| NLN | 1.00560 | 1.00763 | +2.03 | -22.89 | +662.29 | not settled | +598.25 | no ringing | fail |
-| OUTP | 1.00578 | 1.00780 | +2.02 | +10.83 | -975.11 | not settled | -334.71 | no ringing | fail |
-| OUTN | 1.00578 | 1.00780 | +2.02 | +10.83 | -975.11 | not settled | -334.71 | no ringing | fail |
-| VBIN | 1.01889 | 1.01902 | +0.13 | -0.00 | -71.10 | 14.71 | -0.00 | 0.44 | pass |
-| VB1 | 1.00420 | 1.00641 | +2.21 | +7.35 | +344.42 | not settled | -330.96 | no ringing | fail |
-| VBL | 1.00457 | 1.00672 | +2.15 | -11.43 | +586.54 | not settled | +586.44 | no ringing | fail |
-| VB3 | 1.00476 | 1.00689 | +2.13 | +5.45 | -334.31 | not settled | -334.31 | no ringing | fail |
-| CM1 | 0.44807 | 0.49860 | +50.53 | +3.64 | +191.34 | not settled | -27.37 | 4.09 | information |
-| CML | 0.44823 | 0.49874 | +50.51 | -7.05 | +302.93 | not settled | +302.93 | no ringing | information |
-| CM3 | 0.44832 | 0.49883 | +50.50 | +3.69 | +200.31 | not settled | -27.60 | 4.29 | information |
-
-- supply step at sf_cold: N1P leaves its operating point by +11.70 mV before the step and ends -331.06 mV from its operating point
-- supply step at sf_cold: N1N leaves its operating point by +11.70 mV before the step and ends -331.06 mV from its operating point
-- supply step at sf_cold: NLP leaves its operating point by -22.89 mV before the step and ends +598.25 mV from its operating point
-- supply step at sf_cold: NLN leaves its operating point by -22.89 mV before the step and ends +598.25 mV from its operating point
-- supply step at sf_cold: OUTP leaves its operating point by +10.83 mV before the step and ends -334.71 mV from its operating point
-- supply step at sf_cold: OUTN leaves its operating point by +10.83 mV before the step and ends -334.71 mV from its operating point
-- supply step at sf_cold: VB1 leaves its operating point by +7.35 mV before the step and ends -330.96 mV from its operating point
-- supply step at sf_cold: VBL leaves its operating point by -11.43 mV before the step and ends +586.44 mV from its operating point
-- supply step at sf_cold: VB3 leaves its operating point by +5.45 mV before the step and ends -334.31 mV from its operating point
+| N1P | 0.99222 | 0.99652 | +4.30 | -0.05 | -4.35 | 0.00 | -0.02 | 0.98 | pass |
+| N1N | 0.99222 | 0.99652 | +4.30 | -0.05 | -4.35 | 0.00 | -0.02 | 0.98 | pass |
+| NLP | 0.98573 | 0.99124 | +5.50 | -0.13 | -5.64 | 0.05 | -0.05 | no ringing | pass |
+| NLN | 0.98573 | 0.99124 | +5.50 | -0.13 | -5.64 | 0.05 | -0.05 | no ringing | pass |
+| OUTP | 0.98655 | 0.99172 | +5.17 | -0.11 | -5.28 | 0.04 | -0.04 | no ringing | pass |
+| OUTN | 0.98655 | 0.99172 | +5.17 | -0.11 | -5.28 | 0.04 | -0.04 | no ringing | pass |
+| VBIN | 1.01890 | 1.01903 | +0.13 | -0.00 | +1.77 | 0.00 | -0.00 | no ringing | pass |
+| VB1 | 0.99120 | 0.99562 | +4.41 | -0.05 | -4.46 | 0.00 | -0.02 | 0.82 | pass |
+| VBL | 0.98477 | 0.99038 | +5.61 | -0.13 | -5.74 | 0.04 | -0.05 | no ringing | pass |
+| VB3 | 0.98558 | 0.99086 | +5.28 | -0.11 | -5.39 | 0.02 | -0.04 | no ringing | pass |
+| VF1 | 0.98920 | 0.99394 | +4.74 | -0.05 | -4.79 | 0.00 | -0.02 | 0.88 | pass |
+| VFL | 0.98285 | 0.98873 | +5.89 | -0.13 | -6.02 | 0.02 | -0.05 | no ringing | pass |
+| VF3 | 0.98365 | 0.98921 | +5.56 | -0.11 | -5.67 | 0.02 | -0.04 | no ringing | pass |
+| CM1 | 0.44352 | 0.49485 | +51.33 | +0.05 | -51.30 | 0.09 | +0.02 | no ringing | information |
+| CML | 0.44094 | 0.49261 | +51.67 | +0.10 | -51.61 | 0.09 | +0.04 | no ringing | information |
+| CM3 | 0.44125 | 0.49281 | +51.56 | +0.10 | -51.50 | 0.09 | +0.04 | no ringing | information |
 
 ## Input step at ff_hot_lowv
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00957 | 1.00354 | -6.03 | +214.50 | -764.60 | not settled | -379.31 | no ringing | fail |
-| N1N | 1.00957 | 1.00354 | -6.03 | +214.50 | -764.60 | not settled | -379.31 | no ringing | fail |
-| NLP | 1.01035 | 1.01073 | +0.38 | -492.86 | +609.02 | not settled | +530.26 | no ringing | fail |
-| NLN | 1.01035 | 1.01073 | +0.38 | -492.86 | +609.02 | not settled | +530.26 | no ringing | fail |
-| OUTP | 1.01058 | 1.01034 | -0.24 | +194.61 | -795.30 | not settled | -391.33 | no ringing | fail |
-| OUTN | 1.01058 | 1.01034 | -0.24 | +194.61 | -795.30 | not settled | -391.33 | no ringing | fail |
-| VBIN | 1.01963 | 1.06946 | +49.83 | +0.02 | -49.82 | 4.10 | -0.00 | 0.10 | pass |
-| VB1 | 1.00919 | 1.00318 | -6.01 | +192.65 | -375.55 | not settled | -375.55 | no ringing | fail |
-| VBL | 1.01005 | 1.01042 | +0.37 | -299.44 | +526.48 | not settled | +518.85 | no ringing | fail |
-| VB3 | 1.01028 | 1.01004 | -0.24 | +152.55 | -387.60 | not settled | -387.60 | no ringing | fail |
-| CM1 | 0.77486 | 0.77178 | -3.08 | +119.06 | +161.48 | not settled | -43.23 | no ringing | information |
-| CML | 0.77534 | 0.77578 | +0.43 | -47.59 | +426.61 | not settled | +426.61 | no ringing | information |
-| CM3 | 0.77548 | 0.77556 | +0.07 | +121.43 | +179.11 | not settled | -47.01 | no ringing | information |
-
-- input step at ff_hot_lowv: N1P leaves its operating point by +214.50 mV before the step and ends -379.31 mV from its operating point
-- input step at ff_hot_lowv: N1N leaves its operating point by +214.50 mV before the step and ends -379.31 mV from its operating point
-- input step at ff_hot_lowv: NLP leaves its operating point by -492.86 mV before the step and ends +530.26 mV from its operating point
-- input step at ff_hot_lowv: NLN leaves its operating point by -492.86 mV before the step and ends +530.26 mV from its operating point
-- input step at ff_hot_lowv: OUTP leaves its operating point by +194.61 mV before the step and ends -391.33 mV from its operating point
-- input step at ff_hot_lowv: OUTN leaves its operating point by +194.61 mV before the step and ends -391.33 mV from its operating point
-- input step at ff_hot_lowv: VB1 leaves its operating point by +192.65 mV before the step and ends -375.55 mV from its operating point
-- input step at ff_hot_lowv: VBL leaves its operating point by -299.44 mV before the step and ends +518.85 mV from its operating point
-- input step at ff_hot_lowv: VB3 leaves its operating point by +152.55 mV before the step and ends -387.60 mV from its operating point
+| N1P | 1.00661 | 1.00030 | -6.31 | -0.25 | -60.87 | 3.15 | -0.01 | no ringing | pass |
+| N1N | 1.00661 | 1.00030 | -6.31 | -0.25 | -60.87 | 3.15 | -0.01 | no ringing | pass |
+| NLP | 1.00607 | 1.00641 | +0.34 | -0.33 | +15.59 | 1.30 | -0.00 | 0.27 | pass |
+| NLN | 1.00607 | 1.00641 | +0.34 | -0.33 | +15.59 | 1.30 | -0.00 | 0.27 | pass |
+| OUTP | 1.00669 | 1.00630 | -0.39 | -0.32 | -9.28 | 1.12 | -0.00 | 0.36 | pass |
+| OUTN | 1.00669 | 1.00630 | -0.39 | -0.32 | -9.28 | 1.12 | -0.00 | 0.36 | pass |
+| VBIN | 1.01964 | 1.06947 | +49.83 | -0.00 | -49.83 | 1.74 | -0.00 | no ringing | pass |
+| VB1 | 1.00625 | 0.99995 | -6.30 | -0.25 | -50.25 | 3.59 | -0.01 | no ringing | pass |
+| VBL | 1.00579 | 1.00612 | +0.33 | -0.34 | +8.82 | 1.58 | +0.00 | 0.14 | pass |
+| VB3 | 1.00640 | 1.00601 | -0.39 | -0.32 | -5.39 | 1.15 | +0.00 | 0.33 | pass |
+| VF1 | 1.00567 | 0.99940 | -6.28 | -0.25 | -60.19 | 3.17 | -0.01 | no ringing | pass |
+| VFL | 1.00527 | 1.00560 | +0.33 | -0.34 | +15.22 | 1.34 | -0.00 | 0.27 | pass |
+| VF3 | 1.00588 | 1.00549 | -0.39 | -0.33 | -9.08 | 1.16 | -0.00 | 0.36 | pass |
+| CM1 | 0.77455 | 0.77157 | -2.98 | +0.44 | -22.86 | 2.94 | +0.01 | no ringing | information |
+| CML | 0.77421 | 0.77486 | +0.64 | +0.44 | +8.31 | 1.39 | +0.00 | 0.26 | information |
+| CM3 | 0.77460 | 0.77480 | +0.20 | +0.41 | -4.57 | 0.00 | -0.00 | 0.40 | information |
 
 ## Supply step at ff_hot_lowv
 
 | node | before (V) | after (V) | shift (mV) | drift (mV) | peak (mV) | settling (us) | final error (mV) | growth | result |
 |---|---|---|---|---|---|---|---|---|---|
-| N1P | 1.00957 | 1.01137 | +1.80 | +214.50 | -781.84 | not settled | -388.90 | no ringing | fail |
-| N1N | 1.00957 | 1.01137 | +1.80 | +214.50 | -781.84 | not settled | -388.90 | no ringing | fail |
-| NLP | 1.01035 | 1.01199 | +1.64 | -492.86 | +657.75 | not settled | +581.86 | no ringing | fail |
-| NLN | 1.01035 | 1.01199 | +1.64 | -492.86 | +657.75 | not settled | +581.86 | no ringing | fail |
-| OUTP | 1.01058 | 1.01223 | +1.65 | +194.61 | -807.11 | not settled | -395.16 | no ringing | fail |
-| OUTN | 1.01058 | 1.01223 | +1.65 | +194.61 | -807.11 | not settled | -395.16 | no ringing | fail |
-| VBIN | 1.01963 | 1.01979 | +0.16 | +0.02 | -18.77 | 3.82 | -0.00 | 0.19 | pass |
-| VB1 | 1.00919 | 1.01114 | +1.95 | +192.65 | -384.67 | not settled | -384.67 | no ringing | fail |
-| VBL | 1.01005 | 1.01183 | +1.78 | -299.44 | +576.03 | not settled | +569.63 | no ringing | fail |
-| VB3 | 1.01028 | 1.01207 | +1.79 | +152.55 | -391.02 | not settled | -391.02 | no ringing | fail |
-| CM1 | 0.77486 | 0.82557 | +50.71 | +119.06 | +178.04 | not settled | -47.42 | no ringing | information |
-| CML | 0.77534 | 0.82595 | +50.61 | -47.59 | +429.65 | not settled | +429.65 | no ringing | information |
-| CM3 | 0.77548 | 0.82610 | +50.61 | +121.43 | +183.23 | not settled | -47.95 | no ringing | information |
-
-- supply step at ff_hot_lowv: N1P leaves its operating point by +214.50 mV before the step and ends -388.90 mV from its operating point
-- supply step at ff_hot_lowv: N1N leaves its operating point by +214.50 mV before the step and ends -388.90 mV from its operating point
-- supply step at ff_hot_lowv: NLP leaves its operating point by -492.86 mV before the step and ends +581.86 mV from its operating point
-- supply step at ff_hot_lowv: NLN leaves its operating point by -492.86 mV before the step and ends +581.86 mV from its operating point
-- supply step at ff_hot_lowv: OUTP leaves its operating point by +194.61 mV before the step and ends -395.16 mV from its operating point
-- supply step at ff_hot_lowv: OUTN leaves its operating point by +194.61 mV before the step and ends -395.16 mV from its operating point
-- supply step at ff_hot_lowv: VB1 leaves its operating point by +192.65 mV before the step and ends -384.67 mV from its operating point
-- supply step at ff_hot_lowv: VBL leaves its operating point by -299.44 mV before the step and ends +569.63 mV from its operating point
-- supply step at ff_hot_lowv: VB3 leaves its operating point by +152.55 mV before the step and ends -391.02 mV from its operating point
+| N1P | 1.00661 | 1.00908 | +2.47 | -0.25 | -2.71 | 0.00 | -0.15 | 0.82 | pass |
+| N1N | 1.00661 | 1.00908 | +2.47 | -0.25 | -2.71 | 0.00 | -0.15 | 0.82 | pass |
+| NLP | 1.00607 | 1.00871 | +2.64 | -0.33 | -2.97 | 0.00 | -0.20 | no ringing | pass |
+| NLN | 1.00607 | 1.00871 | +2.64 | -0.33 | -2.97 | 0.00 | -0.20 | no ringing | pass |
+| OUTP | 1.00669 | 1.00932 | +2.63 | -0.32 | -2.95 | 0.00 | -0.20 | no ringing | pass |
+| OUTN | 1.00669 | 1.00932 | +2.63 | -0.32 | -2.95 | 0.00 | -0.20 | no ringing | pass |
+| VBIN | 1.01964 | 1.01979 | +0.15 | -0.00 | +0.78 | 0.00 | +0.00 | no ringing | pass |
+| VB1 | 1.00625 | 1.00886 | +2.61 | -0.25 | -2.86 | 0.00 | -0.15 | 0.64 | pass |
+| VBL | 1.00579 | 1.00856 | +2.77 | -0.34 | -3.11 | 0.00 | -0.20 | no ringing | pass |
+| VB3 | 1.00640 | 1.00917 | +2.77 | -0.32 | -3.09 | 0.00 | -0.19 | no ringing | pass |
+| VF1 | 1.00567 | 1.00842 | +2.75 | -0.25 | -2.99 | 0.00 | -0.15 | 0.74 | pass |
+| VFL | 1.00527 | 1.00818 | +2.91 | -0.34 | -3.25 | 0.00 | -0.20 | no ringing | pass |
+| VF3 | 1.00588 | 1.00879 | +2.91 | -0.33 | -3.24 | 0.00 | -0.20 | no ringing | pass |
+| CM1 | 0.77455 | 0.82567 | +51.12 | +0.44 | -50.83 | 0.09 | +0.20 | no ringing | information |
+| CML | 0.77421 | 0.82544 | +51.23 | +0.44 | -50.95 | 0.09 | +0.19 | no ringing | information |
+| CM3 | 0.77460 | 0.82582 | +51.22 | +0.41 | -50.98 | 0.09 | +0.16 | no ringing | information |

@@ -24,6 +24,10 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 | src | pfet | 12 | 4 | 4 | 1 |
 | tail | nfet | 6 | 2 | 1 | 1 |
 | trim | pfet | 3 | 4 | 4 | 1 |
+| vdiv | nfet | 4 | 4 | 2 | 1 |
+| vfeed | pfet | 8 | 4 | 16 | 1 |
+| vref | pfet | 8 | 4 | 8 | 1 |
+| vtail | nfet | 4 | 4 | 16 | 1 |
 
 | corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |
 |---|---|---|---|---|---|
@@ -299,3 +303,73 @@ The net conductance of every wire of nodes 1, L and 3 is measured again by the d
 | 3 | ff_hot_lowv | 110.8 | 0.0393 | +0.232, +0.232 | -0.333 |
 | 3 | sf_cold | 95.7 | 0.0378 | +0.202, +0.202 | -1.059 |
 | 3 | fs_hot | 114.1 | 0.0395 | +0.123, +0.123 | +0.724 |
+
+## Averagers
+
+T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs away in the mode (1, -2, 1). The averager is a plain active divider of short transistors whose VB must follow the wires to at least 3 MHz, stay within 2 mV of their mean and keep 50 mV of VDS margin in every device, at every corner at I0 and 10 % above. Its tails mirror the IT line of the node's NIC divider, each from 16 units of that divider's tail unit, the fewest of the search.
+
+| device | role | type | w (um) | l (um) | units |
+|---|---|---|---|---|---|
+| MA1 | vdiv | nfet | 4 | 4 | 2 |
+| MA2 | vdiv | nfet | 4 | 4 | 2 |
+| MB1 | vdiv | nfet | 4 | 4 | 2 |
+| MB2 | vdiv | nfet | 4 | 4 | 2 |
+| MR1 | vdiv | nfet | 4 | 4 | 2 |
+| MR2 | vdiv | nfet | 4 | 4 | 2 |
+| MTA | vtail | nfet | 4 | 4 | 16 |
+| MTB | vtail | nfet | 4 | 4 | 16 |
+| MTR | vtail | nfet | 4 | 4 | 16 |
+| MPF | vfeed | pfet | 8 | 4 | 16 |
+| MPD | vref | pfet | 8 | 4 | 8 |
+
+| tail units | slowest pole (MHz) | least margin (mV) | largest VB error (mV) |
+|---|---|---|---|
+| 4 | 1.00 | 106 | 3.04 |
+| 8 | 1.84 | 89 | 3.20 |
+| 12 | 2.60 | 79 | 3.31 |
+| 16 | 3.31 | 71 | 3.41 |
+
+| node | corner | I0 factor | It (nA) | tail (nA) | pole (MHz) | VB - mean (mV) | margin (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | tt | 1 | 156 | 1229 | 5.99 | -0.97 | 329 (MTR) |
+| 1 | tt | 1.1 | 171 | 1347 | 6.47 | -0.99 | 325 (MTR) |
+| 1 | ss_cold | 1 | 147 | 1138 | 6.28 | -2.87 | 136 (MR2) |
+| 1 | ss_cold | 1.1 | 162 | 1249 | 6.78 | -2.88 | 134 (MR2) |
+| 1 | ss_hot | 1 | 281 | 2233 | 7.79 | -1.31 | 289 (MR2) |
+| 1 | ss_hot | 1.1 | 308 | 2448 | 8.35 | -1.35 | 284 (MR2) |
+| 1 | ff_cold | 1 | 97 | 758 | 4.64 | -0.57 | 330 (MTR) |
+| 1 | ff_cold | 1.1 | 106 | 830 | 5.03 | -0.59 | 327 (MTR) |
+| 1 | ff_hot_lowv | 1 | 166 | 1335 | 5.07 | -1.02 | 309 (MR2) |
+| 1 | ff_hot_lowv | 1.1 | 182 | 1462 | 5.51 | -1.05 | 305 (MR2) |
+| 1 | sf_cold | 1 | 144 | 1124 | 6.11 | -3.37 | 74 (MR2) |
+| 1 | sf_cold | 1.1 | 158 | 1234 | 6.58 | -3.41 | 71 (MR2) |
+| 1 | fs_hot | 1 | 171 | 1365 | 5.30 | +1.01 | 342 (MTA) |
+| 1 | fs_hot | 1.1 | 188 | 1494 | 5.73 | +0.97 | 337 (MTA) |
+| L | tt | 1 | 104 | 821 | 4.29 | -0.89 | 347 (MTR) |
+| L | tt | 1.1 | 114 | 899 | 4.65 | -0.91 | 343 (MTR) |
+| L | ss_cold | 1 | 98 | 758 | 4.52 | -2.83 | 147 (MR2) |
+| L | ss_cold | 1.1 | 108 | 831 | 4.89 | -2.84 | 145 (MR2) |
+| L | ss_hot | 1 | 187 | 1488 | 5.70 | -1.18 | 309 (MR2) |
+| L | ss_hot | 1.1 | 205 | 1630 | 6.14 | -1.21 | 305 (MR2) |
+| L | ff_cold | 1 | 65 | 506 | 3.31 | -0.49 | 344 (MTR) |
+| L | ff_cold | 1.1 | 71 | 554 | 3.58 | -0.51 | 341 (MTR) |
+| L | ff_hot_lowv | 1 | 111 | 894 | 3.61 | -0.90 | 326 (MR2) |
+| L | ff_hot_lowv | 1.1 | 121 | 978 | 3.93 | -0.93 | 322 (MR2) |
+| L | sf_cold | 1 | 96 | 749 | 4.43 | -3.25 | 84 (MR2) |
+| L | sf_cold | 1.1 | 105 | 822 | 4.79 | -3.28 | 82 (MR2) |
+| L | fs_hot | 1 | 114 | 913 | 3.79 | +1.19 | 365 (MTA) |
+| L | fs_hot | 1.1 | 125 | 999 | 4.11 | +1.15 | 360 (MTA) |
+| 3 | tt | 1 | 104 | 821 | 4.29 | -0.89 | 347 (MTR) |
+| 3 | tt | 1.1 | 114 | 899 | 4.65 | -0.91 | 343 (MTR) |
+| 3 | ss_cold | 1 | 98 | 758 | 4.52 | -2.83 | 147 (MR2) |
+| 3 | ss_cold | 1.1 | 108 | 831 | 4.89 | -2.84 | 145 (MR2) |
+| 3 | ss_hot | 1 | 187 | 1488 | 5.70 | -1.18 | 309 (MR2) |
+| 3 | ss_hot | 1.1 | 205 | 1630 | 6.14 | -1.21 | 305 (MR2) |
+| 3 | ff_cold | 1 | 65 | 506 | 3.31 | -0.49 | 344 (MTR) |
+| 3 | ff_cold | 1.1 | 71 | 554 | 3.58 | -0.51 | 341 (MTR) |
+| 3 | ff_hot_lowv | 1 | 111 | 894 | 3.61 | -0.90 | 326 (MR2) |
+| 3 | ff_hot_lowv | 1.1 | 121 | 978 | 3.93 | -0.93 | 322 (MR2) |
+| 3 | sf_cold | 1 | 96 | 749 | 4.43 | -3.25 | 84 (MR2) |
+| 3 | sf_cold | 1.1 | 105 | 822 | 4.79 | -3.28 | 82 (MR2) |
+| 3 | fs_hot | 1 | 114 | 913 | 3.79 | +1.19 | 365 (MTA) |
+| 3 | fs_hot | 1.1 | 125 | 999 | 4.11 | +1.15 | 360 (MTA) |
