@@ -5,10 +5,9 @@ and its children), SIGNOFF_DIR (the run's own folder), SIGNOFF_CORNER and SIGNOF
 the corner from build/NAME/i0.csv. Every bench checks the filter's operating point first and fails on a false state.
 """
 import math
-import os
 from pathlib import Path
 
-from cliffgm import acmeasure, kit, netlist, predict, prototype, spice
+from cliffgm import acmeasure, kit, netlist, predict, prototype, spice, zout
 
 # the operating point is taken as the filter's own where every wire, VB and VF lies this close to VCM. The false
 # state that the schematic settles on without node sets puts the wires of nodes 1 and 3 at 0.67 V and those of
@@ -33,11 +32,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")):
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"signoff did not set {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+def environment(names=zout.SIGNOFF):
+    return zout.environment(names, BenchError)
 
 
 def stored_prototype(sizing):

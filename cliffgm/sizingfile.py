@@ -380,19 +380,24 @@ def _amplifiers(data, names, where):
     rows = table["rows"]
     if not isinstance(rows, (list, tuple)):
         raise SizingFileError(f"{here} rows is not a list of rows")
+    _node_rows(rows, here, cmfb.ROW_NAMES, cmfb.ROW_FIGURES, divider.FILTER_NODES, names, cmfb.CURRENT_FACTORS)
+
+
+def _node_rows(rows, here, keys, figures, nodes, names, factors):
+    """Rows of one node, corner and current factor each: named, with finite figures, none repeated, none missing."""
     seen = set()
     for index, row in enumerate(rows, 1):
         place = f"{here} row {index}"
         row = _table(row, place)
-        for key in cmfb.ROW_NAMES:
+        for key in keys:
             _name(_entry(row, key, place), f"{place} {key}")
-        _figures(row, cmfb.ROW_FIGURES, place)
+        _figures(row, figures, place)
         entry = (row["node"], row["corner"], row["factor"])
         if entry in seen:
             raise SizingFileError(f"{place} repeats an earlier row")
         seen.add(entry)
-    missing = [f"node {node} at {corner}, {factor:g} I0" for node in divider.FILTER_NODES for corner in names
-               for factor in cmfb.CURRENT_FACTORS if (node, corner, factor) not in seen]
+    missing = [f"node {node} at {corner}, {factor:g} I0" for node in nodes for corner in names for factor in factors
+               if (node, corner, factor) not in seen]
     if missing:
         raise SizingFileError(f"{here} has no row of {', '.join(missing)}")
 
@@ -408,21 +413,8 @@ def _averagers(data, names, where):
         entry = _table(entry, f"{here} search {index}")
         _count(_entry(entry, "units", f"{here} search {index}"), f"{here} search {index} units")
         _figures(entry, ("pole", "margin", "vb_error"), f"{here} search {index}")
-    seen = set()
-    for index, row in enumerate(_rows(_entry(table, "rows", here), f"{here} rows"), 1):
-        place = f"{here} row {index}"
-        row = _table(row, place)
-        for key in vbdiv.ROW_NAMES:
-            _name(_entry(row, key, place), f"{place} {key}")
-        _figures(row, vbdiv.ROW_FIGURES, place)
-        entry = (row["node"], row["corner"], row["factor"])
-        if entry in seen:
-            raise SizingFileError(f"{place} repeats an earlier row")
-        seen.add(entry)
-    missing = [f"node {node} at {corner}, {factor:g} I0" for node in netlist.FAST for corner in names
-               for factor in vbdiv.CURRENT_FACTORS if (node, corner, factor) not in seen]
-    if missing:
-        raise SizingFileError(f"{here} has no row of {', '.join(missing)}")
+    _node_rows(_rows(_entry(table, "rows", here), f"{here} rows"), here, vbdiv.ROW_NAMES, vbdiv.ROW_FIGURES,
+               netlist.FAST, names, vbdiv.CURRENT_FACTORS)
 
 
 def validate(data, names, where):

@@ -17,10 +17,14 @@ class ZoutError(RuntimeError):
     pass
 
 
-def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")):
+# what signoff sets for a command bench, which every command bench of the project reads
+SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+
+
+def environment(names=SIGNOFF, error=ZoutError):
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise ZoutError(f"signoff did not set {', '.join(missing)}")
+        raise error(f"signoff did not set {', '.join(missing)}")
     return {name: os.environ[name] for name in names}
 
 
