@@ -118,7 +118,8 @@ def sweep_values(sizing, specification):
     edge = specification["band_edge"]
     stop = stored_prototype(sizing).stop_edge * edge
     points = int(round((EDGE[1] - EDGE[0]) / EDGE_STEP)) + 1
-    return dict(coarse=COARSE, edge_points=points, edge_start=f"{EDGE[0] * edge:.6g}", edge_stop=f"{EDGE[1] * edge:.6g}",
+    return dict(coarse=COARSE, edge_points=points, edge_start=f"{EDGE[0] * edge:.6g}",
+                edge_stop=f"{EDGE[1] * edge:.6g}",
                 stop_points=STOP_POINTS, stop_start=f"{STOP_MARGIN * stop:.6g}")
 
 

@@ -118,11 +118,11 @@ def _divider(cell):
 
 
 def _averager():
-    """The averager: pairs A and B as in actdiv, their input drains on VDD. Its short transistors split their tail
-    current unevenly, the input side at a large VDS taking more, so the replica pair copies that split too: MR1 has
-    its drain on VDD like MA1, and MR2 feeds the diode MPD like MA2 feeds VB. MPF, of twice the units of MPD, then
-    sources the current of MA2 and MB2 at balance. The tails take their gate from the IT line of the NIC divider on
-    the same node, so the averager has no diode of its own."""
+    """The averager: pairs A and B as in actdiv, their input drains on VDD. Its pairs, far shorter than the NIC
+    divider's stacks, split their tail current unevenly, the input side at a large VDS taking more, so the replica
+    pair copies that split too: MR1 has its drain on VDD like MA1, and MR2 feeds the diode MPD like MA2 feeds VB.
+    MPF, of twice the units of MPD, then sources the current of MA2 and MB2 at balance. The tails take their gate
+    from the IT line of the NIC divider on the same node, so the averager has no diode of its own."""
     return [("MA1", "vdiv", "VDD", "VL", "SA", "VSS"),
             ("MA2", "vdiv", "VB", "VB", "SA", "VSS"),
             ("MB1", "vdiv", "VDD", "VR", "SB", "VSS"),
@@ -344,7 +344,8 @@ def top_instances(sizing):
         instances.append((f"XVF{_tag(node)}", AVERAGER, [*WIRES[node], f"VF{_tag(node)}", TOP_DIVIDERS[node][1], "VDD",
                                                         "VSS"]))
     for node, pin in TOP_AMPLIFIERS.items():
-        instances.append((f"XCM{_tag(node).upper()}", "cmfb", [*WIRES[node], "VCM", f"CM{_tag(node)}", pin, "VDD", "VSS"]))
+        instances.append((f"XCM{_tag(node).upper()}", "cmfb",
+                          [*WIRES[node], "VCM", f"CM{_tag(node)}", pin, "VDD", "VSS"]))
     # the bias cell's pins carry the names of the nets that they feed
     instances.append(("XBIAS", "bias", list(PORTS["bias"])))
     return instances

@@ -96,7 +96,14 @@ def bench_figures(path):
             name = {"ripple": "ripple_db", "band_edge": "band_edge_hz", "stop_atten": "stop_atten_db",
                     "gain_error": "gain_error_db"}.get(row.get("row"))
             if name and row.get("where") in CORNERS:
-                found.setdefault(row["where"], {})[name] = float(row["value"])
+                try:
+                    value = float(row["value"])
+                except (TypeError, ValueError) as error:
+                    raise RippleError(f"{path}: {row.get('row')} at {row['where']} is {row.get('value')!r}, not a "
+                                      "number") from error
+                if not np.isfinite(value):
+                    raise RippleError(f"{path}: {row.get('row')} at {row['where']} is {value}")
+                found.setdefault(row["where"], {})[name] = value
     missing = [corner for corner in CORNERS if set(found.get(corner, {})) != set(FIGURES)]
     if missing:
         raise RippleError(f"{path} lacks figures of the ac bench at {', '.join(missing)}")

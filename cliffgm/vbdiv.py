@@ -8,9 +8,10 @@ constant of about 0.44 us at tt in the common-mode step of the whole filter (doc
 from an ideal average through a single pole, the filter ran away with the pole at 1 MHz and settled with it at
 1.5 MHz and above at tt, sf_cold and ff_hot_lowv, so the averager is sized for a pole of at least POLE.
 
-The averager is a plain active divider of short transistors: its input drains are on VDD, so it draws no current
-from the wires, and its VB settles at the mean of the wires by symmetry. Its tails have the geometry of the NIC
-divider's tails and take their gate from the IT line of that divider, so their current is a whole multiple of It.
+The averager is a plain active divider of 4 um long pairs, against the 56 um stacks of the NIC divider: its input
+drains are on VDD, so it draws no current from the wires, and its VB settles at the mean of the wires by symmetry.
+Its tails have the geometry of the NIC divider's tails and take their gate from the IT line of that divider, so
+their current is a whole multiple of It.
 """
 import copy
 from pathlib import Path
@@ -168,7 +169,8 @@ def report(sized):
              "T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, "
              "whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes "
              "the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs "
-             "away in the mode (1, -2, 1). The averager is a plain active divider of short transistors whose VB "
+             "away in the mode (1, -2, 1). The averager is a plain active divider of pairs far shorter than the NIC "
+             "divider's stacks, whose VB "
              f"must follow the wires to at least {POLE / 1e6:g} MHz, stay within {VB_ERROR * 1e3:g} mV of their mean "
              f"and keep {VDS_MARGIN * 1e3:g} mV of VDS margin in every device, at every corner at I0 and 10 % above. "
              "Its tails mirror the IT line of the node's NIC divider, each from "

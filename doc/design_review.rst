@@ -512,14 +512,16 @@ schematic; each figure names its command.
      - A predictor with the node admittance of the band edge at every
        frequency and a Gm without phase put the schematic's band edge at
        1.002 to 1.032 MHz, and stop_atten missed at ff_cold, ff_hot_lowv and
-       fs_hot (24.2 to 24.8 dB).
+       fs_hot (24.2 to 24.8 dB), in ``signoff sim signoff/lpf3.toml ac`` on
+       that predictor's i0.csv.
      - high
      - The predictor measures the wire admittance and the Gm of every output
        pair at nine frequencies and interpolates them in its model
        (cliffgm/predict.py). The lag of Gm, 0.42 to 0.54 degrees at 1 MHz,
        comes from the gate-drain capacitance of the input pair; the node
        conductance rises from 0.1 to 0.6 % of Gm at 100 kHz to 0.7 to 1.5 %
-       at 1 MHz. The band edge now lies at 996.6 to 1005.4 kHz.
+       at 1 MHz (doc/reports/predict.md). The band edge now lies at 996.6 to
+       1005.4 kHz in ``signoff run signoff/lpf3.toml``.
      - The ac bench at every corner (lpf3:spec:band_edge/schematic and
        stop_atten/schematic pass) and doc/reports/ripple.md.
    * - U3, gain error under mismatch
@@ -532,8 +534,9 @@ schematic; each figure names its command.
      - lpf3:spec:gain_error_mc/schematic in signoff/pending.
    * - U4, nic_wide cannot fail the ripple row
      - Three times each NIC divider gives 0.31 to 0.36 dB of ripple but a
-       band edge of 388 to 929 kHz, because the wider stacks add capacitance
-       to the wires and droop the passband.
+       band edge of 388 to 929 kHz on the schematic (the ac bench of
+       cliffgm.bench on the patched netlist at the seven corners), because
+       the wider stacks add capacitance to the wires and droop the passband.
      - medium
      - The fault stays in and is listed (lpf3:faults:nic_wide); no design is
        weakened to make it catch.

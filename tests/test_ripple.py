@@ -68,3 +68,13 @@ def test_the_bench_figures_are_read_and_a_missing_corner_or_file_fails(tmp_path)
         ripple.bench_figures(tmp_path / "values.csv")
     with pytest.raises(RippleError, match="run `signoff sim"):
         ripple.bench_figures(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("value, message", [("abc", "not a number"), ("nan", "is nan"), ("", "not a number")])
+def test_a_garbled_bench_figure_fails(tmp_path, value, message):
+    rows = [(row, corner, 1.0) for corner in ripple.CORNERS for row in ("ripple", "band_edge", "stop_atten",
+                                                                        "gain_error")]
+    rows[0] = (rows[0][0], rows[0][1], value)
+    write_values(tmp_path / "values.csv", rows)
+    with pytest.raises(RippleError, match=message):
+        ripple.bench_figures(tmp_path / "values.csv")

@@ -306,7 +306,7 @@ The net conductance of every wire of nodes 1, L and 3 is measured again by the d
 
 ## Averagers
 
-T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs away in the mode (1, -2, 1). The averager is a plain active divider of short transistors whose VB must follow the wires to at least 3 MHz, stay within 2 mV of their mean and keep 50 mV of VDS margin in every device, at every corner at I0 and 10 % above. Its tails mirror the IT line of the node's NIC divider, each from 16 units of that divider's tail unit, the fewest of the search.
+T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs away in the mode (1, -2, 1). The averager is a plain active divider of pairs far shorter than the NIC divider's stacks, whose VB must follow the wires to at least 3 MHz, stay within 2 mV of their mean and keep 50 mV of VDS margin in every device, at every corner at I0 and 10 % above. Its tails mirror the IT line of the node's NIC divider, each from 16 units of that divider's tail unit, the fewest of the search.
 
 | device | role | type | w (um) | l (um) | units |
 |---|---|---|---|---|---|
