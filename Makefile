@@ -11,7 +11,7 @@ build:
 	$(PYTHON) -m cliffgm build $(SPEC) --jobs $(JOBS)
 
 views: build
-	for cell in gmcell_1out gmcell_2out nicdiv nicdiv1 actdiv vbdiv cmfb bias; do mkdir -p views/$$cell; \
+	for cell in gmcell_1out gmcell_2out nicdiv nicdiv1 actdiv vbdiv indiv cmfb bias; do mkdir -p views/$$cell; \
 	    cp build/netlist/$$cell.spice build/layout/$$cell.lef views/$$cell/ || exit 1; done
 	cp build/lpf3/sizing.md doc/reports/sizing.md
 	cp build/lpf3/ladder.md doc/reports/ladder.md

@@ -197,6 +197,8 @@ def loads(sizing):
     found = []
     for pin in netlist.BIAS_OUTPUTS:
         role = "dtail"
+        if pin == "ITIN" and netlist.ROLES[netlist.INPUT_DIVIDER][1] in sizing["devices"]:
+            role = netlist.ROLES[netlist.INPUT_DIVIDER][1]
         if pin in CMFB_OUTPUTS:
             role = CMFB_LOAD if CMFB_LOAD in sizing["devices"] else CMFB_STAND_IN
         size = sizing["devices"][role]

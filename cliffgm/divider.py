@@ -13,6 +13,11 @@ DEVICES = {
     "dtail": {"type": "nfet", "w": 4.0, "l": 4.0, "units": 2},
     # wide and short, so that the PMOS diode leaves the drains of MR1 and MR2 high enough at 1.62 V and cold
     "dfeed": {"type": "pfet", "w": 16.0, "l": 4.0, "units": 2},
+    # the input divider: units wide enough to match, long enough for moderate inversion at its It, and a feed wide
+    # and short like the averager's, so that its diode leaves the input-side drains high at 1.62 V and cold
+    "idiv": {"type": "nfet", "w": 1.85, "l": 7.7, "units": 2, "stack": 6},
+    "itail": {"type": "nfet", "w": 2.0, "l": 8.0, "units": 2},
+    "ifeed": {"type": "pfet", "w": 12.0, "l": 3.0, "units": 32},
 }
 # unit lengths and stack counts that a divider transistor may take; a 0.42 x 20 um unit fails at ss_hot
 UNIT_LENGTHS = (8.0, 10.0, 12.0, 14.0, 16.0)
@@ -59,7 +64,7 @@ NODES = {
 }
 FILTER_NODES = ("1", "L", "3")
 NODE_CELLS = {"1": "nicdiv1", "L": "nicdiv", "3": "nicdiv", "pair": "nicdiv"}
-INPUT_CELL = "nicdiv"
+INPUT_CELL = netlist.INPUT_DIVIDER
 # the node whose wires carry the output load of the specification
 LOADED = "3"
 NMOS = ("MA1", "MA2", "MB1", "MB2", "MR1", "MR2", "MTA", "MTB", "MTR", "MTD")
@@ -117,14 +122,19 @@ def _cells(node, divider):
 
 
 def role(cell):
-    return netlist.DIVIDER_ROLE[cell]
+    return netlist.ROLES[cell][0]
+
+
+def devices(cell):
+    """The transistors of a divider cell, NMOS first, as its margins name them."""
+    names = [name for name, *_ in netlist.logical(cell, {})]
+    return tuple(name for name in NMOS + PMOS if name in names)
 
 
 def probes(cell, sizing):
     """(label, instance, model) of every device that the margins need, unit 0 of each, which sits at the drain of its
     stack, and of every unit of the first stack of MA1, from which the gm of the whole transistor is worked out."""
-    found = [(name.lower(), f"x{name.lower()}_0", kit.NFET) for name in NMOS]
-    found += [(name.lower(), f"x{name.lower()}_0", kit.PFET) for name in PMOS]
+    found = [(name.lower(), f"x{name.lower()}_0", kit.PFET if name in PMOS else kit.NFET) for name in devices(cell)]
     found += [(f"ma1.u{step}", f"xma1_{step}", kit.NFET) for step in range(netlist.stack(sizing["devices"][role(cell)]))]
     return found
 
@@ -297,10 +307,10 @@ def check_servo(figures, i0, corner, node):
     return figures
 
 
-def margins(figures):
+def margins(figures, names=NMOS + PMOS):
     """VDS margin of every device of the divider, each at the drain end of its stack."""
     found = {}
-    for device in NMOS + PMOS:
+    for device in names:
         try:
             found[device] = abs(figures[f"{device.lower()}.vds"]) - abs(figures[f"{device.lower()}.vdsat"])
         except KeyError as error:
@@ -439,7 +449,7 @@ def size_input(sizing, corners, currents, folder, workers, cell=INPUT_CELL):
             corner, swing, factor = job
             figures = input_figures(sizing, corner, currents[corner.name] * factor, ratio, swing,
                                     Path(folder) / f"{ratio:.5f}" / f"{corner.name}_{swing:+.2f}_{factor:g}", cell)
-            found = margins(figures)
+            found = margins(figures, devices(cell))
             device = min(found, key=found.get)
             transistor, current = transistor_gm(figures, sizing, cell)
             return {"corner": corner.name, "swing": swing, "factor": factor, "vb_error": figures["vb_error"],
@@ -635,7 +645,7 @@ def report(sized):
              f"divider transistor must be at most {GM_ID_TYPICAL:g} at tt and {GM_ID_LIMIT:g} at every corner. The "
              "margins are at the corner's I0 and at 1.1 times it.", "",
              "| divider transistor | w (um) | l (um) | stack | parallel stacks | nodes |", "|---|---|---|---|---|---|"]
-    for node_role in ("div1", "div"):
+    for node_role in ("div1", "div", role(INPUT_CELL)):
         if node_role in sized["devices"]:
             size = sized["devices"][node_role]
             users = [node for node, cell in NODE_CELLS.items() if role(cell) == node_role]

@@ -13,9 +13,9 @@ from cliffgm.kit import KitError, pdk_root
 
 ROLES = ("in", "tail", "src", "fixed", "trim")
 OPTIONAL_ROLES = ("comp",)
-DIVIDER_ROLES = ("div", "div1", "dtail", "dfeed", "vdiv", "vtail", "vfeed", "vref")
+DIVIDER_ROLES = ("div", "div1", "dtail", "dfeed", "vdiv", "vtail", "vfeed", "idiv", "itail", "ifeed")
 DIVIDER_GROUPS = {"div": "divider", "div1": "divider", "dtail": "tails", "dfeed": "feed", "vdiv": "divider",
-                  "vtail": "tails", "vfeed": "feed", "vref": "feed"}
+                  "vtail": "tails", "vfeed": "feed", "idiv": "divider", "itail": "tails", "ifeed": "feed"}
 INTERDIGITATION = ("MA1", "MB1", "MA2", "MB2", "MR1", "MR2", "MTA", "MTB", "MTR", "MTD", "MPF", "MPD")
 # rings of the common-mode amplifier from bottom to top, each with its sets of devices placed in mirror order
 CMFB_GROUPS = {"input": [("MIP", "MRP", "MIN", "MRN")],
@@ -507,7 +507,7 @@ def groups(cell, sizing):
     check_sizing(sizing, cell)
     if cell in netlist.FIXTURES:
         return _fixture_groups(cell, sizing)
-    if cell in netlist.DIVIDERS or cell == netlist.AVERAGER:
+    if cell in netlist.DIVIDERS or cell in (netlist.AVERAGER, netlist.INPUT_DIVIDER):
         return _divider_groups(cell, sizing)
     if cell == "bias":
         return _bias_groups(cell, sizing)

@@ -15,6 +15,7 @@ PORTS = {
                  "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "OUTB1P", "OUTB1N", "OUTB2P", "OUTB2N", "VDD", "VSS"],
     "bias": ["IBIAS", "VBP", "ITIN", "IT1", "ITL", "IT3", "ICM1", "ICML", "ICM3", "VDD", "VSS"],
     "vbdiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
+    "indiv": ["VL", "VR", "VB", "IT", "VDD", "VSS"],
 }
 FIXTURES = {
     "routpair": [("XA", "gmcell_2out", ["VL", "VR", "VB", "OUTA1P", "OUTA1N", "OUTA2P", "OUTA2N", "CMA1", "CMA2", "VBP",
@@ -33,7 +34,12 @@ ROLES.update({cell: (DIVIDER_ROLE[cell], "dtail", "dfeed") for cell in DIVIDERS}
 # the fast averaging divider that gives VB to the gyrator's transconductors: a plain active divider of short
 # transistors whose tails mirror the IT line of the NIC divider on the same node, so it has no diode of its own
 AVERAGER = "vbdiv"
-ROLES[AVERAGER] = ("vdiv", "vtail", "vfeed", "vref")
+ROLES[AVERAGER] = ("vdiv", "vtail", "vfeed")
+# the divider of Tin, the same circuit with its own IT diode, sized for the accuracy and matching of its VB
+INPUT_DIVIDER = "indiv"
+ROLES[INPUT_DIVIDER] = ("idiv", "itail", "ifeed")
+# roles whose transistors are drawn as an even number of parallel units
+PAIR_ROLES = (*DIVIDER_ROLE.values(), "vdiv", "idiv")
 ROLES["cmfb"] = ("cin", "cdiode", "cfold", "cload", "cref", "ctail")
 ROLES.update({cell: tuple(dict.fromkeys(role for _, child, _ in FIXTURES[cell] for role in ROLES[child]))
               for cell in FIXTURES})
@@ -43,13 +49,16 @@ ROLES["bias"] = ("bn", "bp", "src")
 BIAS_OUTPUTS = {"ITIN": "MITIN", "IT1": "MIT1", "ITL": "MITL", "IT3": "MIT3", "ICM1": "MICM1", "ICML": "MICML",
                 "ICM3": "MICM3"}
 GRID = 0.01
+# the source and drain diffusion of every drawn unit reaches this far beyond its gate (Magic's sky130 device
+# generator, as extraction reports it); the kit's device subcircuits take zero areas and perimeters unless given
+DIFFUSION = 0.29
 # the filter top cell, whose children are the cells above; it has no layout yet
 TOP = "lpf3"
 TOP_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS"]
 # the wires of every node of the ladder inside lpf3, the input's the pins INP and INN and node 3's the outputs
 WIRES = {"IN": ("INP", "INN"), "1": ("N1P", "N1N"), "L": ("NLP", "NLN"), "3": ("OUTP", "OUTN")}
 # the divider cell across each transconductor's input and the bias pin of its tail current
-TOP_DIVIDERS = {"IN": ("nicdiv", "ITIN"), "1": ("nicdiv1", "IT1"), "L": ("nicdiv", "ITL"), "3": ("nicdiv", "IT3")}
+TOP_DIVIDERS = {"IN": (INPUT_DIVIDER, "ITIN"), "1": ("nicdiv1", "IT1"), "L": ("nicdiv", "ITL"), "3": ("nicdiv", "IT3")}
 # the nodes of the gyrator, whose transconductors take VB from an averager (net VF of the node) and not from the
 # NIC divider: the divider's VB follows the wires' common mode only to 230 to 460 kHz, and above that every cell
 # passes the common mode of its input to the nodes it drives, which closes a positive loop through nodes 1, L and 3
@@ -77,6 +86,13 @@ class Device:
     @property
     def model(self):
         return NFET if self.kind == "nfet" else PFET
+
+
+def junctions(w):
+    """Area and perimeter of the drain and of the source of one unit, each a contacted diffusion DIFFUSION long."""
+    area = snap(w * DIFFUSION, 1e-4)
+    perimeter = snap(2 * (w + DIFFUSION), 1e-4)
+    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
 
 def snap(value, grid=GRID):
@@ -117,23 +133,23 @@ def _divider(cell):
             ("MPD", "dfeed", "GP", "GP", "VDD", "VDD")]
 
 
-def _averager():
-    """The averager: pairs A and B as in actdiv, their input drains on VDD. Its pairs, far shorter than the NIC
-    divider's stacks, split their tail current unevenly, the input side at a large VDS taking more, so the replica
-    pair copies that split too: MR1 has its drain on VDD like MA1, and MR2 feeds the diode MPD like MA2 feeds VB.
-    MPF, of twice the units of MPD, then sources the current of MA2 and MB2 at balance. The tails take their gate
-    from the IT line of the NIC divider on the same node, so the averager has no diode of its own."""
-    return [("MA1", "vdiv", "VDD", "VL", "SA", "VSS"),
-            ("MA2", "vdiv", "VB", "VB", "SA", "VSS"),
-            ("MB1", "vdiv", "VDD", "VR", "SB", "VSS"),
-            ("MB2", "vdiv", "VB", "VB", "SB", "VSS"),
-            ("MR1", "vdiv", "VDD", "VB", "SR", "VSS"),
-            ("MR2", "vdiv", "GP", "VB", "SR", "VSS"),
-            ("MTA", "vtail", "SA", "IT", "VSS", "VSS"),
-            ("MTB", "vtail", "SB", "IT", "VSS", "VSS"),
-            ("MTR", "vtail", "SR", "IT", "VSS", "VSS"),
-            ("MPF", "vfeed", "VB", "GP", "VDD", "VDD"),
-            ("MPD", "vref", "GP", "GP", "VDD", "VDD")]
+def _averager(cell=AVERAGER):
+    """Pairs A and B as in actdiv, but the input-side drains feed the PMOS diode MPD, which MPF of the same size
+    mirrors into VB. VB settles where the VB sides of both pairs take the current of their input sides, so a
+    mismatch of the tails cancels and only the offsets of the pairs and of MPF against MPD move VB. The averager's
+    tails take their gate from the IT line of the NIC divider on the same node; the input divider indiv has the
+    diode MTD of its own IT line."""
+    pair, tail, feed = ROLES[cell]
+    rows = [("MA1", pair, "GP", "VL", "SA", "VSS"),
+            ("MA2", pair, "VB", "VB", "SA", "VSS"),
+            ("MB1", pair, "GP", "VR", "SB", "VSS"),
+            ("MB2", pair, "VB", "VB", "SB", "VSS"),
+            ("MTA", tail, "SA", "IT", "VSS", "VSS"),
+            ("MTB", tail, "SB", "IT", "VSS", "VSS")]
+    if cell == INPUT_DIVIDER:
+        rows.append(("MTD", tail, "IT", "IT", "VSS", "VSS"))
+    return rows + [("MPF", feed, "VB", "GP", "VDD", "VDD"),
+                   ("MPD", feed, "GP", "GP", "VDD", "VDD")]
 
 
 def _cmfb():
@@ -174,8 +190,8 @@ def logical(cell, sizing):
         raise NetlistError(f"unknown cell {cell}")
     if cell in DIVIDERS:
         return _divider(cell)
-    if cell == AVERAGER:
-        return _averager()
+    if cell in (AVERAGER, INPUT_DIVIDER):
+        return _averager(cell)
     if cell == "cmfb":
         return _cmfb()
     if cell == "bias":
@@ -201,7 +217,7 @@ def logical(cell, sizing):
 def units(cell, role, size):
     """Parallel units of a device. M4 sinks every I0 of the cell, so its count is the number of I0 times its units."""
     count = int(size["units"])
-    if role in (*DIVIDER_ROLE.values(), ROLES[AVERAGER][0]) and (count < 2 or count % 2):
+    if role in PAIR_ROLES and (count < 2 or count % 2):
         raise NetlistError(f"a divider transistor needs an even number of units, at least two, not {count}")
     if role == "tail":
         count *= 1 + 2 * len(_pairs(cell))
@@ -287,7 +303,7 @@ def subckt(cell, sizing, broken=False):
     for device in devices(cell, sizing):
         gate = "XG" if broken and device.group == "M4" else device.gate
         lines.append(f"X{device.name} {device.drain} {gate} {device.source} {device.bulk} {device.model} "
-                     f"w={device.w:g} l={device.l:g} nf=1")
+                     f"w={device.w:g} l={device.l:g} nf=1 {junctions(device.w)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -391,7 +407,7 @@ def top(sizing):
 
 
 def has_top(sizing):
-    return all(key in sizing for key in ("ladder", "cmfb", "bias")) and set(cells(sizing)) >= {"nicdiv", "cmfb",
+    return all(key in sizing for key in ("ladder", "cmfb", "bias")) and set(cells(sizing)) >= {"nicdiv", INPUT_DIVIDER, "cmfb",
                                                                                                "bias", AVERAGER}
 
 

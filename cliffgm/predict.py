@@ -1,10 +1,11 @@
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from cliffgm import acmeasure, bias, divider, kit, ladder, netlist, spice
+from cliffgm import ROOT, acmeasure, bias, divider, kit, ladder, netlist, spice
 from cliffgm import sizing as transconductors
 
 ITERATIONS = 8
@@ -39,6 +40,10 @@ WIRE_FIGURES = ("c_p", "c_n", "g_p", "g_n")
 # a printed frequency must match the one asked for to this share
 SAME_FREQUENCY = 1e-6
 HEADER = "corner,i0_a"
+# the stopband attenuation of the model is read on this many points a decade from the reference up
+ATTEN_POINTS = 250
+# bisection steps on Gm for the edge at which the attenuation meets its row
+AIM_STEPS = 40
 # the corners of the I0 table: res follows cap, as the kit's combined library allows
 SUPPLIES = (1.62, 1.80, 1.98)
 TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
@@ -207,6 +212,50 @@ def target(model, gm, band_edge, ripple, stop_edge):
             return {"gm": current, "reference_gm": gm, "reference_edge": reference, "scaled": scaled}
         current *= band_edge / found
     raise PredictError(f"the model's band edge did not settle on {band_edge:g} Hz in {SCALING_STEPS} scalings")
+
+
+def atten(model, gm, stop_edge):
+    """The stopband attenuation of the model at Gm as the stop_atten row defines it."""
+    decades = math.log10(SWEEP[1] / REFERENCE)
+    frequencies = np.union1d(np.geomspace(REFERENCE, SWEEP[1], int(ATTEN_POINTS * decades) + 1), [stop_edge])
+    return acmeasure.stop_atten(frequencies, gain(model, gm, frequencies), stop_edge, reference_hz=REFERENCE,
+                                stop_hz=SWEEP[1])
+
+
+def row_limits(sized, path=None):
+    """(least band edge, greatest band edge, least stopband attenuation) of the filter's limits file."""
+    name = sized.get("spec", {}).get("name", netlist.TOP)
+    path = Path(path or ROOT / "signoff" / f"{name}.limits.toml")
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+        return float(rows["band_edge"]["min"]), float(rows["band_edge"]["max"]), float(rows["stop_atten"]["min"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise PredictError(f"{path} gives no band_edge min and max and no stop_atten min: {error}") from error
+
+
+def aim(model, gm, limits, ripple, stop_edge):
+    """The band edge that leaves the band-edge row and the stop_atten row equal room: midway between the least edge
+    of the row and the lesser of its greatest edge and the edge at which the attenuation meets its row.
+
+    The attenuation is read at the fixed stopband edge, so it falls as the whole response moves up, and it has far
+    less room at a fast, cold corner than the band-edge row has above its target. Returns the aim and the edge at
+    the attenuation limit."""
+    low, high, least = limits
+    start = edge(model, gm, ripple, stop_edge)
+    lower, upper = gm * low / start, gm * high / start
+    if atten(model, lower, stop_edge) < least:
+        raise PredictError(f"the model's stopband attenuation is under {least:g} dB with its band edge at "
+                           f"{low / 1e3:g} kHz")
+    if atten(model, upper, stop_edge) >= least:
+        return (low + high) / 2, high
+    for _ in range(AIM_STEPS):
+        middle = (lower + upper) / 2
+        if atten(model, middle, stop_edge) >= least:
+            lower = middle
+        else:
+            upper = middle
+    limit = min(edge(model, lower, ripple, stop_edge), high)
+    return (low + limit) / 2, limit
 
 
 # I0 search
@@ -501,7 +550,7 @@ def curves(measured, gm):
     return parasitics, fractions, transfers
 
 
-def predict(sized, corner, folder, start, evaluate=None, measure=None):
+def predict(sized, corner, folder, start, evaluate=None, measure=None, limits=None):
     """The I0 of one corner and the figures behind it, from the current start at which the node and cell figures
     are first measured. evaluate(i0) and measure(i0, folder) default to the cell and node benches.
 
@@ -514,8 +563,8 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None):
     """
     folder = Path(folder)
     entry = sized["ladder"]
-    band_edge = entry["band_edge"]
     ripple, stop_edge = row_definition(entry)
+    limits = limits or row_limits(sized)
     measure = measure or (lambda i0, place: {"unit": unit_capacitance(sized, corner, place / "unit"),
                                               "nodes": node_figures(sized, corner, i0, place / "nodes"),
                                               "cells": transfers(sized, corner, i0, place / "transfers")})
@@ -534,12 +583,14 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None):
         reference = cached(i0)
         parasitics, fractions, transfer = curves(measured, reference["gm"])
         model = network(entry, measured["unit"], parasitics, fractions, transfer)
+        band_edge, limit = aim(model, reference["gm"], limits, ripple, stop_edge)
         goal = target(model, reference["gm"], band_edge, ripple, stop_edge)
         flat = target(network(entry, measured["unit"], parasitics, fractions), reference["gm"], band_edge, ripple,
                       stop_edge)
         found = iterate(cached, goal["gm"], i0)
         row = {"corner": corner.name, "estimate": start, "i0": found["i0"], "iterations": found["iterations"],
                "passes": number, "unit": measured["unit"], "gm_target": goal["gm"], "gm_target_flat": flat["gm"],
+               "aim": band_edge, "edge_atten": limit,
                "gm_reference": reference["gm"], "edge_reference": goal["reference_edge"],
                "k": found["figures"]["k"], "id1": found["figures"]["id1"], "vb_error": found["figures"]["vb_error"],
                "measured_at": i0, "nodes": {}, "cells": {}}
@@ -654,18 +705,24 @@ def report(rows, sized, verb="predict"):
              "fraction of Gm, and every output pair Gm times its own Gm(f) / Gm) is solved by nodal analysis, "
              "with every measured figure interpolated linearly over log frequency between the points and held at "
              "the end values outside them. Its band edge is measured as the band_edge row defines it, "
-             f"{row_definition(entry)[0]:g} dB below the gain at {REFERENCE / 1e3:g} kHz. The column with a flat "
+             f"{row_definition(entry)[0]:g} dB below the gain at {REFERENCE / 1e3:g} kHz. The stop_atten row reads "
+             "the attenuation at the fixed stopband edge, so it has less room above the target than the band-edge "
+             "row wherever the model's attenuation meets its limit under the greatest edge of that row. The target "
+             "(the aim column) therefore lies midway between the least edge of the band-edge row and the lesser of "
+             "its greatest edge and the edge at which the model's attenuation meets the stop_atten row, so that "
+             "both rows keep equal room under mismatch. The column with a flat "
              "Gm is the target of the same model with no phase on any Gm. "
              "I0 is then iterated until Gm = 2 sqrt(ID1 K) of input transistor M1A, with K = gm^2 / (4 ID), meets "
              "the target, from an operating point of the gmcell_2out of each filter node with its divider, "
              f"averager, bias cell and held outputs (the mean of the three). It stops when I0 moves by less than "
              f"{TOLERANCE:.1%} and fails after {ITERATIONS} iterations.", "",
-             "| corner | unit C (fF) | figures at (uA) | Gm target (uS) | with a flat Gm (uS) | "
-             "I0 (uA) | K (uA/V2) | ID1 (uA) | VB - VCM (mV) | iterations | passes |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| corner | unit C (fF) | figures at (uA) | attenuation limit at (kHz) | aim (kHz) | Gm target (uS) | "
+             "with a flat Gm (uS) | I0 (uA) | K (uA/V2) | ID1 (uA) | VB - VCM (mV) | iterations | passes |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['corner']} | {row['unit'] * 1e15:.2f} | {row['measured_at'] * 1e6:.3f} | "
-                     f"{row['gm_target'] * 1e6:.3f} | {row['gm_target_flat'] * 1e6:.3f} | {row['i0'] * 1e6:.3f} | "
+                     f"{row['edge_atten'] / 1e3:.1f} | {row['aim'] / 1e3:.1f} | {row['gm_target'] * 1e6:.3f} | "
+                     f"{row['gm_target_flat'] * 1e6:.3f} | {row['i0'] * 1e6:.3f} | "
                      f"{row['k'] * 1e6:.2f} | {row['id1'] * 1e6:.3f} | {row['vb_error'] * 1e3:+.2f} | "
                      f"{row['iterations']} | {row['passes']} |")
 

@@ -137,7 +137,7 @@ def _checks(data, names, where):
 def _dividers(data, names, where):
     here = f"{where}: dividers"
     dividers = _table(data["dividers"], here)
-    for cell in netlist.DIVIDERS:
+    for cell in (*netlist.DIVIDERS, netlist.INPUT_DIVIDER):
         for role in netlist.ROLES[cell]:
             if role not in data["devices"]:
                 raise SizingFileError(f"{where} holds dividers but sizes no {role} device")

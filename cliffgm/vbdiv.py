@@ -8,10 +8,12 @@ constant of about 0.44 us at tt in the common-mode step of the whole filter (doc
 from an ideal average through a single pole, the filter ran away with the pole at 1 MHz and settled with it at
 1.5 MHz and above at tt, sf_cold and ff_hot_lowv, so the averager is sized for a pole of at least POLE.
 
-The averager is a plain active divider of 4 um long pairs, against the 56 um stacks of the NIC divider: its input
-drains are on VDD, so it draws no current from the wires, and its VB settles at the mean of the wires by symmetry.
-Its tails have the geometry of the NIC divider's tails and take their gate from the IT line of that divider, so
-their current is a whole multiple of It.
+The averager is an active divider of 6 um long pairs, against the 56 um stacks of the NIC divider. The input sides
+of both pairs feed the PMOS diode MPD, and MPF, of the same size, mirrors their current into VB, so VB settles at
+the mean of the wires where the two sides of each pair carry equal currents. A mismatch of the tails then cancels,
+and the offset of VB comes from the pairs and from MPF against MPD alone. The feed is wide and short, so that the
+diode leaves the input-side drains high at 1.62 V and cold. Its tails have the geometry of the NIC divider's tails
+and take their gate from the IT line of that divider, so their current is a whole multiple of It.
 """
 import copy
 from pathlib import Path
@@ -20,18 +22,17 @@ from cliffgm import divider, kit, netlist, pending, spice
 from cliffgm import sizing as transconductors
 
 DEVICES = {
-    "vdiv": {"type": "nfet", "w": 4.0, "l": 4.0, "units": 2},
-    "vfeed": {"type": "pfet", "w": 8.0, "l": 4.0, "units": 16},
-    "vref": {"type": "pfet", "w": 8.0, "l": 4.0, "units": 8},
+    "vdiv": {"type": "nfet", "w": 8.0, "l": 6.0, "units": 2},
+    "vfeed": {"type": "pfet", "w": 16.0, "l": 2.0, "units": 32},
 }
 # the search over the unit count of each tail, in units of the NIC divider's tail unit
-TAIL_UNITS = (4, 8, 12, 16, 20, 24, 28, 32)
+TAIL_UNITS = (8, 12, 16, 20, 24, 28, 32, 40, 48)
 POLE = 3e6
 VB_ERROR = divider.VB_ERROR
 VDS_MARGIN = transconductors.VDS_MARGIN
 CURRENT_FACTORS = transconductors.CURRENT_FACTORS
 # devices whose drain is not their own gate; the input drains sit on VDD
-SATURATED = ("MA1", "MB1", "MR1", "MR2", "MTA", "MTB", "MTR", "MPF")
+SATURATED = ("MA1", "MB1", "MTA", "MTB", "MPF")
 ROW_NAMES = ("node", "corner", "device")
 ROW_FIGURES = ("factor", "i0", "it", "pole", "vb_error", "margin", "tail")
 PENDING_PREFIX = "plan:vbdiv:"
@@ -45,7 +46,7 @@ def with_averager(sizing, units):
     """The sizing with the averager's devices, each tail of `units` units of the NIC divider's tail."""
     result = copy.deepcopy(sizing)
     for role, size in DEVICES.items():
-        result["devices"].setdefault(role, copy.deepcopy(size))
+        result["devices"][role] = copy.deepcopy(size)
     tail = copy.deepcopy(result["devices"]["dtail"])
     tail["units"] = units
     result["devices"]["vtail"] = tail
@@ -130,8 +131,8 @@ def characterise(sizing, corners, folder, workers=7):
 
 def run(sizing, folder, corners=None, workers=7):
     """The fewest tail units that meet the pole and the margins at every node, corner and current. The VB error is
-    judged apart (check), because more tail current does not lower it: it comes from the unequal VDS of the feed MPF
-    and of the replica's diode MPD, which the search cannot change."""
+    judged apart (check), because more tail current does not lower it: it comes from the VDS of the input-side
+    drains, which the diode MPD sets, against that of the VB side, which the search cannot change."""
     folder = Path(folder)
     corners = corners or kit.corners()
     search = []
@@ -169,8 +170,9 @@ def report(sized):
              "T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, "
              "whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes "
              "the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs "
-             "away in the mode (1, -2, 1). The averager is a plain active divider of pairs far shorter than the NIC "
-             "divider's stacks, whose VB "
+             "away in the mode (1, -2, 1). The averager is an active divider of pairs far shorter than the NIC "
+             "divider's stacks, whose input sides feed the diode MPD that MPF mirrors into VB, so that a mismatch of "
+             "its tails cancels. Its VB "
              f"must follow the wires to at least {POLE / 1e6:g} MHz, stay within {VB_ERROR * 1e3:g} mV of their mean "
              f"and keep {VDS_MARGIN * 1e3:g} mV of VDS margin in every device, at every corner at I0 and 10 % above. "
              "Its tails mirror the IT line of the node's NIC divider, each from "

@@ -37,7 +37,7 @@ def stub_predict(monkeypatch):
         cells = {pair: {"frequencies": frequencies, "low": 32.5e-6, "magnitude": [1.0] * 9, "phase": [-0.4] * 9}
                  for pair in ("tin.1", "t1.1", "t1.2", "tl.1", "tl.2", "t3.1", "t3.2")}
         return [{"corner": corner.name, "i0": 2e-6 + 1e-8 * index, "estimate": 2e-6, "measured_at": 2e-6,
-                 "iterations": 2, "passes": 1, "unit": 7.56e-14, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6,
+                 "iterations": 2, "passes": 1, "unit": 7.56e-14, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6, "aim": 1e6, "edge_atten": 1.05e6,
                  "gm_reference": 32.4e-6, "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6,
                  "vb_error": -4e-4, "nodes": nodes, "cells": cells}
                 for index, corner in enumerate(corners)]
@@ -165,7 +165,8 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     assert captured.err == "" and "cmstep stand-in" in captured.out
     # every unit geometry that the build draws has its operating point run at every corner
     assert sorted(checked) == sizing.geometries(built()) and ("nfet", 0.42, built()["devices"]["div"]["l"]) in checked
-    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias", "vbdiv"]
+    assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias", "vbdiv",
+                     "indiv"]
     # i0.csv holds the predictor's currents at the sign-off corners, in the order of the limits file
     names = [corner.name for corner in kit.corners()]
     assert predicted == [names]

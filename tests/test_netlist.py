@@ -246,7 +246,7 @@ def test_top_holds_the_cells_of_the_architecture():
     assert lines[0].split()[2:] == ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS"]
     assert lines[-1] == f".ends {netlist.TOP}"
     cells = [line.split()[-1] for line in lines[1:-1] if kit.MIM not in line]
-    assert sorted(cells) == sorted(["gmcell_1out"] + ["gmcell_2out"] * 3 + ["nicdiv"] * 3 + ["nicdiv1"]
+    assert sorted(cells) == sorted(["gmcell_1out"] + ["gmcell_2out"] * 3 + ["indiv"] + ["nicdiv"] * 2 + ["nicdiv1"]
                                    + ["vbdiv"] * 3 + ["cmfb"] * 3 + ["bias"])
     # every child's subcircuit is in the file once, before the top cell
     for cell in set(cells):
@@ -295,7 +295,7 @@ def test_top_capacitors_match_the_table():
 def test_top_dividers_amplifiers_and_bias():
     _, lines = top_lines(load("sizing_lpf3.json"))
     by_name = {line.split()[0]: line.split()[1:] for line in lines[1:-1]}
-    assert by_name["XDIN"] == ["INP", "INN", "VBIN", "ITIN", "VDD", "VSS", "nicdiv"]
+    assert by_name["XDIN"] == ["INP", "INN", "VBIN", "ITIN", "VDD", "VSS", "indiv"]
     assert by_name["XD1"] == ["N1P", "N1N", "VB1", "IT1", "VDD", "VSS", "nicdiv1"]
     assert by_name["XD3"] == ["OUTP", "OUTN", "VB3", "IT3", "VDD", "VSS", "nicdiv"]
     assert by_name["XCML"] == ["NLP", "NLN", "VCM", "CML", "ICML", "VDD", "VSS", "cmfb"]
@@ -331,3 +331,19 @@ def test_write_adds_the_top_only_with_its_parts(tmp_path):
     assert "lpf3.spice" in names
     names = [path.name for path in netlist.write(load(SIZINGS[0]), tmp_path / "cells")]
     assert "lpf3.spice" not in names
+
+
+@pytest.mark.parametrize("w, area, perimeter", [(3.0, 0.87, 6.58), (0.42, 0.1218, 1.42), (10.8, 3.132, 22.18)])
+def test_every_unit_carries_the_junctions_that_extraction_reports(w, area, perimeter):
+    """The values of the extracted gmcell_2out (signoff extract) for units 3, 0.42 and 10.8 um wide."""
+    assert netlist.junctions(w) == f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+
+def test_no_device_line_of_a_cell_leaves_its_junctions_out():
+    sized = load(SIZINGS[0])
+    for cell in netlist.cells(sized):
+        for line in netlist.subckt(cell, sized).splitlines():
+            if line.startswith("X") and (kit.NFET in line or kit.PFET in line):
+                words = dict(word.split("=") for word in line.split() if "=" in word)
+                assert {"ad", "as", "pd", "ps"} <= set(words), line
+                assert float(words["ad"]) == pytest.approx(float(words["w"]) * netlist.DIFFUSION)

@@ -82,6 +82,54 @@ def test_the_band_edge_scales_with_gm():
     assert predict.edge(model, 64e-6, ripple, stop_edge) == pytest.approx(2 * goal["reference_edge"], rel=1e-2)
 
 
+# the aim between the band-edge and stop_atten rows
+
+def test_the_aim_is_the_middle_of_the_band_edge_row_where_the_attenuation_has_room():
+    entry, ripple, stop_edge = lpf3()
+    model = stored_model(entry)
+    found, limit = predict.aim(model, 32e-6, (950e3, 1050e3, 0.0), ripple, stop_edge)
+    assert (found, limit) == (1000e3, 1050e3)
+
+
+@pytest.mark.parametrize("step", [-0.05, 0.05])
+def test_the_aim_sits_midway_to_the_edge_where_the_attenuation_meets_its_row(step):
+    """The model's attenuation at an edge of 1.02 MHz is taken as the row; an aim from a row just above or below it
+    lies midway between 950 kHz and an edge just under or just over 1.02 MHz."""
+    entry, ripple, stop_edge = lpf3()
+    model = stored_model(entry)
+    gm = predict.target(model, 32e-6, 1.02e6, ripple, stop_edge)["gm"]
+    least = predict.atten(model, gm, stop_edge) + step
+    found, limit = predict.aim(model, 32e-6, (950e3, 1050e3, least), ripple, stop_edge)
+    assert limit == pytest.approx(1.02e6, rel=2e-3) and (limit < 1.02e6) == (step > 0)
+    assert found == pytest.approx((950e3 + limit) / 2, rel=1e-9)
+
+
+def test_the_model_attenuation_falls_as_the_edge_rises():
+    entry, ripple, stop_edge = lpf3()
+    model = stored_model(entry)
+    assert predict.atten(model, 31e-6, stop_edge) > predict.atten(model, 33e-6, stop_edge)
+
+
+def test_an_attenuation_short_of_its_row_at_the_least_edge_fails():
+    entry, ripple, stop_edge = lpf3()
+    with pytest.raises(predict.PredictError, match="under 60 dB"):
+        predict.aim(stored_model(entry), 32e-6, (950e3, 1050e3, 60.0), ripple, stop_edge)
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname = 'band_edge'\nmin = 950e3\n",
+                                  "[[spec]]\nname = 'band_edge'\nmin = 950e3\nmax = 1050e3\n[[spec]]\n"
+                                  "name = 'stop_atten'\nmin = 'many'\n", "not toml ["])
+def test_a_limits_file_without_the_rows_fails(tmp_path, text):
+    path = tmp_path / "lpf3.limits.toml"
+    path.write_text(text)
+    with pytest.raises(predict.PredictError, match="gives no band_edge"):
+        predict.row_limits({}, path)
+
+
+def test_the_rows_are_read_from_the_limits_file_of_the_filter():
+    assert predict.row_limits(built()) == (950e3, 1050e3, 25.0)
+
+
 def flat_transfers(entry, value=1.0):
     return {(row["transconductor"], row["pair"]): predict.constant(complex(value)) for row in entry["connections"]}
 

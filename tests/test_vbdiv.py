@@ -41,19 +41,26 @@ def test_a_nan_figure_fails_every_limit():
         ["pole", "vb_error", "margin"]
 
 
-def test_the_averager_has_no_diode_and_a_replica_of_the_uneven_split():
+def test_the_averager_feeds_vb_from_a_mirror_of_its_input_sides():
     rows = {name: (role, drain, gate, source) for name, role, drain, gate, source, _ in
             netlist.logical(netlist.AVERAGER, SIZED)}
-    assert "MTD" not in rows
-    assert rows["MA1"][1] == "VDD" and rows["MB1"][1] == "VDD"
-    assert rows["MR1"][1:3] == ("VDD", "VB") and rows["MR2"][1:3] == ("GP", "VB")
-    assert rows["MPF"] == ("vfeed", "VB", "GP", "VDD") and rows["MPD"] == ("vref", "GP", "GP", "VDD")
-    # MPF sources the current of two diode sides, MPD carries one
-    devices = SIZED["devices"]
-    assert devices["vfeed"]["units"] == 2 * devices["vref"]["units"]
-    assert {key: devices["vfeed"][key] for key in ("w", "l")} == {key: devices["vref"][key] for key in ("w", "l")}
+    assert "MTD" not in rows and not any(name.startswith("MR") for name in rows)
+    assert rows["MA1"][1:3] == ("GP", "VL") and rows["MB1"][1:3] == ("GP", "VR")
+    assert rows["MA2"][1:3] == ("VB", "VB") and rows["MB2"][1:3] == ("VB", "VB")
+    # MPF mirrors the input sides one to one, so both are one device kind
+    assert rows["MPF"] == ("vfeed", "VB", "GP", "VDD") and rows["MPD"] == ("vfeed", "GP", "GP", "VDD")
     # the tails have the NIC divider's tail unit, so they mirror its diode on the IT line
+    devices = SIZED["devices"]
     assert {key: devices["vtail"][key] for key in ("w", "l")} == {key: devices["dtail"][key] for key in ("w", "l")}
+
+
+def test_the_input_divider_is_the_same_circuit_with_a_diode_of_its_own():
+    averager = {name: rest for name, *rest in netlist.logical(netlist.AVERAGER, SIZED)}
+    found = {name: rest for name, *rest in netlist.logical(netlist.INPUT_DIVIDER, SIZED)}
+    assert found.pop("MTD") == ["itail", "IT", "IT", "VSS", "VSS"]
+    roles = dict(zip(netlist.ROLES[netlist.AVERAGER], netlist.ROLES[netlist.INPUT_DIVIDER]))
+    assert found == {name: [roles[role], *nets] for name, (role, *nets) in averager.items()}
+    assert netlist.TOP_DIVIDERS["IN"][0] == netlist.INPUT_DIVIDER
 
 
 def fake_rows(poles, margins):
@@ -106,8 +113,8 @@ def test_a_garbled_averager_table_is_refused(change, message):
 
 def test_a_sizing_without_the_averager_devices_is_refused():
     data = SIZED.to_dict()
-    del data["devices"]["vref"]
-    with pytest.raises(SizingFileError, match="sizes no vref"):
+    del data["devices"]["vfeed"]
+    with pytest.raises(SizingFileError, match="sizes no vfeed"):
         sizingfile.checked(data)
 
 
