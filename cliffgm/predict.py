@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -162,6 +162,22 @@ def network(entry, unit, parasitics, fractions, transfers=None):
         column = None if row["input"] == ladder.INPUT else index[row["input"]]
         links.append((index[row["node"]], column, row["sign"], transfer))
     return Network(nodes, capacitance, tuple(parasitic), tuple(conductance), tuple(links))
+
+
+def scaled(model, entry, errors):
+    """The model with the Gm of every output pair times 1 + the relative error of its transconductor, errors keyed by
+    the transconductor names of the connection rows, whose order the links keep."""
+    rows = entry["connections"]
+    if len(rows) != len(model.links):
+        raise PredictError(f"the model has {len(model.links)} output pairs against {len(rows)} connection rows")
+    links = []
+    for row, (node, column, sign, transfer) in zip(rows, model.links):
+        name = row["transconductor"]
+        if name not in errors:
+            raise PredictError(f"no Gm error is given for {name}")
+        factor = 1 + _finite(errors[name], f"the Gm error of {name}")
+        links.append((node, column, sign * factor, transfer))
+    return replace(model, links=tuple(links))
 
 
 def gain(model, gm, frequencies):
