@@ -3,15 +3,15 @@ import sys
 from pathlib import Path
 
 from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, kit, ladder, layout, measure,
-                     netlist, predict, prototype, report, ripple, sizing, sizingfile, spec, spice, vbdiv, write_report,
-                     zout)
+                     mismatch, netlist, predict, prototype, report, ripple, sizing, sizingfile, spec, spice, vbdiv,
+                     write_report, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
           ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError, cmstep.CmstepError,
-          bench.BenchError, vbdiv.VbdivError, predict.PredictError, ripple.RippleError)
+          bench.BenchError, vbdiv.VbdivError, predict.PredictError, ripple.RippleError, mismatch.MismatchError)
 
 
 def build(arguments):
