@@ -780,7 +780,7 @@ def report(context):
               f"{total['gain']:.4f} dB and its band edge {total['edge'] / 1e3:.1f} kHz. Each sample multiplies every "
               "output pair of a transconductor by 1 plus that cell's Gm error. The gain and edge are given against "
               "the nominal model, and the share of a contributor is its variance of the gain over the variance "
-              "with every contributor.", "",
+              f"with every contributor. Over {n} samples the shares need not add up to 100 %.", "",
               "| contributors | sigma of gain (dB) | share of gain variance | worst gain (dB, sample) | "
               "sigma of edge (%) | worst edge (%, sample) |", "|---|---|---|---|---|---|"]
     for contributor in ("total",) + CONTRIBUTORS:
