@@ -3,7 +3,7 @@ SPEC ?= specs/lpf3.yaml
 JOBS ?= 7
 RUN ?= build/signoff/lpf3
 
-.PHONY: all build views unit rings signoff reports ripple test clean
+.PHONY: all build views unit rings signoff reports ripple mismatch test clean
 
 all: build
 
@@ -32,6 +32,12 @@ reports:
 ripple:
 	$(PYTHON) -m cliffgm.ripple --out build/lpf3/ripple.md
 	cp build/lpf3/ripple.md doc/reports/ripple.md
+
+# the device Monte Carlo of the cells, fed into the predictor's ladder model and set beside the mismatch samples of
+# `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic`; doc/reports/mismatch.md is a copy
+mismatch:
+	$(PYTHON) -m cliffgm.mismatch --out build/lpf3/mismatch.md
+	cp build/lpf3/mismatch.md doc/reports/mismatch.md
 
 rings: build
 	$(PYTHON) -m cliffgm.checks.rings $(patsubst %.guard.json,%.gds,$(wildcard build/layout/*.guard.json))
