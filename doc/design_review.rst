@@ -134,8 +134,12 @@ First review
        fails a sizing with shorter inputs on a fresh build and on a build
        from ``--sizing``, where it runs again through
        cliffgm.sizingfile.check. The common-centroid I0 mirrors
-       (plan:cell:bias) and the device Monte Carlo (plan:check:mc) are not
-       built, and no mismatch figure has been run.
+       (plan:cell:bias) are not built. The device Monte Carlo of the cells
+       (``make mismatch``, doc/reports/mismatch.md, 40 samples at tt) gives
+       a Gm sigma of 3.28 % for Tin and 1.17 to 1.39 % for T1, TL and T3,
+       and a gain sigma of 0.290 dB in the ladder model, against 0.342 dB
+       at transistor level (``signoff sim signoff/lpf3.toml ac --corner tt
+       --samples 40 --schematic``). The budget is missed (plan:check:mc).
      - tests/test_layout.py::test_input_array_is_common_centroid,
        tests/test_layout.py::test_divider_rows_are_interdigitated_with_end_dummies
        and tests/test_sizing.py::test_check_holds_the_input_length. The
@@ -530,7 +534,10 @@ schematic; each figure names its command.
      - high
      - Not fixed. The VB errors of Tin's input divider and of T3's averager
        under mismatch explain the spread (correlation 0.90 with -d / Vov);
-       neither holds the 0.8 % Gm budget under mismatch.
+       neither holds the 0.8 % Gm budget under mismatch. In the device Monte
+       Carlo (doc/reports/mismatch.md) the VB of the input divider alone
+       gives 75 % of the gain variance, and its tails and feed give 4.68 of
+       its 4.84 mV of VB sigma, its pairs 0.82 mV.
      - lpf3:spec:gain_error_mc/schematic in signoff/pending.
    * - U4, nic_wide cannot fail the ripple row
      - Three times each NIC divider gives 0.31 to 0.36 dB of ripple but a

@@ -10,6 +10,7 @@ The first release is a third-order elliptic lowpass with a 1 MHz band edge (spec
 |---|---|
 | `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts under build/ |
 | `make ripple` | writes doc/reports/ripple.md, the ripple study, after `signoff sim signoff/lpf3.toml ac` |
+| `make mismatch` | writes doc/reports/mismatch.md, the device Monte Carlo of the cells, after `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic` |
 | `make reports` | writes doc/reports/routpair.md from the zout figures of the signoff run in build/signoff/lpf3 (another run folder with `RUN=...`) |
 | `make test` | runs `make`, the unit tests, the ring check of every layout and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
 
@@ -19,7 +20,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, acmeasure, sizing, divider, cmfb, bias, sizingfile, predict, netlist, cmstep, layout, characterise, zout, report and the command line |
+| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, acmeasure, sizing, divider, cmfb, bias, sizingfile, predict, netlist, cmstep, layout, characterise, zout, report, ripple, mismatch and the command line |
 | cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
@@ -39,5 +40,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 `python3 -m cliffgm.netlist` writes the netlists of build/lpf3/sizing.json into build/netlist, lpf3 among them, as a fault's build does after a patch. The build also runs the common-mode step of lpf3 (cliffgm.cmstep): a 50 mV step of the input common mode and one of VDD at tt, sf_cold and ff_hot_lowv, every wire, VB and VF of which must come back within 5 mV of its operating point and stay there without a growing ringing; it writes build/lpf3/cmstep.md (doc/reports/cmstep.md) and fails on a miss unless signoff/pending lists it under plan:cmstep.
 
 `python3 -m cliffgm.ripple` (`make ripple`) is a study of where the passband ripple departs from the prototype's 0.28 dB: at tt, ff_cold and ss_hot it takes the predictor's ladder model from the prototype through the drawn capacitors, the node conductance and the excess phase of the cells, measures each step as the rows define the figures, and sets the ac bench's figures of the last `signoff sim signoff/lpf3.toml ac` beside them (doc/reports/ripple.md).
+
+`python3 -m cliffgm.mismatch` (`make mismatch`) is the device Monte Carlo of the cells at tt with the kit's mismatch models and fixed seeds (40 samples from seed 1 unless `--samples` and `--seed` say otherwise). It runs the input divider of Tin, the averager of node 1 with its NIC divider held ideal, the M1, M2 and M3 arrays of gmcell_1out and gmcell_2out and the bias cell with a copy of the MS units of every transconductor. A device is held ideal in a study deck by `mult=1e12` on its instance line, which removes only its mismatch term, so the VB error of the divider and the averager is also split into the part of the pairs and that of the tails, feed and replica. The Gm error of every cell is fed into the predictor's ladder model of tt, and the sigma of the 100 kHz gain and of the band edge is set beside that of the ac bench's mismatch samples in the run folder of `--run` (build/signoff/lpf3.sim.ac by default), which must agree within 25 %. The sigma of the averager's VB from its pairs is compared with a Pelgrom hand value from the kit's own coefficient, which must agree within 30 %. The report (build/lpf3/mismatch.md, doc/reports/mismatch.md) marks every budget line of the plan as met or missed. A missing run folder, values file or sweep, a figure that ngspice did not print and fewer than two samples fail the command.
 
 `python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner. It fails a corner where the stand-in common-mode servo of either measured pair leaves more DC current on its wires than it would with its trim gate 0.2 V from VBP. `python3 -m cliffgm.report routpair --run RUN` writes the routpair report from rout_ratio in RUN/spec/values.csv and the other zout figures in the command log of each corner, where RUN is the folder of `signoff run signoff/lpf3.toml` (build/signoff/lpf3) or of `signoff sim signoff/lpf3.toml zout` (build/signoff/lpf3.sim.zout), and fails on a missing file, corner or figure and on a line it cannot read.
