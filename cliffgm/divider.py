@@ -15,9 +15,9 @@ DEVICES = {
     "dfeed": {"type": "pfet", "w": 16.0, "l": 4.0, "units": 2},
     # the input divider: units wide enough to match, long enough for moderate inversion at its It, and a feed wide
     # and short like the averager's, so that its diode leaves the input-side drains high at 1.62 V and cold
-    "idiv": {"type": "nfet", "w": 1.85, "l": 7.7, "units": 2, "stack": 6},
-    "itail": {"type": "nfet", "w": 2.0, "l": 8.0, "units": 2},
-    "ifeed": {"type": "pfet", "w": 12.0, "l": 3.0, "units": 32},
+    "idiv": {"type": "nfet", "w": 1.2, "l": 7.7, "units": 2, "stack": 6},
+    "itail": {"type": "nfet", "w": 4.0, "l": 4.0, "units": 4},
+    "ifeed": {"type": "pfet", "w": 12.0, "l": 4.0, "units": 32},
 }
 # unit lengths and stack counts that a divider transistor may take; a 0.42 x 20 um unit fails at ss_hot
 UNIT_LENGTHS = (8.0, 10.0, 12.0, 14.0, 16.0)
@@ -43,7 +43,7 @@ RATIO_BRACKET = (0.04, 0.25)
 # the plain divider only loads the node with its gates, so its bias barely matters
 PLAIN_RATIO = 0.1
 RATIO_LIMITS = (0.005, 1.0)
-INPUT_RATIOS = (0.016, 0.02, 0.025, 0.032, 0.04, 0.05, 0.063, 0.08, 0.1, 0.125, 0.16, 0.2)
+INPUT_RATIOS = (0.016, 0.02, 0.025, 0.032, 0.04, 0.05, 0.063, 0.08, 0.1, 0.125, 0.16, 0.2, 0.25)
 INPUT_SWING = 0.1
 # the frequency of the THD row's tone; VB must follow the input common mode there, which bounds It from below
 TONE = 1e5

@@ -452,7 +452,7 @@ def test_the_cell_bench_gives_the_transfer_of_every_output_pair(tmp_path, monkey
     transfer = found[("tin", 1)]["transfer"]
     assert transfer[5] == pytest.approx((1 - 1e-3j) / (1 - 1e-6j))
     assert "xtin inp inn tin_vb tin_out1p tin_out1n vbp vbp vdd vss gmcell_1out\n" in decks[0]
-    assert "xdiv_tin inp inn tin_vb tin_it vdd vss nicdiv\n" in decks[0] and "xavg_tin" not in decks[0]
+    assert "xdiv_tin inp inn tin_vb tin_it vdd vss indiv\n" in decks[0] and "xavg_tin" not in decks[0]
     assert "xbias ibias vbp tin_it t1_it tl_it t3_it icm1_idle icml_idle icm3_idle vdd vss bias\n" in decks[0]
     assert "vinn inn 0 dc 1.02 ac 0.5 180\n" in decks[0]
 

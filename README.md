@@ -2,7 +2,7 @@
 
 cliff-gm turns a filter specification in YAML into a sized, laid-out and signed-off gyrator-C ladder on SKY130. Every circuit is drawn from sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 of the sky130A kit, every number that the tool writes comes from an ngspice run that it templates itself, and every block is judged by the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3, and the input) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is written as a netlist from these cells and the capacitor table, and its rows are judged on that schematic by the ac bench; its layout, the thd and start-up benches and the rest of the filter are listed in signoff/pending.
+The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the input divider indiv, which gives VB to Tin, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is written as a netlist from these cells and the capacitor table, and its rows are judged on that schematic by the ac bench; its layout, the thd and start-up benches and the rest of the filter are listed in signoff/pending.
 
 ## Set-up
 
@@ -33,7 +33,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 `python3 -m cliffgm build SPEC` checks the corners of signoff/NAME.limits.toml, NAME being the name of the specification, against the supply and temperature ranges of the specification, sizes the transconductors at the current that the MIM capacitance of each corner asks for and then the dividers, runs the distortion of one cell with its divider, maps the ladder prototype of the specification onto the cells (connection table, parasitic capacitance of every wire at each corner, MIM unit and unit counts of every capacitor), sizes the common-mode amplifier cmfb and the unit counts of the bias cell, checks the common-mode loop of every node with the currents that the bias cell delivers, predicts the I0 of every sign-off corner (cliffgm.predict), and writes build/NAME/sizing.json (which carries the specification), sizing.md, ladder.md, i0.csv and predict.md, the netlists in build/netlist and the layouts (.mag, GDS and LEF) with their guard records in build/layout. Last, it steps the input common mode and VDD of the filter top cell lpf3 by 50 mV at tt, sf_cold and ff_hot_lowv (cliffgm.cmstep) and writes build/NAME/cmstep.md, with the run time of every transient on its output. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers, maps only the ladder and sizes only cmfb and the bias cell where the file holds none of them. A stored ladder must be that of the specification. Either way the sizing is read and written by cliffgm.sizingfile, which refuses a file with a missing key, a number that is not finite or a corner of the limits file without its rows, and the build runs every design check of a fresh build on it: the transconductor margins and loops at the corner currents and 10 % above them, the cell distortion, the divider window of every wire, VB, gm/ID and margins, the divider impedance against -4/gm and the VB error and common-mode following of the input divider. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key, on a bias mirror under 50 mV of VDS margin or a wire outside the window with the It that the bias cell delivers unless it is listed under its plan:bias key, and on a common-mode loop under 60 degrees, a pole under three times its unity-gain frequency, a device under 50 mV of VDS margin at the common mode where the loop settles or a trim range short of its need unless it is listed under its plan:cmfb key, and on a wire or VB of lpf3 that leaves its operating point before the step, is not back within 5 mV of it after the step or rings with growing amplitude unless the run is listed under its plan:cmstep key. Every error of the package ends the command with one line on stderr and exit status 1.
 
-`python3 -m cliffgm predict SPEC` predicts, from build/NAME/sizing.json (another with `--sizing FILE`), the I0 that puts the band edge on target at every corner of signoff/NAME.limits.toml and writes it to build/NAME/i0.csv (header corner,i0_a, one row a corner in the order of the limits file) with the figures behind it in build/NAME/predict.md. At each corner it measures the MIM unit of the ladder, the parasitic capacitance and net conductance of every node at nine points from 0.1 to 2 times the band edge with the node bench of the divider sizer (with the bias cell, the averager and the common-mode amplifier of the node on the wires), and the transconductance of every output pair of Tin, T1, TL and T3 over the same points with an .ac run of each cell with its divider, averager and the bias cell, outputs held. It then solves the half-circuit ladder, with every figure interpolated over log frequency, for the Gm whose band edge, measured as the band_edge row defines it, is on target, and iterates I0 until Gm = 2 sqrt(ID1 K) of an input transistor, taken from an operating point of the transconductor of each node with its divider, averager and the bias cell, meets it. It stops when I0 moves by less than 0.1 % and fails after 8 iterations. `--table` also writes build/NAME/i0.md, the I0 over the five process corners, 1.62, 1.80 and 1.98 V, -40, 0, 27, 85 and 125 C and the three capacitor corners (doc/reports/i0.md). Benches read their corner's current with cliffgm.predict.read_i0, which fails on a missing file, corner or header and on a row that is not a positive number.
+`python3 -m cliffgm predict SPEC` predicts, from build/NAME/sizing.json (another with `--sizing FILE`), the I0 that puts the band edge on target at every corner of signoff/NAME.limits.toml and writes it to build/NAME/i0.csv (header corner,i0_a, one row a corner in the order of the limits file) with the figures behind it in build/NAME/predict.md. At each corner it measures the MIM unit of the ladder, the parasitic capacitance and net conductance of every node at nine points from 0.1 to 2 times the band edge with the node bench of the divider sizer (with the bias cell, the averager and the common-mode amplifier of the node on the wires), and the transconductance of every output pair of Tin, T1, TL and T3 over the same points with an .ac run of each cell with its divider, averager and the bias cell, outputs held. It then solves the half-circuit ladder, with every figure interpolated over log frequency, for the Gm whose band edge, measured as the band_edge row defines it, is on its aim, which lies midway between the least edge of the band_edge row and the lesser of its greatest edge and the edge at which the model's attenuation meets the stop_atten row, both read from signoff/NAME.limits.toml, and iterates I0 until Gm = 2 sqrt(ID1 K) of an input transistor, taken from an operating point of the transconductor of each node with its divider, averager and the bias cell, meets it. It stops when I0 moves by less than 0.1 % and fails after 8 iterations. `--table` also writes build/NAME/i0.md, the I0 over the five process corners, 1.62, 1.80 and 1.98 V, -40, 0, 27, 85 and 125 C and the three capacitor corners (doc/reports/i0.md). Benches read their corner's current with cliffgm.predict.read_i0, which fails on a missing file, corner or header and on a row that is not a positive number.
 
 `python3 -m cliffgm bench ac` is the ac bench of the filter, which signoff runs as a command bench on lpf3 at every corner and mismatch sample (signoff/lpf3.toml). It includes signoff's header and netlist, sets IBIAS to the corner's I0 from build/lpf3/i0.csv, drives INP and INN differentially about VCM, loads OUTP and OUTN with the load of the specification and starts the operating point from node sets taken from the sizer's operating points of the cells. It fails on a false operating point: a wire, VB or VF further than 150 mV from VCM, or M3 of a transconductor further than 10 % from I0. It then sweeps from 1 kHz to 100 MHz, refined near the band edge and over the stopband, and prints gain_error_db, ripple_db, band_edge_hz, stop_atten_db, idd_ua and i0_ua as the rows of signoff/lpf3.limits.toml define them (cliffgm.acmeasure), with op_wire_mv and op_m3_percent for information.
 
