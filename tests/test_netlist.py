@@ -281,9 +281,10 @@ def test_top_capacitors_match_the_table():
     sized = load("sizing_lpf3.json")
     _, lines = top_lines(sized)
     units = [line.split() for line in lines if kit.MIM in line]
+    side = sized["ladder"]["unit"]
     counts = {}
     for name, top, bottom, _, w, l in units:
-        assert (w, l) == ("w=6", "l=6")
+        assert (w, l) == (f"w={side['w']:g}", f"l={side['l']:g}")
         counts[(name.split("_")[0][1:], top, bottom)] = counts.get((name.split("_")[0][1:], top, bottom), 0) + 1
     table = {entry["name"]: entry["units"] for entry in sized["ladder"]["capacitors"]}
     assert counts == {("C1P", "N1P", "VSS"): table["C1"], ("C1N", "N1N", "VSS"): table["C1"],
