@@ -152,18 +152,52 @@ def test_a_failed_or_silent_ngspice_run_fails(monkeypatch, tmp_path):
         mismatch.simulate("deck", tmp_path, ["vb_error"], "the run")
 
 
-def test_the_held_devices_carry_the_large_mult_and_the_varied_ones_do_not():
-    pairs, mirrors = mismatch.groups(netlist.AVERAGER, SIZED)
-    assert pairs == ["MA1", "MA2", "MB1", "MB2", "MR1", "MR2"]
-    assert mirrors == ["MTA", "MTB", "MTR", "MPF", "MPD"]
-    text = mismatch.held(netlist.AVERAGER, SIZED, pairs, "avg_pairs")
-    devices = netlist.devices(netlist.AVERAGER, SIZED)
+# the averager before the mirrored feed: a replica pair on its own tail feeds the diode MPD, of half the units of MPF
+REPLICA = [("MA1", "vdiv", "VDD", "VL", "SA", "VSS"),
+           ("MA2", "vdiv", "VB", "VB", "SA", "VSS"),
+           ("MB1", "vdiv", "VDD", "VR", "SB", "VSS"),
+           ("MB2", "vdiv", "VB", "VB", "SB", "VSS"),
+           ("MR1", "vdiv", "VDD", "VB", "SR", "VSS"),
+           ("MR2", "vdiv", "GP", "VB", "SR", "VSS"),
+           ("MTA", "vtail", "SA", "IT", "VSS", "VSS"),
+           ("MTB", "vtail", "SB", "IT", "VSS", "VSS"),
+           ("MTR", "vtail", "SR", "IT", "VSS", "VSS"),
+           ("MPF", "vfeed", "VB", "GP", "VDD", "VDD"),
+           ("MPD", "vref", "GP", "GP", "VDD", "VDD")]
+
+
+def replica_sizing():
+    sized = SIZED.to_dict()
+    feed = sized["devices"]["vfeed"]
+    sized["devices"]["vref"] = dict(feed, units=feed["units"] // 2)
+    return sized
+
+
+def averager_of(monkeypatch, rows):
+    """The averager drawn as rows; every other cell keeps its own circuit."""
+    drawn = netlist._averager
+    monkeypatch.setattr(netlist, "_averager",
+                        lambda cell=netlist.AVERAGER: list(rows) if cell == netlist.AVERAGER else drawn(cell))
+
+
+@pytest.mark.parametrize("replica, pairs, mirrors", [
+    (False, ["MA1", "MA2", "MB1", "MB2"], ["MTA", "MTB", "MPF", "MPD"]),
+    (True, ["MA1", "MA2", "MB1", "MB2", "MR1", "MR2"], ["MTA", "MTB", "MTR", "MPF", "MPD"]),
+])
+def test_the_held_devices_carry_the_large_mult_and_the_varied_ones_do_not(monkeypatch, replica, pairs, mirrors):
+    sized = SIZED
+    if replica:
+        averager_of(monkeypatch, REPLICA)
+        sized = replica_sizing()
+    assert mismatch.groups(netlist.AVERAGER, sized) == (pairs, mirrors)
+    text = mismatch.held(netlist.AVERAGER, sized, pairs, "avg_pairs")
+    devices = netlist.devices(netlist.AVERAGER, sized)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
     assert len(lines) == len(devices)
     for device in devices:
         assert lines[f"X{device.name}"].endswith(" mult=1e12") is (device.group in mirrors)
     assert text.startswith(".subckt avg_pairs ") and text.rstrip().endswith(".ends avg_pairs")
-    assert "mult" not in mismatch.held(netlist.AVERAGER, SIZED)
+    assert "mult" not in mismatch.held(netlist.AVERAGER, sized)
 
 
 def test_a_device_outside_the_pairs_and_mirrors_fails(monkeypatch):
@@ -353,34 +387,25 @@ def test_a_geometry_factor_of_another_form_fails(expression):
         mismatch.evaluate(expression, {"w": 1.0, "l": 1.0})
 
 
-def averager_rows(replica=True):
-    rows = [("MA1", "vdiv", "VDD" if replica else "GP", "VL", "SA", "VSS"),
-            ("MA2", "vdiv", "VB", "VB", "SA", "VSS"),
-            ("MB1", "vdiv", "VDD" if replica else "GP", "VR", "SB", "VSS"),
-            ("MB2", "vdiv", "VB", "VB", "SB", "VSS")]
-    if replica:
-        rows += [("MR1", "vdiv", "VDD", "VB", "SR", "VSS"), ("MR2", "vdiv", "GP", "VB", "SR", "VSS")]
-    return rows + [("MTA", "vtail", "SA", "IT", "VSS", "VSS"), ("MPF", "vfeed", "VB", "GP", "VDD", "VDD"),
-                   ("MPD", "vref", "GP", "GP", "VDD", "VDD")]
-
-
 def test_the_hand_formula_follows_the_averager_as_drawn(monkeypatch):
-    assert mismatch.vb_coefficients(SIZED) == {"MA1": -0.5, "MA2": 0.5, "MB1": -0.5, "MB2": 0.5, "MR1": 1.0,
-                                               "MR2": -1.0}
-    value = mismatch.hand(SIZED, kit.corner("tt"))
-    assert value["factor"] == pytest.approx(math.sqrt(3))
-    monkeypatch.setattr(netlist, "_averager", lambda: averager_rows(replica=False))
-    coefficients = mismatch.vb_coefficients(SIZED)
-    assert coefficients == {"MA1": -0.5, "MA2": 0.5, "MB1": -0.5, "MB2": 0.5}
+    assert mismatch.vb_coefficients(SIZED) == {"MA1": -0.5, "MA2": 0.5, "MB1": -0.5, "MB2": 0.5}
     assert mismatch.hand(SIZED, kit.corner("tt"))["factor"] == pytest.approx(1.0)
+    averager_of(monkeypatch, REPLICA)
+    sized = replica_sizing()
+    assert mismatch.vb_coefficients(sized) == {"MA1": -0.5, "MA2": 0.5, "MB1": -0.5, "MB2": 0.5, "MR1": 1.0,
+                                               "MR2": -1.0}
+    assert mismatch.hand(sized, kit.corner("tt"))["factor"] == pytest.approx(math.sqrt(3))
 
 
-def test_an_averager_of_another_circuit_has_no_hand_formula(monkeypatch):
-    rows = averager_rows()
-    rows[5] = ("MR2", "vdiv", "VDD", "VB", "SR", "VSS")
-    monkeypatch.setattr(netlist, "_averager", lambda: rows)
+@pytest.mark.parametrize("replica, device, row", [
+    (True, "MR2", ("MR2", "vdiv", "VDD", "VB", "SR", "VSS")),
+    (False, "MB1", ("MB1", "vdiv", "VDD", "VR", "SB", "VSS")),
+])
+def test_an_averager_of_another_circuit_has_no_hand_formula(monkeypatch, replica, device, row):
+    rows = REPLICA if replica else netlist._averager(netlist.AVERAGER)
+    averager_of(monkeypatch, [row if entry[0] == device else entry for entry in rows])
     with pytest.raises(MismatchError, match="no hand formula"):
-        mismatch.vb_coefficients(SIZED)
+        mismatch.vb_coefficients(replica_sizing() if replica else SIZED)
 
 
 def test_the_report_of_a_whole_study(monkeypatch, tmp_path):
