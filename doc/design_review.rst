@@ -5,8 +5,8 @@ cliff-gm builds a third-order elliptic gm-C lowpass on SKY130 (specs/lpf3.yaml)
 from local-feedback transconductors with NIC voltage dividers. Today
 ``python -m cliffgm build specs/lpf3.yaml`` sizes, netlists and lays out the
 transconductor cells gmcell_1out and gmcell_2out, the NIC dividers nicdiv and
-nicdiv1, the averager vbdiv, the plain divider actdiv, the output-resistance
-fixture routpair, the common-mode amplifier cmfb and the bias cell, maps the
+nicdiv1, the averager vbdiv, the input divider indiv, the plain divider
+actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell, maps the
 ladder onto MIM unit counts, writes the filter top cell lpf3 as a netlist,
 predicts the I0 of every corner and runs the common-mode step of lpf3.
 ``signoff run signoff/lpf3.toml`` judges these cells, the zout bench and the ac
@@ -532,13 +532,16 @@ schematic; each figure names its command.
      - 6 of 40 mismatch samples at tt give a gain error above 0.5 dB, at
        most 0.857 dB (signoff run signoff/lpf3.toml, gain_error_mc).
      - high
-     - Not fixed. The VB errors of Tin's input divider and of T3's averager
-       under mismatch explain the spread (correlation 0.90 with -d / Vov);
-       neither holds the 0.8 % Gm budget under mismatch. In the device Monte
-       Carlo (doc/reports/mismatch.md) the VB of the input divider alone
-       gives 75 % of the gain variance, and its tails and feed give 4.68 of
-       its 4.84 mV of VB sigma, its pairs 0.82 mV.
-     - lpf3:spec:gain_error_mc/schematic in signoff/pending.
+     - The VB errors of Tin's input divider and of T3's averager under
+       mismatch explained the spread (correlation 0.90 with -d / Vov). In the
+       device Monte Carlo (doc/reports/mismatch.md) the input divider's VB
+       alone gave 75 % of the gain variance, 4.68 of its 4.84 mV of VB sigma
+       from its tails and feed. The input divider became the cell indiv and
+       the averager was redrawn (row V1), and the gain error now lies within
+       0.367 dB in all 40 samples, with a sigma of 0.120 dB from the signed
+       gain of each sample's sweep.
+     - The gain_error_mc row of ``signoff run signoff/lpf3.toml``;
+       ``make mismatch``.
    * - U4, nic_wide cannot fail the ripple row
      - Three times each NIC divider gives 0.31 to 0.36 dB of ripple but a
        band edge of 388 to 929 kHz on the schematic (the ac bench of
@@ -549,3 +552,84 @@ schematic; each figure names its command.
        weakened to make it catch.
      - The nic_wide [[fault]] of signoff/lpf3.toml.
 
+
+Findings after the filter at schematic level
+--------------------------------------------
+
+The plan was reviewed again once the filter ran on its schematic. Its rows V1
+to V6 are kept here with the project's fix and the test or run that covers
+each. The figures of the fixes come from ``make mismatch``
+(doc/reports/mismatch.md, 40 samples at tt), from
+``signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic`` and
+from the build (doc/reports/sizing.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - V1, the averager's VB spread comes from its mirrors
+     - One vbdiv at tt gave a VB sigma of 1.34 mV over 60 seeds, and only
+       0.54 mV with its pairs alone, so the tails, feed and replica carry
+       about 1.2 mV against a share of 0.6 mV for the whole averager.
+     - high
+     - The averager and the new input divider indiv feed VB from a PMOS
+       mirror of their own input sides (cliffgm/netlist.py ``_averager``),
+       so a mismatch of the tails cancels and no replica is needed. Only the
+       pairs and the feed pair MPF, MPD remain, each drawn for its share.
+       The device Monte Carlo gives a VB sigma of 0.364 mV for the averager
+       (0.271 mV from its pairs, 0.233 mV from its feed) against 1.519 mV
+       before, and 0.438 mV for the input divider against 4.836 mV.
+     - ``make mismatch`` (cliffgm/mismatch.py, tests/test_mismatch.py); the
+       gain_error_mc and stop_atten_mc rows, met in all 40 samples.
+   * - V2, the fault line of CI was short
+     - div_half alone is seven thd runs in series on one core, and a fault
+       that patches the sizing must rebuild and re-extract the layout.
+     - high
+     - No change in this issue; the faults that need the thd bench and the
+       layout are not built (plan:fault rows of signoff/pending).
+     - CI times on 8 and 2 cores in every closing note.
+   * - V3, the input divider shared nicdiv with nodes L and 3
+     - Wider units for matching would raise the gm of the node dividers and
+       over-cancel node L at ff_cold, and div_half would halve the pairs of
+       nodes L and 3 too.
+     - medium
+     - The input divider is the cell indiv (roles idiv, itail, ifeed),
+       sized for the accuracy and matching of VB alone: 1.2 x 7.7 um units,
+       six in series and two stacks in parallel, at It / I0 = 0.16, gm/ID
+       9.5 at tt, VB within 1.29 mV of the input mean at every corner.
+       nicdiv serves nodes L and 3 only.
+     - The input-divider search of the build (doc/reports/sizing.md,
+       Dividers); tests/test_vbdiv.py; drc, lvs and pex of indiv.
+   * - V4, no junction capacitance in a schematic run
+     - The kit's device subcircuits take ad, as, pd and ps as zero, so no
+       schematic run saw a drain junction, and the averager's pole and the
+       node parasitics of the capacitor table were optimistic.
+     - medium
+     - Every unit of every netlist carries the area and perimeter of its
+       contacted drain and source, 0.29 um beyond the gate, as extraction
+       reports them (netlist.junctions). They add 32 to 46 fF to each wire
+       at tt and lower the band edge at a fixed I0 by 0.26 % at tt, which
+       the predictor now sees. The slowest averager pole is 3.40 MHz (node L
+       at ff_cold) with them.
+     - tests/test_netlist.py (the extracted values, every device line); the
+       averager's pole check of the build.
+   * - V5, area three times the stretch row
+     - The cell instances add up to about 151,000 um2 against 50,000 um2.
+     - medium (stretch)
+     - Not addressed here; the averager and the input divider grew for
+       matching (16,847 and 28,112 um2 in the signoff run). The area row is
+       not measured until lpf3 has a layout (plan:stretch:area).
+     - The area row and the cell areas of ``signoff run``.
+   * - V6, nic_wide cannot fail the ripple row
+     - Three times the pair width at the same tail current rolls the
+       negative conductance off earlier, so nodes L and 3 are under-cancelled
+       near the band edge and the band edge falls instead.
+     - medium
+     - The ripple entry stays as a listed miss (lpf3:faults:nic_wide); the
+       second entry on the band-edge row is not built yet.
+     - The nic_wide [[fault]] of signoff/lpf3.toml.

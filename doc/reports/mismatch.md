@@ -6,37 +6,37 @@ The cells of lpf3 are run at tt with the kit's mismatch models (section tt_mm), 
 
 | bench | circuit | samples (seeds) |
 |---|---|---|
-| input divider | nicdiv with VL = VR = VCM from ideal sources and an ideal It of 106.1 nA (the sized ratio times the I0 of i0.csv) | 40 (1 to 40) |
-| averager | vbdiv of node 1 with the node's NIC divider nicdiv1 on the same wires and IT line, held free of mismatch, It = 155.8 nA | 120 (1 to 120) |
+| input divider | indiv with VL = VR = VCM from ideal sources and an ideal It of 438.7 nA (the sized ratio times the I0 of i0.csv) | 40 (1 to 40) |
+| averager | vbdiv of node 1 with the node's NIC divider nicdiv1 on the same wires and IT line, held free of mismatch, It = 168.2 nA | 120 (1 to 120) |
 | gmcell_1out array | gmcell_1out with VB = VL = VR = VCM, outputs held at VCM, VBP from an ideal diode of src units at I0, VS and X set from the sizer's operating point | 40 (1 to 40) |
 | gmcell_2out array | gmcell_2out with VB = VL = VR = VCM, outputs held at VCM, VBP from an ideal diode of src units at I0, VS and X set from the sizer's operating point | 120 (1 to 120) |
-| bias cell | bias with an ideal I0 of 2.6536 uA into IBIAS, its outputs into ideal load diodes, and VBP on a copy of the MS units of each of tin, t1, tl, t3, drain held at the sizer's X of its cell | 40 (1 to 40) |
+| bias cell | bias with an ideal I0 of 2.7416 uA into IBIAS, its outputs into ideal load diodes, and VBP on a copy of the MS units of each of tin, t1, tl, t3, drain held at the sizer's X of its cell | 40 (1 to 40) |
 
-The VB error of a divider or averager is V(VB) - VCM. It is run three times a seed: with every device varied, with the pairs alone (MA, MB, MR) and with the tails, feed and replica mirrors alone (MT, MP). The dVt of an array is the threshold shift of M3 against the mean shift of every unit of M1 and M2, each shift taken from the operating point against the run without mismatch. The I0 ratio of a cell is I(MS) / I0 - 1, and each IT and ICM output is given against its current without mismatch. The worst sample is the one of the largest magnitude. The study took 685 ngspice runs and 117 s on 4 workers.
+The VB error of a divider or averager is V(VB) - VCM. It is run three times a seed: with every device varied, with the pairs alone (MA, MB, MR) and with the tails, feed and replica mirrors alone (MT, MP). The dVt of an array is the threshold shift of M3 against the mean shift of every unit of M1 and M2, each shift taken from the operating point against the run without mismatch. The I0 ratio of a cell is I(MS) / I0 - 1, and each IT and ICM output is given against its current without mismatch. The worst sample is the one of the largest magnitude. The study took 685 ngspice runs and 175 s on 4 workers.
 
 ## Contributors
 
 | figure | without mismatch | mean | sigma | worst (seed) | samples |
 |---|---|---|---|---|---|
-| input divider nicdiv VB, all devices (mV) | -0.313 | -1.107 | 4.836 | -11.975 (7) | 40 |
-| input divider nicdiv VB, pairs only (mV) | -0.313 | -0.293 | 0.817 | +2.513 (10) | 40 |
-| input divider nicdiv VB, mirrors only (mV) | -0.313 | -1.126 | 4.683 | -11.841 (7) | 40 |
-| averager VB, all devices (mV) | -0.974 | -0.894 | 1.519 | -4.590 (24) | 120 |
-| averager VB, pairs only (mV) | -0.974 | -0.999 | 1.181 | -3.483 (24) | 120 |
-| averager VB, mirrors only (mV) | -0.974 | -0.868 | 0.957 | -2.898 (46) | 120 |
+| input divider indiv VB, all devices (mV) | -0.210 | -0.046 | 0.438 | +1.034 (16) | 40 |
+| input divider indiv VB, pairs only (mV) | -0.210 | -0.108 | 0.384 | -0.995 (32) | 40 |
+| input divider indiv VB, mirrors only (mV) | -0.210 | -0.148 | 0.270 | -0.636 (6) | 40 |
+| averager VB, all devices (mV) | -0.592 | -0.558 | 0.364 | -1.548 (62) | 120 |
+| averager VB, pairs only (mV) | -0.592 | -0.564 | 0.271 | -1.192 (62) | 120 |
+| averager VB, mirrors only (mV) | -0.592 | -0.586 | 0.233 | -1.069 (63) | 120 |
 | gmcell_1out array dVt (mV) | 0 | -0.190 | 0.952 | -2.508 (6) | 40 |
-| gmcell_2out array dVt (mV) | 0 | +0.160 | 0.792 | -2.120 (102) | 120 |
-| I0 ratio of tin (%) | +0.159 | -0.204 | 1.299 | +2.530 (7) | 40 |
-| I0 ratio of t1 (%) | +0.159 | +0.057 | 1.402 | -3.317 (10) | 40 |
-| I0 ratio of tl (%) | +0.159 | +0.036 | 1.371 | -2.831 (10) | 40 |
-| I0 ratio of t3 (%) | +0.159 | +0.037 | 1.272 | -3.503 (25) | 40 |
-| ITIN against its nominal (%) | 0 | -0.005 | 1.126 | -2.531 (20) | 40 |
-| IT1 against its nominal (%) | 0 | +0.099 | 1.012 | -2.228 (20) | 40 |
-| ITL against its nominal (%) | 0 | +0.024 | 1.086 | -2.576 (18) | 40 |
-| IT3 against its nominal (%) | 0 | +0.048 | 1.139 | +2.518 (8) | 40 |
-| ICM1 against its nominal (%) | 0 | -0.011 | 1.206 | -2.932 (30) | 40 |
-| ICML against its nominal (%) | 0 | +0.207 | 1.259 | +2.586 (6) | 40 |
-| ICM3 against its nominal (%) | 0 | +0.216 | 1.120 | -2.781 (20) | 40 |
+| gmcell_2out array dVt (mV) | 0 | +0.159 | 0.792 | -2.121 (102) | 120 |
+| I0 ratio of tin (%) | +0.352 | +0.174 | 1.303 | -2.895 (13) | 40 |
+| I0 ratio of t1 (%) | +0.352 | +0.359 | 1.112 | +2.931 (32) | 40 |
+| I0 ratio of tl (%) | +0.352 | +0.494 | 1.178 | +3.416 (6) | 40 |
+| I0 ratio of t3 (%) | +0.352 | +0.340 | 1.254 | +2.615 (22) | 40 |
+| ITIN against its nominal (%) | 0 | +0.347 | 1.581 | +3.273 (12) | 40 |
+| IT1 against its nominal (%) | 0 | +0.158 | 1.791 | +4.036 (7) | 40 |
+| ITL against its nominal (%) | 0 | +0.384 | 2.240 | +4.897 (3) | 40 |
+| IT3 against its nominal (%) | 0 | +0.147 | 1.939 | +4.239 (22) | 40 |
+| ICM1 against its nominal (%) | 0 | +0.305 | 1.394 | -3.155 (30) | 40 |
+| ICML against its nominal (%) | 0 | +0.308 | 1.493 | -2.999 (18) | 40 |
+| ICM3 against its nominal (%) | 0 | +0.096 | 1.693 | -3.405 (18) | 40 |
 
 ## Gm of each cell
 
@@ -44,39 +44,39 @@ A VB error d of the divider or averager that feeds a cell lowers the overdrive o
 
 | cell | VB from | sigma of d / Vov (%) | sigma of dVt / Vov (%) | sigma of I0 ratio / 2 (%) | sigma of Gm (%) | worst Gm (%, sample) |
 |---|---|---|---|---|---|---|
-| tin | input divider | 2.902 | 0.571 | 0.649 | 3.283 | +8.963 (7) |
-| t1 | averager | 1.039 | 0.421 | 0.701 | 1.393 | -2.829 (18) |
-| tl | averager | 0.803 | 0.455 | 0.685 | 1.174 | +2.980 (4) |
-| t3 | averager | 0.856 | 0.514 | 0.636 | 1.183 | -3.026 (17) |
+| tin | input divider | 0.263 | 0.571 | 0.652 | 0.804 | -2.093 (13) |
+| t1 | averager | 0.197 | 0.421 | 0.556 | 0.700 | +1.544 (36) |
+| tl | averager | 0.225 | 0.455 | 0.589 | 0.761 | +2.196 (34) |
+| t3 | averager | 0.230 | 0.514 | 0.627 | 0.791 | +1.730 (8) |
 
 ## Ladder
 
-The predictor's model of the ladder is built once at tt at the I0 of i0.csv (2.6536 uA), from the MIM unit, the admittance of every node and the transconductance of every output pair over frequency measured by ngspice, at the Gm of its cells there (32.521 uS). Its gain at 100 kHz is -6.0643 dB and its band edge 1000.0 kHz. Each sample multiplies every output pair of a transconductor by 1 plus that cell's Gm error. The gain and edge are given against the nominal model, and the share of a contributor is its variance of the gain over the variance with every contributor. Over 40 samples the shares need not add up to 100 %.
+The predictor's model of the ladder is built once at tt at the I0 of i0.csv (2.7416 uA), from the MIM unit, the admittance of every node and the transconductance of every output pair over frequency measured by ngspice, at the Gm of its cells there (33.072 uS). Its gain at 100 kHz is -6.0703 dB and its band edge 982.5 kHz. Each sample multiplies every output pair of a transconductor by 1 plus that cell's Gm error. The gain and edge are given against the nominal model, and the share of a contributor is its variance of the gain over the variance with every contributor. Over 40 samples the shares need not add up to 100 %.
 
 | contributors | sigma of gain (dB) | share of gain variance | worst gain (dB, sample) | sigma of edge (%) | worst edge (%, sample) |
 |---|---|---|---|---|---|
-| all | 0.2898 | 100 % | +0.6722 (7) | 1.012 | +2.753 (4) |
-| input divider VB alone | 0.2510 | 75 % | +0.5875 (7) | 0.000 | +0.000 (2) |
-| averager VB alone | 0.0741 | 7 % | +0.1982 (17) | 0.641 | -1.856 (14) |
-| array dVt alone | 0.0711 | 6 % | +0.1583 (17) | 0.347 | +0.953 (34) |
-| I0 ratio alone | 0.0504 | 3 % | -0.1427 (40) | 0.661 | -1.623 (10) |
+| all | 0.0845 | 100 % | -0.2740 (8) | 0.678 | +1.991 (34) |
+| input divider VB alone | 0.0229 | 7 % | -0.0651 (16) | 0.000 | -0.000 (10) |
+| averager VB alone | 0.0200 | 6 % | +0.0489 (7) | 0.163 | +0.452 (22) |
+| array dVt alone | 0.0711 | 71 % | +0.1583 (17) | 0.350 | +0.961 (34) |
+| I0 ratio alone | 0.0447 | 28 % | -0.1310 (22) | 0.551 | +1.311 (6) |
 
 ## Transistor level
 
-The ac bench's mismatch samples of the lpf3 netlist (schematic) are read from build/signoff/lpf3.sim.ac, 40 samples at tt. Its gain_error_db is a magnitude, so the signed gain at 100 kHz less the prototype's is read from the sweep in each sample's folder, and its magnitude must give the printed figure. Its band edge is taken against the bench's band edge without mismatch (1002.5 kHz). The draws of the bench are not those of the cell runs, so only the sigmas are compared. They must agree within 25 %.
+The ac bench's mismatch samples of the lpf3 netlist (schematic) are read from build/signoff/lpf3.sim.ac, 40 samples at tt. Its gain_error_db is a magnitude, so the signed gain at 100 kHz less the prototype's is read from the sweep in each sample's folder, and its magnitude must give the printed figure. Its band edge is taken against the bench's band edge without mismatch (985.4 kHz). The draws of the bench are not those of the cell runs, so only the sigmas are compared. They must agree within 25 %.
 
 | figure | ladder model | transistor level | ratio | within 25 % |
 |---|---|---|---|---|
-| sigma of gain (dB) | 0.2898 | 0.3423 | 0.85 | agrees |
-| sigma of band edge (%) | 1.012 | 0.995 | 1.02 | agrees |
+| sigma of gain (dB) | 0.0845 | 0.1198 | 0.71 | does not agree |
+| sigma of band edge (%) | 0.678 | 0.837 | 0.81 | agrees |
 
 ## Hand value
 
-The kit gives one nfet_01v8 unit a threshold sigma of A G(w, l) / sqrt(w l), with A = 3.356 mV um (sw_mm_vth0 of models_global.spice) and G = (0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999) from the delvto of its subcircuit, w and l in um. A pair device of the averager (vdiv) is 2 units of 4 x 4 um, so G = 1.0370 and its sigma is 0.615 mV. For the averager as drawn, VB - mean = -0.5 dMA1 + +0.5 dMA2 + -0.5 dMB1 + +0.5 dMB2 + +1 dMR1 + -1 dMR2, each d the threshold offset of a device, so the pairs alone give 1.732 times the sigma of one device, 1.066 mV. Applied to the thresholds that each pairs-only run reports, the formula gives the simulated VB to 0.008 mV rms.
+The kit gives one nfet_01v8 unit a threshold sigma of A G(w, l) / sqrt(w l), with A = 3.356 mV um (sw_mm_vth0 of models_global.spice) and G = (0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999) from the delvto of its subcircuit, w and l in um. A pair device of the averager (vdiv) is 2 units of 8 x 6 um, so G = 0.9984 and its sigma is 0.342 mV. For the averager as drawn, VB - mean = -0.5 dMA1 + +0.5 dMA2 + -0.5 dMB1 + +0.5 dMB2, each d the threshold offset of a device, so the pairs alone give 1.000 times the sigma of one device, 0.342 mV. Applied to the thresholds that each pairs-only run reports, the formula gives the simulated VB to 0.001 mV rms.
 
 | figure | hand | simulated, pairs only | ratio | within 30 % |
 |---|---|---|---|---|
-| sigma of the averager's VB (mV) | 1.066 | 1.181 | 0.90 | agrees |
+| sigma of the averager's VB (mV) | 0.342 | 0.271 | 1.26 | agrees |
 
 ## Budget
 
@@ -84,16 +84,16 @@ Every line is the sigma of its figure against the plan's budget.
 
 | figure | sigma | budget | status |
 |---|---|---|---|
-| VB of the input divider (nicdiv) | 4.836 mV | 0.6 mV | missed |
-| VB of each averager (vbdiv of node 1) | 1.519 mV | 0.6 mV | missed |
+| VB of the input divider (indiv) | 0.438 mV | 0.6 mV | met |
+| VB of each averager (vbdiv of node 1) | 0.364 mV | 0.6 mV | met |
 | dVt of the gmcell_1out array | 0.952 mV | 0.6 mV | missed |
 | dVt of the gmcell_2out array | 0.792 mV | 0.6 mV | missed |
-| I0 ratio of tin | 1.299 % | 0.5 % | missed |
-| I0 ratio of t1 | 1.402 % | 0.5 % | missed |
-| I0 ratio of tl | 1.371 % | 0.5 % | missed |
-| I0 ratio of t3 | 1.272 % | 0.5 % | missed |
-| Gm of tin | 3.283 % | 0.8 % | missed |
-| Gm of t1 | 1.393 % | 0.8 % | missed |
-| Gm of tl | 1.174 % | 0.8 % | missed |
-| Gm of t3 | 1.183 % | 0.8 % | missed |
-| gain at 100 kHz | 0.290 dB | 0.12 dB | missed |
+| I0 ratio of tin | 1.303 % | 0.5 % | missed |
+| I0 ratio of t1 | 1.112 % | 0.5 % | missed |
+| I0 ratio of tl | 1.178 % | 0.5 % | missed |
+| I0 ratio of t3 | 1.254 % | 0.5 % | missed |
+| Gm of tin | 0.804 % | 0.8 % | missed |
+| Gm of t1 | 0.700 % | 0.8 % | met |
+| Gm of tl | 0.761 % | 0.8 % | met |
+| Gm of t3 | 0.791 % | 0.8 % | met |
+| gain at 100 kHz | 0.085 dB | 0.12 dB | met |

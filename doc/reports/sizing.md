@@ -13,21 +13,23 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 | cin | nfet | 1 | 4 | 2 | 1 |
 | cload | pfet | 3 | 4 | 4 | 1 |
 | comp | nfet | 6 | 2 | 2 | 1 |
-| cref | nfet | 1.85 | 4 | 2 | 1 |
+| cref | nfet | 1.97 | 4 | 2 | 1 |
 | ctail | nfet | 2 | 4 | 2 | 1 |
 | dfeed | pfet | 16 | 4 | 2 | 1 |
 | div | nfet | 0.42 | 14 | 2 | 4 |
 | div1 | nfet | 0.42 | 10 | 2 | 4 |
 | dtail | nfet | 4 | 4 | 2 | 1 |
 | fixed | pfet | 10.8 | 4 | 4 | 1 |
+| idiv | nfet | 1.2 | 7.7 | 2 | 6 |
+| ifeed | pfet | 12 | 4 | 32 | 1 |
 | in | nfet | 2.28 | 5 | 2 | 1 |
+| itail | nfet | 4 | 4 | 4 | 1 |
 | src | pfet | 12 | 4 | 4 | 1 |
 | tail | nfet | 6 | 2 | 1 | 1 |
 | trim | pfet | 3 | 4 | 4 | 1 |
-| vdiv | nfet | 4 | 4 | 2 | 1 |
-| vfeed | pfet | 8 | 4 | 16 | 1 |
-| vref | pfet | 8 | 4 | 8 | 1 |
-| vtail | nfet | 4 | 4 | 16 | 1 |
+| vdiv | nfet | 8 | 6 | 2 | 1 |
+| vfeed | pfet | 16 | 2 | 32 | 1 |
+| vtail | nfet | 4 | 4 | 48 | 1 |
 
 | corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |
 |---|---|---|---|---|---|
@@ -41,37 +43,37 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 
 | cell | corner | I0 (uA) | worst VDS margin (mV) | device | loop phase margin (deg) | loop UGF (MHz) |
 |---|---|---|---|---|---|---|
-| gmcell_1out | tt | 2.666 | 171 | M4 | 63.7 | 19.70 |
-| gmcell_1out | tt +10 % | 2.933 | 161 | M4 | 63.4 | 20.99 |
-| gmcell_1out | ss_cold | 2.589 | 153 | M4 | 63.6 | 21.87 |
-| gmcell_1out | ss_cold +10 % | 2.848 | 145 | M4 | 63.3 | 23.26 |
-| gmcell_1out | ss_hot | 4.860 | 70 | M4 | 64.3 | 21.73 |
-| gmcell_1out | ss_hot +10 % | 5.345 | 53 | M4 | 64.9 | 22.12 |
-| gmcell_1out | ff_cold | 1.651 | 217 | M4 | 65.2 | 16.20 |
-| gmcell_1out | ff_cold +10 % | 1.816 | 211 | M4 | 64.9 | 17.40 |
-| gmcell_1out | ff_hot_lowv | 2.820 | 56 | M3 | 66.8 | 16.38 |
-| gmcell_1out | ff_hot_lowv +10 % | 3.102 | 62 | M3 | 66.1 | 17.55 |
-| gmcell_1out | sf_cold | 2.528 | 195 | M4 | 63.8 | 21.90 |
-| gmcell_1out | sf_cold +10 % | 2.781 | 187 | M4 | 63.5 | 23.38 |
-| gmcell_1out | fs_hot | 2.886 | 139 | M4 | 64.8 | 16.83 |
-| gmcell_1out | fs_hot +10 % | 3.175 | 127 | M4 | 64.5 | 17.86 |
-| gmcell_2out | tt | 2.666 | 171 | M4 | 62.4 | 21.03 |
-| gmcell_2out | tt +10 % | 2.933 | 161 | M4 | 62.2 | 22.34 |
-| gmcell_2out | ss_cold | 2.589 | 153 | M4 | 62.3 | 23.28 |
-| gmcell_2out | ss_cold +10 % | 2.848 | 145 | M4 | 62.2 | 24.68 |
-| gmcell_2out | ss_hot | 4.860 | 70 | M4 | 65.0 | 21.96 |
-| gmcell_2out | ss_hot +10 % | 5.345 | 53 | M4 | 66.0 | 22.04 |
-| gmcell_2out | ff_cold | 1.651 | 217 | M4 | 63.6 | 17.46 |
-| gmcell_2out | ff_cold +10 % | 1.816 | 211 | M4 | 63.3 | 18.74 |
-| gmcell_2out | ff_hot_lowv | 2.820 | 56 | M3 | 65.8 | 17.46 |
-| gmcell_2out | ff_hot_lowv +10 % | 3.102 | 62 | M3 | 65.1 | 18.66 |
-| gmcell_2out | sf_cold | 2.528 | 195 | M4 | 62.3 | 23.52 |
-| gmcell_2out | sf_cold +10 % | 2.781 | 186 | M4 | 62.0 | 25.07 |
-| gmcell_2out | fs_hot | 2.886 | 139 | M4 | 64.0 | 17.74 |
-| gmcell_2out | fs_hot +10 % | 3.175 | 127 | M4 | 63.9 | 18.72 |
+| gmcell_1out | tt | 2.666 | 171 | M4 | 64.0 | 19.04 |
+| gmcell_1out | tt +10 % | 2.933 | 161 | M4 | 63.6 | 20.29 |
+| gmcell_1out | ss_cold | 2.589 | 153 | M4 | 63.8 | 21.10 |
+| gmcell_1out | ss_cold +10 % | 2.848 | 145 | M4 | 63.5 | 22.44 |
+| gmcell_1out | ss_hot | 4.860 | 70 | M4 | 64.4 | 20.96 |
+| gmcell_1out | ss_hot +10 % | 5.345 | 53 | M4 | 65.0 | 21.35 |
+| gmcell_1out | ff_cold | 1.651 | 217 | M4 | 65.4 | 15.73 |
+| gmcell_1out | ff_cold +10 % | 1.816 | 211 | M4 | 65.1 | 16.89 |
+| gmcell_1out | ff_hot_lowv | 2.820 | 56 | M3 | 67.0 | 15.86 |
+| gmcell_1out | ff_hot_lowv +10 % | 3.102 | 62 | M3 | 66.4 | 17.00 |
+| gmcell_1out | sf_cold | 2.528 | 195 | M4 | 64.2 | 21.16 |
+| gmcell_1out | sf_cold +10 % | 2.781 | 187 | M4 | 63.9 | 22.59 |
+| gmcell_1out | fs_hot | 2.886 | 139 | M4 | 64.8 | 16.28 |
+| gmcell_1out | fs_hot +10 % | 3.175 | 127 | M4 | 64.5 | 17.28 |
+| gmcell_2out | tt | 2.666 | 171 | M4 | 62.7 | 20.27 |
+| gmcell_2out | tt +10 % | 2.933 | 161 | M4 | 62.5 | 21.54 |
+| gmcell_2out | ss_cold | 2.589 | 153 | M4 | 62.6 | 22.40 |
+| gmcell_2out | ss_cold +10 % | 2.848 | 145 | M4 | 62.5 | 23.77 |
+| gmcell_2out | ss_hot | 4.860 | 70 | M4 | 65.1 | 21.18 |
+| gmcell_2out | ss_hot +10 % | 5.345 | 53 | M4 | 66.2 | 21.29 |
+| gmcell_2out | ff_cold | 1.651 | 217 | M4 | 63.9 | 16.91 |
+| gmcell_2out | ff_cold +10 % | 1.816 | 211 | M4 | 63.6 | 18.15 |
+| gmcell_2out | ff_hot_lowv | 2.820 | 56 | M3 | 66.0 | 16.87 |
+| gmcell_2out | ff_hot_lowv +10 % | 3.102 | 62 | M3 | 65.4 | 18.03 |
+| gmcell_2out | sf_cold | 2.528 | 195 | M4 | 62.7 | 22.67 |
+| gmcell_2out | sf_cold +10 % | 2.781 | 186 | M4 | 62.5 | 24.16 |
+| gmcell_2out | fs_hot | 2.886 | 139 | M4 | 64.0 | 17.13 |
+| gmcell_2out | fs_hot +10 % | 3.175 | 127 | M4 | 63.9 | 18.09 |
 
 Worst VDS margin: 53 mV (M4 of gmcell_2out at ss_hot, 1.1 I0).
-Worst loop phase margin: 62.0 degrees (gmcell_2out at sf_cold, 1.1 I0).
+Worst loop phase margin: 62.5 degrees (gmcell_2out at sf_cold, 1.1 I0).
 K at tt: 96.02 uA/V2 from gm^2/(4 ID), 95.91 uA/V2 from the slope of sqrt(ID) over VGS.
 
 ## Search
@@ -84,8 +86,8 @@ Each line is a choice of K, M4 and VCM in the order tried, with the least margin
 | 1.05 | 6/3 | 1.1 | 22 | not run | this K was screened out | not run | not run |
 | 1.1 | 6/3 | 1.08 | 31 | not run | this K was screened out | not run | not run |
 | 1.15 | 4/2 | 1.075 | 47 | not run | no M4 at this K is predicted to reach the limit | not run | not run |
-| 1.2 | 4/2 | 1.06 | 56 | 56 | M3 at ff_hot_lowv, 1 I0 | 55.7 | not run |
-| 1.2 | 6/2 | 1.02 | 53 | 53 | M4 at ss_hot, 1.1 I0 | 62.0 | -49.6 (ff_cold), -66.8 (sf_cold) |
+| 1.2 | 4/2 | 1.06 | 56 | 56 | M3 at ff_hot_lowv, 1 I0 | 56.6 | not run |
+| 1.2 | 6/2 | 1.02 | 53 | 53 | M4 at ss_hot, 1.1 I0 | 62.5 | -49.6 (ff_cold), -66.7 (sf_cold) |
 
 ## Distortion
 
@@ -93,9 +95,9 @@ gmcell_1out with its sized input divider, 200 mVpp differential at 100 kHz, outp
 
 | corner | THD (dB) | HD2 (dB) | HD3 (dB) | Gm at the tone (uS) |
 |---|---|---|---|---|
-| ff_cold | -49.5 | -185.5 | -49.5 | 28.71 |
-| sf_cold | -66.0 | -198.9 | -66.0 | 37.13 |
-| ss_hot | -58.6 | -194.1 | -58.6 | 36.55 |
+| ff_cold | -58.3 | -172.4 | -58.3 | 28.58 |
+| sf_cold | -56.9 | -194.6 | -56.9 | 37.11 |
+| ss_hot | -56.5 | -185.8 | -56.5 | 36.51 |
 
 ## Supply current
 
@@ -103,8 +105,8 @@ The transconductors are one gmcell_1out and three gmcell_2out, each counted by t
 
 | corner | I0 (uA) | transconductors (uA) | divider tails (uA) | allowance (uA) | total (uA) |
 |---|---|---|---|---|---|
-| ss_hot, 1 I0 | 4.860 | 88.6 | 3.61 | 21.9 | 114.1 |
-| ss_hot, 1.1 I0 | 5.345 | 97.3 | 3.98 | 24.1 | 125.4 |
+| ss_hot, 1 I0 | 4.860 | 88.6 | 5.95 | 21.9 | 116.4 |
+| ss_hot, 1.1 I0 | 5.345 | 97.3 | 6.54 | 24.1 | 127.9 |
 
 ## Dividers
 
@@ -113,7 +115,8 @@ Each node is measured in the half circuit with its driving output pairs, the cel
 | divider transistor | w (um) | l (um) | stack | parallel stacks | nodes |
 |---|---|---|---|---|---|
 | div1 | 0.42 | 10 | 4 | 2 | 1 |
-| div | 0.42 | 14 | 4 | 2 | L, 3, pair, input |
+| div | 0.42 | 14 | 4 | 2 | L, 3, pair |
+| idiv | 1.2 | 7.7 | 6 | 2 | input |
 
 | node | It / I0 | corner | It (nA) | node P, N (% of Gm) | net P, N (% of Gm) | VB - VCM (mV) | gm/ID (1/V) | worst VDS margin (mV) | at 1.1 I0 (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -121,42 +124,42 @@ Each node is measured in the half circuit with its driving output pairs, the cel
 | 1 | 0.0655 | ss_cold | 169.6 | 1.404, 1.404 | +0.259, +0.259 | -1.234 | 10.3 | 149 (MTR) | 140 (MTR) |
 | 1 | 0.0655 | ss_hot | 318.4 | 1.728, 1.728 | +0.495, +0.495 | -0.912 | 5.6 | 68 (MTR) | 53 (MTR) |
 | 1 | 0.0655 | ff_cold | 108.2 | 1.345, 1.345 | +0.095, +0.095 | -0.148 | 13.4 | 234 (MTR) | 228 (MTR) |
-| 1 | 0.0655 | ff_hot_lowv | 184.7 | 1.579, 1.579 | +0.310, +0.310 | -0.445 | 7.7 | 205 (MTR) | 194 (MTR) |
+| 1 | 0.0655 | ff_hot_lowv | 184.7 | 1.579, 1.579 | +0.309, +0.309 | -0.445 | 7.7 | 205 (MTR) | 194 (MTR) |
 | 1 | 0.0655 | sf_cold | 165.6 | 1.437, 1.437 | +0.234, +0.234 | -1.161 | 10.9 | 85 (MR1) | 82 (MR1) |
-| 1 | 0.0655 | fs_hot | 189.1 | 1.380, 1.380 | +0.156, +0.156 | +0.666 | 7.4 | 139 (MTA) | 127 (MTA) |
+| 1 | 0.0655 | fs_hot | 189.1 | 1.380, 1.380 | +0.156, +0.156 | +0.666 | 7.3 | 139 (MTA) | 127 (MTA) |
 | L | 0.0402 | tt | 107.1 | 0.916, 0.916 | +0.119, +0.119 | -0.315 | 9.7 | 199 (MTR) | 190 (MTR) |
 | L | 0.0402 | ss_cold | 104.0 | 0.932, 0.932 | +0.183, +0.183 | -1.146 | 10.9 | 170 (MTR) | 163 (MTR) |
-| L | 0.0402 | ss_hot | 195.2 | 1.145, 1.145 | +0.344, +0.344 | -0.707 | 6.0 | 97 (MTR) | 83 (MTR) |
-| L | 0.0402 | ff_cold | 66.3 | 0.898, 0.898 | +0.086, +0.086 | -0.109 | 14.1 | 248 (MTR) | 242 (MTR) |
-| L | 0.0402 | ff_hot_lowv | 113.3 | 1.052, 1.052 | +0.220, +0.220 | -0.339 | 8.2 | 226 (MTR) | 216 (MTR) |
+| L | 0.0402 | ss_hot | 195.2 | 1.145, 1.145 | +0.343, +0.343 | -0.707 | 6.0 | 97 (MTR) | 83 (MTR) |
+| L | 0.0402 | ff_cold | 66.3 | 0.898, 0.898 | +0.086, +0.086 | -0.108 | 14.1 | 248 (MTR) | 242 (MTR) |
+| L | 0.0402 | ff_hot_lowv | 113.3 | 1.052, 1.052 | +0.219, +0.219 | -0.339 | 8.2 | 226 (MTR) | 216 (MTR) |
 | L | 0.0402 | sf_cold | 101.6 | 0.954, 0.954 | +0.169, +0.169 | -1.085 | 11.5 | 101 (MR1) | 98 (MR1) |
-| L | 0.0402 | fs_hot | 116.0 | 0.923, 0.923 | +0.117, +0.117 | +0.725 | 7.9 | 161 (MTA) | 151 (MTA) |
+| L | 0.0402 | fs_hot | 116.0 | 0.923, 0.923 | +0.117, +0.117 | +0.725 | 7.9 | 161 (MTA) | 150 (MTA) |
 | 3 | 0.0402 | tt | 107.3 | 0.917, 0.917 | +0.120, +0.120 | -0.316 | 9.7 | 199 (MTR) | 190 (MTR) |
 | 3 | 0.0402 | ss_cold | 104.1 | 0.938, 0.938 | +0.187, +0.187 | -1.146 | 10.9 | 170 (MTR) | 163 (MTR) |
-| 3 | 0.0402 | ss_hot | 195.5 | 1.155, 1.155 | +0.345, +0.345 | -0.708 | 6.0 | 97 (MTR) | 83 (MTR) |
+| 3 | 0.0402 | ss_hot | 195.5 | 1.155, 1.155 | +0.345, +0.345 | -0.707 | 6.0 | 97 (MTR) | 83 (MTR) |
 | 3 | 0.0402 | ff_cold | 66.4 | 0.896, 0.896 | +0.086, +0.086 | -0.109 | 14.1 | 248 (MTR) | 242 (MTR) |
 | 3 | 0.0402 | ff_hot_lowv | 113.4 | 1.053, 1.053 | +0.220, +0.220 | -0.339 | 8.2 | 226 (MTR) | 216 (MTR) |
 | 3 | 0.0402 | sf_cold | 101.7 | 0.960, 0.960 | +0.174, +0.174 | -1.086 | 11.5 | 101 (MR1) | 97 (MR1) |
-| 3 | 0.0402 | fs_hot | 116.1 | 0.919, 0.919 | +0.114, +0.114 | +0.725 | 7.9 | 161 (MTA) | 150 (MTA) |
+| 3 | 0.0402 | fs_hot | 116.1 | 0.919, 0.919 | +0.114, +0.114 | +0.725 | 7.8 | 161 (MTA) | 150 (MTA) |
 | pair | 0.0119 | tt | 31.7 | 0.458, 0.458 | +0.099, +0.099 | -0.114 | 14.6 | 286 (MTR) | 281 (MTR) |
 | pair | 0.0119 | ss_cold | 30.8 | 0.466, 0.466 | +0.124, +0.124 | -0.706 | 16.7 | 218 (MR1) | 215 (MR1) |
-| pair | 0.0119 | ss_hot | 57.7 | 0.572, 0.572 | +0.187, +0.187 | -0.256 | 9.7 | 235 (MTR) | 226 (MTR) |
+| pair | 0.0119 | ss_hot | 57.7 | 0.572, 0.572 | +0.186, +0.186 | -0.256 | 9.7 | 235 (MTR) | 226 (MTR) |
 | pair | 0.0119 | ff_cold | 19.6 | 0.449, 0.449 | +0.108, +0.108 | -0.013 | 19.8 | 309 (MTR) | 305 (MTR) |
-| pair | 0.0119 | ff_hot_lowv | 33.5 | 0.526, 0.526 | +0.157, +0.157 | -0.093 | 12.1 | 260 (MTD) | 265 (MTD) |
+| pair | 0.0119 | ff_hot_lowv | 33.5 | 0.526, 0.526 | +0.156, +0.156 | -0.093 | 12.1 | 260 (MTD) | 265 (MTD) |
 | pair | 0.0119 | sf_cold | 30.0 | 0.477, 0.477 | +0.125, +0.125 | -0.686 | 17.3 | 139 (MR1) | 136 (MR1) |
-| pair | 0.0119 | fs_hot | 34.3 | 0.462, 0.462 | +0.101, +0.101 | +0.657 | 11.7 | 270 (MTA) | 263 (MTA) |
+| pair | 0.0119 | fs_hot | 34.3 | 0.462, 0.462 | +0.100, +0.100 | +0.655 | 11.7 | 269 (MTA) | 262 (MTA) |
 
-The divider of Tin runs at It / I0 = 0.04, the smallest ratio of 0.016, 0.02, 0.025, 0.032, 0.04, 0.05, 0.063, 0.08, 0.1, 0.125, 0.16, 0.2 that keeps VB within 2 mV of the mean of VL and VR at every corner with VL - VR of 0 and +-0.1 V, lets VB follow the input common mode within 3 dB at 100 kHz, the frequency of the THD tone, and holds gm/ID and the VDS margins. Its worst error is -1.192 mV (ss_cold, VL - VR = +0 V). VB follows 0.859 of a common-mode input at 100 kHz at the slowest corner (ff_cold), against at least 0.707. gm/ID is 9.7 at tt and at most 14.1 (ff_cold), and the least VDS margin is 79 mV (MTA at ss_hot, 1 I0).
+The divider of Tin runs at It / I0 = 0.16, the smallest ratio of 0.016, 0.02, 0.025, 0.032, 0.04, 0.05, 0.063, 0.08, 0.1, 0.125, 0.16, 0.2, 0.25 that keeps VB within 2 mV of the mean of VL and VR at every corner with VL - VR of 0 and +-0.1 V, lets VB follow the input common mode within 3 dB at 100 kHz, the frequency of the THD tone, and holds gm/ID and the VDS margins. Its worst error is -1.293 mV (sf_cold, VL - VR = +0 V). VB follows 1.009 of a common-mode input at 100 kHz at the slowest corner (ss_hot), against at least 0.707. gm/ID is 9.5 at tt and at most 13.8 (ff_cold), and the least VDS margin is 62 mV (MTA at ss_hot, 1 I0).
 
 At tt and the ratio of node 1 the .ac impedance of the NIC divider between VL and VR is -5.132 Mohm, against -4/gm = -5.191 Mohm for one divider transistor of gm = 0.771 uS.
 
 ## Common-mode amplifiers
 
-Each node has one cmfb. Two pairs compare the wires with VCM, and the current of their VCM sides is folded into the gate-line diode MPC, which has the geometry of a trim load, so every trim load on the node mirrors it at 1. Each of the two tails must sink 0.1278 I0, the current that puts the common mode of node 1 on VCM at tt. The bias cell delivers 0.1182 I0 into the IT pin at tt, so MD is drawn 1.85 um wide against 2 um of each tail unit. The sense is on the wires and not on VB of the node's divider, because the VB node of the long divider stacks is slow: with both pairs on VB, node L keeps 38.8 degrees at fs_hot (`pytest -s tests/test_cmfb.py -k sense_on_vb`).
+Each node has one cmfb. Two pairs compare the wires with VCM, and the current of their VCM sides is folded into the gate-line diode MPC, which has the geometry of a trim load, so every trim load on the node mirrors it at 1. Each of the two tails must sink 0.1278 I0, the current that puts the common mode of node 1 on VCM at tt. The bias cell delivers 0.1261 I0 into the IT pin at tt, so MD is drawn 1.97 um wide against 2 um of each tail unit. The sense is on the wires and not on VB of the node's divider, because the VB node of the long divider stacks is slow: with both pairs on VB, node L keeps 38.8 degrees at fs_hot (`pytest -s tests/test_cmfb.py -k sense_on_vb`).
 
 | device | role | type | w (um) | l (um) | units |
 |---|---|---|---|---|---|
-| MD | cref | nfet | 1.85 | 4 | 2 |
+| MD | cref | nfet | 1.97 | 4 | 2 |
 | MTP | ctail | nfet | 2 | 4 | 2 |
 | MTN | ctail | nfet | 2 | 4 | 2 |
 | MIP | cin | nfet | 1 | 4 | 2 |
@@ -174,48 +177,48 @@ The loop of each node is broken at its gate line by double injection, in a bench
 
 | node | corner | I0 factor | CM - VCM (mV) | phase margin (deg) | UGF (kHz) | DC gain | slowest pole (kHz) | amplifier margin (mV) | node margin (mV) | trim up / down (nA) | needed (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | tt | 1 | +1.1 | 89.5 | 96 | 17.1 | 700 (line) | 295 (MTP) | 171 (tl.m4) | 989 / 1015 | 189 |
-| 1 | tt | 1.1 | +1.5 | 89.5 | 104 | 17.3 | 752 (line) | 290 (MTP) | 161 (tl.m4) | 1084 / 1112 | 208 |
-| 1 | ss_cold | 1 | -6.4 | 91.6 | 86 | 16.3 | 790 (line) | 173 (MRP) | 143 (div.mtr) | 911 / 921 | 183 |
-| 1 | ss_cold | 1.1 | -6.0 | 91.7 | 93 | 16.6 | 849 (line) | 171 (MRP) | 135 (div.mtr) | 1001 / 1011 | 202 |
-| 1 | ss_hot | 1 | +1.2 | 93.2 | 106 | 13.2 | 976 (line) | 260 (MTP) | 69 (div.mtr) | 1704 / 1741 | 344 |
-| 1 | ss_hot | 1.1 | +1.7 | 94.3 | 108 | 13.5 | 1042 (line) | 252 (MTP) | 53 (tl.m4) | 1862 / 1902 | 379 |
-| 1 | ff_cold | 1 | -0.7 | 88.5 | 82 | 17.0 | 555 (line) | 310 (MTP) | 217 (t1.m4) | 622 / 642 | 117 |
-| 1 | ff_cold | 1.1 | -0.3 | 88.5 | 88 | 17.3 | 597 (line) | 306 (MTP) | 210 (t1.m4) | 682 / 703 | 129 |
-| 1 | ff_hot_lowv | 1 | -10.3 | 94.2 | 92 | 8.2 | 706 (line) | 338 (MTP) | 55 (tin.m3) | 1026 / 1053 | 200 |
-| 1 | ff_hot_lowv | 1.1 | -8.8 | 93.8 | 100 | 8.7 | 752 (line) | 332 (MTP) | 62 (tin.m3) | 1122 / 1150 | 220 |
-| 1 | sf_cold | 1 | -9.9 | 91.8 | 88 | 15.5 | 804 (line) | 101 (MRP) | 93 (div.mr1) | 888 / 880 | 179 |
-| 1 | sf_cold | 1.1 | -9.4 | 91.9 | 95 | 15.8 | 862 (line) | 98 (MRP) | 90 (div.mr1) | 975 / 963 | 197 |
-| 1 | fs_hot | 1 | +10.0 | 90.3 | 93 | 14.1 | 649 (line) | 298 (MTP) | 130 (t1.m3) | 1080 / 1116 | 204 |
-| 1 | fs_hot | 1.1 | +10.6 | 90.3 | 100 | 14.5 | 696 (line) | 291 (MTP) | 127 (tl.m4) | 1181 / 1219 | 225 |
-| L | tt | 1 | +2.8 | 70.2 | 228 | 23.4 | 981 (line) | 296 (MTP) | 171 (t1.m4) | 659 / 676 | 136 |
-| L | tt | 1.1 | +3.3 | 70.0 | 247 | 23.8 | 1054 (line) | 290 (MTP) | 161 (t1.m4) | 723 / 741 | 150 |
-| L | ss_cold | 1 | -2.0 | 74.0 | 212 | 21.3 | 1079 (line) | 175 (MRP) | 150 (tl.m4) | 607 / 614 | 133 |
-| L | ss_cold | 1.1 | -1.5 | 73.8 | 229 | 21.7 | 1159 (line) | 172 (MRP) | 142 (tl.m4) | 667 / 674 | 146 |
-| L | ss_hot | 1 | +4.2 | 74.2 | 268 | 21.5 | 1364 (line) | 262 (MTP) | 70 (t1.m4) | 1136 / 1161 | 249 |
-| L | ss_hot | 1.1 | +4.9 | 74.2 | 288 | 21.4 | 1456 (line) | 253 (MTP) | 53 (t1.m4) | 1241 / 1268 | 274 |
-| L | ff_cold | 1 | +0.2 | 67.5 | 202 | 21.4 | 782 (line) | 310 (MTP) | 217 (t1.m4) | 415 / 428 | 85 |
-| L | ff_cold | 1.1 | +0.7 | 67.3 | 219 | 21.8 | 841 (line) | 306 (MTP) | 211 (t1.m4) | 454 / 469 | 93 |
-| L | ff_hot_lowv | 1 | -9.1 | 71.4 | 227 | 20.4 | 997 (line) | 339 (MTP) | 56 (t1.m3) | 684 / 702 | 144 |
-| L | ff_hot_lowv | 1.1 | -7.3 | 71.0 | 246 | 20.7 | 1059 (line) | 332 (MTP) | 62 (t1.m3) | 748 / 767 | 159 |
-| L | sf_cold | 1 | -5.8 | 74.7 | 209 | 20.5 | 1100 (line) | 102 (MRP) | 106 (div.mr1) | 592 / 586 | 129 |
-| L | sf_cold | 1.1 | -5.2 | 74.5 | 226 | 20.9 | 1180 (line) | 100 (MRN) | 102 (div.mr1) | 650 / 642 | 142 |
-| L | fs_hot | 1 | +9.1 | 68.3 | 235 | 24.1 | 928 (line) | 298 (MTP) | 131 (tl.m3) | 720 / 744 | 148 |
-| L | fs_hot | 1.1 | +9.7 | 68.1 | 254 | 24.4 | 994 (line) | 291 (MTP) | 127 (t1.m4) | 787 / 813 | 162 |
-| 3 | tt | 1 | +1.4 | 98.1 | 41 | 15.1 | 993 (line) | 295 (MTP) | 171 (tl.m4) | 659 / 676 | 137 |
-| 3 | tt | 1.1 | +1.8 | 98.2 | 44 | 15.4 | 1067 (line) | 290 (MTP) | 161 (tl.m4) | 723 / 741 | 150 |
-| 3 | ss_cold | 1 | -7.3 | 98.5 | 36 | 14.7 | 1135 (line) | 173 (MRP) | 146 (t3.m4) | 607 / 614 | 133 |
-| 3 | ss_cold | 1.1 | -6.9 | 98.6 | 39 | 14.9 | 1219 (line) | 170 (MRP) | 138 (t3.m4) | 667 / 674 | 146 |
-| 3 | ss_hot | 1 | +1.6 | 100.3 | 49 | 11.2 | 1384 (line) | 260 (MTP) | 70 (tl.m4) | 1136 / 1161 | 249 |
-| 3 | ss_hot | 1.1 | +2.0 | 100.5 | 51 | 11.4 | 1480 (line) | 252 (MTP) | 53 (tl.m4) | 1241 / 1268 | 274 |
-| 3 | ff_cold | 1 | -0.3 | 97.6 | 34 | 15.5 | 786 (line) | 310 (MTP) | 217 (t3.m4) | 415 / 428 | 85 |
-| 3 | ff_cold | 1.1 | +0.1 | 97.6 | 36 | 15.8 | 846 (line) | 306 (MTP) | 211 (t3.m4) | 454 / 469 | 93 |
-| 3 | ff_hot_lowv | 1 | -9.4 | 103.9 | 39 | 6.3 | 999 (line) | 339 (MTP) | 56 (tl.m3) | 684 / 702 | 144 |
-| 3 | ff_hot_lowv | 1.1 | -8.0 | 103.4 | 42 | 6.7 | 1064 (line) | 332 (MTP) | 62 (tl.m3) | 748 / 767 | 159 |
-| 3 | sf_cold | 1 | -10.7 | 98.7 | 37 | 14.0 | 1154 (line) | 100 (MRP) | 110 (div.mr1) | 592 / 586 | 129 |
-| 3 | sf_cold | 1.1 | -10.3 | 98.8 | 40 | 14.2 | 1238 (line) | 98 (MRP) | 106 (div.mr1) | 650 / 642 | 142 |
-| 3 | fs_hot | 1 | +11.7 | 99.5 | 39 | 11.7 | 912 (line) | 299 (MTP) | 129 (t3.m3) | 720 / 744 | 148 |
-| 3 | fs_hot | 1.1 | +12.3 | 99.5 | 42 | 12.1 | 978 (line) | 292 (MTP) | 127 (tl.m4) | 787 / 813 | 163 |
+| 1 | tt | 1 | +0.3 | 89.5 | 94 | 17.0 | 697 (line) | 295 (MTP) | 171 (t1.m4) | 981 / 1007 | 189 |
+| 1 | tt | 1.1 | +0.8 | 89.6 | 101 | 17.2 | 749 (line) | 290 (MTP) | 161 (tl.m4) | 1076 / 1104 | 208 |
+| 1 | ss_cold | 1 | -7.1 | 91.6 | 84 | 16.2 | 788 (line) | 173 (MRP) | 143 (div.mtr) | 903 / 913 | 183 |
+| 1 | ss_cold | 1.1 | -6.7 | 91.7 | 91 | 16.5 | 846 (line) | 171 (MRP) | 135 (div.mtr) | 992 / 1003 | 202 |
+| 1 | ss_hot | 1 | +0.0 | 93.3 | 103 | 13.2 | 971 (line) | 261 (MTP) | 68 (div.mtr) | 1688 / 1725 | 344 |
+| 1 | ss_hot | 1.1 | +0.6 | 94.5 | 105 | 13.4 | 1038 (line) | 252 (MTP) | 53 (t1.m4) | 1847 / 1887 | 379 |
+| 1 | ff_cold | 1 | -0.4 | 88.4 | 80 | 17.1 | 553 (line) | 310 (MTP) | 217 (t1.m4) | 625 / 645 | 117 |
+| 1 | ff_cold | 1.1 | +0.1 | 88.5 | 87 | 17.4 | 595 (line) | 306 (MTP) | 211 (t1.m4) | 685 / 707 | 129 |
+| 1 | ff_hot_lowv | 1 | -11.4 | 94.2 | 89 | 8.2 | 703 (line) | 339 (MTP) | 55 (tin.m3) | 1017 / 1044 | 200 |
+| 1 | ff_hot_lowv | 1.1 | -9.6 | 93.8 | 97 | 8.7 | 750 (line) | 332 (MTP) | 62 (tin.m3) | 1114 / 1143 | 220 |
+| 1 | sf_cold | 1 | -9.6 | 91.8 | 87 | 15.6 | 802 (line) | 101 (MRP) | 93 (div.mr1) | 891 / 882 | 179 |
+| 1 | sf_cold | 1.1 | -9.1 | 92.0 | 94 | 15.8 | 860 (line) | 98 (MRP) | 89 (div.mr1) | 979 / 966 | 197 |
+| 1 | fs_hot | 1 | +8.7 | 90.2 | 90 | 14.0 | 646 (line) | 299 (MTP) | 131 (t1.m3) | 1067 / 1102 | 204 |
+| 1 | fs_hot | 1.1 | +9.3 | 90.2 | 97 | 14.4 | 692 (line) | 292 (MTP) | 127 (tl.m4) | 1167 / 1206 | 225 |
+| L | tt | 1 | +2.1 | 70.2 | 225 | 23.3 | 976 (line) | 296 (MTP) | 171 (t1.m4) | 654 / 671 | 136 |
+| L | tt | 1.1 | +2.6 | 70.0 | 243 | 23.7 | 1048 (line) | 291 (MTP) | 161 (t1.m4) | 717 / 736 | 150 |
+| L | ss_cold | 1 | -2.8 | 73.9 | 210 | 21.1 | 1074 (line) | 175 (MRP) | 150 (tl.m4) | 602 / 609 | 133 |
+| L | ss_cold | 1.1 | -2.2 | 73.7 | 227 | 21.5 | 1153 (line) | 172 (MRP) | 142 (tl.m4) | 661 / 669 | 146 |
+| L | ss_hot | 1 | +3.0 | 74.2 | 266 | 21.3 | 1355 (line) | 262 (MTP) | 70 (t1.m4) | 1125 / 1150 | 249 |
+| L | ss_hot | 1.1 | +3.8 | 74.1 | 286 | 21.2 | 1447 (line) | 254 (MTP) | 53 (t1.m4) | 1231 / 1258 | 274 |
+| L | ff_cold | 1 | +0.5 | 67.5 | 200 | 21.5 | 779 (line) | 310 (MTP) | 217 (t1.m4) | 416 / 430 | 85 |
+| L | ff_cold | 1.1 | +1.1 | 67.3 | 217 | 21.9 | 837 (line) | 306 (MTP) | 211 (t1.m4) | 457 / 471 | 93 |
+| L | ff_hot_lowv | 1 | -10.2 | 71.7 | 221 | 20.2 | 990 (line) | 339 (MTP) | 56 (t1.m3) | 678 / 696 | 144 |
+| L | ff_hot_lowv | 1.1 | -8.2 | 71.1 | 241 | 20.5 | 1054 (line) | 333 (MTP) | 62 (t1.m3) | 743 / 762 | 159 |
+| L | sf_cold | 1 | -5.5 | 74.4 | 209 | 20.6 | 1096 (line) | 102 (MRP) | 105 (div.mr1) | 594 / 588 | 129 |
+| L | sf_cold | 1.1 | -5.0 | 74.2 | 227 | 21.0 | 1175 (line) | 100 (MRP) | 102 (div.mr1) | 652 / 644 | 142 |
+| L | fs_hot | 1 | +7.7 | 68.6 | 229 | 23.8 | 922 (line) | 298 (MTP) | 132 (tl.m3) | 711 / 735 | 148 |
+| L | fs_hot | 1.1 | +8.4 | 68.3 | 248 | 24.2 | 988 (line) | 291 (MTP) | 127 (t1.m4) | 778 / 804 | 162 |
+| 3 | tt | 1 | +0.7 | 98.0 | 40 | 15.0 | 987 (line) | 296 (MTP) | 171 (tl.m4) | 654 / 671 | 137 |
+| 3 | tt | 1.1 | +1.1 | 98.1 | 43 | 15.3 | 1061 (line) | 290 (MTP) | 161 (tl.m4) | 717 / 736 | 150 |
+| 3 | ss_cold | 1 | -8.0 | 98.4 | 35 | 14.6 | 1130 (line) | 173 (MRP) | 145 (t3.m4) | 602 / 609 | 133 |
+| 3 | ss_cold | 1.1 | -7.6 | 98.5 | 38 | 14.8 | 1213 (line) | 170 (MRP) | 137 (t3.m4) | 661 / 668 | 146 |
+| 3 | ss_hot | 1 | +0.4 | 100.2 | 47 | 11.1 | 1376 (line) | 261 (MTP) | 69 (t3.m4) | 1125 / 1150 | 249 |
+| 3 | ss_hot | 1.1 | +1.0 | 100.4 | 50 | 11.3 | 1470 (line) | 252 (MTP) | 53 (t3.m4) | 1231 / 1258 | 274 |
+| 3 | ff_cold | 1 | -0.0 | 97.4 | 33 | 15.5 | 783 (line) | 310 (MTP) | 217 (t3.m4) | 416 / 430 | 85 |
+| 3 | ff_cold | 1.1 | +0.5 | 97.5 | 36 | 15.8 | 843 (line) | 306 (MTP) | 211 (tl.m4) | 457 / 471 | 93 |
+| 3 | ff_hot_lowv | 1 | -10.4 | 103.7 | 37 | 6.3 | 994 (line) | 339 (MTP) | 56 (tl.m3) | 678 / 696 | 144 |
+| 3 | ff_hot_lowv | 1.1 | -8.8 | 103.2 | 41 | 6.7 | 1058 (line) | 332 (MTP) | 62 (tl.m3) | 743 / 762 | 159 |
+| 3 | sf_cold | 1 | -10.5 | 98.6 | 37 | 14.0 | 1149 (line) | 100 (MRP) | 109 (div.mr1) | 594 / 588 | 129 |
+| 3 | sf_cold | 1.1 | -10.0 | 98.8 | 40 | 14.2 | 1232 (line) | 98 (MRP) | 106 (div.mr1) | 652 / 644 | 142 |
+| 3 | fs_hot | 1 | +10.4 | 99.2 | 38 | 11.7 | 906 (line) | 300 (MTP) | 130 (t3.m3) | 711 / 735 | 148 |
+| 3 | fs_hot | 1.1 | +11.1 | 99.2 | 41 | 12.1 | 971 (line) | 292 (MTP) | 127 (tl.m4) | 778 / 804 | 163 |
 
 ## Bias cell
 
@@ -223,153 +226,155 @@ The cell sinks I0 in the NMOS diode MNR at IBIAS. MNV mirrors it into the PMOS d
 
 | device | unit | parallel | stack |
 |---|---|---|---|
-| MNR | nfet 2/8 | 4 | 1 |
-| MNV | nfet 2/8 | 4 | 1 |
-| MNL | nfet 2/8 | 3 | 1 |
+| MNR | nfet 2/8 | 8 | 1 |
+| MNV | nfet 2/8 | 8 | 1 |
+| MNL | nfet 2/8 | 1 | 1 |
 | MPV | pfet 12/4 | 4 | 1 |
-| MPL | pfet 2/8 | 4 | 1 |
-| MITIN | pfet 2/8 | 2 | 8 |
-| MIT1 | pfet 2/8 | 2 | 6 |
-| MITL | pfet 2/8 | 2 | 9 |
-| MIT3 | pfet 2/8 | 2 | 9 |
-| MICM1 | pfet 2/8 | 2 | 3 |
-| MICML | pfet 2/8 | 2 | 3 |
-| MICM3 | pfet 2/8 | 2 | 3 |
+| MPL | pfet 2/8 | 16 | 1 |
+| MITIN | pfet 2/8 | 22 | 1 |
+| MIT1 | pfet 2/8 | 8 | 1 |
+| MITL | pfet 2/8 | 4 | 1 |
+| MIT3 | pfet 2/8 | 4 | 1 |
+| MICM1 | pfet 2/8 | 16 | 1 |
+| MICML | pfet 2/8 | 16 | 1 |
+| MICM3 | pfet 2/8 | 16 | 1 |
 
 Each divider output is run into an NMOS diode of the geometry of the divider's MTD, each common-mode tail into the diode MD of cmfb (one of dtail where cmfb is not sized), and VBP into a stand-in MS of the src unit with its drain held at X of gmcell_2out. The error is the delivered ratio over the wanted one, less 1.
 
 | output | wanted | units | unit-count ratio | tt | tt +10 % | ss_cold | ss_cold +10 % | ss_hot | ss_hot +10 % | ff_cold | ff_cold +10 % | ff_hot_lowv | ff_hot_lowv +10 % | sf_cold | sf_cold +10 % | fs_hot | fs_hot +10 % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| VBP | 1.0000 | 4 x 1 | 1.0000 | 1.0016 (+0.16 %) | 1.0011 (+0.11 %) | 0.9863 (-1.37 %) | 0.9862 (-1.38 %) | 0.9982 (-0.18 %) | 0.9977 (-0.23 %) | 1.0080 (+0.80 %) | 1.0072 (+0.72 %) | 1.0028 (+0.28 %) | 1.0023 (+0.23 %) | 0.9870 (-1.30 %) | 0.9869 (-1.31 %) | 1.0122 (+1.22 %) | 1.0114 (+1.14 %) |
-| ITIN | 0.0400 | 2 x 8 | 0.0469 | 0.0438 (+9.44 %) | 0.0436 (+9.09 %) | 0.0426 (+6.47 %) | 0.0425 (+6.30 %) | 0.0432 (+8.05 %) | 0.0431 (+7.74 %) | 0.0441 (+10.15 %) | 0.0439 (+9.66 %) | 0.0442 (+10.52 %) | 0.0440 (+10.02 %) | 0.0426 (+6.52 %) | 0.0425 (+6.30 %) | 0.0445 (+11.17 %) | 0.0443 (+10.69 %) |
-| IT1 | 0.0655 | 2 x 6 | 0.0625 | 0.0584 (-10.78 %) | 0.0583 (-11.02 %) | 0.0570 (-13.07 %) | 0.0569 (-13.18 %) | 0.0578 (-11.76 %) | 0.0577 (-11.98 %) | 0.0588 (-10.27 %) | 0.0586 (-10.62 %) | 0.0590 (-9.99 %) | 0.0587 (-10.35 %) | 0.0570 (-13.04 %) | 0.0569 (-13.19 %) | 0.0593 (-9.43 %) | 0.0591 (-9.78 %) |
-| ITL | 0.0402 | 2 x 9 | 0.0417 | 0.0389 (-3.16 %) | 0.0388 (-3.49 %) | 0.0378 (-5.84 %) | 0.0378 (-6.01 %) | 0.0384 (-4.46 %) | 0.0383 (-4.74 %) | 0.0392 (-2.50 %) | 0.0390 (-2.96 %) | 0.0393 (-2.17 %) | 0.0391 (-2.63 %) | 0.0378 (-5.79 %) | 0.0378 (-6.00 %) | 0.0395 (-1.61 %) | 0.0394 (-2.05 %) |
-| IT3 | 0.0402 | 2 x 9 | 0.0417 | 0.0389 (-3.29 %) | 0.0388 (-3.61 %) | 0.0378 (-5.97 %) | 0.0378 (-6.13 %) | 0.0384 (-4.58 %) | 0.0383 (-4.87 %) | 0.0392 (-2.63 %) | 0.0390 (-3.09 %) | 0.0393 (-2.30 %) | 0.0391 (-2.76 %) | 0.0378 (-5.92 %) | 0.0378 (-6.12 %) | 0.0395 (-1.74 %) | 0.0394 (-2.18 %) |
-| ICM1 | 0.1278 | 2 x 3 | 0.1250 | 0.1182 (-7.54 %) | 0.1180 (-7.67 %) | 0.1156 (-9.52 %) | 0.1156 (-9.56 %) | 0.1174 (-8.19 %) | 0.1171 (-8.36 %) | 0.1187 (-7.17 %) | 0.1184 (-7.39 %) | 0.1188 (-7.02 %) | 0.1185 (-7.25 %) | 0.1156 (-9.53 %) | 0.1155 (-9.60 %) | 0.1197 (-6.35 %) | 0.1194 (-6.58 %) |
-| ICML | 0.1278 | 2 x 3 | 0.1250 | 0.1182 (-7.54 %) | 0.1180 (-7.67 %) | 0.1156 (-9.52 %) | 0.1156 (-9.56 %) | 0.1174 (-8.19 %) | 0.1171 (-8.36 %) | 0.1187 (-7.17 %) | 0.1184 (-7.39 %) | 0.1188 (-7.02 %) | 0.1185 (-7.25 %) | 0.1156 (-9.53 %) | 0.1155 (-9.60 %) | 0.1197 (-6.35 %) | 0.1194 (-6.58 %) |
-| ICM3 | 0.1278 | 2 x 3 | 0.1250 | 0.1182 (-7.54 %) | 0.1180 (-7.67 %) | 0.1156 (-9.52 %) | 0.1156 (-9.56 %) | 0.1174 (-8.19 %) | 0.1171 (-8.36 %) | 0.1187 (-7.17 %) | 0.1184 (-7.39 %) | 0.1188 (-7.02 %) | 0.1185 (-7.25 %) | 0.1156 (-9.53 %) | 0.1155 (-9.60 %) | 0.1197 (-6.35 %) | 0.1194 (-6.58 %) |
+| VBP | 1.0000 | 8 x 1 | 1.0000 | 1.0037 (+0.37 %) | 1.0031 (+0.31 %) | 0.9851 (-1.49 %) | 0.9849 (-1.51 %) | 0.9995 (-0.05 %) | 0.9990 (-0.10 %) | 1.0119 (+1.19 %) | 1.0110 (+1.10 %) | 1.0049 (+0.49 %) | 1.0043 (+0.43 %) | 0.9860 (-1.40 %) | 0.9859 (-1.41 %) | 1.0164 (+1.64 %) | 1.0154 (+1.54 %) |
+| ITIN | 0.1600 | 22 x 1 | 0.1719 | 0.1734 (+8.38 %) | 0.1733 (+8.29 %) | 0.1702 (+6.41 %) | 0.1702 (+6.38 %) | 0.1725 (+7.84 %) | 0.1724 (+7.78 %) | 0.1751 (+9.43 %) | 0.1749 (+9.31 %) | 0.1735 (+8.47 %) | 0.1734 (+8.38 %) | 0.1704 (+6.51 %) | 0.1704 (+6.48 %) | 0.1755 (+9.67 %) | 0.1753 (+9.55 %) |
+| IT1 | 0.0655 | 8 x 1 | 0.0625 | 0.0631 (-3.74 %) | 0.0630 (-3.81 %) | 0.0619 (-5.49 %) | 0.0619 (-5.51 %) | 0.0627 (-4.22 %) | 0.0627 (-4.27 %) | 0.0637 (-2.80 %) | 0.0636 (-2.91 %) | 0.0631 (-3.66 %) | 0.0631 (-3.73 %) | 0.0620 (-5.40 %) | 0.0620 (-5.42 %) | 0.0638 (-2.59 %) | 0.0637 (-2.70 %) |
+| ITL | 0.0402 | 4 x 1 | 0.0312 | 0.0315 (-21.50 %) | 0.0315 (-21.56 %) | 0.0310 (-22.93 %) | 0.0310 (-22.94 %) | 0.0314 (-21.89 %) | 0.0314 (-21.93 %) | 0.0318 (-20.73 %) | 0.0318 (-20.82 %) | 0.0316 (-21.43 %) | 0.0315 (-21.49 %) | 0.0310 (-22.85 %) | 0.0310 (-22.87 %) | 0.0319 (-20.56 %) | 0.0319 (-20.65 %) |
+| IT3 | 0.0402 | 4 x 1 | 0.0312 | 0.0315 (-21.60 %) | 0.0315 (-21.66 %) | 0.0310 (-23.03 %) | 0.0310 (-23.04 %) | 0.0314 (-21.99 %) | 0.0314 (-22.04 %) | 0.0318 (-20.84 %) | 0.0318 (-20.93 %) | 0.0316 (-21.54 %) | 0.0315 (-21.60 %) | 0.0310 (-22.95 %) | 0.0310 (-22.97 %) | 0.0319 (-20.67 %) | 0.0319 (-20.76 %) |
+| ICM1 | 0.1278 | 16 x 1 | 0.1250 | 0.1261 (-1.38 %) | 0.1260 (-1.45 %) | 0.1238 (-3.17 %) | 0.1237 (-3.19 %) | 0.1254 (-1.87 %) | 0.1254 (-1.92 %) | 0.1273 (-0.42 %) | 0.1271 (-0.53 %) | 0.1262 (-1.30 %) | 0.1261 (-1.37 %) | 0.1239 (-3.08 %) | 0.1239 (-3.10 %) | 0.1276 (-0.20 %) | 0.1274 (-0.31 %) |
+| ICML | 0.1278 | 16 x 1 | 0.1250 | 0.1261 (-1.38 %) | 0.1260 (-1.45 %) | 0.1238 (-3.17 %) | 0.1237 (-3.19 %) | 0.1254 (-1.87 %) | 0.1254 (-1.92 %) | 0.1273 (-0.42 %) | 0.1271 (-0.53 %) | 0.1262 (-1.30 %) | 0.1261 (-1.37 %) | 0.1239 (-3.08 %) | 0.1239 (-3.10 %) | 0.1276 (-0.20 %) | 0.1274 (-0.31 %) |
+| ICM3 | 0.1278 | 16 x 1 | 0.1250 | 0.1261 (-1.38 %) | 0.1260 (-1.45 %) | 0.1238 (-3.17 %) | 0.1237 (-3.19 %) | 0.1254 (-1.87 %) | 0.1254 (-1.92 %) | 0.1273 (-0.42 %) | 0.1271 (-0.53 %) | 0.1262 (-1.30 %) | 0.1261 (-1.37 %) | 0.1239 (-3.08 %) | 0.1239 (-3.10 %) | 0.1276 (-0.20 %) | 0.1274 (-0.31 %) |
 
 The factor column is the delivered over the unit-count ratio at tt of the kept counts. Every device must keep 50 mV of VDS margin at the drain unit of its stack.
 
 | output | factor at tt |
 |---|---|
-| ITIN | 0.9339 |
-| IT1 | 0.9352 |
-| ITL | 0.9337 |
-| IT3 | 0.9337 |
-| ICM1 | 0.9454 |
-| ICML | 0.9454 |
-| ICM3 | 0.9454 |
+| ITIN | 1.0089 |
+| IT1 | 1.0090 |
+| ITL | 1.0092 |
+| IT3 | 1.0092 |
+| ICM1 | 1.0085 |
+| ICML | 1.0085 |
+| ICM3 | 1.0085 |
 
 | corner | I0 (uA) | least VDS margin (mV) | device |
 |---|---|---|---|
-| tt | 2.666 | 416 | MNL |
-| tt +10 % | 2.933 | 397 | MNL |
-| ss_cold | 2.589 | 178 | MNL |
-| ss_cold +10 % | 2.848 | 163 | MNL |
-| ss_hot | 4.860 | 139 | MNL |
-| ss_hot +10 % | 5.345 | 109 | MNL |
-| ff_cold | 1.651 | 575 | MNR |
-| ff_cold +10 % | 1.816 | 577 | MNR |
-| ff_hot_lowv | 2.820 | 319 | MNL |
-| ff_hot_lowv +10 % | 3.102 | 296 | MNL |
-| sf_cold | 2.528 | 156 | MNL |
-| sf_cold +10 % | 2.781 | 141 | MNL |
-| fs_hot | 2.886 | 494 | MNR |
-| fs_hot +10 % | 3.175 | 496 | MNR |
+| tt | 2.666 | 528 | MNR |
+| tt +10 % | 2.933 | 530 | MNR |
+| ss_cold | 2.589 | 335 | MNV |
+| ss_cold +10 % | 2.848 | 326 | MNV |
+| ss_hot | 4.860 | 461 | MNV |
+| ss_hot +10 % | 5.345 | 445 | MNV |
+| ff_cold | 1.651 | 560 | MNR |
+| ff_cold +10 % | 1.816 | 562 | MNR |
+| ff_hot_lowv | 2.820 | 433 | MNR |
+| ff_hot_lowv +10 % | 3.102 | 435 | MNR |
+| sf_cold | 2.528 | 310 | MNV |
+| sf_cold +10 % | 2.781 | 302 | MNV |
+| fs_hot | 2.886 | 480 | MNR |
+| fs_hot +10 % | 3.175 | 482 | MNR |
 
 The net conductance of every wire of nodes 1, L and 3 is measured again by the divider sizer's node run with the It that the bias cell delivers at each corner's I0. Its window is 0 to 1 % of Gm.
 
 | node | corner | It (nA) | It / I0 | net P, N (% of Gm) | VB - VCM (mV) |
 |---|---|---|---|---|---|
-| 1 | tt | 155.8 | 0.0584 | +0.239, +0.239 | -0.362 |
-| 1 | ss_cold | 147.4 | 0.0570 | +0.349, +0.349 | -1.164 |
-| 1 | ss_hot | 280.9 | 0.0578 | +0.588, +0.588 | -0.812 |
-| 1 | ff_cold | 97.1 | 0.0588 | +0.180, +0.180 | -0.136 |
-| 1 | ff_hot_lowv | 166.3 | 0.0590 | +0.386, +0.386 | -0.410 |
-| 1 | sf_cold | 144.0 | 0.0570 | +0.331, +0.331 | -1.098 |
-| 1 | fs_hot | 171.2 | 0.0593 | +0.225, +0.225 | +0.660 |
-| L | tt | 103.7 | 0.0389 | +0.134, +0.134 | -0.308 |
-| L | ss_cold | 97.9 | 0.0378 | +0.209, +0.209 | -1.116 |
-| L | ss_hot | 186.5 | 0.0384 | +0.365, +0.365 | -0.680 |
-| L | ff_cold | 64.7 | 0.0392 | +0.099, +0.099 | -0.106 |
-| L | ff_hot_lowv | 110.8 | 0.0393 | +0.231, +0.231 | -0.333 |
-| L | sf_cold | 95.7 | 0.0378 | +0.197, +0.197 | -1.059 |
-| L | fs_hot | 114.1 | 0.0395 | +0.125, +0.125 | +0.724 |
-| 3 | tt | 103.7 | 0.0389 | +0.135, +0.135 | -0.308 |
-| 3 | ss_cold | 97.9 | 0.0378 | +0.214, +0.214 | -1.116 |
-| 3 | ss_hot | 186.5 | 0.0384 | +0.367, +0.367 | -0.680 |
-| 3 | ff_cold | 64.7 | 0.0392 | +0.100, +0.100 | -0.106 |
-| 3 | ff_hot_lowv | 110.8 | 0.0393 | +0.232, +0.232 | -0.333 |
-| 3 | sf_cold | 95.7 | 0.0378 | +0.202, +0.202 | -1.059 |
-| 3 | fs_hot | 114.1 | 0.0395 | +0.123, +0.123 | +0.724 |
+| 1 | tt | 168.2 | 0.0631 | +0.187, +0.187 | -0.382 |
+| 1 | ss_cold | 160.3 | 0.0619 | +0.296, +0.296 | -1.205 |
+| 1 | ss_hot | 304.9 | 0.0627 | +0.529, +0.529 | -0.875 |
+| 1 | ff_cold | 105.1 | 0.0637 | +0.117, +0.117 | -0.144 |
+| 1 | ff_hot_lowv | 178.0 | 0.0631 | +0.337, +0.337 | -0.432 |
+| 1 | sf_cold | 156.7 | 0.0620 | +0.273, +0.273 | -1.135 |
+| 1 | fs_hot | 184.2 | 0.0638 | +0.174, +0.174 | +0.664 |
+| L | tt | 84.1 | 0.0315 | +0.227, +0.227 | -0.262 |
+| L | ss_cold | 80.2 | 0.0310 | +0.291, +0.291 | -1.025 |
+| L | ss_hot | 152.5 | 0.0314 | +0.448, +0.448 | -0.575 |
+| L | ff_cold | 52.6 | 0.0318 | +0.202, +0.202 | -0.086 |
+| L | ff_hot_lowv | 89.0 | 0.0316 | +0.333, +0.333 | -0.273 |
+| L | sf_cold | 78.3 | 0.0310 | +0.285, +0.285 | -0.976 |
+| L | fs_hot | 92.1 | 0.0319 | +0.222, +0.222 | +0.706 |
+| 3 | tt | 84.1 | 0.0315 | +0.228, +0.228 | -0.262 |
+| 3 | ss_cold | 80.2 | 0.0310 | +0.296, +0.296 | -1.025 |
+| 3 | ss_hot | 152.5 | 0.0314 | +0.450, +0.450 | -0.575 |
+| 3 | ff_cold | 52.6 | 0.0318 | +0.202, +0.202 | -0.086 |
+| 3 | ff_hot_lowv | 89.0 | 0.0316 | +0.334, +0.334 | -0.273 |
+| 3 | sf_cold | 78.3 | 0.0310 | +0.289, +0.289 | -0.976 |
+| 3 | fs_hot | 92.1 | 0.0319 | +0.219, +0.219 | +0.706 |
 
 ## Averagers
 
-T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs away in the mode (1, -2, 1). The averager is a plain active divider of pairs far shorter than the NIC divider's stacks, whose VB must follow the wires to at least 3 MHz, stay within 2 mV of their mean and keep 50 mV of VDS margin in every device, at every corner at I0 and 10 % above. Its tails mirror the IT line of the node's NIC divider, each from 16 units of that divider's tail unit, the fewest of the search.
+T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs away in the mode (1, -2, 1). The averager is an active divider of pairs far shorter than the NIC divider's stacks, whose input sides feed the diode MPD that MPF mirrors into VB, so that a mismatch of its tails cancels. Its VB must follow the wires to at least 3 MHz, stay within 2 mV of their mean and keep 50 mV of VDS margin in every device, at every corner at I0 and 10 % above. Its tails mirror the IT line of the node's NIC divider, each from 48 units of that divider's tail unit, the fewest of the search.
 
 | device | role | type | w (um) | l (um) | units |
 |---|---|---|---|---|---|
-| MA1 | vdiv | nfet | 4 | 4 | 2 |
-| MA2 | vdiv | nfet | 4 | 4 | 2 |
-| MB1 | vdiv | nfet | 4 | 4 | 2 |
-| MB2 | vdiv | nfet | 4 | 4 | 2 |
-| MR1 | vdiv | nfet | 4 | 4 | 2 |
-| MR2 | vdiv | nfet | 4 | 4 | 2 |
-| MTA | vtail | nfet | 4 | 4 | 16 |
-| MTB | vtail | nfet | 4 | 4 | 16 |
-| MTR | vtail | nfet | 4 | 4 | 16 |
-| MPF | vfeed | pfet | 8 | 4 | 16 |
-| MPD | vref | pfet | 8 | 4 | 8 |
+| MA1 | vdiv | nfet | 8 | 6 | 2 |
+| MA2 | vdiv | nfet | 8 | 6 | 2 |
+| MB1 | vdiv | nfet | 8 | 6 | 2 |
+| MB2 | vdiv | nfet | 8 | 6 | 2 |
+| MTA | vtail | nfet | 4 | 4 | 48 |
+| MTB | vtail | nfet | 4 | 4 | 48 |
+| MPF | vfeed | pfet | 16 | 2 | 32 |
+| MPD | vfeed | pfet | 16 | 2 | 32 |
 
 | tail units | slowest pole (MHz) | least margin (mV) | largest VB error (mV) |
 |---|---|---|---|
-| 4 | 1.00 | 106 | 3.04 |
-| 8 | 1.84 | 89 | 3.20 |
-| 12 | 2.60 | 79 | 3.31 |
-| 16 | 3.31 | 71 | 3.41 |
+| 8 | 0.77 | 168 | 2.19 |
+| 12 | 1.09 | 157 | 2.23 |
+| 16 | 1.38 | 149 | 2.27 |
+| 20 | 1.67 | 143 | 2.29 |
+| 24 | 1.94 | 137 | 2.32 |
+| 28 | 2.21 | 133 | 2.34 |
+| 32 | 2.46 | 129 | 2.36 |
+| 40 | 2.94 | 121 | 2.41 |
+| 48 | 3.40 | 116 | 2.46 |
 
 | node | corner | I0 factor | It (nA) | tail (nA) | pole (MHz) | VB - mean (mV) | margin (mV) |
 |---|---|---|---|---|---|---|---|
-| 1 | tt | 1 | 156 | 1229 | 5.99 | -0.97 | 329 (MTR) |
-| 1 | tt | 1.1 | 171 | 1347 | 6.47 | -0.99 | 325 (MTR) |
-| 1 | ss_cold | 1 | 147 | 1138 | 6.28 | -2.87 | 136 (MR2) |
-| 1 | ss_cold | 1.1 | 162 | 1249 | 6.78 | -2.88 | 134 (MR2) |
-| 1 | ss_hot | 1 | 281 | 2233 | 7.79 | -1.31 | 289 (MR2) |
-| 1 | ss_hot | 1.1 | 308 | 2448 | 8.35 | -1.35 | 284 (MR2) |
-| 1 | ff_cold | 1 | 97 | 758 | 4.64 | -0.57 | 330 (MTR) |
-| 1 | ff_cold | 1.1 | 106 | 830 | 5.03 | -0.59 | 327 (MTR) |
-| 1 | ff_hot_lowv | 1 | 166 | 1335 | 5.07 | -1.02 | 309 (MR2) |
-| 1 | ff_hot_lowv | 1.1 | 182 | 1462 | 5.51 | -1.05 | 305 (MR2) |
-| 1 | sf_cold | 1 | 144 | 1124 | 6.11 | -3.37 | 74 (MR2) |
-| 1 | sf_cold | 1.1 | 158 | 1234 | 6.58 | -3.41 | 71 (MR2) |
-| 1 | fs_hot | 1 | 171 | 1365 | 5.30 | +1.01 | 342 (MTA) |
-| 1 | fs_hot | 1.1 | 188 | 1494 | 5.73 | +0.97 | 337 (MTA) |
-| L | tt | 1 | 104 | 821 | 4.29 | -0.89 | 347 (MTR) |
-| L | tt | 1.1 | 114 | 899 | 4.65 | -0.91 | 343 (MTR) |
-| L | ss_cold | 1 | 98 | 758 | 4.52 | -2.83 | 147 (MR2) |
-| L | ss_cold | 1.1 | 108 | 831 | 4.89 | -2.84 | 145 (MR2) |
-| L | ss_hot | 1 | 187 | 1488 | 5.70 | -1.18 | 309 (MR2) |
-| L | ss_hot | 1.1 | 205 | 1630 | 6.14 | -1.21 | 305 (MR2) |
-| L | ff_cold | 1 | 65 | 506 | 3.31 | -0.49 | 344 (MTR) |
-| L | ff_cold | 1.1 | 71 | 554 | 3.58 | -0.51 | 341 (MTR) |
-| L | ff_hot_lowv | 1 | 111 | 894 | 3.61 | -0.90 | 326 (MR2) |
-| L | ff_hot_lowv | 1.1 | 121 | 978 | 3.93 | -0.93 | 322 (MR2) |
-| L | sf_cold | 1 | 96 | 749 | 4.43 | -3.25 | 84 (MR2) |
-| L | sf_cold | 1.1 | 105 | 822 | 4.79 | -3.28 | 82 (MR2) |
-| L | fs_hot | 1 | 114 | 913 | 3.79 | +1.19 | 365 (MTA) |
-| L | fs_hot | 1.1 | 125 | 999 | 4.11 | +1.15 | 360 (MTA) |
-| 3 | tt | 1 | 104 | 821 | 4.29 | -0.89 | 347 (MTR) |
-| 3 | tt | 1.1 | 114 | 899 | 4.65 | -0.91 | 343 (MTR) |
-| 3 | ss_cold | 1 | 98 | 758 | 4.52 | -2.83 | 147 (MR2) |
-| 3 | ss_cold | 1.1 | 108 | 831 | 4.89 | -2.84 | 145 (MR2) |
-| 3 | ss_hot | 1 | 187 | 1488 | 5.70 | -1.18 | 309 (MR2) |
-| 3 | ss_hot | 1.1 | 205 | 1630 | 6.14 | -1.21 | 305 (MR2) |
-| 3 | ff_cold | 1 | 65 | 506 | 3.31 | -0.49 | 344 (MTR) |
-| 3 | ff_cold | 1.1 | 71 | 554 | 3.58 | -0.51 | 341 (MTR) |
-| 3 | ff_hot_lowv | 1 | 111 | 894 | 3.61 | -0.90 | 326 (MR2) |
-| 3 | ff_hot_lowv | 1.1 | 121 | 978 | 3.93 | -0.93 | 322 (MR2) |
-| 3 | sf_cold | 1 | 96 | 749 | 4.43 | -3.25 | 84 (MR2) |
-| 3 | sf_cold | 1.1 | 105 | 822 | 4.79 | -3.28 | 82 (MR2) |
-| 3 | fs_hot | 1 | 114 | 913 | 3.79 | +1.19 | 365 (MTA) |
-| 3 | fs_hot | 1.1 | 125 | 999 | 4.11 | +1.15 | 360 (MTA) |
+| 1 | tt | 1 | 168 | 3964 | 7.45 | -0.59 | 301 (MTA) |
+| 1 | tt | 1.1 | 185 | 4354 | 8.00 | -0.61 | 296 (MTA) |
+| 1 | ss_cold | 1 | 160 | 3699 | 7.74 | -2.16 | 181 (MA1) |
+| 1 | ss_cold | 1.1 | 176 | 4066 | 8.32 | -2.17 | 178 (MA1) |
+| 1 | ss_hot | 1 | 305 | 7238 | 9.68 | -0.82 | 276 (MTA) |
+| 1 | ss_hot | 1.1 | 335 | 7950 | 10.31 | -0.85 | 269 (MTA) |
+| 1 | ff_cold | 1 | 105 | 2453 | 5.94 | -0.29 | 309 (MTA) |
+| 1 | ff_cold | 1.1 | 116 | 2694 | 6.41 | -0.31 | 306 (MTA) |
+| 1 | ff_hot_lowv | 1 | 178 | 4269 | 6.78 | -0.56 | 340 (MTA) |
+| 1 | ff_hot_lowv | 1.1 | 196 | 4688 | 7.29 | -0.59 | 334 (MTA) |
+| 1 | sf_cold | 1 | 157 | 3657 | 7.66 | -2.43 | 119 (MA1) |
+| 1 | sf_cold | 1.1 | 172 | 4019 | 8.23 | -2.46 | 116 (MA1) |
+| 1 | fs_hot | 1 | 184 | 4383 | 7.02 | +1.09 | 304 (MTA) |
+| 1 | fs_hot | 1.1 | 202 | 4812 | 7.53 | +1.07 | 298 (MTA) |
+| L | tt | 1 | 84 | 1994 | 4.37 | -0.45 | 334 (MTA) |
+| L | tt | 1.1 | 92 | 2190 | 4.71 | -0.47 | 329 (MTA) |
+| L | ss_cold | 1 | 80 | 1858 | 4.51 | -2.07 | 203 (MA1) |
+| L | ss_cold | 1.1 | 88 | 2042 | 4.87 | -2.08 | 200 (MA1) |
+| L | ss_hot | 1 | 152 | 3643 | 5.91 | -0.61 | 324 (MTA) |
+| L | ss_hot | 1.1 | 168 | 4001 | 6.35 | -0.64 | 318 (MTA) |
+| L | ff_cold | 1 | 53 | 1234 | 3.40 | -0.16 | 334 (MTA) |
+| L | ff_cold | 1.1 | 58 | 1355 | 3.68 | -0.18 | 331 (MTA) |
+| L | ff_hot_lowv | 1 | 89 | 2150 | 3.98 | -0.38 | 380 (MTA) |
+| L | ff_hot_lowv | 1.1 | 98 | 2361 | 4.30 | -0.40 | 375 (MTA) |
+| L | sf_cold | 1 | 78 | 1838 | 4.50 | -2.30 | 140 (MA1) |
+| L | sf_cold | 1.1 | 86 | 2020 | 4.85 | -2.32 | 137 (MA1) |
+| L | fs_hot | 1 | 92 | 2206 | 4.13 | +1.33 | 345 (MTA) |
+| L | fs_hot | 1.1 | 101 | 2422 | 4.45 | +1.29 | 340 (MTA) |
+| 3 | tt | 1 | 84 | 1994 | 4.37 | -0.45 | 334 (MTA) |
+| 3 | tt | 1.1 | 92 | 2190 | 4.71 | -0.47 | 329 (MTA) |
+| 3 | ss_cold | 1 | 80 | 1858 | 4.51 | -2.07 | 203 (MA1) |
+| 3 | ss_cold | 1.1 | 88 | 2042 | 4.87 | -2.08 | 200 (MA1) |
+| 3 | ss_hot | 1 | 152 | 3643 | 5.91 | -0.61 | 324 (MTA) |
+| 3 | ss_hot | 1.1 | 168 | 4001 | 6.35 | -0.64 | 318 (MTA) |
+| 3 | ff_cold | 1 | 53 | 1234 | 3.40 | -0.16 | 334 (MTA) |
+| 3 | ff_cold | 1.1 | 58 | 1355 | 3.68 | -0.18 | 331 (MTA) |
+| 3 | ff_hot_lowv | 1 | 89 | 2150 | 3.98 | -0.38 | 380 (MTA) |
+| 3 | ff_hot_lowv | 1.1 | 98 | 2361 | 4.30 | -0.40 | 375 (MTA) |
+| 3 | sf_cold | 1 | 78 | 1838 | 4.50 | -2.30 | 140 (MA1) |
+| 3 | sf_cold | 1.1 | 86 | 2020 | 4.85 | -2.32 | 137 (MA1) |
+| 3 | fs_hot | 1 | 92 | 2206 | 4.13 | +1.33 | 345 (MTA) |
+| 3 | fs_hot | 1.1 | 101 | 2422 | 4.45 | +1.29 | 340 (MTA) |
