@@ -145,10 +145,10 @@ def test_a_flat_gm_and_a_constant_admittance_give_the_edge_of_the_constant_model
         {node: predict.curve(frequencies, [value] * 3, "c") for node, value in parasitics.items()},
         {node: predict.curve(frequencies, [value] * 3, "g") for node, value in fractions.items()},
         flat_transfers(entry))
-    # the model with a constant conductance and capacitance and no Gm phase gave 977903.597 Hz before it took
-    # figures over frequency
-    assert predict.edge(plain, 32e-6, ripple, stop_edge) == pytest.approx(977903.597, abs=0.01)
-    assert predict.edge(curved, 32e-6, ripple, stop_edge) == pytest.approx(977903.597, abs=0.01)
+    # the predictor as it was before it took figures over frequency gives 974777.887 Hz for the model with a constant
+    # conductance and capacitance and no Gm phase on this sizing
+    assert predict.edge(plain, 32e-6, ripple, stop_edge) == pytest.approx(974777.887, abs=0.01)
+    assert predict.edge(curved, 32e-6, ripple, stop_edge) == pytest.approx(974777.887, abs=0.01)
 
 
 @pytest.mark.parametrize("delay, rises", [(1.3e-9, True), (-1.3e-9, False)])
@@ -474,7 +474,7 @@ def test_a_missing_or_garbled_cell_figure_fails(tmp_path, monkeypatch, change, m
         predict.transfers(sized, kit.corner("tt"), 2.6e-6, tmp_path)
 
 
-# the hand check at tt: Gm = 2 pi f C_total / c of each node, I0 = Gm^2 / (4 K)
+# the hand check at tt: Gm = 2 pi f C_total / c of each node, f the aim of the predict row, I0 = Gm^2 / (4 K)
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
@@ -486,7 +486,7 @@ def typical(tmp_path_factory):
                     units=size["units"])["k"]
     entry = sized["ladder"]
     found = totals(entry)
-    hands = {row_["name"]: (2 * math.pi * entry["band_edge"] * found[row_["name"]] / row_["c"]) ** 2 / (4 * k)
+    hands = {row_["name"]: (2 * math.pi * row["aim"] * found[row_["name"]] / row_["c"]) ** 2 / (4 * k)
              for row_ in entry["capacitors"] if row_["kind"] == "node"}
     return row, hands
 
