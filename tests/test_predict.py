@@ -549,8 +549,8 @@ def fake_row(corner, i0):
                     "phase": [-0.47 * frequency / 1e6 for frequency in frequencies]}
              for pair in ("tin.1", "t1.1", "t1.2", "tl.1", "tl.2", "t3.1", "t3.2")}
     return {"corner": corner.name, "estimate": i0, "measured_at": i0, "i0": i0, "iterations": 3, "passes": 1,
-            "unit": 7.56e-14, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6, "gm_reference": 32.4e-6,
-            "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4, "nodes": nodes, "cells": cells}
+            "unit": 7.56e-14, "aim": 982.5e3, "edge_atten": 1015.1e3, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6,
+            "gm_reference": 32.4e-6, "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4, "nodes": nodes, "cells": cells}
 
 
 def test_the_command_writes_the_currents_the_report_and_the_table(tmp_path, monkeypatch, capsys):
@@ -566,6 +566,7 @@ def test_the_command_writes_the_currents_the_report_and_the_table(tmp_path, monk
     assert predict.read_i0(folder / "i0.csv", "fs_hot") == pytest.approx(2.006e-6)
     text = (folder / "predict.md").read_text()
     assert text.startswith("# Bias-current prediction")
+    assert "| tt | 75.60 | 2.000 | 1015.1 | 982.5 | 32.100 | 34.200 | 2.000 |" in text
     # the figures that the model used: conductance and phase at every point, in every corner
     assert "| fs_hot | L | +0.120 | +1.200 | +1.200 |" in text
     assert "| tt | t3.2 | 32.500 | -0.047 | -0.141 | -0.235 |" in text and "| -0.940 | 1.00000 |" in text
