@@ -550,7 +550,8 @@ def fake_row(corner, i0):
              for pair in ("tin.1", "t1.1", "t1.2", "tl.1", "tl.2", "t3.1", "t3.2")}
     return {"corner": corner.name, "estimate": i0, "measured_at": i0, "i0": i0, "iterations": 3, "passes": 1,
             "unit": 7.56e-14, "aim": 982.5e3, "edge_atten": 1015.1e3, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6,
-            "gm_reference": 32.4e-6, "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4, "nodes": nodes, "cells": cells}
+            "gm_reference": 32.4e-6, "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6, "vb_error": -4e-4,
+            "nodes": nodes, "cells": cells}
 
 
 def test_the_command_writes_the_currents_the_report_and_the_table(tmp_path, monkeypatch, capsys):
