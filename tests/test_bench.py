@@ -158,8 +158,10 @@ def test_the_ac_bench_against_the_ideal_ladder(typical, tmp_path):
 
 
 def test_the_false_state_without_node_sets_fails(tmp_path, monkeypatch):
-    """Without node sets the filter settles on a false state at tt (wires near 0.67 and 1.74 V), which the op check
-    must refuse."""
+    """Without node sets the filter settles on a false state at sf_cold (the wires of nodes 1 and 3 near 0.49 V and
+    those of node L near 1.62 V), which the op check must refuse. At tt it settles on the right state from empty
+    node sets too."""
     monkeypatch.setattr(bench, "nodesets", lambda sizing, corner: {})
-    with pytest.raises(BenchError, match="false operating point"):
-        bench.ac(signoff_env(tmp_path, kit.corner("tt")), SIZED, I0, tmp_path / "run")
+    with pytest.raises(BenchError, match="false operating point.*n1p at 0.4"):
+        bench.ac(signoff_env(tmp_path, kit.corner("sf_cold")), SIZED, SIZED["corners"]["sf_cold"]["i0"],
+                 tmp_path / "run")
