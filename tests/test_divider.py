@@ -222,7 +222,7 @@ def typical(tmp_path_factory):
         "plain": divider.node_figures("pair", "actdiv", sized, tt(), i0, ratio, folder / "plain"),
         "nic": divider.node_figures("pair", "nicdiv", sized, tt(), i0, ratio, folder / "nic"),
         "impedance": divider.impedance(sized, tt(), i0, ratio, folder / "z"),
-        "alone": divider.input_figures(sized, tt(), i0, ratio, 0.0, folder / "alone"),
+        "alone": divider.input_figures(sized, tt(), i0, ratio, 0.0, folder / "alone", cell="nicdiv"),
     }
 
 
