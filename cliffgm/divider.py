@@ -323,14 +323,19 @@ def wire_percent(figures, gm):
     return 100 * figures["g_p"] / gm, 100 * figures["g_n"] / gm
 
 
-def sweep(node, divider, sizing, corners, currents, ratio, folder, workers, factor=1.0, band_edge=None):
+def sweep(node, divider, sizing, corners, currents, ratio, folder, workers, factor=1.0, band_edge=None,
+          loads=None):
+    """The node figures of every corner; loads(i0), where given, returns the (attached instances, feeds, node sets)
+    of the other cells on the wires."""
     def one(corner):
         place = Path(folder) / f"{divider}_{ratio:.5f}_{factor:g}" / corner.name
         i0 = currents[corner.name] * factor
         sets = nodesets(node, sizing, corner, i0, place / "nodeset")
+        attached, feeds, more = loads(i0) if loads else ((), (), {})
+        sets.update(more)
         return corner.name, node_figures(node, divider, sizing, corner, i0, ratio, place, sets,
                                          sizing.get("spec", {}).get("load", 0.0) if node == LOADED else 0.0,
-                                         band_edge)
+                                         band_edge, attached=attached, feeds=feeds)
     return dict(spice.parallel(one, corners, workers))
 
 

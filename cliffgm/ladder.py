@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from cliffgm import divider, kit, prototype, spice
+from cliffgm import cmfb, divider, kit, netlist, prototype, spice, vbdiv
 
 # reference paper, section 5: C1, CL2, C3 and C2 in pF
 PAPER = {"C1": 61.8, "CL2": 49.4, "C3": 61.8, "C2": 10.3}
@@ -10,8 +10,13 @@ PAPER_RATIOS = (("C1:C3", "C1", "C3", 0.01), ("CL2:C1", "CL2", "C1", 0.01), ("C2
 # about 330 um of 0.3 um met1 from the cells to the array at 0.089 fF/um (25.78 aF/um2 and 40.57 aF/um an edge
 # over the well in the kit's Magic tech file); the routing is not drawn yet, so this is an allowance
 WIRING = 30e-15
-# the common-mode amplifier senses VB of the divider, not a wire
+# the common-mode amplifier's input pairs are measured on the wires with the node, so nothing is added for them
 SENSE = 0.0
+# the averager and the common-mode amplifier are sized after the ladder, so the wires are measured with them at
+# these provisional figures: the averager's tails at the largest count of its search and the amplifier's tail at
+# its first guess. The gates on a wire barely follow either current.
+PROVISIONAL_TAIL = vbdiv.TAIL_UNITS[-1]
+PROVISIONAL_RATIO = cmfb.RATIO_GUESSES[0]
 # square unit sides of cap_mim_m3_1 in um, from which the unit is chosen
 SIDES = (6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0, 15.0)
 # each bridging capacitor holds at least this many units, so that one unit's edge error weighs at most a quarter
@@ -181,14 +186,33 @@ def choose_unit(ladder, gm, band_edge, parasitic, values, scales):
     return best["side"], rows
 
 
+def wire_cells(sizing):
+    """The sizing with the averager and the common-mode amplifier that sit on every wire of the filter, as sized
+    where the sizing holds them and provisional otherwise, and loads(node) for the divider sizer's node sweep."""
+    found = sizing if "vbdiv" in sizing else vbdiv.with_averager(sizing, PROVISIONAL_TAIL)
+    found = found if "cmfb" in found else cmfb.with_cmfb(found)
+    ratio = found["cmfb"]["ratio"] if "cmfb" in found else PROVISIONAL_RATIO
+
+    def loads(node):
+        def of(i0):
+            attached = [("cm", "cmfb", ["np", "nn", "hold", "cmsense", "icm", "vdd", "vss"])]
+            if node in netlist.FAST:
+                attached.append(("avg", netlist.AVERAGER, ["np", "nn", "vf", "it", "vdd", "vss"]))
+            return attached, [("icm", ratio * i0)], {"vf": found["vcm"]}
+        return of
+    return found, loads
+
+
 def parasitics(sizing, corners, band_edge, folder, workers):
-    """Capacitance and conductance of each wire of every filter node at the band edge, at every corner."""
+    """Capacitance and conductance of each wire of every filter node at the band edge, at every corner, with the
+    averager and the common-mode amplifier of the node on the wires."""
     currents = {name: values["i0"] for name, values in sizing["corners"].items()}
+    loaded, loads = wire_cells(sizing)
     found = {}
     for node in divider.FILTER_NODES:
         ratio = sizing["dividers"]["nodes"][node]["ratio"]
-        runs = divider.sweep(node, divider.NODE_CELLS[node], sizing, corners, currents, ratio,
-                             Path(folder) / node, workers, band_edge=band_edge)
+        runs = divider.sweep(node, divider.NODE_CELLS[node], loaded, corners, currents, ratio,
+                             Path(folder) / node, workers, band_edge=band_edge, loads=loads(node))
         found[node] = {corner: {key: figures[key] for key in ("c_p", "c_n", "g_p_edge", "g_n_edge")}
                        for corner, figures in runs.items()}
     return found
@@ -404,7 +428,10 @@ def report(sized):
               f"({entry['band_edge'] / 1e6:g} MHz), as the imaginary part of the half-circuit admittance over omega. "
               "The bench holds the driving output pairs with their loads, the node's NIC divider at its sized "
               "It / I0, a copy of the cell whose input the node is with its input pair on the wires and its outputs "
-              f"held, and on node {divider.LOADED} the output load of the specification. Each corner runs at its own I0. The "
+              "held, the node's common-mode amplifier and, on nodes 1, L and 3, its averager, and on node "
+              f"{divider.LOADED} the output load of the specification. The averager and the amplifier are sized "
+              f"after the ladder, so the bench takes the averager's tails at {PROVISIONAL_TAIL} units and the "
+              f"amplifier's tails at {PROVISIONAL_RATIO:g} I0. Each corner runs at its own I0. The "
               "conductance at the band edge is that of the same run. The two wires of a node differ by at most "
               f"{_wire_split(entry['parasitics']) * 1e15:.3f} fF, and the table gives their mean.", "",
               "| node | " + " | ".join(corners) + " | spread (pF) |", "|---" * (len(corners) + 2) + "|"]

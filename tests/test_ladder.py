@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import ideal_ladder
-from cliffgm import ROOT, divider, kit, ladder, measure, prototype, sizingfile, spec, spice
+from cliffgm import ROOT, divider, kit, ladder, measure, netlist, prototype, sizingfile, spec, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -377,3 +377,26 @@ def test_report_keeps_its_order_for_any_order_of_the_tables():
     reordered["ladder"]["unit"]["corners"] = dict(reversed(list(entry["unit"]["corners"].items())))
     assert list(reordered["ladder"]["parasitics"]) != list(entry["parasitics"])
     assert ladder.report(sizingfile.Sizing(reordered)) == ladder.report(sizingfile.Sizing(data))
+
+
+def test_the_wires_are_measured_with_a_provisional_averager_and_amplifier_before_they_are_sized():
+    sized = sizingfile.load(BUILT).to_dict()
+    early = {key: value for key, value in sized.items() if key not in ("vbdiv", "cmfb", "bias")}
+    early["devices"] = {role: size for role, size in sized["devices"].items()
+                        if role not in netlist.ROLES[netlist.AVERAGER] + netlist.ROLES["cmfb"]}
+    loaded, loads = ladder.wire_cells(early)
+    assert loaded["devices"]["vtail"]["units"] == ladder.PROVISIONAL_TAIL
+    assert all(role in loaded["devices"] for role in netlist.ROLES["cmfb"])
+    assert "vtail" not in early["devices"]
+    attached, feeds, sets = loads("L")(2e-6)
+    assert [cell for _, cell, _ in attached] == ["cmfb", netlist.AVERAGER]
+    assert feeds == [("icm", pytest.approx(ladder.PROVISIONAL_RATIO * 2e-6))] and sets == {"vf": sized["vcm"]}
+
+
+def test_a_sized_averager_and_amplifier_are_measured_as_sized():
+    sized = sizingfile.load(BUILT).to_dict()
+    loaded, loads = ladder.wire_cells(sized)
+    assert loaded["devices"]["vtail"] == sized["devices"]["vtail"]
+    attached, feeds, _ = loads("1")(3e-6)
+    assert feeds == [("icm", pytest.approx(sized["cmfb"]["ratio"] * 3e-6))]
+    assert ("avg", netlist.AVERAGER, ["np", "nn", "vf", "it", "vdd", "vss"]) in attached

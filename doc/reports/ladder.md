@@ -42,21 +42,21 @@ Each node is a pair of wires (P and N). A negative sign is a crossed output pair
 
 ## Parasitic capacitance
 
-The parasitic capacitance of each wire is measured by the node bench of the divider sizer (cliffgm/templates/node_z.sp) with an .ac point at the band edge (1 MHz), as the imaginary part of the half-circuit admittance over omega. The bench holds the driving output pairs with their loads, the node's NIC divider at its sized It / I0, a copy of the cell whose input the node is with its input pair on the wires and its outputs held, and on node 3 the output load of the specification. Each corner runs at its own I0. The conductance at the band edge is that of the same run. The two wires of a node differ by at most 0.000 fF, and the table gives their mean.
+The parasitic capacitance of each wire is measured by the node bench of the divider sizer (cliffgm/templates/node_z.sp) with an .ac point at the band edge (1 MHz), as the imaginary part of the half-circuit admittance over omega. The bench holds the driving output pairs with their loads, the node's NIC divider at its sized It / I0, a copy of the cell whose input the node is with its input pair on the wires and its outputs held, the node's common-mode amplifier and, on nodes 1, L and 3, its averager, and on node 3 the output load of the specification. The averager and the amplifier are sized after the ladder, so the bench takes the averager's tails at 48 units and the amplifier's tails at 0.1 I0. Each corner runs at its own I0. The conductance at the band edge is that of the same run. The two wires of a node differ by at most 0.000 fF, and the table gives their mean.
 
 | node | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot | spread (pF) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.476 | 0.497 | 0.493 | 0.468 | 0.464 | 0.495 | 0.458 | 0.040 (fs_hot to ss_cold) |
-| L | 0.474 | 0.495 | 0.493 | 0.461 | 0.459 | 0.493 | 0.455 | 0.040 (fs_hot to ss_cold) |
-| 3 | 0.674 | 0.695 | 0.693 | 0.662 | 0.659 | 0.694 | 0.655 | 0.040 (fs_hot to ss_cold) |
+| 1 | 0.807 | 0.848 | 0.824 | 0.803 | 0.785 | 0.861 | 0.779 | 0.082 (fs_hot to sf_cold) |
+| L | 0.798 | 0.838 | 0.815 | 0.791 | 0.772 | 0.847 | 0.769 | 0.077 (fs_hot to sf_cold) |
+| 3 | 0.998 | 1.038 | 1.016 | 0.991 | 0.972 | 1.047 | 0.969 | 0.077 (fs_hot to sf_cold) |
 
 The conductance of each wire at the band edge, in % of Gm at tt, is as follows.
 
 | node | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.58 | 0.72 | 0.86 | 0.63 | 0.69 | 0.70 | 0.55 |
-| L | 1.18 | 1.30 | 1.29 | 1.30 | 1.23 | 1.30 | 1.13 |
-| 3 | 1.18 | 1.30 | 1.29 | 1.29 | 1.23 | 1.30 | 1.13 |
+| 1 | 0.54 | 0.68 | 0.82 | 0.58 | 0.65 | 0.67 | 0.49 |
+| L | 1.12 | 1.24 | 1.24 | 1.23 | 1.17 | 1.25 | 1.05 |
+| 3 | 1.12 | 1.24 | 1.24 | 1.23 | 1.17 | 1.26 | 1.05 |
 
 A wiring allowance of 30 fF a wire is added to the measured value (about 330 um of 0.3 um met1 at 0.089 fF/um, from the area and edge capacitance over the well in the kit's Magic tech file), and a sense term of 0 fF for the common-mode amplifier, which senses VB of the divider and not a wire.
 
@@ -64,47 +64,47 @@ A wiring allowance of 30 fF a wire is added to the measured value (about 330 um 
 
 Every node capacitor is two MIM capacitors of C_half = c Gm / wp, one from each wire to VSS, less the parasitic capacitance at tt, the wiring allowance and the sense term. Each bridging capacitor is two capacitors of c Gm / wp, one from wire P to wire P and one from wire N to wire N. The shunt capacitors C1 and C3 take one count, from the mean of their drawn values.
 
-The unit is a 8 x 8 um cap_mim_m3_1 of 132.84 fF at tt. Of the square sides 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 um, each run at every corner, it is the side whose table has the least worst error of total capacitance over every capacitor and corner, of those that give each bridging capacitor at least 4 units. The error is against c Gm / wp with the Gm that the sizing sets at the corner.
+The unit is a 6 x 6 um cap_mim_m3_1 of 75.64 fF at tt. Of the square sides 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 um, each run at every corner, it is the side whose table has the least worst error of total capacitance over every capacitor and corner, of those that give each bridging capacitor at least 4 units. The error is against c Gm / wp with the Gm that the sizing sets at the corner.
 
 | capacitor | connection | c | C_half (pF) | parasitic at tt (pF) | drawn (pF) | units | rounding (%) | total at tt (%) |
 |---|---|---|---|---|---|---|---|---|
-| C1 | 1P and 1N to VSS | 1.1967 | 6.095 | 0.476 | 5.589 | 41 | -0.79 | -2.34 |
-| CL2 | LP and LN to VSS | 0.9550 | 4.864 | 0.474 | 4.360 | 33 | +0.55 | +0.49 |
-| C3 | 3P and 3N to VSS | 1.1967 | 6.095 | 0.674 | 5.391 | 41 | -0.79 | +0.91 |
-| C2 | 1P to 3P, 1N to 3N | 0.2112 | 1.076 | 0.000 | 1.076 | 8 | -1.19 | -1.19 |
+| C1 | 1P and 1N to VSS | 1.1967 | 6.095 | 0.807 | 5.258 | 68 | -0.36 | -1.88 |
+| CL2 | LP and LN to VSS | 0.9550 | 4.864 | 0.798 | 4.036 | 53 | -0.66 | -0.55 |
+| C3 | 3P and 3N to VSS | 1.1967 | 6.095 | 0.998 | 5.067 | 68 | -0.36 | +1.27 |
+| C2 | 1P to 3P, 1N to 3N | 0.2112 | 1.076 | 0.000 | 1.076 | 14 | -1.54 | -1.54 |
 
-The capacitors hold 246 units. The error of total capacitance at every corner, against c Gm / wp with the corner's Gm, is as follows.
+The capacitors hold 406 units. The error of total capacitance at every corner, against c Gm / wp with the corner's Gm, is as follows.
 
 | capacitor | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| C1 | -2.34 | -2.61 | -2.67 | -1.70 | -1.76 | -2.64 | -1.88 |
-| CL2 | +0.49 | +0.05 | +0.00 | +1.28 | +1.22 | +0.02 | +1.13 |
-| C3 | +0.91 | +0.25 | +0.21 | +1.94 | +1.89 | +0.22 | +1.82 |
-| C2 | -1.19 | -0.74 | -0.74 | -1.65 | -1.65 | -0.74 | -1.65 |
+| C1 | -1.88 | -1.89 | -2.25 | -0.98 | -1.32 | -1.71 | -1.44 |
+| CL2 | -0.55 | -0.87 | -1.27 | +0.73 | +0.30 | -0.71 | +0.23 |
+| C3 | +1.27 | +0.84 | +0.52 | +2.54 | +2.19 | +0.97 | +2.13 |
+| C2 | -1.54 | -0.35 | -0.35 | -2.75 | -2.75 | -0.35 | -2.75 |
 
 The sizing scales Gm by a 10 x 10 um unit. The corner ratio C(corner)/C(tt) of the two units differs as follows.
 
 | corner | chosen unit | 10 x 10 um unit | difference (%) |
 |---|---|---|---|
 | tt | 1.0000 | 1.0000 | +0.00 |
-| ss_cold | 1.1411 | 1.1360 | +0.46 |
-| ss_hot | 1.1411 | 1.1360 | +0.46 |
-| ff_cold | 0.8694 | 0.8734 | -0.46 |
-| ff_hot_lowv | 0.8694 | 0.8734 | -0.46 |
-| sf_cold | 1.1411 | 1.1360 | +0.46 |
-| fs_hot | 0.8694 | 0.8734 | -0.46 |
+| ss_cold | 1.1497 | 1.1360 | +1.21 |
+| ss_hot | 1.1497 | 1.1360 | +1.21 |
+| ff_cold | 0.8627 | 0.8734 | -1.23 |
+| ff_hot_lowv | 0.8627 | 0.8734 | -1.23 |
+| sf_cold | 1.1497 | 1.1360 | +1.21 |
+| fs_hot | 0.8627 | 0.8734 | -1.23 |
 
 | side (um) | unit at tt (fF) | worst rounding (%) | worst error over corners (%) | bridging units |
 |---|---|---|---|---|
 | 6 | 75.64 | 1.54 | 2.75 | 14 |
 | 7 | 102.25 | 4.57 | 5.38 | 11 |
-| 8 | 132.84 | 1.19 | 2.67 | 8 |
+| 8 | 132.84 | 1.25 | 3.79 | 8 |
 | 9 | 167.44 | 6.59 | 6.79 | 6 |
-| 10 | 206.05 | 4.22 | 4.27 | 5 |
+| 10 | 206.05 | 4.22 | 4.22 | 5 |
 | 11 | 248.65 | 7.53 | 7.68 | 4 |
 | 12 | 295.25 | 9.80 | 10.14 | 4 |
-| 13 | 345.84 | 3.54 | 4.41 | 3, too few |
+| 13 | 345.84 | 3.54 | 5.01 | 3, too few |
 | 14 | 400.44 | 11.69 | 12.29 | 3, too few |
 | 15 | 459.05 | 14.64 | 15.16 | 2, too few |
 
-The prototype with every capacitance scaled by its total error at tt departs from the prototype by at most 0.010 dB up to the band edge, at 200 log-spaced frequencies from 0.01 to 10 times it. From the stopband edge up, its least attenuation below the low-frequency gain is 27.70 dB, against 28.00 dB of the prototype.
+The prototype with every capacitance scaled by its total error at tt departs from the prototype by at most 0.023 dB up to the band edge, at 200 log-spaced frequencies from 0.01 to 10 times it. From the stopband edge up, its least attenuation below the low-frequency gain is 27.23 dB, against 28.00 dB of the prototype.
