@@ -538,8 +538,7 @@ schematic; each figure names its command.
        alone gave 75 % of the gain variance, 4.68 of its 4.84 mV of VB sigma
        from its tails and feed. The input divider became the cell indiv and
        the averager was redrawn (row V1), and the gain error now lies within
-       0.367 dB in all 40 samples, with a sigma of 0.120 dB from the signed
-       gain of each sample's sweep.
+       0.385 dB in all 40 samples of ``signoff run signoff/lpf3.toml``.
      - The gain_error_mc row of ``signoff run signoff/lpf3.toml``;
        ``make mismatch``.
    * - U4, nic_wide cannot fail the ripple row
@@ -613,9 +612,13 @@ from the build (doc/reports/sizing.md).
      - Every unit of every netlist carries the area and perimeter of its
        contacted drain and source, 0.29 um beyond the gate, as extraction
        reports them (netlist.junctions). They add 32 to 46 fF to each wire
-       at tt and lower the band edge at a fixed I0 by 0.26 % at tt, which
-       the predictor now sees. The slowest averager pole is 3.40 MHz (node L
-       at ff_cold) with them.
+       at tt and 28 to 40 fF at ff_cold in the ladder's node bench, and
+       lower the band edge of the ac bench at the predicted I0 of tt by
+       0.27 % (993.1 against 995.8 kHz), both against the same netlist with
+       the areas removed (ladder.parasitics and cliffgm.bench.ac run from a
+       script that is not kept). The capacitor table and the predictor now
+       see them. The slowest averager pole is 3.40 MHz (nodes L and 3 at
+       ff_cold) with them.
      - tests/test_netlist.py (the extracted values, every device line); the
        averager's pole check of the build.
    * - V5, area three times the stretch row

@@ -145,10 +145,10 @@ def test_a_flat_gm_and_a_constant_admittance_give_the_edge_of_the_constant_model
         {node: predict.curve(frequencies, [value] * 3, "c") for node, value in parasitics.items()},
         {node: predict.curve(frequencies, [value] * 3, "g") for node, value in fractions.items()},
         flat_transfers(entry))
-    # the predictor as it was before it took figures over frequency gives 974777.887 Hz for the model with a constant
-    # conductance and capacitance and no Gm phase on this sizing
-    assert predict.edge(plain, 32e-6, ripple, stop_edge) == pytest.approx(974777.887, abs=0.01)
-    assert predict.edge(curved, 32e-6, ripple, stop_edge) == pytest.approx(974777.887, abs=0.01)
+    # the predictor as it was before it took figures over frequency (16098e9) gives 981339.534 Hz for the model with
+    # a constant conductance and capacitance and no Gm phase on this sizing
+    assert predict.edge(plain, 32e-6, ripple, stop_edge) == pytest.approx(981339.534, abs=0.01)
+    assert predict.edge(curved, 32e-6, ripple, stop_edge) == pytest.approx(981339.534, abs=0.01)
 
 
 @pytest.mark.parametrize("delay, rises", [(1.3e-9, True), (-1.3e-9, False)])
@@ -497,7 +497,9 @@ def test_the_prediction_at_tt_agrees_with_the_hand_calculation(typical):
     hand = sum(hands.values()) / len(hands)
     assert abs(row["i0"] / hand - 1) < 0.05
     assert abs(2 * row["i0"] / hand - 1) > 0.05
-    assert row["iterations"] <= predict.ITERATIONS and row["passes"] == 1
+    # the sizer's current, from which the first pass measures, lies 6 % above the aimed I0 at tt, so a second pass
+    # measures again at the predicted current
+    assert row["iterations"] <= predict.ITERATIONS and row["passes"] <= predict.PASSES
 
 
 def test_the_prediction_at_tt_agrees_with_the_hand_calculation_of_c1_alone(typical):

@@ -6,37 +6,37 @@ The cells of lpf3 are run at tt with the kit's mismatch models (section tt_mm), 
 
 | bench | circuit | samples (seeds) |
 |---|---|---|
-| input divider | indiv with VL = VR = VCM from ideal sources and an ideal It of 438.7 nA (the sized ratio times the I0 of i0.csv) | 40 (1 to 40) |
+| input divider | indiv with VL = VR = VCM from ideal sources and an ideal It of 399.5 nA (the sized ratio times the I0 of i0.csv) | 40 (1 to 40) |
 | averager | vbdiv of node 1 with the node's NIC divider nicdiv1 on the same wires and IT line, held free of mismatch, It = 168.2 nA | 120 (1 to 120) |
 | gmcell_1out array | gmcell_1out with VB = VL = VR = VCM, outputs held at VCM, VBP from an ideal diode of src units at I0, VS and X set from the sizer's operating point | 40 (1 to 40) |
 | gmcell_2out array | gmcell_2out with VB = VL = VR = VCM, outputs held at VCM, VBP from an ideal diode of src units at I0, VS and X set from the sizer's operating point | 120 (1 to 120) |
-| bias cell | bias with an ideal I0 of 2.7416 uA into IBIAS, its outputs into ideal load diodes, and VBP on a copy of the MS units of each of tin, t1, tl, t3, drain held at the sizer's X of its cell | 40 (1 to 40) |
+| bias cell | bias with an ideal I0 of 2.4972 uA into IBIAS, its outputs into ideal load diodes, and VBP on a copy of the MS units of each of tin, t1, tl, t3, drain held at the sizer's X of its cell | 40 (1 to 40) |
 
-The VB error of a divider or averager is V(VB) - VCM. It is run three times a seed: with every device varied, with the pairs alone (MA, MB, MR) and with the tails, feed and replica mirrors alone (MT, MP). The dVt of an array is the threshold shift of M3 against the mean shift of every unit of M1 and M2, each shift taken from the operating point against the run without mismatch. The I0 ratio of a cell is I(MS) / I0 - 1, and each IT and ICM output is given against its current without mismatch. The worst sample is the one of the largest magnitude. The study took 685 ngspice runs and 175 s on 4 workers.
+The VB error of a divider or averager is V(VB) - VCM. It is run three times a seed: with every device varied, with the pairs alone (MA, MB, MR) and with the tails, feed and replica mirrors alone (MT, MP). The dVt of an array is the threshold shift of M3 against the mean shift of every unit of M1 and M2, each shift taken from the operating point against the run without mismatch. The I0 ratio of a cell is I(MS) / I0 - 1, and each IT and ICM output is given against its current without mismatch. The worst sample is the one of the largest magnitude. The study took 685 ngspice runs and 181 s on 4 workers.
 
 ## Contributors
 
 | figure | without mismatch | mean | sigma | worst (seed) | samples |
 |---|---|---|---|---|---|
-| input divider indiv VB, all devices (mV) | -0.210 | -0.046 | 0.438 | +1.034 (16) | 40 |
-| input divider indiv VB, pairs only (mV) | -0.210 | -0.108 | 0.384 | -0.995 (32) | 40 |
-| input divider indiv VB, mirrors only (mV) | -0.210 | -0.148 | 0.270 | -0.636 (6) | 40 |
+| input divider indiv VB, all devices (mV) | -0.194 | -0.031 | 0.432 | +1.035 (16) | 40 |
+| input divider indiv VB, pairs only (mV) | -0.194 | -0.091 | 0.382 | -0.972 (32) | 40 |
+| input divider indiv VB, mirrors only (mV) | -0.194 | -0.134 | 0.261 | -0.606 (6) | 40 |
 | averager VB, all devices (mV) | -0.592 | -0.558 | 0.364 | -1.548 (62) | 120 |
 | averager VB, pairs only (mV) | -0.592 | -0.564 | 0.271 | -1.192 (62) | 120 |
 | averager VB, mirrors only (mV) | -0.592 | -0.586 | 0.233 | -1.069 (63) | 120 |
 | gmcell_1out array dVt (mV) | 0 | -0.190 | 0.952 | -2.508 (6) | 40 |
-| gmcell_2out array dVt (mV) | 0 | +0.159 | 0.792 | -2.121 (102) | 120 |
-| I0 ratio of tin (%) | +0.352 | +0.174 | 1.303 | -2.895 (13) | 40 |
-| I0 ratio of t1 (%) | +0.352 | +0.359 | 1.112 | +2.931 (32) | 40 |
-| I0 ratio of tl (%) | +0.352 | +0.494 | 1.178 | +3.416 (6) | 40 |
-| I0 ratio of t3 (%) | +0.352 | +0.340 | 1.254 | +2.615 (22) | 40 |
-| ITIN against its nominal (%) | 0 | +0.347 | 1.581 | +3.273 (12) | 40 |
-| IT1 against its nominal (%) | 0 | +0.158 | 1.791 | +4.036 (7) | 40 |
-| ITL against its nominal (%) | 0 | +0.384 | 2.240 | +4.897 (3) | 40 |
-| IT3 against its nominal (%) | 0 | +0.147 | 1.939 | +4.239 (22) | 40 |
-| ICM1 against its nominal (%) | 0 | +0.305 | 1.394 | -3.155 (30) | 40 |
-| ICML against its nominal (%) | 0 | +0.308 | 1.493 | -2.999 (18) | 40 |
-| ICM3 against its nominal (%) | 0 | +0.096 | 1.693 | -3.405 (18) | 40 |
+| gmcell_2out array dVt (mV) | 0 | +0.159 | 0.792 | -2.120 (102) | 120 |
+| I0 ratio of tin (%) | +0.412 | +0.232 | 1.328 | -2.887 (13) | 40 |
+| I0 ratio of t1 (%) | +0.412 | +0.419 | 1.134 | +3.044 (32) | 40 |
+| I0 ratio of tl (%) | +0.412 | +0.557 | 1.200 | +3.540 (6) | 40 |
+| I0 ratio of t3 (%) | +0.412 | +0.400 | 1.277 | +2.716 (22) | 40 |
+| ITIN against its nominal (%) | 0 | +0.355 | 1.620 | +3.349 (12) | 40 |
+| IT1 against its nominal (%) | 0 | +0.165 | 1.830 | +4.107 (7) | 40 |
+| ITL against its nominal (%) | 0 | +0.392 | 2.276 | +4.967 (3) | 40 |
+| IT3 against its nominal (%) | 0 | +0.154 | 1.973 | +4.320 (22) | 40 |
+| ICM1 against its nominal (%) | 0 | +0.313 | 1.430 | -3.209 (30) | 40 |
+| ICML against its nominal (%) | 0 | +0.316 | 1.530 | -3.048 (18) | 40 |
+| ICM3 against its nominal (%) | 0 | +0.102 | 1.729 | -3.456 (18) | 40 |
 
 ## Gm of each cell
 
@@ -44,31 +44,31 @@ A VB error d of the divider or averager that feeds a cell lowers the overdrive o
 
 | cell | VB from | sigma of d / Vov (%) | sigma of dVt / Vov (%) | sigma of I0 ratio / 2 (%) | sigma of Gm (%) | worst Gm (%, sample) |
 |---|---|---|---|---|---|---|
-| tin | input divider | 0.263 | 0.571 | 0.652 | 0.804 | -2.093 (13) |
-| t1 | averager | 0.197 | 0.421 | 0.556 | 0.700 | +1.544 (36) |
-| tl | averager | 0.225 | 0.455 | 0.589 | 0.761 | +2.196 (34) |
-| t3 | averager | 0.230 | 0.514 | 0.627 | 0.791 | +1.730 (8) |
+| tin | input divider | 0.259 | 0.571 | 0.664 | 0.810 | -2.118 (13) |
+| t1 | averager | 0.197 | 0.421 | 0.567 | 0.708 | +1.550 (36) |
+| tl | averager | 0.225 | 0.455 | 0.600 | 0.769 | +2.211 (34) |
+| t3 | averager | 0.230 | 0.514 | 0.639 | 0.800 | +1.747 (8) |
 
 ## Ladder
 
-The predictor's model of the ladder is built once at tt at the I0 of i0.csv (2.7416 uA), from the MIM unit, the admittance of every node and the transconductance of every output pair over frequency measured by ngspice, at the Gm of its cells there (33.072 uS). Its gain at 100 kHz is -6.0703 dB and its band edge 982.5 kHz. Each sample multiplies every output pair of a transconductor by 1 plus that cell's Gm error. The gain and edge are given against the nominal model, and the share of a contributor is its variance of the gain over the variance with every contributor. Over 40 samples the shares need not add up to 100 %.
+The predictor's model of the ladder is built once at tt at the I0 of i0.csv (2.4972 uA), from the MIM unit, the admittance of every node and the transconductance of every output pair over frequency measured by ngspice, at the Gm of its cells there (31.357 uS). Its gain at 100 kHz is -6.0709 dB and its band edge 989.5 kHz. Each sample multiplies every output pair of a transconductor by 1 plus that cell's Gm error. The gain and edge are given against the nominal model, and the share of a contributor is its variance of the gain over the variance with every contributor. Over 40 samples the shares need not add up to 100 %.
 
 | contributors | sigma of gain (dB) | share of gain variance | worst gain (dB, sample) | sigma of edge (%) | worst edge (%, sample) |
 |---|---|---|---|---|---|
-| all | 0.0845 | 100 % | -0.2740 (8) | 0.678 | +1.991 (34) |
-| input divider VB alone | 0.0229 | 7 % | -0.0651 (16) | 0.000 | -0.000 (10) |
-| averager VB alone | 0.0200 | 6 % | +0.0489 (7) | 0.163 | +0.452 (22) |
-| array dVt alone | 0.0711 | 71 % | +0.1583 (17) | 0.350 | +0.961 (34) |
-| I0 ratio alone | 0.0447 | 28 % | -0.1310 (22) | 0.551 | +1.311 (6) |
+| all | 0.0847 | 100 % | -0.2741 (8) | 0.689 | +2.017 (34) |
+| input divider VB alone | 0.0226 | 7 % | -0.0643 (16) | 0.000 | +0.000 (1) |
+| averager VB alone | 0.0200 | 6 % | +0.0489 (7) | 0.162 | +0.452 (22) |
+| array dVt alone | 0.0711 | 70 % | +0.1583 (17) | 0.351 | +0.959 (34) |
+| I0 ratio alone | 0.0454 | 29 % | -0.1329 (22) | 0.564 | +1.341 (6) |
 
 ## Transistor level
 
-The ac bench's mismatch samples of the lpf3 netlist (schematic) are read from build/signoff/lpf3.sim.ac, 40 samples at tt. Its gain_error_db is a magnitude, so the signed gain at 100 kHz less the prototype's is read from the sweep in each sample's folder, and its magnitude must give the printed figure. Its band edge is taken against the bench's band edge without mismatch (985.4 kHz). The draws of the bench are not those of the cell runs, so only the sigmas are compared. They must agree within 25 %.
+The ac bench's mismatch samples of the lpf3 netlist (schematic) are read from build/signoff/lpf3.sim.ac, 40 samples at tt. Its gain_error_db is a magnitude, so the signed gain at 100 kHz less the prototype's is read from the sweep in each sample's folder, and its magnitude must give the printed figure. Its band edge is taken against the bench's band edge without mismatch (993.1 kHz). The draws of the bench are not those of the cell runs, so only the sigmas are compared. They must agree within 25 %.
 
 | figure | ladder model | transistor level | ratio | within 25 % |
 |---|---|---|---|---|
-| sigma of gain (dB) | 0.0845 | 0.1198 | 0.71 | does not agree |
-| sigma of band edge (%) | 0.678 | 0.837 | 0.81 | agrees |
+| sigma of gain (dB) | 0.0847 | 0.1245 | 0.68 | does not agree |
+| sigma of band edge (%) | 0.689 | 0.877 | 0.79 | agrees |
 
 ## Hand value
 
@@ -84,16 +84,16 @@ Every line is the sigma of its figure against the plan's budget.
 
 | figure | sigma | budget | status |
 |---|---|---|---|
-| VB of the input divider (indiv) | 0.438 mV | 0.6 mV | met |
+| VB of the input divider (indiv) | 0.432 mV | 0.6 mV | met |
 | VB of each averager (vbdiv of node 1) | 0.364 mV | 0.6 mV | met |
 | dVt of the gmcell_1out array | 0.952 mV | 0.6 mV | missed |
 | dVt of the gmcell_2out array | 0.792 mV | 0.6 mV | missed |
-| I0 ratio of tin | 1.303 % | 0.5 % | missed |
-| I0 ratio of t1 | 1.112 % | 0.5 % | missed |
-| I0 ratio of tl | 1.178 % | 0.5 % | missed |
-| I0 ratio of t3 | 1.254 % | 0.5 % | missed |
-| Gm of tin | 0.804 % | 0.8 % | missed |
-| Gm of t1 | 0.700 % | 0.8 % | met |
-| Gm of tl | 0.761 % | 0.8 % | met |
-| Gm of t3 | 0.791 % | 0.8 % | met |
+| I0 ratio of tin | 1.328 % | 0.5 % | missed |
+| I0 ratio of t1 | 1.134 % | 0.5 % | missed |
+| I0 ratio of tl | 1.200 % | 0.5 % | missed |
+| I0 ratio of t3 | 1.277 % | 0.5 % | missed |
+| Gm of tin | 0.810 % | 0.8 % | missed |
+| Gm of t1 | 0.708 % | 0.8 % | met |
+| Gm of tl | 0.769 % | 0.8 % | met |
+| Gm of t3 | 0.800 % | 0.8 % | met |
 | gain at 100 kHz | 0.085 dB | 0.12 dB | met |
