@@ -87,18 +87,40 @@ def nodesets(sizing, corner):
     return found
 
 
+def top_nodesets(sizing):
+    """Every wire, VB and VF at VCM. These are nets of the top cell, which the extracted filter keeps by their labels,
+    and they alone bring the operating point to the filter's own state at every corner."""
+    return {net: sizing["vcm"] for _, net in wires(sizing)}
+
+
+def _wire_failures(figures, sizing, wire, prefix="op"):
+    vcm = sizing["vcm"]
+    failures, worst = [], 0.0
+    for label, _ in wires(sizing):
+        value = figures.get(f"{prefix}.{label}")
+        if value is None:
+            raise BenchError(f"the bench printed no operating point of {label}")
+        worst = max(worst, abs(value - vcm))
+        if not abs(value - vcm) <= wire:
+            failures.append(f"{label} at {value:.4f} V, {1e3 * (value - vcm):+.1f} mV from VCM")
+    return failures, worst
+
+
+def check_wires(figures, sizing, wire=OP_WIRE, prefix="op"):
+    """Fails on a false operating point seen on the top cell's nets alone: a wire, VB or VF further than wire from
+    VCM. Returns the worst deviation."""
+    failures, worst = _wire_failures(figures, sizing, wire, prefix)
+    if failures:
+        raise BenchError(f"false operating point (wires within {1e3 * wire:g} mV of VCM are wanted): "
+                         + "; ".join(failures))
+    return worst
+
+
 def check_op(figures, sizing, i0, wire=OP_WIRE, current=OP_CURRENT):
     """Fails on a false operating point: a wire or VB further than wire from VCM, or M3 of a transconductor whose
     current (its units summed) is further than current, as a share, from I0. Returns the worst of both."""
-    vcm = sizing["vcm"]
-    failures, worst_wire, worst_current = [], 0.0, 0.0
-    for label, _ in wires(sizing):
-        value = figures.get(f"op.{label}")
-        if value is None:
-            raise BenchError(f"the bench printed no operating point of {label}")
-        worst_wire = max(worst_wire, abs(value - vcm))
-        if not abs(value - vcm) <= wire:
-            failures.append(f"{label} at {value:.4f} V, {1e3 * (value - vcm):+.1f} mV from VCM")
+    failures, worst_wire = _wire_failures(figures, sizing, wire)
+    worst_current = 0.0
     for name, cell in transconductors(sizing):
         units = [figures.get(f"op.{name}.{unit}") for unit in m3_units(sizing, cell)]
         if None in units:
