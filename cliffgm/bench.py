@@ -7,7 +7,7 @@ the corner from build/NAME/i0.csv. Every bench checks the filter's operating poi
 import math
 from pathlib import Path
 
-from cliffgm import acmeasure, kit, netlist, predict, prototype, spice, zout
+from cliffgm import acmeasure, kit, netlist, predict, prototype, spice, thdmeasure, zout
 
 # the operating point is taken as the filter's own where every wire, VB and VF lies this close to VCM. The false
 # state that the schematic settles on without node sets puts the wires of nodes 1 and 3 at 0.67 V and those of
@@ -24,6 +24,15 @@ EDGE_STEP = 2e-3
 STOP_POINTS = 100
 # the stopband sweep starts this far below the stop edge so that the edge lies between refined points
 STOP_MARGIN = 0.98
+# the thd bench: 200 mVpp differential at 100 kHz, and two tones of half that amplitude each in the full form
+THD_FREQUENCY = 100e3
+THD_AMPLITUDE = 0.2
+TWO_TONES = (100e3, 120e3)
+# time points a period at the most. The first period holds the start of the tone (THD near -40 dB), and the second
+# lies within 0.02 dB of the next four at tt, ff_cold, sf_cold and ss_hot and in a mismatch sample (six-period runs),
+# so two periods settle and the third is analysed
+THD_STEPS = 125
+THD_SETTLE = 2
 FIGURES = ("gain_error_db", "ripple_db", "band_edge_hz", "stop_atten_db", "idd_ua", "i0_ua")
 INSTANCE = "xdut"
 
@@ -171,16 +180,65 @@ def ac(env, sizing, i0, folder):
     return figures
 
 
-BENCHES = {"ac": ac}
+def transient(env, sizing, i0, folder, kind, sources, settle, stop, fourier=False):
+    """One transient of the thd bench from the checked operating point; returns the printed figures and the time
+    and differential output of the run."""
+    specification = sizing["spec"]
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(folder)
+    waveform = f"{kind}.txt"
+    step = 1 / (THD_STEPS * max(frequency for frequency, _ in sources))
+    tones = " and ".join(f"{1e3 * amplitude:g} mVpp at {frequency / 1e3:g} kHz" for frequency, amplitude in sources)
+    deck = spice.render("thd.sp", kind=kind, corner=corner, header=env["SIGNOFF_HEADER"],
+                        netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
+                        load=specification["load"], tones=tones, sources=sources, nodesets=top_nodesets(sizing),
+                        wires=wires(sizing), step=step, stop=stop, window=(settle, stop), waveform=waveform,
+                        fourier=fourier, harmonics=thdmeasure.HARMONICS)
+    (folder / waveform).unlink(missing_ok=True)
+    found = spice.run(deck, folder, name=kind)
+    worst = check_wires(found, sizing)
+    check_wires(found, sizing, prefix="mean")
+    time, vectors = thdmeasure.read_waveform(folder / waveform, ["vd"])
+    return found, worst, time, vectors["vd"]
 
 
-def run(name, sizing, i0_path):
+def thd(env, sizing, i0, folder, form="short"):
+    """THD, HD2 and HD3 of one settled period of the tone, and in the full form the IM3 of two tones."""
+    folder = Path(folder)
+    sources = [(THD_FREQUENCY, THD_AMPLITUDE)]
+    _, worst, time, value = transient(env, sizing, i0, folder, "thd", sources, THD_SETTLE / THD_FREQUENCY,
+                                      (THD_SETTLE + 1) / THD_FREQUENCY, fourier=True)
+    figures = thdmeasure.single_tone(time, value, THD_FREQUENCY, THD_SETTLE)
+    figures["fourier_thd_db"] = thdmeasure.fourier_thd_db((folder / "thd.log").read_text())
+    figures["fundamental_mv"] = 1e3 * figures.pop("fundamental_v")
+    if form == "full":
+        sources = [(frequency, THD_AMPLITUDE / 2) for frequency in TWO_TONES]
+        common = 1 / math.gcd(*(int(frequency) for frequency in TWO_TONES))
+        settle = (THD_SETTLE - 1) / THD_FREQUENCY + common
+        _, _, time, value = transient(env, sizing, i0, folder, "im3", sources, settle, settle + common)
+        figures["im3_db"] = thdmeasure.two_tone(time, value, *TWO_TONES, settle)
+    figures["i0_ua"] = 1e6 * i0
+    figures["op_wire_mv"] = 1e3 * worst
+    return figures
+
+
+BENCHES = {"ac": ac, "thd": thd}
+FORMS = {"thd": ("short", "full")}
+
+
+def run(name, sizing, i0_path, form="short"):
     """One bench at the corner and sample that signoff set; prints every figure as "name = value"."""
     if name not in BENCHES:
         raise BenchError(f"no bench {name}; the benches are {', '.join(BENCHES)}")
+    if form not in FORMS.get(name, ("short",)):
+        raise BenchError(f"the {name} bench has no {form} form")
     env = environment()
     i0 = predict.read_i0(i0_path, env["SIGNOFF_CORNER"])
-    figures = BENCHES[name](env, sizing, i0, Path(env["SIGNOFF_DIR"]) / name)
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    if name in FORMS:
+        figures = BENCHES[name](env, sizing, i0, folder, form=form)
+    else:
+        figures = BENCHES[name](env, sizing, i0, folder)
     for key, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{key} is {value}")

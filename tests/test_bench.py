@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 import ideal_ladder
-from cliffgm import acmeasure, bench, kit, ladder, netlist, sizingfile
+from cliffgm import acmeasure, bench, kit, ladder, netlist, sizingfile, thdmeasure
 from cliffgm.bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -169,3 +169,44 @@ def test_the_false_state_without_node_sets_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="false operating point.*n1p at 0.4"):
         bench.ac(signoff_env(tmp_path, kit.corner("sf_cold")), SIZED, SIZED["corners"]["sf_cold"]["i0"],
                  tmp_path / "run")
+
+
+def test_the_wire_check_reads_the_window_means():
+    figures = {f"mean.{label}": VCM for label, _ in bench.wires(SIZED)}
+    assert bench.check_wires(figures, SIZED, prefix="mean") == 0.0
+    figures["mean.vf1"] = VCM - 0.16
+    with pytest.raises(BenchError, match="vf1 at"):
+        bench.check_wires(figures, SIZED, prefix="mean")
+    del figures["mean.vf1"]
+    with pytest.raises(BenchError, match="printed no operating point of vf1"):
+        bench.check_wires(figures, SIZED, prefix="mean")
+
+
+def test_the_top_node_sets_name_top_cell_nets_only():
+    sets = bench.top_nodesets(SIZED)
+    assert set(sets) == {net for _, net in bench.wires(SIZED)}
+    assert all(net.count(".") <= 1 for net in sets) and set(sets.values()) == {VCM}
+
+
+@pytest.fixture(scope="module")
+def distortion(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("thd")
+    return bench.thd(signoff_env(folder, kit.corner("tt")), SIZED, I0, folder / "run")
+
+
+def test_the_thd_bench_at_tt(distortion, typical):
+    """The fundamental against the 100 mV peak of the 200 mVpp drive times the ac bench's gain at 100 kHz, close
+    enough to catch a drive of twice or half the amplitude, and the THD against ngspice's own fourier."""
+    ladder_ = bench.stored_prototype(SIZED)
+    gain = acmeasure.prototype_gain_db(ladder_, 1e6)
+    expected = 1e3 * bench.THD_AMPLITUDE / 2 * 10 ** (gain / 20)
+    assert distortion["fundamental_mv"] == pytest.approx(expected, rel=10 ** (max(0.5, typical["gain_error_db"]
+                                                                                  + 0.1) / 20) - 1)
+    assert distortion["thd_db"] < -40 and abs(distortion["settle_change_db"]) < thdmeasure.SETTLED_DB
+    assert distortion["fourier_thd_db"] == pytest.approx(distortion["thd_db"], abs=0.5)
+    assert distortion["op_wire_mv"] < 20
+
+
+def test_a_form_the_bench_does_not_have_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="no full form"):
+        bench.run("ac", SIZED, tmp_path / "i0.csv", form="full")
