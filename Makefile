@@ -3,7 +3,7 @@ SPEC ?= specs/lpf3.yaml
 JOBS ?= 7
 RUN ?= build/signoff/lpf3
 
-.PHONY: all build views unit rings signoff reports ripple mismatch test clean
+.PHONY: all build views unit rings signoff reports ripple mismatch thd mc test clean
 
 all: build
 
@@ -38,6 +38,18 @@ ripple:
 mismatch:
 	$(PYTHON) -m cliffgm.mismatch --out build/lpf3/mismatch.md
 	cp build/lpf3/mismatch.md doc/reports/mismatch.md
+
+# the full form of the thd bench, with the two-tone IM3, at every corner
+thd:
+	signoff sim signoff/lpf3.toml thd -D form=full --samples 0 -j $(JOBS) --out build/signoff/lpf3.thd
+
+# the ac and thd benches over N mismatch samples at tt, seeds from a fixed base; doc/reports/mc.md is a copy
+N ?= 200
+SEED ?= 2000
+mc:
+	signoff sim signoff/lpf3.toml ac thd --corner tt --samples $(N) --seed $(SEED) -j $(JOBS) --out build/signoff/lpf3.mc
+	$(PYTHON) -m cliffgm.mc --run build/signoff/lpf3.mc --seed $(SEED) --out build/lpf3/mc.md
+	cp build/lpf3/mc.md doc/reports/mc.md
 
 rings: build
 	$(PYTHON) -m cliffgm.checks.rings $(patsubst %.guard.json,%.gds,$(wildcard build/layout/*.guard.json))

@@ -542,14 +542,24 @@ schematic; each figure names its command.
      - The gain_error_mc row of ``signoff run signoff/lpf3.toml``;
        ``make mismatch``.
    * - U4, nic_wide cannot fail the ripple row
-     - Three times each NIC divider gives 0.31 to 0.36 dB of ripple but a
-       band edge of 388 to 929 kHz on the schematic (the ac bench of
-       cliffgm.bench on the patched netlist at the seven corners), because
-       the wider stacks add capacitance to the wires and droop the passband.
+     - Three times each NIC divider gives 0.31 to 0.37 dB of ripple and a
+       band edge of 369 to 913 kHz on the schematic. Three times the pair
+       width at the same tail current rolls the negative conductance off at
+       a lower frequency, so nodes L and 3 are under-cancelled toward the
+       band edge and the passband sags. At ff_cold the gain lies 0.39 dB
+       under its 100 kHz value at 600 kHz and 0.54 dB under it at 900 kHz
+       (0.27 and 0.05 dB clean), so the band edge is read at the first
+       crossing of the 0.28 dB line, 369 kHz, and the ripple row, read only
+       up to that edge, stays at 0.31 dB. The patch leaves the bias healthy
+       and the operating point within 22 mV of VCM (``signoff sim
+       signoff/lpf3.toml ac --corner tt,ff_cold,ss_hot --schematic`` on a
+       copy with tests/faults/nic_wide.patch applied).
      - medium
      - The fault stays in and is listed (lpf3:faults:nic_wide); no design is
-       weakened to make it catch.
-     - The nic_wide [[fault]] of signoff/lpf3.toml.
+       weakened to make it catch. The same patch has a second entry,
+       nic_wide_edge, on the band_edge row.
+     - The nic_wide and nic_wide_edge [[fault]] entries of
+       signoff/lpf3.toml.
 
 
 Findings after the filter at schematic level

@@ -11,6 +11,8 @@ The first release is a third-order elliptic lowpass with a 1 MHz band edge (spec
 | `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts under build/ |
 | `make ripple` | writes doc/reports/ripple.md, the ripple study, after `signoff sim signoff/lpf3.toml ac` |
 | `make mismatch` | writes doc/reports/mismatch.md, the device Monte Carlo of the cells, after `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic` |
+| `make thd` | runs the full form of the thd bench, with the two-tone IM3, at every corner (`signoff sim signoff/lpf3.toml thd -D form=full`) |
+| `make mc N=200` | runs the ac and thd benches over N mismatch samples at tt from the fixed seed base SEED (2000) and writes doc/reports/mc.md, the mean, sigma and worst of every figure |
 | `make reports` | writes doc/reports/routpair.md from the zout figures of the signoff run in build/signoff/lpf3 (another run folder with `RUN=...`) |
 | `make test` | runs `make`, the unit tests, the ring check of every layout and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
 
@@ -20,7 +22,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, acmeasure, sizing, divider, cmfb, bias, sizingfile, predict, netlist, cmstep, layout, characterise, zout, report, ripple, mismatch and the command line |
+| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, acmeasure, sizing, divider, cmfb, bias, sizingfile, predict, netlist, cmstep, layout, characterise, zout, report, ripple, mismatch, thdmeasure, mc and the command line |
 | cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
@@ -36,6 +38,12 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 `python3 -m cliffgm predict SPEC` predicts, from build/NAME/sizing.json (another with `--sizing FILE`), the I0 that puts the band edge on target at every corner of signoff/NAME.limits.toml and writes it to build/NAME/i0.csv (header corner,i0_a, one row a corner in the order of the limits file) with the figures behind it in build/NAME/predict.md. At each corner it measures the MIM unit of the ladder, the parasitic capacitance and net conductance of every node at nine points from 0.1 to 2 times the band edge with the node bench of the divider sizer (with the bias cell, the averager and the common-mode amplifier of the node on the wires), and the transconductance of every output pair of Tin, T1, TL and T3 over the same points with an .ac run of each cell with its divider, averager and the bias cell, outputs held. It then solves the half-circuit ladder, with every figure interpolated over log frequency, for the Gm whose band edge, measured as the band_edge row defines it, is on its aim, which lies midway between the least edge of the band_edge row and the lesser of its greatest edge and the edge at which the model's attenuation meets the stop_atten row, both read from signoff/NAME.limits.toml, and iterates I0 until Gm = 2 sqrt(ID1 K) of an input transistor, taken from an operating point of the transconductor of each node with its divider, averager and the bias cell, meets it. It stops when I0 moves by less than 0.1 % and fails after 8 iterations. `--table` also writes build/NAME/i0.md, the I0 over the five process corners, 1.62, 1.80 and 1.98 V, -40, 0, 27, 85 and 125 C and the three capacitor corners (doc/reports/i0.md). Benches read their corner's current with cliffgm.predict.read_i0, which fails on a missing file, corner or header and on a row that is not a positive number.
 
 `python3 -m cliffgm bench ac` is the ac bench of the filter, which signoff runs as a command bench on lpf3 at every corner and mismatch sample (signoff/lpf3.toml). It includes signoff's header and netlist, sets IBIAS to the corner's I0 from build/lpf3/i0.csv, drives INP and INN differentially about VCM, loads OUTP and OUTN with the load of the specification and starts the operating point from node sets taken from the sizer's operating points of the cells. It fails on a false operating point: a wire, VB or VF further than 150 mV from VCM, or M3 of a transconductor further than 10 % from I0. It then sweeps from 1 kHz to 100 MHz, refined near the band edge and over the stopband, and prints gain_error_db, ripple_db, band_edge_hz, stop_atten_db, idd_ua and i0_ua as the rows of signoff/lpf3.limits.toml define them (cliffgm.acmeasure), with op_wire_mv and op_m3_percent for information.
+
+`python3 -m cliffgm bench thd` is the thd bench. From the operating point of the ac bench's node sets on the top cell's own nets (every wire, VB and VF at VCM), checked as the ac bench checks its wires, it drives INP and INN in opposite phase with 200 mVpp differential at 100 kHz, runs a transient of three periods with at least 125 time points a period, and takes the spectrum of the third period, resampled by a cubic spline (cliffgm.thdmeasure). It prints thd_db (harmonics 2 to 5), hd2_db, hd3_db and the fundamental, and, for comparison, the THD of ngspice's own `fourier` on the same period. The first period holds the start of the tone, and the bench fails unless the second and third periods agree within 0.5 dB of THD and 0.1 % of the fundamental, and unless the mean of every wire over the third period lies within 150 mV of VCM. `--form full` (`make thd`) adds two tones of 100 mVpp each at 100 and 120 kHz and prints im3_db, the greater of the products at 80 and 140 kHz over the lesser tone, from the common period of 50 us after 60 us.
+
+`python3 -m cliffgm.mc` (`make mc`) reads the command logs of the mismatch samples of a `signoff sim` run (`--run`, build/signoff/lpf3.mc by default) and writes the count, mean, sigma, least and greatest of every printed figure, and for a figure of a row of signoff/lpf3.limits.toml the sample with the least room inside the row and the number outside it. A missing run folder or log, a line that is not a figure, a sample short of a figure and fewer than two samples fail the command.
+
+The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic_wide_edge repeat every transistor of each NIC divider three times and must fail the ripple and the band_edge row, div_half leaves out half the stacks of pair A of the input divider indiv and must fail the thd row, predict_typical pins the predictor to the typical I0 and must fail the band_edge row, and ring_gone leaves a tap ring out of a transconductor layout for the ring check.
 
 `python3 -m cliffgm.netlist` writes the netlists of build/lpf3/sizing.json into build/netlist, lpf3 among them, as a fault's build does after a patch. The build also runs the common-mode step of lpf3 (cliffgm.cmstep): a 50 mV step of the input common mode and one of VDD at tt, sf_cold and ff_hot_lowv, every wire, VB and VF of which must come back within 5 mV of its operating point and stay there without a growing ringing; it writes build/lpf3/cmstep.md (doc/reports/cmstep.md) and fails on a miss unless signoff/pending lists it under plan:cmstep.
 
