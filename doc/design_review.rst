@@ -643,6 +643,64 @@ from the build (doc/reports/sizing.md).
        negative conductance off earlier, so nodes L and 3 are under-cancelled
        near the band edge and the band edge falls instead.
      - medium
-     - The ripple entry stays as a listed miss (lpf3:faults:nic_wide); the
-       second entry on the band-edge row is not built yet.
-     - The nic_wide [[fault]] of signoff/lpf3.toml.
+     - The ripple entry stays as a listed miss (lpf3:faults:nic_wide), and
+       the entry nic_wide_edge applies the same patch to the band-edge row
+       (369 to 913 kHz under the patch at tt, ff_cold and ss_hot, row U4).
+     - The nic_wide and nic_wide_edge [[fault]] entries of
+       signoff/lpf3.toml.
+
+
+Findings of the thd bench
+-------------------------
+
+The figures come from ``make thd`` (the full form of the thd bench at every
+corner on the schematic) and from runs of its deck on copies of the project
+that are named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - W1, which half of the input divider div_half removes
+     - With half the stacks of MA1 alone removed, pair A carries an offset
+       that puts VB of Tin 39 mV under VCM at tt. The output common mode of
+       Tin then exceeds the trim range of node 1, and the operating point
+       of every corner is the false state (node 1 near 0.67 V, node L near
+       1.35 V), which the bench's wire check refuses before any THD is
+       measured.
+     - medium
+     - The patch halves both transistors of pair A (MA1 and MA2), so the
+       pair keeps its balance and only its transconductance falls against
+       pair B. VB then follows 7.8 % of the differential input (7.76 mV
+       peak at 100 kHz for a 100 mV peak input at tt, against none in the
+       clean cell), Gm of Tin moves by -d / Vov (4.6 % peak at a Vov of
+       0.167 V), and HD2 of about half of that (-32.7 dB by hand) is
+       measured at -31.3 dB at tt, -28.9 dB at ff_cold and -34.0 dB at
+       ss_hot. The operating point stays within 3.1 mV of VCM.
+     - The div_half [[fault]] of signoff/lpf3.toml; the thd bench on a copy
+       with tests/faults/div_half.patch applied.
+   * - W2, node 1 leaves VCM under a large input
+     - The output common mode of Tin rises with the square of the
+       differential input, and node 1's common-mode loop takes it up with
+       its trim devices. At the row's 200 mVpp the mean of node 1's wires
+       over the analysed period lies 0 (fs_hot) to 59 mV (sf_cold) under
+       VCM. At ff_cold, over the last period of a run of 100 us, it lies
+       44 mV under VCM at 200 mVpp, 82 mV at 250 mVpp, 168 mV at 300 mVpp
+       and 332 mV at 350 mVpp, where node 1 sits near the false state. At
+       tt it lies 132 mV under at 400 mVpp. After 100 us of 400 mVpp the
+       drive was stopped, and every wire was back at its operating point at
+       390 to 400 us at tt and ff_cold.
+     - low
+     - No change: at the row's drive the THD of the ninth period equals
+       that of the third within 0.001 dB at tt and ff_cold, and the mean of
+       node 1 is the same over the third and the tenth period. An input of
+       more than about 1.5 times the row's amplitude takes node 1 out of its
+       window until the drive falls.
+     - The wire means of the thd bench (within 150 mV of VCM over the
+       analysed period); the runs named here, from the bench's deck with
+       the amplitude and the run length changed (not kept).

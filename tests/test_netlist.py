@@ -1,9 +1,12 @@
+import importlib.util
 import json
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from cliffgm import divider, kit, netlist, sizing, sizingfile, spice
+from cliffgm import ROOT, divider, kit, netlist, sizing, sizingfile, spice
 from cliffgm.netlist import NetlistError
 from cliffgm.sizingfile import SizingFileError
 
@@ -348,3 +351,40 @@ def test_no_device_line_of_a_cell_leaves_its_junctions_out():
                 words = dict(word.split("=") for word in line.split() if "=" in word)
                 assert {"ad", "as", "pd", "ps"} <= set(words), line
                 assert float(words["ad"]) == pytest.approx(float(words["w"]) * netlist.DIFFUSION)
+
+
+# the netlist faults
+
+@pytest.mark.parametrize("name", ["div_half", "nic_wide"])
+def test_a_netlist_fault_patch_applies_without_offset(tmp_path, name):
+    patch = Path(__file__).parent / "faults" / f"{name}.patch"
+    assert patch.read_text().splitlines()[0].startswith("This is a deliberate test bug")
+    target = tmp_path / "cliffgm" / "netlist.py"
+    target.parent.mkdir()
+    shutil.copy(ROOT / "cliffgm" / "netlist.py", target)
+    result = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0 and "offset" not in result.stderr, result.stderr
+
+
+def test_div_half_halves_pair_a_of_the_input_divider_alone(tmp_path, monkeypatch):
+    patch = Path(__file__).parent / "faults" / "div_half.patch"
+    target = tmp_path / "cliffgm" / "netlist.py"
+    target.parent.mkdir()
+    shutil.copy(ROOT / "cliffgm" / "netlist.py", target)
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
+    spec = importlib.util.spec_from_file_location("div_half_netlist", target)
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    sized = sizingfile.load(CASES / "sizing_lpf3.json")
+
+    def count(module, cell):
+        found = {}
+        for device in module.devices(cell, sized):
+            found[device.group] = found.get(device.group, 0) + 1
+        return found
+    clean, broken = count(netlist, "indiv"), count(patched, "indiv")
+    assert broken["MA1"] == clean["MA1"] // 2 and broken["MA2"] == clean["MA2"] // 2
+    assert {name: value for name, value in broken.items() if name not in ("MA1", "MA2")} == \
+        {name: value for name, value in clean.items() if name not in ("MA1", "MA2")}
+    for cell in ("vbdiv", "nicdiv", "nicdiv1"):
+        assert count(patched, cell) == count(netlist, cell)

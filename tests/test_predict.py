@@ -613,4 +613,6 @@ def test_the_fault_patch_applies_and_returns_the_typical_current(tmp_path, monke
         monkeypatch.setattr(module, "predict", lambda sized, corner, folder, start: {"corner": corner.name,
                                                                                        "i0": currents[corner.name]})
     assert [row["i0"] for row in predict.run(built(), corners, tmp_path, workers=1)] == list(currents.values())
-    assert [row["i0"] for row in patched.run(built(), corners, tmp_path, workers=1)] == [currents["tt"]] * 7
+    rows = patched.run(built(), corners, tmp_path, workers=1)
+    assert [row["i0"] for row in rows] == [currents["tt"]] * 7
+    assert [row["corner"] for row in rows] == [corner.name for corner in corners]
