@@ -18,13 +18,12 @@ xdut inp inn outp outn vcm ibias vdd vss lpf3
 .nodeset {% for net, value in nodesets.items() %}v({{ net }})={{ "%.4f" % value }} {% endfor %}
 
 .control
-op
+* the operating point is the transient's first point, which saves a second solution on an extracted netlist
+tran {{ "%g" % step }} {{ "%g" % stop }} 0 {{ "%g" % step }}
 {% for label, net in wires %}
-let w_{{ label }} = v({{ net }})
+let w_{{ label }} = v({{ net }})[0]
 echo "op.{{ label }} = $&w_{{ label }}"
 {% endfor %}
-* the transient starts from the same operating point, found again from the node sets
-tran {{ "%g" % step }} {{ "%g" % stop }} 0 {{ "%g" % step }}
 let vd = v(outp) - v(outn)
 {% for label, net in wires %}
 meas tran m_{{ label }} avg v({{ net }}) from={{ "%g" % window[0] }} to={{ "%g" % window[1] }}

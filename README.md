@@ -39,7 +39,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 `python3 -m cliffgm bench ac` is the ac bench of the filter, which signoff runs as a command bench on lpf3 at every corner and mismatch sample (signoff/lpf3.toml). It includes signoff's header and netlist, sets IBIAS to the corner's I0 from build/lpf3/i0.csv, drives INP and INN differentially about VCM, loads OUTP and OUTN with the load of the specification and starts the operating point from node sets taken from the sizer's operating points of the cells. It fails on a false operating point: a wire, VB or VF further than 150 mV from VCM, or M3 of a transconductor further than 10 % from I0. It then sweeps from 1 kHz to 100 MHz, refined near the band edge and over the stopband, and prints gain_error_db, ripple_db, band_edge_hz, stop_atten_db, idd_ua and i0_ua as the rows of signoff/lpf3.limits.toml define them (cliffgm.acmeasure), with op_wire_mv and op_m3_percent for information.
 
-`python3 -m cliffgm bench thd` is the thd bench. From the operating point of the ac bench's node sets on the top cell's own nets (every wire, VB and VF at VCM), checked as the ac bench checks its wires, it drives INP and INN in opposite phase with 200 mVpp differential at 100 kHz, runs a transient of three periods with at least 125 time points a period, and takes the spectrum of the third period, resampled by a cubic spline (cliffgm.thdmeasure). It prints thd_db (harmonics 2 to 5), hd2_db, hd3_db and the fundamental, and, for comparison, the THD of ngspice's own `fourier` on the same period. The first period holds the start of the tone, and the bench fails unless the second and third periods agree within 0.5 dB of THD and 0.1 % of the fundamental, and unless the mean of every wire over the third period lies within 150 mV of VCM. `--form full` (`make thd`) adds two tones of 100 mVpp each at 100 and 120 kHz and prints im3_db, the greater of the products at 80 and 140 kHz over the lesser tone, from the common period of 50 us after 60 us.
+`python3 -m cliffgm bench thd` is the thd bench. From the operating point that the node sets on the top cell's own nets (every wire, VB and VF at VCM) give, which is the first point of its transient and is checked as the ac bench checks its wires, it drives INP and INN in opposite phase with 200 mVpp differential at 100 kHz, runs a transient of three periods with at least 125 time points a period, and takes the spectrum of the third period, resampled by a cubic spline (cliffgm.thdmeasure). It prints thd_db (harmonics 2 to 5), hd2_db, hd3_db and the fundamental, and, for comparison, the THD of ngspice's own `fourier` on the same period. The first period holds the start of the tone, and the bench fails unless the second and third periods agree within 0.5 dB of THD and 0.1 % of the fundamental, and unless the mean of every wire over the third period lies within 150 mV of VCM. `--form full` (`make thd`) adds two tones of 100 mVpp each at 100 and 120 kHz and prints im3_db, the greater of the products at 80 and 140 kHz over the lesser tone, from the common period of 50 us after 60 us.
 
 `python3 -m cliffgm.mc` (`make mc`) reads the command logs of the mismatch samples of a `signoff sim` run (`--run`, build/signoff/lpf3.mc by default) and writes the count, mean, sigma, least and greatest of every printed figure, and for a figure of a row of signoff/lpf3.limits.toml the sample with the least room inside the row and the number outside it. A missing run folder or log, a line that is not a figure, a sample short of a figure and fewer than two samples fail the command.
 
