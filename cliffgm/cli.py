@@ -22,7 +22,7 @@ def build(arguments):
     if arguments.sizing:
         sized = sizingfile.load(arguments.sizing, corners).need(*sizingfile.TRANSCONDUCTOR)
     else:
-        result = sizing.run(folder / "sizing", corners, workers=arguments.jobs)
+        result = sizing.run(folder / "sizing", corners, workers=arguments.jobs, provisional=divider.with_dividers)
         result["spec"] = spec.record(specification, arguments.spec)
         sized = sizingfile.Sizing(result, corners=corners)
         print(sizing.report(sized))

@@ -281,10 +281,8 @@ def loops_over(cell, sizing, corners, currents, folder, workers):
     return spice.parallel(one, _jobs(corners), workers)
 
 
-def search_thd(sizing, corners, currents, folder, workers):
-    # the divider sizer builds on this module, so it is imported where the search first needs a divider
-    from cliffgm import divider
-    provisional = divider.with_dividers(sizing)
+def search_thd(provisional, corners, currents, folder, workers):
+    """THD of gmcell_1out with nicdiv at the corners of THD_SEARCH, provisional being the sizing with a divider."""
     named = {corner.name: corner for corner in corners}
 
     def one(name):
@@ -293,9 +291,10 @@ def search_thd(sizing, corners, currents, folder, workers):
     return dict(spice.parallel(one, [name for name in THD_SEARCH if name in named], workers))
 
 
-def size(folder, corners, targets, workers=7):
+def size(folder, corners, targets, workers=7, *, provisional):
     """K, M4 and VCM together: the least K whose best M4 and VCM keep every margin at every corner at the corner's
-    current and 10 % above it, with the loop margin met and the THD of one cell within CELL_THD.
+    current and 10 % above it, with the loop margin met and the THD of one cell within CELL_THD. provisional(sizing)
+    adds the divider that the THD bench needs, which the divider sizer sizes only later.
 
     The margins of each M4 are run at two VCMs, the VCM of the fine grid with the best predicted least margin is
     taken, and the best few M4 are then run in full with their loops and THD. Of equal margins the lower VCM wins,
@@ -349,7 +348,7 @@ def size(folder, corners, targets, workers=7):
             entry["phase_margin"] = phase[0]
             if phase[0] < PHASE_MARGIN:
                 continue
-            thd = search_thd(sizing, corners, currents, place / "thd", workers)
+            thd = search_thd(provisional(sizing), corners, currents, place / "thd", workers)
             entry["thd_db"] = thd
             if max(thd.values()) > CELL_THD:
                 continue
@@ -386,11 +385,11 @@ def worst(rows, key):
     return min(rows, key=lambda row: row[key])
 
 
-def run(folder, corners=None, workers=7):
+def run(folder, corners=None, workers=7, *, provisional):
     folder = Path(folder)
     corners = corners or kit.corners()
     targets = gm_targets(corners, folder / "mim", workers)
-    sizing, scale, tried = size(folder / "search", corners, targets, workers)
+    sizing, scale, tried = size(folder / "search", corners, targets, workers, provisional=provisional)
     typical = next(c for c in corners if c.name == "tt")
     unit, units = sizing["devices"]["in"]["w"], sizing["devices"]["in"]["units"]
 

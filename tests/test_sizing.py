@@ -501,7 +501,7 @@ def fake_search(monkeypatch, margins, phases, thds):
 
 def search(tmp_path):
     targets = {name: {"gm": sizing.GM} for name in ("tt", "ss_hot")}
-    return sizing.size(tmp_path, [tt(), kit.corner("ss_hot")], targets, 1)
+    return sizing.size(tmp_path, [tt(), kit.corner("ss_hot")], targets, 1, provisional=divider.with_dividers)
 
 
 def test_the_search_takes_the_least_k_that_passes(monkeypatch, tmp_path):
@@ -544,6 +544,17 @@ def test_the_search_fails_when_nothing_passes(monkeypatch, tmp_path):
                 {scale: -50.0 for scale in sizing.K_SCALES})
     with pytest.raises(SizingError, match="no K, M4 and VCM"):
         search(tmp_path)
+
+
+def test_the_search_runs_the_thd_with_the_provisional_divider(monkeypatch, tmp_path):
+    fake_search(monkeypatch, {scale: 0.08 for scale in sizing.K_SCALES}, {scale: 70.0 for scale in sizing.K_SCALES},
+                {scale: -50.0 for scale in sizing.K_SCALES})
+    given = []
+    monkeypatch.setattr(sizing, "search_thd", lambda sized, corners, currents, folder, workers:
+                        given.append(sized) or {"ff_cold": -50.0, "sf_cold": -60.0})
+    sized, _, _ = search(tmp_path)
+    # the divider is the THD bench's alone, so the sizing that the search returns holds none
+    assert given == [divider.with_dividers(sized)] and "div" not in sized["devices"]
 
 
 # 12. the cell THD bench, the capacitor at X and the supply current
