@@ -224,13 +224,15 @@ def geometries():
     return [found[total] for total in sorted(found)]
 
 
-def nodesets(node, sizing, corner, i0, folder):
+def nodesets(node, sizing, corner, i0, folder, point=None):
     """VS and X of every cell instance from an operating point of one cell, VB at VCM; without them the node bench
-    can settle on a false state at cold corners."""
-    figures, _ = transconductors.operating_point("gmcell_2out", sizing, corner, i0, folder)
+    can settle on a false state at cold corners. point, the figures of that operating point, is run here unless the
+    caller has them already."""
+    if point is None:
+        point, _ = transconductors.operating_point("gmcell_2out", sizing, corner, i0, folder)
     names = [name for name, *_ in bench(node)[0]]
-    found = {f"x{name}.vs": figures["vs"] for name in names}
-    found.update({f"x{name}.x": figures["x"] for name in names})
+    found = {f"x{name}.vs": point["vs"] for name in names}
+    found.update({f"x{name}.x": point["x"] for name in names})
     found["vbdiv"] = sizing["vcm"]
     return found
 

@@ -349,12 +349,14 @@ def node_figures(sized, corner, i0, folder):
     conductance, by the divider sizer's node bench at i0 with the bias cell, the averager and the common-mode
     amplifier of the node on its wires, as in the filter."""
     frequencies = points(sized)
+    # the node sets of every node come from one operating point of the cell
+    point, _ = transconductors.operating_point("gmcell_2out", sized, corner, i0, Path(folder) / "nodeset")
     found = {}
     for node in divider.FILTER_NODES:
         place = Path(folder) / node
         ratio = sized["dividers"]["nodes"][node]["ratio"]
         attached, nets, feeds = wire_loads(sized, node, i0)
-        sets = divider.nodesets(node, sized, corner, i0, place / "nodeset")
+        sets = divider.nodesets(node, sized, corner, i0, place / "nodeset", point)
         # the averager's output too: without it, the node bench of node L settles on a false state at tt, 1.98 V,
         # -40 C and the high capacitor corner
         if any(cell == netlist.AVERAGER for _, cell, _ in attached):

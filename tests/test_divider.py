@@ -627,6 +627,13 @@ def test_the_load_of_the_specification_enters_node_3_alone(monkeypatch, tmp_path
     assert (load in decks[-1]) == loaded and ("cloadn nn 0" in decks[-1]) == loaded
 
 
+def test_node_sets_from_a_given_operating_point_run_nothing(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider.transconductors, "operating_point", lambda *args: pytest.fail("an operating point ran"))
+    sets = divider.nodesets("L", built(), tt(), 3e-6, tmp_path, {"vs": 0.26, "x": 0.8})
+    assert sets == {"xt1.vs": 0.26, "xt3.vs": 0.26, "xtl.vs": 0.26, "xt1.x": 0.8, "xt3.x": 0.8, "xtl.x": 0.8,
+                    "vbdiv": built()["vcm"]}
+
+
 # the drain current for a gm, and the choice of geometry
 
 def power_law(monkeypatch, gm_of):

@@ -394,6 +394,7 @@ def fake_nodes(monkeypatch, change=None):
         if change and node == "3":
             change(figures)
         return figures
+    monkeypatch.setattr(predict.transconductors, "operating_point", lambda *args: ({"vs": 0.26, "x": 0.8}, {}))
     monkeypatch.setattr(predict.divider, "nodesets", lambda *args: {"vbdiv": 1.02})
     monkeypatch.setattr(predict.divider, "node_figures", node_figures)
     return calls
@@ -412,6 +413,17 @@ def test_the_node_bench_takes_every_point_and_the_cells_on_the_wires(tmp_path, m
     assert [name for name, *_ in values["attached"]] == ["avg", "cm"]
     assert values["bias_nets"][0] == ["itin_idle", "it1_idle", "it", "it3_idle", "icm1_idle", "icm", "icm3_idle"]
     assert values["feeds"] == []
+
+
+def test_the_node_sets_of_every_node_come_from_one_operating_point(tmp_path, monkeypatch):
+    fake_nodes(monkeypatch)
+    runs, given = [], []
+    monkeypatch.setattr(predict.transconductors, "operating_point",
+                        lambda *args: runs.append(args) or ({"vs": 0.26, "x": 0.8}, {}))
+    monkeypatch.setattr(predict.divider, "nodesets",
+                        lambda node, sized, corner, i0, folder, point: given.append(point) or {})
+    predict.node_figures(built(), kit.corner("tt"), 2.6e-6, tmp_path)
+    assert len(runs) == 1 and runs[0][3] == 2.6e-6 and given == [{"vs": 0.26, "x": 0.8}] * 3
 
 
 @pytest.mark.parametrize("change, message", [
