@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, kit, ladder, layout, measure,
-                     mismatch, netlist, predict, prototype, report, ripple, sizing, sizingfile, spec, spice, vbdiv,
-                     write_report, zout)
+from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, flow, kit, ladder, layout,
+                     measure, mismatch, netlist, predict, prototype, report, ripple, sizing, sizingfile, spec, spice,
+                     vbdiv, write_report, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
@@ -16,64 +16,7 @@ ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, si
 
 def build(arguments):
     specification = spec.load(arguments.spec)
-    corners = limits(specification)
-    out = Path(arguments.out)
-    folder = out / specification.name
-    if arguments.sizing:
-        sized = sizingfile.load(arguments.sizing, corners).need(*sizingfile.TRANSCONDUCTOR)
-    else:
-        result = sizing.run(folder / "sizing", corners, workers=arguments.jobs, provisional=divider.with_dividers)
-        result["spec"] = spec.record(specification, arguments.spec)
-        sized = sizingfile.Sizing(result, corners=corners)
-        print(sizing.report(sized))
-    sizingfile.write(sized, folder)
-    sizing.check(sized)
-    if "dividers" not in sized:
-        result = divider.run(sized.to_dict(), folder / "divider", corners, workers=arguments.jobs)
-        result = sizing.finish(result, folder / "finish", corners, workers=arguments.jobs)
-        sized = sizingfile.Sizing(result, corners=corners)
-        sizingfile.write(sized, folder)
-        print(divider.report(sized))
-    for line in sizingfile.check(sized):
-        print(line)
-    if "ladder" not in sized:
-        result = ladder.run(sized.to_dict(), specification, folder / "ladder", corners, workers=arguments.jobs)
-        sized = sizingfile.Sizing(result, corners=corners)
-        sizingfile.write(sized, folder)
-    ladder.check(sized, specification)
-    print(f"wrote {ladder.write(sized, folder)}")
-    if "cmfb" not in sized:
-        result = cmfb.run(sized.to_dict(), folder / "cmfb", corners, workers=arguments.jobs)
-        sized = sizingfile.Sizing(result, corners=corners)
-    if "bias" not in sized:
-        sized = sizingfile.Sizing(bias.run(sized, folder / "bias", corners, workers=arguments.jobs), corners=corners)
-        sizingfile.write(sized, folder)
-        print(bias.report(sized))
-        for line in bias.judge(bias.check(sized), bias.pending_keys(sizingfile.PENDING)):
-            print(line)
-    if "rows" not in sized["cmfb"]:
-        result = cmfb.fit(sized.to_dict())
-        result["cmfb"].update(cmfb.characterise(result, corners, folder / "cmfb" / "check", workers=arguments.jobs,
-                                                currents=cmfb.delivered(result)))
-        sized = sizingfile.Sizing(result, corners=corners)
-        sizingfile.write(sized, folder)
-        print(cmfb.report(sized))
-    if "vbdiv" not in sized:
-        sized = sizingfile.Sizing(vbdiv.run(sized.to_dict(), folder / "vbdiv", corners, workers=arguments.jobs),
-                                  corners=corners)
-        sizingfile.write(sized, folder)
-        print(vbdiv.report(sized))
-    for line in sizingfile.check(sized):
-        print(line)
-    rows = predict.run(sized, corners, folder / "predict", workers=arguments.jobs)
-    print(f"wrote {predict.write(rows, sized, folder, verb='build')}")
-    sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=arguments.jobs)
-    netlist.write(sized, out / "netlist")
-    layout.build(sized, out / "layout", netlist_dir=out / "netlist")
-    for line in cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
-                             folder / "cmstep", folder / "cmstep.md", workers=arguments.jobs):
-        print(line)
-    print(f"built {specification.name} into {out}")
+    flow.build(specification, arguments.spec, limits(specification), arguments.out, arguments.sizing, arguments.jobs)
 
 
 def bench_command(arguments):
