@@ -3,7 +3,7 @@ import math
 from fractions import Fraction
 from pathlib import Path
 
-from cliffgm import divider, kit, netlist, pending, spice
+from cliffgm import divider, kit, netlist, pending, sizingfile, spice
 from cliffgm import sizing as transconductors
 
 # long units for matching; both carry a fraction of a microampere at the smallest I0
@@ -41,6 +41,11 @@ DEVICE_NAMES = tuple(name for name, *_ in netlist.logical("bias", {}))
 WINDOW = divider.WINDOW
 # the stored error is delivered / wanted - 1 in %, to the last bits of a double
 ERROR_AGREEMENT = 1e-6
+# the figures of the bias table in the sizing file
+OUTPUT_FIGURES = ("wanted", "count_ratio", "factor")
+ROW_FIGURES = ("factor", "i0", "margin")
+PIN_FIGURES = ("current", "ratio", "error")
+WINDOW_FIGURES = ("it", "ratio", "net_p", "net_n", "vb_error")
 
 
 class BiasError(RuntimeError):
@@ -415,3 +420,80 @@ def report(sized):
                          f"{entry['net_p']:+.3f}, {entry['net_n']:+.3f} | {entry['vb_error'] * 1e3:+.3f} |")
     lines.append("")
     return "\n".join(lines)
+
+
+def validate(data, names, where):
+    """Fails on a garbled bias table, on one without the dividers that it feeds or whose devices the sizing does
+    not hold, and on delivered ratios and errors that disagree with their currents."""
+    if "bias" not in data:
+        return
+    if "dividers" not in data:
+        raise sizingfile.SizingFileError(f"{where} holds a bias table but no dividers")
+    here = f"{where}: bias"
+    table = sizingfile.mapping(data["bias"], here)
+    for role in netlist.ROLES["bias"]:
+        if role not in data["devices"]:
+            raise sizingfile.SizingFileError(f"{where} holds a bias table but sizes no {role} device")
+    devices = sizingfile.mapping(sizingfile.item(table, "devices", here), f"{here} devices")
+    for name in DEVICE_NAMES:
+        entry = sizingfile.mapping(sizingfile.item(devices, name, f"{here} devices"), f"{here} device {name}")
+        for key in ("parallel", "stack"):
+            sizingfile.whole(sizingfile.item(entry, key, f"{here} device {name}"), f"{here} device {name} {key}")
+
+    outputs = sizingfile.mapping(sizingfile.item(table, "outputs", here), f"{here} outputs")
+    for pin in PINS:
+        place = f"{here} output {pin}"
+        entry = sizingfile.mapping(sizingfile.item(outputs, pin, f"{here} outputs"), place)
+        sizingfile.numbers(entry, OUTPUT_FIGURES, place)
+        for key in OUTPUT_FIGURES:
+            sizingfile.finite(entry[key], f"{place} {key}", positive=True)
+        sizingfile.named(sizingfile.item(entry, "rounding", place), f"{place} rounding")
+
+    rows = sizingfile.item(table, "rows", here)
+    if not isinstance(rows, (list, tuple)):
+        raise sizingfile.SizingFileError(f"{here} rows is not a list of rows")
+    seen = set()
+    for index, row in enumerate(rows, 1):
+        place = f"{here} row {index}"
+        row = sizingfile.mapping(row, place)
+        corner = sizingfile.named(sizingfile.item(row, "corner", place), f"{place} corner")
+        sizingfile.named(sizingfile.item(row, "device", place), f"{place} device")
+        sizingfile.numbers(row, ROW_FIGURES, place)
+        place = f"{place} ({corner}, {row['factor']:g} I0)"
+        margins = sizingfile.mapping(sizingfile.item(row, "margins", place), f"{place} margins")
+        for name in DEVICE_NAMES:
+            sizingfile.finite(sizingfile.item(margins, name, f"{place} margins"), f"{place} margin of {name}")
+        delivered = sizingfile.mapping(sizingfile.item(row, "outputs", place), f"{place} outputs")
+        for pin in PINS:
+            entry = sizingfile.mapping(sizingfile.item(delivered, pin, f"{place} outputs"), f"{place} {pin}")
+            sizingfile.numbers(entry, PIN_FIGURES, f"{place} {pin}")
+            for key in ("current", "ratio"):
+                sizingfile.finite(entry[key], f"{place} {pin} {key}", positive=True)
+            ratio = entry["current"] / row["i0"]
+            error = 100 * (entry["ratio"] / outputs[pin]["wanted"] - 1)
+            if abs(entry["ratio"] / ratio - 1) > ERROR_AGREEMENT or abs(entry["error"] - error) > ERROR_AGREEMENT:
+                raise sizingfile.SizingFileError(f"{place} {pin} ratio {entry['ratio']:.6g} and error "
+                                                 f"{entry['error']:.6g} % disagree with its current, I0 and wanted "
+                                                 "ratio")
+        if (corner, row["factor"]) in seen:
+            raise sizingfile.SizingFileError(f"{place} repeats an earlier row")
+        seen.add((corner, row["factor"]))
+    found = {corner for corner, _ in seen}
+    missing = [f"{corner} at {factor:g} I0" for corner in names for factor in CURRENT_FACTORS
+               if (corner, factor) not in seen]
+    extra = sorted(found - set(names)) if names else []
+    if missing or extra:
+        raise sizingfile.SizingFileError(f"{here} rows miss {', '.join(missing) or 'nothing'} and hold corners "
+                                         f"{', '.join(extra) or 'none'} beyond the limits file")
+
+    window = sizingfile.mapping(sizingfile.item(table, "window", here), f"{here} window")
+    if sorted(window) != sorted(divider.FILTER_NODES):
+        raise sizingfile.SizingFileError(f"{here} window holds nodes {', '.join(window) or 'none'}, not "
+                                         f"{', '.join(divider.FILTER_NODES)}")
+    for node, entries in window.items():
+        place = f"{here} window of node {node}"
+        entries = sizingfile.mapping(entries, place)
+        sizingfile.covers(entries, names, place)
+        for corner, entry in entries.items():
+            sizingfile.numbers(sizingfile.mapping(entry, f"{place} at {corner}"), WINDOW_FIGURES,
+                               f"{place} at {corner}")

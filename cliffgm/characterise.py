@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from cliffgm import kit, label, netlist, sizingfile, spice, write_report
+from cliffgm import flow, kit, label, netlist, sizingfile, spice, write_report
 from cliffgm.sizing import GM
 
 CELL = "gmcell_2out"
@@ -310,7 +310,7 @@ def main(argv=None):
         corners = kit.corners()
         netlist_path = load_netlist(arguments.netlist)
         schematic = load_netlist(arguments.schematic) if arguments.schematic else None
-        sizing = sizingfile.load(arguments.sizing, corners).need("corners")
+        sizing = flow.load(arguments.sizing, corners).need("corners")
         rows, schematic_rows = characterise(netlist_path, sizing, corners, arguments.work, arguments.jobs, schematic)
         text = report(rows, sizing["vcm"], label(arguments.netlist), label(arguments.sizing), label(arguments.out),
                       schematic_rows, label(arguments.schematic) if schematic else None)

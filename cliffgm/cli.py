@@ -20,7 +20,7 @@ def build(arguments):
 
 
 def bench_command(arguments):
-    sized = sizingfile.load(arguments.sizing)
+    sized = flow.load(arguments.sizing)
     bench.run(arguments.name, sized, arguments.i0)
 
 
@@ -33,7 +33,7 @@ def predict_currents(arguments):
     corners = limits(specification)
     out = Path(arguments.out)
     folder = out / specification.name
-    sized = sizingfile.load(arguments.sizing or folder / "sizing.json", corners).need(
+    sized = flow.load(arguments.sizing or folder / "sizing.json", corners).need(
         *sizingfile.TRANSCONDUCTOR, "dividers", "ladder")
     ladder.check(sized, specification)
     rows = predict.run(sized, corners, folder / "predict", workers=arguments.jobs)

@@ -3,7 +3,7 @@ import math
 import statistics
 from pathlib import Path
 
-from cliffgm import divider, kit, netlist, pending, spice
+from cliffgm import divider, kit, netlist, pending, sizingfile, spice
 from cliffgm import sizing as transconductors
 
 # MD takes the current of the IT pin and each of the two tails sinks TAIL_MULTIPLE times it, from repeated units
@@ -408,3 +408,26 @@ def report(sized):
                      f"{row['neighbour_margin'] * 1e3:.0f} ({row['neighbour']}) | "
                      f"{row['trim_up'] * 1e9:.0f} / {row['trim_down'] * 1e9:.0f} | {row['trim_need'] * 1e9:.0f} |")
     return "\n".join(lines) + "\n"
+
+
+def validate(data, names, where):
+    """Fails on a garbled cmfb table, or on one whose devices the sizing does not hold; its rows, once it has them,
+    must cover every filter node, corner and current factor."""
+    if "cmfb" not in data:
+        return
+    here = f"{where}: cmfb"
+    table = sizingfile.mapping(data["cmfb"], here)
+    for role in netlist.ROLES["cmfb"]:
+        if role not in data["devices"]:
+            raise sizingfile.SizingFileError(f"{where} holds cmfb but sizes no {role} device")
+    sizingfile.finite(sizingfile.item(table, "ratio", here), f"{here} ratio", positive=True)
+    sizingfile.finite(sizingfile.item(table, "trim_gate", here), f"{here} trim_gate", positive=True)
+    sizingfile.finite(sizingfile.item(table, "search_width", here), f"{here} search_width", positive=True)
+    if "rows" not in table:
+        return
+    for key in ("load_sigma", "load_current", "delivered"):
+        sizingfile.finite(sizingfile.item(table, key, here), f"{here} {key}", positive=True)
+    rows = table["rows"]
+    if not isinstance(rows, (list, tuple)):
+        raise sizingfile.SizingFileError(f"{here} rows is not a list of rows")
+    sizingfile.node_rows(rows, here, ROW_NAMES, ROW_FIGURES, divider.FILTER_NODES, names, CURRENT_FACTORS)

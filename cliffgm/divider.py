@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cliffgm import kit, netlist, pending, spice
+from cliffgm import kit, netlist, pending, sizingfile, spice
 from cliffgm import sizing as transconductors
 
 # the search's geometry of every divider transistor, and the tails and feed of every divider
@@ -53,6 +53,12 @@ TOLERANCE = 2e-4
 STACK_ITERATIONS = 12
 IMPEDANCE_AGREEMENT = 0.15
 GRID_AGREEMENT = 1e-9
+# -4/gm of the stored gm gives the stored hand value to the last bits of a double
+HAND_AGREEMENT = 1e-9
+# the figures and names of a node's row in the sizing file
+NODE_FIGURES = ("node_p", "node_n", "net_p", "net_n", "vb_error", "gm", "id", "gm_id", "it", "margin",
+                "margin_high", "imbalance", "servo")
+NODE_NAMES = ("device", "device_high")
 
 # driving output pairs of each node: (instance, cell, pair, crossed); the last entry is the cell whose input is the node
 NODES = {
@@ -688,3 +694,51 @@ def report(sized):
               f"{impedance_row['z'] / 1e6:.3f} Mohm, against -4/gm = {impedance_row['hand'] / 1e6:.3f} Mohm for one "
               f"divider transistor of gm = {impedance_row['gm'] * 1e6:.3f} uS.", ""]
     return "\n".join(lines)
+
+
+def validate(data, names, where):
+    """Fails on a garbled dividers table, or on one whose devices the sizing does not hold."""
+    if "dividers" not in data:
+        return
+    here = f"{where}: dividers"
+    dividers = sizingfile.mapping(data["dividers"], here)
+    for cell in (*netlist.DIVIDERS, netlist.INPUT_DIVIDER):
+        for role in netlist.ROLES[cell]:
+            if role not in data["devices"]:
+                raise sizingfile.SizingFileError(f"{where} holds dividers but sizes no {role} device")
+
+    nodes = sizingfile.mapping(sizingfile.item(dividers, "nodes", here), f"{here} nodes")
+    unknown = [node for node in nodes if node not in NODES]
+    missing = [node for node in NODES if node not in nodes]
+    if unknown or missing:
+        raise sizingfile.SizingFileError(f"{here} nodes are {', '.join(nodes) or 'none'}, not {', '.join(NODES)}")
+    for node, entry in nodes.items():
+        place = f"{here} node {node}"
+        entry = sizingfile.mapping(entry, place)
+        sizingfile.finite(sizingfile.item(entry, "ratio", place), f"{place} ratio", positive=True)
+        rows = sizingfile.mapping(sizingfile.item(entry, "corners", place), f"{place} corners")
+        sizingfile.covers(rows, names, place)
+        for corner, row in rows.items():
+            row = sizingfile.mapping(row, f"{place} at {corner}")
+            sizingfile.numbers(row, NODE_FIGURES, f"{place} at {corner}")
+            for key in NODE_NAMES:
+                sizingfile.named(sizingfile.item(row, key, f"{place} at {corner}"), f"{place} at {corner} {key}")
+
+    place = f"{here} input"
+    entry = sizingfile.mapping(sizingfile.item(dividers, "input", here), place)
+    sizingfile.finite(sizingfile.item(entry, "ratio", place), f"{place} ratio", positive=True)
+    sizingfile.finite(sizingfile.item(entry, "gm_id_tt", place), f"{place} gm_id_tt", positive=True)
+    for key, figure in (("worst", "vb_error"), ("slowest", "vb_follow"), ("tight", "margin"), ("weakest", "gm_id")):
+        pick = sizingfile.mapping(sizingfile.item(entry, key, place), f"{place} {key}")
+        corner = sizingfile.named(sizingfile.item(pick, "corner", f"{place} {key}"), f"{place} {key} corner")
+        if corner not in names:
+            raise sizingfile.SizingFileError(f"{place} {key} names corner {corner}, which the limits file does not "
+                                             "hold")
+        sizingfile.numbers(pick, ("swing", figure), f"{place} {key}")
+
+    place = f"{here} impedance"
+    entry = sizingfile.mapping(sizingfile.item(dividers, "impedance", here), place)
+    sizingfile.numbers(entry, ("z", "gm", "hand", "ratio"), place)
+    hand = -4 / entry["gm"]
+    if abs(entry["hand"] / hand - 1) > HAND_AGREEMENT:
+        raise sizingfile.SizingFileError(f"{place} hand is {entry['hand']:.6g} ohm, but -4/gm is {hand:.6g} ohm")

@@ -1,6 +1,74 @@
 from pathlib import Path
 
-from cliffgm import bias, cmfb, cmstep, divider, ladder, layout, netlist, predict, sizing, sizingfile, spec, vbdiv
+from cliffgm import ROOT, bias, cmfb, cmstep, divider, ladder, layout, netlist, predict, sizing, sizingfile, spec, vbdiv
+
+PENDING = ROOT / "signoff" / "pending"
+# the sizers in the order of the build, each of which checks its own table of a sizing
+SIZERS = (sizing, divider, ladder, cmfb, bias, vbdiv)
+
+
+def validate(data, names, where):
+    for sizer in SIZERS:
+        sizer.validate(data, names, where)
+
+
+def _sized(data, source="the sizing", corners=None):
+    found = sizingfile.Sizing(data, source, corners)
+    validate(data, found.names, found.source)
+    return found
+
+
+def load(path, corners=None):
+    """A stored sizing, checked by the schema and then by every sizer in turn."""
+    return _sized(sizingfile.read(path), Path(path), corners)
+
+
+def checked(value, corners=None):
+    """A checked Sizing of a path, of a table or of a Sizing."""
+    if isinstance(value, sizingfile.Sizing):
+        validate(value.to_dict(), value.names, value.source)
+        return value
+    if isinstance(value, (str, Path)):
+        return load(value, corners)
+    return _sized(value, corners=corners)
+
+
+def check(sized, pending=PENDING):
+    """Every design check of a built sizing, as a fresh build runs them; returns the misses that pending lists."""
+    sized = checked(sized).need(*sizingfile.TRANSCONDUCTOR, "dividers", "thd")
+    sizing.check(sized)
+    divider.check_impedance(sized["dividers"]["impedance"])
+    divider.check_input(sized["dividers"]["input"])
+    found = divider.judge(divider.check(sized), divider.pending_keys(pending))
+    if "cmfb" in sized and "rows" in sized["cmfb"]:
+        found += cmfb.judge(cmfb.check(sized), cmfb.pending_keys(pending))
+    if "bias" in sized:
+        found += bias.judge(bias.check(sized), bias.pending_keys(pending))
+    if "vbdiv" in sized:
+        found += vbdiv.judge(vbdiv.check(sized), vbdiv.pending_keys(pending))
+    return found
+
+
+def report(sized):
+    """sizing.md: the report of every sizer whose results the sizing holds, in the order of the build."""
+    text = sizing.report(sized)
+    if "dividers" in sized:
+        text += "\n" + divider.report(sized)
+    if "cmfb" in sized and "rows" in sized["cmfb"]:
+        text += "\n" + cmfb.report(sized)
+    if "bias" in sized:
+        text += "\n" + bias.report(sized)
+    if "vbdiv" in sized:
+        text += "\n" + vbdiv.report(sized)
+    return text
+
+
+def write(sized, folder):
+    """sizing.json and sizing.md of a sizing; i0.csv comes from the predictor alone."""
+    sized = checked(sized).need(*sizingfile.TRANSCONDUCTOR)
+    path = sizingfile.write(sized, folder)
+    (Path(folder) / "sizing.md").write_text(report(sized))
+    return path
 
 
 def build(specification, source, corners, out, stored=None, workers=7):
@@ -11,58 +79,57 @@ def build(specification, source, corners, out, stored=None, workers=7):
 
     # transconductors
     if stored:
-        sized = sizingfile.load(stored, corners).need(*sizingfile.TRANSCONDUCTOR)
+        sized = load(stored, corners).need(*sizingfile.TRANSCONDUCTOR)
     else:
         result = sizing.run(folder / "sizing", corners, workers=workers, provisional=divider.with_dividers)
         result["spec"] = spec.record(specification, source)
-        sized = sizingfile.Sizing(result, corners=corners)
+        sized = checked(result, corners)
         print(sizing.report(sized))
-    sizingfile.write(sized, folder)
+    write(sized, folder)
     sizing.check(sized)
 
     # dividers
     if "dividers" not in sized:
         result = divider.run(sized.to_dict(), folder / "divider", corners, workers=workers)
         result = sizing.finish(result, folder / "finish", corners, workers=workers)
-        sized = sizingfile.Sizing(result, corners=corners)
-        sizingfile.write(sized, folder)
+        sized = checked(result, corners)
+        write(sized, folder)
         print(divider.report(sized))
-    for line in sizingfile.check(sized):
+    for line in check(sized):
         print(line)
 
     # ladder
     if "ladder" not in sized:
         result = ladder.run(sized.to_dict(), specification, folder / "ladder", corners, workers=workers)
-        sized = sizingfile.Sizing(result, corners=corners)
-        sizingfile.write(sized, folder)
+        sized = checked(result, corners)
+        write(sized, folder)
     ladder.check(sized, specification)
     print(f"wrote {ladder.write(sized, folder)}")
 
     # common-mode amplifier and bias cell
     if "cmfb" not in sized:
         result = cmfb.run(sized.to_dict(), folder / "cmfb", corners, workers=workers)
-        sized = sizingfile.Sizing(result, corners=corners)
+        sized = checked(result, corners)
     if "bias" not in sized:
-        sized = sizingfile.Sizing(bias.run(sized, folder / "bias", corners, workers=workers), corners=corners)
-        sizingfile.write(sized, folder)
+        sized = checked(bias.run(sized, folder / "bias", corners, workers=workers), corners)
+        write(sized, folder)
         print(bias.report(sized))
-        for line in bias.judge(bias.check(sized), bias.pending_keys(sizingfile.PENDING)):
+        for line in bias.judge(bias.check(sized), bias.pending_keys(PENDING)):
             print(line)
     if "rows" not in sized["cmfb"]:
         result = cmfb.fit(sized.to_dict())
         result["cmfb"].update(cmfb.characterise(result, corners, folder / "cmfb" / "check", workers=workers,
                                                 currents=cmfb.delivered(result)))
-        sized = sizingfile.Sizing(result, corners=corners)
-        sizingfile.write(sized, folder)
+        sized = checked(result, corners)
+        write(sized, folder)
         print(cmfb.report(sized))
 
     # averager
     if "vbdiv" not in sized:
-        sized = sizingfile.Sizing(vbdiv.run(sized.to_dict(), folder / "vbdiv", corners, workers=workers),
-                                  corners=corners)
-        sizingfile.write(sized, folder)
+        sized = checked(vbdiv.run(sized.to_dict(), folder / "vbdiv", corners, workers=workers), corners)
+        write(sized, folder)
         print(vbdiv.report(sized))
-    for line in sizingfile.check(sized):
+    for line in check(sized):
         print(line)
 
     # prediction, unit geometries, netlists, layout and the common-mode step

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from cliffgm import cmfb, divider, kit, netlist, prototype, spice, vbdiv
+from cliffgm import cmfb, divider, kit, netlist, prototype, sizingfile, spice, vbdiv
 
 # reference paper, section 5: C1, CL2, C3 and C2 in pF
 PAPER = {"C1": 61.8, "CL2": 49.4, "C3": 61.8, "C2": 10.3}
@@ -26,6 +26,13 @@ INPUT = "IN"
 SOURCE = "tin"
 # the parasitic capacitance of a wire must lie between these bounds at every corner, in F
 PARASITIC_RANGE = (0.05e-12, 1.5e-12)
+# the lists, names and figures of the ladder table in the sizing file
+PROTOTYPE_LISTS = ("shunt", "series", "bridge", "zeros")
+CONNECTION_NAMES = ("transconductor", "cell", "input", "node")
+PAPER_FIGURES = ("ladder", "paper", "deviation", "bound")
+WIRE_FIGURES = ("c_p", "c_n", "g_p_edge", "g_n_edge")
+CAPACITOR_FIGURES = ("c", "target", "drawn", "parasitic", "rounding")
+CAPACITOR_KINDS = ("node", "bridge")
 
 
 class LadderError(ValueError):
@@ -515,3 +522,85 @@ def write(sized, folder):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report(sized))
     return path
+
+
+def validate(data, names, where):
+    """Fails on a garbled ladder table: its prototype, connections, paper ratios, parasitics, MIM unit and
+    capacitors, each with a row at exactly the corners of names where it has rows at corners."""
+    if "ladder" not in data:
+        return
+    here = f"{where}: ladder"
+    ladder = sizingfile.mapping(data["ladder"], here)
+    place = f"{here} prototype"
+    stored = sizingfile.mapping(sizingfile.item(ladder, "prototype", here), place)
+    sizingfile.named(sizingfile.item(stored, "kind", place), f"{place} kind")
+    sizingfile.whole(sizingfile.item(stored, "order", place), f"{place} order")
+    for key in PROTOTYPE_LISTS:
+        values = sizingfile.item(stored, key, place)
+        if not isinstance(values, (list, tuple)):
+            raise sizingfile.SizingFileError(f"{place} {key} is not a list")
+        for index, value in enumerate(values, 1):
+            sizingfile.finite(value, f"{place} {key} {index}", positive=key != "bridge")
+    for key in ("gm", "band_edge"):
+        sizingfile.finite(sizingfile.item(ladder, key, here), f"{here} {key}", positive=True)
+    for key in ("wiring", "sense"):
+        if sizingfile.finite(sizingfile.item(ladder, key, here), f"{here} {key}") < 0:
+            raise sizingfile.SizingFileError(f"{here} {key} is negative")
+    nodes = sizingfile.item(ladder, "nodes", here)
+    if not isinstance(nodes, (list, tuple)) or not nodes:
+        raise sizingfile.SizingFileError(f"{here} nodes is not a list of names")
+    for node in nodes:
+        sizingfile.named(node, f"{here} node")
+
+    for index, row in enumerate(sizingfile.row_list(sizingfile.item(ladder, "connections", here),
+                                                    f"{here} connections"), 1):
+        place = f"{here} connections row {index}"
+        for key in CONNECTION_NAMES:
+            sizingfile.named(sizingfile.item(row, key, place), f"{place} {key}")
+        sizingfile.whole(sizingfile.item(row, "pair", place), f"{place} pair")
+        if sizingfile.item(row, "sign", place) not in (1, -1) or isinstance(row["sign"], bool):
+            raise sizingfile.SizingFileError(f"{place} sign is {row['sign']!r}, not 1 or -1")
+    for index, row in enumerate(sizingfile.row_list(sizingfile.item(ladder, "paper", here), f"{here} paper"), 1):
+        place = f"{here} paper row {index}"
+        sizingfile.named(sizingfile.item(row, "ratio", place), f"{place} ratio")
+        sizingfile.numbers(row, PAPER_FIGURES, place)
+
+    place = f"{here} parasitics"
+    parasitics = sizingfile.mapping(sizingfile.item(ladder, "parasitics", here), place)
+    for node, rows in parasitics.items():
+        rows = sizingfile.mapping(rows, f"{place} node {node}")
+        sizingfile.corner_set(rows, names, f"{place} node {node}")
+        for corner, row in rows.items():
+            sizingfile.numbers(sizingfile.mapping(row, f"{place} node {node} at {corner}"), WIRE_FIGURES,
+                               f"{place} node {node} at {corner}")
+
+    place = f"{here} unit"
+    unit = sizingfile.mapping(sizingfile.item(ladder, "unit", here), place)
+    for key in ("w", "l"):
+        sizingfile.finite(sizingfile.item(unit, key, place), f"{place} {key}", positive=True)
+    values = sizingfile.mapping(sizingfile.item(unit, "corners", place), f"{place} corners")
+    sizingfile.corner_set(values, names, f"{place} corners")
+    for corner, value in values.items():
+        sizingfile.finite(value, f"{place} at {corner}", positive=True)
+
+    for index, row in enumerate(sizingfile.row_list(sizingfile.item(ladder, "capacitors", here),
+                                                    f"{here} capacitors"), 1):
+        place = f"{here} capacitors row {index}"
+        name = sizingfile.named(sizingfile.item(row, "name", place), f"{place} name")
+        place = f"{place} ({name})"
+        if sizingfile.item(row, "kind", place) not in CAPACITOR_KINDS:
+            raise sizingfile.SizingFileError(f"{place} kind is {row['kind']!r}, not one of "
+                                             f"{', '.join(CAPACITOR_KINDS)}")
+        ends = sizingfile.item(row, "nodes", place)
+        if not isinstance(ends, (list, tuple)) or any(end not in nodes for end in ends) or not ends:
+            raise sizingfile.SizingFileError(f"{place} nodes {ends!r} are not nodes of the ladder")
+        if row["kind"] == "node" and ends[0] not in parasitics:
+            raise sizingfile.SizingFileError(f"{place} sits on node {ends[0]}, which has no parasitics")
+        sizingfile.numbers(row, CAPACITOR_FIGURES, place)
+        for key in ("c", "target", "drawn"):
+            sizingfile.finite(row[key], f"{place} {key}", positive=True)
+        sizingfile.whole(sizingfile.item(row, "units", place), f"{place} units")
+        errors = sizingfile.mapping(sizingfile.item(row, "error", place), f"{place} error")
+        sizingfile.corner_set(errors, names, f"{place} error")
+        for corner, value in errors.items():
+            sizingfile.finite(value, f"{place} error at {corner}")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cliffgm import acmeasure, bench, bias, kit, netlist, predict, sizingfile, spice, vbdiv
+from cliffgm import acmeasure, bench, bias, flow, kit, netlist, predict, sizingfile, spice, vbdiv
 from cliffgm import divider as dividers
 
 PROG = "python3 -m cliffgm.mismatch"
@@ -883,7 +883,7 @@ def main(argv=None):
     try:
         if arguments.jobs < 1:
             raise MismatchError(f"--jobs {arguments.jobs} runs nothing")
-        sized = sizingfile.load(arguments.sizing)
+        sized = flow.load(arguments.sizing)
         level = transistor_level(arguments.run, sized)
         corner = kit.corner(CORNER)
         i0 = predict.read_i0(arguments.i0, CORNER)

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from cliffgm import sizingfile
 from cliffgm.kit import MIM, NFET, PFET
 
 PORTS = {
@@ -29,7 +30,7 @@ TRANSCONDUCTORS = ("gmcell_1out", "gmcell_2out")
 DIVIDERS = ("nicdiv", "nicdiv1", "actdiv")
 # node 1 carries three output pairs, so its divider has a transistor of its own
 DIVIDER_ROLE = {"nicdiv": "div", "nicdiv1": "div1", "actdiv": "div"}
-ROLES = {cell: ("in", "tail", "src", "fixed", "trim") for cell in TRANSCONDUCTORS}
+ROLES = {cell: sizingfile.TRANSCONDUCTOR_ROLES for cell in TRANSCONDUCTORS}
 ROLES.update({cell: (DIVIDER_ROLE[cell], "dtail", "dfeed") for cell in DIVIDERS})
 # the fast averaging divider that gives VB to the gyrator's transconductors: a plain active divider of short
 # transistors whose tails mirror the IT line of the NIC divider on the same node, so it has no diode of its own
@@ -429,8 +430,6 @@ def main(argv=None):
     """Writes the netlists of a stored sizing, as a fault's build does after a patch to this module."""
     import argparse
     import sys
-
-    from cliffgm import sizingfile
 
     parser = argparse.ArgumentParser(prog="python3 -m cliffgm.netlist", description=main.__doc__)
     parser.add_argument("--sizing", default="build/lpf3/sizing.json")

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cliffgm import acmeasure, kit, predict, sizingfile, spice
+from cliffgm import acmeasure, flow, kit, predict, sizingfile, spice
 from cliffgm import prototype as prototypes
 
 CORNERS = ("tt", "ff_cold", "ss_hot")
@@ -141,7 +141,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args(argv)
     try:
-        sized = sizingfile.load(arguments.sizing)
+        sized = flow.load(arguments.sizing)
         bench = bench_figures(arguments.values)
         corners = [kit.corner(name) for name in CORNERS]
         folder = Path(arguments.out).parent / "ripple"

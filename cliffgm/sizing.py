@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from cliffgm import kit, measure, netlist, spice
+from cliffgm import kit, measure, netlist, sizingfile, spice
 
 # the design's choice: every transconductor has 32 uS at tt with the nominal MIM capacitance
 GM = 32e-6
@@ -47,6 +47,12 @@ THD_REPORT = ("ff_cold", "sf_cold", "ss_hot")
 # the search holds the input divider at this ratio with the default divider geometry
 SEARCH_INPUT_RATIO = 0.04
 UNIT_BIAS = 0.9
+
+# the tables of a sizing file that this sizer writes
+CHECK_NAMES = ("cell", "corner", "device")
+CHECK_FIGURES = ("factor", "i0", "margin", "phase_margin", "ugf", "loop_dc_gain", "x", "vs", "idd", "tail_current")
+THD_FIGURES = ("thd_db", "gm")
+SEARCH_FIGURES = ("k_scale", "tail_w", "tail_l", "vcm", "predicted")
 
 
 class SizingError(RuntimeError):
@@ -574,3 +580,70 @@ def check(result):
     if failures:
         raise SizingError("; ".join(failures))
     return margin, phase
+
+
+# validation of the stored tables
+
+def _checks(data, names, where):
+    rows = data["checks"]
+    if not isinstance(rows, (list, tuple)):
+        raise sizingfile.SizingFileError(f"{where}: checks is not a list of rows")
+    seen = set()
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: checks row {index}"
+        row = sizingfile.mapping(row, here)
+        for key in CHECK_NAMES:
+            sizingfile.named(sizingfile.item(row, key, here), f"{here} {key}")
+        cell, corner = row["cell"], row["corner"]
+        here = f"{here} ({cell} at {corner})"
+        if cell not in CELLS:
+            raise sizingfile.SizingFileError(f"{here} names no cell of {', '.join(CELLS)}")
+        sizingfile.numbers(row, CHECK_FIGURES, here)
+        if (cell, corner, row["factor"]) in seen:
+            raise sizingfile.SizingFileError(f"{here} repeats an earlier row")
+        seen.add((cell, corner, row["factor"]))
+    missing = [f"{cell} at {corner}, {factor:g} I0" for cell in CELLS for corner in names
+               for factor in CURRENT_FACTORS if (cell, corner, factor) not in seen]
+    if missing:
+        raise sizingfile.SizingFileError(f"{where}: checks have no row of {', '.join(missing)}")
+
+
+def _search(data, where):
+    rows = data["search"]
+    if not isinstance(rows, (list, tuple)):
+        raise sizingfile.SizingFileError(f"{where}: search is not a list of rows")
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: search row {index}"
+        row = sizingfile.mapping(row, here)
+        sizingfile.numbers(row, SEARCH_FIGURES, here)
+        if "margin" in row:
+            sizingfile.finite(row["margin"], f"{here} margin")
+            for key in ("device", "corner"):
+                sizingfile.named(sizingfile.item(row, key, here), f"{here} {key}")
+        else:
+            sizingfile.named(sizingfile.item(row, "skipped", here), f"{here} skipped")
+
+
+def _thd(data, where):
+    rows = data["thd"]
+    if not isinstance(rows, (list, tuple)) or not rows:
+        raise sizingfile.SizingFileError(f"{where}: thd is not a list of rows")
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: thd row {index}"
+        row = sizingfile.mapping(row, here)
+        sizingfile.named(sizingfile.item(row, "corner", here), f"{here} corner")
+        sizingfile.numbers(row, THD_FIGURES, here)
+    found = {row["corner"] for row in rows}
+    missing = [name for name in THD_SEARCH if name not in found]
+    if missing:
+        raise sizingfile.SizingFileError(f"{where}: thd has no row at corner {', '.join(missing)}")
+
+
+def validate(data, names, where):
+    """Fails on a garbled checks, thd or search table wherever the sizing holds one."""
+    if "checks" in data:
+        _checks(data, names, where)
+    if "thd" in data:
+        _thd(data, where)
+    if "search" in data:
+        _search(data, where)

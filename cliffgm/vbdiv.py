@@ -18,7 +18,7 @@ and take their gate from the IT line of that divider, so their current is a whol
 import copy
 from pathlib import Path
 
-from cliffgm import divider, kit, netlist, pending, spice
+from cliffgm import divider, kit, netlist, pending, sizingfile, spice
 from cliffgm import sizing as transconductors
 
 DEVICES = {
@@ -194,3 +194,22 @@ def report(sized):
                      f"{row['tail'] * 1e9:.0f} | {row['pole'] / 1e6:.2f} | {row['vb_error'] * 1e3:+.2f} | "
                      f"{row['margin'] * 1e3:.0f} ({row['device']}) |")
     return "\n".join(lines) + "\n"
+
+
+def validate(data, names, where):
+    """Fails on a garbled vbdiv table, or on one whose devices the sizing does not hold; its rows must cover every
+    node of FAST, corner and current factor."""
+    if "vbdiv" not in data:
+        return
+    here = f"{where}: vbdiv"
+    table = sizingfile.mapping(data["vbdiv"], here)
+    for role in netlist.ROLES[netlist.AVERAGER]:
+        if role not in data["devices"]:
+            raise sizingfile.SizingFileError(f"{where} holds vbdiv but sizes no {role} device")
+    sizingfile.whole(sizingfile.item(table, "units", here), f"{here} units")
+    for index, entry in enumerate(sizingfile.row_list(sizingfile.item(table, "search", here), f"{here} search"), 1):
+        entry = sizingfile.mapping(entry, f"{here} search {index}")
+        sizingfile.whole(sizingfile.item(entry, "units", f"{here} search {index}"), f"{here} search {index} units")
+        sizingfile.numbers(entry, ("pole", "margin", "vb_error"), f"{here} search {index}")
+    sizingfile.node_rows(sizingfile.row_list(sizingfile.item(table, "rows", here), f"{here} rows"), here, ROW_NAMES,
+                         ROW_FIGURES, netlist.FAST, names, CURRENT_FACTORS)

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from cliffgm import divider, kit, sizingfile, spice
+from cliffgm import divider, flow, kit, sizingfile, spice
 
 FREQUENCY = 1e3
 FIGURES = ("rout_ratio", "rout_nic_mohm", "rout_act_mohm", "vb_nic_mv", "imbalance_nic_na", "imbalance_act_na")
@@ -80,7 +80,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         env = environment()
-        sizing = sizingfile.load(arguments.sizing).need("corners", "dividers")
+        sizing = flow.load(arguments.sizing).need("corners", "dividers")
         folder = Path(env["SIGNOFF_DIR"])
         vbp = spice.run(bias_deck(env, sizing), folder / "vbp", wanted=("vbp",))["vbp"]
         figures = spice.run(deck(env, sizing, vbp), folder / "zout", wanted=FIGURES)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cliffgm import bias, kit, layout, netlist, sizingfile
+from cliffgm import bias, flow, kit, layout, netlist, sizingfile
 from cliffgm.bias import BiasError
 from cliffgm.sizingfile import Sizing, SizingFileError
 
@@ -196,7 +196,7 @@ def test_a_broken_bias_table_fails(change, message):
     data = built()
     change(data)
     with pytest.raises(SizingFileError, match=message):
-        Sizing(data, corners=kit.corners())
+        flow.checked(data, kit.corners())
 
 
 def test_a_corner_beyond_the_limits_file_fails():
@@ -205,7 +205,7 @@ def test_a_corner_beyond_the_limits_file_fails():
     extra["corner"] = "nokit_corner"
     data["bias"]["rows"].append(extra)
     with pytest.raises(SizingFileError, match="hold corners nokit_corner beyond the limits file"):
-        Sizing(data, corners=kit.corners())
+        flow.checked(data, kit.corners())
 
 
 # netlist and layout of the cell

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import ideal_ladder
-from cliffgm import ROOT, divider, kit, ladder, measure, netlist, prototype, sizingfile, spec, spice
+from cliffgm import ROOT, divider, flow, kit, ladder, measure, netlist, prototype, sizingfile, spec, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -272,7 +272,7 @@ def test_an_edited_ladder_fails_to_load(name):
     data = built()
     change(data["ladder"])
     with pytest.raises(sizingfile.SizingFileError) as error:
-        sizingfile.Sizing(data)
+        flow.checked(data)
     assert message in str(error.value)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cliffgm import kit, sizingfile
+from cliffgm import flow, kit, sizingfile
 from cliffgm.divider import DividerError
 from cliffgm.sizing import SizingError
 from cliffgm.sizingfile import Sizing, SizingFileError
@@ -19,18 +19,21 @@ def built():
 
 
 def test_a_built_sizing_loads_and_passes_every_check():
-    sized = sizingfile.load(BUILT)
+    sized = flow.load(BUILT)
     assert sized.names == [corner.name for corner in kit.corners()]
     assert sized.need(*sizingfile.TRANSCONDUCTOR, "dividers") is sized
     # the misses of the built design are the fixture's gm/ID and the averagers' VB error, which signoff/pending lists
-    listed = sizingfile.check(sized)
+    listed = flow.check(sized)
     assert listed and all(line.startswith(("unmet, listed as plan:divider:node_pair:gm_id: ",
                                            "unmet, listed as plan:vbdiv:node_")) for line in listed)
-    assert sizingfile.check(built()) == listed
+    assert flow.check(built()) == listed
 
 
 def test_write_keeps_the_format(tmp_path):
-    path = sizingfile.write(sizingfile.load(BUILT), tmp_path)
+    path = sizingfile.write(sizingfile.load(BUILT), tmp_path / "schema")
+    assert path.read_text() == BUILT.read_text()
+    assert not (tmp_path / "schema" / "sizing.md").exists()
+    path = flow.write(flow.load(BUILT), tmp_path)
     assert path.read_text() == BUILT.read_text()
     # the currents of the benches come from the predictor, never from the sizer's corner estimates
     assert not (tmp_path / "i0.csv").exists()
@@ -42,10 +45,10 @@ def test_write_refuses_what_it_could_not_read(tmp_path):
     data = built()
     data["checks"][0]["ugf"] = INF
     with pytest.raises(SizingFileError, match="ugf is inf"):
-        sizingfile.write(data, tmp_path)
+        flow.write(data, tmp_path)
     del data["checks"]
     with pytest.raises(SizingFileError, match="holds no checks"):
-        sizingfile.write(data, tmp_path)
+        flow.write(data, tmp_path)
     assert not (tmp_path / "sizing.json").exists()
 
 
@@ -64,14 +67,15 @@ def test_a_sizing_is_read_only():
     assert copy.deepcopy(sized) is sized
 
 
-def test_checked_takes_a_path_a_table_or_a_sizing(tmp_path):
+@pytest.mark.parametrize("checked", [sizingfile.checked, flow.checked])
+def test_checked_takes_a_path_a_table_or_a_sizing(tmp_path, checked):
     sized = sizingfile.load(BUILT)
-    assert sizingfile.checked(sized) is sized
-    assert sizingfile.checked(str(BUILT)).to_dict() == sizingfile.checked(built()).to_dict() == built()
+    assert checked(sized) is sized
+    assert checked(str(BUILT)).to_dict() == checked(built()).to_dict() == built()
     data = built()
     data["vcm"] = NAN
     with pytest.raises(SizingFileError, match="the sizing: vcm is nan"):
-        sizingfile.checked(data)
+        checked(data)
 
 
 @pytest.mark.parametrize("content, message", [
@@ -84,10 +88,11 @@ def test_an_unreadable_file_fails(tmp_path, content, message):
     path = tmp_path / "sizing.json"
     if content is not None:
         path.write_bytes(content)
-    with pytest.raises(SizingFileError, match=message):
-        sizingfile.load(path)
-    with pytest.raises(SizingFileError, match="no readable sizing"):
-        sizingfile.load(tmp_path)
+    for load in (sizingfile.load, flow.load):
+        with pytest.raises(SizingFileError, match=message):
+            load(path)
+        with pytest.raises(SizingFileError, match="no readable sizing"):
+            load(tmp_path)
 
 
 def node(data, name="L", corner="ss_hot"):
@@ -155,7 +160,7 @@ def test_a_broken_file_fails(tmp_path, change, message):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
     with pytest.raises(SizingFileError) as error:
-        sizingfile.load(path)
+        flow.load(path)
     assert message in str(error.value)
     assert str(error.value).startswith(str(path))
 
@@ -171,7 +176,7 @@ def test_the_corners_come_from_the_limits_file(tmp_path):
     data["corners"]["nokit_cold"] = data["corners"]["ss_cold"]
     with pytest.raises(SizingFileError, match="checks have no row of gmcell_1out at nokit_cold, 1 I0, gmcell_1out at "
                        "nokit_cold, 1.1 I0, gmcell_2out at"):
-        Sizing(data, corners=corners)
+        flow.checked(data, corners)
 
 
 def test_a_sizing_of_the_transconductors_alone_loads(tmp_path):
@@ -179,10 +184,10 @@ def test_a_sizing_of_the_transconductors_alone_loads(tmp_path):
     del data["dividers"], data["bias"]
     for role in ("div", "dtail", "dfeed"):
         del data["devices"][role]
-    sized = Sizing(data)
+    sized = flow.checked(data)
     assert sized.need(*sizingfile.TRANSCONDUCTOR) is sized
     with pytest.raises(SizingFileError, match="holds no dividers"):
-        sizingfile.check(sized)
+        flow.check(sized)
     with pytest.raises(SizingFileError, match="holds no corners, checks"):
         Sizing({"vcm": 1.1, "devices": data["devices"]}).need("corners", "checks")
 
@@ -191,21 +196,21 @@ def test_check_runs_the_design_checks(tmp_path):
     data = built()
     data["checks"][10]["phase_margin"] = 59.9
     with pytest.raises(SizingError, match="loop phase margin 59.9 degrees of gmcell_1out at sf_cold"):
-        sizingfile.check(data)
+        flow.check(data)
     data = built()
     data["dividers"]["input"]["slowest"]["vb_follow"] = 0.7
     with pytest.raises(DividerError, match="follows 0.700"):
-        sizingfile.check(data)
+        flow.check(data)
     with pytest.raises(DividerError, match="no pending list"):
-        sizingfile.check(built(), tmp_path / "pending")
+        flow.check(built(), tmp_path / "pending")
     pending = tmp_path / "pending"
     pending.write_text("plan:divider:node_1:window   listed here\nplan:divider:node_pair:gm_id   listed here\n"
                        + "".join(f"plan:vbdiv:node_{node}:vb_error   listed here\n" for node in ("1", "L", "3")))
     with pytest.raises(DividerError, match="holds plan:divider:node_1:window, but nothing fails under it"):
-        sizingfile.check(built(), pending)
+        flow.check(built(), pending)
     data = built()
     data["dividers"]["nodes"]["1"]["corners"]["tt"]["net_n"] = 1.01
-    assert sizingfile.check(data, pending)[0] == \
+    assert flow.check(data, pending)[0] == \
         "unmet, listed as plan:divider:node_1:window: wire N of node 1 keeps +1.010 % of Gm at tt, above 1 %"
 
 
@@ -223,11 +228,11 @@ def test_a_broken_cmfb_table_is_refused(change, message):
     data = built()
     change(data["cmfb"])
     with pytest.raises(sizingfile.SizingFileError, match=message):
-        sizingfile.Sizing(data)
+        flow.checked(data)
 
 
 def test_a_cmfb_table_without_its_devices_is_refused():
     data = built()
     del data["devices"]["cload"]
     with pytest.raises(sizingfile.SizingFileError, match="holds cmfb but sizes no cload device"):
-        sizingfile.Sizing(data)
+        flow.checked(data)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cliffgm import kit, netlist, sizingfile, spice, vbdiv
+from cliffgm import flow, kit, netlist, sizingfile, spice, vbdiv
 from cliffgm.sizingfile import SizingFileError
 from cliffgm.vbdiv import VbdivError
 
@@ -108,14 +108,14 @@ def test_a_garbled_averager_table_is_refused(change, message):
     data = SIZED.to_dict()
     change(data["vbdiv"])
     with pytest.raises(SizingFileError, match=message):
-        sizingfile.checked(data)
+        flow.checked(data)
 
 
 def test_a_sizing_without_the_averager_devices_is_refused():
     data = SIZED.to_dict()
     del data["devices"]["vfeed"]
     with pytest.raises(SizingFileError, match="sizes no vfeed"):
-        sizingfile.checked(data)
+        flow.checked(data)
 
 
 def test_the_pole_against_the_rise_time_of_a_step(tmp_path):

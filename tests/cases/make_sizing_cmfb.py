@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from cliffgm import cmfb, netlist, sizingfile
+from cliffgm import cmfb, flow, netlist
 
 CASES = Path(__file__).parent
 LATER = ("cmfb", "bias", netlist.AVERAGER)
@@ -23,7 +23,7 @@ def before_cmfb(sized):
 def main(folder):
     sized = json.loads((CASES / "sizing_lpf3.json").read_text())
     result = cmfb.run(before_cmfb(sized), Path(folder))
-    text = json.dumps(sizingfile.Sizing(result).to_dict(), indent=1, sort_keys=True) + "\n"
+    text = json.dumps(flow.checked(result).to_dict(), indent=1, sort_keys=True) + "\n"
     (CASES / "sizing_cmfb.json").write_text(text)
 
 
