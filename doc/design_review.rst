@@ -133,7 +133,7 @@ First review
        NIC pairs are interdigitated with end dummies. cliffgm.sizing.check
        fails a sizing with shorter inputs on a fresh build and on a build
        from ``--sizing``, where it runs again through
-       cliffgm.sizingfile.check. The common-centroid I0 mirrors
+       cliffgm.flow.check. The common-centroid I0 mirrors
        (plan:cell:bias) are not built. The device Monte Carlo of the cells
        (``make mismatch``, doc/reports/mismatch.md, 40 samples at tt) gives
        a Gm sigma of 3.28 % for Tin and 1.17 to 1.39 % for T1, TL and T3,
