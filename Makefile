@@ -20,7 +20,7 @@ views: build
 	mkdir -p views/lpf3 && cp build/netlist/lpf3.spice views/lpf3/
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 signoff: build
 	signoff run signoff/lpf3.toml

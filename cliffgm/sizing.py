@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from cliffgm import kit, measure, netlist, spice
+from cliffgm import kit, measure, netlist, sizingfile, spice
 
 # the design's choice: every transconductor has 32 uS at tt with the nominal MIM capacitance
 GM = 32e-6
@@ -47,6 +47,12 @@ THD_REPORT = ("ff_cold", "sf_cold", "ss_hot")
 # the search holds the input divider at this ratio with the default divider geometry
 SEARCH_INPUT_RATIO = 0.04
 UNIT_BIAS = 0.9
+
+# the tables of a sizing file that this sizer writes
+CHECK_NAMES = ("cell", "corner", "device")
+CHECK_FIGURES = ("factor", "i0", "margin", "phase_margin", "ugf", "loop_dc_gain", "x", "vs", "idd", "tail_current")
+THD_FIGURES = ("thd_db", "gm")
+SEARCH_FIGURES = ("k_scale", "tail_w", "tail_l", "vcm", "predicted")
 
 
 class SizingError(RuntimeError):
@@ -281,10 +287,8 @@ def loops_over(cell, sizing, corners, currents, folder, workers):
     return spice.parallel(one, _jobs(corners), workers)
 
 
-def search_thd(sizing, corners, currents, folder, workers):
-    # the divider sizer builds on this module, so it is imported where the search first needs a divider
-    from cliffgm import divider
-    provisional = divider.with_dividers(sizing)
+def search_thd(provisional, corners, currents, folder, workers):
+    """THD of gmcell_1out with nicdiv at the corners of THD_SEARCH, provisional being the sizing with a divider."""
     named = {corner.name: corner for corner in corners}
 
     def one(name):
@@ -293,9 +297,10 @@ def search_thd(sizing, corners, currents, folder, workers):
     return dict(spice.parallel(one, [name for name in THD_SEARCH if name in named], workers))
 
 
-def size(folder, corners, targets, workers=7):
+def size(folder, corners, targets, workers=7, *, provisional):
     """K, M4 and VCM together: the least K whose best M4 and VCM keep every margin at every corner at the corner's
-    current and 10 % above it, with the loop margin met and the THD of one cell within CELL_THD.
+    current and 10 % above it, with the loop margin met and the THD of one cell within CELL_THD. provisional(sizing)
+    adds the divider that the THD bench needs, which the divider sizer sizes only later.
 
     The margins of each M4 are run at two VCMs, the VCM of the fine grid with the best predicted least margin is
     taken, and the best few M4 are then run in full with their loops and THD. Of equal margins the lower VCM wins,
@@ -349,7 +354,7 @@ def size(folder, corners, targets, workers=7):
             entry["phase_margin"] = phase[0]
             if phase[0] < PHASE_MARGIN:
                 continue
-            thd = search_thd(sizing, corners, currents, place / "thd", workers)
+            thd = search_thd(provisional(sizing), corners, currents, place / "thd", workers)
             entry["thd_db"] = thd
             if max(thd.values()) > CELL_THD:
                 continue
@@ -386,11 +391,11 @@ def worst(rows, key):
     return min(rows, key=lambda row: row[key])
 
 
-def run(folder, corners=None, workers=7):
+def run(folder, corners=None, workers=7, *, provisional):
     folder = Path(folder)
     corners = corners or kit.corners()
     targets = gm_targets(corners, folder / "mim", workers)
-    sizing, scale, tried = size(folder / "search", corners, targets, workers)
+    sizing, scale, tried = size(folder / "search", corners, targets, workers, provisional=provisional)
     typical = next(c for c in corners if c.name == "tt")
     unit, units = sizing["devices"]["in"]["w"], sizing["devices"]["in"]["units"]
 
@@ -575,3 +580,70 @@ def check(result):
     if failures:
         raise SizingError("; ".join(failures))
     return margin, phase
+
+
+# validation of the stored tables
+
+def _checks(data, names, where):
+    rows = data["checks"]
+    if not isinstance(rows, (list, tuple)):
+        raise sizingfile.SizingFileError(f"{where}: checks is not a list of rows")
+    seen = set()
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: checks row {index}"
+        row = sizingfile.mapping(row, here)
+        for key in CHECK_NAMES:
+            sizingfile.named(sizingfile.item(row, key, here), f"{here} {key}")
+        cell, corner = row["cell"], row["corner"]
+        here = f"{here} ({cell} at {corner})"
+        if cell not in CELLS:
+            raise sizingfile.SizingFileError(f"{here} names no cell of {', '.join(CELLS)}")
+        sizingfile.numbers(row, CHECK_FIGURES, here)
+        if (cell, corner, row["factor"]) in seen:
+            raise sizingfile.SizingFileError(f"{here} repeats an earlier row")
+        seen.add((cell, corner, row["factor"]))
+    missing = [f"{cell} at {corner}, {factor:g} I0" for cell in CELLS for corner in names
+               for factor in CURRENT_FACTORS if (cell, corner, factor) not in seen]
+    if missing:
+        raise sizingfile.SizingFileError(f"{where}: checks have no row of {', '.join(missing)}")
+
+
+def _search(data, where):
+    rows = data["search"]
+    if not isinstance(rows, (list, tuple)):
+        raise sizingfile.SizingFileError(f"{where}: search is not a list of rows")
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: search row {index}"
+        row = sizingfile.mapping(row, here)
+        sizingfile.numbers(row, SEARCH_FIGURES, here)
+        if "margin" in row:
+            sizingfile.finite(row["margin"], f"{here} margin")
+            for key in ("device", "corner"):
+                sizingfile.named(sizingfile.item(row, key, here), f"{here} {key}")
+        else:
+            sizingfile.named(sizingfile.item(row, "skipped", here), f"{here} skipped")
+
+
+def _thd(data, where):
+    rows = data["thd"]
+    if not isinstance(rows, (list, tuple)) or not rows:
+        raise sizingfile.SizingFileError(f"{where}: thd is not a list of rows")
+    for index, row in enumerate(rows, 1):
+        here = f"{where}: thd row {index}"
+        row = sizingfile.mapping(row, here)
+        sizingfile.named(sizingfile.item(row, "corner", here), f"{here} corner")
+        sizingfile.numbers(row, THD_FIGURES, here)
+    found = {row["corner"] for row in rows}
+    missing = [name for name in THD_SEARCH if name not in found]
+    if missing:
+        raise sizingfile.SizingFileError(f"{where}: thd has no row at corner {', '.join(missing)}")
+
+
+def validate(data, names, where):
+    """Fails on a garbled checks, thd or search table wherever the sizing holds one."""
+    if "checks" in data:
+        _checks(data, names, where)
+    if "thd" in data:
+        _thd(data, where)
+    if "search" in data:
+        _search(data, where)

@@ -355,13 +355,13 @@ def test_no_device_line_of_a_cell_leaves_its_junctions_out():
 
 # the netlist faults
 
-@pytest.mark.parametrize("name", ["div_half", "nic_wide"])
-def test_a_netlist_fault_patch_applies_without_offset(tmp_path, name):
+@pytest.mark.parametrize("name, module", [("div_half", "netlist"), ("nic_wide", "netlist"), ("ring_gone", "layout")])
+def test_a_fault_patch_applies_without_offset(tmp_path, name, module):
     patch = Path(__file__).parent / "faults" / f"{name}.patch"
     assert patch.read_text().splitlines()[0].startswith("This is a deliberate test bug")
-    target = tmp_path / "cliffgm" / "netlist.py"
+    target = tmp_path / "cliffgm" / f"{module}.py"
     target.parent.mkdir()
-    shutil.copy(ROOT / "cliffgm" / "netlist.py", target)
+    shutil.copy(ROOT / "cliffgm" / f"{module}.py", target)
     result = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0 and "offset" not in result.stderr, result.stderr
 
