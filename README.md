@@ -16,7 +16,7 @@ The first release is a third-order elliptic lowpass with a 1 MHz band edge (spec
 | `make reports` | writes doc/reports/routpair.md from the zout figures of the signoff run in build/signoff/lpf3 (another run folder with `RUN=...`) |
 | `make test` | runs `make`, the unit tests, the ring check of every layout and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
 
-The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, and the machine's `signoff` command. `.ci/run` installs the Python packages into .venv, installs Debian packages for a missing ngspice, Netgen or KLayout, runs `make test` and prints signoff/pending.
+The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, and the machine's `signoff` command. `.ci/run` installs the Python packages into .venv, installs Debian packages for a missing ngspice, Netgen or KLayout, runs `make test` with JOBS set to the cores that it may use (`nproc`), and prints signoff/pending. JOBS is the number of ngspice workers of the build and of the unit tests (pytest-xdist).
 
 ## Layout of the repository
 
