@@ -13,3 +13,5 @@ sizing_divider.json holds the devices of the divider cells and of the routpair f
 toy_loop.sp is a two-stage loop of known gain for the double-injection test of tests/test_sizing.py.
 
 cmstep_rc.sp is the template of the single-pole deck of tests/test_cmstep.py, which checks the settling time of the common-mode step measurement against its hand value. Its node carries the name of a wire of lpf3, so that the bench's own waveform reader reads it.
+
+startup_rc.sp is the template of the first-order deck of tests/test_settle.py, which checks the settling times of the start-up measurement against their hand values. OUTP charges from 0 V through an RC while OUTN sits at the final value, so that the common mode and the difference both decay with one known time constant.
