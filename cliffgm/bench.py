@@ -7,7 +7,7 @@ the corner from build/NAME/i0.csv. Every bench checks the filter's operating poi
 import math
 from pathlib import Path
 
-from cliffgm import acmeasure, kit, netlist, predict, prototype, spice, zout
+from cliffgm import acmeasure, kit, netlist, predict, prototype, settle, spice, zout
 
 # the operating point is taken as the filter's own where every wire, VB and VF lies this close to VCM. The false
 # state that the schematic settles on without node sets puts the wires of nodes 1 and 3 at 0.67 V and those of
@@ -171,16 +171,42 @@ def ac(env, sizing, i0, folder):
     return figures
 
 
-BENCHES = {"ac": ac}
+def startup(env, sizing, i0, folder, ramp=settle.RAMP):
+    """Powers lpf3 up from a zero state with VDD, IBIAS, VCM and the inputs ramped together; returns the settling
+    time of the outputs after the ramp against the operating point at full supply, and the worst end deviation of
+    the wires of nodes 1, L and 3 and of the VB and VF nets."""
+    folder = Path(folder)
+    stop = settle.run_length(ramp, 1e-6 * settle.row_max(top=sizing["spec"]["name"]))
+    probes = wires(sizing)
+    deck = spice.render("startup.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                        netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
+                        load=sizing["spec"]["load"], ramp=ramp, stop=stop, maxstep=settle.MAX_STEP,
+                        nodesets=top_nodesets(sizing), wires=probes, waveform=settle.WAVEFORM)
+    (folder / settle.WAVEFORM).unlink(missing_ok=True)
+    found = spice.run(deck, folder, name="startup")
+    worst_wire = check_wires(found, sizing)
+    moments, waves = settle.read_waveform(folder / settle.WAVEFORM, [net for _, net in probes])
+    waves = {label: waves[net] for label, net in probes}
+    finals = {label: found[f"op.{label}"] for label, _ in probes}
+    biases = [label for label, _ in probes if label not in settle.judged()]
+    settle.check_end(waves, finals, settle.judged() + biases)
+    times = settle.times(moments, waves["outp"], waves["outn"], finals["outp"], finals["outn"], ramp)
+    return {"settle_us": 1e6 * times["settle"], "settle_cm_us": 1e6 * times["common"],
+            "settle_diff_us": 1e6 * times["differential"],
+            "end_wire_mv": 1e3 * abs(settle.end_deviation(waves, finals, settle.judged())[1]),
+            "end_bias_mv": 1e3 * abs(settle.end_deviation(waves, finals, biases)[1]), "op_wire_mv": 1e3 * worst_wire}
 
 
-def run(name, sizing, i0_path):
+BENCHES = {"ac": ac, "startup": startup}
+
+
+def run(name, sizing, i0_path, **options):
     """One bench at the corner and sample that signoff set; prints every figure as "name = value"."""
     if name not in BENCHES:
         raise BenchError(f"no bench {name}; the benches are {', '.join(BENCHES)}")
     env = environment()
     i0 = predict.read_i0(i0_path, env["SIGNOFF_CORNER"])
-    figures = BENCHES[name](env, sizing, i0, Path(env["SIGNOFF_DIR"]) / name)
+    figures = BENCHES[name](env, sizing, i0, Path(env["SIGNOFF_DIR"]) / name, **options)
     for key, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{key} is {value}")

@@ -3,15 +3,16 @@ import sys
 from pathlib import Path
 
 from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, kit, ladder, layout, measure,
-                     mismatch, netlist, predict, prototype, report, ripple, sizing, sizingfile, spec, spice, vbdiv,
-                     write_report, zout)
+                     mismatch, netlist, predict, prototype, report, ripple, settle, sizing, sizingfile, spec, spice,
+                     vbdiv, write_report, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
           divider.DividerError, netlist.NetlistError, layout.LayoutError, characterise.CharacteriseError,
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
           ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError, cmstep.CmstepError,
-          bench.BenchError, vbdiv.VbdivError, predict.PredictError, ripple.RippleError, mismatch.MismatchError)
+          bench.BenchError, vbdiv.VbdivError, predict.PredictError, ripple.RippleError, mismatch.MismatchError,
+          settle.SettleError)
 
 
 def build(arguments):
@@ -78,7 +79,14 @@ def build(arguments):
 
 def bench_command(arguments):
     sized = sizingfile.load(arguments.sizing)
-    bench.run(arguments.name, sized, arguments.i0)
+    options = {}
+    if arguments.ramp is not None:
+        if arguments.name != "startup":
+            raise bench.BenchError(f"--ramp is an option of the startup bench, not of {arguments.name}")
+        if not arguments.ramp > 0:
+            raise bench.BenchError(f"a ramp of {arguments.ramp:g} us is not above 0")
+        options["ramp"] = 1e-6 * arguments.ramp
+    bench.run(arguments.name, sized, arguments.i0, **options)
 
 
 def limits(specification):
@@ -114,6 +122,8 @@ def main(argv=None):
     command.add_argument("name", choices=sorted(bench.BENCHES))
     command.add_argument("--sizing", default="build/lpf3/sizing.json")
     command.add_argument("--i0", default="build/lpf3/i0.csv", help="the predicted I0 of every corner")
+    command.add_argument("--ramp", type=float, metavar="US",
+                         help="the supply ramp of the startup bench in us, outside signoff (the row's 10 us by default)")
     command.set_defaults(run=bench_command)
     command = commands.add_parser("predict", help="predict the I0 that puts the band edge on target at every corner")
     command.add_argument("spec")
