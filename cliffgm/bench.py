@@ -7,7 +7,7 @@ the corner from build/NAME/i0.csv. Every bench checks the filter's operating poi
 import math
 from pathlib import Path
 
-from cliffgm import acmeasure, kit, netlist, predict, prototype, settle, spice, zout
+from cliffgm import acmeasure, kit, linegain, netlist, predict, prototype, settle, spice, zout
 
 # the operating point is taken as the filter's own where every wire, VB and VF lies this close to VCM. The false
 # state that the schematic settles on without node sets puts the wires of nodes 1 and 3 at 0.67 V and those of
@@ -197,7 +197,24 @@ def startup(env, sizing, i0, folder, ramp=settle.RAMP):
             "end_bias_mv": 1e3 * abs(settle.end_deviation(waves, finals, biases)[1]), "op_wire_mv": 1e3 * worst_wire}
 
 
-BENCHES = {"ac": ac, "startup": startup}
+def line(env, sizing, i0, folder):
+    """The 100 kHz gain at the least, middle and greatest VDD of the specification with IBIAS held at I0."""
+    supplies = linegain.supplies(sizing["spec"])
+    found_wires = wires(sizing)
+    deck = spice.render("line.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                        netlist=env["SIGNOFF_NETLIST"], supplies=supplies, vcm=sizing["vcm"], i0=i0,
+                        load=sizing["spec"]["load"], frequency=linegain.FREQUENCY, nodesets=top_nodesets(sizing),
+                        wires=found_wires)
+    found = spice.run(deck, folder, name="line")
+    worst_wire = max(check_wires(found, sizing, prefix=f"op{index}") for index in range(len(supplies)))
+    gains = linegain.gains(found, supplies)
+    figures = {"gain_shift_db": linegain.shift(gains)}
+    figures.update({linegain.name(supply): gain for supply, gain in gains.items()})
+    figures["op_wire_mv"] = 1e3 * worst_wire
+    return figures
+
+
+BENCHES = {"ac": ac, "startup": startup, "line": line}
 
 
 def run(name, sizing, i0_path, **options):

@@ -2,7 +2,7 @@
 
 cliff-gm turns a filter specification in YAML into a sized, laid-out and signed-off gyrator-C ladder on SKY130. Every circuit is drawn from sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 of the sky130A kit, every number that the tool writes comes from an ngspice run that it templates itself, and every block is judged by the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the input divider indiv, which gives VB to Tin, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is written as a netlist from these cells and the capacitor table, and its rows are judged on that schematic by the ac bench; the start-up bench runs on it as well. Its layout, the thd bench, the rest of the filter and the start-up row, which the schematic misses, are listed in signoff/pending.
+The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the input divider indiv, which gives VB to Tin, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is written as a netlist from these cells and the capacitor table, and its rows are judged on that schematic by the ac bench; the start-up and line benches run on it as well. Its layout, the thd bench, the rest of the filter and the start-up row, which the schematic misses, are listed in signoff/pending.
 
 ## Set-up
 
@@ -20,7 +20,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, acmeasure, sizing, divider, cmfb, bias, sizingfile, predict, netlist, cmstep, settle, layout, characterise, zout, report, ripple, mismatch and the command line |
+| cliffgm/ | the package: spec, prototype, ladder, kit, spice, measure, acmeasure, sizing, divider, cmfb, bias, sizingfile, predict, netlist, cmstep, settle, linegain, layout, characterise, zout, report, ripple, mismatch and the command line |
 | cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
@@ -38,6 +38,8 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 `python3 -m cliffgm bench ac` is the ac bench of the filter, which signoff runs as a command bench on lpf3 at every corner and mismatch sample (signoff/lpf3.toml). It includes signoff's header and netlist, sets IBIAS to the corner's I0 from build/lpf3/i0.csv, drives INP and INN differentially about VCM, loads OUTP and OUTN with the load of the specification and starts the operating point from node sets taken from the sizer's operating points of the cells. It fails on a false operating point: a wire, VB or VF further than 150 mV from VCM, or M3 of a transconductor further than 10 % from I0. It then sweeps from 1 kHz to 100 MHz, refined near the band edge and over the stopband, and prints gain_error_db, ripple_db, band_edge_hz, stop_atten_db, idd_ua and i0_ua as the rows of signoff/lpf3.limits.toml define them (cliffgm.acmeasure), with op_wire_mv and op_m3_percent for information.
 
 `python3 -m cliffgm bench startup` is the start-up bench, which signoff runs on lpf3 at every corner. VDD ramps from 0 V to the corner's supply in 10 us, and IBIAS (to the corner's I0), VCM, INP and INN (to VCM) ramp with it, with the load of the specification on OUTP and OUTN. The same deck first runs an operating point at full supply from node sets on the top cell's nets alone (every wire, VB and VF at VCM). It must be the filter's own state (every wire, VB and VF within 150 mV of VCM), and it gives the final values. The transient then starts from a zero state (uic) and lasts the ramp and 1.5 times the max of the startup row, 160 us, with a time step of at most 200 ns. Note that ngspice starts a net from its node set under uic, so the deck gives every such net an initial condition of 0 V as well. settle_us is the time from the end of the ramp to the last moment at which the output common mode is more than 20 mV, or the differential output more than 5 mV, from its value at the operating point (cliffgm.settle). The bench fails where either is still outside at the end of the run, and where a wire of nodes 1, L or 3, a VB or a VF ends more than 20 mV from the operating point, so a filter that powers up into a false state fails. It prints settle_us, settle_cm_us and settle_diff_us, end_wire_mv (the worst end deviation of the wires of nodes 1, L and 3), end_bias_mv (that of VB and VF) and op_wire_mv. `--ramp US` sets another ramp outside signoff, and the run then lasts that ramp and 150 us.
+
+`python3 -m cliffgm bench line` is the bench of the stretch row line_gain_shift. With IBIAS at the corner's I0 it sets VDD to the least, middle and greatest supply of the specification (1.62, 1.80 and 1.98 V). At each it checks the operating point from the node sets on the top cell's nets alone, as the start-up bench does, and runs an ac analysis at 100 kHz, the reference frequency of the gain_error row. It prints gain_shift_db (the greatest less the least of the three gains), the gains gain_1v62_db, gain_1v80_db and gain_1v98_db, and op_wire_mv.
 
 `python3 -m cliffgm.netlist` writes the netlists of build/lpf3/sizing.json into build/netlist, lpf3 among them, as a fault's build does after a patch. The build also runs the common-mode step of lpf3 (cliffgm.cmstep): a 50 mV step of the input common mode and one of VDD at tt, sf_cold and ff_hot_lowv, every wire, VB and VF of which must come back within 5 mV of its operating point and stay there without a growing ringing; it writes build/lpf3/cmstep.md (doc/reports/cmstep.md) and fails on a miss unless signoff/pending lists it under plan:cmstep.
 
