@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cliffgm import bench, kit, settle, spice
+from cliffgm import bench, cli, kit, settle, spice
 from cliffgm.bench import BenchError
 from cliffgm.settle import SettleError
 from signoff_env import SIZED, signoff_env
@@ -101,3 +101,23 @@ def test_the_bench_fails_a_filter_held_in_a_stuck_state(tmp_path, monkeypatch):
         assert re.search("does not power up into its operating point|did not settle", str(found)), found
     else:
         assert found["settle_us"] > ROW
+
+
+# the ramp of the command line
+
+SIZING = str(Path(__file__).parent / "cases" / "sizing_lpf3.json")
+
+
+def test_the_ramp_is_given_in_microseconds_to_the_startup_bench(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "run", lambda name, sizing, i0, **options: calls.append((name, options)))
+    assert cli.main(["bench", "startup", "--sizing", SIZING, "--ramp", "100"]) == 0
+    assert cli.main(["bench", "startup", "--sizing", SIZING]) == 0
+    assert calls == [("startup", {"ramp": pytest.approx(100e-6)}), ("startup", {})]
+
+
+@pytest.mark.parametrize("words, message", [(["ac", "--ramp", "1"], "--ramp is an option of the startup bench"),
+                                            (["startup", "--ramp", "0"], "a ramp of 0 us is not above 0")])
+def test_a_ramp_for_another_bench_or_of_no_length_fails(capsys, words, message):
+    assert cli.main(["bench", *words, "--sizing", SIZING]) == 1
+    assert message in capsys.readouterr().err
