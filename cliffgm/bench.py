@@ -7,7 +7,7 @@ the corner from build/NAME/i0.csv. Every bench checks the filter's operating poi
 import math
 from pathlib import Path
 
-from cliffgm import acmeasure, kit, netlist, predict, prototype, spice, thdmeasure, zout
+from cliffgm import acmeasure, kit, linegain, netlist, predict, prototype, settle, spice, thdmeasure, zout
 
 # the operating point is taken as the filter's own where every wire, VB and VF lies this close to VCM. The false
 # state that the schematic settles on without node sets puts the wires of nodes 1 and 3 at 0.67 V and those of
@@ -180,7 +180,7 @@ def ac(env, sizing, i0, folder):
     return figures
 
 
-def transient(env, sizing, i0, folder, kind, sources, settle, stop, fourier=False):
+def transient(env, sizing, i0, folder, kind, sources, start, stop, fourier=False):
     """One transient of the thd bench from the checked operating point; returns the printed figures and the time
     and differential output of the run."""
     specification = sizing["spec"]
@@ -192,7 +192,7 @@ def transient(env, sizing, i0, folder, kind, sources, settle, stop, fourier=Fals
     deck = spice.render("thd.sp", kind=kind, corner=corner, header=env["SIGNOFF_HEADER"],
                         netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
                         load=specification["load"], tones=tones, sources=sources, nodesets=top_nodesets(sizing),
-                        wires=wires(sizing), step=step, stop=stop, window=(settle, stop), waveform=waveform,
+                        wires=wires(sizing), step=step, stop=stop, window=(start, stop), waveform=waveform,
                         fourier=fourier, harmonics=thdmeasure.HARMONICS)
     (folder / waveform).unlink(missing_ok=True)
     found = spice.run(deck, folder, name=kind)
@@ -214,19 +214,62 @@ def thd(env, sizing, i0, folder, form="short"):
     if form == "full":
         sources = [(frequency, THD_AMPLITUDE / 2) for frequency in TWO_TONES]
         common = 1 / math.gcd(*(int(frequency) for frequency in TWO_TONES))
-        settle = (THD_SETTLE - 1) / THD_FREQUENCY + common
-        _, _, time, value = transient(env, sizing, i0, folder, "im3", sources, settle, settle + common)
-        figures["im3_db"] = thdmeasure.two_tone(time, value, *TWO_TONES, settle)
+        start = (THD_SETTLE - 1) / THD_FREQUENCY + common
+        _, _, time, value = transient(env, sizing, i0, folder, "im3", sources, start, start + common)
+        figures["im3_db"] = thdmeasure.two_tone(time, value, *TWO_TONES, start)
     figures["i0_ua"] = 1e6 * i0
     figures["op_wire_mv"] = 1e3 * worst
     return figures
 
 
-BENCHES = {"ac": ac, "thd": thd}
+def startup(env, sizing, i0, folder, ramp=settle.RAMP):
+    """Powers lpf3 up from a zero state with VDD, IBIAS, VCM and the inputs ramped together; returns the settling
+    time of the outputs after the ramp against the operating point at full supply, and the worst end deviation of
+    the wires of nodes 1, L and 3 and of the VB and VF nets."""
+    folder = Path(folder)
+    stop = settle.run_length(ramp, 1e-6 * settle.row_max(top=sizing["spec"]["name"]))
+    probes = wires(sizing)
+    deck = spice.render("startup.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                        netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
+                        load=sizing["spec"]["load"], ramp=ramp, stop=stop, maxstep=settle.MAX_STEP,
+                        nodesets=top_nodesets(sizing), wires=probes, waveform=settle.WAVEFORM)
+    (folder / settle.WAVEFORM).unlink(missing_ok=True)
+    found = spice.run(deck, folder, name="startup")
+    worst_wire = check_wires(found, sizing)
+    moments, waves = settle.read_waveform(folder / settle.WAVEFORM, [net for _, net in probes])
+    waves = {label: waves[net] for label, net in probes}
+    finals = {label: found[f"op.{label}"] for label, _ in probes}
+    biases = [label for label, _ in probes if label not in settle.judged()]
+    settle.check_end(waves, finals, settle.judged() + biases)
+    times = settle.times(moments, waves["outp"], waves["outn"], finals["outp"], finals["outn"], ramp)
+    return {"settle_us": 1e6 * times["settle"], "settle_cm_us": 1e6 * times["common"],
+            "settle_diff_us": 1e6 * times["differential"],
+            "end_wire_mv": 1e3 * abs(settle.end_deviation(waves, finals, settle.judged())[1]),
+            "end_bias_mv": 1e3 * abs(settle.end_deviation(waves, finals, biases)[1]), "op_wire_mv": 1e3 * worst_wire}
+
+
+def line(env, sizing, i0, folder):
+    """The 100 kHz gain at the least, middle and greatest VDD of the specification with IBIAS held at I0."""
+    supplies = linegain.supplies(sizing["spec"])
+    found_wires = wires(sizing)
+    deck = spice.render("line.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                        netlist=env["SIGNOFF_NETLIST"], supplies=supplies, vcm=sizing["vcm"], i0=i0,
+                        load=sizing["spec"]["load"], frequency=linegain.FREQUENCY, nodesets=top_nodesets(sizing),
+                        wires=found_wires)
+    found = spice.run(deck, folder, name="line")
+    worst_wire = max(check_wires(found, sizing, prefix=f"op{index}") for index in range(len(supplies)))
+    gains = linegain.gains(found, supplies)
+    figures = {"gain_shift_db": linegain.shift(gains)}
+    figures.update({linegain.name(supply): gain for supply, gain in gains.items()})
+    figures["op_wire_mv"] = 1e3 * worst_wire
+    return figures
+
+
+BENCHES = {"ac": ac, "thd": thd, "startup": startup, "line": line}
 FORMS = {"thd": ("short", "full")}
 
 
-def run(name, sizing, i0_path, form="short"):
+def run(name, sizing, i0_path, form="short", **options):
     """One bench at the corner and sample that signoff set; prints every figure as "name = value"."""
     if name not in BENCHES:
         raise BenchError(f"no bench {name}; the benches are {', '.join(BENCHES)}")
@@ -236,9 +279,8 @@ def run(name, sizing, i0_path, form="short"):
     i0 = predict.read_i0(i0_path, env["SIGNOFF_CORNER"])
     folder = Path(env["SIGNOFF_DIR"]) / name
     if name in FORMS:
-        figures = BENCHES[name](env, sizing, i0, folder, form=form)
-    else:
-        figures = BENCHES[name](env, sizing, i0, folder)
+        options["form"] = form
+    figures = BENCHES[name](env, sizing, i0, folder, **options)
     for key, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{key} is {value}")

@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, flow, kit, ladder, layout,
-                     mc, measure, mismatch, netlist, predict, prototype, report, ripple, sizing, sizingfile, spec,
-                     spice, thdmeasure, vbdiv, write_report, zout)
+                     linegain, mc, measure, mismatch, netlist, predict, prototype, report, ripple, settle, sizing,
+                     sizingfile, spec, spice, thdmeasure, vbdiv, write_report, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
@@ -12,7 +12,7 @@ ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, si
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
           ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError, cmstep.CmstepError,
           bench.BenchError, vbdiv.VbdivError, predict.PredictError, ripple.RippleError, mismatch.MismatchError,
-          thdmeasure.ThdError, mc.McError)
+          thdmeasure.ThdError, mc.McError, settle.SettleError, linegain.LineGainError)
 
 
 def build(arguments):
@@ -22,7 +22,14 @@ def build(arguments):
 
 def bench_command(arguments):
     sized = flow.load(arguments.sizing)
-    bench.run(arguments.name, sized, arguments.i0, arguments.form)
+    options = {}
+    if arguments.ramp is not None:
+        if arguments.name != "startup":
+            raise bench.BenchError(f"--ramp is an option of the startup bench, not of {arguments.name}")
+        if not arguments.ramp > 0:
+            raise bench.BenchError(f"a ramp of {arguments.ramp:g} us is not above 0")
+        options["ramp"] = 1e-6 * arguments.ramp
+    bench.run(arguments.name, sized, arguments.i0, arguments.form, **options)
 
 
 def limits(specification):
@@ -60,6 +67,8 @@ def main(argv=None):
     command.add_argument("--i0", default="build/lpf3/i0.csv", help="the predicted I0 of every corner")
     command.add_argument("--form", default="short", choices=("short", "full"),
                          help="the short form of CI or the full form of the make targets")
+    command.add_argument("--ramp", type=float, metavar="US",
+                         help="the supply ramp of the startup bench in us, outside signoff (the row's 10 us by default)")
     command.set_defaults(run=bench_command)
     command = commands.add_parser("predict", help="predict the I0 that puts the band edge on target at every corner")
     command.add_argument("spec")
