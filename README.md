@@ -2,7 +2,7 @@
 
 cliff-gm turns a filter specification in YAML into a sized, laid-out and signed-off gyrator-C ladder on SKY130. Every circuit is drawn from sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 of the sky130A kit, every number that the tool writes comes from an ngspice run that it templates itself, and every block is judged by the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the input divider indiv, which gives VB to Tin, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is written as a netlist from these cells and the capacitor table, and its rows are judged on that schematic by the ac bench; the start-up and line benches run on it as well. Its layout, the thd bench, the rest of the filter and the start-up row, which the schematic misses, are listed in signoff/pending.
+The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the input divider indiv, which gives VB to Tin, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is written as a netlist from these cells and the capacitor table, and its rows are judged on that schematic by the ac, thd, startup and line benches. Its layout, the rest of the filter and the start-up row, which the schematic misses, are listed in signoff/pending.
 
 ## Set-up
 
