@@ -599,8 +599,14 @@ from the build (doc/reports/sizing.md).
      - div_half alone is seven thd runs in series on one core, and a fault
        that patches the sizing must rebuild and re-extract the layout.
      - high
-     - No change in this issue; the faults that need the thd bench and the
-       layout are not built (plan:fault rows of signoff/pending).
+     - The predict_typical patch predicts tt alone and returns its I0 for
+       every corner, so its build runs one corner and not seven. Each fault
+       of the schematic takes 112 to 155 s on its own core in
+       ``signoff run signoff/lpf3.toml`` (div_half 113 s, its seven thd
+       runs included; nic_wide and nic_wide_edge 116 and 112 s;
+       predict_typical 155 s, 80 s of it the build). The faults that patch
+       the layout, and the rebuild of the layout in a netlist fault's
+       build, come with the layout of lpf3.
      - CI times on 8 and 2 cores in every closing note.
    * - V3, the input divider shared nicdiv with nodes L and 3
      - Wider units for matching would raise the gm of the node dividers and
