@@ -29,7 +29,7 @@ def bench_command(arguments):
         if not arguments.ramp > 0:
             raise bench.BenchError(f"a ramp of {arguments.ramp:g} us is not above 0")
         options["ramp"] = 1e-6 * arguments.ramp
-    bench.run(arguments.name, sized, arguments.i0, arguments.form, **options)
+    bench.run(arguments.name, sized, arguments.i0, form=arguments.form, **options)
 
 
 def limits(specification):

@@ -110,7 +110,7 @@ SIZING = str(Path(__file__).parent / "cases" / "sizing_lpf3.json")
 
 def test_the_ramp_is_given_in_microseconds_to_the_startup_bench(monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "run", lambda name, sizing, i0, **options: calls.append((name, options)))
+    monkeypatch.setattr(bench, "run", lambda name, sizing, i0, form="short", **options: calls.append((name, options)))
     assert cli.main(["bench", "startup", "--sizing", SIZING, "--ramp", "100"]) == 0
     assert cli.main(["bench", "startup", "--sizing", SIZING]) == 0
     assert calls == [("startup", {"ramp": pytest.approx(100e-6)}), ("startup", {})]
