@@ -710,3 +710,35 @@ that are named in each row.
      - The wire means of the thd bench (within 150 mV of VCM over the
        analysed period); the runs named here, from the bench's deck with
        the amplitude and the run length changed (not kept).
+   * - W3, lpf3 does not power up
+     - From a zero state with a 10 us ramp the start-up bench ends in a
+       false state at every corner. The VB of each NIC divider has a state
+       of no current, because its feed mirrors the replica pair MR, whose
+       gates are VB. At six corners the node common modes also latch, nodes
+       1 and 3 at 0.49 to 0.66 V and node L at 1.54 to 1.94 V. Nodes 1 and
+       3 low starve T1 and T3 (VS at 0 V), node L rises, and TL with node L
+       high sinks 4.2 to 5.7 uA from each wire of nodes 1 and 3 (2.57 uA
+       normal), because its M3 leaves saturation at tt and its averager
+       stops at 1.247 V at sf_cold. Broken at TL's inputs, this path has a
+       loop gain above 1 for node L between 1.40 and 1.51 V at tt.
+     - high
+     - Not fixed here. On scratch netlists the replica pair gated by VL and
+       VR removes the dead VB (ss_hot powers up), and NMOS diodes from each
+       wire of node L to the wires of nodes 1 and 3 on its side, which carry
+       no current at the operating point, power up tt, ss_hot, ff_cold,
+       ff_hot_lowv and fs_hot in 18.2 to 68.5 us. ss_cold and sf_cold still
+       latch. Clamps to VCM or VSS and a current limit on M4 do not help.
+       The upper common-mode range of TL and its averager must be widened
+       before the start-up row can be met (lpf3:spec:startup/schematic).
+     - The startup bench at every corner; its tests hold node L low and
+       check that a late release fails the row.
+   * - W4, the false state at another supply
+     - The line bench sets VDD to 1.62, 1.80 and 1.98 V at the corner's
+       process and temperature. At tt and 1.62 V the node sets on the top
+       cell's nets alone lead the operating point into the false state,
+       which the bench refuses, while the ac bench's node sets inside the
+       transconductors find the right one (gain shift 0.039 dB).
+     - low (stretch)
+     - Listed (plan:stretch:line_gain_shift). It is the latch of W3 seen by
+       the operating point, and it goes with that fix.
+     - The line bench at every corner.
