@@ -656,11 +656,13 @@ from the build (doc/reports/sizing.md).
        signoff/lpf3.toml.
 
 
-Findings of the thd bench
--------------------------
+Findings of the thd, startup and line benches
+---------------------------------------------
 
 The figures come from ``make thd`` (the full form of the thd bench at every
-corner on the schematic) and from runs of its deck on copies of the project
+corner on the schematic), from ``signoff sim signoff/lpf3.toml startup
+--schematic`` and ``signoff sim signoff/lpf3.toml line --schematic``, and
+from runs of the benches' decks on copies of the project or of the netlist
 that are named in each row.
 
 .. list-table::
