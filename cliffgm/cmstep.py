@@ -113,30 +113,8 @@ def deck(sizing, corner, kind, netlist_path, i0, times):
 
 def read_waveform(path, names):
     """Time and one column a node from an ngspice wrdata file with a single time scale and vector names."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (FileNotFoundError, IsADirectoryError) as error:
-        raise CmstepError(f"no waveform {path}") from error
-    rows = text.splitlines()
-    header = ["time"] + [f"v({net(name)})" for name in names]
-    if not rows or rows[0].split() != header:
-        raise CmstepError(f"{path} does not name the columns {' '.join(header)}")
-    values = []
-    for number, row in enumerate(rows[1:], 2):
-        try:
-            found = [float(word) for word in row.split()]
-        except ValueError as error:
-            raise CmstepError(f"{path} line {number} is garbled: {row.strip()[:60]!r}") from error
-        if len(found) != len(header) or not all(math.isfinite(value) for value in found):
-            raise CmstepError(f"{path} line {number} holds {len(found)} values, not {len(header)} finite ones")
-        values.append(found)
-    data = np.array(values)
-    if len(data) < 3:
-        raise CmstepError(f"{path} holds {len(data)} samples, not a waveform")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise CmstepError(f"the time of {path} runs backwards")
-    return data[:, 0], {name: data[:, index] for index, name in enumerate(names, 1)}
+    time, columns = spice.read_wrdata(path, [f"v({net(name)})" for name in names], CmstepError)
+    return time, {name: columns[f"v({net(name)})"] for name in names}
 
 
 def extrema(deviation, floor=FLOOR):

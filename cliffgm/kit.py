@@ -69,6 +69,21 @@ def corners(limits=None):
     return found
 
 
+def rows(limits=None):
+    """The [[spec]] rows of a limits file by name."""
+    path = Path(limits or ROOT / "signoff" / "lpf3.limits.toml")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"no readable limits file {path}: {getattr(error, 'strerror', None) or error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path} is not TOML: {error}") from error
+    entries = table.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) and "name" in entry for entry in entries):
+        raise KitError(f"{path} has a [[spec]] row without a name")
+    return {entry["name"]: entry for entry in entries}
+
+
 def corner(name, limits=None):
     for each in corners(limits):
         if each.name == name:

@@ -3,10 +3,9 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
-from cliffgm import ROOT
+from cliffgm import ROOT, kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<number>\d+)$")
@@ -62,15 +61,10 @@ def samples(run, bench, corner):
 
 def limits(path):
     """{bench.figure: (min, max)} of the rows of a limits file without samples; None where a side is open."""
-    path = Path(path)
     try:
-        rows = tomllib.loads(path.read_text())["spec"]
-        found = {}
-        for row in rows:
-            if "samples" not in row:
-                found[row["figure"]] = (row.get("min"), row.get("max"))
-        return found
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        return {row["figure"]: (row.get("min"), row.get("max")) for row in kit.rows(path).values()
+                if "samples" not in row}
+    except (kit.KitError, KeyError, TypeError) as error:
         raise McError(f"{path} holds no rows of figures: {error}") from error
 
 

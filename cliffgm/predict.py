@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -243,9 +242,9 @@ def row_limits(sized, path=None):
     name = sized.get("spec", {}).get("name", netlist.TOP)
     path = Path(path or ROOT / "signoff" / f"{name}.limits.toml")
     try:
-        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+        rows = kit.rows(path)
         return float(rows["band_edge"]["min"]), float(rows["band_edge"]["max"]), float(rows["stop_atten"]["min"])
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (kit.KitError, KeyError, TypeError, ValueError) as error:
         raise PredictError(f"{path} gives no band_edge min and max and no stop_atten min: {error}") from error
 
 

@@ -1,10 +1,9 @@
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from cliffgm import ROOT, netlist
+from cliffgm import ROOT, kit, netlist, spice
 
 # tolerances of the startup row about the final values
 COMMON_MODE = 0.02
@@ -37,9 +36,9 @@ def row_max(name=ROW, unit="us", path=None, top=netlist.TOP):
     """The max of a row of signoff/TOP.limits.toml, in its unit, which must be unit."""
     path = Path(path or ROOT / "signoff" / f"{top}.limits.toml")
     try:
-        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+        rows = kit.rows(path)
         value, given = float(rows[name]["max"]), rows[name].get("unit")
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (kit.KitError, KeyError, TypeError, ValueError) as error:
         raise SettleError(f"{path} gives no max of the row {name}: {error}") from error
     if given != unit:
         raise SettleError(f"{path} gives the row {name} in {given}, not in {unit}")
@@ -56,29 +55,8 @@ def run_length(ramp, limit, room=ROOM):
 
 def read_waveform(path, nets):
     """Time and one column a net from an ngspice wrdata file with a single time scale and vector names."""
-    path = Path(path)
-    try:
-        rows = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SettleError(f"no readable waveform {path}: {error}") from error
-    header = ["time"] + [f"v({net})" for net in nets]
-    if not rows or rows[0].split() != header:
-        raise SettleError(f"{path} does not name the columns {' '.join(header)}")
-    values = []
-    for number, row in enumerate(rows[1:], 2):
-        try:
-            found = [float(word) for word in row.split()]
-        except ValueError:
-            raise SettleError(f"{path} line {number} is garbled: {row.strip()[:60]!r}") from None
-        if len(found) != len(header) or not all(math.isfinite(value) for value in found):
-            raise SettleError(f"{path} line {number} holds {len(found)} values, not {len(header)} finite ones")
-        values.append(found)
-    if len(values) < 3:
-        raise SettleError(f"{path} holds {len(values)} samples, not a waveform")
-    data = np.array(values)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise SettleError(f"the time of {path} does not rise from sample to sample")
-    return data[:, 0], {net: data[:, index] for index, net in enumerate(nets, 1)}
+    time, columns = spice.read_wrdata(path, [f"v({net})" for net in nets], SettleError, strict=True)
+    return time, {net: columns[f"v({net})"] for net in nets}
 
 
 def last_exit(moments, deviation, tolerance):

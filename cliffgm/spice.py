@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 TEMPLATES = Path(__file__).parent / "templates"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
@@ -97,3 +98,35 @@ def parallel(function, items, workers):
     """function over items on up to workers threads, each of which runs its own ngspice in its own folder."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, items))
+
+
+def read_wrdata(path, columns, error=SpiceError, strict=False):
+    """(time, {column: values}) of a transient that ngspice `wrdata` wrote with wr_singlescale and wr_vecnames, whose
+    header must name exactly columns after the time. A time that runs backwards fails, and with strict a time point
+    given twice as well."""
+    path = Path(path)
+    try:
+        rows = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"no readable waveform {path}: {getattr(failure, 'strerror', None) or failure}") from failure
+    header = ["time", *columns]
+    if not rows or rows[0].split() != header:
+        raise error(f"{path} does not name the columns {' '.join(header)}")
+    values = []
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            found = [float(word) for word in row.split()]
+        except ValueError:
+            raise error(f"{path} line {number} is garbled: {row.strip()[:60]!r}") from None
+        if len(found) != len(header) or not all(math.isfinite(value) for value in found):
+            raise error(f"{path} line {number} holds {len(found)} values, not {len(header)} finite ones")
+        values.append(found)
+    if len(values) < 3:
+        raise error(f"{path} holds {len(values)} samples, not a waveform")
+    data = np.array(values)
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise error(f"the time of {path} runs backwards")
+    if strict and np.any(steps == 0):
+        raise error(f"the time of {path} does not rise from sample to sample")
+    return data[:, 0], {column: data[:, index] for index, column in enumerate(columns, 1)}

@@ -1,9 +1,10 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+
+from cliffgm import spice
 
 # harmonics 2 to 5 make the THD of the row
 HARMONICS = 5
@@ -22,35 +23,8 @@ class ThdError(RuntimeError):
 
 
 def read_waveform(path, names):
-    """(time, {name: values}) of a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames, whose
-    header must name exactly the vectors of names after the time column."""
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise ThdError(f"no readable waveform {path}: {getattr(error, 'strerror', None) or error}") from error
-    if not lines:
-        raise ThdError(f"{path} holds no waveform")
-    header = lines[0].split()
-    if len(header) != len(names) + 1 or [name.lower() for name in header[1:]] != [name.lower() for name in names]:
-        raise ThdError(f"{path} names the vectors {' '.join(header[1:]) or 'none'}, not {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ThdError(f"{path} line {number} holds {len(fields)} fields, not {len(header)}: {line.strip()!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ThdError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
-    data = np.array(rows, float).reshape(-1, len(header))
-    if len(data) < 2:
-        raise ThdError(f"{path} holds {len(data)} time points")
-    if not np.all(np.isfinite(data)):
-        raise ThdError(f"{path} holds a value that is not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise ThdError(f"{path} has a time column that does not rise")
-    return data[:, 0], {name: data[:, index] for index, name in enumerate(names, 1)}
+    """(time, {name: values}) of a transient written by ngspice `wrdata` with wr_singlescale and wr_vecnames."""
+    return spice.read_wrdata(path, names, ThdError, strict=True)
 
 
 def coefficients(time, value, base, start, count):

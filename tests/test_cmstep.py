@@ -242,7 +242,7 @@ def test_a_waveform_is_read_by_its_names(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, "no waveform"),
+    (None, "no readable waveform"),
     ("", "does not name the columns"),
     (waveform_text(GOOD, names=("N1P", "VBL")), "does not name the columns"),
     (waveform_text(GOOD).replace("v(xlpf3.n1p)", "xlpf3.n1p"), "does not name the columns"),

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cliffgm import ROOT
+from cliffgm import ROOT, kit
 from cliffgm.kit import Corner, KitError, corner, corners, header, models
 
 LIMITS = ROOT / "signoff" / "lpf3.limits.toml"
@@ -116,3 +116,15 @@ def test_an_include_that_the_kit_lacks_is_refused(monkeypatch, tmp_path):
         models(corner("tt", LIMITS))
     (library / "lost.spice").write_text("* found\n")
     assert models(corner("tt", LIMITS)).count(".include ") == 2
+
+
+def test_the_rows_of_the_limits_file_are_read_by_name(tmp_path):
+    rows = kit.rows()
+    assert rows["thd"]["max"] == -40 and rows["band_edge"]["min"] == 950e3
+    for text, message in (("[[spec]]\nmin = 1\n", "without a name"), ("[[spec]\n", "is not TOML"),
+                          ("spec = 3\n", "without a name")):
+        (tmp_path / "bad.toml").write_text(text)
+        with pytest.raises(kit.KitError, match=message):
+            kit.rows(tmp_path / "bad.toml")
+    with pytest.raises(kit.KitError, match="no readable limits file"):
+        kit.rows(tmp_path / "missing.toml")

@@ -122,13 +122,14 @@ def test_the_waveform_file_is_read(tmp_path):
 
 
 @pytest.mark.parametrize("damage, match", [
-    (lambda text: "", "holds no waveform"),
-    (lambda text: text.replace("time vd", "time vc"), "names the vectors"),
-    (lambda text: text.replace("e-", "x-", 1).replace("time vx-", "time vd"), "not numeric"),
-    (lambda text: text + "1.0 2.0 3.0\n", "fields"),
-    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "time points"),
-    (lambda text: text + "1.0e-9 0.0\n", "does not rise"),
-    (lambda text: text + "1.0 nan\n", "not finite"),
+    (lambda text: "", "does not name the columns"),
+    (lambda text: text.replace("time vd", "time vc"), "does not name the columns"),
+    (lambda text: text.replace("e-", "x-", 1).replace("time vx-", "time vd"), "is garbled"),
+    (lambda text: text + "1.0 2.0 3.0\n", "holds 3 values, not 2"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "holds 1 samples"),
+    (lambda text: text + "1.0e-9 0.0\n", "runs backwards"),
+    (lambda text: text + text.splitlines()[-1] + "\n", "does not rise"),
+    (lambda text: text + "1.0 nan\n", "finite ones"),
 ])
 def test_a_garbled_waveform_fails(tmp_path, damage, match):
     time, value = waveform({3: 0.05e-3})
