@@ -699,7 +699,7 @@ def _route(groups_placed, cell):
             for (net, track_y), xs in columns.items():
                 end = trunk_x[net] + TRUNK_WIDTH / 2
                 shapes.append(("metal2", (min(xs) - TRACK_WIDTH / 2, track_y - TRACK_WIDTH / 2, end, track_y + TRACK_WIDTH / 2)))
-                shapes.append(("via2", _square(trunk_x[net], track_y, VIA2)))
+                shapes.append(("via1", _square(trunk_x[net], track_y, VIA1)))
                 spans[net].append(track_y)
                 if net == supply:
                     shapes.append(("via1", _square(ring_x, track_y, VIA1)))
@@ -710,7 +710,7 @@ def _route(groups_placed, cell):
         low = min(min(spans[net]) - TRACK_WIDTH, middle - TRUNK_MIN / 2)
         high = max(max(spans[net]) + TRACK_WIDTH, middle + TRUNK_MIN / 2)
         trunk = (trunk_x[net] - TRUNK_WIDTH / 2, low, trunk_x[net] + TRUNK_WIDTH / 2, high)
-        shapes.append(("metal3", trunk))
+        shapes.append(("metal1", trunk))
         if net in netlist.PORTS[cell]:
             labels.append((net, netlist.PORTS[cell].index(net) + 1, trunk))
     labels.sort(key=lambda label: label[1])
@@ -765,7 +765,7 @@ def tcl(layout):
         lines += [_box(box), f"paint {layer}"]
     lines += ["", "# ports"]
     for net, index, box in layout.labels:
-        lines += [_box(box), f"label {net} c metal3", f"port make {index}"]
+        lines += [_box(box), f"label {net} c metal1", f"port make {index}"]
     names = " ".join(unit.name for unit in layout.units)
     lines += ["", "# every unit must exist before anything is written",
               f"foreach name {{{names}}} {{",
