@@ -17,7 +17,7 @@ views: build
 	cp build/lpf3/ladder.md doc/reports/ladder.md
 	cp build/lpf3/cmstep.md doc/reports/cmstep.md
 	cp build/lpf3/predict.md doc/reports/predict.md
-	mkdir -p views/lpf3 && cp build/netlist/lpf3.spice views/lpf3/
+	mkdir -p views/lpf3 && cp build/netlist/lpf3.spice build/layout/lpf3.floorplan.json views/lpf3/
 
 unit:
 	$(PYTHON) -m pytest -q -n $(JOBS) tests

@@ -19,7 +19,9 @@ NODE_BUS_GAP = 3.0
 BRIDGE_BUS_GAP = 7.0
 BRIDGE_BUSES = (1.6, 3.6)
 SHEET_MARGIN = 1.5
-CONTACT_INSET = 0.2
+# a small top-plate contact: Magic counts the met4 of a contact over the bottom plate as overlap capacitance
+CONTACT = 1.2
+CONTACT_PAD = 0.1
 PLATE_ENCLOSURE = 0.2
 TIE_GAP = 0.1
 TIE = 0.4
@@ -32,6 +34,7 @@ CELL_GAP = 4.0
 ROW_GAP = 3.0
 SIGNAL_WIDTH = 0.4
 SIGNAL_PITCH = 1.0
+WIRE_PITCH = 2.0
 SUPPLY_WIDTH = 3.0
 GROUP_SPACE = 1.0
 VIA = 0.4
@@ -134,26 +137,31 @@ def _unit(array, column, row):
     return tuple(snap(value) for value in (x, y, x + array.w, y + array.l))
 
 
+def _centre(capm):
+    return (capm[0] + capm[2]) / 2, (capm[1] + capm[3]) / 2
+
+
 def _contact(capm):
-    return (capm[0] + CONTACT_INSET, capm[1] + CONTACT_INSET, capm[2] - CONTACT_INSET, capm[3] - CONTACT_INSET)
+    x, y = _centre(capm)
+    return (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
 
 
 def _tie(capm, side):
     """Via3 beside a dummy unit and the met4 that joins it to the unit's top plate, on the side given."""
-    middle_x, middle_y = (capm[0] + capm[2]) / 2, (capm[1] + capm[3]) / 2
+    middle_x, middle_y = _centre(capm)
     half = TIE_STRAP / 2
     if side == "down":
         via = (middle_x - TIE / 2, capm[1] - TIE_GAP - TIE, middle_x + TIE / 2, capm[1] - TIE_GAP)
-        strap = (middle_x - half, via[1], middle_x + half, capm[1] + CONTACT_INSET + 0.1)
+        strap = (middle_x - half, via[1] - CONTACT_PAD, middle_x + half, middle_y)
     elif side == "up":
         via = (middle_x - TIE / 2, capm[3] + TIE_GAP, middle_x + TIE / 2, capm[3] + TIE_GAP + TIE)
-        strap = (middle_x - half, capm[3] - CONTACT_INSET - 0.1, middle_x + half, via[3])
+        strap = (middle_x - half, middle_y, middle_x + half, via[3] + CONTACT_PAD)
     elif side == "left":
         via = (capm[0] - TIE_GAP - TIE, middle_y - TIE / 2, capm[0] - TIE_GAP, middle_y + TIE / 2)
-        strap = (via[0], middle_y - half, capm[0] + CONTACT_INSET + 0.1, middle_y + half)
+        strap = (via[0] - CONTACT_PAD, middle_y - half, middle_x, middle_y + half)
     else:
         via = (capm[2] + TIE_GAP, middle_y - TIE / 2, capm[2] + TIE_GAP + TIE, middle_y + TIE / 2)
-        strap = (capm[2] - CONTACT_INSET - 0.1, middle_y - half, via[2], middle_y + half)
+        strap = (middle_x, middle_y - half, via[2] + CONTACT_PAD, middle_y + half)
     return via, strap
 
 
@@ -231,16 +239,19 @@ def array_plan(array):
     for row, (side, capms) in enumerate(straps):
         if not capms:
             continue
-        low, high = capms[0][1] + CONTACT_INSET, capms[0][3] - CONTACT_INSET
+        low, high = _contact(capms[0])[1] - CONTACT_PAD, _contact(capms[0])[3] + CONTACT_PAD
         bus = buses4[side][0]
         if side == 0:
-            shapes.append(("metal4", (bus - BUS_WIDTH / 2, low, capms[-1][2] - CONTACT_INSET, high)))
+            shapes.append(("metal4", (bus - BUS_WIDTH / 2, low, _contact(capms[-1])[2], high)))
         else:
-            shapes.append(("metal4", (capms[0][0] + CONTACT_INSET, low, bus + BUS_WIDTH / 2, high)))
+            shapes.append(("metal4", (_contact(capms[0])[0], low, bus + BUS_WIDTH / 2, high)))
+    top_strap = array.y + array.row_bottom(rows - 1) + (array.l + CONTACT) / 2
     for x, side in buses4:
-        shapes.append(("metal4", (x - BUS_WIDTH / 2, bottom_y, x + BUS_WIDTH / 2, top_active - CONTACT_INSET)))
+        shapes.append(("metal4", (x - BUS_WIDTH / 2, bottom_y, x + BUS_WIDTH / 2, top_strap)))
     for via, strap in ties:
         shapes.append(("metal4", strap))
+    for unit in units:
+        shapes.append(("metal4", layout.grow(_contact(unit["capm"]), CONTACT_PAD)))
 
     # units and ties last, so that each contact cuts through the met4 under it
     for unit in units:
@@ -331,7 +342,7 @@ def _tracks():
             y -= GROUP_SPACE
         for net in group:
             width = SUPPLY_WIDTH if net in SUPPLIES else SIGNAL_WIDTH
-            pitch = width + SIGNAL_PITCH - SIGNAL_WIDTH
+            pitch = width + (WIRE_PITCH if index == len(TRACKS) - 1 else SIGNAL_PITCH) - SIGNAL_WIDTH
             y -= pitch / 2
             if net is None:
                 shields.append(snap(y))
@@ -491,7 +502,9 @@ def tcl(top):
         lines += [layout._box(box), f"label {net} c metal2"]
         if index:
             lines.append(f"port make {index}")
-    lines += ["", "# views", "select top cell", "writeall force", f"gds write {netlist.TOP}.gds",
+    # save writes the top cell alone; writeall would write the cells again from this session's scale, which moved
+    # a 0.42 um device to 0.41 um on the next load
+    lines += ["", "# views", "select top cell", f"save {netlist.TOP}", f"gds write {netlist.TOP}.gds",
               f"lef write {netlist.TOP}.lef"]
     body = "\n".join("    " + line if line else "" for line in lines)
     return (f"if {{[catch {{\n{body}\n}} message]}} {{\n    puts stderr \"cliffgm layout error: $message\"\n"

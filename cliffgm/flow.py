@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from cliffgm import ROOT, bias, cmfb, cmstep, divider, ladder, layout, netlist, predict, sizing, sizingfile, spec, vbdiv
+from cliffgm import (ROOT, bias, cmfb, cmstep, divider, floorplan, ladder, layout, netlist, parasitics, predict, sizing,
+                     sizingfile, spec, vbdiv)
 
 PENDING = ROOT / "signoff" / "pending"
 # the sizers in the order of the build, each of which checks its own table of a sizing
@@ -100,7 +101,8 @@ def build(specification, source, corners, out, stored=None, workers=7):
 
     # ladder
     if "ladder" not in sized:
-        result = ladder.run(sized.to_dict(), specification, folder / "ladder", corners, workers=workers)
+        fed = parasitics.load(ROOT / "views" / specification.name / "wiring.json")
+        result = ladder.run(sized.to_dict(), specification, folder / "ladder", corners, workers=workers, wiring=fed)
         sized = checked(result, corners)
         write(sized, folder)
     ladder.check(sized, specification)
@@ -137,7 +139,8 @@ def build(specification, source, corners, out, stored=None, workers=7):
     print(f"wrote {predict.write(rows, sized, folder, verb='build')}")
     sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=workers)
     netlist.write(sized, out / "netlist")
-    layout.build(sized, out / "layout", netlist_dir=out / "netlist")
+    plans = layout.build(sized, out / "layout", netlist_dir=out / "netlist")
+    floorplan.build(sized, out / "layout", plans)
     for line in cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
                              folder / "cmstep", folder / "cmstep.md", workers=workers):
         print(line)

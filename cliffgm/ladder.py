@@ -31,7 +31,7 @@ PROTOTYPE_LISTS = ("shunt", "series", "bridge", "zeros")
 CONNECTION_NAMES = ("transconductor", "cell", "input", "node")
 PAPER_FIGURES = ("ladder", "paper", "deviation", "bound")
 WIRE_FIGURES = ("c_p", "c_n", "g_p_edge", "g_n_edge")
-CAPACITOR_FIGURES = ("c", "target", "drawn", "parasitic", "rounding")
+CAPACITOR_FIGURES = ("c", "target", "drawn", "parasitic", "wiring", "rounding")
 CAPACITOR_KINDS = ("node", "bridge")
 
 
@@ -173,13 +173,13 @@ def counts(table, unit):
     return found
 
 
-def choose_unit(ladder, gm, band_edge, parasitic, values, scales):
+def choose_unit(ladder, gm, band_edge, parasitic, values, scales, wiring=None):
     """The side whose capacitor table has the least worst error of total capacitance over every capacitor and
     corner, of the sides that give each bridging capacitor at least LEAST_BRIDGE_UNITS units; of equal errors the
     larger side. values maps side to corner to the unit's capacitance, scales corner to Gm over that at tt."""
     rows = []
     for side, units in values.items():
-        table = design(ladder, gm, band_edge, parasitic, units, scales)
+        table = design(ladder, gm, band_edge, parasitic, units, scales, wiring=wiring)
         worst = max(abs(error) for entry in table for error in entry["error"].values())
         rounding = max(abs(entry["rounding"]) for entry in table)
         bridge = min((entry["units"] for entry in table if entry["kind"] == "bridge"), default=None)
@@ -241,20 +241,23 @@ def wire_parasitic(rows, corner):
     return (rows[corner]["c_p"] + rows[corner]["c_n"]) / 2
 
 
-def design(ladder, gm, band_edge, parasitic, units, scales, typical="tt"):
+def design(ladder, gm, band_edge, parasitic, units, scales, typical="tt", wiring=None):
     """The capacitor table: the drawn value of every capacitor at tt, its units, rounding and errors over corners.
 
     parasitic maps node to corner to wire figures, units corner to the unit's capacitance, and scales corner to the
-    Gm of the sizing over that at tt.
+    Gm of the sizing over that at tt. wiring maps a capacitor to the wiring capacitance read from an extracted
+    layout; the others take the allowance (a node capacitor) or none (a bridge).
     """
+    wiring = wiring or {}
     table = capacitors(ladder, gm, band_edge)
     for entry in table:
         if entry["kind"] == "node":
             entry["parasitic"] = wire_parasitic(parasitic[entry["nodes"][0]], typical)
-            entry["drawn"] = entry["target"] - entry["parasitic"] - WIRING - SENSE
+            entry["wiring"] = wiring.get(entry["name"], WIRING + SENSE)
         else:
             entry["parasitic"] = 0.0
-            entry["drawn"] = entry["target"]
+            entry["wiring"] = wiring.get(entry["name"], 0.0)
+        entry["drawn"] = entry["target"] - entry["parasitic"] - entry["wiring"]
     found = counts(table, units[typical])
     for entry in table:
         entry["units"], entry["rounding"] = found[entry["name"]]
@@ -267,9 +270,9 @@ def corner_errors(table, parasitic, units, scales):
     for entry in table:
         errors = {}
         for corner, unit in units.items():
-            total = entry["units"] * unit
+            total = entry["units"] * unit + entry["wiring"]
             if entry["kind"] == "node":
-                total += wire_parasitic(parasitic[entry["nodes"][0]], corner) + WIRING + SENSE
+                total += wire_parasitic(parasitic[entry["nodes"][0]], corner)
             errors[corner] = total / (entry["target"] * scales[corner]) - 1
         entry["error"] = errors
     return table
@@ -280,8 +283,9 @@ def scales_of(sizing):
     return {name: corners[name]["gm"] / corners["tt"]["gm"] for name in corners}
 
 
-def run(sizing, specification, folder, corners=None, workers=7):
-    """The ladder of the specification, its mapping onto the cells, the parasitics and the capacitor units."""
+def run(sizing, specification, folder, corners=None, workers=7, wiring=None):
+    """The ladder of the specification, its mapping onto the cells, the parasitics and the capacitor units; wiring
+    holds the wiring capacitance of the capacitors that an extracted layout fed back."""
     folder = Path(folder)
     corners = corners or kit.corners()
     ladder = prototype.from_spec(specification)
@@ -302,8 +306,8 @@ def run(sizing, specification, folder, corners=None, workers=7):
     for (side, corner), value in zip(jobs, measured):
         values[side][corner.name] = value
     scales = scales_of(sizing)
-    side, candidates = choose_unit(ladder, gm, band_edge, found, values, scales)
-    table = design(ladder, gm, band_edge, found, values[side], scales)
+    side, candidates = choose_unit(ladder, gm, band_edge, found, values, scales, wiring)
+    table = design(ladder, gm, band_edge, found, values[side], scales, wiring=wiring)
     result = dict(sizing)
     result["ladder"] = {
         "prototype": prototype.record(ladder),
@@ -454,30 +458,38 @@ def report(sized):
         lines.append(f"| {node} | "
                      + " | ".join(f"{100 * (rows[corner]['g_p_edge'] + rows[corner]['g_n_edge']) / 2 / entry['gm']:.2f}"
                                   for corner in corners) + " |")
+    fed = [row["name"] for row in entry["capacitors"] if not math.isclose(
+        row["wiring"], entry["wiring"] + entry["sense"] if row["kind"] == "node" else 0.0, rel_tol=1e-9, abs_tol=1e-18)]
     lines += ["", f"A wiring allowance of {entry['wiring'] * 1e15:g} fF a wire is added to the measured value (about "
               "330 um of 0.3 um met1 at 0.089 fF/um, from the area and edge capacitance over the well in the kit's "
               "Magic tech file), and a sense term of "
               f"{entry['sense'] * 1e15:g} fF for the common-mode amplifier, which senses VB of the divider and not "
               "a wire."]
+    if fed:
+        lines += ["", f"The wiring of {', '.join(fed)} is instead the figure read from the extracted lpf3 "
+                  "(views/lpf3/wiring.json, written by `python3 -m cliffgm.parasitics`), which differed from the "
+                  "allowance by more than 2 % of C_half. It is fed back once into the unit counts."]
 
     unit = entry["unit"]
     lines += ["", "## Capacitors", "",
               f"Every node capacitor is two MIM capacitors of C_half = c Gm / wp, one from each wire to VSS, less "
-              "the parasitic capacitance at tt, the wiring allowance and the sense term. Each bridging capacitor is "
-              "two capacitors of c Gm / wp, one from wire P to wire P and one from wire N to wire N. The shunt "
+              "the parasitic capacitance at tt and the wiring. Each bridging capacitor is "
+              "two capacitors of c Gm / wp, one from wire P to wire P and one from wire N to wire N, less its wiring. "
+              "The shunt "
               "capacitors C1 and C3 take one count, from the mean of their drawn values.", "",
               f"The unit is a {unit['w']:g} x {unit['l']:g} um cap_mim_m3_1 of {unit['corners']['tt'] * 1e15:.2f} fF "
               f"at tt. Of the square sides {', '.join(f'{side:g}' for side in SIDES)} um, each run at every corner, "
               f"it is the side whose table has the least worst error of total capacitance over every capacitor and "
               f"corner, of those that give each bridging capacitor at least {LEAST_BRIDGE_UNITS} units. The error "
               "is against c Gm / wp with the Gm that the sizing sets at the corner.", "",
-              "| capacitor | connection | c | C_half (pF) | parasitic at tt (pF) | drawn (pF) | units | rounding (%) "
-              "| total at tt (%) |", "|---|---|---|---|---|---|---|---|---|"]
+              "| capacitor | connection | c | C_half (pF) | parasitic at tt (pF) | wiring (pF) | drawn (pF) | units "
+              "| rounding (%) | total at tt (%) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for row in entry["capacitors"]:
         where = (f"{row['nodes'][0]}P and {row['nodes'][0]}N to VSS" if row["kind"] == "node"
                  else f"{row['nodes'][0]}P to {row['nodes'][1]}P, {row['nodes'][0]}N to {row['nodes'][1]}N")
         lines.append(f"| {row['name']} | {where} | {row['c']:.4f} | {row['target'] * 1e12:.3f} | "
-                     f"{row['parasitic'] * 1e12:.3f} | {row['drawn'] * 1e12:.3f} | {row['units']} | "
+                     f"{row['parasitic'] * 1e12:.3f} | {row['wiring'] * 1e12:.3f} | {row['drawn'] * 1e12:.3f} | "
+                     f"{row['units']} | "
                      f"{100 * row['rounding']:+.2f} | {100 * row['error']['tt']:+.2f} |")
     total = sum(2 * row["units"] for row in entry["capacitors"])
     lines += ["", f"The capacitors hold {total} units. The error of total capacitance at every corner, against "

@@ -128,10 +128,10 @@ def network(entry, unit, parasitics, fractions, transfers=None):
     capacitance = np.zeros((len(nodes), len(nodes)))
     loaded = set()
     for row in entry["capacitors"]:
-        value = row["units"] * unit
+        value = row["units"] * unit + row["wiring"]
         ends = [index[node] for node in row["nodes"]]
         if row["kind"] == "node":
-            capacitance[ends[0], ends[0]] += value + ladder.WIRING + ladder.SENSE
+            capacitance[ends[0], ends[0]] += value
             loaded.add(row["nodes"][0])
         else:
             first, second = ends
@@ -718,7 +718,7 @@ def report(rows, sized, verb="predict"):
              "amplifier of the node on them, as in the filter. Each transconductor is measured by an .ac run of the "
              "cell bench (its divider, its averager where the filter has one and the bias cell, outputs held at "
              f"VCM), as Gm(f) / Gm({LOW / 1e3:g} kHz). The half-circuit ladder (each node its units of the corner's "
-             "unit, the wiring allowance and the sense term, its parasitic capacitance and its net conductance as a "
+             "unit and its wiring capacitance, its parasitic capacitance and its net conductance as a "
              "fraction of Gm, and every output pair Gm times its own Gm(f) / Gm) is solved by nodal analysis, "
              "with every measured figure interpolated linearly over log frequency between the points and held at "
              "the end values outside them. Its band edge is measured as the band_edge row defines it, "

@@ -30,9 +30,9 @@ def totals(entry, corner="tt"):
     unit = entry["unit"]["corners"][corner]
     found = {}
     for row in entry["capacitors"]:
-        value = row["units"] * unit
+        value = row["units"] * unit + row["wiring"]
         if row["kind"] == "node":
-            value += ladder.wire_parasitic(entry["parasitics"][row["nodes"][0]], corner) + ladder.WIRING + ladder.SENSE
+            value += ladder.wire_parasitic(entry["parasitics"][row["nodes"][0]], corner)
         found[row["name"]] = value
     return found
 
