@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, flow, kit, ladder, layout,
-                     linegain, mc, measure, mismatch, netlist, predict, prototype, report, ripple, settle, sizing,
-                     sizingfile, spec, spice, thdmeasure, vbdiv, write_report, zout)
+from cliffgm import (ROOT, acmeasure, bench, bias, characterise, cmfb, cmstep, divider, floorplan, flow, kit, ladder,
+                     layout, linegain, mc, measure, mismatch, netlist, parasitics, predict, prototype, report, ripple,
+                     settle, sizing, sizingfile, spec, spice, thdmeasure, vbdiv, write_report, zout)
 from cliffgm.checks import rings
 
 ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, sizingfile.SizingFileError,
@@ -12,7 +12,8 @@ ERRORS = (spec.SpecError, kit.KitError, spice.SpiceError, sizing.SizingError, si
           zout.ZoutError, rings.RingError, measure.MeasureError, report.ReportError, prototype.PrototypeError,
           ladder.LadderError, cmfb.CmfbError, bias.BiasError, acmeasure.AcMeasureError, cmstep.CmstepError,
           bench.BenchError, vbdiv.VbdivError, predict.PredictError, ripple.RippleError, mismatch.MismatchError,
-          thdmeasure.ThdError, mc.McError, settle.SettleError, linegain.LineGainError)
+          thdmeasure.ThdError, mc.McError, settle.SettleError, linegain.LineGainError, floorplan.FloorplanError,
+          parasitics.ParasiticsError)
 
 
 def build(arguments):

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import cliffgm
-from cliffgm import ROOT, cli, cmstep, divider, ladder, layout, kit, predict, sizing, spice
+from cliffgm import ROOT, cli, cmstep, divider, ladder, layout, kit, parasitics, predict, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 BUILT = CASES / "sizing_lpf3.json"
@@ -166,7 +166,7 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     # every unit geometry that the build draws has its operating point run at every corner
     assert sorted(checked) == sizing.geometries(built()) and ("nfet", 0.42, built()["devices"]["div"]["l"]) in checked
     assert drawn == ["gmcell_1out", "gmcell_2out", "nicdiv", "nicdiv1", "actdiv", "cmfb", "routpair", "bias", "vbdiv",
-                     "indiv"]
+                     "indiv", "lpf3"]
     # i0.csv holds the predictor's currents at the sign-off corners, in the order of the limits file
     names = [corner.name for corner in kit.corners()]
     assert predicted == [names]
@@ -203,8 +203,8 @@ def test_a_sizing_without_a_ladder_maps_it_once_and_writes_it(tmp_path, capsys, 
     stored = data.pop("ladder")
     calls = []
 
-    def run(sizing, specification, folder, corners=None, workers=7):
-        calls.append(specification.name)
+    def run(sizing, specification, folder, corners=None, workers=7, wiring=None):
+        calls.append((specification.name, wiring))
         return dict(sizing, ladder=stored)
 
     monkeypatch.setattr(ladder, "run", run)
@@ -213,7 +213,8 @@ def test_a_sizing_without_a_ladder_maps_it_once_and_writes_it(tmp_path, capsys, 
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
     monkeypatch.setattr(cmstep, "build", stepped([]))
     assert build(tmp_path, data) == 0
-    assert calls == ["lpf3"]
+    # the wiring that an extracted layout fed back reaches the capacitor table
+    assert calls == [("lpf3", parasitics.load(ROOT / "views" / "lpf3" / "wiring.json"))]
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
     assert (tmp_path / "build" / "lpf3" / "ladder.md").read_text().startswith("# Ladder and capacitors")
 
