@@ -174,9 +174,9 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
         f"{name},{2e-6 + 1e-8 * index:.6e}" for index, name in enumerate(names)]
     assert (tmp_path / "build" / "lpf3" / "predict.md").read_text().startswith("# Bias-current prediction")
     assert (tmp_path / "build" / "lpf3" / "sizing.json").read_text() == BUILT.read_text()
-    # lpf3 has a netlist and no layout yet
+    # every drawn cell and lpf3 has a netlist
     assert sorted(path.name for path in (tmp_path / "build" / "netlist").iterdir()) == sorted(
-        f"{cell}.spice" for cell in drawn + ["lpf3"])
+        f"{cell}.spice" for cell in drawn)
 
 
 def test_dividers_sized_for_a_file_without_them_are_checked(tmp_path, capsys, monkeypatch):
