@@ -673,7 +673,7 @@ def _route(groups_placed, cell):
     nets = []
     for group in groups_placed:
         for row in group.rows:
-            for net in list(row.diffusion_tracks) + list(row.gate_tracks):
+            for net in list(row.diffusion_tracks) + list(row.gate_tracks) + [group.ring[1]]:
                 if net not in nets:
                     nets.append(net)
     order = [net for net in netlist.PORTS[cell] if net in nets] + [net for net in nets if net not in netlist.PORTS[cell]]
@@ -682,8 +682,14 @@ def _route(groups_placed, cell):
 
     shapes, spans = [], {net: [] for net in order}
     for group in groups_placed:
+        # one tie from the ring to its trunk, so that the ring and the tracks of the supply make no loop
         supply = group.ring[1]
         ring_x = group.outer[2] - RING_WIDTH / 2
+        tie_y = group.outer[1] + RING_WIDTH / 2
+        shapes.append(("metal2", (ring_x - TRACK_WIDTH / 2, tie_y - TRACK_WIDTH / 2, trunk_x[supply] + TRUNK_WIDTH / 2,
+                                  tie_y + TRACK_WIDTH / 2)))
+        shapes += [("via1", _square(x, tie_y, VIA1)) for x in (ring_x, trunk_x[supply])]
+        spans[supply].append(tie_y)
         for row in group.rows:
             shapes.extend(_straps(row))
             columns = {}
@@ -701,8 +707,6 @@ def _route(groups_placed, cell):
                 shapes.append(("metal2", (min(xs) - TRACK_WIDTH / 2, track_y - TRACK_WIDTH / 2, end, track_y + TRACK_WIDTH / 2)))
                 shapes.append(("via1", _square(trunk_x[net], track_y, VIA1)))
                 spans[net].append(track_y)
-                if net == supply:
-                    shapes.append(("via1", _square(ring_x, track_y, VIA1)))
 
     labels = []
     for net in order:
