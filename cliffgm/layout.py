@@ -53,7 +53,7 @@ TRUNK_MIN = 2.0
 RING_WIDTH = 0.41
 RING_MARGIN = 0.6
 CONTACT_WIDTH = 0.17
-TAP_CUTS = 2
+TAP_CUTS = 1
 LI_ENCLOSURE = 0.12
 WELL_ENCLOSURE = 0.18
 GROUP_GAP = 2.0
@@ -573,10 +573,11 @@ def _taps(group):
 
 
 def tap_sites(group):
-    """Contact boxes of a ring: short groups of cuts on its bottom and top sides and on every bar.
+    """Contact boxes of a ring: groups of TAP_CUTS cuts on its bottom and top sides and on every bar.
 
     Each horizontal line of tap gets as few groups as keep every point of the ring within TAP_REACH of one
-    across the width, because a cut of its own for every 0.34 um of ring gives the extracted supply a node each.
+    across the width. Every cut gives the extracted supply a node and a loop through the tap below the met1, so a
+    group holds one cut.
     """
     inner, outer = group.inner, group.outer
     centre = RING_WIDTH / 2

@@ -220,9 +220,9 @@ def nfet(x, y, w=1.0, l=1.0):
     return layout.Unit("M1_0", "M1", "nfet", w, l, "D", "G", "S", x=x, y=y)
 
 
-@pytest.mark.parametrize("x, passes", [(0.96, True), (0.93, False), (28.86, True), (28.89, False)])
+@pytest.mark.parametrize("x, passes", [(1.13, True), (1.10, False), (28.69, True), (28.72, False)])
 def test_a_diffusion_just_past_the_reach_of_a_contact_fails_across(x, passes):
-    # one contact group at x 14.655 to 15.165 um reaches from 0.155 to 29.665 um
+    # one contact at x 14.825 to 14.995 um reaches from 0.325 to 29.495 um
     group = guarded((0.41, 0.41, 29.41, 10.0), [nfet(x, 2.0)])
     assert len(layout.tap_sites(group)) == 2
     if passes:
