@@ -92,6 +92,7 @@ class Unit:
     y: float = 0.0
     strapped_drain: bool = False
     strapped_source: bool = False
+    turned: bool = False
 
     @property
     def dummy(self):
@@ -122,6 +123,20 @@ class Unit:
     def offset(self):
         return self.l / 2 + SOURCE_OFFSET
 
+    @property
+    def source_x(self):
+        return self.x + self.offset if self.turned else self.x - self.offset
+
+    @property
+    def drain_x(self):
+        return self.x - self.offset if self.turned else self.x + self.offset
+
+    @property
+    def sides(self):
+        """(net, x) of the left and the right diffusion contact."""
+        contacts = sorted([(self.source_x, self.source), (self.drain_x, self.drain)])
+        return [(net, x) for x, net in contacts]
+
     def terminals(self):
         """(net, x, y, side) of each routed contact; side is up for the gate and down for source and drain.
 
@@ -130,9 +145,9 @@ class Unit:
         gate_x, gate_y = self.gate_contact
         found = [(self.gate, gate_x, gate_y, "up")]
         if not self.strapped_source:
-            found.append((self.source, self.x - self.offset, self.y, "down"))
+            found.append((self.source, self.source_x, self.y, "down"))
         if not self.strapped_drain:
-            found.append((self.drain, self.x + self.offset, self.y, "down"))
+            found.append((self.drain, self.drain_x, self.y, "down"))
         return found
 
 
@@ -664,10 +679,43 @@ def _straps(row):
         if left.strapped_drain != right.strapped_source or (left.strapped_drain and left.drain != right.source):
             raise LayoutError(f"{left.name} and {right.name} are side by side but do not share a stack net")
         if left.strapped_drain:
-            low, high = left.x + left.offset - STUB_WIDTH / 2, right.x - right.offset + STUB_WIDTH / 2
+            low, high = left.drain_x - STUB_WIDTH / 2, right.source_x + STUB_WIDTH / 2
             height = min(PAD, left.w, right.w)
             shapes.append(("metal1", (low, row.y - height / 2, high, row.y + height / 2)))
     return shapes
+
+
+def turn(group):
+    """Every other unit of the rows without stacks turned round, so that neighbours face each other with like contacts.
+
+    The rows are turned only where every device then has all its units one way round or as many each way: all of
+    them if that holds, else those of even length, else none.
+    """
+    free = [row for row in group.rows if not any(unit.strapped_drain or unit.strapped_source for unit in row.units)]
+    for rows in (free, [row for row in free if len(row.units) % 2 == 0]):
+        ways = {}
+        for row in group.rows:
+            for index, unit in enumerate(row.units):
+                if not unit.dummy:
+                    ways.setdefault(unit.group, [0, 0])[index % 2 if row in rows else 0] += 1
+        if rows and all(plain == turned or not turned for plain, turned in ways.values()):
+            for row in rows:
+                for unit in row.units[1::2]:
+                    unit.turned = True
+            return
+
+
+def _shared(row):
+    """Met1 between facing contacts of neighbours on one net, and the contacts that this leaves without a stub."""
+    shapes, skipped = [], set()
+    for left, right in zip(row.units, row.units[1:]):
+        (net, low), (other, high) = left.sides[1], right.sides[0]
+        if net != other or left.strapped_drain or left.strapped_source or right.strapped_drain or right.strapped_source:
+            continue
+        height = min(PAD, left.w, right.w)
+        shapes.append(("metal1", (low - STUB_WIDTH / 2, row.y - height / 2, high + STUB_WIDTH / 2, row.y + height / 2)))
+        skipped.add((right.name, high))
+    return shapes, skipped
 
 
 def _route(groups_placed, cell):
@@ -693,9 +741,13 @@ def _route(groups_placed, cell):
         spans[supply].append(tie_y)
         for row in group.rows:
             shapes.extend(_straps(row))
+            joined, skipped = _shared(row)
+            shapes.extend(joined)
             columns = {}
             for unit in row.units:
                 for net, x, y, side in unit.terminals():
+                    if side == "down" and (unit.name, x) in skipped:
+                        continue
                     tracks = row.gate_tracks if side == "up" else row.diffusion_tracks
                     track_y = tracks[net]
                     low, high = (y, track_y + PAD / 2) if side == "up" else (track_y - PAD / 2, y)
@@ -728,6 +780,7 @@ def plan(cell, sizing):
     origin = 0.0
     well = []
     for group in found:
+        turn(group)
         if group.kind == "pfet":
             origin += WELL_ENCLOSURE
         _place(group, origin)

@@ -750,3 +750,66 @@ def test_magic_writes_the_cmfb_views(tmp_path):
         assert f"PIN {port}\n" in lef
     assert (tmp_path / "netlist" / "cmfb.spice").read_text() == (ROOT_VIEWS / "cmfb.spice").read_text()
     assert plans["cmfb"].area > 0
+
+
+LPF3 = "sizing_lpf3.json"
+
+
+@pytest.mark.parametrize("cell", ["gmcell_1out", "gmcell_2out", "cmfb", "bias", "vbdiv", "indiv", "nicdiv"])
+def test_turned_units_leave_every_device_as_many_units_each_way(cell):
+    plan = layout.plan(cell, sizing(LPF3))
+    turned = 0
+    for group in plan.groups:
+        ways = {}
+        for row in group.rows:
+            if any(unit.turned for unit in row.units):
+                assert [unit.turned for unit in row.units] == [index % 2 == 1 for index in range(len(row.units))]
+                assert not any(unit.strapped_drain or unit.strapped_source for unit in row.units)
+            for unit in row.units:
+                if not unit.dummy:
+                    ways.setdefault(unit.group, [0, 0])[unit.turned] += 1
+                    turned += unit.turned
+        assert all(plain == round_ or not round_ for plain, round_ in ways.values())
+    assert turned
+
+
+def guarded_rows(*rows):
+    return layout.Group("tail", "nfet", [layout.Row([layout.Unit(f"{name}_{index}_{place}", name, "nfet", 1.0, 2.0, "D",
+                                                                 "G", "S", x=3.0 * place)
+                                                     for place, name in enumerate(names)])
+                                         for index, names in enumerate(rows)])
+
+
+@pytest.mark.parametrize("rows, turned", [((("A", "B", "B", "A"),), 2), ((("A", "B", "A", "B"),), 0),
+                                          ((("DUMMY", "A", "B"), ("DUMMY", "B", "A")), 2),
+                                          ((("A", "B", "B", "A"), ("C", "D", "C")), 2)])
+def test_units_are_turned_only_where_each_device_keeps_as_many_each_way(rows, turned):
+    group = guarded_rows(*rows)
+    layout.turn(group)
+    assert sum(unit.turned for unit in group.units) == turned
+
+
+def test_a_turned_unit_swaps_its_contacts():
+    unit = layout.Unit("M1_0", "M1", "nfet", 1.0, 2.0, "D", "G", "S", x=10.0)
+    assert (unit.source_x, unit.drain_x) == (10.0 - unit.offset, 10.0 + unit.offset)
+    unit.turned = True
+    assert (unit.source_x, unit.drain_x) == (10.0 + unit.offset, 10.0 - unit.offset)
+    assert unit.sides == [("D", 10.0 - unit.offset), ("S", 10.0 + unit.offset)]
+
+
+@pytest.mark.parametrize("nets, shared", [(("D", "D"), 1), (("D", "D2"), 0), (("D2", "D"), 0)])
+def test_facing_contacts_on_one_net_share_one_stub(nets, shared):
+    left = layout.Unit("M1_0", "M1", "nfet", 1.0, 2.0, nets[0], "G", "S", x=2.0)
+    right = layout.Unit("M2_0", "M2", "nfet", 1.0, 2.0, nets[1], "G", "S", x=5.0, turned=True)
+    shapes, skipped = layout._shared(layout.Row([left, right]))
+    assert len(shapes) == len(skipped) == shared
+    if shared:
+        box = shapes[0][1]
+        assert box[0] < left.drain_x < right.drain_x < box[2]
+        assert skipped == {("M2_0", right.drain_x)}
+
+
+def test_a_stacked_unit_shares_no_stub():
+    left = layout.Unit("M1_0", "M1", "nfet", 1.0, 2.0, "D", "G", "S", x=2.0, strapped_source=True)
+    right = layout.Unit("M2_0", "M2", "nfet", 1.0, 2.0, "D", "G", "S", x=5.0, turned=True)
+    assert layout._shared(layout.Row([left, right])) == ([], set())
