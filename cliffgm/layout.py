@@ -467,22 +467,27 @@ def palindrome(counts):
 
 
 def centroid_rows(by_group, counts, prefix, target):
-    """Stacks in a palindrome, cut into rows whose cuts mirror about the centre, a dummy at each end of a row.
+    """Stacks in a palindrome, cut into rows of about equal width, at most target um where a stack allows, whose cuts
+    mirror about the centre, a dummy at each end of a row.
 
     With mirrored cuts the last row is the first reversed, so every device keeps its centroid at the centre of the
-    array once the rows are centred; a row is never shorter than one stack.
+    array once the rows are centred; a row is never shorter than one stack. An odd centre stack cannot be cut in
+    half, so its array takes an odd number of rows.
     """
     sequence = palindrome(counts)
     pending = {name: list(by_group[name]) for name, _ in counts}
     stacks = [pending[name].pop(0) for name in sequence]
     widths = [_pitch(stack) for stack in stacks]
-    cuts, width = [], 0.0
-    for index in range(len(stacks) // 2):
-        if width and width + widths[index] > target:
-            cuts.append(index)
-            width = 0.0
-        width += widths[index]
     total = len(stacks)
+    count = max(1, math.ceil(sum(widths) / target))
+    count += count % 2 == 0 and total % 2 == 1
+    reached = [sum(widths[:index]) for index in range(total // 2 + 1)]
+    cuts = []
+    for step in range(1, count // 2 + 1):
+        goal = step * sum(widths) / count
+        cut = min(range(1, total // 2 + 1), key=lambda index: abs(reached[index] - goal))
+        if cut not in cuts:
+            cuts.append(cut)
     bounds = sorted(set([0] + cuts + [total - cut for cut in cuts] + [total]))
     sample = stacks[0][0]
     rows = []
@@ -688,19 +693,30 @@ def _straps(row):
 def turn(group):
     """Every other unit of the rows without stacks turned round, so that neighbours face each other with like contacts.
 
-    The rows are turned only where every device then has all its units one way round or as many each way: all of
-    them if that holds, else those of even length, else none.
+    Rows are turned only where every device then has as many units each way round. The first of these that holds
+    is taken: the odd places of every row, but the even places of the second row of a mirrored pair of odd length
+    and none of a middle row of odd length; the odd places of every row; none.
     """
-    free = [row for row in group.rows if not any(unit.strapped_drain or unit.strapped_source for unit in row.units)]
-    for rows in (free, [row for row in free if len(row.units) % 2 == 0]):
+    free = [index for index, row in enumerate(group.rows)
+            if not any(unit.strapped_drain or unit.strapped_source for unit in row.units)]
+    last = len(group.rows) - 1
+
+    def mirrored(index):
+        length = len(group.rows[index].units)
+        if index == last - index:
+            return None if length % 2 else 1
+        return 0 if index > last - index and length % 2 else 1
+
+    for phases in ({index: mirrored(index) for index in free}, {index: 1 for index in free}):
+        phases = {index: phase for index, phase in phases.items() if phase is not None}
         ways = {}
-        for row in group.rows:
-            for index, unit in enumerate(row.units):
+        for index, row in enumerate(group.rows):
+            for place, unit in enumerate(row.units):
                 if not unit.dummy:
-                    ways.setdefault(unit.group, [0, 0])[index % 2 if row in rows else 0] += 1
-        if rows and all(plain == turned or not turned for plain, turned in ways.values()):
-            for row in rows:
-                for unit in row.units[1::2]:
+                    ways.setdefault(unit.group, [0, 0])[index in phases and place % 2 == phases[index]] += 1
+        if phases and all(plain == turned for plain, turned in ways.values()):
+            for index, phase in phases.items():
+                for unit in group.rows[index].units[phase::2]:
                     unit.turned = True
             return
 

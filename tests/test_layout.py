@@ -763,13 +763,14 @@ def test_turned_units_leave_every_device_as_many_units_each_way(cell):
         ways = {}
         for row in group.rows:
             if any(unit.turned for unit in row.units):
-                assert [unit.turned for unit in row.units] == [index % 2 == 1 for index in range(len(row.units))]
+                first = row.units[1].turned
+                assert [unit.turned for unit in row.units] == [index % 2 == first for index in range(len(row.units))]
                 assert not any(unit.strapped_drain or unit.strapped_source for unit in row.units)
             for unit in row.units:
                 if not unit.dummy:
                     ways.setdefault(unit.group, [0, 0])[unit.turned] += 1
                     turned += unit.turned
-        assert all(plain == round_ or not round_ for plain, round_ in ways.values())
+        assert all(plain == round_ for plain, round_ in ways.values()) or not any(unit.turned for unit in group.units)
     assert turned
 
 
@@ -781,8 +782,9 @@ def guarded_rows(*rows):
 
 
 @pytest.mark.parametrize("rows, turned", [((("A", "B", "B", "A"),), 2), ((("A", "B", "A", "B"),), 0),
+                                          ((("A", "B", "A"), ("A", "B", "A")), 3),
                                           ((("DUMMY", "A", "B"), ("DUMMY", "B", "A")), 2),
-                                          ((("A", "B", "B", "A"), ("C", "D", "C")), 2)])
+                                          ((("A", "B", "A"), ("C", "D", "D", "C"), ("A", "B", "A")), 5)])
 def test_units_are_turned_only_where_each_device_keeps_as_many_each_way(rows, turned):
     group = guarded_rows(*rows)
     layout.turn(group)
@@ -813,3 +815,22 @@ def test_a_stacked_unit_shares_no_stub():
     left = layout.Unit("M1_0", "M1", "nfet", 1.0, 2.0, "D", "G", "S", x=2.0, strapped_source=True)
     right = layout.Unit("M2_0", "M2", "nfet", 1.0, 2.0, "D", "G", "S", x=5.0, turned=True)
     assert layout._shared(layout.Row([left, right])) == ([], set())
+
+
+def pfet_stacks(name, count, l=8.0):
+    return [[layout.Unit(f"{name}_{index}", name, "pfet", 2.0, l, "D", "G", "S")] for index in range(count)]
+
+
+@pytest.mark.parametrize("counts, target, rows", [((("A", 8), ("B", 8)), 200.0, [16]),
+                                                  ((("A", 8), ("B", 8)), 90.0, [8, 8]),
+                                                  ((("A", 8), ("B", 8)), 70.0, [5, 6, 5]),
+                                                  ((("A", 8), ("B", 8)), 40.0, [4, 4, 4, 4]),
+                                                  ((("A", 9), ("B", 8)), 150.0, [6, 5, 6])])
+def test_bias_rows_are_cut_even_and_mirrored(counts, target, rows):
+    by_group = {name: pfet_stacks(name, count) for name, count in counts}
+    found = layout.centroid_rows(by_group, list(counts), "DUMMY", target)
+    assert [len(row) - 2 for row in found] == rows
+    groups = [[unit.group for unit in row[1:-1]] for row in found]
+    assert groups == [names[::-1] for names in groups[::-1]]
+    pitch = layout._pitch(by_group["A"][0])
+    assert all((len(row) - 2) * pitch <= target or len(row) == 3 for row in found)
