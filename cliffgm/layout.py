@@ -319,12 +319,12 @@ def _row_width(units):
     return sum(2 * unit.half_width + UNIT_GAP for unit in units) - UNIT_GAP
 
 
-def interdigitated_rows(by_group, names, prefix):
-    """One mirror-order sequence of the whole group, cut into as few equal rows as fit MAX_ROW, a dummy at each end.
+def interdigitated_rows(by_group, names, prefix, limit=MAX_ROW):
+    """One mirror-order sequence of the whole group, cut into as few equal rows as fit limit, a dummy at each end.
 
     A series stack is one element of the sequence and is never split. Cutting a mirrored sequence into equal rows
     keeps every device's centroid at the centre of the array. A row holds at least two stacks even where that is
-    wider than MAX_ROW, so that it stays interdigitated.
+    wider than limit, so that it stays interdigitated.
     """
     counts = {len(by_group[name]) for name in names}
     if len(counts) != 1:
@@ -334,15 +334,16 @@ def interdigitated_rows(by_group, names, prefix):
         raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in stack length")
     sequence = centroid_order(names, counts.pop())
     total = len(sequence)
-    return _cut(by_group, names, sequence, prefix, [length for length in range(total, 1, -1) if total % length == 0])
+    return _cut(by_group, names, sequence, prefix, [length for length in range(total, 1, -1) if total % length == 0],
+                limit)
 
 
-def _cut(by_group, names, sequence, prefix, lengths):
-    """A sequence of stacks cut into rows of the first length of lengths that fits MAX_ROW (else the last), each
+def _cut(by_group, names, sequence, prefix, lengths, limit=MAX_ROW):
+    """A sequence of stacks cut into rows of the first length of lengths that fits limit (else the last), each
     with a dummy at either end."""
     sample = by_group[names[0]][0]
     pitch, end = _pitch(sample), _pitch(sample[:1])
-    length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= MAX_ROW), lengths[-1])
+    length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= limit), lengths[-1])
     pending = {name: list(by_group[name]) for name in names}
     rows = []
     for index in range(len(sequence) // length):
@@ -364,7 +365,11 @@ def _transconductor_groups(cell, sizing):
 
 
 def _divider_groups(cell, sizing):
-    """One ring a divider role; pair A and pair B alternate stack by stack, and devices not named are placed last."""
+    """One ring a divider role; pair A and pair B alternate stack by stack, and devices not named are placed last.
+
+    A group whose shortest rows are wider than MAX_ROW sets the width of the cell, and the other groups then take
+    rows up to that width, which are fewer.
+    """
     by_group = _units(cell, sizing)
     names = {role: [] for role in DIVIDER_GROUPS}
     for name, role, *_ in netlist.logical(cell, sizing):
@@ -380,9 +385,13 @@ def _divider_groups(cell, sizing):
         kinds = {by_group[name][0][0].kind for name in order}
         if len(kinds) != 1:
             raise LayoutError(f"group {group} of {cell} holds {' and '.join(sorted(kinds)) or 'no devices'}")
-        rows = interdigitated_rows(by_group, order, f"DUMMY_{group.upper()}")
-        found.append(Group(group, kinds.pop(), [Row(units) for units in rows], matched=True))
-    return found
+        found.append((group, kinds.pop(), order))
+    limit = max(_row_width(row) for _, _, order in found
+                for row in interdigitated_rows(by_group, order, "DUMMY"))
+    limit = max(MAX_ROW, limit)
+    return [Group(group, kind, [Row(units) for units in interdigitated_rows(by_group, order, f"DUMMY_{group.upper()}",
+                                                                            limit)], matched=True)
+            for group, kind, order in found]
 
 
 def ratio_order(counts):

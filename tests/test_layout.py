@@ -834,3 +834,20 @@ def test_bias_rows_are_cut_even_and_mirrored(counts, target, rows):
     assert groups == [names[::-1] for names in groups[::-1]]
     pitch = layout._pitch(by_group["A"][0])
     assert all((len(row) - 2) * pitch <= target or len(row) == 3 for row in found)
+
+
+@pytest.mark.parametrize("cell, widened", [("indiv", True), ("vbdiv", False), ("nicdiv", False)])
+def test_divider_groups_take_rows_up_to_the_widest_group(cell, widened):
+    plan = layout.plan(cell, sizing(LPF3))
+    widths = {group.name: max(layout._row_width(row.units) for row in group.rows) for group in plan.groups}
+    limit = max(layout.MAX_ROW, widths["divider"])
+    assert all(width <= limit for width in widths.values())
+    feed = plan.groups[2]
+    by_group = {}
+    for unit in feed.units:
+        if not unit.dummy:
+            by_group.setdefault(unit.group, []).append([unit])
+    names = sorted(by_group, key=layout.INTERDIGITATION.index)
+    narrow = layout.interdigitated_rows(by_group, names, "DUMMY")
+    assert (len(feed.rows) < len(narrow)) == widened
+    assert (widths["feed"] > layout.MAX_ROW) == widened
