@@ -354,14 +354,27 @@ Findings after the first landing
        fixture took about 6 of 9.5 minutes of CI. The filter's transient
        benches would not fit CI.
      - high
-     - Rings and bars keep whole tap and metal1 but carry contact cuts only
-       in groups of two, as few as keep every diffusion within 14.5 um, the
-       reach of the kit's latch-up rules (cliffgm/layout.py, tap_sites and
-       check_latchup). Counted as the R lines of the netlist that
+     - Rings and bars keep whole tap and metal1 but carry single contact
+       cuts, as few as keep every diffusion within 14.5 um, the reach of the
+       kit's latch-up rules (cliffgm/layout.py, tap_sites and check_latchup).
+       Each ring is tied to its supply trunk by one metal2 tie, and the supply
+       tracks reach the trunk alone, so that ring, tracks and trunk make no
+       loop. Every other unit of a row is turned where each device keeps as
+       many units each way, and facing contacts on one net share one stub
+       (turn and _shared). After the reduction of ``signoff extract`` a
+       contact on a track still costs about 2.5 resistors, so the count now
+       follows the device terminals. On build/lpf3/sizing.json at commit 247e06c
+       the cells of lpf3 counted 17,761 resistors by instance (vbdiv 2,494,
+       bias 2,082, indiv 1,813, nicdiv 1,172, nicdiv1 884, gmcell_2out 529,
+       cmfb 416, gmcell_1out 321) and now count 11,343 (vbdiv 1,665, bias
+       1,306, indiv 1,046, nicdiv 482, nicdiv1 468, gmcell_2out 423, cmfb
+       351, gmcell_1out 242). routpair fell from 3,751 to 1,837 and actdiv
+       from 1,158 to 487. Earlier counts, before these changes, follow.
+       Counted as the R lines of the netlist that
        ``signoff extract signoff/lpf3.toml CELL`` writes, on the sizing of
        commit a9c4251 nicdiv fell from 17,059 to 569 resistors, actdiv from
        24,152 to 583 and routpair from 46,490 to 2,413. On the sizing of
-       doc/reports/sizing.md, with its stacked dividers, the counts are
+       doc/reports/sizing.md, with its stacked dividers, the counts were
        1,251 (nicdiv), 979 (nicdiv1), 1,250 (actdiv), 311 (gmcell_1out), 475
        (gmcell_2out) and 3,326 (routpair). The zout bench,
        ``taskset -c 5 signoff sim signoff/lpf3.toml zout --corner CORNER``,
@@ -369,6 +382,8 @@ Findings after the first landing
        2 s at tt on the layout of commit a9c4251.
      - tests/test_layout.py::test_each_side_and_bar_gets_as_few_contact_groups_as_reach,
        tests/test_layout.py::test_ring_contacts_are_the_grouped_sites_alone,
+       tests/test_layout.py::test_units_are_turned_only_where_each_device_keeps_as_many_each_way,
+       tests/test_layout.py::test_facing_contacts_on_one_net_share_one_stub,
        tests/test_layout.py::test_a_diffusion_just_past_the_reach_of_a_contact_fails_across
        and
        tests/test_layout.py::test_a_diffusion_just_past_the_reach_of_a_contact_fails_along.
@@ -640,9 +655,15 @@ from the build (doc/reports/sizing.md).
    * - V5, area three times the stretch row
      - The cell instances add up to about 151,000 um2 against 50,000 um2.
      - medium (stretch)
-     - Not addressed here; the averager and the input divider grew for
-       matching (16,847 and 28,112 um2 in the signoff run). The area row is
-       not measured until lpf3 has a layout (plan:stretch:area).
+     - In part. Track pitch and gaps are tighter, the bias rows are cut to
+       about equal widths and the groups of a divider take rows up to the
+       width of its widest group, which brings the thirteen instances from
+       about 199,000 to about 150,000 um2 (vbdiv 14,502, indiv 15,034, bias
+       22,390, nicdiv 12,769, nicdiv1 9,632, gmcell_2out 6,720, gmcell_1out
+       3,934 and cmfb 3,202 um2 in the signoff run). The unit boxes of vbdiv
+       and indiv alone take about 6,500 and 6,200 um2, above their 4,000 um2
+       targets. The area row is not measured until lpf3 has a layout
+       (plan:stretch:area).
      - The area row and the cell areas of ``signoff run``.
    * - V6, nic_wide cannot fail the ripple row
      - Three times the pair width at the same tail current rolls the
