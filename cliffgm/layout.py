@@ -560,14 +560,17 @@ def _place(group, origin_y):
     cursor = inner_y + RING_MARGIN
     content = []
 
-    # a matched group pads every row to the same track count, so its rows sit on one pitch around the centroid
-    slots = {side: max(len(_nets(row.units, side)) for row in group.rows) if group.matched else 0
-             for side in ("down", "up")}
+    # A matched group pads its rows to one difference between the track counts below and above, so that the rows
+    # of a mirrored pair sit as far from the centroid on either side.
+    counts = [(len(_nets(row.units, "down")), len(_nets(row.units, "up"))) for row in group.rows]
+    step = max(down - up for down, up in counts)
+    slots = [(max(down, up + step), max(down, up + step) - step) if group.matched else (down, up)
+             for down, up in counts]
     for index, row in enumerate(group.rows):
         if index:
             group.bars.append(snap(cursor + ROW_GAP / 2))
             cursor += ROW_GAP
-        cursor += TRACK_PITCH * max(0, slots["down"] - len(_nets(row.units, "down")))
+        cursor += TRACK_PITCH * (slots[index][0] - counts[index][0])
         for net in _nets(row.units, "down"):
             row.diffusion_tracks[net] = snap(cursor + TRACK_PITCH / 2)
             cursor += TRACK_PITCH
@@ -577,7 +580,7 @@ def _place(group, origin_y):
         for net in _nets(row.units, "up"):
             row.gate_tracks[net] = snap(cursor + TRACK_PITCH / 2)
             cursor += TRACK_PITCH
-        cursor += TRACK_PITCH * max(0, slots["up"] - len(_nets(row.units, "up")))
+        cursor += TRACK_PITCH * (slots[index][1] - counts[index][1])
         x = inner_x + RING_MARGIN + PAD
         if group.centred:
             x += snap((max(_row_width(other.units) for other in group.rows) - _row_width(row.units)) / 2)

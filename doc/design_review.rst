@@ -366,8 +366,8 @@ Findings after the first landing
        follows the device terminals. On build/lpf3/sizing.json at commit 247e06c
        the cells of lpf3 counted 17,761 resistors by instance (vbdiv 2,494,
        bias 2,082, indiv 1,813, nicdiv 1,172, nicdiv1 884, gmcell_2out 529,
-       cmfb 416, gmcell_1out 321) and now count 11,343 (vbdiv 1,665, bias
-       1,306, indiv 1,046, nicdiv 482, nicdiv1 468, gmcell_2out 423, cmfb
+       cmfb 416, gmcell_1out 321) and now count 11,357 (vbdiv 1,665, bias
+       1,306, indiv 1,046, nicdiv 487, nicdiv1 472, gmcell_2out 423, cmfb
        351, gmcell_1out 242). routpair fell from 3,751 to 1,837 and actdiv
        from 1,158 to 487. Earlier counts, before these changes, follow.
        Counted as the R lines of the netlist that
@@ -658,8 +658,8 @@ from the build (doc/reports/sizing.md).
      - In part. Track pitch and gaps are tighter, the bias rows are cut to
        about equal widths and the groups of a divider take rows up to the
        width of its widest group, which brings the thirteen instances from
-       about 199,000 to about 150,000 um2 (vbdiv 14,502, indiv 15,034, bias
-       22,390, nicdiv 12,769, nicdiv1 9,632, gmcell_2out 6,720, gmcell_1out
+       about 199,000 to about 148,000 um2 (vbdiv 14,502, indiv 15,034, bias
+       22,390, nicdiv 12,040, nicdiv1 9,082, gmcell_2out 6,720, gmcell_1out
        3,934 and cmfb 3,202 um2 in the signoff run). The unit boxes of vbdiv
        and indiv alone take about 6,500 and 6,200 um2, above their 4,000 um2
        targets. The area row is not measured until lpf3 has a layout

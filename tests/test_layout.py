@@ -851,3 +851,18 @@ def test_divider_groups_take_rows_up_to_the_widest_group(cell, widened):
     narrow = layout.interdigitated_rows(by_group, names, "DUMMY")
     assert (len(feed.rows) < len(narrow)) == widened
     assert (widths["feed"] > layout.MAX_ROW) == widened
+
+
+@pytest.mark.parametrize("cell", ["nicdiv", "indiv", "bias"])
+def test_mirrored_rows_of_a_matched_group_sit_as_far_from_its_middle(cell):
+    plan = layout.plan(cell, sizing(LPF3))
+    for group in plan.groups:
+        if not group.matched or len(group.rows) < 2:
+            continue
+        ys = [row.y for row in group.rows]
+        sums = {round(low + high, 3) for low, high in zip(ys, ys[::-1])}
+        assert len(sums) == 1, group.name
+    divider = plan.groups[0] if cell != "bias" else plan.groups[1]
+    pitches = {round(high - low, 3) for low, high in zip([row.y for row in divider.rows],
+                                                         [row.y for row in divider.rows][1:])}
+    assert len(pitches) > 1 or cell == "bias"
