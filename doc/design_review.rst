@@ -368,7 +368,7 @@ Findings after the first landing
        bias 2,082, indiv 1,813, nicdiv 1,172, nicdiv1 884, gmcell_2out 529,
        cmfb 416, gmcell_1out 321) and now count 11,357 (vbdiv 1,665, bias
        1,306, indiv 1,046, nicdiv 487, nicdiv1 472, gmcell_2out 423, cmfb
-       351, gmcell_1out 242). routpair fell from 3,751 to 1,837 and actdiv
+       351, gmcell_1out 242). routpair fell from 3,751 to 1,842 and actdiv
        from 1,158 to 487. Earlier counts, before these changes, follow.
        Counted as the R lines of the netlist that
        ``signoff extract signoff/lpf3.toml CELL`` writes, on the sizing of
