@@ -38,9 +38,9 @@ MIN_WIDTH = 0.42
 # routing
 UNIT_GAP = 0.5
 TRACK_WIDTH = 0.38
-TRACK_PITCH = 0.7
-CHANNEL_GAP = 0.6
-ROW_GAP = 1.7
+TRACK_PITCH = 0.56
+CHANNEL_GAP = 0.3
+ROW_GAP = 1.0
 STUB_WIDTH = 0.26
 PAD = 0.32
 VIA1 = 0.26
@@ -51,12 +51,12 @@ TRUNK_MIN = 2.0
 
 # guard rings
 RING_WIDTH = 0.41
-RING_MARGIN = 0.6
+RING_MARGIN = 0.35
 CONTACT_WIDTH = 0.17
-TAP_CUTS = 2
+TAP_CUTS = 1
 LI_ENCLOSURE = 0.12
 WELL_ENCLOSURE = 0.18
-GROUP_GAP = 2.0
+GROUP_GAP = 1.3
 MAX_ROW = 80.0
 TAP_REACH = 14.5
 DRAWN_ERROR = 0.005
@@ -92,6 +92,7 @@ class Unit:
     y: float = 0.0
     strapped_drain: bool = False
     strapped_source: bool = False
+    turned: bool = False
 
     @property
     def dummy(self):
@@ -122,6 +123,20 @@ class Unit:
     def offset(self):
         return self.l / 2 + SOURCE_OFFSET
 
+    @property
+    def source_x(self):
+        return self.x + self.offset if self.turned else self.x - self.offset
+
+    @property
+    def drain_x(self):
+        return self.x - self.offset if self.turned else self.x + self.offset
+
+    @property
+    def sides(self):
+        """(net, x) of the left and the right diffusion contact."""
+        contacts = sorted([(self.source_x, self.source), (self.drain_x, self.drain)])
+        return [(net, x) for x, net in contacts]
+
     def terminals(self):
         """(net, x, y, side) of each routed contact; side is up for the gate and down for source and drain.
 
@@ -130,9 +145,9 @@ class Unit:
         gate_x, gate_y = self.gate_contact
         found = [(self.gate, gate_x, gate_y, "up")]
         if not self.strapped_source:
-            found.append((self.source, self.x - self.offset, self.y, "down"))
+            found.append((self.source, self.source_x, self.y, "down"))
         if not self.strapped_drain:
-            found.append((self.drain, self.x + self.offset, self.y, "down"))
+            found.append((self.drain, self.drain_x, self.y, "down"))
         return found
 
 
@@ -304,12 +319,12 @@ def _row_width(units):
     return sum(2 * unit.half_width + UNIT_GAP for unit in units) - UNIT_GAP
 
 
-def interdigitated_rows(by_group, names, prefix):
-    """One mirror-order sequence of the whole group, cut into as few equal rows as fit MAX_ROW, a dummy at each end.
+def interdigitated_rows(by_group, names, prefix, limit=MAX_ROW):
+    """One mirror-order sequence of the whole group, cut into as few equal rows as fit limit, a dummy at each end.
 
     A series stack is one element of the sequence and is never split. Cutting a mirrored sequence into equal rows
     keeps every device's centroid at the centre of the array. A row holds at least two stacks even where that is
-    wider than MAX_ROW, so that it stays interdigitated.
+    wider than limit, so that it stays interdigitated.
     """
     counts = {len(by_group[name]) for name in names}
     if len(counts) != 1:
@@ -319,15 +334,16 @@ def interdigitated_rows(by_group, names, prefix):
         raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in stack length")
     sequence = centroid_order(names, counts.pop())
     total = len(sequence)
-    return _cut(by_group, names, sequence, prefix, [length for length in range(total, 1, -1) if total % length == 0])
+    return _cut(by_group, names, sequence, prefix, [length for length in range(total, 1, -1) if total % length == 0],
+                limit)
 
 
-def _cut(by_group, names, sequence, prefix, lengths):
-    """A sequence of stacks cut into rows of the first length of lengths that fits MAX_ROW (else the last), each
+def _cut(by_group, names, sequence, prefix, lengths, limit=MAX_ROW):
+    """A sequence of stacks cut into rows of the first length of lengths that fits limit (else the last), each
     with a dummy at either end."""
     sample = by_group[names[0]][0]
     pitch, end = _pitch(sample), _pitch(sample[:1])
-    length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= MAX_ROW), lengths[-1])
+    length = next((length for length in lengths if length * pitch + 2 * end - UNIT_GAP <= limit), lengths[-1])
     pending = {name: list(by_group[name]) for name in names}
     rows = []
     for index in range(len(sequence) // length):
@@ -349,7 +365,11 @@ def _transconductor_groups(cell, sizing):
 
 
 def _divider_groups(cell, sizing):
-    """One ring a divider role; pair A and pair B alternate stack by stack, and devices not named are placed last."""
+    """One ring a divider role; pair A and pair B alternate stack by stack, and devices not named are placed last.
+
+    A group whose shortest rows are wider than MAX_ROW sets the width of the cell, and the other groups then take
+    rows up to that width, which are fewer.
+    """
     by_group = _units(cell, sizing)
     names = {role: [] for role in DIVIDER_GROUPS}
     for name, role, *_ in netlist.logical(cell, sizing):
@@ -365,9 +385,13 @@ def _divider_groups(cell, sizing):
         kinds = {by_group[name][0][0].kind for name in order}
         if len(kinds) != 1:
             raise LayoutError(f"group {group} of {cell} holds {' and '.join(sorted(kinds)) or 'no devices'}")
-        rows = interdigitated_rows(by_group, order, f"DUMMY_{group.upper()}")
-        found.append(Group(group, kinds.pop(), [Row(units) for units in rows], matched=True))
-    return found
+        found.append((group, kinds.pop(), order))
+    limit = max(_row_width(row) for _, _, order in found
+                for row in interdigitated_rows(by_group, order, "DUMMY"))
+    limit = max(MAX_ROW, limit)
+    return [Group(group, kind, [Row(units) for units in interdigitated_rows(by_group, order, f"DUMMY_{group.upper()}",
+                                                                            limit)], matched=True)
+            for group, kind, order in found]
 
 
 def ratio_order(counts):
@@ -452,22 +476,27 @@ def palindrome(counts):
 
 
 def centroid_rows(by_group, counts, prefix, target):
-    """Stacks in a palindrome, cut into rows whose cuts mirror about the centre, a dummy at each end of a row.
+    """Stacks in a palindrome, cut into rows of about equal width, at most target um where a stack allows, whose cuts
+    mirror about the centre, a dummy at each end of a row.
 
     With mirrored cuts the last row is the first reversed, so every device keeps its centroid at the centre of the
-    array once the rows are centred; a row is never shorter than one stack.
+    array once the rows are centred; a row is never shorter than one stack. An odd centre stack cannot be cut in
+    half, so its array takes an odd number of rows.
     """
     sequence = palindrome(counts)
     pending = {name: list(by_group[name]) for name, _ in counts}
     stacks = [pending[name].pop(0) for name in sequence]
     widths = [_pitch(stack) for stack in stacks]
-    cuts, width = [], 0.0
-    for index in range(len(stacks) // 2):
-        if width and width + widths[index] > target:
-            cuts.append(index)
-            width = 0.0
-        width += widths[index]
     total = len(stacks)
+    count = max(1, math.ceil(sum(widths) / target))
+    count += count % 2 == 0 and total % 2 == 1
+    reached = [sum(widths[:index]) for index in range(total // 2 + 1)]
+    cuts = []
+    for step in range(1, count // 2 + 1):
+        goal = step * sum(widths) / count
+        cut = min(range(1, total // 2 + 1), key=lambda index: abs(reached[index] - goal))
+        if cut not in cuts:
+            cuts.append(cut)
     bounds = sorted(set([0] + cuts + [total - cut for cut in cuts] + [total]))
     sample = stacks[0][0]
     rows = []
@@ -531,14 +560,17 @@ def _place(group, origin_y):
     cursor = inner_y + RING_MARGIN
     content = []
 
-    # a matched group pads every row to the same track count, so its rows sit on one pitch around the centroid
-    slots = {side: max(len(_nets(row.units, side)) for row in group.rows) if group.matched else 0
-             for side in ("down", "up")}
+    # A matched group pads its rows to one difference between the track counts below and above, so that the rows
+    # of a mirrored pair sit as far from the centroid on either side.
+    counts = [(len(_nets(row.units, "down")), len(_nets(row.units, "up"))) for row in group.rows]
+    step = max(down - up for down, up in counts)
+    slots = [(max(down, up + step), max(down, up + step) - step) if group.matched else (down, up)
+             for down, up in counts]
     for index, row in enumerate(group.rows):
         if index:
             group.bars.append(snap(cursor + ROW_GAP / 2))
             cursor += ROW_GAP
-        cursor += TRACK_PITCH * max(0, slots["down"] - len(_nets(row.units, "down")))
+        cursor += TRACK_PITCH * (slots[index][0] - counts[index][0])
         for net in _nets(row.units, "down"):
             row.diffusion_tracks[net] = snap(cursor + TRACK_PITCH / 2)
             cursor += TRACK_PITCH
@@ -548,7 +580,7 @@ def _place(group, origin_y):
         for net in _nets(row.units, "up"):
             row.gate_tracks[net] = snap(cursor + TRACK_PITCH / 2)
             cursor += TRACK_PITCH
-        cursor += TRACK_PITCH * max(0, slots["up"] - len(_nets(row.units, "up")))
+        cursor += TRACK_PITCH * (slots[index][1] - counts[index][1])
         x = inner_x + RING_MARGIN + PAD
         if group.centred:
             x += snap((max(_row_width(other.units) for other in group.rows) - _row_width(row.units)) / 2)
@@ -573,10 +605,11 @@ def _taps(group):
 
 
 def tap_sites(group):
-    """Contact boxes of a ring: short groups of cuts on its bottom and top sides and on every bar.
+    """Contact boxes of a ring: groups of TAP_CUTS cuts on its bottom and top sides and on every bar.
 
     Each horizontal line of tap gets as few groups as keep every point of the ring within TAP_REACH of one
-    across the width, because a cut of its own for every 0.34 um of ring gives the extracted supply a node each.
+    across the width. Every cut gives the extracted supply a node and a loop through the tap below the met1, so a
+    group holds one cut.
     """
     inner, outer = group.inner, group.outer
     centre = RING_WIDTH / 2
@@ -663,17 +696,61 @@ def _straps(row):
         if left.strapped_drain != right.strapped_source or (left.strapped_drain and left.drain != right.source):
             raise LayoutError(f"{left.name} and {right.name} are side by side but do not share a stack net")
         if left.strapped_drain:
-            low, high = left.x + left.offset - STUB_WIDTH / 2, right.x - right.offset + STUB_WIDTH / 2
+            low, high = left.drain_x - STUB_WIDTH / 2, right.source_x + STUB_WIDTH / 2
             height = min(PAD, left.w, right.w)
             shapes.append(("metal1", (low, row.y - height / 2, high, row.y + height / 2)))
     return shapes
+
+
+def turn(group):
+    """Every other unit of the rows without stacks turned round, so that neighbours face each other with like contacts.
+
+    Rows are turned only where every device then has as many units each way round. The first of these that holds
+    is taken: the odd places of every row, but the even places of the second row of a mirrored pair of odd length
+    and none of a middle row of odd length; the odd places of every row; none.
+    """
+    free = [index for index, row in enumerate(group.rows)
+            if not any(unit.strapped_drain or unit.strapped_source for unit in row.units)]
+    last = len(group.rows) - 1
+
+    def mirrored(index):
+        length = len(group.rows[index].units)
+        if index == last - index:
+            return None if length % 2 else 1
+        return 0 if index > last - index and length % 2 else 1
+
+    for phases in ({index: mirrored(index) for index in free}, {index: 1 for index in free}):
+        phases = {index: phase for index, phase in phases.items() if phase is not None}
+        ways = {}
+        for index, row in enumerate(group.rows):
+            for place, unit in enumerate(row.units):
+                if not unit.dummy:
+                    ways.setdefault(unit.group, [0, 0])[index in phases and place % 2 == phases[index]] += 1
+        if phases and all(plain == turned for plain, turned in ways.values()):
+            for index, phase in phases.items():
+                for unit in group.rows[index].units[phase::2]:
+                    unit.turned = True
+            return
+
+
+def _shared(row):
+    """Met1 between facing contacts of neighbours on one net, and the contacts that this leaves without a stub."""
+    shapes, skipped = [], set()
+    for left, right in zip(row.units, row.units[1:]):
+        (net, low), (other, high) = left.sides[1], right.sides[0]
+        if net != other or left.strapped_drain or left.strapped_source or right.strapped_drain or right.strapped_source:
+            continue
+        height = min(PAD, left.w, right.w)
+        shapes.append(("metal1", (low - STUB_WIDTH / 2, row.y - height / 2, high + STUB_WIDTH / 2, row.y + height / 2)))
+        skipped.add((right.name, high))
+    return shapes, skipped
 
 
 def _route(groups_placed, cell):
     nets = []
     for group in groups_placed:
         for row in group.rows:
-            for net in list(row.diffusion_tracks) + list(row.gate_tracks):
+            for net in list(row.diffusion_tracks) + list(row.gate_tracks) + [group.ring[1]]:
                 if net not in nets:
                     nets.append(net)
     order = [net for net in netlist.PORTS[cell] if net in nets] + [net for net in nets if net not in netlist.PORTS[cell]]
@@ -682,13 +759,23 @@ def _route(groups_placed, cell):
 
     shapes, spans = [], {net: [] for net in order}
     for group in groups_placed:
+        # one tie from the ring to its trunk, so that the ring and the tracks of the supply make no loop
         supply = group.ring[1]
         ring_x = group.outer[2] - RING_WIDTH / 2
+        tie_y = group.outer[1] + RING_WIDTH / 2
+        shapes.append(("metal2", (ring_x - TRACK_WIDTH / 2, tie_y - TRACK_WIDTH / 2, trunk_x[supply] + TRUNK_WIDTH / 2,
+                                  tie_y + TRACK_WIDTH / 2)))
+        shapes += [("via1", _square(x, tie_y, VIA1)) for x in (ring_x, trunk_x[supply])]
+        spans[supply].append(tie_y)
         for row in group.rows:
             shapes.extend(_straps(row))
+            joined, skipped = _shared(row)
+            shapes.extend(joined)
             columns = {}
             for unit in row.units:
                 for net, x, y, side in unit.terminals():
+                    if side == "down" and (unit.name, x) in skipped:
+                        continue
                     tracks = row.gate_tracks if side == "up" else row.diffusion_tracks
                     track_y = tracks[net]
                     low, high = (y, track_y + PAD / 2) if side == "up" else (track_y - PAD / 2, y)
@@ -701,8 +788,6 @@ def _route(groups_placed, cell):
                 shapes.append(("metal2", (min(xs) - TRACK_WIDTH / 2, track_y - TRACK_WIDTH / 2, end, track_y + TRACK_WIDTH / 2)))
                 shapes.append(("via1", _square(trunk_x[net], track_y, VIA1)))
                 spans[net].append(track_y)
-                if net == supply:
-                    shapes.append(("via1", _square(ring_x, track_y, VIA1)))
 
     labels = []
     for net in order:
@@ -723,6 +808,7 @@ def plan(cell, sizing):
     origin = 0.0
     well = []
     for group in found:
+        turn(group)
         if group.kind == "pfet":
             origin += WELL_ENCLOSURE
         _place(group, origin)

@@ -220,9 +220,9 @@ def nfet(x, y, w=1.0, l=1.0):
     return layout.Unit("M1_0", "M1", "nfet", w, l, "D", "G", "S", x=x, y=y)
 
 
-@pytest.mark.parametrize("x, passes", [(0.96, True), (0.93, False), (28.86, True), (28.89, False)])
+@pytest.mark.parametrize("x, passes", [(1.13, True), (1.10, False), (28.69, True), (28.72, False)])
 def test_a_diffusion_just_past_the_reach_of_a_contact_fails_across(x, passes):
-    # one contact group at x 14.655 to 15.165 um reaches from 0.155 to 29.665 um
+    # one contact at x 14.825 to 14.995 um reaches from 0.325 to 29.495 um
     group = guarded((0.41, 0.41, 29.41, 10.0), [nfet(x, 2.0)])
     assert len(layout.tap_sites(group)) == 2
     if passes:
@@ -750,3 +750,119 @@ def test_magic_writes_the_cmfb_views(tmp_path):
         assert f"PIN {port}\n" in lef
     assert (tmp_path / "netlist" / "cmfb.spice").read_text() == (ROOT_VIEWS / "cmfb.spice").read_text()
     assert plans["cmfb"].area > 0
+
+
+LPF3 = "sizing_lpf3.json"
+
+
+@pytest.mark.parametrize("cell", ["gmcell_1out", "gmcell_2out", "cmfb", "bias", "vbdiv", "indiv", "nicdiv"])
+def test_turned_units_leave_every_device_as_many_units_each_way(cell):
+    plan = layout.plan(cell, sizing(LPF3))
+    turned = 0
+    for group in plan.groups:
+        ways = {}
+        for row in group.rows:
+            if any(unit.turned for unit in row.units):
+                first = row.units[1].turned
+                assert [unit.turned for unit in row.units] == [index % 2 == first for index in range(len(row.units))]
+                assert not any(unit.strapped_drain or unit.strapped_source for unit in row.units)
+            for unit in row.units:
+                if not unit.dummy:
+                    ways.setdefault(unit.group, [0, 0])[unit.turned] += 1
+                    turned += unit.turned
+        assert all(plain == round_ for plain, round_ in ways.values()) or not any(unit.turned for unit in group.units)
+    assert turned
+
+
+def guarded_rows(*rows):
+    return layout.Group("tail", "nfet", [layout.Row([layout.Unit(f"{name}_{index}_{place}", name, "nfet", 1.0, 2.0, "D",
+                                                                 "G", "S", x=3.0 * place)
+                                                     for place, name in enumerate(names)])
+                                         for index, names in enumerate(rows)])
+
+
+@pytest.mark.parametrize("rows, turned", [((("A", "B", "B", "A"),), 2), ((("A", "B", "A", "B"),), 0),
+                                          ((("A", "B", "A"), ("A", "B", "A")), 3),
+                                          ((("DUMMY", "A", "B"), ("DUMMY", "B", "A")), 2),
+                                          ((("A", "B", "A"), ("C", "D", "D", "C"), ("A", "B", "A")), 5)])
+def test_units_are_turned_only_where_each_device_keeps_as_many_each_way(rows, turned):
+    group = guarded_rows(*rows)
+    layout.turn(group)
+    assert sum(unit.turned for unit in group.units) == turned
+
+
+def test_a_turned_unit_swaps_its_contacts():
+    unit = layout.Unit("M1_0", "M1", "nfet", 1.0, 2.0, "D", "G", "S", x=10.0)
+    assert (unit.source_x, unit.drain_x) == (10.0 - unit.offset, 10.0 + unit.offset)
+    unit.turned = True
+    assert (unit.source_x, unit.drain_x) == (10.0 + unit.offset, 10.0 - unit.offset)
+    assert unit.sides == [("D", 10.0 - unit.offset), ("S", 10.0 + unit.offset)]
+
+
+@pytest.mark.parametrize("nets, shared", [(("D", "D"), 1), (("D", "D2"), 0), (("D2", "D"), 0)])
+def test_facing_contacts_on_one_net_share_one_stub(nets, shared):
+    left = layout.Unit("M1_0", "M1", "nfet", 1.0, 2.0, nets[0], "G", "S", x=2.0)
+    right = layout.Unit("M2_0", "M2", "nfet", 1.0, 2.0, nets[1], "G", "S", x=5.0, turned=True)
+    shapes, skipped = layout._shared(layout.Row([left, right]))
+    assert len(shapes) == len(skipped) == shared
+    if shared:
+        box = shapes[0][1]
+        assert box[0] < left.drain_x < right.drain_x < box[2]
+        assert skipped == {("M2_0", right.drain_x)}
+
+
+def test_a_stacked_unit_shares_no_stub():
+    left = layout.Unit("M1_0", "M1", "nfet", 1.0, 2.0, "D", "G", "S", x=2.0, strapped_source=True)
+    right = layout.Unit("M2_0", "M2", "nfet", 1.0, 2.0, "D", "G", "S", x=5.0, turned=True)
+    assert layout._shared(layout.Row([left, right])) == ([], set())
+
+
+def pfet_stacks(name, count, l=8.0):
+    return [[layout.Unit(f"{name}_{index}", name, "pfet", 2.0, l, "D", "G", "S")] for index in range(count)]
+
+
+@pytest.mark.parametrize("counts, target, rows", [((("A", 8), ("B", 8)), 200.0, [16]),
+                                                  ((("A", 8), ("B", 8)), 90.0, [8, 8]),
+                                                  ((("A", 8), ("B", 8)), 70.0, [5, 6, 5]),
+                                                  ((("A", 8), ("B", 8)), 40.0, [4, 4, 4, 4]),
+                                                  ((("A", 9), ("B", 8)), 150.0, [6, 5, 6])])
+def test_bias_rows_are_cut_even_and_mirrored(counts, target, rows):
+    by_group = {name: pfet_stacks(name, count) for name, count in counts}
+    found = layout.centroid_rows(by_group, list(counts), "DUMMY", target)
+    assert [len(row) - 2 for row in found] == rows
+    groups = [[unit.group for unit in row[1:-1]] for row in found]
+    assert groups == [names[::-1] for names in groups[::-1]]
+    pitch = layout._pitch(by_group["A"][0])
+    assert all((len(row) - 2) * pitch <= target or len(row) == 3 for row in found)
+
+
+@pytest.mark.parametrize("cell, widened", [("indiv", True), ("vbdiv", False), ("nicdiv", False)])
+def test_divider_groups_take_rows_up_to_the_widest_group(cell, widened):
+    plan = layout.plan(cell, sizing(LPF3))
+    widths = {group.name: max(layout._row_width(row.units) for row in group.rows) for group in plan.groups}
+    limit = max(layout.MAX_ROW, widths["divider"])
+    assert all(width <= limit for width in widths.values())
+    feed = plan.groups[2]
+    by_group = {}
+    for unit in feed.units:
+        if not unit.dummy:
+            by_group.setdefault(unit.group, []).append([unit])
+    names = sorted(by_group, key=layout.INTERDIGITATION.index)
+    narrow = layout.interdigitated_rows(by_group, names, "DUMMY")
+    assert (len(feed.rows) < len(narrow)) == widened
+    assert (widths["feed"] > layout.MAX_ROW) == widened
+
+
+@pytest.mark.parametrize("cell", ["nicdiv", "indiv", "bias"])
+def test_mirrored_rows_of_a_matched_group_sit_as_far_from_its_middle(cell):
+    plan = layout.plan(cell, sizing(LPF3))
+    for group in plan.groups:
+        if not group.matched or len(group.rows) < 2:
+            continue
+        ys = [row.y for row in group.rows]
+        sums = {round(low + high, 3) for low, high in zip(ys, ys[::-1])}
+        assert len(sums) == 1, group.name
+    divider = plan.groups[0] if cell != "bias" else plan.groups[1]
+    pitches = {round(high - low, 3) for low, high in zip([row.y for row in divider.rows],
+                                                         [row.y for row in divider.rows][1:])}
+    assert len(pitches) > 1 or cell == "bias"
