@@ -3,7 +3,7 @@ SPEC ?= specs/lpf3.yaml
 JOBS ?= 7
 RUN ?= build/signoff/lpf3
 
-.PHONY: all build views unit rings signoff reports ripple mismatch thd mc test clean
+.PHONY: all build views unit rings signoff reports ripple mismatch thd mc parasitics test clean
 
 all: build
 
@@ -50,6 +50,12 @@ mc:
 	signoff sim signoff/lpf3.toml ac thd --corner tt --samples $(N) --seed $(SEED) -j $(JOBS) --out build/signoff/lpf3.mc
 	$(PYTHON) -m cliffgm.mc --run build/signoff/lpf3.mc --seed $(SEED) --out build/lpf3/mc.md
 	cp build/lpf3/mc.md doc/reports/mc.md
+
+# the wiring capacitance of the extracted lpf3 against the capacitor table; doc/reports/parasitics.md is a copy
+parasitics:
+	signoff extract signoff/lpf3.toml lpf3
+	$(PYTHON) -m cliffgm.parasitics --out build/lpf3/parasitics.md
+	cp build/lpf3/parasitics.md doc/reports/parasitics.md
 
 rings: build
 	$(PYTHON) -m cliffgm.checks.rings $(patsubst %.guard.json,%.gds,$(wildcard build/layout/*.guard.json))

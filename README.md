@@ -2,13 +2,14 @@
 
 cliff-gm turns a filter specification in YAML into a sized, laid-out and signed-off gyrator-C ladder on SKY130. Every circuit is drawn from sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 of the sky130A kit, every number that the tool writes comes from an ngspice run that it templates itself, and every block is judged by the `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the input divider indiv, which gives VB to Tin, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out today, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is written as a netlist from these cells and the capacitor table, and its rows are judged on that schematic by the ac, thd, startup and line benches. Its layout, the rest of the filter and the start-up row, which the schematic misses, are listed in signoff/pending.
+The first release is a third-order elliptic lowpass with a 1 MHz band edge (specs/lpf3.yaml). Its transconductor cells gmcell_1out and gmcell_2out, the NIC voltage dividers nicdiv (nodes L and 3) and nicdiv1 (node 1), the averager vbdiv, which gives VB to the transconductors of nodes 1, L and 3, the input divider indiv, which gives VB to Tin, the plain active divider actdiv, the output-resistance fixture routpair, the common-mode amplifier cmfb and the bias cell bias are sized, netlisted and laid out, and the ladder prototype is mapped onto capacitor unit counts (doc/reports/ladder.md). The filter top cell lpf3 is laid out whole from these cells and its MIM capacitor arrays (cliffgm.floorplan), and its rows are judged on the extracted netlist by the ac, thd, startup and line benches. The start-up row, which the filter misses, and every other open item are listed in signoff/pending.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
-| `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts under build/ |
+| `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts, and the layout of lpf3, under build/ |
+| `make parasitics` | extracts lpf3 (`signoff extract signoff/lpf3.toml lpf3`) and writes doc/reports/parasitics.md, the wiring capacitance of every capacitor against the capacitor table |
 | `make ripple` | writes doc/reports/ripple.md, the ripple study, after `signoff sim signoff/lpf3.toml ac` |
 | `make mismatch` | writes doc/reports/mismatch.md, the device Monte Carlo of the cells, after `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic` |
 | `make thd` | runs the full form of the thd bench, with the two-tone IM3, at every corner (`signoff sim signoff/lpf3.toml thd -D form=full`) |
@@ -22,7 +23,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 | path | contents |
 |---|---|
-| cliffgm/ | the package: the build driver flow and the modules that it runs in turn (sizing, divider, ladder, cmfb, bias, vbdiv, predict, netlist, layout and cmstep), sizingfile, the schema of sizing.json, which imports no sizer, the helpers spec, prototype, kit, spice, measure, acmeasure, thdmeasure, settle, linegain and pending, the benches and studies bench, characterise, zout, report, ripple, mismatch and mc, and the command line |
+| cliffgm/ | the package: the build driver flow and the modules that it runs in turn (sizing, divider, ladder, cmfb, bias, vbdiv, predict, netlist, layout, floorplan and cmstep), sizingfile, the schema of sizing.json, which imports no sizer, the helpers spec, prototype, kit, spice, measure, acmeasure, thdmeasure, settle, linegain and pending, the benches and studies bench, characterise, zout, report, ripple, mismatch, mc and parasitics, and the command line |
 | cliffgm/checks/ | the project's own layout checks (rings) |
 | cliffgm/templates/ | Jinja2 templates of the ngspice decks |
 | specs/ | filter specifications |
@@ -50,6 +51,7 @@ The steps of the build run in this order. From a stored sizing, a sizing step wh
 | unit geometries | cliffgm.sizing | nothing (a unit that aborts ngspice at a corner fails) |
 | netlists | cliffgm.netlist | netlist/CELL.spice |
 | layout | cliffgm.layout | layout/CELL.mag, .gds, .lef and .guard.json |
+| filter layout | cliffgm.floorplan | layout/lpf3.mag, .gds, .lef and lpf3.floorplan.json |
 | common-mode step | cliffgm.cmstep | NAME/cmstep.md |
 
 `python3 -m cliffgm predict SPEC` predicts, from build/NAME/sizing.json (another with `--sizing FILE`), the I0 that puts the band edge on target at every corner of signoff/NAME.limits.toml and writes it to build/NAME/i0.csv (header corner,i0_a, one row a corner in the order of the limits file) with the figures behind it in build/NAME/predict.md. At each corner it measures the MIM unit of the ladder, the parasitic capacitance and net conductance of every node at nine points from 0.1 to 2 times the band edge with the node bench of the divider sizer (with the bias cell, the averager and the common-mode amplifier of the node on the wires), and the transconductance of every output pair of Tin, T1, TL and T3 over the same points with an .ac run of each cell with its divider, averager and the bias cell, outputs held. It then solves the half-circuit ladder, with every figure interpolated over log frequency, for the Gm whose band edge, measured as the band_edge row defines it, is on its aim, which lies midway between the least edge of the band_edge row and the lesser of its greatest edge and the edge at which the model's attenuation meets the stop_atten row, both read from signoff/NAME.limits.toml, and iterates I0 until Gm = 2 sqrt(ID1 K) of an input transistor, taken from an operating point of the transconductor of each node with its divider, averager and the bias cell, meets it. It stops when I0 moves by less than 0.1 % and fails after 8 iterations. `--table` also writes build/NAME/i0.md, the I0 over the five process corners, 1.62, 1.80 and 1.98 V, -40, 0, 27, 85 and 125 C and the three capacitor corners (doc/reports/i0.md). Benches read their corner's current with cliffgm.predict.read_i0, which fails on a missing file, corner or header and on a row that is not a positive number.
@@ -60,7 +62,7 @@ The steps of the build run in this order. From a stored sizing, a sizing step wh
 
 `python3 -m cliffgm.mc` (`make mc`) reads the command logs of the mismatch samples of a `signoff sim` run (`--run`, build/signoff/lpf3.mc by default) and writes the count, mean, sigma, least and greatest of every printed figure, and for a figure of a row of signoff/lpf3.limits.toml the sample with the least room inside the row and the number outside it. A missing run folder or log, a line that is not a figure, a sample short of a figure and fewer than two samples fail the command.
 
-The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic_wide_edge repeat every transistor of each NIC divider three times and must fail the ripple and the band_edge row, div_half leaves out half the stacks of pair A of the input divider indiv and must fail the thd row, predict_typical pins the predictor to the typical I0 and must fail the band_edge row, and ring_gone leaves a tap ring out of a transconductor layout for the ring check.
+The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic_wide_edge repeat every transistor of each NIC divider three times and must fail the ripple and the band_edge row, div_half leaves out half the stacks of pair A of the input divider indiv and must fail the thd row, predict_typical pins the predictor to the typical I0 and must fail the band_edge row, and ring_gone leaves a tap ring out of a transconductor layout for the ring check. The builds of nic_wide, nic_wide_edge and div_half write the netlists again and redraw the cells that the patch touches and lpf3, so that their rows are judged on an extracted netlist that carries the patch. cap_short_lvs and cap_short_atten join the plates of both halves of the bridge C2 below its array and must fail lvs and the stop_atten row, and vlvr_swap swaps VL and VR of Tin in the lpf3 schematic alone and must fail lvs.
 
 `python3 -m cliffgm bench startup` is the start-up bench, which signoff runs on lpf3 at every corner. VDD ramps from 0 V to the corner's supply in 10 us, and IBIAS (to the corner's I0), VCM, INP and INN (to VCM) ramp with it, with the load of the specification on OUTP and OUTN. The same deck first runs an operating point at full supply from node sets on the top cell's nets alone (every wire, VB and VF at VCM). It must be the filter's own state (every wire, VB and VF within 150 mV of VCM), and it gives the final values. The transient then starts from a zero state (uic) and lasts the ramp and 1.5 times the max of the startup row, 160 us, with a time step of at most 200 ns. Note that ngspice starts a net from its node set under uic, so the deck gives every such net an initial condition of 0 V as well. settle_us is the time from the end of the ramp to the last moment at which the output common mode is more than 20 mV, or the differential output more than 5 mV, from its value at the operating point (cliffgm.settle). The bench fails where either is still outside at the end of the run, and where a wire of nodes 1, L or 3, a VB or a VF ends more than 20 mV from the operating point, so a filter that powers up into a false state fails. It prints settle_us, settle_cm_us and settle_diff_us, end_wire_mv (the worst end deviation of the wires of nodes 1, L and 3), end_bias_mv (that of VB and VF) and op_wire_mv. `--ramp US` sets another ramp outside signoff, and the run then lasts that ramp and 150 us.
 
@@ -71,5 +73,9 @@ The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic
 `python3 -m cliffgm.ripple` (`make ripple`) is a study of where the passband ripple departs from the prototype's 0.28 dB: at tt, ff_cold and ss_hot it takes the predictor's ladder model from the prototype through the drawn capacitors, the node conductance and the excess phase of the cells, measures each step as the rows define the figures, and sets the ac bench's figures of the last `signoff sim signoff/lpf3.toml ac` beside them (doc/reports/ripple.md).
 
 `python3 -m cliffgm.mismatch` (`make mismatch`) is the device Monte Carlo of the cells at tt with the kit's mismatch models and fixed seeds (40 samples from seed 1 unless `--samples` and `--seed` say otherwise). It runs the input divider of Tin, the averager of node 1 with its NIC divider held ideal, the M1, M2 and M3 arrays of gmcell_1out and gmcell_2out and the bias cell with a copy of the MS units of every transconductor. A device is held ideal in a study deck by `mult=1e12` on its instance line, which removes only its mismatch term, so the VB error of the divider and the averager is also split into the part of the pairs and that of the tails, feed and replica. The Gm error of every cell is fed into the predictor's ladder model of tt, and the sigma of the 100 kHz gain and of the band edge is set beside that of the ac bench's mismatch samples in the run folder of `--run` (build/signoff/lpf3.sim.ac by default), which must agree within 25 %. The sigma of the averager's VB from its pairs is compared with a Pelgrom hand value from the kit's own coefficient, which must agree within 30 %. The report (build/lpf3/mismatch.md, doc/reports/mismatch.md) marks every budget line of the plan as met or missed. A missing run folder, values file or sweep, a figure that ngspice did not print and fewer than two samples fail the command.
+
+`python3 -m cliffgm.floorplan --sizing build/lpf3/sizing.json` draws lpf3 from the layouts of its cells, which the build runs after cliffgm.layout. The fifteen cells stand in one row, bias cell, Tin and its divider, then the transconductor, NIC divider, averager and common-mode amplifier of nodes 1, L and 3, over a routing channel. Every port trunk of a cell (met1) runs down into the channel, where each net has one met2 track and the two wires of a node run as a pair of equal length, with a VSS shield between the pairs of two nodes. The capacitor arrays lie over the cells of their node (C1, CL2 and C3, and the bridge C2 beside CL2 over node L). Each is a grid of cap_mim_m3_1 units in rows of P and N in turn, each row strapped on met4 to a bus at its side, inside a ring of dummy units whose plates are tied together. The node arrays sit on one met3 bottom plate tied to the VSS track; the bridge has a met3 plate a row. Each top-plate contact is 1.2 um square, because Magic counts the met4 of a contact over the bottom plate as wiring capacitance. Magic saves lpf3 alone and writes its GDS and LEF, and lpf3.floorplan.json records the places (views/lpf3/lpf3.floorplan.json).
+
+`python3 -m cliffgm.parasitics` (`make parasitics`) reads the C elements of the extracted lpf3 (build/extracted/lpf3.spice) and gives every capacitor of the ladder table its wiring capacitance as the half circuit sees it. A wire of a node counts its capacitance to other nets once and that to its partner wire twice, less what it has to the wire that a bridge joins it to, which counts toward the bridge. The report (doc/reports/parasitics.md) sets each against the wiring that the table drew its units for, and gives the resistor count of the extracted netlist. With `--feed FILE` it also writes the figures of the capacitors that differ by more than 2 % of C_half into FILE, which it never overwrites. views/lpf3/wiring.json is that file. The build reads it, and the capacitor table then draws those capacitors for the extracted wiring in place of the 30 fF allowance.
 
 `python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner. It fails a corner where the stand-in common-mode servo of either measured pair leaves more DC current on its wires than it would with its trim gate 0.2 V from VBP. `python3 -m cliffgm.report routpair --run RUN` writes the routpair report from rout_ratio in RUN/spec/values.csv and the other zout figures in the command log of each corner, where RUN is the folder of `signoff run signoff/lpf3.toml` (build/signoff/lpf3) or of `signoff sim signoff/lpf3.toml zout` (build/signoff/lpf3.sim.zout), and fails on a missing file, corner or figure and on a line it cannot read.
