@@ -307,6 +307,7 @@ class Top:
     labels: list
     tracks: dict
     box: tuple
+    probes: list = field(default_factory=list)
 
     @property
     def area(self):
@@ -480,9 +481,21 @@ def plan(sizing, plans=None):
         labels.append((net, index, (low, y - width / 2, low + 1.0, y + width / 2)))
     labels.sort(key=lambda label: (label[1] == 0, label[1], label[0]))
 
+    # inner nets of the transconductors, labelled on their own trunks
+    probes = []
+    for item in placed:
+        if item.cell not in netlist.TRANSCONDUCTORS:
+            continue
+        for net in netlist.PROBED:
+            trunk = plans[item.cell].trunks.get(net)
+            if trunk is None:
+                raise FloorplanError(f"{item.name} ({item.cell}) has no trunk of {net} to label")
+            box = (item.x + trunk[0], item.y + trunk[1], item.x + trunk[2], item.y + trunk[3])
+            probes.append((netlist.flat_name(item.name, net), tuple(snap(value) for value in box)))
+
     shapes = [(layer, tuple(snap(value) for value in box)) for layer, box in shapes]
     everything = [item.box for item in placed] + [array.box for array in arrays] + [box for _, box in shapes]
-    return Top(placed, arrays, shapes, labels, tracks, layout.union(everything))
+    return Top(placed, arrays, shapes, labels, tracks, layout.union(everything), probes)
 
 
 PAINT_ORDER = ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "mimcap", "mimcapcontact", "via3")
@@ -502,6 +515,8 @@ def tcl(top):
         lines += [layout._box(box), f"label {net} c metal2"]
         if index:
             lines.append(f"port make {index}")
+    for net, box in top.probes:
+        lines += [layout._box(box), "paint metal1", f"label {net} c metal1"]
     # save writes the top cell alone; writeall would write the cells again from this session's scale, which moved
     # a 0.42 um device to 0.41 um on the next load
     lines += ["", "# views", "select top cell", f"save {netlist.TOP}", f"gds write {netlist.TOP}.gds",

@@ -190,6 +190,7 @@ class Plan:
     shapes: list
     labels: list
     well: list
+    trunks: dict = field(default_factory=dict)
 
     @property
     def units(self):
@@ -789,17 +790,18 @@ def _route(groups_placed, cell):
                 shapes.append(("via1", _square(trunk_x[net], track_y, VIA1)))
                 spans[net].append(track_y)
 
-    labels = []
+    labels, trunks = [], {}
     for net in order:
         middle = (min(spans[net]) + max(spans[net])) / 2
         low = min(min(spans[net]) - TRACK_WIDTH, middle - TRUNK_MIN / 2)
         high = max(max(spans[net]) + TRACK_WIDTH, middle + TRUNK_MIN / 2)
         trunk = (trunk_x[net] - TRUNK_WIDTH / 2, low, trunk_x[net] + TRUNK_WIDTH / 2, high)
         shapes.append(("metal1", trunk))
+        trunks[net] = trunk
         if net in netlist.PORTS[cell]:
             labels.append((net, netlist.PORTS[cell].index(net) + 1, trunk))
     labels.sort(key=lambda label: label[1])
-    return shapes, labels
+    return shapes, labels, trunks
 
 
 def plan(cell, sizing):
@@ -820,10 +822,10 @@ def plan(cell, sizing):
     shapes = []
     for group in found:
         shapes.extend(_ring(group))
-    routing, labels = _route(found, cell)
+    routing, labels, trunks = _route(found, cell)
     shapes.extend(routing)
     return Plan(cell, found, [(layer, tuple(snap(v) for v in box)) for layer, box in shapes], labels,
-                [tuple(snap(v) for v in box) for box in well])
+                [tuple(snap(v) for v in box) for box in well], trunks)
 
 
 def _box(box):

@@ -56,6 +56,8 @@ DIFFUSION = 0.29
 # the filter top cell, whose children are the cells above; it has no layout yet
 TOP = "lpf3"
 TOP_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS"]
+# inner nets of every transconductor that the top cell of the layout labels, so that a bench may set them
+PROBED = ("VS", "X")
 # the wires of every node of the ladder inside lpf3, the input's the pins INP and INN and node 3's the outputs
 WIRES = {"IN": ("INP", "INN"), "1": ("N1P", "N1N"), "L": ("NLP", "NLN"), "3": ("OUTP", "OUTN")}
 # the divider cell across each transconductor's input and the bias pin of its tail current
@@ -366,6 +368,11 @@ def top_instances(sizing):
     # the bias cell's pins carry the names of the nets that they feed
     instances.append(("XBIAS", "bias", list(PORTS["bias"])))
     return instances
+
+
+def flat_name(instance, net):
+    """The name of an inner net in the flat extracted netlist, as signoff writes it and the top cell labels it."""
+    return f"{instance}_{net}".lower()
 
 
 def top_capacitors(sizing):
