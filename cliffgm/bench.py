@@ -7,16 +7,13 @@ the corner from build/NAME/i0.csv. Every bench checks the filter's operating poi
 import math
 from pathlib import Path
 
-from cliffgm import acmeasure, kit, linegain, netlist, predict, prototype, settle, spice, thdmeasure, zout
+from cliffgm import acmeasure, linegain, netlist, predict, prototype, settle, spice, thdmeasure, zout
 
 # the operating point is taken as the filter's own where every wire, VB and VF lies this close to VCM. The false
 # state that the schematic settles on without node sets puts the wires of nodes 1 and 3 at 0.67 V and those of
 # node L at 1.74 V, 350 and 720 mV from VCM at tt, while the mismatch samples at tt move the common mode of a node by
 # up to about 56 mV and a divider's VB by up to 65 mV (signoff sim signoff/lpf3.toml ac, 40 samples)
 OP_WIRE = 0.15
-# and where the current of M3 of every transconductor lies this close to I0; M3 takes the current of MS, a copy of
-# the VBP diode of the bias cell, so a false state starves or floods it
-OP_CURRENT = 0.1
 # sweep points: a coarse sweep per decade, the passband edge in steps of 2 kHz at a 1 MHz edge, and the stopband
 COARSE = 20
 EDGE = (0.5, 1.2)
@@ -55,11 +52,6 @@ def stored_prototype(sizing):
         raise BenchError(f"the sizing has no ladder prototype: {error}") from error
 
 
-def transconductors(sizing):
-    """(instance, cell) of every transconductor of lpf3, from the top cell's own instance list."""
-    return [(name.lower(), cell) for name, cell, _ in netlist.top_instances(sizing) if cell in netlist.TRANSCONDUCTORS]
-
-
 def wires(sizing):
     """(label, net) of every wire of the ladder's nodes, of the VB of every divider and of the VF of every averager,
     as the bench probes them."""
@@ -71,38 +63,15 @@ def wires(sizing):
     return found
 
 
-def m3_units(sizing, cell):
-    return [device.name.lower() for device in netlist.devices(cell, sizing) if device.group == "M3"]
-
-
-def currents(sizing):
-    """(label, vector) of the drain current of every unit of M3 of every transconductor."""
-    return [(f"{name}.{unit}", f"@m.{INSTANCE}.{name}.x{unit}.m{kit.NFET}[id]")
-            for name, cell in transconductors(sizing) for unit in m3_units(sizing, cell)]
-
-
-def nodesets(sizing, corner):
-    """Every wire and VB at VCM, and VS and X of every transconductor from the sizer's operating point of its cell at
-    the corner."""
-    vcm = sizing["vcm"]
-    found = {net: vcm for _, net in wires(sizing)}
-    points = {row["cell"]: row for row in sizing["checks"]
-              if row["corner"] == corner and row["factor"] == 1.0}
-    for name, cell in transconductors(sizing):
-        if cell not in points:
-            raise BenchError(f"the sizing has no operating point of {cell} at {corner} for the node sets")
-        found[f"{INSTANCE}.{name}.vs"] = points[cell]["vs"]
-        found[f"{INSTANCE}.{name}.x"] = points[cell]["x"]
-    return found
-
-
 def top_nodesets(sizing):
     """Every wire, VB and VF at VCM. These are nets of the top cell, which the extracted filter keeps by their labels,
     and they alone bring the operating point to the filter's own state at every corner."""
     return {net: sizing["vcm"] for _, net in wires(sizing)}
 
 
-def _wire_failures(figures, sizing, wire, prefix="op"):
+def check_wires(figures, sizing, wire=OP_WIRE, prefix="op"):
+    """Fails on a false operating point seen on the top cell's nets alone: a wire, VB or VF further than wire from
+    VCM. Returns the worst deviation."""
     vcm = sizing["vcm"]
     failures, worst = [], 0.0
     for label, _ in wires(sizing):
@@ -112,36 +81,10 @@ def _wire_failures(figures, sizing, wire, prefix="op"):
         worst = max(worst, abs(value - vcm))
         if not abs(value - vcm) <= wire:
             failures.append(f"{label} at {value:.4f} V, {1e3 * (value - vcm):+.1f} mV from VCM")
-    return failures, worst
-
-
-def check_wires(figures, sizing, wire=OP_WIRE, prefix="op"):
-    """Fails on a false operating point seen on the top cell's nets alone: a wire, VB or VF further than wire from
-    VCM. Returns the worst deviation."""
-    failures, worst = _wire_failures(figures, sizing, wire, prefix)
     if failures:
         raise BenchError(f"false operating point (wires within {1e3 * wire:g} mV of VCM are wanted): "
                          + "; ".join(failures))
     return worst
-
-
-def check_op(figures, sizing, i0, wire=OP_WIRE, current=OP_CURRENT):
-    """Fails on a false operating point: a wire or VB further than wire from VCM, or M3 of a transconductor whose
-    current (its units summed) is further than current, as a share, from I0. Returns the worst of both."""
-    failures, worst_wire = _wire_failures(figures, sizing, wire)
-    worst_current = 0.0
-    for name, cell in transconductors(sizing):
-        units = [figures.get(f"op.{name}.{unit}") for unit in m3_units(sizing, cell)]
-        if None in units:
-            raise BenchError(f"the bench printed no current of M3 of {name}")
-        share = sum(units) / i0 - 1
-        worst_current = max(worst_current, abs(share))
-        if not abs(share) <= current:
-            failures.append(f"M3 of {name} at {1e6 * sum(units):.4g} uA, {100 * share:+.1f} % from I0")
-    if failures:
-        raise BenchError(f"false operating point (wires within {1e3 * wire:g} mV of VCM and M3 within "
-                         f"{100 * current:g} % of I0 are wanted): " + "; ".join(failures))
-    return worst_wire, worst_current
 
 
 def sweep_values(sizing, specification):
@@ -155,19 +98,21 @@ def sweep_values(sizing, specification):
 
 
 def ac(env, sizing, i0, folder):
-    """Runs the ac bench; returns the printed figures and the worst wire and M3 deviation of its operating point."""
+    """Runs the ac bench; returns the printed figures and the worst wire deviation of its operating point."""
     specification = sizing["spec"]
-    corner = env["SIGNOFF_CORNER"]
     folder = Path(folder)
     data = "ac.txt"
-    deck = spice.render("ac.sp", corner=corner, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                        vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0, load=specification["load"],
-                        nodesets=nodesets(sizing, corner), wires=wires(sizing), currents=currents(sizing), data=data,
+    deck = spice.render("ac.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                        netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
+                        load=specification["load"], nodesets=top_nodesets(sizing), wires=wires(sizing), data=data,
                         **sweep_values(sizing, specification))
     # ngspice appends to the sweep file, so a file of an earlier run in the folder is removed first
     (folder / data).unlink(missing_ok=True)
     found = spice.run(deck, folder, wanted=("op.idd",), name="ac")
-    worst_wire, worst_current = check_op(found, sizing, i0)
+    # the state is judged on the top cell's nets alone. The current of M3 of each transconductor is no longer
+    # checked, since no inner device keeps its name in the extracted netlist, and the false states found without
+    # node sets move these wires by 350 mV or more
+    worst_wire = check_wires(found, sizing)
     frequency, gain = acmeasure.read_sweep(folder / data)
     ladder = stored_prototype(sizing)
     edge = specification["band_edge"]
@@ -176,7 +121,6 @@ def ac(env, sizing, i0, folder):
     figures["idd_ua"] = 1e6 * (found["op.idd"] + i0)
     figures["i0_ua"] = 1e6 * i0
     figures["op_wire_mv"] = 1e3 * worst_wire
-    figures["op_m3_percent"] = 100 * worst_current
     return figures
 
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -13,16 +14,12 @@ I0 = SIZED["corners"]["tt"]["i0"]
 
 
 def good_op():
-    """Printed operating-point figures of a right state: every wire at VCM, every M3 at I0 over its units."""
-    figures = {f"op.{label}": VCM for label, _ in bench.wires(SIZED)}
-    for name, cell in bench.transconductors(SIZED):
-        units = bench.m3_units(SIZED, cell)
-        figures.update({f"op.{name}.{unit}": I0 / len(units) for unit in units})
-    return figures
+    """Printed operating-point figures of a right state: every wire, VB and VF at VCM."""
+    return {f"op.{label}": VCM for label, _ in bench.wires(SIZED)}
 
 
 def test_the_op_check_passes_a_right_state():
-    assert bench.check_op(good_op(), SIZED, I0) == (0.0, pytest.approx(0.0, abs=1e-12))
+    assert bench.check_wires(good_op(), SIZED) == 0.0
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -31,25 +28,10 @@ def test_a_wire_just_inside_and_outside_its_tolerance(sign, step, passes):
     figures = good_op()
     figures["op.nlp"] = VCM + sign * (bench.OP_WIRE + step)
     if passes:
-        assert bench.check_op(figures, SIZED, I0)[0] == pytest.approx(bench.OP_WIRE + step)
+        assert bench.check_wires(figures, SIZED) == pytest.approx(bench.OP_WIRE + step)
     else:
         with pytest.raises(BenchError, match="false operating point.*nlp"):
-            bench.check_op(figures, SIZED, I0)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("step, passes", [(-1e-3, True), (1e-3, False)])
-def test_an_m3_current_just_inside_and_outside_its_tolerance(sign, step, passes):
-    figures = good_op()
-    unit = bench.m3_units(SIZED, "gmcell_2out")[0]
-    count = len(bench.m3_units(SIZED, "gmcell_2out"))
-    # one unit carries the whole share of the error, so the sum over the units is off by it
-    figures[f"op.xtl.{unit}"] = I0 / count + sign * (bench.OP_CURRENT + step) * I0
-    if passes:
-        assert bench.check_op(figures, SIZED, I0)[1] == pytest.approx(bench.OP_CURRENT + step)
-    else:
-        with pytest.raises(BenchError, match="M3 of xtl"):
-            bench.check_op(figures, SIZED, I0)
+            bench.check_wires(figures, SIZED)
 
 
 @pytest.mark.parametrize("first, second", [("n1p", "vb3"), ("vb3", "n1p")])
@@ -57,43 +39,39 @@ def test_the_op_check_reports_the_worst_wire_in_either_order(first, second):
     figures = good_op()
     figures[f"op.{first}"] = VCM + 0.01
     figures[f"op.{second}"] = VCM - 0.03
-    assert bench.check_op(figures, SIZED, I0)[0] == pytest.approx(0.03)
+    assert bench.check_wires(figures, SIZED) == pytest.approx(0.03)
 
 
-@pytest.mark.parametrize("first, second", [("xtin", "xt3"), ("xt3", "xtin")])
-def test_the_op_check_reports_the_worst_m3_in_either_order(first, second):
-    figures = good_op()
-    for name, share in ((first, 0.02), (second, -0.05)):
-        cell = dict(bench.transconductors(SIZED))[name]
-        unit = bench.m3_units(SIZED, cell)[0]
-        figures[f"op.{name}.{unit}"] += share * I0
-    assert bench.check_op(figures, SIZED, I0)[1] == pytest.approx(0.05)
-
-
-@pytest.mark.parametrize("missing", ["op.n1n", "op.vbin", "op.xt1.m3_1"])
+@pytest.mark.parametrize("missing", ["op.n1n", "op.vbin", "op.vf3"])
 def test_a_missing_op_figure_fails(missing):
     figures = good_op()
     del figures[missing]
     with pytest.raises(BenchError, match="printed no"):
-        bench.check_op(figures, SIZED, I0)
+        bench.check_wires(figures, SIZED)
 
 
-def test_the_bench_probes_every_wire_vb_and_m3():
+def test_the_bench_probes_every_wire_vb_and_vf():
     labels = [label for label, _ in bench.wires(SIZED)]
     assert labels == ["n1p", "n1n", "nlp", "nln", "outp", "outn", "vbin", "vb1", "vbl", "vb3", "vf1", "vfl", "vf3"]
     assert dict(bench.wires(SIZED))["outp"] == "outp" and dict(bench.wires(SIZED))["n1p"] == "xdut.n1p"
-    assert [name for name, _ in bench.transconductors(SIZED)] == ["xtin", "xt1", "xtl", "xt3"]
-    assert len(bench.currents(SIZED)) == 4 * SIZED["devices"]["in"]["units"]
 
 
-def test_node_sets_come_from_the_corner_and_fail_without_it():
-    sets = bench.nodesets(SIZED, "sf_cold")
-    row = next(row for row in SIZED["checks"] if row["corner"] == "sf_cold" and row["cell"] == "gmcell_2out"
-               and row["factor"] == 1.0)
-    assert sets["xdut.xtl.vs"] == row["vs"] and sets["xdut.xtl.x"] == row["x"]
-    assert sets["xdut.vbl"] == VCM and sets["outn"] == VCM
-    with pytest.raises(BenchError, match="no operating point"):
-        bench.nodesets(SIZED, "nokit_corner")
+def test_the_ac_deck_reaches_top_cell_nets_only(monkeypatch, tmp_path):
+    """The extracted netlist keeps the names of the top cell's labelled nets alone, so the deck sets and probes no
+    net or device inside a cell of lpf3."""
+    decks = []
+
+    def captured(deck, folder, wanted=(), name="run"):
+        decks.append(deck)
+        raise bench.spice.SpiceError("not run")
+
+    monkeypatch.setattr(bench.spice, "run", captured)
+    env = dict(SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="lpf3.spice", SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+    with pytest.raises(bench.spice.SpiceError, match="not run"):
+        bench.ac(env, SIZED, I0, tmp_path)
+    nets = re.findall(r"v\(([\w.]+)\)", decks[0])
+    assert "xdut.vb1" in nets and "@" not in decks[0]
+    assert all(net.count(".") <= 1 for net in nets)
 
 
 def test_the_sweeps_are_scaled_by_the_band_edge():
@@ -136,7 +114,7 @@ def typical(tmp_path_factory):
 
 def test_the_ac_bench_at_tt(typical):
     assert set(bench.FIGURES) <= set(typical)
-    assert typical["op_wire_mv"] < 20 and typical["op_m3_percent"] < 2
+    assert typical["op_wire_mv"] < 20 and "op_m3_percent" not in typical
     # the supply current against the count of the architecture's budget: 3 + 15 I0 in the transconductors alone
     assert 18 * I0 * 1e6 < typical["idd_ua"] < 30 * I0 * 1e6
     assert typical["i0_ua"] == pytest.approx(1e6 * I0)
@@ -165,7 +143,7 @@ def test_the_false_state_without_node_sets_fails(tmp_path, monkeypatch):
     """Without node sets the filter settles on a false state at sf_cold (the wires of nodes 1 and 3 near 0.49 V and
     those of node L near 1.62 V), which the op check must refuse. At tt it settles on the right state from empty
     node sets too."""
-    monkeypatch.setattr(bench, "nodesets", lambda sizing, corner: {})
+    monkeypatch.setattr(bench, "top_nodesets", lambda sizing: {})
     with pytest.raises(BenchError, match="false operating point.*n1p at 0.4"):
         bench.ac(signoff_env(tmp_path, kit.corner("sf_cold")), SIZED, SIZED["corners"]["sf_cold"]["i0"],
                  tmp_path / "run")

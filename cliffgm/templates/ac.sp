@@ -13,8 +13,7 @@ cloadp outp 0 {{ load }}
 cloadn outn 0 {{ load }}
 xdut inp inn outp outn vcm ibias vdd vss lpf3
 {% if nodesets %}
-* node sets from the sizer's operating points of the cells; without them the operating point can settle on a
-* false state
+* node sets on the top cell's nets; without them the operating point can settle on a false state
 .nodeset {% for net, value in nodesets.items() %}v({{ net }})={{ "%.4f" % value }} {% endfor %}
 
 {% endif %}
@@ -23,10 +22,6 @@ op
 {% for label, net in wires %}
 let w_{{ label }} = v({{ net }})
 echo "op.{{ label }} = $&w_{{ label }}"
-{% endfor %}
-{% for label, vector in currents %}
-let i_{{ label }} = {{ vector }}
-echo "op.{{ label }} = $&i_{{ label }}"
 {% endfor %}
 let idd = -i(vdd)
 echo "op.idd = $&idd"
