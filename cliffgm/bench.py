@@ -14,13 +14,16 @@ from cliffgm import acmeasure, linegain, netlist, predict, prototype, settle, sp
 # node L at 1.74 V, 350 and 720 mV from VCM at tt, while the mismatch samples at tt move the common mode of a node by
 # up to about 56 mV and a divider's VB by up to 65 mV (signoff sim signoff/lpf3.toml ac, 40 samples)
 OP_WIRE = 0.15
-# sweep points: a coarse sweep per decade, the passband edge in steps of 2 kHz at a 1 MHz edge, and the stopband
-COARSE = 20
+# sweep points: the passband edge in steps of 2 kHz at a 1 MHz edge, and a sweep per decade over the whole range at
+# the stopband's resolution. Every ac analysis of ngspice solves the operating point again, which on the extracted
+# filter takes up to a minute, so the stopband and the passband below the edge share one sweep
 EDGE = (0.5, 1.2)
 EDGE_STEP = 2e-3
-STOP_POINTS = 100
-# the stopband sweep starts this far below the stop edge so that the edge lies between refined points
-STOP_MARGIN = 0.98
+DECADE_POINTS = 100
+# ngspice spaces a decade sweep so that it ends on its stop frequency, with the whole count of points that fits. The
+# sweep is therefore given a whole count of steps from a point on the stop edge to each end, with this much to spare
+# against rounding, so that the gain at the edge is a sample and not interpolated across a step of about 2 dB
+WHOLE_STEPS = 1e-6
 # the thd bench: 200 mVpp differential at 100 kHz, and two tones of half that amplitude each in the full form
 THD_FREQUENCY = 100e3
 THD_AMPLITUDE = 0.2
@@ -88,13 +91,15 @@ def check_wires(figures, sizing, wire=OP_WIRE, prefix="op"):
 
 
 def sweep_values(sizing, specification):
-    """The three sweeps of the ac bench, scaled by the band edge and stop edge of the specification."""
+    """The two sweeps of the ac bench, scaled by the band edge and stop edge of the specification."""
     edge = specification["band_edge"]
     stop = stored_prototype(sizing).stop_edge * edge
+    below = math.ceil(DECADE_POINTS * math.log10(stop / acmeasure.START_HZ))
+    above = math.ceil(DECADE_POINTS * math.log10(acmeasure.STOP_HZ / stop))
     points = int(round((EDGE[1] - EDGE[0]) / EDGE_STEP)) + 1
-    return dict(coarse=COARSE, edge_points=points, edge_start=f"{EDGE[0] * edge:.6g}",
-                edge_stop=f"{EDGE[1] * edge:.6g}",
-                stop_points=STOP_POINTS, stop_start=f"{STOP_MARGIN * stop:.6g}")
+    return dict(edge_points=points, edge_start=f"{EDGE[0] * edge:.6g}", edge_stop=f"{EDGE[1] * edge:.6g}",
+                decade_points=DECADE_POINTS, start=f"{stop / 10 ** (below / DECADE_POINTS):.9g}",
+                stop=f"{stop * 10 ** ((above + WHOLE_STEPS) / DECADE_POINTS):.9g}")
 
 
 def ac(env, sizing, i0, folder):

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -56,9 +57,8 @@ def test_the_bench_probes_every_wire_vb_and_vf():
     assert dict(bench.wires(SIZED))["outp"] == "outp" and dict(bench.wires(SIZED))["n1p"] == "xdut.n1p"
 
 
-def test_the_ac_deck_reaches_top_cell_nets_only(monkeypatch, tmp_path):
-    """The extracted netlist keeps the names of the top cell's labelled nets alone, so the deck sets and probes no
-    net or device inside a cell of lpf3."""
+def ac_deck(monkeypatch, folder):
+    """The deck that the ac bench hands to ngspice at tt."""
     decks = []
 
     def captured(deck, folder, wanted=(), name="run"):
@@ -68,18 +68,42 @@ def test_the_ac_deck_reaches_top_cell_nets_only(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.spice, "run", captured)
     env = dict(SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="lpf3.spice", SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
     with pytest.raises(bench.spice.SpiceError, match="not run"):
-        bench.ac(env, SIZED, I0, tmp_path)
-    nets = re.findall(r"v\(([\w.]+)\)", decks[0])
-    assert "xdut.vb1" in nets and "@" not in decks[0]
+        bench.ac(env, SIZED, I0, folder)
+    return decks[0]
+
+
+def test_the_ac_deck_reaches_top_cell_nets_only(monkeypatch, tmp_path):
+    """The extracted netlist keeps the names of the top cell's labelled nets alone, so the deck sets and probes no
+    net or device inside a cell of lpf3."""
+    deck = ac_deck(monkeypatch, tmp_path)
+    nets = re.findall(r"v\(([\w.]+)\)", deck)
+    assert "xdut.vb1" in nets and "@" not in deck
     assert all(net.count(".") <= 1 for net in nets)
+
+
+def test_the_ac_deck_solves_two_operating_points(monkeypatch, tmp_path):
+    """ngspice solves the operating point in every ac analysis, so the deck has two sweeps and no op of its own, and
+    reads the operating point of the first."""
+    deck = ac_deck(monkeypatch, tmp_path)
+    lines = deck.splitlines()
+    assert [line.split()[:2] for line in lines if line.startswith("ac ")] == [["ac", "dec"], ["ac", "lin"]]
+    assert "op" not in lines and ".option keepopinfo" in lines
+    assert "let w_n1p = op1.v(xdut.n1p)" in lines
 
 
 def test_the_sweeps_are_scaled_by_the_band_edge():
     values = bench.sweep_values(SIZED, {"band_edge": 2e6})
     assert float(values["edge_start"]) == pytest.approx(1e6) and float(values["edge_stop"]) == pytest.approx(2.4e6)
-    assert float(values["stop_start"]) == pytest.approx(bench.STOP_MARGIN * bench.stored_prototype(SIZED).stop_edge
-                                                        * 2e6, rel=1e-5)
     assert values["edge_points"] == 351
+    # a whole count of steps from the stop edge to either end, the sweep reaching past 10 kHz and 100 MHz
+    start, stop = float(values["start"]), float(values["stop"])
+    edge = bench.stored_prototype(SIZED).stop_edge * 2e6
+    step = 10 ** (1 / bench.DECADE_POINTS)
+    assert acmeasure.START_HZ / step < start <= acmeasure.START_HZ
+    assert acmeasure.STOP_HZ <= stop < acmeasure.STOP_HZ * step
+    for end in (start, stop):
+        steps = bench.DECADE_POINTS * abs(math.log10(edge / end))
+        assert steps == pytest.approx(round(steps), abs=2 * bench.WHOLE_STEPS)
 
 
 def test_a_sizing_without_its_prototype_fails():

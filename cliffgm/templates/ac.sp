@@ -17,24 +17,21 @@ xdut inp inn outp outn vcm ibias vdd vss lpf3
 .nodeset {% for net, value in nodesets.items() %}v({{ net }})={{ "%.4f" % value }} {% endfor %}
 
 {% endif %}
+* the operating point is the one that the first ac analysis solves, kept as the plot op1
+.option keepopinfo
 .control
-op
-{% for label, net in wires %}
-let w_{{ label }} = v({{ net }})
-echo "op.{{ label }} = $&w_{{ label }}"
-{% endfor %}
-let idd = -i(vdd)
-echo "op.idd = $&idd"
 set appendwrite
 set wr_singlescale
-* coarse over the whole range, refined through the passband edge and over the stopband
-ac dec {{ coarse }} 1k 100meg
+ac dec {{ decade_points }} {{ start }} {{ stop }}
+{% for label, net in wires %}
+let w_{{ label }} = op1.v({{ net }})
+echo "op.{{ label }} = $&w_{{ label }}"
+{% endfor %}
+let idd = -op1.i(vdd)
+echo "op.idd = $&idd"
 let gain = db(v(outp) - v(outn))
 wrdata {{ data }} gain
 ac lin {{ edge_points }} {{ edge_start }} {{ edge_stop }}
-let gain = db(v(outp) - v(outn))
-wrdata {{ data }} gain
-ac dec {{ stop_points }} {{ stop_start }} 100meg
 let gain = db(v(outp) - v(outn))
 wrdata {{ data }} gain
 .endc

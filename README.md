@@ -54,7 +54,7 @@ The steps of the build run in this order. From a stored sizing, a sizing step wh
 
 `python3 -m cliffgm predict SPEC` predicts, from build/NAME/sizing.json (another with `--sizing FILE`), the I0 that puts the band edge on target at every corner of signoff/NAME.limits.toml and writes it to build/NAME/i0.csv (header corner,i0_a, one row a corner in the order of the limits file) with the figures behind it in build/NAME/predict.md. At each corner it measures the MIM unit of the ladder, the parasitic capacitance and net conductance of every node at nine points from 0.1 to 2 times the band edge with the node bench of the divider sizer (with the bias cell, the averager and the common-mode amplifier of the node on the wires), and the transconductance of every output pair of Tin, T1, TL and T3 over the same points with an .ac run of each cell with its divider, averager and the bias cell, outputs held. It then solves the half-circuit ladder, with every figure interpolated over log frequency, for the Gm whose band edge, measured as the band_edge row defines it, is on its aim, which lies midway between the least edge of the band_edge row and the lesser of its greatest edge and the edge at which the model's attenuation meets the stop_atten row, both read from signoff/NAME.limits.toml, and iterates I0 until Gm = 2 sqrt(ID1 K) of an input transistor, taken from an operating point of the transconductor of each node with its divider, averager and the bias cell, meets it. It stops when I0 moves by less than 0.1 % and fails after 8 iterations. `--table` also writes build/NAME/i0.md, the I0 over the five process corners, 1.62, 1.80 and 1.98 V, -40, 0, 27, 85 and 125 C and the three capacitor corners (doc/reports/i0.md). Benches read their corner's current with cliffgm.predict.read_i0, which fails on a missing file, corner or header and on a row that is not a positive number.
 
-`python3 -m cliffgm bench ac` is the ac bench of the filter, which signoff runs as a command bench on lpf3 at every corner and mismatch sample (signoff/lpf3.toml). It includes signoff's header and netlist, sets IBIAS to the corner's I0 from build/lpf3/i0.csv, drives INP and INN differentially about VCM, loads OUTP and OUTN with the load of the specification and starts the operating point from node sets on the top cell's nets alone (every wire, VB and VF at VCM), which the extracted netlist keeps by their labels. It fails on a false operating point, where a wire, VB or VF lies further than 150 mV from VCM. It then sweeps from 1 kHz to 100 MHz, refined near the band edge and over the stopband, and prints gain_error_db, ripple_db, band_edge_hz, stop_atten_db, idd_ua and i0_ua as the rows of signoff/lpf3.limits.toml define them (cliffgm.acmeasure), with op_wire_mv for information.
+`python3 -m cliffgm bench ac` is the ac bench of the filter, which signoff runs as a command bench on lpf3 at every corner and mismatch sample (signoff/lpf3.toml). It includes signoff's header and netlist, sets IBIAS to the corner's I0 from build/lpf3/i0.csv, drives INP and INN differentially about VCM, loads OUTP and OUTN with the load of the specification and starts the operating point from node sets on the top cell's nets alone (every wire, VB and VF at VCM), which the extracted netlist keeps by their labels. It fails on a false operating point, where a wire, VB or VF lies further than 150 mV from VCM. It runs two ac analyses, ngspice solving the operating point again in each, and the check and the supply current take the operating point of the first. The first sweeps from just under 10 kHz to just over 100 MHz at 100 points a decade, with a point on the stopband edge, and the second from 0.5 to 1.2 times the band edge in steps of 2 kHz. The bench prints gain_error_db, ripple_db, band_edge_hz, stop_atten_db, idd_ua and i0_ua as the rows of signoff/lpf3.limits.toml define them (cliffgm.acmeasure), with op_wire_mv for information.
 
 `python3 -m cliffgm bench thd` is the thd bench. From the operating point that the node sets on the top cell's own nets (every wire, VB and VF at VCM) give, which is the first point of its transient and is checked as the ac bench checks its wires, it drives INP and INN in opposite phase with 200 mVpp differential at 100 kHz, runs a transient of three periods with at least 125 time points a period, and takes the spectrum of the third period, resampled by a cubic spline (cliffgm.thdmeasure). It prints thd_db (harmonics 2 to 5), hd2_db, hd3_db and the fundamental, and, for comparison, the THD of ngspice's own `fourier` on the same period. The first period holds the start of the tone, and the bench fails unless the second and third periods agree within 0.5 dB of THD and 0.1 % of the fundamental, and unless the mean of every wire over the third period lies within 150 mV of VCM. `--form full` (`make thd`) adds two tones of 100 mVpp each at 100 and 120 kHz and prints im3_db, the greater of the products at 80 and 140 kHz over the lesser tone, from the common period of 50 us after 60 us.
 
