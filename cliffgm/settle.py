@@ -16,9 +16,10 @@ END_WIRE = 0.02
 RAMP = 10e-6
 # the run lasts the ramp and this many times the row's greatest settling time, so that a settle just over the row is
 # measured and not cut off
-ROOM = 1.5
-# the largest time step; 100 ns moves the settling time by under 0.02 us
-MAX_STEP = 200e-9
+ROOM = 1.1
+# the largest time step. From 200 to 500 ns the settling time at ss_hot on the schematic moved from 17.855 to
+# 17.799 us
+MAX_STEP = 500e-9
 ROW = "startup"
 WAVEFORM = "startup.txt"
 

@@ -224,9 +224,9 @@ def test_a_missing_waveform_fails(tmp_path):
 
 # the run length from the row
 
-def test_the_run_is_the_ramp_and_one_and_a_half_rows_long():
+def test_the_run_is_the_ramp_and_the_row_with_a_tenth_to_spare():
     assert settle.row_max() == 100
-    assert settle.run_length(settle.RAMP, 100e-6) == pytest.approx(160e-6)
+    assert settle.run_length(settle.RAMP, 100e-6) == pytest.approx(120e-6)
     with pytest.raises(SettleError, match="give no run"):
         settle.run_length(0, 100e-6)
 
