@@ -12,17 +12,18 @@ cloadn outn 0 {{ load }}
 xdut inp inn outp outn vcm ibias vdd vss lpf3
 .nodeset {% for net, value in nodesets.items() %}v({{ net }})={{ "%.4f" % value }} {% endfor %}
 
+* the operating point at each supply is the one that its ac analysis solves, kept as the plots op1, op2 and so on
+.option keepopinfo
 .control
 {% for supply in supplies %}
 {% set index = loop.index0 %}
 * VDD = {{ supply }} V
 alter vdd dc = {{ supply }}
-op
+ac lin 1 {{ "%g" % frequency }} {{ "%g" % frequency }}
 {% for label, net in wires %}
-let w_{{ label }} = v({{ net }})
+let w_{{ label }} = op{{ index + 1 }}.v({{ net }})
 echo "op{{ index }}.{{ label }} = $&w_{{ label }}"
 {% endfor %}
-ac lin 1 {{ "%g" % frequency }} {{ "%g" % frequency }}
 let gain = db(v(outp) - v(outn))
 echo "gain{{ index }} = $&gain"
 

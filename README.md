@@ -64,7 +64,7 @@ The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic
 
 `python3 -m cliffgm bench startup` is the start-up bench, which signoff runs on lpf3 at every corner. VDD ramps from 0 V to the corner's supply in 10 us, and IBIAS (to the corner's I0), VCM, INP and INN (to VCM) ramp with it, with the load of the specification on OUTP and OUTN. The same deck first runs an operating point at full supply from node sets on the top cell's nets alone (every wire, VB and VF at VCM). It must be the filter's own state (every wire, VB and VF within 150 mV of VCM), and it gives the final values. The transient then starts from a zero state (uic) and lasts the ramp and 1.1 times the max of the startup row, 120 us, with a time step of at most 500 ns. Note that ngspice starts a net from its node set under uic, so the deck gives every such net an initial condition of 0 V as well. settle_us is the time from the end of the ramp to the last moment at which the output common mode is more than 20 mV, or the differential output more than 5 mV, from its value at the operating point (cliffgm.settle). The bench fails where either is still outside at the end of the run, and where a wire of nodes 1, L or 3, a VB or a VF ends more than 20 mV from the operating point, so a filter that powers up into a false state fails. It prints settle_us, settle_cm_us and settle_diff_us, end_wire_mv (the worst end deviation of the wires of nodes 1, L and 3), end_bias_mv (that of VB and VF) and op_wire_mv. `--ramp US` sets another ramp outside signoff, and the run then lasts that ramp and 110 us.
 
-`python3 -m cliffgm bench line` is the bench of the stretch row line_gain_shift. With IBIAS at the corner's I0 it sets VDD to the least, middle and greatest supply of the specification (1.62, 1.80 and 1.98 V). At each it checks the operating point from the node sets on the top cell's nets alone, as the start-up bench does, and runs an ac analysis at 100 kHz, the reference frequency of the gain_error row. It prints gain_shift_db (the greatest less the least of the three gains), the gains gain_1v62_db, gain_1v80_db and gain_1v98_db, and op_wire_mv.
+`python3 -m cliffgm bench line` is the bench of the stretch row line_gain_shift. With IBIAS at the corner's I0 it sets VDD to the least, middle and greatest supply of the specification (1.62, 1.80 and 1.98 V). At each it runs an ac analysis at 100 kHz, the reference frequency of the gain_error row, and checks the operating point that the analysis solves from the node sets on the top cell's nets alone, as the start-up bench does. It prints gain_shift_db (the greatest less the least of the three gains), the gains gain_1v62_db, gain_1v80_db and gain_1v98_db, and op_wire_mv.
 
 `python3 -m cliffgm.netlist` writes the netlists of build/lpf3/sizing.json into build/netlist, lpf3 among them, as a fault's build does after a patch. The build also runs the common-mode step of lpf3 (cliffgm.cmstep): a 50 mV step of the input common mode and one of VDD at tt, sf_cold and ff_hot_lowv, every wire, VB and VF of which must come back within 5 mV of its operating point and stay there without a growing ringing; it writes build/lpf3/cmstep.md (doc/reports/cmstep.md) and fails on a miss unless signoff/pending lists it under plan:cmstep.
 
