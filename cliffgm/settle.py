@@ -17,9 +17,9 @@ RAMP = 10e-6
 # the run lasts the ramp and this many times the row's greatest settling time, so that a settle just over the row is
 # measured and not cut off
 ROOM = 1.1
-# the largest time step. From 200 to 500 ns the settling time at ss_hot on the schematic moved from 17.855 to
-# 17.799 us
-MAX_STEP = 500e-9
+# the largest time step. At 500 ns a filter started at VCM at tt latched where at 200 ns it powers up, so the
+# step is kept
+MAX_STEP = 200e-9
 ROW = "startup"
 WAVEFORM = "startup.txt"
 

@@ -72,7 +72,7 @@ def test_the_startup_bench_starts_from_a_zero_state_after_the_op(typical):
     assert bench.check_wires(figures, SIZED) < 0.02
     moments, waves = settle.read_waveform(folder / "run" / settle.WAVEFORM, [net for _, net in bench.wires(SIZED)])
     assert moments[0] < 10e-9 and all(abs(wave[0]) < 1e-3 for wave in waves.values())
-    assert moments[-1] == pytest.approx(settle.RAMP + 1.5e-6 * ROW)
+    assert moments[-1] == pytest.approx(settle.RAMP + settle.ROOM * 1e-6 * ROW)
     assert np.max(np.diff(moments)) <= settle.MAX_STEP * (1 + 1e-6)
 
 

@@ -62,7 +62,7 @@ The steps of the build run in this order. From a stored sizing, a sizing step wh
 
 The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic_wide_edge repeat every transistor of each NIC divider three times and must fail the ripple and the band_edge row, div_half leaves out half the stacks of pair A of the input divider indiv and must fail the thd row, predict_typical pins the predictor to the typical I0 and must fail the band_edge row, and ring_gone leaves a tap ring out of a transconductor layout for the ring check.
 
-`python3 -m cliffgm bench startup` is the start-up bench, which signoff runs on lpf3 at every corner. VDD ramps from 0 V to the corner's supply in 10 us, and IBIAS (to the corner's I0), VCM, INP and INN (to VCM) ramp with it, with the load of the specification on OUTP and OUTN. The same deck first runs an operating point at full supply from node sets on the top cell's nets alone (every wire, VB and VF at VCM). It must be the filter's own state (every wire, VB and VF within 150 mV of VCM), and it gives the final values. The transient then starts from a zero state (uic) and lasts the ramp and 1.1 times the max of the startup row, 120 us, with a time step of at most 500 ns. Note that ngspice starts a net from its node set under uic, so the deck gives every such net an initial condition of 0 V as well. settle_us is the time from the end of the ramp to the last moment at which the output common mode is more than 20 mV, or the differential output more than 5 mV, from its value at the operating point (cliffgm.settle). The bench fails where either is still outside at the end of the run, and where a wire of nodes 1, L or 3, a VB or a VF ends more than 20 mV from the operating point, so a filter that powers up into a false state fails. It prints settle_us, settle_cm_us and settle_diff_us, end_wire_mv (the worst end deviation of the wires of nodes 1, L and 3), end_bias_mv (that of VB and VF) and op_wire_mv. `--ramp US` sets another ramp outside signoff, and the run then lasts that ramp and 110 us.
+`python3 -m cliffgm bench startup` is the start-up bench, which signoff runs on lpf3 at every corner. VDD ramps from 0 V to the corner's supply in 10 us, and IBIAS (to the corner's I0), VCM, INP and INN (to VCM) ramp with it, with the load of the specification on OUTP and OUTN. The same deck first runs an operating point at full supply from node sets on the top cell's nets alone (every wire, VB and VF at VCM). It must be the filter's own state (every wire, VB and VF within 150 mV of VCM), and it gives the final values. The transient then starts from a zero state (uic) and lasts the ramp and 1.1 times the max of the startup row, 120 us, with a time step of at most 200 ns. Note that ngspice starts a net from its node set under uic, so the deck gives every such net an initial condition of 0 V as well. settle_us is the time from the end of the ramp to the last moment at which the output common mode is more than 20 mV, or the differential output more than 5 mV, from its value at the operating point (cliffgm.settle). The bench fails where either is still outside at the end of the run, and where a wire of nodes 1, L or 3, a VB or a VF ends more than 20 mV from the operating point, so a filter that powers up into a false state fails. It prints settle_us, settle_cm_us and settle_diff_us, end_wire_mv (the worst end deviation of the wires of nodes 1, L and 3), end_bias_mv (that of VB and VF) and op_wire_mv. `--ramp US` sets another ramp outside signoff, and the run then lasts that ramp and 110 us.
 
 `python3 -m cliffgm bench line` is the bench of the stretch row line_gain_shift. With IBIAS at the corner's I0 it sets VDD to the least, middle and greatest supply of the specification (1.62, 1.80 and 1.98 V). At each it runs an ac analysis at 100 kHz, the reference frequency of the gain_error row, and checks the operating point that the analysis solves from the node sets on the top cell's nets alone, as the start-up bench does. It prints gain_shift_db (the greatest less the least of the three gains), the gains gain_1v62_db, gain_1v80_db and gain_1v98_db, and op_wire_mv.
 
