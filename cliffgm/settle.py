@@ -16,8 +16,9 @@ END_WIRE = 0.02
 RAMP = 10e-6
 # the run lasts the ramp and this many times the row's greatest settling time, so that a settle just over the row is
 # measured and not cut off
-ROOM = 1.5
-# the largest time step; 100 ns moves the settling time by under 0.02 us
+ROOM = 1.1
+# the largest time step. At 500 ns a filter started at VCM at tt latched where at 200 ns it powers up, so the
+# step is kept
 MAX_STEP = 200e-9
 ROW = "startup"
 WAVEFORM = "startup.txt"
