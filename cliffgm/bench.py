@@ -5,6 +5,7 @@ and its children), SIGNOFF_DIR (the run's own folder), SIGNOFF_CORNER and SIGNOF
 the corner from build/NAME/i0.csv. Every bench checks the filter's operating point first and fails on a false state.
 """
 import math
+import re
 from pathlib import Path
 
 from cliffgm import acmeasure, linegain, netlist, predict, prototype, settle, spice, thdmeasure, zout
@@ -72,6 +73,38 @@ def top_nodesets(sizing):
     return {net: sizing["vcm"] for _, net in wires(sizing)}
 
 
+def inner_nodesets(sizing, corner, netlist_path):
+    """VS and X of every transconductor from the sizer's operating point of its cell at the corner, named as the
+    netlist holds them: a path into the instance in the schematic, the top cell's label in the flat extracted netlist.
+
+    They select no state (the wires do) but save the operating point its gmin stepping, which took about 2,500
+    iterations at tt on the extracted filter."""
+    path = Path(netlist_path)
+    try:
+        text = path.read_text().lower()
+    except OSError as error:
+        raise BenchError(f"can't read the netlist {path}: {error}") from error
+    flat = not re.search(r"^\s*\.subckt\s+(" + "|".join(netlist.TRANSCONDUCTORS) + r")\b", text, re.MULTILINE)
+    points = {row["cell"]: row for row in sizing["checks"] if row["corner"] == corner and row["factor"] == 1.0}
+    found = {}
+    for name, cell, _ in netlist.top_instances(sizing):
+        if cell not in netlist.TRANSCONDUCTORS:
+            continue
+        if cell not in points:
+            raise BenchError(f"the sizing has no operating point of {cell} at {corner} for the node sets")
+        for net in netlist.PROBED:
+            label = netlist.flat_name(name, net)
+            if flat and not re.search(r"(?<![\w.])" + re.escape(label) + r"(?![a-z0-9])", text):
+                raise BenchError(f"the extracted netlist {path} has no net {label}, which the top cell labels")
+            place = f"{INSTANCE}.{label}" if flat else f"{INSTANCE}.{name.lower()}.{net.lower()}"
+            found[place] = points[cell][net.lower()]
+    return found
+
+
+def nodesets(sizing, corner, netlist_path):
+    return {**top_nodesets(sizing), **inner_nodesets(sizing, corner, netlist_path)}
+
+
 def check_wires(figures, sizing, wire=OP_WIRE, prefix="op"):
     """Fails on a false operating point seen on the top cell's nets alone: a wire, VB or VF further than wire from
     VCM. Returns the worst deviation."""
@@ -109,7 +142,9 @@ def ac(env, sizing, i0, folder):
     data = "ac.txt"
     deck = spice.render("ac.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
                         netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
-                        load=specification["load"], nodesets=top_nodesets(sizing), wires=wires(sizing), data=data,
+                        load=specification["load"],
+                        nodesets=nodesets(sizing, env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]),
+                        wires=wires(sizing), data=data,
                         **sweep_values(sizing, specification))
     # ngspice appends to the sweep file, so a file of an earlier run in the folder is removed first
     (folder / data).unlink(missing_ok=True)
@@ -140,7 +175,8 @@ def transient(env, sizing, i0, folder, kind, sources, start, stop, fourier=False
     tones = " and ".join(f"{1e3 * amplitude:g} mVpp at {frequency / 1e3:g} kHz" for frequency, amplitude in sources)
     deck = spice.render("thd.sp", kind=kind, corner=corner, header=env["SIGNOFF_HEADER"],
                         netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
-                        load=specification["load"], tones=tones, sources=sources, nodesets=top_nodesets(sizing),
+                        load=specification["load"], tones=tones, sources=sources,
+                        nodesets=nodesets(sizing, env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]),
                         wires=wires(sizing), step=step, stop=stop, window=(start, stop), waveform=waveform,
                         fourier=fourier, harmonics=thdmeasure.HARMONICS)
     (folder / waveform).unlink(missing_ok=True)
@@ -181,7 +217,8 @@ def startup(env, sizing, i0, folder, ramp=settle.RAMP):
     deck = spice.render("startup.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
                         netlist=env["SIGNOFF_NETLIST"], vdd=float(env["SIGNOFF_VDD"]), vcm=sizing["vcm"], i0=i0,
                         load=sizing["spec"]["load"], ramp=ramp, stop=stop, maxstep=settle.MAX_STEP,
-                        nodesets=top_nodesets(sizing), wires=probes, waveform=settle.WAVEFORM)
+                        nodesets=nodesets(sizing, env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]), wires=probes,
+                        waveform=settle.WAVEFORM)
     (folder / settle.WAVEFORM).unlink(missing_ok=True)
     found = spice.run(deck, folder, name="startup")
     worst_wire = check_wires(found, sizing)
@@ -203,7 +240,8 @@ def line(env, sizing, i0, folder):
     found_wires = wires(sizing)
     deck = spice.render("line.sp", corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
                         netlist=env["SIGNOFF_NETLIST"], supplies=supplies, vcm=sizing["vcm"], i0=i0,
-                        load=sizing["spec"]["load"], frequency=linegain.FREQUENCY, nodesets=top_nodesets(sizing),
+                        load=sizing["spec"]["load"], frequency=linegain.FREQUENCY,
+                        nodesets=nodesets(sizing, env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]),
                         wires=found_wires)
     found = spice.run(deck, folder, name="line")
     worst_wire = max(check_wires(found, sizing, prefix=f"op{index}") for index in range(len(supplies)))

@@ -10,6 +10,7 @@ from cliffgm.bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
 SIZED = sizingfile.load(CASES / "sizing_lpf3.json")
+BUILT_NETLIST = Path(__file__).parent.parent / "views" / "lpf3" / "lpf3.spice"
 VCM = SIZED["vcm"]
 I0 = SIZED["corners"]["tt"]["i0"]
 
@@ -57,6 +58,16 @@ def test_the_bench_probes_every_wire_vb_and_vf():
     assert dict(bench.wires(SIZED))["outp"] == "outp" and dict(bench.wires(SIZED))["n1p"] == "xdut.n1p"
 
 
+def flat_netlist(path, nets):
+    path.write_text(".subckt lpf3 INP INN OUTP OUTN VCM IBIAS VDD VSS\n"
+                    + "".join(f"R{index} {net} {net}__label1xt2 1.5\n" for index, net in enumerate(nets))
+                    + ".ends lpf3\n")
+    return path
+
+
+INNER = [(name, net) for name in ("xtin", "xt1", "xtl", "xt3") for net in ("vs", "x")]
+
+
 def ac_deck(monkeypatch, folder):
     """The deck that the ac bench hands to ngspice at tt."""
     decks = []
@@ -66,7 +77,8 @@ def ac_deck(monkeypatch, folder):
         raise bench.spice.SpiceError("not run")
 
     monkeypatch.setattr(bench.spice, "run", captured)
-    env = dict(SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="lpf3.spice", SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+    extracted = flat_netlist(Path(folder) / "lpf3.spice", [f"{name}_{net}" for name, net in INNER])
+    env = dict(SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST=str(extracted), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
     with pytest.raises(bench.spice.SpiceError, match="not run"):
         bench.ac(env, SIZED, I0, folder)
     return decks[0]
@@ -77,7 +89,7 @@ def test_the_ac_deck_reaches_top_cell_nets_only(monkeypatch, tmp_path):
     net or device inside a cell of lpf3."""
     deck = ac_deck(monkeypatch, tmp_path)
     nets = re.findall(r"v\(([\w.]+)\)", deck)
-    assert "xdut.vb1" in nets and "@" not in deck
+    assert "xdut.vb1" in nets and "xdut.xt1_vs" in nets and "@" not in deck
     assert all(net.count(".") <= 1 for net in nets)
 
 
@@ -167,7 +179,7 @@ def test_the_false_state_without_node_sets_fails(tmp_path, monkeypatch):
     """Without node sets the filter settles on a false state at sf_cold (the wires of nodes 1 and 3 near 0.49 V and
     those of node L near 1.62 V), which the op check must refuse. At tt it settles on the right state from empty
     node sets too."""
-    monkeypatch.setattr(bench, "top_nodesets", lambda sizing: {})
+    monkeypatch.setattr(bench, "nodesets", lambda sizing, corner, netlist_path: {})
     with pytest.raises(BenchError, match="false operating point.*n1p at 0.4"):
         bench.ac(signoff_env(tmp_path, kit.corner("sf_cold")), SIZED, SIZED["corners"]["sf_cold"]["i0"],
                  tmp_path / "run")
@@ -188,6 +200,30 @@ def test_the_top_node_sets_name_top_cell_nets_only():
     sets = bench.top_nodesets(SIZED)
     assert set(sets) == {net for _, net in bench.wires(SIZED)}
     assert all(net.count(".") <= 1 for net in sets) and set(sets.values()) == {VCM}
+
+
+def test_inner_node_sets_follow_the_netlist(tmp_path):
+    schematic = bench.inner_nodesets(SIZED, "tt", BUILT_NETLIST)
+    assert set(schematic) == {f"xdut.{name}.{net}" for name, net in INNER}
+    flat = bench.inner_nodesets(SIZED, "tt", flat_netlist(tmp_path / "flat.spice",
+                                                          [f"{name}_{net}".upper() for name, net in INNER]))
+    assert set(flat) == {f"xdut.{name}_{net}" for name, net in INNER}
+    assert sorted(flat.values()) == sorted(schematic.values())
+    rows = {row["cell"]: row for row in SIZED["checks"] if row["corner"] == "tt" and row["factor"] == 1.0}
+    assert flat["xdut.xt1_vs"] == rows["gmcell_2out"]["vs"] and flat["xdut.xtin_x"] == rows["gmcell_1out"]["x"]
+
+
+def test_inner_node_sets_fail_without_a_label(tmp_path):
+    nets = [f"{name}_{net}" for name, net in INNER if (name, net) != ("xt3", "x")] + ["xt3_xg"]
+    with pytest.raises(BenchError, match="no net xt3_x"):
+        bench.inner_nodesets(SIZED, "tt", flat_netlist(tmp_path / "flat.spice", nets))
+
+
+def test_inner_node_sets_fail_without_a_netlist_or_an_operating_point(tmp_path):
+    with pytest.raises(BenchError, match="can't read"):
+        bench.inner_nodesets(SIZED, "tt", tmp_path / "none.spice")
+    with pytest.raises(BenchError, match="no operating point"):
+        bench.inner_nodesets(SIZED, "nocorner", BUILT_NETLIST)
 
 
 @pytest.fixture(scope="module")

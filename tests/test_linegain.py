@@ -60,8 +60,9 @@ def test_the_line_bench_at_sf_cold(tmp_path):
     assert found["gain_shift_db"] == pytest.approx(max(gains) - min(gains)) and found["op_wire_mv"] < 150
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at tt and 1.62 V the node sets on the top cell's nets lead the "
-                                       "operating point to the false state, which the op check refuses")
 def test_the_line_bench_at_tt(tmp_path):
+    """At tt and 1.62 V the node sets on the wires alone led the operating point into the false state; with VS and X
+    of the transconductors set too it is the filter's own."""
     found = line_bench(tmp_path, "tt")
     assert not isinstance(found, Exception), found
+    assert found["gain_shift_db"] < 0.1 and found["op_wire_mv"] < 150
