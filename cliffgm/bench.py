@@ -15,12 +15,13 @@ from cliffgm import acmeasure, linegain, netlist, predict, prototype, settle, sp
 # node L at 1.74 V, 350 and 720 mV from VCM at tt, while the mismatch samples at tt move the common mode of a node by
 # up to about 56 mV and a divider's VB by up to 65 mV (signoff sim signoff/lpf3.toml ac, 40 samples)
 OP_WIRE = 0.15
-# sweep points: the passband edge in steps of 2 kHz at a 1 MHz edge, and a sweep per decade over the whole range at
-# the stopband's resolution. Every ac analysis of ngspice solves the operating point again, which on the extracted
-# filter takes up to a minute, so the stopband and the passband below the edge share one sweep
+# sweep points: the passband edge in steps of 5 kHz at a 1 MHz edge, and a sweep per decade over the whole range at
+# the stopband's resolution. Every ac analysis of ngspice solves the operating point again, so the stopband and the
+# passband below the edge share one sweep. Against 2 kHz and 100 a decade, these steps moved the band edge of the
+# extracted filter at tt by under 50 Hz and the other figures by under 1e-4 dB, at a third of the points
 EDGE = (0.5, 1.2)
-EDGE_STEP = 2e-3
-DECADE_POINTS = 100
+EDGE_STEP = 5e-3
+DECADE_POINTS = 25
 # ngspice spaces a decade sweep so that it ends on its stop frequency, with the whole count of points that fits. The
 # sweep is therefore given a whole count of steps from a point on the stop edge to each end, with this much to spare
 # against rounding, so that the gain at the edge is a sample and not interpolated across a step of about 2 dB

@@ -106,7 +106,7 @@ def test_the_ac_deck_solves_two_operating_points(monkeypatch, tmp_path):
 def test_the_sweeps_are_scaled_by_the_band_edge():
     values = bench.sweep_values(SIZED, {"band_edge": 2e6})
     assert float(values["edge_start"]) == pytest.approx(1e6) and float(values["edge_stop"]) == pytest.approx(2.4e6)
-    assert values["edge_points"] == 351
+    assert values["edge_points"] == 141
     # a whole count of steps from the stop edge to either end, the sweep reaching past 10 kHz and 100 MHz
     start, stop = float(values["start"]), float(values["stop"])
     edge = bench.stored_prototype(SIZED).stop_edge * 2e6
