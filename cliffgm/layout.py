@@ -802,21 +802,82 @@ def _route(groups_placed, cell):
     return shapes, labels
 
 
+def _shift(group, dx, dy):
+    for unit in group.units:
+        unit.x, unit.y = snap(unit.x + dx), snap(unit.y + dy)
+    for row in group.rows:
+        row.y = snap(row.y + dy)
+        for tracks in (row.diffusion_tracks, row.gate_tracks):
+            tracks.update({net: snap(y + dy) for net, y in tracks.items()})
+    group.bars = [snap(y + dy) for y in group.bars]
+    group.inner = tuple(snap(value) for value in (group.inner[0] + dx, group.inner[1] + dy, group.inner[2] + dx,
+                                                  group.inner[3] + dy))
+    group.outer = tuple(snap(value) for value in grow(group.inner, RING_WIDTH))
+
+
+def _extent(group):
+    """The outer box of a group with its n-well."""
+    return grow(group.outer, WELL_ENCLOSURE) if group.kind == "pfet" else group.outer
+
+
+def _metal2(group):
+    """Heights of the metal2 of a group: its tracks and the tie of its ring."""
+    tracks = [y for row in group.rows for y in list(row.diffusion_tracks.values()) + list(row.gate_tracks.values())]
+    return tracks + [group.outer[1] + RING_WIDTH / 2]
+
+
+def _beside(left, right):
+    """The height of the right group above the left one that gives the lowest pair with no metal2 of the two within
+    a track pitch, where the tracks of the left group cross the right one on their way to the trunks; None where no
+    height does."""
+    low_left, low_right = _extent(left)[1], _extent(right)[1]
+    high_left, high_right = _extent(left)[3] - low_left, _extent(right)[3] - low_right
+    tracks_left = [y - low_left for y in _metal2(left)]
+    tracks_right = [y - low_right for y in _metal2(right)]
+    best = None
+    for step in range(-round(high_right / GRID), round(high_left / GRID) + 1):
+        lift = step * GRID
+        height = max(high_left, lift + high_right) - min(0.0, lift)
+        if best and height >= best[0]:
+            continue
+        if all(abs(a - b - lift) >= TRACK_PITCH for a in tracks_left for b in tracks_right):
+            best = (height, lift)
+    return None if best is None else best[1]
+
+
+def _stack(found):
+    """Groups from bottom to top, a group GROUP_GAP above the one below; two neighbours go side by side where they
+    fit the width of the widest group and make a lower pair."""
+    widest = max(_extent(group)[2] - _extent(group)[0] for group in found)
+    cursor, index = 0.0, 0
+    while index < len(found):
+        group = found[index]
+        partner = found[index + 1] if index + 1 < len(found) else None
+        lift = None
+        if partner is not None:
+            width = sum(_extent(one)[2] - _extent(one)[0] for one in (group, partner)) + GROUP_GAP
+            lift = _beside(group, partner) if width <= widest else None
+        if lift is None:
+            _shift(group, -_extent(group)[0], cursor - _extent(group)[1])
+            cursor = _extent(group)[3] + GROUP_GAP
+            index += 1
+            continue
+        _shift(group, -_extent(group)[0], cursor + max(0.0, -lift) - _extent(group)[1])
+        _shift(partner, _extent(group)[2] + GROUP_GAP - _extent(partner)[0],
+               cursor + max(0.0, lift) - _extent(partner)[1])
+        cursor = max(_extent(group)[3], _extent(partner)[3]) + GROUP_GAP
+        index += 2
+
+
 def plan(cell, sizing):
     """Placement and routing of one cell, all in um."""
     found = groups(cell, sizing)
-    origin = 0.0
-    well = []
     for group in found:
         turn(group)
-        if group.kind == "pfet":
-            origin += WELL_ENCLOSURE
-        _place(group, origin)
+        _place(group, 0.0)
         check_latchup(group)
-        origin = group.outer[3] + GROUP_GAP
-        if group.kind == "pfet":
-            well.append(grow(group.outer, WELL_ENCLOSURE))
-            origin += WELL_ENCLOSURE
+    _stack(found)
+    well = [_extent(group) for group in found if group.kind == "pfet"]
     shapes = []
     for group in found:
         shapes.extend(_ring(group))

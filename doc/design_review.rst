@@ -366,9 +366,9 @@ Findings after the first landing
        follows the device terminals. On build/lpf3/sizing.json at commit 247e06c
        the cells of lpf3 counted 17,761 resistors by instance (vbdiv 2,494,
        bias 2,082, indiv 1,813, nicdiv 1,172, nicdiv1 884, gmcell_2out 529,
-       cmfb 416, gmcell_1out 321) and now count 11,357 (vbdiv 1,665, bias
-       1,306, indiv 1,046, nicdiv 487, nicdiv1 472, gmcell_2out 423, cmfb
-       351, gmcell_1out 242). routpair fell from 3,751 to 1,842 and actdiv
+       cmfb 416, gmcell_1out 321) and now count 11,349 (vbdiv 1,668, bias
+       1,307, indiv 1,046, nicdiv 479, nicdiv1 470, gmcell_2out 423, cmfb
+       351, gmcell_1out 242). routpair fell from 3,751 to 1,985 and actdiv
        from 1,158 to 487. Earlier counts, before these changes, follow.
        Counted as the R lines of the netlist that
        ``signoff extract signoff/lpf3.toml CELL`` writes, on the sizing of
@@ -656,11 +656,12 @@ from the build (doc/reports/sizing.md).
      - The cell instances add up to about 151,000 um2 against 50,000 um2.
      - medium (stretch)
      - In part. Track pitch and gaps are tighter, the bias rows are cut to
-       about equal widths and the groups of a divider take rows up to the
-       width of its widest group, which brings the thirteen instances from
-       about 199,000 to about 148,000 um2 (vbdiv 14,502, indiv 15,034, bias
-       22,390, nicdiv 12,040, nicdiv1 9,082, gmcell_2out 6,720, gmcell_1out
-       3,934 and cmfb 3,202 um2 in the signoff run). The unit boxes of vbdiv
+       about equal widths, the groups of a divider take rows up to the width
+       of its widest group and two narrow groups go side by side where their
+       metal2 clears, which brings the thirteen instances from about 199,000
+       to about 142,000 um2 (vbdiv 14,492, indiv 15,027, bias 22,409, nicdiv
+       10,097, nicdiv1 7,616, gmcell_2out 6,716, gmcell_1out 3,931 and cmfb
+       3,199 um2 in the signoff run). The unit boxes of vbdiv
        and indiv alone take about 6,500 and 6,200 um2, above their 4,000 um2
        targets. The area row is not measured until lpf3 has a layout
        (plan:stretch:area).

@@ -866,3 +866,47 @@ def test_mirrored_rows_of_a_matched_group_sit_as_far_from_its_middle(cell):
     pitches = {round(high - low, 3) for low, high in zip([row.y for row in divider.rows],
                                                          [row.y for row in divider.rows][1:])}
     assert len(pitches) > 1 or cell == "bias"
+
+
+def test_narrow_groups_of_a_divider_go_side_by_side_with_their_metal2_apart():
+    plan = layout.plan("nicdiv", sizing(LPF3))
+    divider, tails, feed = plan.groups
+    left, right = layout._extent(tails), layout._extent(feed)
+    assert left[2] + layout.GROUP_GAP <= right[0] + 1e-6 and right[2] <= layout._extent(divider)[2]
+    assert left[1] < right[3] and right[1] < left[3]
+    assert min(left[1], right[1]) >= layout._extent(divider)[3] + layout.GROUP_GAP - 1e-6
+    assert all(abs(a - b) >= layout.TRACK_PITCH - 1e-6 for a in layout._metal2(tails) for b in layout._metal2(feed))
+
+
+@pytest.mark.parametrize("cell", ["vbdiv", "gmcell_2out", "cmfb"])
+def test_groups_wider_together_than_the_widest_stay_stacked(cell):
+    plan = layout.plan(cell, sizing(LPF3))
+    boxes = [layout._extent(group) for group in plan.groups]
+    for below, above in zip(boxes, boxes[1:]):
+        assert above[1] == pytest.approx(below[3] + layout.GROUP_GAP)
+        assert above[0] == pytest.approx(0.0)
+
+
+def tracked_group(name, height, tracks):
+    group = layout.Group(name, "nfet", [layout.Row([], diffusion_tracks={f"N{index}": y for index, y in enumerate(tracks)})])
+    group.inner = (layout.RING_WIDTH, layout.RING_WIDTH, 10.0, height - layout.RING_WIDTH)
+    group.outer = layout.grow(group.inner, layout.RING_WIDTH)
+    return group
+
+
+@pytest.mark.parametrize("tracks, most", [([0.8 + 0.5 * index for index in range(18)], None), ([1.0, 1.6], 2.0)])
+def test_a_pair_side_by_side_keeps_its_metal2_a_track_pitch_apart(tracks, most):
+    left, right = tracked_group("A", 10.0, tracks), tracked_group("B", 10.0, tracks)
+    lift = layout._beside(left, right)
+    assert all(abs(a - b - lift) >= layout.TRACK_PITCH - 1e-6
+               for a in layout._metal2(left) for b in layout._metal2(right))
+    if most is None:
+        assert abs(lift) >= 9.3 - 0.205 + layout.TRACK_PITCH - 1e-6
+    else:
+        assert abs(lift) <= most
+
+
+def test_a_pair_whose_metal2_cannot_clear_gets_no_height():
+    full = [0.205 + 0.5 * index for index in range(20)]
+    left, right = tracked_group("A", 10.0, full), tracked_group("B", 10.0, full)
+    assert layout._beside(left, right) is None
