@@ -369,7 +369,7 @@ Findings after the first landing
        cmfb 416, gmcell_1out 321) and now count 11,349 (vbdiv 1,668, bias
        1,307, indiv 1,046, nicdiv 479, nicdiv1 470, gmcell_2out 423, cmfb
        351, gmcell_1out 242). routpair fell from 3,751 to 1,985 and actdiv
-       from 1,158 to 487. Earlier counts, before these changes, follow.
+       from 1,158 to 480. Earlier counts, before these changes, follow.
        Counted as the R lines of the netlist that
        ``signoff extract signoff/lpf3.toml CELL`` writes, on the sizing of
        commit a9c4251 nicdiv fell from 17,059 to 569 resistors, actdiv from
