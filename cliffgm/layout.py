@@ -38,7 +38,7 @@ MIN_WIDTH = 0.42
 # routing
 UNIT_GAP = 0.5
 TRACK_WIDTH = 0.38
-TRACK_PITCH = 0.56
+TRACK_PITCH = 0.52
 CHANNEL_GAP = 0.15
 ROW_GAP = 0.8
 STUB_WIDTH = 0.26
@@ -56,7 +56,8 @@ CONTACT_WIDTH = 0.17
 TAP_CUTS = 1
 LI_ENCLOSURE = 0.12
 WELL_ENCLOSURE = 0.18
-GROUP_GAP = 1.3
+GROUP_GAP = 0.6
+WELL_GAP = 1.3
 MAX_ROW = 80.0
 TAP_REACH = 14.5
 DRAWN_ERROR = 0.005
@@ -845,28 +846,34 @@ def _beside(left, right):
     return None if best is None else best[1]
 
 
+def _gap(*placed):
+    """Space between neighbouring groups: the n-well spacing between two n-wells, else GROUP_GAP."""
+    return WELL_GAP if all(group.kind == "pfet" for group in placed) else GROUP_GAP
+
+
 def _stack(found):
-    """Groups from bottom to top, a group GROUP_GAP above the one below; two neighbours go side by side where they
-    fit the width of the widest group and make a lower pair."""
+    """Groups from bottom to top, each above the one below by _gap; two neighbours go side by side where they fit
+    the width of the widest group and make a lower pair."""
     widest = max(_extent(group)[2] - _extent(group)[0] for group in found)
-    cursor, index = 0.0, 0
+    cursor, index, below = 0.0, 0, []
     while index < len(found):
         group = found[index]
         partner = found[index + 1] if index + 1 < len(found) else None
         lift = None
         if partner is not None:
-            width = sum(_extent(one)[2] - _extent(one)[0] for one in (group, partner)) + GROUP_GAP
+            width = sum(_extent(one)[2] - _extent(one)[0] for one in (group, partner)) + _gap(group, partner)
             lift = _beside(group, partner) if width <= widest else None
+        placed = [group] if lift is None else [group, partner]
+        cursor += max((_gap(lower, upper) for lower in below for upper in placed), default=0.0)
         if lift is None:
             _shift(group, -_extent(group)[0], cursor - _extent(group)[1])
-            cursor = _extent(group)[3] + GROUP_GAP
-            index += 1
-            continue
-        _shift(group, -_extent(group)[0], cursor + max(0.0, -lift) - _extent(group)[1])
-        _shift(partner, _extent(group)[2] + GROUP_GAP - _extent(partner)[0],
-               cursor + max(0.0, lift) - _extent(partner)[1])
-        cursor = max(_extent(group)[3], _extent(partner)[3]) + GROUP_GAP
-        index += 2
+        else:
+            _shift(group, -_extent(group)[0], cursor + max(0.0, -lift) - _extent(group)[1])
+            _shift(partner, _extent(group)[2] + _gap(group, partner) - _extent(partner)[0],
+                   cursor + max(0.0, lift) - _extent(partner)[1])
+        cursor = max(_extent(one)[3] for one in placed)
+        below = placed
+        index += len(placed)
 
 
 def plan(cell, sizing):

@@ -366,9 +366,9 @@ Findings after the first landing
        follows the device terminals. On build/lpf3/sizing.json at commit 247e06c
        the cells of lpf3 counted 17,761 resistors by instance (vbdiv 2,494,
        bias 2,082, indiv 1,813, nicdiv 1,172, nicdiv1 884, gmcell_2out 529,
-       cmfb 416, gmcell_1out 321) and now count 11,331 (vbdiv 1,664, bias
-       1,307, indiv 1,040, nicdiv 479, nicdiv1 470, gmcell_2out 423, cmfb
-       351, gmcell_1out 242). routpair fell from 3,751 to 1,980 and actdiv
+       cmfb 416, gmcell_1out 321) and now count 11,328 (vbdiv 1,664, bias
+       1,310, indiv 1,040, nicdiv 479, nicdiv1 470, gmcell_2out 423, cmfb
+       349, gmcell_1out 242). routpair fell from 3,751 to 1,927 and actdiv
        from 1,158 to 485. Earlier counts, before these changes, follow.
        Counted as the R lines of the netlist that
        ``signoff extract signoff/lpf3.toml CELL`` writes, on the sizing of
@@ -659,9 +659,9 @@ from the build (doc/reports/sizing.md).
        about equal widths, the groups of a divider take rows up to the width
        of its widest group and two narrow groups go side by side where their
        metal2 clears, which brings the thirteen instances from about 199,000
-       to about 136,000 um2 (vbdiv 13,924, indiv 14,403, bias 21,470, nicdiv
-       9,515, nicdiv1 7,174, gmcell_2out 6,479, gmcell_1out 3,764 and cmfb
-       3,028 um2 in the signoff run). The unit boxes of vbdiv
+       to about 131,500 um2 (vbdiv 13,584, indiv 13,927, bias 20,818, nicdiv
+       9,109, nicdiv1 6,868, gmcell_2out 6,245, gmcell_1out 3,620 and cmfb
+       2,858 um2 in the signoff run). The unit boxes of vbdiv
        and indiv alone take about 6,500 and 6,200 um2, above their 4,000 um2
        targets. The area row is not measured until lpf3 has a layout
        (plan:stretch:area).

@@ -872,18 +872,18 @@ def test_narrow_groups_of_a_divider_go_side_by_side_with_their_metal2_apart():
     plan = layout.plan("nicdiv", sizing(LPF3))
     divider, tails, feed = plan.groups
     left, right = layout._extent(tails), layout._extent(feed)
-    assert left[2] + layout.GROUP_GAP <= right[0] + 1e-6 and right[2] <= layout._extent(divider)[2]
+    assert left[2] + layout._gap(tails, feed) <= right[0] + 1e-6 and right[2] <= layout._extent(divider)[2]
     assert left[1] < right[3] and right[1] < left[3]
-    assert min(left[1], right[1]) >= layout._extent(divider)[3] + layout.GROUP_GAP - 1e-6
+    assert min(left[1], right[1]) >= layout._extent(divider)[3] + layout._gap(divider, feed) - 1e-6
     assert all(abs(a - b) >= layout.TRACK_PITCH - 1e-6 for a in layout._metal2(tails) for b in layout._metal2(feed))
 
 
 @pytest.mark.parametrize("cell", ["vbdiv", "gmcell_2out", "cmfb"])
 def test_groups_wider_together_than_the_widest_stay_stacked(cell):
     plan = layout.plan(cell, sizing(LPF3))
-    boxes = [layout._extent(group) for group in plan.groups]
-    for below, above in zip(boxes, boxes[1:]):
-        assert above[1] == pytest.approx(below[3] + layout.GROUP_GAP)
+    for lower, upper in zip(plan.groups, plan.groups[1:]):
+        below, above = layout._extent(lower), layout._extent(upper)
+        assert above[1] == pytest.approx(below[3] + layout._gap(lower, upper))
         assert above[0] == pytest.approx(0.0)
 
 
@@ -910,3 +910,9 @@ def test_a_pair_whose_metal2_cannot_clear_gets_no_height():
     full = [0.205 + 0.5 * index for index in range(20)]
     left, right = tracked_group("A", 10.0, full), tracked_group("B", 10.0, full)
     assert layout._beside(left, right) is None
+
+
+def test_two_n_wells_keep_the_well_spacing_and_other_groups_the_group_gap():
+    pfet, nfet = layout.Group("A", "pfet", []), layout.Group("B", "nfet", [])
+    assert layout._gap(pfet, pfet) == layout.WELL_GAP >= 1.27
+    assert layout._gap(pfet, nfet) == layout._gap(nfet, pfet) == layout._gap(nfet, nfet) == layout.GROUP_GAP
