@@ -38,9 +38,9 @@ MIN_WIDTH = 0.42
 # routing
 UNIT_GAP = 0.5
 TRACK_WIDTH = 0.38
-TRACK_PITCH = 0.56
-CHANNEL_GAP = 0.3
-ROW_GAP = 1.0
+TRACK_PITCH = 0.52
+CHANNEL_GAP = 0.15
+ROW_GAP = 0.8
 STUB_WIDTH = 0.26
 PAD = 0.32
 VIA1 = 0.26
@@ -51,12 +51,13 @@ TRUNK_MIN = 2.0
 
 # guard rings
 RING_WIDTH = 0.41
-RING_MARGIN = 0.35
+RING_MARGIN = 0.25
 CONTACT_WIDTH = 0.17
 TAP_CUTS = 1
 LI_ENCLOSURE = 0.12
 WELL_ENCLOSURE = 0.18
-GROUP_GAP = 1.3
+GROUP_GAP = 0.6
+WELL_GAP = 1.3
 MAX_ROW = 80.0
 TAP_REACH = 14.5
 DRAWN_ERROR = 0.005
@@ -804,21 +805,88 @@ def _route(groups_placed, cell):
     return shapes, labels, trunks
 
 
+def _shift(group, dx, dy):
+    for unit in group.units:
+        unit.x, unit.y = snap(unit.x + dx), snap(unit.y + dy)
+    for row in group.rows:
+        row.y = snap(row.y + dy)
+        for tracks in (row.diffusion_tracks, row.gate_tracks):
+            tracks.update({net: snap(y + dy) for net, y in tracks.items()})
+    group.bars = [snap(y + dy) for y in group.bars]
+    group.inner = tuple(snap(value) for value in (group.inner[0] + dx, group.inner[1] + dy, group.inner[2] + dx,
+                                                  group.inner[3] + dy))
+    group.outer = tuple(snap(value) for value in grow(group.inner, RING_WIDTH))
+
+
+def _extent(group):
+    """The outer box of a group with its n-well."""
+    return grow(group.outer, WELL_ENCLOSURE) if group.kind == "pfet" else group.outer
+
+
+def _metal2(group):
+    """Heights of the metal2 of a group: its tracks and the tie of its ring."""
+    tracks = [y for row in group.rows for y in list(row.diffusion_tracks.values()) + list(row.gate_tracks.values())]
+    return tracks + [group.outer[1] + RING_WIDTH / 2]
+
+
+def _beside(left, right):
+    """The height of the right group above the left one that gives the lowest pair with no metal2 of the two within
+    a track pitch, where the tracks of the left group cross the right one on their way to the trunks; None where no
+    height does."""
+    low_left, low_right = _extent(left)[1], _extent(right)[1]
+    high_left, high_right = _extent(left)[3] - low_left, _extent(right)[3] - low_right
+    tracks_left = [y - low_left for y in _metal2(left)]
+    tracks_right = [y - low_right for y in _metal2(right)]
+    best = None
+    for step in range(-round(high_right / GRID), round(high_left / GRID) + 1):
+        lift = step * GRID
+        height = max(high_left, lift + high_right) - min(0.0, lift)
+        if best and height >= best[0]:
+            continue
+        if all(abs(a - b - lift) >= TRACK_PITCH for a in tracks_left for b in tracks_right):
+            best = (height, lift)
+    return None if best is None else best[1]
+
+
+def _gap(*placed):
+    """Space between neighbouring groups: the n-well spacing between two n-wells, else GROUP_GAP."""
+    return WELL_GAP if all(group.kind == "pfet" for group in placed) else GROUP_GAP
+
+
+def _stack(found):
+    """Groups from bottom to top, each above the one below by _gap; two neighbours go side by side where they fit
+    the width of the widest group and make a lower pair."""
+    widest = max(_extent(group)[2] - _extent(group)[0] for group in found)
+    cursor, index, below = 0.0, 0, []
+    while index < len(found):
+        group = found[index]
+        partner = found[index + 1] if index + 1 < len(found) else None
+        lift = None
+        if partner is not None:
+            width = sum(_extent(one)[2] - _extent(one)[0] for one in (group, partner)) + _gap(group, partner)
+            lift = _beside(group, partner) if width <= widest else None
+        placed = [group] if lift is None else [group, partner]
+        cursor += max((_gap(lower, upper) for lower in below for upper in placed), default=0.0)
+        if lift is None:
+            _shift(group, -_extent(group)[0], cursor - _extent(group)[1])
+        else:
+            _shift(group, -_extent(group)[0], cursor + max(0.0, -lift) - _extent(group)[1])
+            _shift(partner, _extent(group)[2] + _gap(group, partner) - _extent(partner)[0],
+                   cursor + max(0.0, lift) - _extent(partner)[1])
+        cursor = max(_extent(one)[3] for one in placed)
+        below = placed
+        index += len(placed)
+
+
 def plan(cell, sizing):
     """Placement and routing of one cell, all in um."""
     found = groups(cell, sizing)
-    origin = 0.0
-    well = []
     for group in found:
         turn(group)
-        if group.kind == "pfet":
-            origin += WELL_ENCLOSURE
-        _place(group, origin)
+        _place(group, 0.0)
         check_latchup(group)
-        origin = group.outer[3] + GROUP_GAP
-        if group.kind == "pfet":
-            well.append(grow(group.outer, WELL_ENCLOSURE))
-            origin += WELL_ENCLOSURE
+    _stack(found)
+    well = [_extent(group) for group in found if group.kind == "pfet"]
     shapes = []
     for group in found:
         shapes.extend(_ring(group))

@@ -355,7 +355,8 @@ def test_no_device_line_of_a_cell_leaves_its_junctions_out():
 
 # the netlist faults
 
-@pytest.mark.parametrize("name, module", [("div_half", "netlist"), ("nic_wide", "netlist"), ("ring_gone", "layout")])
+@pytest.mark.parametrize("name, module", [("div_half", "netlist"), ("nic_wide", "netlist"), ("ring_gone", "layout"),
+                                          ("vlvr_swap", "netlist"), ("cap_short", "floorplan")])
 def test_a_fault_patch_applies_without_offset(tmp_path, name, module):
     patch = Path(__file__).parent / "faults" / f"{name}.patch"
     assert patch.read_text().splitlines()[0].startswith("This is a deliberate test bug")
