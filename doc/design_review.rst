@@ -763,6 +763,9 @@ that are named in each row.
        which the bench refuses, while the ac bench's node sets inside the
        transconductors find the right one (gain shift 0.039 dB).
      - low (stretch)
-     - Listed (plan:stretch:line_gain_shift). It is the latch of W3 seen by
-       the operating point, and it goes with that fix.
-     - The line bench at every corner.
+     - Fixed by the node sets of the layout issue: every filter bench also
+       sets VS and X of the four transconductors from the sizer's operating
+       point of the cell (the top cell labels them, X4 below), and with them
+       the line bench at tt and 1.62 V finds the filter's own state. The
+       latch itself (W3) is not fixed.
+     - The line bench at every corner; tests/test_linegain.py runs it at tt.

@@ -60,27 +60,29 @@ The conductance of each wire at the band edge, in % of Gm at tt, is as follows.
 
 A wiring allowance of 30 fF a wire is added to the measured value (about 330 um of 0.3 um met1 at 0.089 fF/um, from the area and edge capacitance over the well in the kit's Magic tech file), and a sense term of 0 fF for the common-mode amplifier, which senses VB of the divider and not a wire.
 
+The wiring of C1, CL2, C3, C2 is instead the figure read from the extracted lpf3 (views/lpf3/wiring.json, written by `python3 -m cliffgm.parasitics`), which differed from the allowance by more than 2 % of C_half. It is fed back once into the unit counts.
+
 ## Capacitors
 
-Every node capacitor is two MIM capacitors of C_half = c Gm / wp, one from each wire to VSS, less the parasitic capacitance at tt, the wiring allowance and the sense term. Each bridging capacitor is two capacitors of c Gm / wp, one from wire P to wire P and one from wire N to wire N. The shunt capacitors C1 and C3 take one count, from the mean of their drawn values.
+Every node capacitor is two MIM capacitors of C_half = c Gm / wp, one from each wire to VSS, less the parasitic capacitance at tt and the wiring. Each bridging capacitor is two capacitors of c Gm / wp, one from wire P to wire P and one from wire N to wire N, less its wiring. The shunt capacitors C1 and C3 take one count, from the mean of their drawn values.
 
 The unit is a 6 x 6 um cap_mim_m3_1 of 75.64 fF at tt. Of the square sides 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 um, each run at every corner, it is the side whose table has the least worst error of total capacitance over every capacitor and corner, of those that give each bridging capacitor at least 4 units. The error is against c Gm / wp with the Gm that the sizing sets at the corner.
 
-| capacitor | connection | c | C_half (pF) | parasitic at tt (pF) | drawn (pF) | units | rounding (%) | total at tt (%) |
-|---|---|---|---|---|---|---|---|---|
-| C1 | 1P and 1N to VSS | 1.1967 | 6.095 | 0.807 | 5.258 | 68 | -0.36 | -1.88 |
-| CL2 | LP and LN to VSS | 0.9550 | 4.864 | 0.798 | 4.036 | 53 | -0.66 | -0.55 |
-| C3 | 3P and 3N to VSS | 1.1967 | 6.095 | 0.998 | 5.067 | 68 | -0.36 | +1.27 |
-| C2 | 1P to 3P, 1N to 3N | 0.2112 | 1.076 | 0.000 | 1.076 | 14 | -1.54 | -1.54 |
+| capacitor | connection | c | C_half (pF) | parasitic at tt (pF) | wiring (pF) | drawn (pF) | units | rounding (%) | total at tt (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| C1 | 1P and 1N to VSS | 1.1967 | 6.095 | 0.807 | 0.692 | 4.596 | 59 | -0.05 | -2.19 |
+| CL2 | LP and LN to VSS | 0.9550 | 4.864 | 0.798 | 0.679 | 3.387 | 45 | +0.51 | +0.36 |
+| C3 | 3P and 3N to VSS | 1.1967 | 6.095 | 0.998 | 0.762 | 4.335 | 59 | -0.05 | +2.11 |
+| C2 | 1P to 3P, 1N to 3N | 0.2112 | 1.076 | 0.000 | 0.035 | 1.040 | 14 | +1.78 | +1.72 |
 
-The capacitors hold 406 units. The error of total capacitance at every corner, against c Gm / wp with the corner's Gm, is as follows.
+The capacitors hold 354 units. The error of total capacitance at every corner, against c Gm / wp with the corner's Gm, is as follows.
 
 | capacitor | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| C1 | -1.88 | -1.89 | -2.25 | -0.98 | -1.32 | -1.71 | -1.44 |
-| CL2 | -0.55 | -0.87 | -1.27 | +0.73 | +0.30 | -0.71 | +0.23 |
-| C3 | +1.27 | +0.84 | +0.52 | +2.54 | +2.19 | +0.97 | +2.13 |
-| C2 | -1.54 | -0.35 | -0.35 | -2.75 | -2.75 | -0.35 | -2.75 |
+| C1 | -2.19 | -3.64 | -4.00 | +0.42 | +0.08 | -3.45 | -0.04 |
+| CL2 | +0.36 | -1.71 | -2.12 | +3.72 | +3.29 | -1.55 | +3.22 |
+| C3 | +2.11 | +0.11 | -0.21 | +5.26 | +4.91 | +0.24 | +4.85 |
+| C2 | +1.72 | +2.52 | +2.52 | +0.99 | +0.99 | +2.52 | +0.99 |
 
 The sizing scales Gm by a 10 x 10 um unit. The corner ratio C(corner)/C(tt) of the two units differs as follows.
 
@@ -96,15 +98,15 @@ The sizing scales Gm by a 10 x 10 um unit. The corner ratio C(corner)/C(tt) of t
 
 | side (um) | unit at tt (fF) | worst rounding (%) | worst error over corners (%) | bridging units |
 |---|---|---|---|---|
-| 6 | 75.64 | 1.54 | 2.75 | 14 |
-| 7 | 102.25 | 4.57 | 5.38 | 11 |
-| 8 | 132.84 | 1.25 | 3.79 | 8 |
-| 9 | 167.44 | 6.59 | 6.79 | 6 |
-| 10 | 206.05 | 4.22 | 4.22 | 5 |
-| 11 | 248.65 | 7.53 | 7.68 | 4 |
-| 12 | 295.25 | 9.80 | 10.14 | 4 |
-| 13 | 345.84 | 3.54 | 5.01 | 3, too few |
-| 14 | 400.44 | 11.69 | 12.29 | 3, too few |
-| 15 | 459.05 | 14.64 | 15.16 | 2, too few |
+| 6 | 75.64 | 1.78 | 5.26 | 14 |
+| 7 | 102.25 | 1.73 | 6.16 | 10 |
+| 8 | 132.84 | 2.14 | 6.69 | 8 |
+| 9 | 167.44 | 3.44 | 6.95 | 6 |
+| 10 | 206.05 | 2.66 | 7.30 | 5 |
+| 11 | 248.65 | 4.41 | 6.48 | 4 |
+| 12 | 295.25 | 13.50 | 13.88 | 4 |
+| 13 | 345.84 | 2.12 | 7.01 | 3, too few |
+| 14 | 400.44 | 15.46 | 16.03 | 3, too few |
+| 15 | 459.05 | 11.76 | 12.29 | 2, too few |
 
-The prototype with every capacitance scaled by its total error at tt departs from the prototype by at most 0.023 dB up to the band edge, at 200 log-spaced frequencies from 0.01 to 10 times it. From the stopband edge up, its least attenuation below the low-frequency gain is 27.23 dB, against 28.00 dB of the prototype.
+The prototype with every capacitance scaled by its total error at tt departs from the prototype by at most 0.023 dB up to the band edge, at 200 log-spaced frequencies from 0.01 to 10 times it. From the stopband edge up, its least attenuation below the low-frequency gain is 27.79 dB, against 28.00 dB of the prototype.
