@@ -329,12 +329,11 @@ def interdigitated_rows(by_group, names, prefix, limit=MAX_ROW):
     wider than limit, so that it stays interdigitated.
     """
     counts = {len(by_group[name]) for name in names}
-    if len(counts) != 1:
-        raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in unit count")
     lengths = {len(stack) for name in names for stack in by_group[name]}
     if len(lengths) != 1:
         raise LayoutError(f"devices {', '.join(names)} of one interdigitated group differ in stack length")
-    sequence = centroid_order(names, counts.pop())
+    sequence = centroid_order(names, counts.pop()) if len(counts) == 1 else spread_order(
+        {name: len(by_group[name]) for name in names})
     total = len(sequence)
     return _cut(by_group, names, sequence, prefix, [length for length in range(total, 1, -1) if total % length == 0],
                 limit)
@@ -394,6 +393,15 @@ def _divider_groups(cell, sizing):
     return [Group(group, kind, [Row(units) for units in interdigitated_rows(by_group, order, f"DUMMY_{group.upper()}",
                                                                             limit)], matched=True)
             for group, kind, order in found]
+
+
+def spread_order(counts):
+    """Devices of unequal unit counts in one sequence, each spread evenly over its length. It is not mirrored, so
+    only the device with the most units keeps its centroid at the centre; a sized group never needs it, but a
+    patched one (half a pair, three times a tail) must still be drawn."""
+    keys = [((step + 0.5) / count, index, name) for index, (name, count) in enumerate(counts.items())
+            for step in range(count)]
+    return [name for *_, name in sorted(keys)]
 
 
 def ratio_order(counts):

@@ -916,3 +916,12 @@ def test_two_n_wells_keep_the_well_spacing_and_other_groups_the_group_gap():
     pfet, nfet = layout.Group("A", "pfet", []), layout.Group("B", "nfet", [])
     assert layout._gap(pfet, pfet) == layout.WELL_GAP >= 1.27
     assert layout._gap(pfet, nfet) == layout._gap(nfet, pfet) == layout._gap(nfet, nfet) == layout.GROUP_GAP
+
+
+def test_spread_order_keeps_every_unit_and_spreads_each_device():
+    order = layout.spread_order({"MA1": 1, "MB1": 2, "MA2": 1, "MB2": 2})
+    assert sorted(order) == ["MA1", "MA2", "MB1", "MB1", "MB2", "MB2"]
+    assert order.index("MA1") not in (0, len(order) - 1)
+    tripled = layout.spread_order({"MTA": 12, "MTD": 4})
+    places = [index for index, name in enumerate(tripled) if name == "MTD"]
+    assert len(tripled) == 16 and max(b - a for a, b in zip(places, places[1:])) <= 5
