@@ -235,7 +235,7 @@ def operating_point(sizing, corner, i0, x, folder):
                         netlist=netlist.subckt("bias", sizing), vdd=corner.vdd, i0=i0, loads=loads(sizing),
                         nmodel=kit.NFET, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
                         src_units=int(source["units"]), x=x, prefix="xbias", probes=probes())
-    figures = spice.run(deck, folder)
+    figures = spice.run(deck, folder, reuse=True)
     return read(figures, corner.name)
 
 

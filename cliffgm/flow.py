@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from cliffgm import ROOT, bias, cmfb, cmstep, divider, ladder, layout, netlist, predict, sizing, sizingfile, spec, vbdiv
+from cliffgm import (ROOT, bias, cmfb, cmstep, divider, ladder, layout, netlist, predict, sizing, sizingfile, spec,
+                     spice, vbdiv)
 
 PENDING = ROOT / "signoff" / "pending"
 # the sizers in the order of the build, each of which checks its own table of a sizing
@@ -73,7 +74,13 @@ def write(sized, folder):
 
 def build(specification, source, corners, out, stored=None, workers=7):
     """Sizes, checks, predicts, netlists and lays out the cells of a specification into out. stored, a sizing.json,
-    stands in for the transconductor sizing and for every later step whose table it holds."""
+    stands in for the transconductor sizing and for every later step whose table it holds. No more than workers
+    ngspice runs are under way at once, and a deck that the build ran already is not run again."""
+    with spice.session(workers):
+        _build(specification, source, corners, out, stored, workers)
+
+
+def _build(specification, source, corners, out, stored, workers):
     out = Path(out)
     folder = out / specification.name
 

@@ -147,7 +147,7 @@ def check_paper(rows):
 def unit_capacitance(corner, side, folder):
     deck = spice.render("mim.sp", header=kit.header(corner), corner=corner.name, model=kit.MIM, w=side, l=side,
                         frequency=UNIT_FREQUENCY)
-    value = spice.run(deck, folder, wanted=("c",))["c"]
+    value = spice.run(deck, folder, wanted=("c",), reuse=True)["c"]
     if not value > 0:
         raise LadderError(f"the {side:g} um MIM unit has {value:g} F at {corner.name}")
     return value

@@ -473,7 +473,7 @@ def cells(sized, corner, i0, folder):
     deck = spice.render("cell_div_op.sp", probes=("m1a", "m3"), frequencies=[], pairs=[], **values)
     wanted = [f"{name}.{figure}" for name, *_ in instances
               for figure in ("vb_error", "m1a.id", "m1a.gm", "m3.id")]
-    figures = spice.run(deck, folder, wanted=wanted)
+    figures = spice.run(deck, folder, wanted=wanted, reuse=True)
     check_state(figures, sized, corner, i0, instances)
 
     units = netlist.units("gmcell_2out", "in", sized["devices"]["in"])

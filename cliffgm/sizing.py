@@ -108,7 +108,7 @@ def unit_op(kind, w, l, corner, folder):
     model = kit.NFET if kind == "nfet" else kit.PFET
     deck = spice.render("unit_op.sp", header=kit.header(corner), corner=corner.name, model=model, w=w, l=l,
                         vdd=corner.vdd, bias=UNIT_BIAS, pfet=kind == "pfet")
-    return spice.run(deck, folder, wanted=("id",))
+    return spice.run(deck, folder, wanted=("id",), reuse=True)
 
 
 def geometries(sizing):
@@ -180,7 +180,7 @@ def input_width(corner, l, vcm, units, folder, gm=GM, i0=I0_TYPICAL):
 
 def operating_point(cell, sizing, corner, i0, folder):
     values = _bench(cell, sizing, corner, i0)
-    figures = spice.run(spice.render("cell_op.sp", **values), folder)
+    figures = spice.run(spice.render("cell_op.sp", **values), folder, reuse=True)
     margins = {}
     for name in _saturated(cell, sizing):
         key = name.lower()

@@ -1,7 +1,10 @@
+import contextlib
+import hashlib
 import math
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,6 +18,7 @@ ERROR = re.compile(r"(^|\s)(error|fatal)\b|could not find|no such|unknown (devic
 GMIN = re.compile(r"gmin stepping failed", re.IGNORECASE)
 RECOVERED = re.compile(r"(source|gmin) stepping completed", re.IGNORECASE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+INIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=10")
 
 
 class SpiceError(RuntimeError):
@@ -68,30 +72,130 @@ def errors(text):
 
 
 def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=10"]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    (Path(folder) / ".spiceinit").write_text("\n".join(INIT) + "\n")
 
 
-def run(deck, folder, wanted=(), name="run"):
-    """Runs ngspice in batch mode on one thread in its own folder; returns the figures it printed."""
+class Output:
+    """What one ngspice run left: its exit code, standard output and standard error, with a digest of all three
+    taken when it was kept."""
+
+    def __init__(self, code, stdout, stderr):
+        self.code, self.stdout, self.stderr = code, stdout, stderr
+        self.digest = self.fingerprint()
+
+    def fingerprint(self):
+        return hashlib.sha256(f"{self.code}\0{self.stdout}\0{self.stderr}".encode()).hexdigest()
+
+    def intact(self):
+        return isinstance(self.stdout, str) and isinstance(self.stderr, str) and self.fingerprint() == self.digest
+
+    def log(self):
+        return self.stdout + "\n" + self.stderr
+
+
+class Memo:
+    """The output of every clean run of a deck, by the digest of the deck and of .spiceinit, so that a deck that
+    comes round again within one build is not simulated twice. A run of a deck that is already under way is
+    waited for. A failed run is not kept, and an entry whose output no longer matches its digest is dropped and
+    the deck run again."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.entries = {}
+        self.runs = 0
+        self.hits = 0
+
+    @staticmethod
+    def key(deck):
+        return hashlib.sha256(("\n".join(INIT) + "\0" + deck).encode()).hexdigest()
+
+    def output(self, deck, simulate):
+        key = self.key(deck)
+        while True:
+            with self.lock:
+                entry = self.entries.get(key)
+                if entry is None:
+                    entry = self.entries[key] = {"ready": threading.Event(), "output": None}
+                    break
+            entry["ready"].wait()
+            output = entry["output"]
+            if output is not None and output.intact():
+                with self.lock:
+                    self.hits += 1
+                return output
+            with self.lock:
+                if self.entries.get(key) is entry:
+                    del self.entries[key]
+        try:
+            output = simulate()
+            with self.lock:
+                self.runs += 1
+            if output.code == 0 and not errors(output.log()):
+                entry["output"] = output
+            else:
+                with self.lock:
+                    del self.entries[key]
+            return output
+        except BaseException:
+            with self.lock:
+                del self.entries[key]
+            raise
+        finally:
+            entry["ready"].set()
+
+
+MEMO = None
+SLOTS = None
+
+
+@contextlib.contextmanager
+def session(workers=None):
+    """Within the block, run(..., reuse=True) takes the output of a deck that ran already in the block, and no more
+    than workers ngspice processes run at once however many threads ask for one."""
+    global MEMO, SLOTS
+    saved = MEMO, SLOTS
+    MEMO = Memo()
+    SLOTS = threading.BoundedSemaphore(workers) if workers else None
+    try:
+        yield MEMO
+    finally:
+        MEMO, SLOTS = saved
+
+
+def simulate(path, folder):
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    slots = SLOTS or contextlib.nullcontext()
+    try:
+        with slots:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                    capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on the PATH") from error
+    return Output(result.returncode, result.stdout, result.stderr)
+
+
+def run(deck, folder, wanted=(), name="run", reuse=False):
+    """Runs ngspice in batch mode on one thread in its own folder; returns the figures it printed. With reuse, and
+    inside a session, a deck that ran already in the session is not run again: its deck and log are written to
+    folder as a run would write them. Only decks whose results are the figures they print may be reused, never
+    decks that write files which the caller reads."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise SpiceError("ngspice is not on the PATH") from error
-    text = result.stdout + "\n" + result.stderr
+    memo = MEMO if reuse else None
+    if memo is None:
+        output = simulate(path, folder)
+    else:
+        output = memo.output(deck, lambda: simulate(path, folder))
+    text = output.log()
     (folder / f"{name}.log").write_text(text)
     found = errors(text)
-    if result.returncode != 0 or found:
-        detail = "; ".join(found[:3]) or f"exit code {result.returncode}"
+    if output.code != 0 or found:
+        detail = "; ".join(found[:3]) or f"exit code {output.code}"
         raise SpiceError(f"ngspice failed on {path}: {detail}")
-    return parse(result.stdout, wanted)
+    return parse(output.stdout, wanted)
 
 
 def parallel(function, items, workers):

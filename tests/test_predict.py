@@ -317,7 +317,7 @@ def fake_cells(monkeypatch, figures):
     decks = []
     monkeypatch.setattr(sizing, "operating_point", lambda *args: ({"vs": 0.26, "x": 0.8}, {}))
 
-    def run(deck, folder, wanted=(), name="run"):
+    def run(deck, folder, wanted=(), name="run", reuse=False):
         decks.append(deck)
         return spice.parse("\n".join(f"{key} = {value}" for key, value in figures.items()), wanted)
     monkeypatch.setattr(spice, "run", run)
@@ -372,7 +372,7 @@ def test_the_worst_vb_error_of_the_three_cells_is_reported(tmp_path, monkeypatch
 
 
 def test_a_unit_that_prints_no_capacitance_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": spice.parse("", wanted))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run", reuse=False: spice.parse("", wanted))
     with pytest.raises(spice.SpiceError, match="ngspice printed no value for c"):
         predict.unit_capacitance(built(), kit.corner("tt"), tmp_path)
 

@@ -1,5 +1,11 @@
+import subprocess
+import threading
+import time
+from pathlib import Path
+
 import pytest
 
+from cliffgm import spice
 from cliffgm.spice import SpiceError, errors, parse, run
 
 LOG = """
@@ -124,3 +130,111 @@ Note: Starting true gmin stepping
 Note: True gmin stepping completed
 """
     assert errors(text) == []
+
+
+# runs reused within a session
+
+def counted(monkeypatch):
+    calls = []
+    original = spice.simulate
+
+    def simulate(path, folder):
+        calls.append(Path(folder))
+        return original(path, folder)
+    monkeypatch.setattr(spice, "simulate", simulate)
+    return calls
+
+
+def test_a_deck_run_twice_in_a_session_runs_once(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    with spice.session(2) as memo:
+        first = run(DIVIDER, tmp_path / "first", wanted=("vmid", "vend"), reuse=True)
+        second = run(DIVIDER, tmp_path / "second", wanted=("vmid", "vend"), reuse=True)
+    assert first == second
+    assert calls == [tmp_path / "first"]
+    assert (memo.runs, memo.hits) == (1, 1)
+    for name in ("run.sp", "run.log", ".spiceinit"):
+        assert (tmp_path / "second" / name).read_text() == (tmp_path / "first" / name).read_text()
+
+
+def test_a_changed_deck_runs_again(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    with spice.session(2):
+        first = run(DIVIDER, tmp_path / "first", wanted=("vmid",), reuse=True)
+        second = run(DIVIDER.replace("r2 mid 0 1k", "r2 mid 0 2k"), tmp_path / "second", wanted=("vmid",), reuse=True)
+    assert len(calls) == 2
+    assert first["vmid"] == pytest.approx(0.6, rel=1e-9)
+    assert second["vmid"] == pytest.approx(0.9, rel=1e-9)
+
+
+def test_a_run_outside_a_session_or_without_reuse_always_runs(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    run(DIVIDER, tmp_path / "a", wanted=("vmid",), reuse=True)
+    run(DIVIDER, tmp_path / "b", wanted=("vmid",), reuse=True)
+    with spice.session(2):
+        run(DIVIDER, tmp_path / "c", wanted=("vmid",))
+        run(DIVIDER, tmp_path / "d", wanted=("vmid",))
+    assert len(calls) == 4
+
+
+def test_a_garbled_entry_runs_again(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    with spice.session(2) as memo:
+        run(DIVIDER, tmp_path / "first", wanted=("vmid",), reuse=True)
+        output = next(iter(memo.entries.values()))["output"]
+        output.stdout = output.stdout.replace("vmid = 0.6", "vmid = 0.7")
+        again = run(DIVIDER, tmp_path / "second", wanted=("vmid",), reuse=True)
+    assert again["vmid"] == pytest.approx(0.6, rel=1e-9)
+    assert len(calls) == 2
+    assert "vmid = 0.6" in (tmp_path / "second" / "run.log").read_text()
+
+
+def test_a_missing_entry_runs_again(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    with spice.session(2) as memo:
+        run(DIVIDER, tmp_path / "first", wanted=("vmid",), reuse=True)
+        memo.entries.clear()
+        again = run(DIVIDER, tmp_path / "second", wanted=("vmid",), reuse=True)
+    assert again["vmid"] == pytest.approx(0.6, rel=1e-9)
+    assert len(calls) == 2
+
+
+def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    deck = DIVIDER.replace("r2 mid 0 1k", "x2 mid 0 nosuchcell")
+    with spice.session(2) as memo:
+        for name in ("first", "second"):
+            with pytest.raises(SpiceError, match=f"{name}.*unknown subckt"):
+                run(deck, tmp_path / name, wanted=("vmid",), reuse=True)
+        assert memo.entries == {}
+    assert len(calls) == 2
+
+
+def test_a_deck_under_way_is_waited_for(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    with spice.session(4):
+        found = spice.parallel(lambda index: run(DIVIDER, tmp_path / f"{index}", wanted=("vmid",), reuse=True),
+                               range(4), 4)
+    assert len(calls) == 1
+    assert all(figures == found[0] for figures in found)
+
+
+def test_a_session_caps_the_ngspice_processes(tmp_path, monkeypatch):
+    lock, running, most = threading.Lock(), [0], [0]
+    original = subprocess.run
+
+    def tracked(*args, **kwargs):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        try:
+            time.sleep(0.2)
+            return original(*args, **kwargs)
+        finally:
+            with lock:
+                running[0] -= 1
+    monkeypatch.setattr(spice.subprocess, "run", tracked)
+    decks = [DIVIDER.replace("r1 in mid 2k", f"r1 in mid {2 + index}k") for index in range(6)]
+    with spice.session(2):
+        spice.parallel(lambda index: run(decks[index], tmp_path / f"{index}", wanted=("vmid",)), range(6), 6)
+    assert most[0] == 2
