@@ -1,4 +1,5 @@
 import copy
+import functools
 from pathlib import Path
 
 import numpy as np
@@ -417,8 +418,9 @@ def size_node(node, sizing, corners, currents, folder, workers, full=True):
         return {"ratio": ratio, "cell": cell,
                 "corners": {name: dict(zip(("gm", "id"), transistor_gm(figures, sizing, cell)))
                             for name, figures in found[ratio].items()}}
-    plain = sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, folder, workers)
-    high = sweep(node, cell, sizing, corners, currents, ratio, folder, workers, factor=CURRENT_FACTORS[-1])
+    plain, high = spice.together(
+        lambda: sweep(node, "actdiv", sizing, corners, currents, PLAIN_RATIO, folder, workers),
+        lambda: sweep(node, cell, sizing, corners, currents, ratio, folder, workers, factor=CURRENT_FACTORS[-1]))
     rows = {}
     for corner in corners:
         name = corner.name
@@ -569,18 +571,26 @@ def run(sizing, folder, corners=None, workers=7):
     corners = corners or kit.corners()
     sized = with_dividers(sizing)
     currents = {name: values["i0"] for name, values in sized["corners"].items()}
+    roles = (("div", ("L", "3")), ("div1", ("1",)))
+
+    # the benches of one role hold no device of the other, so the two are chosen side by side
+    chosen = spice.together(*[functools.partial(choose, node_role, nodes, copy.deepcopy(sized), corners, currents,
+                                                folder / "geometry" / node_role, workers)
+                              for node_role, nodes in roles])
     geometry = {}
-    for node_role, nodes in (("div", ("L", "3")), ("div1", ("1",))):
-        size, record = choose(node_role, nodes, sized, corners, currents, folder / "geometry" / node_role,
-                              workers)
+    for (node_role, _), (size, record) in zip(roles, chosen):
         sized["devices"][node_role] = size
         geometry[node_role] = record
-    nodes = {node: size_node(node, sized, corners, currents, folder / "nodes", workers) for node in NODES}
+
+    *found, entry = spice.together(
+        *[functools.partial(size_node, node, sized, corners, currents, folder / "nodes", workers) for node in NODES],
+        functools.partial(size_input, sized, corners, currents, folder / "input", workers))
+    nodes = dict(zip(NODES, found))
     typical = next(corner for corner in corners if corner.name == "tt")
     sized["dividers"] = {
         "geometry": geometry,
         "nodes": nodes,
-        "input": size_input(sized, corners, currents, folder / "input", workers),
+        "input": entry,
         "impedance": check_impedance(impedance(sized, typical, currents["tt"], nodes["1"]["ratio"],
                                                folder / "impedance")),
     }

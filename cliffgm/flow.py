@@ -139,12 +139,19 @@ def _build(specification, source, corners, out, stored, workers):
     for line in check(sized):
         print(line)
 
-    # prediction, unit geometries, netlists, layout and the common-mode step
-    rows = predict.run(sized, corners, folder / "predict", workers=workers)
-    print(f"wrote {predict.write(rows, sized, folder, verb='build')}")
-    sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=workers)
-    netlist.write(sized, out / "netlist")
-    layout.build(sized, out / "layout", netlist_dir=out / "netlist")
+    # prediction, unit geometries, netlists and layout side by side, then the common-mode step
+    def predicted():
+        return predict.write(predict.run(sized, corners, folder / "predict", workers=workers), sized, folder,
+                             verb="build")
+
+    def drawn():
+        netlist.write(sized, out / "netlist")
+        layout.build(sized, out / "layout", netlist_dir=out / "netlist")
+
+    written, *_ = spice.together(
+        predicted, lambda: sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=workers),
+        drawn)
+    print(f"wrote {written}")
     for line in cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
                              folder / "cmstep", folder / "cmstep.md", workers=workers):
         print(line)

@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -350,8 +351,8 @@ def node_figures(sized, corner, i0, folder):
     frequencies = points(sized)
     # the node sets of every node come from one operating point of the cell
     point, _ = transconductors.operating_point("gmcell_2out", sized, corner, i0, Path(folder) / "nodeset")
-    found = {}
-    for node in divider.FILTER_NODES:
+
+    def one(node):
         place = Path(folder) / node
         ratio = sized["dividers"]["nodes"][node]["ratio"]
         attached, nets, feeds = wire_loads(sized, node, i0)
@@ -364,8 +365,10 @@ def node_figures(sized, corner, i0, folder):
         figures = divider.node_figures(node, divider.NODE_CELLS[node], sized, corner, i0, ratio, place, sets, load,
                                        frequencies=frequencies, step=POINT_STEP * sized["ladder"]["band_edge"],
                                        attached=attached, feeds=feeds, bias_nets=nets)
-        found[node] = wire_rows(figures, frequencies, f"the node bench of node {node} at {corner.name}")
-    return found
+        return wire_rows(figures, frequencies, f"the node bench of node {node} at {corner.name}")
+
+    nodes = divider.FILTER_NODES
+    return dict(zip(nodes, spice.together(*[functools.partial(one, node) for node in nodes])))
 
 
 def _printed(figures, key, where, positive=False):
@@ -582,9 +585,10 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None, limits=No
     entry = sized["ladder"]
     ripple, stop_edge = row_definition(entry)
     limits = limits or row_limits(sized)
-    measure = measure or (lambda i0, place: {"unit": unit_capacitance(sized, corner, place / "unit"),
-                                              "nodes": node_figures(sized, corner, i0, place / "nodes"),
-                                              "cells": transfers(sized, corner, i0, place / "transfers")})
+    measure = measure or (lambda i0, place: dict(zip(("unit", "nodes", "cells"), spice.together(
+        lambda: unit_capacitance(sized, corner, place / "unit"),
+        lambda: node_figures(sized, corner, i0, place / "nodes"),
+        lambda: transfers(sized, corner, i0, place / "transfers")))))
     i0 = start
     for number in range(1, PASSES + 1):
         place = folder / f"pass{number}"

@@ -199,9 +199,22 @@ def run(deck, folder, wanted=(), name="run", reuse=False):
 
 
 def parallel(function, items, workers):
-    """function over items on up to workers threads, each of which runs its own ngspice in its own folder."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    """function over items on up to workers threads, each of which runs its own ngspice in its own folder. Inside a
+    session, which caps the ngspice processes, every item gets a thread, so that the serial steps of one item
+    leave no worker idle while another item has a run to do."""
+    items = list(items)
+    if SLOTS is not None:
+        workers = max(workers, len(items))
+    with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
         return list(pool.map(function, items))
+
+
+def together(*steps):
+    """The results of steps, called in order, or all at once inside a session, whose cap on ngspice processes then
+    holds for all of them together."""
+    if SLOTS is None:
+        return [step() for step in steps]
+    return parallel(lambda step: step(), steps, len(steps))
 
 
 def read_wrdata(path, columns, error=SpiceError, strict=False):

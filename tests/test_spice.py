@@ -238,3 +238,28 @@ def test_a_session_caps_the_ngspice_processes(tmp_path, monkeypatch):
     with spice.session(2):
         spice.parallel(lambda index: run(decks[index], tmp_path / f"{index}", wanted=("vmid",)), range(6), 6)
     assert most[0] == 2
+
+
+def test_steps_outside_a_session_run_one_after_another():
+    events = []
+
+    def step(name):
+        events.append(f"{name} start")
+        time.sleep(0.05)
+        events.append(f"{name} end")
+        return name
+    assert spice.together(lambda: step("a"), lambda: step("b")) == ["a", "b"]
+    assert events == ["a start", "a end", "b start", "b end"]
+
+
+def meet(barrier, value):
+    barrier.wait()
+    return value
+
+
+def test_steps_and_items_inside_a_session_run_at_once():
+    steps = threading.Barrier(2, timeout=10)
+    items = threading.Barrier(4, timeout=10)
+    with spice.session(1):
+        assert spice.together(lambda: meet(steps, "a"), lambda: meet(steps, "b")) == ["a", "b"]
+        assert spice.parallel(lambda item: meet(items, item), range(4), 1) == [0, 1, 2, 3]
