@@ -1,3 +1,4 @@
+import functools
 import math
 from pathlib import Path
 
@@ -215,14 +216,16 @@ def parasitics(sizing, corners, band_edge, folder, workers):
     averager and the common-mode amplifier of the node on the wires."""
     currents = {name: values["i0"] for name, values in sizing["corners"].items()}
     loaded, loads = wire_cells(sizing)
-    found = {}
-    for node in divider.FILTER_NODES:
+
+    def one(node):
         ratio = sizing["dividers"]["nodes"][node]["ratio"]
         runs = divider.sweep(node, divider.NODE_CELLS[node], loaded, corners, currents, ratio,
                              Path(folder) / node, workers, band_edge=band_edge, loads=loads(node))
-        found[node] = {corner: {key: figures[key] for key in ("c_p", "c_n", "g_p_edge", "g_n_edge")}
-                       for corner, figures in runs.items()}
-    return found
+        return {corner: {key: figures[key] for key in ("c_p", "c_n", "g_p_edge", "g_n_edge")}
+                for corner, figures in runs.items()}
+
+    nodes = divider.FILTER_NODES
+    return dict(zip(nodes, spice.together(*[functools.partial(one, node) for node in nodes])))
 
 
 def check_parasitics(table):
@@ -294,10 +297,12 @@ def run(sizing, specification, folder, corners=None, workers=7):
     if typical is None:
         raise LadderError("the corners hold no tt, from which the capacitors are drawn")
 
-    found = check_parasitics(parasitics(sizing, corners, band_edge, folder / "parasitics", workers))
     jobs = [(side, corner) for side in SIDES for corner in corners]
-    measured = spice.parallel(lambda job: unit_capacitance(job[1], job[0], folder / "unit" / f"{job[0]:g}" /
-                                                           job[1].name), jobs, workers)
+    found, measured = spice.together(
+        lambda: parasitics(sizing, corners, band_edge, folder / "parasitics", workers),
+        lambda: spice.parallel(lambda job: unit_capacitance(job[1], job[0], folder / "unit" / f"{job[0]:g}" /
+                                                            job[1].name), jobs, workers))
+    found = check_parasitics(found)
     values = {side: {} for side in SIDES}
     for (side, corner), value in zip(jobs, measured):
         values[side][corner.name] = value

@@ -1,3 +1,4 @@
+import functools
 import math
 from pathlib import Path
 
@@ -319,20 +320,23 @@ def size(folder, corners, targets, workers=7, *, provisional):
                                       folder / f"k{scale:g}" / "i0" / corner.name, gm=targets[corner.name]["gm"],
                                       units=units_in)[0]
         currents = dict(spice.parallel(current, corners, workers))
-        ranked = []
-        for w, l in [SCREEN] + [size for size in TAIL_SIZES if size != SCREEN]:
-            runs = []
-            for vcm in (VCM_REFERENCE, VCM_LOWER):
-                sizing = base_sizing(vcm, w_in, units_in, (w, l))
-                runs.append(margins_over("gmcell_2out", sizing, corners, currents,
-                                         folder / f"k{scale:g}" / f"tail{w:g}_{l:g}" / f"line{vcm:g}", workers))
+
+        def ranking(w, l):
+            runs = spice.together(*[functools.partial(
+                margins_over, "gmcell_2out", base_sizing(vcm, w_in, units_in, (w, l)), corners, currents,
+                folder / f"k{scale:g}" / f"tail{w:g}_{l:g}" / f"line{vcm:g}", workers)
+                for vcm in (VCM_REFERENCE, VCM_LOWER)])
             best, vcm = candidates(*runs)[0]
-            ranked.append((best, vcm, w, l))
-            # the margin of the best VCM barely depends on M4, so one M4 tells whether a K can reach the limit
-            if (w, l) == SCREEN and best < VDS_MARGIN - SCREEN_SLACK:
-                tried.append({"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best,
-                              "skipped": "this K was screened out"})
-                break
+            return best, vcm, w, l
+
+        # the margin of the best VCM barely depends on M4, so one M4 tells whether a K can reach the limit
+        ranked = [ranking(*SCREEN)]
+        if ranked[0][0] < VDS_MARGIN - SCREEN_SLACK:
+            best, vcm, w, l = ranked[0]
+            tried.append({"k_scale": scale, "tail_w": w, "tail_l": l, "vcm": vcm, "predicted": best,
+                          "skipped": "this K was screened out"})
+        else:
+            ranked += spice.together(*[functools.partial(ranking, w, l) for w, l in TAIL_SIZES if (w, l) != SCREEN])
         ranked.sort(key=lambda entry: (-entry[0], entry[1]))
         if ranked[0][0] < VDS_MARGIN and len(ranked) > 1:
             best, vcm, w, l = ranked[0]
@@ -349,8 +353,8 @@ def size(folder, corners, targets, workers=7, *, provisional):
             tried.append(entry)
             if worst["margin"] < VDS_MARGIN:
                 continue
-            phase = min(min(loops_over(cell, sizing, corners, currents, place / "loop" / cell, workers))
-                        for cell in CELLS)
+            phase = min(min(runs) for runs in spice.together(*[functools.partial(
+                loops_over, cell, sizing, corners, currents, place / "loop" / cell, workers) for cell in CELLS]))
             entry["phase_margin"] = phase[0]
             if phase[0] < PHASE_MARGIN:
                 continue
