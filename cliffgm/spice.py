@@ -25,14 +25,16 @@ class SpiceError(RuntimeError):
     pass
 
 
+# one environment for every deck, so that each template is compiled once
+ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                                 keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
 def render(template, **values):
     """A deck from a template under cliffgm/templates, or from a template text."""
-    loader = jinja2.FileSystemLoader(str(TEMPLATES))
-    environment = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     if template.endswith(".sp") and "\n" not in template:
-        return environment.get_template(template).render(**values)
-    return environment.from_string(template).render(**values)
+        return ENVIRONMENT.get_template(template).render(**values)
+    return ENVIRONMENT.from_string(template).render(**values)
 
 
 def parse(text, wanted=()):

@@ -3,6 +3,7 @@ import threading
 import time
 from pathlib import Path
 
+import jinja2
 import pytest
 
 from cliffgm import spice
@@ -263,3 +264,17 @@ def test_steps_and_items_inside_a_session_run_at_once():
     with spice.session(1):
         assert spice.together(lambda: meet(steps, "a"), lambda: meet(steps, "b")) == ["a", "b"]
         assert spice.parallel(lambda item: meet(items, item), range(4), 1) == [0, 1, 2, 3]
+
+
+def test_a_template_is_compiled_once_and_filled_anew_each_time():
+    values = dict(model="cap", w=10, l=10, corner="tt", header="* header", frequency=1e6)
+    first = spice.render("mim.sp", **values)
+    second = spice.render("mim.sp", **{**values, "w": 12, "corner": "ss"})
+    assert first.splitlines()[0] == "* capacitance of one cap unit, 10 x 10 um, at tt"
+    assert second.splitlines()[0] == "* capacitance of one cap unit, 12 x 10 um, at ss"
+    assert spice.ENVIRONMENT.get_template("mim.sp") is spice.ENVIRONMENT.get_template("mim.sp")
+
+
+def test_a_template_without_a_value_fails():
+    with pytest.raises(jinja2.UndefinedError, match="frequency"):
+        spice.render("mim.sp", model="cap", w=10, l=10, corner="tt", header="* header")
