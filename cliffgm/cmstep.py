@@ -203,8 +203,10 @@ def simulate(sizing, corner, kind, netlist_path, i0, folder, times):
     return {"corner": corner.name, "kind": kind, "i0": i0, "nodes": found, "seconds": seconds}
 
 
-def run(sizing, corners, netlist_path, i0_path, folder, workers=3):
-    """The six runs, each corner of CORNERS with a step of each kind."""
+def run(sizing, corners, netlist_path, i0_path, folder, workers=3, currents=None):
+    """The six runs, each corner of CORNERS with a step of each kind. currents(corner name), where given, stands in
+    for i0_path and may wait until the I0 of that corner is known, so that the runs of one corner can start while
+    the other corners are still being predicted."""
     if not Path(netlist_path).is_file():
         raise CmstepError(f"no netlist {netlist_path}")
     named = {corner.name: corner for corner in corners}
@@ -212,11 +214,14 @@ def run(sizing, corners, netlist_path, i0_path, folder, workers=3):
     if missing:
         raise CmstepError(f"the corners hold no {', '.join(missing)}")
     times = timing(sizing)
-    jobs = [(named[name], kind, predict.read_i0(i0_path, name)) for name in CORNERS for kind in KINDS]
+    if currents is None:
+        currents = {name: predict.read_i0(i0_path, name) for name in CORNERS}.get
+    jobs = [(named[name], kind) for name in CORNERS for kind in KINDS]
 
     def one(job):
-        corner, kind, i0 = job
-        return simulate(sizing, corner, kind, netlist_path, i0, Path(folder) / f"{corner.name}_{kind}", times)
+        corner, kind = job
+        return simulate(sizing, corner, kind, netlist_path, currents(corner.name),
+                        Path(folder) / f"{corner.name}_{kind}", times)
     begun = time.monotonic()
     results = spice.parallel(one, jobs, workers)
     return {"timing": times, "runs": results, "seconds": time.monotonic() - begun}
@@ -330,10 +335,10 @@ def report(result, sizing, netlist_path, i0_path):
     return "\n".join(text) + "\n"
 
 
-def build(sizing, corners, netlist_path, i0_path, folder, report_path, workers=3, pending_path=PENDING):
+def build(sizing, corners, netlist_path, i0_path, folder, report_path, workers=3, pending_path=PENDING, currents=None):
     """The six runs of a build: writes the report, prints the run times and judges the misses against the pending
     list. Returns the lines to print."""
-    result = run(sizing, corners, netlist_path, i0_path, folder, workers)
+    result = run(sizing, corners, netlist_path, i0_path, folder, workers, currents)
     path = Path(report_path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report(result, sizing, netlist_path, i0_path))

@@ -1,3 +1,4 @@
+from concurrent import futures
 from pathlib import Path
 
 from cliffgm import (ROOT, bias, cmfb, cmstep, divider, ladder, layout, netlist, predict, sizing, sizingfile, spec,
@@ -139,20 +140,30 @@ def _build(specification, source, corners, out, stored, workers):
     for line in check(sized):
         print(line)
 
-    # prediction, unit geometries, netlists and layout side by side, then the common-mode step
+    # prediction, unit geometries, layout and the common-mode step side by side; the runs of the step at a corner
+    # start once the I0 of that corner is predicted
+    netlist.write(sized, out / "netlist")
+    currents = {corner.name: futures.Future() for corner in corners}
+
     def predicted():
-        return predict.write(predict.run(sized, corners, folder / "predict", workers=workers), sized, folder,
-                             verb="build")
+        try:
+            rows = predict.run(sized, corners, folder / "predict", workers=workers,
+                               finished=lambda row: currents[row["corner"]].set_result(predict.stored(row)))
+            return predict.write(rows, sized, folder, verb="build")
+        except BaseException as error:
+            for current in currents.values():
+                if not current.done():
+                    current.set_exception(error)
+            raise
 
-    def drawn():
-        netlist.write(sized, out / "netlist")
-        layout.build(sized, out / "layout", netlist_dir=out / "netlist")
-
-    written, *_ = spice.together(
-        predicted, lambda: sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=workers),
-        drawn)
+    written, _, _, printed = spice.together(
+        predicted,
+        lambda: sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=workers),
+        lambda: layout.build(sized, out / "layout", netlist_dir=out / "netlist"),
+        lambda: cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
+                             folder / "cmstep", folder / "cmstep.md", workers=workers,
+                             currents=lambda name: currents[name].result()))
     print(f"wrote {written}")
-    for line in cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
-                             folder / "cmstep", folder / "cmstep.md", workers=workers):
+    for line in printed:
         print(line)
     print(f"built {specification.name} into {out}")

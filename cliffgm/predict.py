@@ -632,8 +632,9 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None, limits=No
                        f"figures in each of {PASSES} passes")
 
 
-def run(sized, corners, folder, workers=7, known=None):
-    """The prediction of every corner, in the order given."""
+def run(sized, corners, folder, workers=7, known=None, finished=None):
+    """The prediction of every corner, in the order given; finished(row), where given, is called with each row as
+    soon as its corner is done."""
     folder = Path(folder)
     missing = [key for key in ("corners", "dividers", "ladder", "gm_target") if key not in sized]
     if missing:
@@ -641,7 +642,10 @@ def run(sized, corners, folder, workers=7, known=None):
 
     def one(corner):
         place = folder / corner.name
-        return predict(sized, corner, place, estimate(sized, corner, place / "estimate", known))
+        row = predict(sized, corner, place, estimate(sized, corner, place / "estimate", known))
+        if finished:
+            finished(row)
+        return row
     return spice.parallel(one, corners, workers)
 
 
@@ -657,11 +661,19 @@ def table_corners():
 
 # files
 
+def _text(row):
+    return f"{_finite(row['i0'], 'I0 of ' + row['corner'], positive=True):.6e}"
+
+
+def stored(row):
+    """The I0 of a row as i0.csv holds it."""
+    return float(_text(row))
+
+
 def write_csv(rows, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [HEADER] + [f"{row['corner']},{_finite(row['i0'], 'I0 of ' + row['corner'], positive=True):.6e}"
-                        for row in rows]
+    lines = [HEADER] + [f"{row['corner']},{_text(row)}" for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
 

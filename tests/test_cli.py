@@ -29,18 +29,22 @@ def stub_predict(monkeypatch):
     """Stands in for the predictor, whose own tests run it, and records the corners that the build asks for."""
     calls = []
 
-    def run(sized, corners, folder, workers=7, known=None):
+    def run(sized, corners, folder, workers=7, known=None, finished=None):
         calls.append([corner.name for corner in corners])
         frequencies = predict.points(sized)
         nodes = {node: {"frequencies": frequencies, "parasitic": [4.4e-13] * 9, "conductance": [0.012] * 9,
                         "low": 0.0012} for node in ("1", "L", "3")}
         cells = {pair: {"frequencies": frequencies, "low": 32.5e-6, "magnitude": [1.0] * 9, "phase": [-0.4] * 9}
                  for pair in ("tin.1", "t1.1", "t1.2", "tl.1", "tl.2", "t3.1", "t3.2")}
-        return [{"corner": corner.name, "i0": 2e-6 + 1e-8 * index, "estimate": 2e-6, "measured_at": 2e-6,
+        rows = [{"corner": corner.name, "i0": 2e-6 + 1e-8 * index, "estimate": 2e-6, "measured_at": 2e-6,
                  "iterations": 2, "passes": 1, "unit": 7.56e-14, "gm_target": 32.1e-6, "gm_target_flat": 34.2e-6, "aim": 1e6, "edge_atten": 1.05e6,
                  "gm_reference": 32.4e-6, "edge_reference": 9.9e5, "k": 96.6e-6, "id1": 2.77e-6,
                  "vb_error": -4e-4, "nodes": nodes, "cells": cells}
                 for index, corner in enumerate(corners)]
+        for row in rows:
+            if finished:
+                finished(row)
+        return rows
     monkeypatch.setattr(predict, "run", run)
     return calls
 
@@ -142,8 +146,10 @@ def test_an_edited_sizing_stops_the_build(tmp_path, capsys, monkeypatch, name):
 
 def stepped(calls):
     """A stand-in for the common-mode step of the build, which records what it was given to run."""
-    def step(sized, corners, netlist_path, i0_path, folder, report_path, workers=3):
-        calls.append({"netlist": netlist_path, "written": Path(netlist_path).is_file(), "i0": Path(i0_path).read_text(),
+    def step(sized, corners, netlist_path, i0_path, folder, report_path, workers=3, currents=None):
+        written = Path(netlist_path).is_file()
+        found = {name: currents(name) if currents else predict.read_i0(i0_path, name) for name in cmstep.CORNERS}
+        calls.append({"netlist": netlist_path, "written": written, "i0_path": i0_path, "currents": found,
                       "report": report_path, "workers": workers})
         return ["cmstep stand-in"]
     return step
@@ -156,11 +162,12 @@ def test_a_built_sizing_builds(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: checked.extend(units))
     monkeypatch.setattr(cmstep, "build", stepped(steps))
     assert build(tmp_path, built()) == 0
-    # the common-mode step runs once, on the written lpf3 netlist with the I0 table of the build
+    # the common-mode step runs once, on the written lpf3 netlist with the currents of the build's I0 table
     out = tmp_path / "build"
-    assert steps == [{"netlist": out / "netlist" / "lpf3.spice", "written": True,
-                      "i0": (out / "lpf3" / "i0.csv").read_text(), "report": out / "lpf3" / "cmstep.md", "workers": 7}]
-    assert steps[0]["i0"].startswith("corner,i0_a\ntt,")
+    table = out / "lpf3" / "i0.csv"
+    assert steps == [{"netlist": out / "netlist" / "lpf3.spice", "written": True, "i0_path": table,
+                      "currents": {name: predict.read_i0(table, name) for name in cmstep.CORNERS},
+                      "report": out / "lpf3" / "cmstep.md", "workers": 7}]
     captured = capsys.readouterr()
     assert captured.err == "" and "cmstep stand-in" in captured.out
     # every unit geometry that the build draws has its operating point run at every corner
@@ -225,6 +232,23 @@ def test_a_sizing_with_a_ladder_is_not_mapped_again(tmp_path, capsys, monkeypatc
     monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
     monkeypatch.setattr(cmstep, "build", stepped([]))
     assert build(tmp_path, built()) == 0
+
+
+@pytest.mark.parametrize("done", [0, 1])
+def test_a_failed_prediction_stops_the_waiting_step(tmp_path, capsys, monkeypatch, done):
+    def run(sized, corners, folder, workers=7, known=None, finished=None):
+        for corner in corners[:done]:
+            finished({"corner": corner.name, "i0": 2e-6})
+        raise predict.PredictError("the I0 of sf_cold moved in each of 3 passes")
+
+    steps = []
+    monkeypatch.setattr(predict, "run", run)
+    monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
+    monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
+    monkeypatch.setattr(cmstep, "build", stepped(steps))
+    assert build(tmp_path, built()) == 1
+    assert "the I0 of sf_cold moved in each of 3 passes" in one_line(capsys.readouterr().err)
+    assert steps == [] and not (tmp_path / "build" / "lpf3" / "i0.csv").exists()
 
 
 def test_a_ladder_of_other_elements_stops_the_build(tmp_path, capsys, monkeypatch):

@@ -404,3 +404,21 @@ def test_the_filter_holds_its_operating_point_through_an_input_step_at_tt(typica
     ([1e-3], 0.0), ([], 0.0)])
 def test_growth_from_the_first_extremum_of_half_the_largest(peaks, expected):
     assert cmstep.growth(peaks) == pytest.approx(expected)
+
+
+def test_given_currents_stand_in_for_the_i0_table(tmp_path, monkeypatch):
+    given = []
+
+    def simulate(sized, corner, kind, netlist_path, i0, folder, times):
+        given.append((corner.name, kind, i0))
+        return dict(result(None, corner.name, kind)["runs"][0], i0=i0)
+
+    monkeypatch.setattr(cmstep, "simulate", simulate)
+    (tmp_path / "lpf3.spice").write_text("* lpf3\n")
+    currents = {name: (index + 2) * 1e-6 for index, name in enumerate(cmstep.CORNERS)}
+    found = cmstep.run(sizing(), kit.corners(), tmp_path / "lpf3.spice", tmp_path / "none.csv", tmp_path, 1,
+                       currents.get)
+    assert given == [(name, kind, currents[name]) for name in cmstep.CORNERS for kind in cmstep.KINDS]
+    assert [run["i0"] for run in found["runs"]] == [currents[name] for name in cmstep.CORNERS for _ in cmstep.KINDS]
+    with pytest.raises(predict.PredictError, match="no readable I0 table"):
+        cmstep.run(sizing(), kit.corners(), tmp_path / "lpf3.spice", tmp_path / "none.csv", tmp_path, 1)

@@ -628,3 +628,26 @@ def test_the_fault_patch_applies_and_returns_the_typical_current(tmp_path, monke
     rows = patched.run(built(), corners, tmp_path, workers=1)
     assert [row["i0"] for row in rows] == [currents["tt"]] * 7
     assert [row["corner"] for row in rows] == [corner.name for corner in corners]
+
+
+def test_the_stored_current_is_the_one_that_i0_csv_holds(tmp_path):
+    rows = [{"corner": "tt", "i0": 2.123456789e-6}, {"corner": "ss_hot", "i0": 3e-6 / 7}]
+    path = predict.write_csv(rows, tmp_path / "i0.csv")
+    assert [predict.stored(row) for row in rows] == [predict.read_i0(path, row["corner"]) for row in rows]
+    assert predict.stored(rows[0]) == 2.123457e-6
+    for value in (float("nan"), 0.0, -1e-6):
+        with pytest.raises(predict.PredictError, match="I0 of tt is"):
+            predict.stored({"corner": "tt", "i0": value})
+
+
+def test_each_corner_is_handed_on_as_soon_as_it_is_predicted(tmp_path, monkeypatch):
+    corners = [kit.corner(name) for name in ("tt", "ss_hot")]
+    handed = []
+
+    def one(sized, corner, folder, start):
+        assert handed == ([] if corner.name == "tt" else ["tt"])
+        return {"corner": corner.name, "i0": start}
+    monkeypatch.setattr(predict, "predict", one)
+    monkeypatch.setattr(predict, "estimate", lambda sized, corner, folder, known=None: 2e-6)
+    rows = predict.run(built(), corners, tmp_path, workers=1, finished=lambda row: handed.append(row["corner"]))
+    assert handed == ["tt", "ss_hot"] and [row["corner"] for row in rows] == handed
