@@ -77,8 +77,9 @@ def build(specification, source, corners, out, stored=None, workers=7):
     """Sizes, checks, predicts, netlists and lays out the cells of a specification into out. stored, a sizing.json,
     stands in for the transconductor sizing and for every later step whose table it holds. No more than workers
     ngspice runs are under way at once, and a deck that the build ran already is not run again."""
-    with spice.session(workers):
+    with spice.session(workers) as memo:
         _build(specification, source, corners, out, stored, workers)
+    print(f"ngspice ran {memo.runs} decks, and {memo.hits} runs were taken from earlier runs of the same deck")
 
 
 def _build(specification, source, corners, out, stored, workers):

@@ -104,6 +104,7 @@ class Memo:
     def __init__(self):
         self.lock = threading.Lock()
         self.entries = {}
+        # every ngspice run of the session, and every run taken from an earlier one
         self.runs = 0
         self.hits = 0
 
@@ -130,8 +131,6 @@ class Memo:
                     del self.entries[key]
         try:
             output = simulate()
-            with self.lock:
-                self.runs += 1
             if output.code == 0 and not errors(output.log()):
                 entry["output"] = output
             else:
@@ -167,12 +166,16 @@ def session(workers=None):
 def simulate(path, folder):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     slots = SLOTS or contextlib.nullcontext()
+    memo = MEMO
     try:
         with slots:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                     capture_output=True, text=True)
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not on the PATH") from error
+    if memo is not None:
+        with memo.lock:
+            memo.runs += 1
     return Output(result.returncode, result.stdout, result.stderr)
 
 
