@@ -35,7 +35,7 @@ The project needs Python 3.11 with the packages of pyproject.toml, ngspice, Magi
 
 `python3 -m cliffgm build SPEC` checks the corners of signoff/NAME.limits.toml, NAME being the name of the specification, against the supply and temperature ranges of the specification and hands the build to cliffgm.flow. It sizes the transconductors at the current that the MIM capacitance of each corner asks for (cliffgm.sizing) and then the dividers (cliffgm.divider), runs the distortion of one cell with its divider, maps the ladder prototype of the specification onto the cells with cliffgm.ladder (connection table, parasitic capacitance of every wire at each corner, MIM unit and unit counts of every capacitor), sizes the common-mode amplifier cmfb (cliffgm.cmfb) and the unit counts of the bias cell (cliffgm.bias), checks the common-mode loop of every node with the currents that the bias cell delivers (cliffgm.cmfb), sizes the averager vbdiv (cliffgm.vbdiv), predicts the I0 of every sign-off corner (cliffgm.predict), and writes build/NAME/sizing.json (which carries the specification), sizing.md, ladder.md, i0.csv and predict.md, the netlists in build/netlist (cliffgm.netlist) and the layouts (.mag, GDS and LEF) with their guard records in build/layout (cliffgm.layout). Last, it steps the input common mode and VDD of the filter top cell lpf3 by 50 mV at tt, sf_cold and ff_hot_lowv (cliffgm.cmstep) and writes build/NAME/cmstep.md, with the run time of every transient on its output. `--sizing FILE` builds from an existing sizing instead, and sizes only the dividers, maps only the ladder and sizes only cmfb, the bias cell and the averager where the file holds none of them. A stored ladder must be that of the specification. Either way the sizing is read and written by cliffgm.sizingfile, which refuses a file with a missing key, a number that is not finite or a corner of the limits file without its rows, every sizer then refuses a garbled table of its own, and the build runs every design check of a fresh build on it: the transconductor margins and loops at the corner currents and 10 % above them, the cell distortion, the divider window of every wire, VB, gm/ID and margins, the divider impedance against -4/gm and the VB error and common-mode following of the input divider. The build fails on a divider figure outside its limits unless signoff/pending lists it under its plan:divider key, on a bias mirror under 50 mV of VDS margin or a wire outside the window with the It that the bias cell delivers unless it is listed under its plan:bias key, and on a common-mode loop under 60 degrees, a pole under three times its unity-gain frequency, a device under 50 mV of VDS margin at the common mode where the loop settles or a trim range short of its need unless it is listed under its plan:cmfb key, and on a wire or VB of lpf3 that leaves its operating point before the step, is not back within 5 mV of it after the step or rings with growing amplitude unless the run is listed under its plan:cmstep key. Every error of the package ends the command with one line on stderr and exit status 1.
 
-The steps of the build run in this order. From a stored sizing, a sizing step whose table the file already holds is not run again.
+The steps of the build start in this order, and the last four run side by side. From a stored sizing, a sizing step whose table the file already holds is not run again.
 
 | step | module | writes under build/ |
 |---|---|---|
@@ -46,11 +46,13 @@ The steps of the build run in this order. From a stored sizing, a sizing step wh
 | bias cell | cliffgm.bias | NAME/sizing.json and sizing.md |
 | common-mode loop fit and check | cliffgm.cmfb | NAME/sizing.json and sizing.md |
 | averager | cliffgm.vbdiv | NAME/sizing.json and sizing.md |
+| netlists | cliffgm.netlist | netlist/CELL.spice |
 | I0 prediction | cliffgm.predict | NAME/i0.csv and predict.md |
 | unit geometries | cliffgm.sizing | nothing (a unit that aborts ngspice at a corner fails) |
-| netlists | cliffgm.netlist | netlist/CELL.spice |
 | layout | cliffgm.layout | layout/CELL.mag, .gds, .lef and .guard.json |
 | common-mode step | cliffgm.cmstep | NAME/cmstep.md |
+
+No more than JOBS ngspice processes (`--jobs`) run at once, and every run of the build counts against that one limit, so runs that do not depend on each other share the workers: the corners of a sweep, the two divider roles, the four divider nodes and the input divider, the tail sizes of the transconductor search, the parts of a prediction and the last four steps. The common-mode step at a corner starts as soon as the I0 of that corner is predicted, at the value that i0.csv then holds. A deck that the build has already run, such as the operating point of gmcell_2out that sets the nodes of every divider sweep, is not run again. Its output is taken from the first run, and its deck and log are still written to the folder of the second. Only decks whose results are the figures that they print are taken over in this way, and a failed run never is. The build ends with the count of ngspice runs and of runs taken over. Every output of the build is the same as that of the same steps run one after another.
 
 `python3 -m cliffgm predict SPEC` predicts, from build/NAME/sizing.json (another with `--sizing FILE`), the I0 that puts the band edge on target at every corner of signoff/NAME.limits.toml and writes it to build/NAME/i0.csv (header corner,i0_a, one row a corner in the order of the limits file) with the figures behind it in build/NAME/predict.md. At each corner it measures the MIM unit of the ladder, the parasitic capacitance and net conductance of every node at nine points from 0.1 to 2 times the band edge with the node bench of the divider sizer (with the bias cell, the averager and the common-mode amplifier of the node on the wires), and the transconductance of every output pair of Tin, T1, TL and T3 over the same points with an .ac run of each cell with its divider, averager and the bias cell, outputs held. It then solves the half-circuit ladder, with every figure interpolated over log frequency, for the Gm whose band edge, measured as the band_edge row defines it, is on its aim, which lies midway between the least edge of the band_edge row and the lesser of its greatest edge and the edge at which the model's attenuation meets the stop_atten row, both read from signoff/NAME.limits.toml, and iterates I0 until Gm = 2 sqrt(ID1 K) of an input transistor, taken from an operating point of the transconductor of each node with its divider, averager and the bias cell, meets it. It stops when I0 moves by less than 0.1 % and fails after 8 iterations. `--table` also writes build/NAME/i0.md, the I0 over the five process corners, 1.62, 1.80 and 1.98 V, -40, 0, 27, 85 and 125 C and the three capacitor corners (doc/reports/i0.md). Benches read their corner's current with cliffgm.predict.read_i0, which fails on a missing file, corner or header and on a row that is not a positive number.
 
