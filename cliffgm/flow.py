@@ -146,16 +146,21 @@ def _build(specification, source, corners, out, stored, workers):
     netlist.write(sized, out / "netlist")
     currents = {corner.name: futures.Future() for corner in corners}
 
+    def hand_on(row):
+        if not currents[row["corner"]].done():
+            currents[row["corner"]].set_result(predict.stored(row))
+
+    # a waiting run must never be left waiting, whether the prediction fails or skips a corner
     def predicted():
         try:
-            rows = predict.run(sized, corners, folder / "predict", workers=workers,
-                               finished=lambda row: currents[row["corner"]].set_result(predict.stored(row)))
+            rows = predict.run(sized, corners, folder / "predict", workers=workers, finished=hand_on)
+            for row in rows:
+                hand_on(row)
             return predict.write(rows, sized, folder, verb="build")
-        except BaseException as error:
-            for current in currents.values():
+        finally:
+            for name, current in currents.items():
                 if not current.done():
-                    current.set_exception(error)
-            raise
+                    current.set_exception(predict.PredictError(f"no I0 was predicted at {name}"))
 
     written, _, _, printed = spice.together(
         predicted,

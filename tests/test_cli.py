@@ -251,6 +251,33 @@ def test_a_failed_prediction_stops_the_waiting_step(tmp_path, capsys, monkeypatc
     assert steps == [] and not (tmp_path / "build" / "lpf3" / "i0.csv").exists()
 
 
+def test_corners_that_the_predictor_does_not_hand_on_are_taken_from_its_rows(tmp_path, monkeypatch):
+    stub_predict(monkeypatch)
+    stub = predict.run
+    steps = []
+    monkeypatch.setattr(predict, "run", lambda sized, corners, folder, workers=7, known=None, finished=None:
+                        stub(sized, corners, folder, workers, known))
+    monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
+    monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
+    monkeypatch.setattr(cmstep, "build", stepped(steps))
+    assert build(tmp_path, built()) == 0
+    table = tmp_path / "build" / "lpf3" / "i0.csv"
+    assert steps[0]["currents"] == {name: predict.read_i0(table, name) for name in cmstep.CORNERS}
+
+
+def test_a_corner_that_the_predictor_leaves_out_fails_its_waiting_step(tmp_path, capsys, monkeypatch):
+    stub_predict(monkeypatch)
+    stub = predict.run
+    monkeypatch.setattr(predict, "run", lambda sized, corners, folder, workers=7, known=None, finished=None: [
+        row for row in stub(sized, corners, folder, workers, known) if row["corner"] != "sf_cold"])
+    monkeypatch.setattr(predict, "write", lambda rows, sized, folder, verb="predict": folder / "i0.csv")
+    monkeypatch.setattr(layout, "run_magic", lambda cell, folder: None)
+    monkeypatch.setattr(sizing, "check_units", lambda units, corners, folder, workers=7: units)
+    monkeypatch.setattr(cmstep, "build", stepped([]))
+    assert build(tmp_path, built()) == 1
+    assert "no I0 was predicted at sf_cold" in one_line(capsys.readouterr().err)
+
+
 def test_a_ladder_of_other_elements_stops_the_build(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(layout, "build", lambda *args, **kwargs: pytest.fail("the build went on to the layout"))
     data = built()

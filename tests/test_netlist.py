@@ -73,7 +73,7 @@ def _deck(monkeypatch, run, cell, sizing_):
     for name, *_ in netlist.logical(cell, sizing_):
         figures.update({f"{name.lower()}.vds": 0.5, f"{name.lower()}.vdsat": 0.2})
 
-    def fake(deck, folder, wanted=(), name="run"):
+    def fake(deck, folder, wanted=(), name="run", reuse=False):
         decks.append(deck)
         return dict(figures)
 

@@ -69,7 +69,7 @@ def loop_settings(tmp_path_factory):
         calls.append((template, values, text))
         return text
 
-    def run(deck, folder, wanted=(), name="run"):
+    def run(deck, folder, wanted=(), name="run", reuse=False):
         return {"phase_margin": 90.0, "ugf": 1e6, "dc_gain": 10.0, "dc_real": 10.0}
 
     with pytest.MonkeyPatch.context() as patch:
@@ -155,7 +155,7 @@ def test_k_against_the_slope_and_the_square_law(tmp_path):
 
 def test_k_not_positive(monkeypatch, tmp_path):
     figures = {"k": 0.0, "gm": 0.0, "id": 0.0, "vs": 0.0}
-    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": figures)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run", reuse=False: figures)
     with pytest.raises(SizingError, match="K is not positive at tt"):
         sizing.k_at(tt(), 3.5, 5.0, I0, 1.225, tmp_path)
 
@@ -301,7 +301,7 @@ def op_figures(cell, sized):
 @pytest.mark.parametrize("cell", sizing.CELLS)
 def test_operating_point_margins(monkeypatch, tmp_path, cell):
     sized = load(SIZINGS[0])
-    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": op_figures(cell, sized))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run", reuse=False: op_figures(cell, sized))
     _, margins = sizing.operating_point(cell, sized, tt(), I0, tmp_path)
     assert list(margins) == [name for name, *_ in netlist.logical(cell, sized)]
     assert margins == {name: pytest.approx(0.3) for name in margins}
@@ -312,7 +312,7 @@ def test_missing_probe_figure(monkeypatch, tmp_path, cell, device):
     sized = load(SIZINGS[0])
     figures = op_figures(cell, sized)
     del figures[f"{device.lower()}.vds"]
-    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": dict(figures))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run", reuse=False: dict(figures))
     with pytest.raises(SizingError, match=f"no operating point of {device} at tt"):
         sizing.operating_point(cell, sized, tt(), I0, tmp_path)
 
@@ -321,7 +321,7 @@ def test_missing_probe_figure(monkeypatch, tmp_path, cell, device):
 def test_loop_sign(monkeypatch, tmp_path, real, fails):
     decks = []
 
-    def run(deck, folder, wanted=(), name="run"):
+    def run(deck, folder, wanted=(), name="run", reuse=False):
         decks.append(deck)
         return {"phase_margin": 70.0, "ugf": 1e7, "dc_gain": abs(real), "dc_real": real}
 
@@ -427,7 +427,7 @@ def test_gm_targets_scale_with_the_mim_unit(monkeypatch, tmp_path):
 
 
 def test_a_dead_mim_unit_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run": {"c": 0.0})
+    monkeypatch.setattr(spice, "run", lambda deck, folder, wanted=(), name="run", reuse=False: {"c": 0.0})
     with pytest.raises(SizingError, match="MIM unit"):
         sizing.unit_capacitance(tt(), tmp_path)
 
