@@ -1,7 +1,8 @@
+from concurrent import futures
 from pathlib import Path
 
 from cliffgm import (ROOT, bias, cmfb, cmstep, divider, floorplan, ladder, layout, netlist, parasitics, predict, sizing,
-                     sizingfile, spec, vbdiv)
+                     sizingfile, spec, spice, vbdiv)
 
 PENDING = ROOT / "signoff" / "pending"
 # the sizers in the order of the build, each of which checks its own table of a sizing
@@ -74,7 +75,14 @@ def write(sized, folder):
 
 def build(specification, source, corners, out, stored=None, workers=7):
     """Sizes, checks, predicts, netlists and lays out the cells of a specification into out. stored, a sizing.json,
-    stands in for the transconductor sizing and for every later step whose table it holds."""
+    stands in for the transconductor sizing and for every later step whose table it holds. No more than workers
+    ngspice runs are under way at once, and a deck that the build ran already is not run again."""
+    with spice.session(workers) as memo:
+        _build(specification, source, corners, out, stored, workers)
+    print(f"ngspice ran {memo.runs} decks, and {memo.hits} runs were taken from earlier runs of the same deck")
+
+
+def _build(specification, source, corners, out, stored, workers):
     out = Path(out)
     folder = out / specification.name
 
@@ -134,14 +142,38 @@ def build(specification, source, corners, out, stored=None, workers=7):
     for line in check(sized):
         print(line)
 
-    # prediction, unit geometries, netlists, layout and the common-mode step
-    rows = predict.run(sized, corners, folder / "predict", workers=workers)
-    print(f"wrote {predict.write(rows, sized, folder, verb='build')}")
-    sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=workers)
+    # prediction, unit geometries, layout and the common-mode step side by side; the runs of the step at a corner
+    # start once the I0 of that corner is predicted
     netlist.write(sized, out / "netlist")
-    plans = layout.build(sized, out / "layout", netlist_dir=out / "netlist")
-    floorplan.build(sized, out / "layout", plans)
-    for line in cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
-                             folder / "cmstep", folder / "cmstep.md", workers=workers):
+    currents = {corner.name: futures.Future() for corner in corners}
+
+    def hand_on(row):
+        if not currents[row["corner"]].done():
+            currents[row["corner"]].set_result(predict.stored(row))
+
+    # a waiting run must never be left waiting, whether the prediction fails or skips a corner
+    def predicted():
+        try:
+            rows = predict.run(sized, corners, folder / "predict", workers=workers, finished=hand_on)
+            for row in rows:
+                hand_on(row)
+            return predict.write(rows, sized, folder, verb="build")
+        finally:
+            for name, current in currents.items():
+                if not current.done():
+                    current.set_exception(predict.PredictError(f"no I0 was predicted at {name}"))
+
+    def drawn():
+        return floorplan.build(sized, out / "layout", layout.build(sized, out / "layout", netlist_dir=out / "netlist"))
+
+    written, _, _, printed = spice.together(
+        predicted,
+        lambda: sizing.check_units(sizing.geometries(sized), corners, folder / "units", workers=workers),
+        drawn,
+        lambda: cmstep.build(sized, corners, out / "netlist" / f"{netlist.TOP}.spice", folder / "i0.csv",
+                             folder / "cmstep", folder / "cmstep.md", workers=workers,
+                             currents=lambda name: currents[name].result()))
+    print(f"wrote {written}")
+    for line in printed:
         print(line)
     print(f"built {specification.name} into {out}")

@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -350,8 +351,8 @@ def node_figures(sized, corner, i0, folder):
     frequencies = points(sized)
     # the node sets of every node come from one operating point of the cell
     point, _ = transconductors.operating_point("gmcell_2out", sized, corner, i0, Path(folder) / "nodeset")
-    found = {}
-    for node in divider.FILTER_NODES:
+
+    def one(node):
         place = Path(folder) / node
         ratio = sized["dividers"]["nodes"][node]["ratio"]
         attached, nets, feeds = wire_loads(sized, node, i0)
@@ -364,8 +365,10 @@ def node_figures(sized, corner, i0, folder):
         figures = divider.node_figures(node, divider.NODE_CELLS[node], sized, corner, i0, ratio, place, sets, load,
                                        frequencies=frequencies, step=POINT_STEP * sized["ladder"]["band_edge"],
                                        attached=attached, feeds=feeds, bias_nets=nets)
-        found[node] = wire_rows(figures, frequencies, f"the node bench of node {node} at {corner.name}")
-    return found
+        return wire_rows(figures, frequencies, f"the node bench of node {node} at {corner.name}")
+
+    nodes = divider.FILTER_NODES
+    return dict(zip(nodes, spice.together(*[functools.partial(one, node) for node in nodes])))
 
 
 def _printed(figures, key, where, positive=False):
@@ -473,7 +476,7 @@ def cells(sized, corner, i0, folder):
     deck = spice.render("cell_div_op.sp", probes=("m1a", "m3"), frequencies=[], pairs=[], **values)
     wanted = [f"{name}.{figure}" for name, *_ in instances
               for figure in ("vb_error", "m1a.id", "m1a.gm", "m3.id")]
-    figures = spice.run(deck, folder, wanted=wanted)
+    figures = spice.run(deck, folder, wanted=wanted, reuse=True)
     check_state(figures, sized, corner, i0, instances)
 
     units = netlist.units("gmcell_2out", "in", sized["devices"]["in"])
@@ -582,9 +585,10 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None, limits=No
     entry = sized["ladder"]
     ripple, stop_edge = row_definition(entry)
     limits = limits or row_limits(sized)
-    measure = measure or (lambda i0, place: {"unit": unit_capacitance(sized, corner, place / "unit"),
-                                              "nodes": node_figures(sized, corner, i0, place / "nodes"),
-                                              "cells": transfers(sized, corner, i0, place / "transfers")})
+    measure = measure or (lambda i0, place: dict(zip(("unit", "nodes", "cells"), spice.together(
+        lambda: unit_capacitance(sized, corner, place / "unit"),
+        lambda: node_figures(sized, corner, i0, place / "nodes"),
+        lambda: transfers(sized, corner, i0, place / "transfers")))))
     i0 = start
     for number in range(1, PASSES + 1):
         place = folder / f"pass{number}"
@@ -628,8 +632,9 @@ def predict(sized, corner, folder, start, evaluate=None, measure=None, limits=No
                        f"figures in each of {PASSES} passes")
 
 
-def run(sized, corners, folder, workers=7, known=None):
-    """The prediction of every corner, in the order given."""
+def run(sized, corners, folder, workers=7, known=None, finished=None):
+    """The prediction of every corner, in the order given; finished(row), where given, is called with each row as
+    soon as its corner is done."""
     folder = Path(folder)
     missing = [key for key in ("corners", "dividers", "ladder", "gm_target") if key not in sized]
     if missing:
@@ -637,7 +642,10 @@ def run(sized, corners, folder, workers=7, known=None):
 
     def one(corner):
         place = folder / corner.name
-        return predict(sized, corner, place, estimate(sized, corner, place / "estimate", known))
+        row = predict(sized, corner, place, estimate(sized, corner, place / "estimate", known))
+        if finished:
+            finished(row)
+        return row
     return spice.parallel(one, corners, workers)
 
 
@@ -653,11 +661,19 @@ def table_corners():
 
 # files
 
+def _text(row):
+    return f"{_finite(row['i0'], 'I0 of ' + row['corner'], positive=True):.6e}"
+
+
+def stored(row):
+    """The I0 of a row as i0.csv holds it."""
+    return float(_text(row))
+
+
 def write_csv(rows, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [HEADER] + [f"{row['corner']},{_finite(row['i0'], 'I0 of ' + row['corner'], positive=True):.6e}"
-                        for row in rows]
+    lines = [HEADER] + [f"{row['corner']},{_text(row)}" for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
 
