@@ -327,13 +327,14 @@ def test_divider_rows_split_just_past_max_row(length, rows):
     assert len(plan.groups[0].rows) == rows
 
 
-def test_rows_of_unequal_unit_counts_fail():
+def test_rows_of_unequal_unit_counts_are_spread():
     by_group = layout._units("nicdiv", sizing(DIVIDER))
     by_group["MB1"] = by_group["MB1"] + by_group["MB1"]
-    with pytest.raises(layout.LayoutError, match="unit count"):
-        layout.interdigitated_rows(by_group, ["MA1", "MB1"], "DUMMY")
-    with pytest.raises(layout.LayoutError, match="unit count"):
-        layout.interdigitated_rows(by_group, ["MB1", "MA1"], "DUMMY")
+    for names in (["MA1", "MB1"], ["MB1", "MA1"]):
+        rows = layout.interdigitated_rows(by_group, names, "DUMMY")
+        drawn = [unit for row in rows for unit in row if not unit.dummy]
+        assert len(drawn) == sum(len(layout._flat(by_group[name])) for name in names)
+        assert all(row[0].dummy and row[-1].dummy for row in rows)
 
 
 @pytest.mark.parametrize("cell", netlist.DIVIDERS)

@@ -135,7 +135,9 @@ def flat_transfers(entry, value=1.0):
 
 
 def test_a_flat_gm_and_a_constant_admittance_give_the_edge_of_the_constant_model():
-    entry, ripple, stop_edge = lpf3()
+    # the sizing of the units drawn for the 30 fF allowance, on which the value below was taken
+    entry = sizingfile.load(CASES / "sizing_lpf3_allowance.json")["ladder"]
+    ripple, stop_edge = entry["prototype"]["ripple"], entry["prototype"]["stop_edge"] * entry["band_edge"]
     fractions = {"1": 0.006, "L": 0.012, "3": 0.012}
     parasitics = {node: ladder.wire_parasitic(rows, "tt") for node, rows in entry["parasitics"].items()}
     plain = predict.network(entry, entry["unit"]["corners"]["tt"], parasitics, fractions)
