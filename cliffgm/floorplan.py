@@ -503,6 +503,9 @@ PAINT_ORDER = ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "mimcap",
 
 def tcl(top):
     lines = ["drc off", f"load {netlist.TOP} -silent", "box values 0 0 0 0", "", "# cells"]
+    # getcell makes an empty cell of a name that has no .mag, so a missing cell must stop the script
+    for cell in dict.fromkeys(item.cell for item in top.placed):
+        lines.append(f"if {{![file exists {cell}.mag]}} {{error \"cell {cell} has no layout\"}}")
     for item in top.placed:
         lines += [f"getcell {item.cell} child 0 0 parent {item.x:.3f}um {item.y:.3f}um", f"identify {item.name}"]
     lines += ["", "# capacitor arrays and channel"]

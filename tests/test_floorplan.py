@@ -147,3 +147,9 @@ def test_script_saves_only_the_top_cell(top):
     script = floorplan.tcl(top)
     assert "writeall" not in script and f"save {netlist.TOP}" in script
     assert script.count("getcell") == len(floorplan.ROW)
+
+
+def test_script_stops_on_a_cell_without_layout(top):
+    script = floorplan.tcl(top)
+    assert script.count("file exists") == len({item.cell for item in top.placed})
+    assert script.index("file exists bias.mag") < script.index("getcell bias")
