@@ -769,3 +769,89 @@ that are named in each row.
        the line bench at tt and 1.62 V finds the filter's own state. The
        latch itself (W3) is not fixed.
      - The line bench at every corner; tests/test_linegain.py runs it at tt.
+
+
+Findings of the filter layout
+-----------------------------
+
+These were found while lpf3 was laid out whole (cliffgm/floorplan.py) and its
+rows were judged on the extracted netlist. The figures come from
+``signoff run signoff/lpf3.toml``, ``signoff extract signoff/lpf3.toml lpf3``
+with ``python -m cliffgm.parasitics`` (doc/reports/parasitics.md) and
+``signoff sim signoff/lpf3.toml ac thd line --schematic --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - X1, Magic counts the top-plate contact as wiring
+     - With the contact of the kit's generator (5.6 um square on a 6 um
+       unit), the C1 array alone extracted 303 fF from each wire to VSS and
+       39 fF between its wires. Magic takes the met4 of the contact over the
+       met3 bottom plate as overlap capacitance (84.03 aF/um2 and 70.52 aF/um
+       of edge in the kit's tech file), though the MIM plate lies between
+       them.
+     - medium
+     - Contacts of 1.2 um, strapped by 1.4 um met4: 134 fF and 12 fF. By
+       hand, 734 um2 of met4 of one wire and 1,087 um of its edge give
+       138 fF, 3 % from Magic's figure.
+     - The parasitics report; tests/test_floorplan.py for the array.
+   * - X2, wiring far above the allowance
+     - The first extraction gave C1, CL2 and C3 a wiring capacitance of 692,
+       679 and 762 fF a wire in the half circuit (10.9 to 13.4 % of C_half),
+       and the bridge C2 35 fF, against the allowance of 30 fF and 0. The
+       band edge of the extracted filter at tt read 882 kHz.
+     - high
+     - Fed back once (views/lpf3/wiring.json): C1, CL2 and C3 drop from 68,
+       53 and 68 units to 59, 45 and 59; C2 stays at 14. Drawn again, the
+       extracted wiring is within -0.16 to +0.03 % of C_half of the fed
+       figures, and the band edge reads 982.0 to 991.2 kHz. The schematic,
+       which has no wiring, now reads 1.106 to 1.144 MHz, 11 to 15 % high,
+       so the schematic-to-extracted shift of the band edge cannot come
+       within 1 % while the wiring is this large.
+     - The parasitics report; the band_edge rows on the extracted lpf3.
+   * - X3, a false solution costs the operating point its Newton start
+     - From node sets on the wires alone the extracted filter needed 2,563
+       iterations of gmin stepping at tt (about 60 s). Options that shorten
+       the stepping change which state it finds. With both plates of C2
+       shorted, the operating point at tt had not converged after 30 min.
+     - high
+     - The top cell labels VS and X of every transconductor on their trunks
+       (netlist.flat_name), and every filter bench sets them from the
+       sizer's operating point of the cell. Newton then converges directly,
+       the ac bench at tt takes 27 s, the shorted filter 110 s with
+       extraction, and the line bench at tt finds the filter's own state at
+       1.62 V (W4).
+     - tests/test_bench.py (inner node sets), tests/test_linegain.py at tt.
+   * - X4, the top session rewrote the cells
+     - Magic's ``writeall`` in the lpf3 script saved every loaded cell again
+       at the session's scale, and on the next load a 0.42 um unit of
+       nicdiv1 was 0.41 um wide; LVS refused it.
+     - medium
+     - The script saves lpf3 alone, and stops on a cell without a .mag,
+       where ``getcell`` would make an empty one.
+     - tests/test_floorplan.py; lvs of lpf3.
+   * - X5, extraction size and bench time
+     - The first lpf3 extracted into 19,913 resistors (VSS 7,296, VDD
+       4,875), most of them loops of ring, tracks and trunk in the cells.
+     - medium
+     - Rings tie once to their trunk, one cut a tap group, facing contacts
+       share a stub: 13,412 resistors (VSS 3,337, VDD 2,429). ac takes 22 to
+       52 s, thd 39 to 62 s and startup 69 to 142 s with six runs side by
+       side; ac at ff_cold and startup stay over their budgets
+       (plan:extract:bench_time).
+     - Resistor counts in the parasitics report and the closing notes.
+   * - X6, even-order distortion from the layout
+     - The wires of a node differ by up to 43 fF in the half circuit (OUTP
+       774 fF against OUTN 733 fF), so HD2, 130 dB down on the schematic,
+       is -61.9 dB at tt and -56.8 dB at ff_cold on the extracted filter.
+       THD at ff_cold is -47.9 dB extracted against -53.0 dB on the
+       schematic.
+     - low
+     - Not fixed; the row holds with 7.9 dB to spare.
+     - The thd rows on the extracted lpf3.
