@@ -70,8 +70,9 @@ def it_current(sizing, node, corner, factor):
     return i0, sizing["dividers"]["nodes"][node]["ratio"] * i0
 
 
-def deck(sizing, node, corner, factor):
-    """The averager of a node with the node's NIC divider and the cell that it feeds, its wires driven together."""
+def deck(sizing, node, corner, factor, extracted=None):
+    """The averager of a node with the node's NIC divider and the cell that it feeds, its wires driven together; from
+    the extracted subcircuits in the folder extracted where it is given, which keep no device for the margins."""
     i0, it = it_current(sizing, node, corner.name, factor)
     point = next((row for row in sizing["checks"] if row["cell"] == "gmcell_2out" and row["corner"] == corner.name
                   and row["factor"] == factor), None)
@@ -79,11 +80,19 @@ def deck(sizing, node, corner, factor):
         raise VbdivError(f"the sizing has no operating point of gmcell_2out at {corner.name}, {factor:g} I0")
     source = sizing["devices"]["src"]
     cells = ("gmcell_2out", divider.NODE_CELLS[node], netlist.AVERAGER)
+    if extracted is None:
+        text, found = "".join(netlist.subckt(cell, sizing) for cell in cells), probes(sizing)
+    else:
+        paths = [Path(extracted) / f"{cell}.spice" for cell in cells]
+        missing = [str(path) for path in paths if not path.is_file()]
+        if missing:
+            raise VbdivError(f"no extracted netlist {', '.join(missing)}")
+        text, found = "".join(path.read_text() for path in paths), []
     return spice.render("vb_pole.sp", node=node, corner=corner.name, header=kit.header(corner),
-                        netlist="".join(netlist.subckt(cell, sizing) for cell in cells), vdd=corner.vdd,
+                        netlist=text, vdd=corner.vdd,
                         vcm=sizing["vcm"], i0=i0, it=it, pmodel=kit.PFET, src_w=source["w"], src_l=source["l"],
                         src_units=source["units"], divider=divider.NODE_CELLS[node], vs=point["vs"], x=point["x"],
-                        probes=probes(sizing), prefix="xavg")
+                        probes=found, prefix="xavg")
 
 
 def measure(sizing, node, corner, factor, folder):
@@ -213,3 +222,46 @@ def validate(data, names, where):
         sizingfile.numbers(entry, ("pole", "margin", "vb_error"), f"{here} search {index}")
     sizingfile.node_rows(sizingfile.row_list(sizingfile.item(table, "rows", here), f"{here} rows"), here, ROW_NAMES,
                          ROW_FIGURES, netlist.FAST, names, CURRENT_FACTORS)
+
+
+def extracted_poles(sizing, corners, extracted, folder, workers=7):
+    """The pole and error of VB of every averager at every corner, at I0, from the extracted cells."""
+    jobs = [(node, corner) for node in netlist.FAST for corner in corners]
+
+    def one(job):
+        node, corner = job
+        figures = spice.run(deck(sizing, node, corner, 1.0, extracted), Path(folder) / node / corner.name,
+                            wanted=("vb_error", "pole", "low"))
+        return {"node": node, "corner": corner.name, "pole": figures["pole"], "vb_error": figures["vb_error"]}
+    return spice.parallel(one, jobs, workers)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python3 -m cliffgm.vbdiv",
+                                     description="the VB pole of every averager on the extracted cells")
+    parser.add_argument("--sizing", default="build/lpf3/sizing.json")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/lpf3/vbpole")
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args(argv)
+    try:
+        sized = sizingfile.load(arguments.sizing)
+        rows = extracted_poles(sized, kit.corners(), arguments.extracted, arguments.out, arguments.jobs)
+    except (VbdivError, kit.KitError, spice.SpiceError, sizingfile.SizingFileError) as error:
+        print(f"cliffgm.vbdiv: {error}", file=sys.stderr)
+        return 1
+    for row in rows:
+        print(f"node {row['node']} at {row['corner']}: pole {row['pole'] / 1e6:.2f} MHz, "
+              f"VB {1e3 * row['vb_error']:+.2f} mV")
+    short = [row for row in rows if not row["pole"] >= POLE]
+    for row in short:
+        print(f"node {row['node']} at {row['corner']}: VB follows the wires to {row['pole'] / 1e6:.2f} MHz, under "
+              f"{POLE / 1e6:g} MHz", file=sys.stderr)
+    return 1 if short else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -138,3 +138,29 @@ def test_the_pole_against_the_rise_time_of_a_step(tmp_path):
     figures = spice.run(text, tmp_path / "tran", wanted=("t10", "t90"))
     single_pole = 2.2 / (2 * np.pi * measured["pole"])
     assert figures["t90"] - figures["t10"] == pytest.approx(single_pole, rel=0.25)
+
+
+def test_the_extracted_deck_takes_the_extracted_cells(tmp_path):
+    for cell in ("gmcell_2out", "nicdiv", "vbdiv"):
+        (tmp_path / f"{cell}.spice").write_text(f"* {cell}, extracted\n.subckt {cell} A B\n.ends {cell}\n")
+    text = vbdiv.deck(SIZED, "L", kit.corner("ff_cold"), 1.0, tmp_path)
+    assert "* vbdiv, extracted" in text and "* nicdiv, extracted" in text and "@m." not in text
+    assert "meas ac pole when vdb(vb)=-3.0103" in text
+    schematic = vbdiv.deck(SIZED, "L", kit.corner("ff_cold"), 1.0)
+    assert "@m.xavg" in schematic and "* vbdiv, extracted" not in schematic
+
+
+def test_the_extracted_deck_fails_without_a_cell(tmp_path):
+    (tmp_path / "vbdiv.spice").write_text(".subckt vbdiv A\n.ends vbdiv\n")
+    with pytest.raises(VbdivError, match="gmcell_2out.spice"):
+        vbdiv.deck(SIZED, "1", kit.corner("tt"), 1.0, tmp_path)
+
+
+def test_a_pole_just_under_three_megahertz_fails_the_command(monkeypatch, capsys):
+    rows = [{"node": "L", "corner": "ff_cold", "pole": 2.999e6, "vb_error": 0.0},
+            {"node": "1", "corner": "tt", "pole": 3.001e6, "vb_error": 0.0}]
+    monkeypatch.setattr(vbdiv, "extracted_poles", lambda *args, **kwargs: rows)
+    assert vbdiv.main(["--sizing", str(CASES / "sizing_lpf3.json")]) == 1
+    assert "node L at ff_cold: VB follows the wires to 3.00 MHz" in capsys.readouterr().err
+    monkeypatch.setattr(vbdiv, "extracted_poles", lambda *args, **kwargs: rows[1:])
+    assert vbdiv.main(["--sizing", str(CASES / "sizing_lpf3.json")]) == 0
