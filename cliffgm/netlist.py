@@ -53,7 +53,7 @@ GRID = 0.01
 # the source and drain diffusion of every drawn unit reaches this far beyond its gate (Magic's sky130 device
 # generator, as extraction reports it); the kit's device subcircuits take zero areas and perimeters unless given
 DIFFUSION = 0.29
-# the filter top cell, whose children are the cells above; it has no layout yet
+# the filter top cell, whose children are the cells above; cliffgm.floorplan draws its layout
 TOP = "lpf3"
 TOP_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS"]
 # inner nets of every transconductor that the top cell of the layout labels, so that a bench may set them
