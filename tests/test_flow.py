@@ -48,3 +48,16 @@ def test_the_report_holds_every_sizer_in_the_order_of_the_build():
              or line in ("## Dividers", "## Common-mode amplifiers", "## Bias cell", "## Averagers")]
     assert heads == ["# Transconductor sizing", "## Dividers", "## Common-mode amplifiers", "## Bias cell",
                      "## Averagers"]
+
+
+def test_the_committed_sizing_meets_the_committed_pending_list():
+    """A pending row under a sizer's prefix with nothing failing under it stops the build, as it did in CI."""
+    lines = flow.check(BUILT)
+    assert lines and all(line.startswith("unmet, listed as plan:") for line in lines)
+
+
+def test_a_pending_row_under_a_sizer_prefix_that_nothing_fails_stops_the_check(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(flow.PENDING.read_text() + "plan:vbdiv:extracted_pole  a row that no design check makes\n")
+    with pytest.raises(vbdiv.VbdivError, match="holds plan:vbdiv:extracted_pole, but nothing fails under it"):
+        flow.check(BUILT, pending)
