@@ -43,12 +43,14 @@ mismatch:
 thd:
 	signoff sim signoff/lpf3.toml thd -D form=full --samples 0 -j $(JOBS) --out build/signoff/lpf3.thd
 
-# the ac and thd benches over N mismatch samples at tt, seeds from a fixed base; doc/reports/mc.md is a copy
+# the ac and thd benches over N mismatch samples at tt, seeds from a fixed base, on the extracted lpf3 (or on its
+# schematic with SCHEMATIC=--schematic); doc/reports/mc.md is a copy
 N ?= 200
 SEED ?= 2000
+SCHEMATIC ?=
 mc:
-	signoff sim signoff/lpf3.toml ac thd --corner tt --samples $(N) --seed $(SEED) -j $(JOBS) --out build/signoff/lpf3.mc
-	$(PYTHON) -m cliffgm.mc --run build/signoff/lpf3.mc --seed $(SEED) --out build/lpf3/mc.md
+	signoff sim signoff/lpf3.toml ac thd --corner tt --samples $(N) --seed $(SEED) $(SCHEMATIC) -j $(JOBS) --out build/signoff/lpf3.mc
+	$(PYTHON) -m cliffgm.mc --run build/signoff/lpf3.mc --seed $(SEED) $(SCHEMATIC) --out build/lpf3/mc.md
 	cp build/lpf3/mc.md doc/reports/mc.md
 
 # the wiring capacitance of the extracted lpf3 against the capacitor table; doc/reports/parasitics.md is a copy

@@ -91,5 +91,8 @@ def test_the_command_writes_the_table(tmp_path, capsys):
     assert mc.main(["--run", str(tmp_path / "run"), "--benches", "thd", "--out", str(out)]) == 0
     text = out.read_text()
     assert "| thd.thd_db | 2 | -47.5 |" in text and "-45 (2) | 0 |" in text
+    assert "--seed 1`, on the extracted lpf3." in text
+    assert mc.main(["--run", str(tmp_path / "run"), "--benches", "thd", "--schematic", "--out", str(out)]) == 0
+    assert "--seed 1 --schematic`, on the schematic of lpf3." in out.read_text()
     assert mc.main(["--run", str(tmp_path / "none"), "--benches", "thd", "--out", str(out)]) == 1
     assert "no runs of bench thd" in capsys.readouterr().err

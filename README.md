@@ -13,7 +13,7 @@ The first release is a third-order elliptic lowpass with a 1 MHz band edge (spec
 | `make ripple` | writes doc/reports/ripple.md, the ripple study, after `signoff sim signoff/lpf3.toml ac` |
 | `make mismatch` | writes doc/reports/mismatch.md, the device Monte Carlo of the cells, after `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic` |
 | `make thd` | runs the full form of the thd bench, with the two-tone IM3, at every corner (`signoff sim signoff/lpf3.toml thd -D form=full`) |
-| `make mc N=200` | runs the ac and thd benches over N mismatch samples at tt from the fixed seed base SEED (2000) and writes doc/reports/mc.md, the mean, sigma and worst of every figure |
+| `make mc N=200` | runs the ac and thd benches over N mismatch samples at tt from the fixed seed base SEED (2000), on the extracted lpf3 (on its schematic with `SCHEMATIC=--schematic`), and writes doc/reports/mc.md, the mean, sigma and worst of every figure |
 | `make reports` | writes doc/reports/routpair.md from the zout figures of the signoff run in build/signoff/lpf3 (another run folder with `RUN=...`) |
 | `make test` | runs `make`, the unit tests, the ring check of every layout and `signoff run signoff/lpf3.toml`, and fails when any of them fails |
 
