@@ -6,7 +6,10 @@ transconductor passes the common mode of its input, against a VB that stands sti
 common mode of nodes 1, L and 3 has a mode (1, -2, 1) in which that coupling is positive. It grew with a time
 constant of about 0.44 us at tt in the common-mode step of the whole filter (doc/reports/cmstep.md). With VB taken
 from an ideal average through a single pole, the filter ran away with the pole at 1 MHz and settled with it at
-1.5 MHz and above at tt, sf_cold and ff_hot_lowv, so the averager is sized for a pole of at least POLE.
+1.5 MHz and above at tt, sf_cold and ff_hot_lowv, so the averager is sized for a pole of at least POLE. The
+search asks LAYOUT times POLE of the schematic cells, because the wiring of the drawn cells loads VB: on the
+extracted vbdiv, nicdiv and gmcell_2out of a 48-unit tail the pole of nodes L and 3 at ff_cold fell from 3.40 to
+2.67 MHz (python3 -m cliffgm.vbdiv), a ratio of 1.27.
 
 The averager is an active divider of 6 um long pairs, against the 56 um stacks of the NIC divider. The input sides
 of both pairs feed the PMOS diode MPD, and MPF, of the same size, mirrors their current into VB, so VB settles at
@@ -25,9 +28,12 @@ DEVICES = {
     "vdiv": {"type": "nfet", "w": 8.0, "l": 6.0, "units": 2},
     "vfeed": {"type": "pfet", "w": 16.0, "l": 2.0, "units": 32},
 }
-# the search over the unit count of each tail, in units of the NIC divider's tail unit
-TAIL_UNITS = (8, 12, 16, 20, 24, 28, 32, 40, 48)
+# the search over the unit count of each tail, in units of the NIC divider's tail unit; above 48 only counts whose
+# two tails cut into rows of 12 stacks (64 cuts into rows of 8, which made the cell 66 um taller)
+TAIL_UNITS = (8, 12, 16, 20, 24, 28, 32, 40, 48, 60, 72)
 POLE = 3e6
+# the pole of the schematic cells over that of the extracted ones, with a margin over the 1.27 measured
+LAYOUT = 1.3
 VB_ERROR = divider.VB_ERROR
 VDS_MARGIN = transconductors.VDS_MARGIN
 CURRENT_FACTORS = transconductors.CURRENT_FACTORS
@@ -148,7 +154,7 @@ def run(sizing, folder, corners=None, workers=7):
     for units in TAIL_UNITS:
         sized = with_averager(sizing, units)
         rows = characterise(sized, corners, folder / f"units{units}", workers)
-        missed = [entry for entry in failures(rows) if entry[0] != "vb_error"]
+        missed = [entry for entry in failures(rows, pole=POLE * LAYOUT) if entry[0] != "vb_error"]
         search.append({"units": units, "pole": min(row["pole"] for row in rows),
                        "margin": min(row["margin"] for row in rows),
                        "vb_error": max(abs(row["vb_error"]) for row in rows)})
@@ -161,7 +167,7 @@ def run(sizing, folder, corners=None, workers=7):
 
 def check(sized):
     return [(f"{PENDING_PREFIX}node_{row['node']}:{kind}", message)
-            for row in sized["vbdiv"]["rows"] for kind, message in failures([row])]
+            for row in sized["vbdiv"]["rows"] for kind, message in failures([row], pole=POLE * LAYOUT)]
 
 
 def pending_keys(path):
@@ -182,8 +188,9 @@ def report(sized):
              "away in the mode (1, -2, 1). The averager is an active divider of pairs far shorter than the NIC "
              "divider's stacks, whose input sides feed the diode MPD that MPF mirrors into VB, so that a mismatch of "
              "its tails cancels. Its VB "
-             f"must follow the wires to at least {POLE / 1e6:g} MHz, stay within {VB_ERROR * 1e3:g} mV of their mean "
-             f"and keep {VDS_MARGIN * 1e3:g} mV of VDS margin in every device, at every corner at I0 and 10 % above. "
+             f"must follow the wires to at least {POLE / 1e6:g} MHz after extraction, which the search asks as "
+             f"{POLE * LAYOUT / 1e6:.2g} MHz of the schematic cells ({LAYOUT:g} times), stay within "
+             f"{VB_ERROR * 1e3:g} mV of their mean and keep {VDS_MARGIN * 1e3:g} mV of VDS margin in every device, at every corner at I0 and 10 % above. "
              "Its tails mirror the IT line of the node's NIC divider, each from "
              f"{averager['units']} units of that divider's tail unit, the fewest of the search.", "",
              "| device | role | type | w (um) | l (um) | units |", "|---|---|---|---|---|---|"]

@@ -648,8 +648,8 @@ from the build (doc/reports/sizing.md).
        0.27 % (993.1 against 995.8 kHz), both against the same netlist with
        the areas removed (ladder.parasitics and cliffgm.bench.ac run from a
        script that is not kept). The capacitor table and the predictor now
-       see them. The slowest averager pole is 3.40 MHz (nodes L and 3 at
-       ff_cold) with them.
+       see them. The slowest averager pole was 3.40 MHz (nodes L and 3 at
+       ff_cold) with them, and 2.67 MHz on the extracted cells (X7).
      - tests/test_netlist.py (the extracted values, every device line); the
        averager's pole check of the build.
    * - V5, area three times the stretch row
@@ -813,7 +813,11 @@ with ``python -m cliffgm.parasitics`` (doc/reports/parasitics.md) and
        figures, and the band edge reads 982.0 to 991.2 kHz. The schematic,
        which has no wiring, now reads 1.106 to 1.144 MHz, 11 to 15 % high,
        so the schematic-to-extracted shift of the band edge cannot come
-       within 1 % while the wiring is this large.
+       within 1 % while the wiring is this large. The predictor's aim,
+       whose ladder model holds the fed wiring, is within -0.16 to -0.94 %
+       of the extracted band edge at every corner (981.6 to 990.6 kHz in
+       the signoff run with the averager of X7, against the aim column of
+       doc/reports/predict.md).
      - The parasitics report; the band_edge rows on the extracted lpf3.
    * - X3, a false solution costs the operating point its Newton start
      - From node sets on the wires alone the extracted filter needed 2,563
@@ -841,9 +845,10 @@ with ``python -m cliffgm.parasitics`` (doc/reports/parasitics.md) and
        4,875), most of them loops of ring, tracks and trunk in the cells.
      - medium
      - Rings tie once to their trunk, one cut a tap group, facing contacts
-       share a stub: 13,412 resistors (VSS 3,337, VDD 2,429). ac takes 22 to
-       52 s, thd 39 to 62 s and startup 69 to 142 s with six runs side by
-       side; ac at ff_cold and startup stay over their budgets
+       share a stub: 13,412 resistors (VSS 3,337, VDD 2,429), and 14,050
+       (VSS 3,576, VDD 2,426) with the averager of X7. ac took 22 to 52 s,
+       thd 39 to 62 s and startup 69 to 142 s with six runs side by side;
+       ac at ff_cold and startup stayed over their budgets
        (plan:extract:bench_time).
      - Resistor counts in the parasitics report and the closing notes.
    * - X6, even-order distortion from the layout
@@ -851,7 +856,27 @@ with ``python -m cliffgm.parasitics`` (doc/reports/parasitics.md) and
        774 fF against OUTN 733 fF), so HD2, 130 dB down on the schematic,
        is -61.9 dB at tt and -56.8 dB at ff_cold on the extracted filter.
        THD at ff_cold is -47.9 dB extracted against -53.0 dB on the
-       schematic.
+       schematic. With the averager of X7 the signoff run reads HD2 -61.7
+       and -56.5 dB and THD -58.7 and -48.8 dB at tt and ff_cold.
      - low
-     - Not fixed; the row holds with 7.9 dB to spare.
+     - Not fixed; the row holds with 8.8 dB to spare.
      - The thd rows on the extracted lpf3.
+   * - X7, the averager pole after extraction
+     - On the extracted vbdiv, nicdiv and gmcell_2out (``python3 -m
+       cliffgm.vbdiv``) the VB pole of nodes L and 3 at ff_cold was
+       2.67 MHz with tails of 48 units, against 3.40 MHz on the schematic
+       and the 3 MHz rule (V4).
+     - high
+     - The search asks 1.3 times the pole on the schematic
+       (cliffgm.vbdiv.LAYOUT; the ratio measured was 1.27), and above 48
+       units it tries only counts whose two tails cut into rows of 12
+       stacks: 64 units cut into rows of 8 and made vbdiv 66 um taller
+       and lpf3 448,801 um2. It takes 60 units, 4.04 MHz on the schematic
+       and 3.18 MHz extracted at ff_cold, 3.76 MHz or more at every other
+       corner. vbdiv grew from 13,584 to 14,938 um2 and lpf3 from 345,736
+       to 371,572 um2 (signoff run). The averagers draw 7.5 I0 at tt
+       against 3 in the current budget (plan:budget:averager_current),
+       and the 50 mV VDD step at sf_cold no longer rings.
+     - tests/test_vbdiv.py (a pole just either side of the layout ratio);
+       ``python3 -m cliffgm.vbdiv`` on ``signoff extract signoff/lpf3.toml
+       gmcell_2out nicdiv nicdiv1 vbdiv``.

@@ -73,13 +73,25 @@ def fake_rows(poles, margins):
 
 def test_the_search_takes_the_fewest_units_that_meet_pole_and_margin(monkeypatch, tmp_path):
     first, second, third, fourth = vbdiv.TAIL_UNITS[:4]
-    poles = {first: 1e6, second: 3.1e6, third: 5e6, fourth: 6e6}
+    poles = {first: 1e6, second: vbdiv.POLE * vbdiv.LAYOUT * 1.01, third: 5e6, fourth: 6e6}
     margins = {first: 0.3, second: 0.04, third: 0.2, fourth: 0.2}
     monkeypatch.setattr(vbdiv, "characterise", fake_rows(poles, margins))
     sized = vbdiv.run(SIZED.to_dict(), tmp_path, kit.corners())
     # the first count misses the pole and the second the margin
     assert sized["vbdiv"]["units"] == third
     assert [entry["units"] for entry in sized["vbdiv"]["search"]] == [first, second, third]
+
+
+@pytest.mark.parametrize("ratio, units", [(1.001, 1), (0.999, 2)])
+def test_the_search_asks_the_layout_ratio_over_the_pole(monkeypatch, tmp_path, ratio, units):
+    """A schematic pole above 3 MHz but under LAYOUT times it does not end the search, nor pass the check."""
+    first, second = vbdiv.TAIL_UNITS[:2]
+    poles = {first: vbdiv.POLE * vbdiv.LAYOUT * ratio, second: 6e6}
+    monkeypatch.setattr(vbdiv, "characterise", fake_rows(poles, {first: 0.2, second: 0.2}))
+    sized = vbdiv.run(SIZED.to_dict(), tmp_path, kit.corners())
+    assert sized["vbdiv"]["units"] == vbdiv.TAIL_UNITS[units - 1]
+    sized["vbdiv"]["rows"] = [row(pole=vbdiv.POLE * vbdiv.LAYOUT * ratio)]
+    assert [key for key, _ in vbdiv.check(sized)] == ([] if ratio > 1 else ["plan:vbdiv:node_L:pole"])
 
 
 def test_the_search_ignores_the_vb_error_and_fails_when_nothing_meets_the_pole(monkeypatch, tmp_path):

@@ -80,6 +80,6 @@ The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic
 
 `python3 -m cliffgm.parasitics` (`make parasitics`) reads the C elements of the extracted lpf3 (build/extracted/lpf3.spice) and gives every capacitor of the ladder table its wiring capacitance as the half circuit sees it. A wire of a node counts its capacitance to other nets once and that to its partner wire twice, less what it has to the wire that a bridge joins it to, which counts toward the bridge. The report (doc/reports/parasitics.md) sets each against the wiring that the table drew its units for, and gives the resistor count of the extracted netlist. With `--feed FILE` it also writes the figures of the capacitors that differ by more than 2 % of C_half into FILE, which it never overwrites. views/lpf3/wiring.json is that file. The build reads it, and the capacitor table then draws those capacitors for the extracted wiring in place of the 30 fF allowance.
 
-`python3 -m cliffgm.vbdiv` runs the pole bench of every averager with its NIC divider and the transconductor that it feeds, at I0 and every corner, on the extracted cells in build/extracted (`signoff extract signoff/lpf3.toml gmcell_2out nicdiv nicdiv1 vbdiv`), prints the pole and the VB error of each, and fails where a pole is under 3 MHz.
+`python3 -m cliffgm.vbdiv` runs the pole bench of every averager with its NIC divider and the transconductor that it feeds, at I0 and every corner, on the extracted cells in build/extracted (`signoff extract signoff/lpf3.toml gmcell_2out nicdiv nicdiv1 vbdiv`), prints the pole and the VB error of each, and fails where a pole is under 3 MHz. The build's search of the averager asks 1.3 times 3 MHz of the schematic cells (cliffgm.vbdiv.LAYOUT), because the wiring of the drawn cells lowered the pole by 1.27 times; with the 60-unit tails that it takes, the slowest extracted pole is 3.18 MHz (nodes L and 3 at ff_cold).
 
 `python3 -m cliffgm.checks.rings GDS...` checks that every device group that the layout writer guards lies inside a closed tap ring of its kind tied to its supply. `python3 -m cliffgm.zout` is the zout bench, run by signoff on the extracted routpair at every corner. It fails a corner where the stand-in common-mode servo of either measured pair leaves more DC current on its wires than it would with its trim gate 0.2 V from VBP. `python3 -m cliffgm.report routpair --run RUN` writes the routpair report from rout_ratio in RUN/spec/values.csv and the other zout figures in the command log of each corner, where RUN is the folder of `signoff run signoff/lpf3.toml` (build/signoff/lpf3) or of `signoff sim signoff/lpf3.toml zout` (build/signoff/lpf3.sim.zout), and fails on a missing file, corner or figure and on a line it cannot read.

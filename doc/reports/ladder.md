@@ -42,21 +42,21 @@ Each node is a pair of wires (P and N). A negative sign is a crossed output pair
 
 ## Parasitic capacitance
 
-The parasitic capacitance of each wire is measured by the node bench of the divider sizer (cliffgm/templates/node_z.sp) with an .ac point at the band edge (1 MHz), as the imaginary part of the half-circuit admittance over omega. The bench holds the driving output pairs with their loads, the node's NIC divider at its sized It / I0, a copy of the cell whose input the node is with its input pair on the wires and its outputs held, the node's common-mode amplifier and, on nodes 1, L and 3, its averager, and on node 3 the output load of the specification. The averager and the amplifier are sized after the ladder, so the bench takes the averager's tails at 48 units and the amplifier's tails at 0.1 I0. Each corner runs at its own I0. The conductance at the band edge is that of the same run. The two wires of a node differ by at most 0.000 fF, and the table gives their mean.
+The parasitic capacitance of each wire is measured by the node bench of the divider sizer (cliffgm/templates/node_z.sp) with an .ac point at the band edge (1 MHz), as the imaginary part of the half-circuit admittance over omega. The bench holds the driving output pairs with their loads, the node's NIC divider at its sized It / I0, a copy of the cell whose input the node is with its input pair on the wires and its outputs held, the node's common-mode amplifier and, on nodes 1, L and 3, its averager, and on node 3 the output load of the specification. The averager and the amplifier are sized after the ladder, so the bench takes the averager's tails at 72 units and the amplifier's tails at 0.1 I0. Each corner runs at its own I0. The conductance at the band edge is that of the same run. The two wires of a node differ by at most 0.000 fF, and the table gives their mean.
 
 | node | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot | spread (pF) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.807 | 0.848 | 0.824 | 0.803 | 0.785 | 0.861 | 0.779 | 0.082 (fs_hot to sf_cold) |
-| L | 0.798 | 0.838 | 0.815 | 0.791 | 0.772 | 0.847 | 0.769 | 0.077 (fs_hot to sf_cold) |
-| 3 | 0.998 | 1.038 | 1.016 | 0.991 | 0.972 | 1.047 | 0.969 | 0.077 (fs_hot to sf_cold) |
+| 1 | 0.812 | 0.856 | 0.830 | 0.809 | 0.791 | 0.874 | 0.785 | 0.089 (fs_hot to sf_cold) |
+| L | 0.804 | 0.845 | 0.822 | 0.796 | 0.778 | 0.858 | 0.775 | 0.083 (fs_hot to sf_cold) |
+| 3 | 1.004 | 1.045 | 1.022 | 0.996 | 0.978 | 1.058 | 0.975 | 0.083 (fs_hot to sf_cold) |
 
 The conductance of each wire at the band edge, in % of Gm at tt, is as follows.
 
 | node | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.54 | 0.68 | 0.82 | 0.58 | 0.65 | 0.67 | 0.49 |
-| L | 1.12 | 1.24 | 1.24 | 1.23 | 1.17 | 1.25 | 1.05 |
-| 3 | 1.12 | 1.24 | 1.24 | 1.23 | 1.17 | 1.26 | 1.05 |
+| 1 | 0.53 | 0.67 | 0.81 | 0.58 | 0.64 | 0.67 | 0.48 |
+| L | 1.11 | 1.23 | 1.23 | 1.22 | 1.16 | 1.25 | 1.05 |
+| 3 | 1.12 | 1.24 | 1.23 | 1.22 | 1.16 | 1.25 | 1.04 |
 
 A wiring allowance of 30 fF a wire is added to the measured value (about 330 um of 0.3 um met1 at 0.089 fF/um, from the area and edge capacitance over the well in the kit's Magic tech file), and a sense term of 0 fF for the common-mode amplifier, which senses VB of the divider and not a wire.
 
@@ -70,18 +70,18 @@ The unit is a 6 x 6 um cap_mim_m3_1 of 75.64 fF at tt. Of the square sides 6, 7,
 
 | capacitor | connection | c | C_half (pF) | parasitic at tt (pF) | wiring (pF) | drawn (pF) | units | rounding (%) | total at tt (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| C1 | 1P and 1N to VSS | 1.1967 | 6.095 | 0.807 | 0.692 | 4.596 | 59 | -0.05 | -2.19 |
-| CL2 | LP and LN to VSS | 0.9550 | 4.864 | 0.798 | 0.679 | 3.387 | 45 | +0.51 | +0.36 |
-| C3 | 3P and 3N to VSS | 1.1967 | 6.095 | 0.998 | 0.762 | 4.335 | 59 | -0.05 | +2.11 |
+| C1 | 1P and 1N to VSS | 1.1967 | 6.095 | 0.812 | 0.692 | 4.591 | 59 | +0.08 | -2.09 |
+| CL2 | LP and LN to VSS | 0.9550 | 4.864 | 0.804 | 0.679 | 3.381 | 45 | +0.68 | +0.47 |
+| C3 | 3P and 3N to VSS | 1.1967 | 6.095 | 1.004 | 0.762 | 4.329 | 59 | +0.08 | +2.20 |
 | C2 | 1P to 3P, 1N to 3N | 0.2112 | 1.076 | 0.000 | 0.035 | 1.040 | 14 | +1.78 | +1.72 |
 
 The capacitors hold 354 units. The error of total capacitance at every corner, against c Gm / wp with the corner's Gm, is as follows.
 
 | capacitor | tt | ss_cold | ss_hot | ff_cold | ff_hot_lowv | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| C1 | -2.19 | -3.64 | -4.00 | +0.42 | +0.08 | -3.45 | -0.04 |
-| CL2 | +0.36 | -1.71 | -2.12 | +3.72 | +3.29 | -1.55 | +3.22 |
-| C3 | +2.11 | +0.11 | -0.21 | +5.26 | +4.91 | +0.24 | +4.85 |
+| C1 | -2.09 | -3.53 | -3.90 | +0.52 | +0.19 | -3.27 | +0.07 |
+| CL2 | +0.47 | -1.58 | -2.00 | +3.85 | +3.44 | -1.35 | +3.36 |
+| C3 | +2.20 | +0.22 | -0.12 | +5.36 | +5.03 | +0.40 | +4.96 |
 | C2 | +1.72 | +2.52 | +2.52 | +0.99 | +0.99 | +2.52 | +0.99 |
 
 The sizing scales Gm by a 10 x 10 um unit. The corner ratio C(corner)/C(tt) of the two units differs as follows.
@@ -98,15 +98,15 @@ The sizing scales Gm by a 10 x 10 um unit. The corner ratio C(corner)/C(tt) of t
 
 | side (um) | unit at tt (fF) | worst rounding (%) | worst error over corners (%) | bridging units |
 |---|---|---|---|---|
-| 6 | 75.64 | 1.78 | 5.26 | 14 |
-| 7 | 102.25 | 1.73 | 6.16 | 10 |
-| 8 | 132.84 | 2.14 | 6.69 | 8 |
-| 9 | 167.44 | 3.44 | 6.95 | 6 |
-| 10 | 206.05 | 2.66 | 7.30 | 5 |
-| 11 | 248.65 | 4.41 | 6.48 | 4 |
+| 6 | 75.64 | 1.78 | 5.36 | 14 |
+| 7 | 102.25 | 1.73 | 6.26 | 10 |
+| 8 | 132.84 | 2.14 | 6.79 | 8 |
+| 9 | 167.44 | 3.44 | 7.05 | 6 |
+| 10 | 206.05 | 2.49 | 7.40 | 5 |
+| 11 | 248.65 | 4.41 | 6.59 | 4 |
 | 12 | 295.25 | 13.50 | 13.88 | 4 |
-| 13 | 345.84 | 2.12 | 7.01 | 3, too few |
+| 13 | 345.84 | 2.29 | 7.11 | 3, too few |
 | 14 | 400.44 | 15.46 | 16.03 | 3, too few |
 | 15 | 459.05 | 11.76 | 12.29 | 2, too few |
 
-The prototype with every capacitance scaled by its total error at tt departs from the prototype by at most 0.023 dB up to the band edge, at 200 log-spaced frequencies from 0.01 to 10 times it. From the stopband edge up, its least attenuation below the low-frequency gain is 27.79 dB, against 28.00 dB of the prototype.
+The prototype with every capacitance scaled by its total error at tt departs from the prototype by at most 0.027 dB up to the band edge, at 200 log-spaced frequencies from 0.01 to 10 times it. From the stopband edge up, its least attenuation below the low-frequency gain is 27.80 dB, against 28.00 dB of the prototype.

@@ -26,4 +26,4 @@ The wires of each capacitor are as follows (fF). Total is all capacitance of the
 
 ## Extraction size
 
-The extracted lpf3 holds 13412 resistors, 3337 of them on VSS and 2429 on VDD.
+The extracted lpf3 holds 14050 resistors, 3576 of them on VSS and 2426 on VDD.

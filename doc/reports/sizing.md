@@ -29,7 +29,7 @@ VCM is 1.02 V. The Gm of every corner is 32 uS times the capacitance of a 10 x 1
 | trim | pfet | 3 | 4 | 4 | 1 |
 | vdiv | nfet | 8 | 6 | 2 | 1 |
 | vfeed | pfet | 16 | 2 | 32 | 1 |
-| vtail | nfet | 4 | 4 | 48 | 1 |
+| vtail | nfet | 4 | 4 | 60 | 1 |
 
 | corner | MIM unit (fF) | Gm (uS) | I0 (uA) | K (uA/V2) | overdrive 2 I0 / Gm (mV) |
 |---|---|---|---|---|---|
@@ -309,7 +309,7 @@ The net conductance of every wire of nodes 1, L and 3 is measured again by the d
 
 ## Averagers
 
-T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs away in the mode (1, -2, 1). The averager is an active divider of pairs far shorter than the NIC divider's stacks, whose input sides feed the diode MPD that MPF mirrors into VB, so that a mismatch of its tails cancels. Its VB must follow the wires to at least 3 MHz, stay within 2 mV of their mean and keep 50 mV of VDS margin in every device, at every corner at I0 and 10 % above. Its tails mirror the IT line of the node's NIC divider, each from 48 units of that divider's tail unit, the fewest of the search.
+T1, TL and T3 take VB from an averager vbdiv on their input node and not from the node's NIC divider, whose VB follows the wires' common mode only up to 230 to 460 kHz. Above that pole every cell passes the common mode of its input to the nodes it drives, and the common mode of nodes 1, L and 3 runs away in the mode (1, -2, 1). The averager is an active divider of pairs far shorter than the NIC divider's stacks, whose input sides feed the diode MPD that MPF mirrors into VB, so that a mismatch of its tails cancels. Its VB must follow the wires to at least 3 MHz after extraction, which the search asks as 3.9 MHz of the schematic cells (1.3 times), stay within 2 mV of their mean and keep 50 mV of VDS margin in every device, at every corner at I0 and 10 % above. Its tails mirror the IT line of the node's NIC divider, each from 60 units of that divider's tail unit, the fewest of the search.
 
 | device | role | type | w (um) | l (um) | units |
 |---|---|---|---|---|---|
@@ -317,8 +317,8 @@ T1, TL and T3 take VB from an averager vbdiv on their input node and not from th
 | MA2 | vdiv | nfet | 8 | 6 | 2 |
 | MB1 | vdiv | nfet | 8 | 6 | 2 |
 | MB2 | vdiv | nfet | 8 | 6 | 2 |
-| MTA | vtail | nfet | 4 | 4 | 48 |
-| MTB | vtail | nfet | 4 | 4 | 48 |
+| MTA | vtail | nfet | 4 | 4 | 60 |
+| MTB | vtail | nfet | 4 | 4 | 60 |
 | MPF | vfeed | pfet | 16 | 2 | 32 |
 | MPD | vfeed | pfet | 16 | 2 | 32 |
 
@@ -333,48 +333,49 @@ T1, TL and T3 take VB from an averager vbdiv on their input node and not from th
 | 32 | 2.46 | 129 | 2.36 |
 | 40 | 2.94 | 121 | 2.41 |
 | 48 | 3.40 | 116 | 2.46 |
+| 60 | 4.04 | 108 | 2.54 |
 
 | node | corner | I0 factor | It (nA) | tail (nA) | pole (MHz) | VB - mean (mV) | margin (mV) |
 |---|---|---|---|---|---|---|---|
-| 1 | tt | 1 | 168 | 3964 | 7.45 | -0.59 | 301 (MTA) |
-| 1 | tt | 1.1 | 185 | 4354 | 8.00 | -0.61 | 296 (MTA) |
-| 1 | ss_cold | 1 | 160 | 3699 | 7.74 | -2.16 | 181 (MA1) |
-| 1 | ss_cold | 1.1 | 176 | 4066 | 8.32 | -2.17 | 178 (MA1) |
-| 1 | ss_hot | 1 | 305 | 7238 | 9.68 | -0.82 | 276 (MTA) |
-| 1 | ss_hot | 1.1 | 335 | 7950 | 10.31 | -0.85 | 269 (MTA) |
-| 1 | ff_cold | 1 | 105 | 2453 | 5.94 | -0.29 | 309 (MTA) |
-| 1 | ff_cold | 1.1 | 116 | 2694 | 6.41 | -0.31 | 306 (MTA) |
-| 1 | ff_hot_lowv | 1 | 178 | 4269 | 6.78 | -0.56 | 340 (MTA) |
-| 1 | ff_hot_lowv | 1.1 | 196 | 4688 | 7.29 | -0.59 | 334 (MTA) |
-| 1 | sf_cold | 1 | 157 | 3657 | 7.66 | -2.43 | 119 (MA1) |
-| 1 | sf_cold | 1.1 | 172 | 4019 | 8.23 | -2.46 | 116 (MA1) |
-| 1 | fs_hot | 1 | 184 | 4383 | 7.02 | +1.09 | 304 (MTA) |
-| 1 | fs_hot | 1.1 | 202 | 4812 | 7.53 | +1.07 | 298 (MTA) |
-| L | tt | 1 | 84 | 1994 | 4.37 | -0.45 | 334 (MTA) |
-| L | tt | 1.1 | 92 | 2190 | 4.71 | -0.47 | 329 (MTA) |
-| L | ss_cold | 1 | 80 | 1858 | 4.51 | -2.07 | 203 (MA1) |
-| L | ss_cold | 1.1 | 88 | 2042 | 4.87 | -2.08 | 200 (MA1) |
-| L | ss_hot | 1 | 152 | 3643 | 5.91 | -0.61 | 324 (MTA) |
-| L | ss_hot | 1.1 | 168 | 4001 | 6.35 | -0.64 | 318 (MTA) |
-| L | ff_cold | 1 | 53 | 1234 | 3.40 | -0.16 | 334 (MTA) |
-| L | ff_cold | 1.1 | 58 | 1355 | 3.68 | -0.18 | 331 (MTA) |
-| L | ff_hot_lowv | 1 | 89 | 2150 | 3.98 | -0.38 | 380 (MTA) |
-| L | ff_hot_lowv | 1.1 | 98 | 2361 | 4.30 | -0.40 | 375 (MTA) |
-| L | sf_cold | 1 | 78 | 1838 | 4.50 | -2.30 | 140 (MA1) |
-| L | sf_cold | 1.1 | 86 | 2020 | 4.85 | -2.32 | 137 (MA1) |
-| L | fs_hot | 1 | 92 | 2206 | 4.13 | +1.33 | 345 (MTA) |
-| L | fs_hot | 1.1 | 101 | 2422 | 4.45 | +1.29 | 340 (MTA) |
-| 3 | tt | 1 | 84 | 1994 | 4.37 | -0.45 | 334 (MTA) |
-| 3 | tt | 1.1 | 92 | 2190 | 4.71 | -0.47 | 329 (MTA) |
-| 3 | ss_cold | 1 | 80 | 1858 | 4.51 | -2.07 | 203 (MA1) |
-| 3 | ss_cold | 1.1 | 88 | 2042 | 4.87 | -2.08 | 200 (MA1) |
-| 3 | ss_hot | 1 | 152 | 3643 | 5.91 | -0.61 | 324 (MTA) |
-| 3 | ss_hot | 1.1 | 168 | 4001 | 6.35 | -0.64 | 318 (MTA) |
-| 3 | ff_cold | 1 | 53 | 1234 | 3.40 | -0.16 | 334 (MTA) |
-| 3 | ff_cold | 1.1 | 58 | 1355 | 3.68 | -0.18 | 331 (MTA) |
-| 3 | ff_hot_lowv | 1 | 89 | 2150 | 3.98 | -0.38 | 380 (MTA) |
-| 3 | ff_hot_lowv | 1.1 | 98 | 2361 | 4.30 | -0.40 | 375 (MTA) |
-| 3 | sf_cold | 1 | 78 | 1838 | 4.50 | -2.30 | 140 (MA1) |
-| 3 | sf_cold | 1.1 | 86 | 2020 | 4.85 | -2.32 | 137 (MA1) |
-| 3 | fs_hot | 1 | 92 | 2206 | 4.13 | +1.33 | 345 (MTA) |
-| 3 | fs_hot | 1.1 | 101 | 2422 | 4.45 | +1.29 | 340 (MTA) |
+| 1 | tt | 1 | 168 | 4949 | 8.69 | -0.64 | 291 (MTA) |
+| 1 | tt | 1.1 | 185 | 5435 | 9.31 | -0.66 | 286 (MTA) |
+| 1 | ss_cold | 1 | 160 | 4617 | 9.05 | -2.20 | 174 (MA1) |
+| 1 | ss_cold | 1.1 | 176 | 5075 | 9.72 | -2.22 | 171 (MA1) |
+| 1 | ss_hot | 1 | 305 | 9035 | 11.16 | -0.90 | 262 (MTA) |
+| 1 | ss_hot | 1.1 | 335 | 9924 | 11.87 | -0.94 | 254 (MTA) |
+| 1 | ff_cold | 1 | 105 | 3063 | 7.00 | -0.33 | 301 (MTA) |
+| 1 | ff_cold | 1.1 | 116 | 3363 | 7.53 | -0.35 | 298 (MTA) |
+| 1 | ff_hot_lowv | 1 | 178 | 5330 | 7.92 | -0.63 | 327 (MTA) |
+| 1 | ff_hot_lowv | 1.1 | 196 | 5853 | 8.50 | -0.65 | 321 (MTA) |
+| 1 | sf_cold | 1 | 157 | 4565 | 8.95 | -2.50 | 111 (MA1) |
+| 1 | sf_cold | 1.1 | 172 | 5017 | 9.59 | -2.54 | 108 (MA1) |
+| 1 | fs_hot | 1 | 184 | 5472 | 8.16 | +1.03 | 291 (MTA) |
+| 1 | fs_hot | 1.1 | 202 | 6008 | 8.74 | +1.01 | 285 (MTA) |
+| L | tt | 1 | 84 | 2490 | 5.16 | -0.49 | 325 (MTA) |
+| L | tt | 1.1 | 92 | 2734 | 5.56 | -0.51 | 321 (MTA) |
+| L | ss_cold | 1 | 80 | 2320 | 5.33 | -2.10 | 196 (MA1) |
+| L | ss_cold | 1.1 | 88 | 2549 | 5.75 | -2.11 | 193 (MA1) |
+| L | ss_hot | 1 | 152 | 4548 | 6.92 | -0.67 | 312 (MTA) |
+| L | ss_hot | 1.1 | 168 | 4995 | 7.43 | -0.70 | 306 (MTA) |
+| L | ff_cold | 1 | 53 | 1541 | 4.04 | -0.21 | 327 (MTA) |
+| L | ff_cold | 1.1 | 58 | 1691 | 4.37 | -0.22 | 324 (MTA) |
+| L | ff_hot_lowv | 1 | 89 | 2684 | 4.71 | -0.44 | 369 (MTA) |
+| L | ff_hot_lowv | 1.1 | 98 | 2948 | 5.09 | -0.46 | 364 (MTA) |
+| L | sf_cold | 1 | 78 | 2295 | 5.32 | -2.34 | 133 (MA1) |
+| L | sf_cold | 1.1 | 86 | 2522 | 5.74 | -2.35 | 130 (MA1) |
+| L | fs_hot | 1 | 92 | 2755 | 4.87 | +1.25 | 334 (MTA) |
+| L | fs_hot | 1.1 | 101 | 3024 | 5.25 | +1.21 | 329 (MTA) |
+| 3 | tt | 1 | 84 | 2490 | 5.16 | -0.49 | 325 (MTA) |
+| 3 | tt | 1.1 | 92 | 2734 | 5.56 | -0.51 | 321 (MTA) |
+| 3 | ss_cold | 1 | 80 | 2320 | 5.33 | -2.10 | 196 (MA1) |
+| 3 | ss_cold | 1.1 | 88 | 2549 | 5.75 | -2.11 | 193 (MA1) |
+| 3 | ss_hot | 1 | 152 | 4548 | 6.92 | -0.67 | 312 (MTA) |
+| 3 | ss_hot | 1.1 | 168 | 4995 | 7.43 | -0.70 | 306 (MTA) |
+| 3 | ff_cold | 1 | 53 | 1541 | 4.04 | -0.21 | 327 (MTA) |
+| 3 | ff_cold | 1.1 | 58 | 1691 | 4.37 | -0.22 | 324 (MTA) |
+| 3 | ff_hot_lowv | 1 | 89 | 2684 | 4.71 | -0.44 | 369 (MTA) |
+| 3 | ff_hot_lowv | 1.1 | 98 | 2948 | 5.09 | -0.46 | 364 (MTA) |
+| 3 | sf_cold | 1 | 78 | 2295 | 5.32 | -2.34 | 133 (MA1) |
+| 3 | sf_cold | 1.1 | 86 | 2522 | 5.74 | -2.35 | 130 (MA1) |
+| 3 | fs_hot | 1 | 92 | 2755 | 4.87 | +1.25 | 334 (MTA) |
+| 3 | fs_hot | 1.1 | 101 | 3024 | 5.25 | +1.21 | 329 (MTA) |
