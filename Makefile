@@ -34,7 +34,7 @@ ripple:
 	cp build/lpf3/ripple.md doc/reports/ripple.md
 
 # the device Monte Carlo of the cells, fed into the predictor's ladder model and set beside the mismatch samples of
-# `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic`; doc/reports/mismatch.md is a copy
+# the extracted lpf3 in the folder of `signoff run signoff/lpf3.toml`; doc/reports/mismatch.md is a copy
 mismatch:
 	$(PYTHON) -m cliffgm.mismatch --out build/lpf3/mismatch.md
 	cp build/lpf3/mismatch.md doc/reports/mismatch.md

@@ -38,7 +38,8 @@ GAIN_BUDGET = 0.12
 LADDER_AGREEMENT = 0.25
 HAND_AGREEMENT = 0.30
 CONTRIBUTORS = ("input divider VB", "averager VB", "array dVt", "I0 ratio")
-RUN = "build/signoff/lpf3.sim.ac"
+# the folder of `signoff run signoff/lpf3.toml`, whose 40 ac samples at tt are those of the extracted lpf3
+RUN = "build/signoff/lpf3"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 GAIN_ROW = "gain_error_mc"
 EDGE_ROW = "band_edge_mc"
@@ -478,8 +479,8 @@ def transistor_level(run, sizing):
     is taken from the sample's own sweep, whose magnitude must give the printed figure."""
     run = Path(run)
     if not run.is_dir():
-        raise MismatchError(f"no run folder {run}: run `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 "
-                            "--schematic` first")
+        raise MismatchError(f"no run folder {run}: run `signoff run signoff/lpf3.toml` first, or give the --out "
+                            "folder of `signoff sim signoff/lpf3.toml ac --corner tt --samples 40`")
     values = read_values(run / "spec" / "values.csv")
     samples = {}
     for (row, where), (value, used) in values.items():

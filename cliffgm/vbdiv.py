@@ -190,7 +190,8 @@ def report(sized):
              "its tails cancels. Its VB "
              f"must follow the wires to at least {POLE / 1e6:g} MHz after extraction, which the search asks as "
              f"{POLE * LAYOUT / 1e6:.2g} MHz of the schematic cells ({LAYOUT:g} times), stay within "
-             f"{VB_ERROR * 1e3:g} mV of their mean and keep {VDS_MARGIN * 1e3:g} mV of VDS margin in every device, at every corner at I0 and 10 % above. "
+             f"{VB_ERROR * 1e3:g} mV of their mean and keep {VDS_MARGIN * 1e3:g} mV of VDS margin in every device, "
+             "at every corner at I0 and 10 % above. "
              "Its tails mirror the IT line of the node's NIC divider, each from "
              f"{averager['units']} units of that divider's tail unit, the fewest of the search.", "",
              "| device | role | type | w (um) | l (um) | units |", "|---|---|---|---|---|---|"]

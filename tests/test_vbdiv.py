@@ -176,3 +176,13 @@ def test_a_pole_just_under_three_megahertz_fails_the_command(monkeypatch, capsys
     assert "node L at ff_cold: VB follows the wires to 3.00 MHz" in capsys.readouterr().err
     monkeypatch.setattr(vbdiv, "extracted_poles", lambda *args, **kwargs: rows[1:])
     assert vbdiv.main(["--sizing", str(CASES / "sizing_lpf3.json")]) == 0
+
+
+def test_the_command_fails_without_the_extracted_cells_or_on_a_garbled_sizing(tmp_path, capsys):
+    assert vbdiv.main(["--sizing", str(CASES / "sizing_lpf3.json"), "--extracted", str(tmp_path / "none"),
+                       "--out", str(tmp_path / "out")]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+    garbled = tmp_path / "sizing.json"
+    garbled.write_text('{"vcm": 1.02')
+    assert vbdiv.main(["--sizing", str(garbled), "--extracted", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err.startswith("cliffgm.vbdiv: ")

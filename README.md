@@ -11,7 +11,7 @@ The first release is a third-order elliptic lowpass with a 1 MHz band edge (spec
 | `make` | sizes the cells of specs/lpf3.yaml and writes their netlists and Magic layouts, and the layout of lpf3, under build/ |
 | `make parasitics` | extracts lpf3 (`signoff extract signoff/lpf3.toml lpf3`) and writes doc/reports/parasitics.md, the wiring capacitance of every capacitor against the capacitor table |
 | `make ripple` | writes doc/reports/ripple.md, the ripple study, after `signoff sim signoff/lpf3.toml ac` |
-| `make mismatch` | writes doc/reports/mismatch.md, the device Monte Carlo of the cells, after `signoff sim signoff/lpf3.toml ac --corner tt --samples 40 --schematic` |
+| `make mismatch` | writes doc/reports/mismatch.md, the device Monte Carlo of the cells, after `signoff run signoff/lpf3.toml`, whose mismatch samples of the extracted lpf3 it is set beside |
 | `make thd` | runs the full form of the thd bench, with the two-tone IM3, at every corner (`signoff sim signoff/lpf3.toml thd -D form=full`) |
 | `make mc N=200` | runs the ac and thd benches over N mismatch samples at tt from the fixed seed base SEED (2000), on the extracted lpf3 (on its schematic with `SCHEMATIC=--schematic`), and writes doc/reports/mc.md, the mean, sigma and worst of every figure |
 | `make reports` | writes doc/reports/routpair.md from the zout figures of the signoff run in build/signoff/lpf3 (another run folder with `RUN=...`) |
@@ -74,7 +74,7 @@ The faults of signoff/lpf3.toml are patches under tests/faults. nic_wide and nic
 
 `python3 -m cliffgm.ripple` (`make ripple`) is a study of where the passband ripple departs from the prototype's 0.28 dB: at tt, ff_cold and ss_hot it takes the predictor's ladder model from the prototype through the drawn capacitors, the node conductance and the excess phase of the cells, measures each step as the rows define the figures, and sets the ac bench's figures of the last `signoff sim signoff/lpf3.toml ac` beside them (doc/reports/ripple.md).
 
-`python3 -m cliffgm.mismatch` (`make mismatch`) is the device Monte Carlo of the cells at tt with the kit's mismatch models and fixed seeds (40 samples from seed 1 unless `--samples` and `--seed` say otherwise). It runs the input divider of Tin, the averager of node 1 with its NIC divider held ideal, the M1, M2 and M3 arrays of gmcell_1out and gmcell_2out and the bias cell with a copy of the MS units of every transconductor. A device is held ideal in a study deck by `mult=1e12` on its instance line, which removes only its mismatch term, so the VB error of the divider and the averager is also split into the part of the pairs and that of the tails, feed and replica. The Gm error of every cell is fed into the predictor's ladder model of tt, and the sigma of the 100 kHz gain and of the band edge is set beside that of the ac bench's mismatch samples in the run folder of `--run` (build/signoff/lpf3.sim.ac by default), which must agree within 25 %. The sigma of the averager's VB from its pairs is compared with a Pelgrom hand value from the kit's own coefficient, which must agree within 30 %. The report (build/lpf3/mismatch.md, doc/reports/mismatch.md) marks every budget line of the plan as met or missed. A missing run folder, values file or sweep, a figure that ngspice did not print and fewer than two samples fail the command.
+`python3 -m cliffgm.mismatch` (`make mismatch`) is the device Monte Carlo of the cells at tt with the kit's mismatch models and fixed seeds (40 samples from seed 1 unless `--samples` and `--seed` say otherwise). It runs the input divider of Tin, the averager of node 1 with its NIC divider held ideal, the M1, M2 and M3 arrays of gmcell_1out and gmcell_2out and the bias cell with a copy of the MS units of every transconductor. A device is held ideal in a study deck by `mult=1e12` on its instance line, which removes only its mismatch term, so the VB error of the divider and the averager is also split into the part of the pairs and that of the tails, feed and replica. The Gm error of every cell is fed into the predictor's ladder model of tt, and the sigma of the 100 kHz gain and of the band edge is set beside that of the ac bench's mismatch samples in the run folder of `--run` (build/signoff/lpf3, the folder of `signoff run signoff/lpf3.toml`, by default), which must agree within 25 %. The sigma of the averager's VB from its pairs is compared with a Pelgrom hand value from the kit's own coefficient, which must agree within 30 %. The report (build/lpf3/mismatch.md, doc/reports/mismatch.md) marks every budget line of the plan as met or missed. A missing run folder, values file or sweep, a figure that ngspice did not print and fewer than two samples fail the command.
 
 `python3 -m cliffgm.floorplan --sizing build/lpf3/sizing.json` draws lpf3 from the layouts of its cells, which the build runs after cliffgm.layout. The fifteen cells stand in one row, bias cell, Tin and its divider, then the transconductor, NIC divider, averager and common-mode amplifier of nodes 1, L and 3, over a routing channel. Every port trunk of a cell (met1) runs down into the channel, where each net has one met2 track and the two wires of a node run as a pair of equal length, with a VSS shield between the pairs of two nodes. The capacitor arrays lie over the cells of their node (C1, CL2 and C3, and the bridge C2 beside CL2 over node L). Each is a grid of cap_mim_m3_1 units in rows of P and N in turn, each row strapped on met4 to a bus at its side, inside a ring of dummy units whose plates are tied together. The node arrays sit on one met3 bottom plate tied to the VSS track; the bridge has a met3 plate a row. Each top-plate contact is 1.2 um square, because Magic counts the met4 of a contact over the bottom plate as wiring capacitance. Magic saves lpf3 alone and writes its GDS and LEF, and lpf3.floorplan.json records the places (views/lpf3/lpf3.floorplan.json).
 
